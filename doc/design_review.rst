@@ -1,0 +1,352 @@
+Design review findings
+======================
+
+The filter plan has been through two reviews. We keep
+every finding here with the case that fails, the fix and the test or run that
+covers it. A test or run that does not exist yet is marked planned.
+
+First review
+------------
+
+The first review worked from the requirements and the plan, with hand
+calculation and short ngspice runs on the kit models. Its findings R1 to R11
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 400 mVpp at 1 MHz, 10 MHz setting, ff -40 C cap low and tt 27 C. The
+       v^2 common-mode current of each quad moves the output common mode,
+       which is the gate bias of gm2, and THD reaches -22 dB and -37 dB.
+     - serious
+     - Complete common-mode feedforward through a replica pair and the load
+       mirror, plus one linear CMFB per output pair with about 100 uS per
+       output at 2 MHz. The bias study carries the residual term in its HD3
+       constraint.
+     - Tran bench at ff -40 C and tt on the schematic, printing the 2 MHz
+       common-mode ripple beside thd_db, then the thd row at all 30 points
+       (planned).
+   * - R2
+     - VC = 1.6 V, VDD = 3.0 V, ff -40 C and sf 125 C. A cascode gate from a
+       fixed IBIAS mirror caps the load current, the outputs fall to about
+       0.5 V, and .ac still reports a cutoff near 11 MHz.
+     - serious
+     - The load mirror is driven by the replica and the cascode gate follows
+       the mirror. Loads and trim are sized for VC = 1.6 V at -40 C. The
+       window_cm row bounds the output common-mode error at both window ends
+       to 50 mV. Case 3 below replaces the two-diode stack.
+     - window_cm row at all 30 points and ``make crossings`` at both window
+       ends (planned).
+   * - R3
+     - Every corner at the 10 MHz setting with W = L = 10 um. Channel charge
+       gives 8.7 degrees of lag at 10 MHz and a right-half-plane zero near
+       63 MHz, so a 63 % step crossing reads f_c about 13 % low.
+     - serious
+     - Quad size set by offset, lag and current together (W = L of about
+       5.8 um, or larger with MIM lead capacitors). The cross-check uses a
+       small step and fits the slope of the log of the settling tail.
+     - excess_phase and fc_xcheck rows at all 30 points, and a bias-study
+       test of the simulated phase against the hand value (planned).
+   * - R4
+     - CI on a two-core machine. The first plan needed 426 ngspice runs, 85 to
+       100 minutes of work.
+     - serious
+     - Rows run at 3.0 V and 3.6 V only (30 points), start-up moves into the
+       tran bench, and each bench prints all its figures from one run. About
+       320 runs remain.
+     - Measured time of the whole CI run in README.md. Time per bench
+       (planned).
+   * - R5
+     - Opened CMFB via. With two square-law sense devices the CMFB balances on
+       the remaining one, the output common mode moves 83 mV to 265 mV and the
+       gain stays above 30 dB. Opening the common drain instead voids the run.
+     - serious
+     - With complete feedforward the CMFB is the only DC anchor, so its loss
+       rails the outputs. The patch opens the via that carries the sense
+       current to the load trim. The integrator deck lists the bisection in
+       ``may_fail`` and falls back to VC = 1.2 V, so dc_gain_db is always
+       printed.
+     - ``cmfb_via_open`` fault entry, run once by hand first (planned).
+   * - R6
+     - Halving the fingers of a quad device keeps K if W is the total width,
+       so the fault would change only junction capacitance.
+     - minor
+     - W is the finger width. The SPICE device gets w = W x fingers and
+       nf = fingers, and the patch halves the finger count.
+     - Unit test of w and nf in the ``device`` module (covers the width
+       rule). ``halved_finger`` fault, run by hand at ff -40 C and ss 125 C
+       (planned).
+   * - R7
+     - A ring check that counts gaps passes when the ring is deleted.
+     - minor
+     - Devices are found from the built diffusion and a closed tap loop must
+       enclose all of them. No ring is an error of its own.
+     - ``nqgen check`` ring closure with unit cases for no ring, a one-step
+       gap and a device outside the loop, all failing.
+   * - R8
+     - excess_phase_deg and fc_xcheck_pct have only a max, so a signed value
+       passes by being negative.
+     - minor
+     - Both are printed as magnitudes, with the signed values under other
+       names.
+     - ``signoff run`` on the ac and tran benches (planned).
+   * - R9
+     - Two CMFB loops on one output pair. A reference mismatch of 1 mV to 2 mV
+       can switch one cell's loads off.
+     - minor
+     - One integrating CMFB per output pair drives the trim of every
+       transconductor on those outputs.
+     - cm_settle and start-up with fixed-seed mismatch samples in
+       ``make crossings`` (planned).
+   * - R10
+     - A deck with a fixed VC measures THD at the wrong bias, about 5.6 dB
+       optimistic at ff -40 C.
+     - minor
+     - Every deck that judges a row at the 10 MHz setting runs the bisection
+       itself.
+     - Each deck prints the VC it used (planned).
+   * - R11
+     - Concern that ``ROW/schematic`` items could not be listed as pending.
+     - minor
+     - None needed. The lock allows ``ROW/schematic`` under every locked row.
+     - ``signoff/pending`` carries the ``ROW/schematic`` rows of the locked
+       list.
+
+Second review
+-------------
+
+The second review read the plan and the specification and ran nothing. We ran
+the shortest simulation that shows each of its four cases. The decks are in
+``sim/review`` and ``make -C sim/review review`` runs them all, with run
+folders under ``/tmp/h1``. Case 3 uses the kit models. The CMFB, the loads and
+the benches are not designed yet, so cases 1, 2 and 4 use ideal stand-ins
+(controlled sources, resistors and capacitors). These decks are studies and
+sign no row off. Every figure below comes from one ``make review`` run, whose
+logs are in ``/tmp/h1/<deck>``.
+
+All four cases held for the plan. None of the parts involved is built, so
+each case stays open on ``signoff/pending`` under the row named below, with
+the rule that the part must carry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 18 16 32
+
+   * - Case
+     - Failing case
+     - Deck
+     - Held
+     - Pending row
+   * - 1
+     - Start-up judged against the run's own final value
+     - ``startup.sp``
+     - yes
+     - ``nutmeg:bench:tran``
+   * - 2
+     - Common-mode loop unstable at the top of the VC window
+     - ``cmloop.sp``
+     - yes, on the plan's numbers
+     - ``nutmeg:bench:tran``
+   * - 3
+     - Cascode bias from a two-diode stack does not fit
+     - ``cascode.sp``, ``cascode_corners.sh``
+     - yes, at all five corners
+     - ``nutmeg:cell:nq_gm``
+   * - 4
+     - Supply rejection measured on a symmetric circuit
+     - ``psrr.sp`` and a hand calculation
+     - yes
+     - ``nutmeg:bench:ac``, ``nutmeg:bench:offset``
+
+Case 1. Start-up against the run's own final value
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A capacitive CMFB detector with a slow DC path can hold wrong charge after the
+supply ramp. The output common mode then drifts so slowly that a short
+transient compared with its own last sample reports settling at once.
+
+``startup.sp`` models the detector as 1 pF with a 1 GOhm DC path (1 ms), an
+ideal loop that holds the detector at VC = 1.2 V, and a coupling capacitor
+that leaves 200 mV of wrong charge after a 1 us ramp to 3.0 V. In the 25 us
+transient the output common mode moves 4.74 mV after the ramp. Against its own
+final value the outputs are inside 5 mV at 0.95 us, which passes the 20 us
+limit. Against a separately solved .op of the same circuit (1.200 V) the
+output is still 195 mV off at 25 us, and the deck prints startup_us = 1e6 as
+its failing figure. A 5 ms run of the same deck settles to the .op value at
+3689 us. We did not run the case of an output stuck at a rail.
+
+Rule for the tran bench: startup_us and cm_settle_ns take their final values
+from an .op solved at the same VC, VDD and inputs. A run that never comes
+inside the band prints 1e6. Note that the .op of a capacitive detector is
+defined only by its DC path, so that path must be a real element of the
+netlist.
+
+Case 2. Common-mode loop at the top of the VC window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The review estimates that the trim transconductance rises 3.6 times from the
+10 MHz setting to VC = 1.6 V at -40 C, which moves the loop's unity-gain
+frequency fu from 16 MHz to 58 MHz, while the CMFB's own poles at 25 MHz and
+30 MHz stay where IBIAS puts them. We did not check the 3.6 times, because the
+CMFB is not designed. The stability part follows by hand. The loop
+fu/s x 1/((1 + s/p1)(1 + s/p2)) has the characteristic polynomial
+s^3 + (p1 + p2) s^2 + p1 p2 s + 2 pi fu p1 p2, and the Routh test gives
+stability only for fu < p1 + p2 = 55 MHz, with oscillation at
+sqrt(p1 p2) = 27.4 MHz.
+
+``cmloop.sp`` builds this loop from ideal elements and runs .ac of the open
+loop. In place of the input common-mode step it adds a 50 mV step at the
+output of the closed loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fu (MHz)
+     - Crossover (MHz)
+     - Phase margin (deg)
+     - Step response
+   * - 16
+     - 13.0
+     - 39.0
+     - inside 2 mV after 81 ns
+   * - 54
+     - 27.1
+     - 0.5
+     - still ringing at 3 us
+   * - 56
+     - 27.6
+     - -0.5
+     - grows 5 times from 0.2 us to 3 us
+   * - 58
+     - 28.1
+     - -1.5
+     - grows 122 times from 0.2 us to 3 us
+
+The bound falls between 54 MHz and 56 MHz, as the hand calculation gives. A
+bench that steps the common mode only at the 10 MHz setting cannot see this.
+
+Rule for the tran bench: the 50 mV input common-mode step is run at the 10 MHz
+setting, at VC = 1.0 V and at VC = 1.6 V, and cm_settle_ns is the longest of
+the three. The CMFB design must keep fu below p1 + p2 with margin at
+VC = 1.6 V and -40 C, where the load current is highest.
+
+Case 3. Cascode bias from the mirror's diode stack
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the replica current flows through two stacked pfet diodes, VDD must cover
+two pfet V_SG plus the replica's V_DS,sat. ``cascode.sp`` tests this with the
+kit models at VDD = 3.0 V, -40 C and VC = 1.6 V. The replica is the half-size
+device (nfet W = 2.9 um, L = 5.8 um), the output branch has pfets twice as wide
+with its drain held at 1.6 V, and all pfet bodies are at VDD. The proposed
+arrangement is a wide-swing mirror. Its mirror gate is taken from the cascode
+drain, so the replica sees one pfet V_SG below VDD, and the cascode gate comes
+from a separate pfet diode, five times narrower, fed by its own replica.
+``cascode_corners.sh`` runs the deck at the five process corners with three
+pfet sizes of about 200 um^2. We ran only -40 C, VDD = 3.0 V and the
+half-size replica.
+
+The slow pfet corner of this kit is ``sf``. It has the highest pfet threshold
+magnitude (1.22 V) and the lowest pfet current of the five, while its nfet
+V_th is the lowest. The highest nfet V_th is at ``fs`` (0.94 V for the
+replica).
+
+The table gives the worst value over the five corners. The margins are V_DS
+minus V_DS,sat of the named device. The current ratios are taken against the
+same replica with its drain at 1.5 V (14.9 uA to 19.6 uA over the corners),
+and for the output against twice that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pfet W/L (um)
+     - Stack, replica V_DS (mV)
+     - Stack, output current
+     - Wide-swing, replica margin (V)
+     - Wide-swing, output current
+     - Wide-swing, output cascode margin (V)
+     - Wide-swing, bias replica margin (V)
+   * - 10/20
+     - 2 to 15
+     - 0.8 % to 5.3 %
+     - -0.31
+     - 62 %
+     - -0.09
+     - -0.47
+   * - 20/10
+     - 9 to 54
+     - 3.0 % to 19 %
+     - 0.53
+     - 99.1 %
+     - 0.21
+     - -0.22
+   * - 28/7
+     - 18 to 99
+     - 5.7 % to 33 %
+     - 0.74
+     - 99.5 %
+     - 0.51
+     - 0.12
+
+The two-diode stack fails at every corner and every size, not only at the slow
+pfet corner. The replica sits deep in triode and the loads deliver at most a
+third of the quad current. The wide-swing mirror fits once the pfet overdrive
+at the window-top current is small enough. At W/L = 2 the replica and output
+fit but the bias replica leaves saturation at four corners. At W/L = 4
+(28/7 um) every device of the replica, bias and output branches is saturated
+at all five corners, and the two mirror devices have the least margin (71 mV
+above V_DS,sat at ``fs``). A lower pfet overdrive raises the
+loads' share of the offset (X/V_ov,p times their mismatch), so the offset bench
+must confirm the chosen size.
+
+Rule for ``nq_gm``: the load mirror is a wide-swing cascode mirror whose
+cascode gate comes from a separate diode carrying its own replica current.
+Every device of the replica, bias and output branches is saturated at
+VC = 1.6 V, -40 C and VDD = 3.0 V at all five process corners.
+
+Case 4. Supply rejection on a symmetric circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ac bench runs at process corners without mismatch. Both halves are then
+identical and supply ripple cancels exactly in the differential output. By
+hand, if each output follows VDD by 0.5 V/V at 1 MHz and the two supply gains
+differ by 4 %, the differential supply gain is 0.5 x 0.04 = 20 mV/V. The
+filter's gain at 1 MHz is 0.995 for f_c = 10 MHz, so psrr_db is about 34 dB
+against the 40 dB limit.
+
+``psrr.sp`` checks this on a resistor-loaded pair (50 kOhm load, 50 kOhm to
+ground, so 0.5 V/V per side) with an ac source on VDD at 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch
+     - Differential supply gain (mV/V)
+     - psrr_db
+   * - none
+     - 0
+     - inf
+   * - load resistor 4 % high
+     - 9.8
+     - 40.2
+   * - resistance to ground 4 % high
+     - 9.8
+     - 40.2
+   * - supply gain of one side 4 % high
+     - 20.0
+     - 34.0
+
+The symmetric circuit prints no finite figure at all. Note that 4 % in one
+resistor of the divider moves that side's supply gain by only 2 %, so the
+review's 34 dB assumes the 4 % lands on the supply gain itself. Either way the
+figure depends on mismatch that the corner runs do not contain.
+
+Rule for the ac and offset benches: psrr_db at 1 MHz is also measured on the
+fixed-seed mismatch samples of the offset bench, the worst sample is held to
+40 dB, and that figure is quoted in the datasheet.
