@@ -1,0 +1,1014 @@
+use std::collections::{BTreeMap, HashMap};
+use std::fmt;
+use std::path::Path;
+
+use gds21::{GdsElement, GdsLibrary, GdsStrans, GdsStruct};
+
+use crate::geom::{Layer, Layout, Nm, Rect};
+use crate::tech::*;
+
+// ERRORS
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum CheckError {
+    Read(String),
+    Gds(String),
+    NoTop(String),
+    Unsupported(String),
+    NotRectangle { cell: String, layer: Layer },
+    NoDiffusion,
+    Implant { what: &'static str, rect: Rect },
+    NoRing(&'static str),
+    RingOpen { ring: &'static str, diffusion: Rect },
+    NoLabel { channel: Rect },
+    NetConflict { channel: Rect, nets: Vec<String> },
+    ForeignNet { channel: Rect, net: String },
+    DoubleGate { channel: Rect },
+    NoMember { net: String, scope: String },
+    Dummy { row: String, at: Rect },
+    NotCentroid { scope: String, centroids: Vec<(char, f64, f64)> },
+}
+
+fn show(r: &Rect) -> String {
+    format!("({}, {})-({}, {}) nm", r.x0, r.y0, r.x1, r.y1)
+}
+
+impl fmt::Display for CheckError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        use CheckError::*;
+        match self {
+            Read(m) => write!(f, "cannot read {m}"),
+            Gds(m) => write!(f, "not a readable GDS file: {m}"),
+            NoTop(name) => write!(f, "top cell {name} is not in the file"),
+            Unsupported(m) => write!(f, "{m}"),
+            NotRectangle { cell, layer } => write!(f, "boundary on {layer} in {cell} is not an axis-aligned rectangle"),
+            NoDiffusion => write!(f, "no diffusion ({DIFF}) in the layout, so there is no device to check"),
+            Implant { what, rect } => write!(f, "{what} at {} is under neither or both of NSDM and PSDM", show(rect)),
+            NoRing(ring) => write!(f, "no {ring} ring: devices need one but the layout has no {ring} at all"),
+            RingOpen { ring, diffusion } => {
+                let at = show(diffusion);
+                write!(f, "{ring} ring is open: the diffusion at {at} reaches the outside through a gap or lies outside the loop")
+            }
+            NoLabel { channel } => write!(f, "gate of the channel at {} traces to no net label", show(channel)),
+            NetConflict { channel, nets } => write!(f, "gate of the channel at {} joins {}", show(channel), nets.join(", ")),
+            ForeignNet { channel, net } => {
+                write!(f, "gate of the channel at {} is on {net}, neither a member nor the dummy net", show(channel))
+            }
+            DoubleGate { channel } => write!(f, "gate poly is drawn twice over the channel at {}", show(channel)),
+            NoMember { net, scope } => write!(f, "no channel of {net} in {scope}"),
+            Dummy { row, at } => write!(f, "row {row} at {} needs a dummy at each end", show(at)),
+            NotCentroid { scope, centroids } => {
+                write!(f, "centroids differ in {scope}:")?;
+                for (symbol, x, y) in centroids {
+                    write!(f, " {symbol} at ({x:.1}, {y:.1})")?;
+                }
+                write!(f, " nm")
+            }
+        }
+    }
+}
+
+impl std::error::Error for CheckError {}
+
+// GDS READING
+
+#[derive(Clone, Copy)]
+struct Place {
+    m: [i64; 4],
+    dx: i64,
+    dy: i64,
+}
+
+impl Place {
+    const IDENTITY: Place = Place { m: [1, 0, 0, 1], dx: 0, dy: 0 };
+
+    fn new(strans: Option<&GdsStrans>, dx: i64, dy: i64, what: &str) -> Result<Place, CheckError> {
+        let Some(s) = strans else { return Ok(Place { dx, dy, ..Place::IDENTITY }) };
+        let mag = s.mag.unwrap_or(1.0);
+        if s.abs_mag || s.abs_angle || (mag - 1.0).abs() > 1e-12 {
+            return Err(CheckError::Unsupported(format!(
+                "{what} has a magnification or an absolute angle, which the check does not handle"
+            )));
+        }
+        let angle = s.angle.unwrap_or(0.0);
+        let quarter = (angle / 90.0).round();
+        if (angle - quarter * 90.0).abs() > 1e-9 {
+            return Err(CheckError::Unsupported(format!(
+                "{what} is rotated by {angle} degrees, only multiples of 90 are handled"
+            )));
+        }
+        let r = match (quarter as i64).rem_euclid(4) {
+            0 => [1, 0, 0, 1],
+            1 => [0, -1, 1, 0],
+            2 => [-1, 0, 0, -1],
+            _ => [0, 1, -1, 0],
+        };
+        // reflection about x comes before the rotation
+        let flip = if s.reflected { -1 } else { 1 };
+        Ok(Place { m: [r[0], r[1] * flip, r[2], r[3] * flip], dx, dy })
+    }
+
+    fn apply(&self, x: i64, y: i64) -> (i64, i64) {
+        (self.m[0] * x + self.m[1] * y + self.dx, self.m[2] * x + self.m[3] * y + self.dy)
+    }
+
+    fn then(&self, inner: &Place) -> Place {
+        let [a, b, c, d] = self.m;
+        let [e, f, g, h] = inner.m;
+        let (dx, dy) = self.apply(inner.dx, inner.dy);
+        Place { m: [a * e + b * g, a * f + b * h, c * e + d * g, c * f + d * h], dx, dy }
+    }
+}
+
+enum Units {
+    Times(i64),
+    Per(i64),
+}
+
+impl Units {
+    fn of(lib: &GdsLibrary) -> Result<Units, CheckError> {
+        let nm = lib.units.db_unit() * 1e9;
+        let whole = |v: f64| v.round() >= 1.0 && (v - v.round()).abs() <= 1e-6 * v.round();
+        if whole(nm) {
+            Ok(Units::Times(nm.round() as i64))
+        } else if nm > 0.0 && whole(1.0 / nm) {
+            Ok(Units::Per((1.0 / nm).round() as i64))
+        } else {
+            Err(CheckError::Unsupported(format!(
+                "database unit of {:e} m does not convert to whole nanometres",
+                lib.units.db_unit()
+            )))
+        }
+    }
+
+    fn nm(&self, v: i64) -> Result<Nm, CheckError> {
+        match *self {
+            Units::Times(k) => Ok(v * k),
+            Units::Per(d) if v % d == 0 => Ok(v / d),
+            Units::Per(d) => Err(CheckError::Unsupported(format!(
+                "coordinate {v} in units of 1/{d} nm is not on a whole nanometre"
+            ))),
+        }
+    }
+}
+
+fn rectangle(points: &[(i64, i64)]) -> Option<(i64, i64, i64, i64)> {
+    let mut p = points.to_vec();
+    if p.len() > 1 && p.first() == p.last() {
+        p.pop();
+    }
+    if p.len() != 4 {
+        return None;
+    }
+    let mut horizontal = [false; 4];
+    for i in 0..4 {
+        let (a, b) = (p[i], p[(i + 1) % 4]);
+        horizontal[i] = match (a.0 == b.0, a.1 == b.1) {
+            (false, true) => true,
+            (true, false) => false,
+            _ => return None,
+        };
+    }
+    (0..4)
+        .all(|i| horizontal[i] != horizontal[(i + 1) % 4])
+        .then_some((p[0].0, p[0].1, p[2].0, p[2].1))
+}
+
+struct Reader<'a> {
+    cells: HashMap<&'a str, &'a GdsStruct>,
+    units: Units,
+    stack: Vec<String>,
+}
+
+impl<'a> Reader<'a> {
+    fn cell(&self, name: &str, parent: &str) -> Result<&'a GdsStruct, CheckError> {
+        self.cells.get(name).copied().ok_or_else(|| {
+            CheckError::Unsupported(format!("cell {parent} places {name}, which is not in the file"))
+        })
+    }
+
+    fn flatten(&mut self, cell: &GdsStruct, place: Place, out: &mut Layout) -> Result<(), CheckError> {
+        if self.stack.contains(&cell.name) {
+            return Err(CheckError::Unsupported(format!("cell {} places itself", cell.name)));
+        }
+        self.stack.push(cell.name.clone());
+        for element in &cell.elems {
+            match element {
+                GdsElement::GdsBoundary(b) => {
+                    let layer = Layer::new(b.layer, b.datatype);
+                    let points: Vec<_> = b.xy.iter().map(|p| place.apply(p.x.into(), p.y.into())).collect();
+                    let Some((xa, ya, xb, yb)) = rectangle(&points) else {
+                        return Err(CheckError::NotRectangle { cell: cell.name.clone(), layer });
+                    };
+                    let u = &self.units;
+                    out.add(layer, Rect::new(u.nm(xa)?, u.nm(ya)?, u.nm(xb)?, u.nm(yb)?));
+                }
+                GdsElement::GdsTextElem(t) => {
+                    let (x, y) = place.apply(t.xy.x.into(), t.xy.y.into());
+                    let layer = Layer::new(t.layer, t.texttype);
+                    out.label(layer, &t.string, self.units.nm(x)?, self.units.nm(y)?);
+                }
+                GdsElement::GdsStructRef(s) => {
+                    let what = format!("instance of {} in {}", s.name, cell.name);
+                    let inner = Place::new(s.strans.as_ref(), s.xy.x.into(), s.xy.y.into(), &what)?;
+                    let child = self.cell(&s.name, &cell.name)?;
+                    self.flatten(child, place.then(&inner), out)?;
+                }
+                GdsElement::GdsArrayRef(a) => {
+                    let what = format!("array of {} in {}", a.name, cell.name);
+                    let (cols, rows) = (i64::from(a.cols), i64::from(a.rows));
+                    let [origin, col_end, row_end] = &a.xy;
+                    let (ox, oy) = (i64::from(origin.x), i64::from(origin.y));
+                    let step = |end: &gds21::GdsPoint, n: i64| {
+                        let (sx, sy) = (i64::from(end.x) - ox, i64::from(end.y) - oy);
+                        (n > 0 && sx % n == 0 && sy % n == 0).then(|| (sx / n, sy / n))
+                    };
+                    let (Some(col), Some(row)) = (step(col_end, cols), step(row_end, rows)) else {
+                        return Err(CheckError::Unsupported(format!("{what} has an uneven pitch")));
+                    };
+                    let child = self.cell(&a.name, &cell.name)?;
+                    for r in 0..rows {
+                        for c in 0..cols {
+                            let (x, y) = (ox + c * col.0 + r * row.0, oy + c * col.1 + r * row.1);
+                            let inner = Place::new(a.strans.as_ref(), x, y, &what)?;
+                            self.flatten(child, place.then(&inner), out)?;
+                        }
+                    }
+                }
+                GdsElement::GdsPath(p) => {
+                    return Err(CheckError::Unsupported(format!(
+                        "path on {}/{} in cell {}, only rectangles are handled",
+                        p.layer, p.datatype, cell.name
+                    )));
+                }
+                GdsElement::GdsBox(_) | GdsElement::GdsNode(_) => {
+                    return Err(CheckError::Unsupported(format!("box or node element in cell {}", cell.name)));
+                }
+            }
+        }
+        self.stack.pop();
+        Ok(())
+    }
+}
+
+pub fn load_gds(path: &Path, top: &str) -> Result<Layout, CheckError> {
+    let bytes = std::fs::read(path).map_err(|e| CheckError::Read(format!("{}: {e}", path.display())))?;
+    // gds21 panics (inside chrono) on an impossible date, so a panic while
+    // parsing is caught and reported like any other parse failure.
+    let lib = match std::panic::catch_unwind(move || GdsLibrary::from_bytes(bytes)) {
+        Ok(Ok(lib)) => lib,
+        Ok(Err(e)) => return Err(CheckError::Gds(format!("{}: {e}", path.display()))),
+        Err(_) => return Err(CheckError::Gds(format!("{}: the parser stopped on an invalid record", path.display()))),
+    };
+    let mut reader = Reader {
+        cells: lib.structs.iter().map(|s| (s.name.as_str(), s)).collect(),
+        units: Units::of(&lib)?,
+        stack: Vec::new(),
+    };
+    let root = *reader.cells.get(top).ok_or_else(|| CheckError::NoTop(top.to_string()))?;
+    let mut layout = Layout::new(top);
+    reader.flatten(root, Place::IDENTITY, &mut layout)?;
+    Ok(layout)
+}
+
+// RING CLOSURE
+
+#[derive(Clone, Debug)]
+pub struct RingReport {
+    pub nfet: usize,
+    pub pfet: usize,
+    pub rings: Vec<(&'static str, usize)>,
+}
+
+impl fmt::Display for RingReport {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(f, "{} nfet and {} pfet diffusions", self.nfet, self.pfet)?;
+        for (ring, enclosed) in &self.rings {
+            write!(f, ", {ring} ring closed around {enclosed}")?;
+        }
+        Ok(())
+    }
+}
+
+fn is_n(layout: &Layout, rect: &Rect, what: &'static str) -> Result<bool, CheckError> {
+    let n = layout.on(NSDM).any(|i| i.overlaps(rect));
+    let p = layout.on(PSDM).any(|i| i.overlaps(rect));
+    if n == p {
+        return Err(CheckError::Implant { what, rect: *rect });
+    }
+    Ok(n)
+}
+
+/// First diffusion from which the outside can be reached between the walls.
+fn first_open(walls: &[Rect], inside: &[Rect]) -> Option<Rect> {
+    let frame = walls.iter().chain(inside).fold(inside[0], |a, b| a.union(b)).grow(GRID);
+    let mut xs: Vec<Nm> = walls.iter().chain(inside).chain([&frame]).flat_map(|r| [r.x0, r.x1]).collect();
+    let mut ys: Vec<Nm> = walls.iter().chain(inside).chain([&frame]).flat_map(|r| [r.y0, r.y1]).collect();
+    xs.sort_unstable();
+    xs.dedup();
+    ys.sort_unstable();
+    ys.dedup();
+    let (nx, ny) = (xs.len() - 1, ys.len() - 1);
+    let column = |x: Nm| xs.binary_search(&x).unwrap();
+    let line = |y: Nm| ys.binary_search(&y).unwrap();
+
+    const FREE: u8 = 0;
+    const WALL: u8 = 1;
+    const OUT: u8 = 2;
+    let mut cells = vec![FREE; nx * ny];
+    for w in walls {
+        for j in line(w.y0)..line(w.y1) {
+            cells[j * nx + column(w.x0)..j * nx + column(w.x1)].fill(WALL);
+        }
+    }
+
+    // The fill also steps diagonally, so two tap rectangles that meet only at a
+    // corner leave the ring open.
+    cells[0] = OUT;
+    let mut stack = vec![(0usize, 0usize)];
+    while let Some((i, j)) = stack.pop() {
+        for (di, dj) in [(-1, -1), (-1, 0), (-1, 1), (0, -1), (0, 1), (1, -1), (1, 0), (1, 1)] {
+            let (a, b) = (i as isize + di, j as isize + dj);
+            if a < 0 || b < 0 || a >= nx as isize || b >= ny as isize {
+                continue;
+            }
+            let k = b as usize * nx + a as usize;
+            if cells[k] == FREE {
+                cells[k] = OUT;
+                stack.push((a as usize, b as usize));
+            }
+        }
+    }
+
+    inside.iter().copied().find(|d| {
+        (line(d.y0)..line(d.y1)).any(|j| (column(d.x0)..column(d.x1)).any(|i| cells[j * nx + i] == OUT))
+    })
+}
+
+pub fn ring_closure(layout: &Layout) -> Result<RingReport, CheckError> {
+    let diffusion: Vec<Rect> = layout.on(DIFF).copied().collect();
+    if diffusion.is_empty() {
+        return Err(CheckError::NoDiffusion);
+    }
+
+    let (mut ntap, mut ptap) = (Vec::new(), Vec::new());
+    for tap in layout.on(TAP) {
+        if is_n(layout, tap, "tap")? { ntap.push(*tap) } else { ptap.push(*tap) }
+    }
+    let (mut nfet, mut pfet, mut deep) = (Vec::new(), Vec::new(), Vec::new());
+    for d in &diffusion {
+        if is_n(layout, d, "diffusion")? { nfet.push(*d) } else { pfet.push(*d) }
+        if layout.on(DNWELL).any(|w| w.overlaps(d)) {
+            deep.push(*d);
+        }
+    }
+
+    let mut rings = Vec::new();
+    for (ring, walls, inside) in [("p-tap", &ptap, &nfet), ("n-tap", &ntap, &pfet), ("deep n-well n-tap", &ntap, &deep)] {
+        if inside.is_empty() {
+            continue;
+        }
+        if walls.is_empty() {
+            return Err(CheckError::NoRing(ring));
+        }
+        if let Some(diffusion) = first_open(walls, inside) {
+            return Err(CheckError::RingOpen { ring, diffusion });
+        }
+        rings.push((ring, inside.len()));
+    }
+    Ok(RingReport { nfet: nfet.len(), pfet: pfet.len(), rings })
+}
+
+// CONNECTIVITY
+
+const CONDUCTORS: [Layer; 6] = [POLY, LI, MET1, MET2, MET3, MET4];
+const CUTS: [(Layer, usize); 5] = [(LICON, 0), (MCON, 1), (VIA1, 2), (VIA2, 3), (VIA3, 4)];
+const LABELS: [(Layer, usize); 7] = [
+    (LI_LABEL, 1),
+    (MET1_LABEL, 2),
+    (MET1_PIN, 2),
+    (MET2_LABEL, 3),
+    (MET2_PIN, 3),
+    (MET3_LABEL, 4),
+    (MET3_PIN, 4),
+];
+
+fn find(parent: &mut [usize], mut i: usize) -> usize {
+    while parent[i] != i {
+        parent[i] = parent[parent[i]];
+        i = parent[i];
+    }
+    i
+}
+
+fn join(parent: &mut [usize], a: usize, b: usize) {
+    let (a, b) = (find(parent, a), find(parent, b));
+    parent[a] = b;
+}
+
+/// Joins touching rectangles of one layer, sorted by x0 for the sweep.
+fn join_touching(rects: &[Rect], parent: &mut [usize], base: usize) {
+    for i in 0..rects.len() {
+        for j in i + 1..rects.len() {
+            if rects[j].x0 > rects[i].x1 {
+                break;
+            }
+            if rects[i].touches(&rects[j]) {
+                join(parent, base + i, base + j);
+            }
+        }
+    }
+}
+
+struct Nets {
+    rects: Vec<Vec<Rect>>,
+    base: Vec<usize>,
+    parent: Vec<usize>,
+    names: HashMap<usize, Vec<String>>,
+}
+
+impl Nets {
+    fn trace(layout: &Layout) -> Nets {
+        let rects: Vec<Vec<Rect>> = CONDUCTORS
+            .iter()
+            .map(|&layer| {
+                let mut list: Vec<Rect> = layout.on(layer).copied().collect();
+                list.sort_by_key(|r| (r.x0, r.y0));
+                list
+            })
+            .collect();
+        let base: Vec<usize> = rects.iter().scan(0, |sum, list| Some(std::mem::replace(sum, *sum + list.len()))).collect();
+        let mut parent: Vec<usize> = (0..rects.iter().map(Vec::len).sum()).collect();
+        for (level, list) in rects.iter().enumerate() {
+            join_touching(list, &mut parent, base[level]);
+        }
+
+        // cuts join what they overlap on both sides
+        let overlapping = |level: usize, cut: &Rect| -> Vec<usize> {
+            let list = &rects[level];
+            let end = list.partition_point(|r| r.x0 < cut.x1);
+            (0..end).filter(|&i| list[i].overlaps(cut)).map(|i| base[level] + i).collect()
+        };
+        for (layer, below) in CUTS {
+            for cut in layout.on(layer) {
+                let lower = overlapping(below, cut);
+                let upper = overlapping(below + 1, cut);
+                if lower.is_empty() || upper.is_empty() {
+                    continue;
+                }
+                for &k in lower.iter().chain(&upper) {
+                    join(&mut parent, lower[0], k);
+                }
+            }
+        }
+
+        let mut names: HashMap<usize, Vec<String>> = HashMap::new();
+        for label in &layout.labels {
+            let Some(&(_, level)) = LABELS.iter().find(|(layer, _)| *layer == label.layer) else { continue };
+            for (i, r) in rects[level].iter().enumerate() {
+                if r.contains_point(label.x, label.y) {
+                    let list = names.entry(find(&mut parent, base[level] + i)).or_default();
+                    if !list.contains(&label.text) {
+                        list.push(label.text.clone());
+                    }
+                }
+            }
+        }
+        Nets { rects, base, parent, names }
+    }
+
+    fn names(&mut self, level: usize, index: usize) -> Vec<String> {
+        let root = find(&mut self.parent, self.base[level] + index);
+        let mut list = self.names.get(&root).cloned().unwrap_or_default();
+        list.sort();
+        list
+    }
+}
+
+// COMMON CENTROID
+
+pub struct MatchedGroup {
+    pub name: String,
+    pub members: Vec<(char, String)>,
+    pub dummy_net: String,
+}
+
+#[derive(Clone, Debug)]
+pub struct CentroidReport {
+    pub group: String,
+    pub rows: Vec<String>,
+    pub centroids: Vec<(char, f64, f64)>,
+}
+
+impl fmt::Display for CentroidReport {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(f, "{}: rows {}, centroids", self.group, self.rows.join(" "))?;
+        for (symbol, x, y) in &self.centroids {
+            write!(f, " {symbol} ({x:.1}, {y:.1})")?;
+        }
+        write!(f, " nm")
+    }
+}
+
+#[derive(Clone, Copy, Debug, Default)]
+struct Sum {
+    area: i128,
+    moment_x: i128, // doubled, as area times (x0 + x1)
+    moment_y: i128,
+}
+
+impl Sum {
+    fn of(r: &Rect) -> Sum {
+        let (x2, y2) = r.center2();
+        Sum { area: r.area(), moment_x: r.area() * x2 as i128, moment_y: r.area() * y2 as i128 }
+    }
+
+    fn add(&mut self, other: &Sum) {
+        self.area += other.area;
+        self.moment_x += other.moment_x;
+        self.moment_y += other.moment_y;
+    }
+
+    fn at(&self) -> (f64, f64) {
+        let twice = 2.0 * self.area as f64;
+        (self.moment_x as f64 / twice, self.moment_y as f64 / twice)
+    }
+}
+
+fn compare(group: &MatchedGroup, sums: &[Sum], scope: &str) -> Result<(), CheckError> {
+    for ((_, net), sum) in group.members.iter().zip(sums) {
+        if sum.area == 0 {
+            return Err(CheckError::NoMember { net: net.clone(), scope: scope.to_string() });
+        }
+    }
+    let first = sums[0];
+    let equal = sums.iter().all(|s| {
+        s.moment_x * first.area == first.moment_x * s.area && s.moment_y * first.area == first.moment_y * s.area
+    });
+    if equal {
+        return Ok(());
+    }
+    let centroids = group.members.iter().zip(sums).map(|((symbol, _), s)| (*symbol, s.at().0, s.at().1)).collect();
+    Err(CheckError::NotCentroid { scope: scope.to_string(), centroids })
+}
+
+#[derive(Clone, Debug)]
+struct Channel {
+    poly: usize,
+    rect: Rect,
+    sum: Sum,
+    nets: Vec<String>,
+}
+
+/// Connected pieces of diffusion, as one root index per rectangle.
+fn pieces(diffusion: &[Rect]) -> Vec<usize> {
+    let mut parent: Vec<usize> = (0..diffusion.len()).collect();
+    for i in 0..diffusion.len() {
+        for j in i + 1..diffusion.len() {
+            if diffusion[i].touches(&diffusion[j]) {
+                join(&mut parent, i, j);
+            }
+        }
+    }
+    (0..diffusion.len()).map(|i| find(&mut parent, i)).collect()
+}
+
+pub fn centroid(layout: &Layout, group: &MatchedGroup) -> Result<CentroidReport, CheckError> {
+    let mut nets = Nets::trace(layout);
+    let diffusion: Vec<Rect> = layout.on(DIFF).copied().collect();
+    let piece = pieces(&diffusion);
+
+    // channels by row
+    let mut rows: BTreeMap<usize, Vec<Channel>> = BTreeMap::new();
+    for poly in 0..nets.rects[0].len() {
+        let gate = nets.rects[0][poly];
+        for (d, diff) in diffusion.iter().enumerate() {
+            let Some(c) = gate.intersection(diff) else { continue };
+            let row = rows.entry(piece[d]).or_default();
+            match row.iter_mut().find(|ch| ch.poly == poly) {
+                Some(same) => {
+                    same.rect = same.rect.union(&c);
+                    same.sum.add(&Sum::of(&c));
+                }
+                None => row.push(Channel { poly, rect: c, sum: Sum::of(&c), nets: nets.names(0, poly) }),
+            }
+        }
+    }
+
+    let member = |net: &str| group.members.iter().position(|(_, name)| name == net);
+    let mut rows: Vec<Vec<Channel>> = rows
+        .into_values()
+        .filter(|row| row.iter().any(|c| c.nets.iter().any(|n| member(n).is_some())))
+        .collect();
+    for row in &mut rows {
+        row.sort_by_key(|c| (c.rect.x0, c.rect.y0));
+    }
+    rows.sort_by_key(|row| {
+        let at = row.iter().fold(row[0].rect, |a, c| a.union(&c.rect));
+        (std::cmp::Reverse(at.y1), at.x0)
+    });
+
+    let mut total = vec![Sum::default(); group.members.len()];
+    let mut patterns = Vec::new();
+    for row in &rows {
+        let at = row.iter().fold(row[0].rect, |a, c| a.union(&c.rect));
+        let mut pattern = String::new();
+        let mut sums = vec![Sum::default(); group.members.len()];
+        for (i, c) in row.iter().enumerate() {
+            if let Some(other) = row[..i].iter().find(|o| o.rect.overlaps(&c.rect)) {
+                return Err(CheckError::DoubleGate { channel: other.rect.intersection(&c.rect).unwrap() });
+            }
+            let net = match c.nets.as_slice() {
+                [] => return Err(CheckError::NoLabel { channel: c.rect }),
+                [net] => net,
+                _ => return Err(CheckError::NetConflict { channel: c.rect, nets: c.nets.clone() }),
+            };
+            if *net == group.dummy_net {
+                pattern.push('D');
+            } else if let Some(m) = member(net) {
+                pattern.push(group.members[m].0);
+                sums[m].add(&c.sum);
+            } else {
+                return Err(CheckError::ForeignNet { channel: c.rect, net: net.clone() });
+            }
+        }
+        if !pattern.starts_with('D') || !pattern.ends_with('D') {
+            return Err(CheckError::Dummy { row: pattern, at });
+        }
+        compare(group, &sums, &format!("row {pattern} at {}", show(&at)))?;
+        for (t, s) in total.iter_mut().zip(&sums) {
+            t.add(s);
+        }
+        patterns.push(pattern);
+    }
+    compare(group, &total, &format!("all rows of {}", group.name))?;
+
+    let centroids = group.members.iter().zip(&total).map(|((symbol, _), s)| (*symbol, s.at().0, s.at().1)).collect();
+    Ok(CentroidReport { group: group.name.clone(), rows: patterns, centroids })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use gds21::{GdsBoundary, GdsPoint, GdsStructRef, GdsTextElem};
+
+    // TEST GEOMETRY
+
+    const PITCH: Nm = 1000;
+    const GATE: Nm = 500;
+    const WIDTH: Nm = 2000;
+    const ROW_STEP: Nm = 8000;
+
+    fn net(symbol: char) -> Option<(&'static str, Nm)> {
+        match symbol {
+            'D' => Some(("VSS", 0)),
+            'A' => Some(("INP", 1)),
+            'B' => Some(("INN", 2)),
+            'C' => Some(("VDD", 3)),
+            _ => None,
+        }
+    }
+
+    /// One nfet row, gates strapped on met2 by net; 'X' leaves a gate unconnected.
+    fn row(layout: &mut Layout, pattern: &str, x: Nm, y: Nm, shift: (usize, Nm)) {
+        let length = pattern.len() as Nm * PITCH + 500;
+        let diff = Rect::new(x, y, x + length, y + WIDTH);
+        layout.add(DIFF, diff);
+        layout.add(NSDM, diff.grow(125));
+        let pad = y + WIDTH + 200;
+        let strap = |slot: Nm| y + WIDTH + 1000 + slot * 1000;
+        for (i, symbol) in pattern.chars().enumerate() {
+            let gx = x + 500 + i as Nm * PITCH + if i == shift.0 { shift.1 } else { 0 };
+            let cut = Rect::new(gx + 165, pad + 165, gx + 335, pad + 335);
+            layout.add(POLY, Rect::new(gx, y - 200, gx + GATE, pad + 500));
+            layout.add(LICON, cut);
+            layout.add(LI, Rect::new(gx, pad, gx + GATE, pad + 500));
+            layout.add(MCON, cut);
+            match net(symbol) {
+                Some((_, slot)) => {
+                    layout.add(MET1, Rect::new(gx, pad, gx + GATE, strap(slot) + 500));
+                    layout.add(VIA1, Rect::new(gx + 165, strap(slot) + 165, gx + 335, strap(slot) + 335));
+                }
+                None => layout.add(MET1, Rect::new(gx, pad, gx + GATE, pad + 500)),
+            }
+        }
+        let mut slots: Vec<(&str, Nm)> = pattern.chars().filter_map(net).collect();
+        slots.sort();
+        slots.dedup();
+        for (name, slot) in slots {
+            layout.add(MET2, Rect::new(x, strap(slot), x + length, strap(slot) + 500));
+            layout.label(MET2_LABEL, name, x + 100, strap(slot) + 250);
+        }
+    }
+
+    /// Rows from the top down.
+    fn rows(patterns: &[&str]) -> Layout {
+        let mut layout = Layout::new("nq_test");
+        for (k, pattern) in patterns.iter().enumerate() {
+            row(&mut layout, pattern, 0, -(k as Nm) * ROW_STEP, (0, 0));
+        }
+        layout
+    }
+
+    #[derive(Clone, Copy)]
+    enum Style {
+        Gap(Nm),
+        Corner,
+    }
+    const CLOSED: Style = Style::Gap(0);
+
+    /// Tap ring of width 500 around `inner`, with a gap in its right side or a
+    /// top-right corner where two sides meet only at a point.
+    fn ring(layout: &mut Layout, implant: Layer, inner: Rect, style: Style) {
+        let o = inner.grow(500);
+        let mut sides = vec![Rect::new(o.x0, o.y0, o.x1, inner.y0), Rect::new(o.x0, inner.y0, inner.x0, inner.y1)];
+        match style {
+            Style::Gap(gap) => {
+                let mid = inner.y0 + 1000;
+                sides.push(Rect::new(o.x0, inner.y1, o.x1, o.y1));
+                sides.push(Rect::new(inner.x1, inner.y0, o.x1, mid));
+                sides.push(Rect::new(inner.x1, mid + gap, o.x1, inner.y1));
+            }
+            Style::Corner => {
+                sides.push(Rect::new(o.x0, inner.y1, inner.x1, o.y1));
+                sides.push(Rect::new(inner.x1, inner.y0, o.x1, inner.y1));
+            }
+        }
+        for side in sides {
+            layout.add(TAP, side);
+            layout.add(implant, side);
+        }
+    }
+
+    /// The quad in a p-tap ring inside a deep n-well with its n-tap ring.
+    fn quad(ptap: Style, ntap: Style) -> Layout {
+        let mut layout = rows(&["DABBAD", "DBAABD"]);
+        let core = layout.bbox().unwrap();
+        ring(&mut layout, PSDM, core.grow(1000), ptap);
+        layout.add(DNWELL, core.grow(3000));
+        ring(&mut layout, NSDM, core.grow(2750), ntap);
+        layout
+    }
+
+    fn group() -> MatchedGroup {
+        MatchedGroup {
+            name: "quad".into(),
+            members: vec![('A', "INP".into()), ('B', "INN".into())],
+            dummy_net: "VSS".into(),
+        }
+    }
+
+    fn shifted(dx: Nm) -> Layout {
+        let mut layout = Layout::new("nq_test");
+        row(&mut layout, "DABBAD", 0, 0, (1, dx));
+        row(&mut layout, "DBAABD", 0, -ROW_STEP, (0, 0));
+        layout
+    }
+
+    // GDS FILES
+
+    fn temp(name: &str) -> std::path::PathBuf {
+        std::env::temp_dir().join(format!("nqgen_check_{}_{name}.gds", std::process::id()))
+    }
+
+    fn boundary(layer: Layer, points: &[(i32, i32)]) -> GdsElement {
+        GdsBoundary { layer: layer.layer, datatype: layer.datatype, xy: GdsPoint::vec(points), ..Default::default() }
+            .into()
+    }
+
+    fn cell(layout: &Layout) -> GdsStruct {
+        let mut cell = GdsStruct::new(layout.name.clone());
+        for s in &layout.shapes {
+            let r = s.rect;
+            let (x0, y0, x1, y1) = (r.x0 as i32, r.y0 as i32, r.x1 as i32, r.y1 as i32);
+            cell.elems.push(boundary(s.layer, &[(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]));
+        }
+        for l in &layout.labels {
+            let text = GdsTextElem {
+                string: l.text.clone(),
+                layer: l.layer.layer,
+                texttype: l.layer.datatype,
+                xy: GdsPoint::new(l.x as i32, l.y as i32),
+                ..Default::default()
+            };
+            cell.elems.push(text.into());
+        }
+        cell
+    }
+
+    fn save(cells: Vec<GdsStruct>, name: &str) -> std::path::PathBuf {
+        let mut lib = GdsLibrary::new("nq");
+        lib.structs = cells;
+        let path = temp(name);
+        lib.save(&path).unwrap();
+        path
+    }
+
+    fn sorted(layout: &Layout) -> Vec<(Layer, Nm, Nm, Nm, Nm)> {
+        let mut list: Vec<_> = layout.shapes.iter().map(|s| (s.layer, s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1)).collect();
+        list.sort();
+        list
+    }
+
+    // PASSING CASE
+
+    #[test]
+    fn quad_passes_both_checks() {
+        let layout = quad(CLOSED, CLOSED);
+        let rings = ring_closure(&layout).unwrap();
+        assert_eq!((rings.nfet, rings.pfet), (2, 0));
+        assert_eq!(rings.rings, vec![("p-tap", 2), ("deep n-well n-tap", 2)]);
+        let report = centroid(&layout, &group()).unwrap();
+        assert_eq!(report.rows, vec!["DABBAD", "DBAABD"]);
+        assert_eq!(report.centroids[0].1, report.centroids[1].1);
+        assert_eq!(report.centroids[0].2, report.centroids[1].2);
+    }
+
+    #[test]
+    fn gds_round_trip_keeps_the_quad() {
+        let layout = quad(CLOSED, CLOSED);
+        let path = save(vec![cell(&layout)], "round_trip");
+        let read = load_gds(&path, "nq_test").unwrap();
+        std::fs::remove_file(&path).unwrap();
+        assert_eq!(sorted(&read), sorted(&layout));
+        assert_eq!(read.labels, layout.labels);
+        ring_closure(&read).unwrap();
+        centroid(&read, &group()).unwrap();
+    }
+
+    #[test]
+    fn references_are_flattened() {
+        let mut unit = Layout::new("unit");
+        unit.add(DIFF, Rect::new(0, 0, 100, 200));
+        let place = |x, y, angle: f64, reflected| GdsStructRef {
+            name: "unit".into(),
+            xy: GdsPoint::new(x, y),
+            strans: Some(GdsStrans { reflected, angle: Some(angle), ..Default::default() }),
+            ..Default::default()
+        };
+        let mut top = GdsStruct::new("top");
+        top.elems.push(place(1000, 0, 90.0, false).into());
+        top.elems.push(place(0, 1000, 90.0, true).into());
+        let array = gds21::GdsArrayRef {
+            name: "unit".into(),
+            xy: [GdsPoint::new(0, 5000), GdsPoint::new(900, 5000), GdsPoint::new(0, 6000)],
+            cols: 3,
+            rows: 1,
+            ..Default::default()
+        };
+        top.elems.push(array.into());
+        let path = save(vec![cell(&unit), top], "references");
+        let read = load_gds(&path, "top").unwrap();
+        std::fs::remove_file(&path).unwrap();
+        let mut expected = Layout::new("top");
+        expected.add(DIFF, Rect::new(800, 0, 1000, 100));
+        expected.add(DIFF, Rect::new(0, 1000, 200, 1100));
+        for x in [0, 300, 600] {
+            expected.add(DIFF, Rect::new(x, 5000, x + 100, 5200));
+        }
+        assert_eq!(sorted(&read), sorted(&expected));
+    }
+
+    // RING FAILURES
+
+    #[test]
+    fn no_ring_fails() {
+        assert_eq!(ring_closure(&rows(&["DABBAD"])).unwrap_err(), CheckError::NoRing("p-tap"));
+    }
+
+    #[test]
+    fn no_diffusion_fails() {
+        let mut layout = Layout::new("empty");
+        ring(&mut layout, PSDM, Rect::new(0, 0, 5000, 5000), CLOSED);
+        assert_eq!(ring_closure(&layout).unwrap_err(), CheckError::NoDiffusion);
+    }
+
+    #[test]
+    fn one_step_gap_fails() {
+        let err = ring_closure(&quad(Style::Gap(GRID), CLOSED)).unwrap_err();
+        assert!(matches!(err, CheckError::RingOpen { ring: "p-tap", .. }), "{err}");
+        ring_closure(&quad(Style::Gap(0), CLOSED)).unwrap();
+    }
+
+    #[test]
+    fn device_outside_the_loop_fails() {
+        let mut layout = quad(CLOSED, CLOSED);
+        let core = rows(&["DABBAD", "DBAABD"]).bbox().unwrap();
+        let stray = Rect::new(core.x1 + 1800, core.y0, core.x1 + 2300, core.y0 + 1000);
+        layout.add(DIFF, stray);
+        layout.add(NSDM, stray.grow(125));
+        assert_eq!(ring_closure(&layout).unwrap_err(), CheckError::RingOpen { ring: "p-tap", diffusion: stray });
+    }
+
+    #[test]
+    fn open_deep_nwell_ring_fails() {
+        let err = ring_closure(&quad(CLOSED, Style::Gap(GRID))).unwrap_err();
+        assert!(matches!(err, CheckError::RingOpen { ring: "deep n-well n-tap", .. }), "{err}");
+    }
+
+    #[test]
+    fn corner_contact_fails() {
+        let err = ring_closure(&quad(Style::Corner, CLOSED)).unwrap_err();
+        assert!(matches!(err, CheckError::RingOpen { ring: "p-tap", .. }), "{err}");
+    }
+
+    // CENTROID FAILURES
+
+    #[test]
+    fn split_pattern_fails() {
+        let err = centroid(&rows(&["DAABBD", "DBBAAD"]), &group()).unwrap_err();
+        assert!(matches!(&err, CheckError::NotCentroid { scope, .. } if scope.starts_with("row DAABBD")), "{err}");
+    }
+
+    #[test]
+    fn missing_dummy_fails() {
+        for pattern in ["ABBAD", "DABBA"] {
+            let err = centroid(&rows(&[pattern, "DBAABD"]), &group()).unwrap_err();
+            assert!(matches!(&err, CheckError::Dummy { row, .. } if row == pattern), "{err}");
+        }
+    }
+
+    #[test]
+    fn one_step_offset_fails_both_ways() {
+        for (dx, a_left) in [(-GRID, true), (GRID, false)] {
+            let err = centroid(&shifted(dx), &group()).unwrap_err();
+            let CheckError::NotCentroid { scope, centroids } = &err else { panic!("{err}") };
+            assert!(scope.starts_with("row DABBAD"), "{err}");
+            assert_eq!(centroids[0].1 < centroids[1].1, a_left, "{err}");
+        }
+        centroid(&shifted(0), &group()).unwrap();
+    }
+
+    #[test]
+    fn unbalanced_rows_fail() {
+        let err = centroid(&rows(&["DABBAD", "DABAD"]), &group()).unwrap_err();
+        assert!(matches!(&err, CheckError::NotCentroid { scope, .. } if scope.starts_with("all rows")), "{err}");
+    }
+
+    #[test]
+    fn unlabelled_gate_fails() {
+        let err = centroid(&rows(&["DABXAD"]), &group()).unwrap_err();
+        assert!(matches!(err, CheckError::NoLabel { .. }), "{err}");
+    }
+
+    #[test]
+    fn foreign_gate_net_fails() {
+        let err = centroid(&rows(&["DABCAD"]), &group()).unwrap_err();
+        assert!(matches!(&err, CheckError::ForeignNet { net, .. } if net == "VDD"), "{err}");
+    }
+
+    // LOAD FAILURES
+
+    #[test]
+    fn missing_file_fails() {
+        let err = load_gds(&temp("absent"), "nq_test").unwrap_err();
+        assert!(matches!(err, CheckError::Read(_)), "{err}");
+    }
+
+    #[test]
+    fn garbled_file_fails() {
+        let path = temp("garbled");
+        std::fs::write(&path, b"\x00\x06\x00\x02garbage\x13\x37").unwrap();
+        let err = load_gds(&path, "nq_test").unwrap_err();
+        assert!(matches!(err, CheckError::Gds(_)), "{err}");
+
+        // month 13 in the library's date record
+        let source = save(vec![cell(&rows(&["DABBAD"]))], "dated");
+        let mut bytes = std::fs::read(&source).unwrap();
+        bytes[12..14].copy_from_slice(&13i16.to_be_bytes());
+        std::fs::write(&path, &bytes).unwrap();
+        let err = load_gds(&path, "nq_test").unwrap_err();
+        std::fs::remove_file(&path).unwrap();
+        std::fs::remove_file(&source).unwrap();
+        assert!(matches!(err, CheckError::Gds(_)), "{err}");
+    }
+
+    #[test]
+    fn missing_top_fails() {
+        let path = save(vec![cell(&rows(&["DABBAD"]))], "top");
+        let err = load_gds(&path, "nq_quad").unwrap_err();
+        std::fs::remove_file(&path).unwrap();
+        assert_eq!(err, CheckError::NoTop("nq_quad".into()));
+    }
+
+    #[test]
+    fn non_rectangle_fails() {
+        let mut top = GdsStruct::new("top");
+        top.elems.push(boundary(MET1, &[(0, 0), (200, 0), (200, 100), (100, 100), (100, 200), (0, 200), (0, 0)]));
+        let path = save(vec![top], "polygon");
+        let err = load_gds(&path, "top").unwrap_err();
+        std::fs::remove_file(&path).unwrap();
+        assert_eq!(err, CheckError::NotRectangle { cell: "top".into(), layer: MET1 });
+    }
+
+    #[test]
+    fn path_fails() {
+        let mut top = GdsStruct::new("top");
+        let path = gds21::GdsPath { layer: 68, datatype: 20, xy: GdsPoint::vec(&[(0, 0), (1000, 0)]), ..Default::default() };
+        top.elems.push(path.into());
+        let file = save(vec![top], "path");
+        let err = load_gds(&file, "top").unwrap_err();
+        std::fs::remove_file(&file).unwrap();
+        assert!(matches!(&err, CheckError::Unsupported(m) if m.starts_with("path on 68/20")), "{err}");
+    }
+}
