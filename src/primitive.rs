@@ -1,0 +1,171 @@
+// Multi-finger 5 V transistor rows, tap rings and the deep n-well.
+
+use crate::geom::{Layout, Nm, Rect};
+use crate::route::cuts;
+use crate::tech::*;
+
+// Row geometry. A source or drain column holds a 0.32 um met1 strip that
+// takes a via1 with its enclosure, hence the column width.
+pub const SD: Nm = 620;
+pub const PC_GAP: Nm = 250; // poly contact to diffusion, licon.14 and licon.9
+pub const HEAD: Nm = PC_GAP + LICON_1_SIZE + LICON_8A_POLY_ENC_DIR;
+pub const ENDCAP: Nm = 200; // poly.8 with margin
+const CUT_MARGIN: Nm = 100;
+const LI_STRIP: Nm = 290;
+const M1_STRIP: Nm = 320;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Side {
+    Top,
+    Bottom,
+}
+
+/// One gate finger: where its poly is contacted, and the column that a
+/// dummy's gate is tied to through li.
+#[derive(Clone, Copy, Debug)]
+pub struct Gate {
+    pub side: Side,
+    pub tie: Option<usize>,
+}
+
+pub struct Row {
+    pub layout: Layout,
+    pub diff: Rect,
+    pub columns: Vec<Nm>,
+    pub column_metal: Vec<Rect>,
+    pub heads: Vec<Option<Rect>>,
+}
+
+/// Fingers of width `w` and length `l` on one diffusion strip, with a contact
+/// column between every two gates. The strip's lower left corner is at 0, 0.
+/// Implants, wells and the thick-oxide marker are drawn by the caller.
+pub fn mos_row(w: Nm, l: Nm, gates: &[Gate]) -> Row {
+    let mut layout = Layout::new("row");
+    let n = gates.len() as Nm;
+    let diff = Rect::new(0, 0, (n + 1) * SD + n * l, w);
+    layout.add(DIFF, diff);
+
+    // SOURCE AND DRAIN COLUMNS
+    let columns: Vec<Nm> = (0..=n).map(|j| j * (l + SD) + SD / 2).collect();
+    let mut strips = Vec::new();
+    let mut column_metal = Vec::new();
+    for &cx in &columns {
+        let area = Rect::new(cx - LICON_1_SIZE / 2, CUT_MARGIN, cx + LICON_1_SIZE / 2, w - CUT_MARGIN);
+        let contacts = cuts(&mut layout, LICON, area, LICON_1_SIZE, LICON_2_SPACE).expect("finger too narrow for a contact");
+        let li = Rect::new(cx - LI_STRIP / 2, contacts.y0 - LI_5_LICON_ENC, cx + LI_STRIP / 2, contacts.y1 + LI_5_LICON_ENC);
+        let area = Rect::new(cx - CT_1_SIZE / 2, li.y0, cx + CT_1_SIZE / 2, li.y1);
+        let mcons = cuts(&mut layout, MCON, area, CT_1_SIZE, CT_2_SPACE).expect("finger too narrow for an mcon");
+        let m1 = Rect::new(cx - M1_STRIP / 2, mcons.y0 - M1_5_MCON_ENC_DIR, cx + M1_STRIP / 2, mcons.y1 + M1_5_MCON_ENC_DIR);
+        layout.add(MET1, m1);
+        strips.push(li);
+        column_metal.push(m1);
+    }
+
+    // GATES
+    let mut heads = Vec::new();
+    for (i, gate) in gates.iter().enumerate() {
+        let x0 = SD + i as Nm * (l + SD);
+        let x1 = x0 + l;
+        let (y0, y1, cut_y0) = match gate.side {
+            Side::Top => (-ENDCAP, w + HEAD, w + PC_GAP),
+            Side::Bottom => (-HEAD, w + ENDCAP, -PC_GAP - LICON_1_SIZE),
+        };
+        layout.add(POLY, Rect::new(x0, y0, x1, y1));
+        let area = Rect::new(x0 + CUT_MARGIN, cut_y0, x1 - CUT_MARGIN, cut_y0 + LICON_1_SIZE);
+        let contacts = cuts(&mut layout, LICON, area, LICON_1_SIZE, LICON_2_SPACE).expect("gate too short for a contact");
+        layout.add(NPC, contacts.grow(NPC_LICON_ENC));
+        let mut pad = contacts.grow(LI_5_LICON_ENC);
+        match gate.tie {
+            Some(column) => {
+                let strip = &mut strips[column];
+                pad = pad.union(&Rect::new(strip.x0, pad.y0, strip.x1, pad.y1));
+                *strip = strip.union(&pad);
+                heads.push(None);
+            }
+            None => {
+                let inside_pad = Rect::new(pad.x0, area.y0, pad.x1, area.y1);
+                heads.push(cuts(&mut layout, MCON, inside_pad, CT_1_SIZE, CT_2_SPACE));
+            }
+        }
+        layout.add(LI, pad);
+    }
+    for strip in strips {
+        layout.add(LI, strip);
+    }
+    Row { layout, diff, columns, column_metal, heads }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Tap {
+    P,
+    N,
+}
+
+pub struct Ring {
+    pub inner: Rect,
+    pub outer: Rect,
+    /// Bottom, top, left and right met1 sides.
+    pub metal: [Rect; 4],
+}
+
+pub const RING_WIDTH: Nm = 450; // licon.7 on both sides of a 0.17 um contact, with margin
+
+/// Closed tap ring around `inner`, contacted all round up to met1.
+pub fn tap_ring(layout: &mut Layout, inner: Rect, tap: Tap) -> Ring {
+    let w = RING_WIDTH;
+    let outer = inner.grow(w);
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ];
+    let implant = match tap {
+        Tap::P => PSDM,
+        Tap::N => NSDM,
+    };
+    let inset = (w - LICON_1_SIZE) / 2;
+    for (k, side) in sides.iter().enumerate() {
+        layout.add(TAP, *side);
+        layout.add(implant, side.grow(NSDM_PSDM_DIFF_ENC));
+        layout.add(LI, *side);
+        layout.add(MET1, *side);
+        let area = if k < 2 {
+            Rect::new(side.x0 + inset, side.y0 + inset, side.x1 - inset, side.y1 - inset)
+        } else {
+            Rect::new(side.x0 + inset, side.y0 + CUT_MARGIN, side.x1 - inset, side.y1 - CUT_MARGIN)
+        };
+        cuts(layout, LICON, area, LICON_1_SIZE, LICON_2_SPACE);
+        cuts(layout, MCON, area, CT_1_SIZE, CT_2_SPACE);
+    }
+    Ring { inner, outer, metal: sides }
+}
+
+pub struct DeepNwell {
+    pub dnwell: Rect,
+    pub nwell_outer: Rect,
+    pub ring: Ring,
+}
+
+pub const PTAP_TO_NWELL: Nm = 600; // diff/tap.11, and diff/tap.20 with the n-tap below
+pub const NWELL_INSIDE: Nm = 1500; // nwell.6
+pub const NWELL_OUTSIDE: Nm = 500; // nwell.5a
+
+/// Deep n-well under `enclosed`, with its n-well ring and n-tap ring.
+pub fn deep_nwell(layout: &mut Layout, enclosed: Rect) -> DeepNwell {
+    let hole = enclosed.grow(PTAP_TO_NWELL);
+    let dnwell = hole.grow(NWELL_INSIDE);
+    let nwell_outer = dnwell.grow(NWELL_OUTSIDE);
+    layout.add(DNWELL, dnwell);
+    for side in [
+        Rect::new(nwell_outer.x0, nwell_outer.y0, nwell_outer.x1, hole.y0),
+        Rect::new(nwell_outer.x0, hole.y1, nwell_outer.x1, nwell_outer.y1),
+        Rect::new(nwell_outer.x0, hole.y0, hole.x0, hole.y1),
+        Rect::new(hole.x1, hole.y0, nwell_outer.x1, hole.y1),
+    ] {
+        layout.add(NWELL, side);
+    }
+    let margin = (NWELL_INSIDE + NWELL_OUTSIDE - RING_WIDTH) / 2;
+    let ring = tap_ring(layout, hole.grow(margin), Tap::N);
+    DeepNwell { dnwell, nwell_outer, ring }
+}
