@@ -502,7 +502,7 @@ pub struct CentroidReport {
 
 impl fmt::Display for CentroidReport {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        write!(f, "{}: rows {}, centroids", self.group, self.rows.join(" "))?;
+        write!(f, "rows {}, centroids", self.rows.join(" "))?;
         for (symbol, x, y) in &self.centroids {
             write!(f, " {symbol} ({x:.1}, {y:.1})")?;
         }
