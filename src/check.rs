@@ -495,7 +495,6 @@ pub struct MatchedGroup {
 
 #[derive(Clone, Debug)]
 pub struct CentroidReport {
-    pub group: String,
     pub rows: Vec<String>,
     pub centroids: Vec<(char, f64, f64)>,
 }
@@ -644,7 +643,7 @@ pub fn centroid(layout: &Layout, group: &MatchedGroup) -> Result<CentroidReport,
     compare(group, &total, &format!("all rows of {}", group.name))?;
 
     let centroids = group.members.iter().zip(&total).map(|((symbol, _), s)| (*symbol, s.at().0, s.at().1)).collect();
-    Ok(CentroidReport { group: group.name.clone(), rows: patterns, centroids })
+    Ok(CentroidReport { rows: patterns, centroids })
 }
 
 #[cfg(test)]
