@@ -1,5 +1,3 @@
-// Typed cell descriptions and their layouts.
-
 use crate::device::{Device, DeviceError, Kind};
 use crate::geom::{Layout, Nm, Rect};
 use crate::primitive::{self, Gate, Side, Tap};

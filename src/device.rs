@@ -1,5 +1,3 @@
-// Typed device description and the size rules that stop a build.
-
 use crate::geom::Nm;
 use crate::tech;
 use std::fmt;

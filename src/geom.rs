@@ -1,5 +1,3 @@
-// Integer geometry in nanometres.
-
 use std::fmt;
 
 pub type Nm = i64;

@@ -1,5 +1,3 @@
-// Multi-finger 5 V transistor rows, tap rings and the deep n-well.
-
 use crate::geom::{Layout, Nm, Rect};
 use crate::route::cuts;
 use crate::tech::*;

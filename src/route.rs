@@ -1,5 +1,3 @@
-// Contacts, vias, straps and pins.
-
 use crate::geom::{Layout, Nm, Rect};
 use crate::tech::{self, *};
 

@@ -1,5 +1,3 @@
-// sky130 layers and the design rules that the generators rely on.
-
 use crate::geom::{Layer, Nm};
 
 // LAYERS

@@ -1,5 +1,3 @@
-// SPICE, GDS and LEF views of a built cell.
-
 use crate::cell::Cell;
 use crate::geom::Nm;
 use crate::route::{Direction, Use};
