@@ -311,3 +311,65 @@ fn build_quad(desc: &QuadDesc) -> Result<Cell, CellError> {
     }];
     Ok(Cell { name: desc.name.into(), ports, instances, layout: placed, pins, matched })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::check;
+
+    #[test]
+    fn unknown_cell_refused() {
+        assert!(matches!(build("nq_nokit"), Err(CellError::UnknownCell(name)) if name == "nq_nokit"));
+    }
+
+    #[test]
+    fn short_gate_refused_with_rule() {
+        let desc = QuadDesc { l: "0.495", ..nq_quad() };
+        let message = build_quad(&desc).err().expect("L = 0.495 um must be refused").to_string();
+        assert!(message.contains("poly.13") && message.contains("0.495"), "{message}");
+        assert!(build_quad(&QuadDesc { l: "0.5", ..nq_quad() }).is_ok());
+    }
+
+    #[test]
+    fn unknown_device_kind_refused() {
+        let desc = QuadDesc { kind: "nfet_nokit", ..nq_quad() };
+        assert!(matches!(build_quad(&desc), Err(CellError::Device(_, DeviceError::UnknownKind(_)))));
+    }
+
+    #[test]
+    fn quad_netlist_is_phase_set_2() {
+        let cell = build("nq_quad").unwrap();
+        let nets = |name: &str| cell.instances.iter().find(|i| i.name == name).unwrap().nets.join(" ");
+        assert_eq!(nets("M1"), "OUTN INP VSS VSS");
+        assert_eq!(nets("M4"), "OUTN INP VSS VSS");
+        assert_eq!(nets("M2"), "OUTP INN VSS VSS");
+        assert_eq!(nets("M3"), "OUTP INN VSS VSS");
+        let dummies: Vec<String> = cell.instances.iter().filter(|i| i.name.starts_with("MD")).map(|i| i.nets[0].clone()).collect();
+        assert_eq!(dummies, ["OUTN", "OUTN", "OUTP", "OUTP"]);
+        assert!(cell.instances.iter().filter(|i| !i.name.starts_with("MD")).all(|i| i.device.spice_params() == "L=5.8 W=5.8 nf=2"));
+    }
+
+    #[test]
+    fn two_drains_on_one_column_refused() {
+        let desc = QuadDesc { rows: ["DABABD", "DBABAD"], ..nq_quad() };
+        assert!(matches!(build_quad(&desc), Err(CellError::Pattern(m)) if m.contains("two drains")));
+    }
+
+    // Centre of gate i in a row is SD + i (L + SD) + L/2 from the diffusion's
+    // left edge; A sits at i = 1, 4 on top and 2, 3 below, so both letters
+    // share the centre of i = 2.5, and y is the midpoint of the two rows.
+    #[test]
+    fn reported_centroid_matches_hand_value() {
+        let cell = build("nq_quad").unwrap();
+        let diffs: Vec<Rect> = cell.layout.on(DIFF).copied().collect();
+        let (bottom, top) = (diffs.iter().min_by_key(|r| r.y0).unwrap(), diffs.iter().max_by_key(|r| r.y0).unwrap());
+        let (l, sd) = (5800.0, primitive::SD as f64);
+        let hand_x = bottom.x0 as f64 + sd + 2.5 * (l + sd) + l / 2.0;
+        let hand_y = (bottom.y0 + bottom.y1 + top.y0 + top.y1) as f64 / 4.0;
+        let m = &cell.matched[0];
+        let group = check::MatchedGroup { name: m.name.clone(), members: m.members.clone(), dummy_net: m.dummy_net.clone() };
+        let report = check::centroid(&cell.layout, &group).unwrap().to_string();
+        let expected = format!("A ({hand_x:.1}, {hand_y:.1}) B ({hand_x:.1}, {hand_y:.1}) nm");
+        assert!(report.contains(&expected), "{report} lacks {expected}");
+    }
+}
