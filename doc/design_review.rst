@@ -125,11 +125,11 @@ Second review
 The second review read the plan and the specification and ran nothing. We ran
 the shortest simulation that shows each of its four cases. The decks are in
 ``sim/review`` and ``make -C sim/review review`` runs them all, with run
-folders under ``/tmp/h1``. Case 3 uses the kit models. The CMFB, the loads and
+folders under ``build/review``. Case 3 uses the kit models. The CMFB, the loads and
 the benches are not designed yet, so cases 1, 2 and 4 use ideal stand-ins
 (controlled sources, resistors and capacitors). These decks are studies and
 sign no row off. Every figure below comes from one ``make review`` run, whose
-logs are in ``/tmp/h1/<deck>``.
+logs are in ``build/review/<deck>``.
 
 All four cases held for the plan. None of the parts involved is built, so
 each case stays open on ``signoff/pending`` under the row named below, with

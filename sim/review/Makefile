@@ -1,4 +1,4 @@
-RUN_DIR ?= /tmp/h1
+RUN_DIR ?= $(abspath ../../build/review)
 export RUN_DIR
 export OMP_NUM_THREADS = 1
 

@@ -2,7 +2,7 @@
 set -eu
 
 here=$(cd "$(dirname "$0")" && pwd)
-run=${RUN_DIR:-/tmp/h1}/cascode
+run=${RUN_DIR:-$here/../../build/review}/cascode
 mkdir -p "$run"
 
 for corner in tt ss ff sf fs; do

@@ -4,7 +4,7 @@ set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 deck=$1
 shift
-run=${RUN_DIR:-/tmp/h1}/$deck
+run=${RUN_DIR:-$here/../../build/review}/$deck
 mkdir -p "$run"
 
 cd "$run"
