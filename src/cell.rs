@@ -107,6 +107,12 @@ const OUT_X: Nm = 1000;
 const OUT_PITCH: Nm = 1200;
 const COLUMN: Nm = 600;
 
+const _: () = {
+    assert!(ROW_GAP - primitive::HEAD - primitive::ENDCAP >= POLY_2_SPACE);
+    assert!(TRACK >= VIA_1A_SIZE + 2 * M2_5_VIA_ENC_DIR && TRACK >= VIA2_1A_SIZE + 2 * VIA2_5_M3_ENC_DIR);
+    assert!(COLUMN >= M3_1_WIDTH && OUT_PITCH - COLUMN >= M3_2_SPACE);
+};
+
 impl QuadDesc {
     fn member(&self, letter: char) -> Result<&Member, CellError> {
         self.members

@@ -49,10 +49,6 @@ impl Rect {
         Rect { x0: self.x0 - d, y0: self.y0 - d, x1: self.x1 + d, y1: self.y1 + d }
     }
 
-    pub fn grow_xy(&self, dx: Nm, dy: Nm) -> Rect {
-        Rect { x0: self.x0 - dx, y0: self.y0 - dy, x1: self.x1 + dx, y1: self.y1 + dy }
-    }
-
     pub fn shift(&self, dx: Nm, dy: Nm) -> Rect {
         Rect { x0: self.x0 + dx, y0: self.y0 + dy, x1: self.x1 + dx, y1: self.y1 + dy }
     }

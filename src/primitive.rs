@@ -12,6 +12,15 @@ const CUT_MARGIN: Nm = 100;
 const LI_STRIP: Nm = 290;
 const M1_STRIP: Nm = 320;
 
+const _: () = {
+    assert!(SD >= LICON_1_SIZE + 2 * LICON_11_GATE_SPACE && SD >= POLY_7_DIFF_PAST_GATE);
+    assert!(PC_GAP >= LICON_14_PC_DIFF && PC_GAP >= LICON_9_PC_PDIFF);
+    assert!(ENDCAP >= POLY_8_ENDCAP);
+    assert!(CUT_MARGIN >= LICON_5A_DIFF_ENC && CUT_MARGIN >= LICON_8_POLY_ENC);
+    assert!(LI_STRIP >= LI_1_WIDTH && M1_STRIP >= VIA_1A_SIZE + 2 * VIA_5A_M1_ENC_DIR);
+    assert!(M1_STRIP >= CT_1_SIZE + 2 * M1_4_MCON_ENC);
+};
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Side {
     Top,
@@ -30,7 +39,6 @@ pub struct Row {
     pub layout: Layout,
     pub diff: Rect,
     pub columns: Vec<Nm>,
-    pub column_metal: Vec<Rect>,
     pub heads: Vec<Option<Rect>>,
 }
 
@@ -46,7 +54,6 @@ pub fn mos_row(w: Nm, l: Nm, gates: &[Gate]) -> Row {
     // SOURCE AND DRAIN COLUMNS
     let columns: Vec<Nm> = (0..=n).map(|j| j * (l + SD) + SD / 2).collect();
     let mut strips = Vec::new();
-    let mut column_metal = Vec::new();
     for &cx in &columns {
         let area = Rect::new(cx - LICON_1_SIZE / 2, CUT_MARGIN, cx + LICON_1_SIZE / 2, w - CUT_MARGIN);
         let contacts = cuts(&mut layout, LICON, area, LICON_1_SIZE, LICON_2_SPACE).expect("finger too narrow for a contact");
@@ -56,7 +63,6 @@ pub fn mos_row(w: Nm, l: Nm, gates: &[Gate]) -> Row {
         let m1 = Rect::new(cx - M1_STRIP / 2, mcons.y0 - M1_5_MCON_ENC_DIR, cx + M1_STRIP / 2, mcons.y1 + M1_5_MCON_ENC_DIR);
         layout.add(MET1, m1);
         strips.push(li);
-        column_metal.push(m1);
     }
 
     // GATES
@@ -90,7 +96,7 @@ pub fn mos_row(w: Nm, l: Nm, gates: &[Gate]) -> Row {
     for strip in strips {
         layout.add(LI, strip);
     }
-    Row { layout, diff, columns, column_metal, heads }
+    Row { layout, diff, columns, heads }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -100,7 +106,6 @@ pub enum Tap {
 }
 
 pub struct Ring {
-    pub inner: Rect,
     pub outer: Rect,
     /// Bottom, top, left and right met1 sides.
     pub metal: [Rect; 4],
@@ -136,11 +141,10 @@ pub fn tap_ring(layout: &mut Layout, inner: Rect, tap: Tap) -> Ring {
         cuts(layout, LICON, area, LICON_1_SIZE, LICON_2_SPACE);
         cuts(layout, MCON, area, CT_1_SIZE, CT_2_SPACE);
     }
-    Ring { inner, outer, metal: sides }
+    Ring { outer, metal: sides }
 }
 
 pub struct DeepNwell {
-    pub dnwell: Rect,
     pub nwell_outer: Rect,
     pub ring: Ring,
 }
@@ -148,6 +152,14 @@ pub struct DeepNwell {
 pub const PTAP_TO_NWELL: Nm = 600; // diff/tap.11, and diff/tap.20 with the n-tap below
 pub const NWELL_INSIDE: Nm = 1500; // nwell.6
 pub const NWELL_OUTSIDE: Nm = 500; // nwell.5a
+const NTAP_INSET: Nm = (NWELL_INSIDE + NWELL_OUTSIDE - RING_WIDTH) / 2;
+
+const _: () = {
+    assert!(RING_WIDTH >= LICON_1_SIZE + 2 * LICON_7_TAP_ENC);
+    assert!(PTAP_TO_NWELL >= DIFFTAP_11_PTAP_NWELL && PTAP_TO_NWELL + NTAP_INSET >= DIFFTAP_20_NTAP_PTAP);
+    assert!(NTAP_INSET >= DIFFTAP_19_NWELL_MV_NTAP);
+    assert!(NWELL_INSIDE >= NWELL_6_DNWELL_IN && NWELL_OUTSIDE >= NWELL_5A_DNWELL_OUT);
+};
 
 /// Deep n-well under `enclosed`, with its n-well ring and n-tap ring.
 pub fn deep_nwell(layout: &mut Layout, enclosed: Rect) -> DeepNwell {
@@ -163,7 +175,6 @@ pub fn deep_nwell(layout: &mut Layout, enclosed: Rect) -> DeepNwell {
     ] {
         layout.add(NWELL, side);
     }
-    let margin = (NWELL_INSIDE + NWELL_OUTSIDE - RING_WIDTH) / 2;
-    let ring = tap_ring(layout, hole.grow(margin), Tap::N);
-    DeepNwell { dnwell, nwell_outer, ring }
+    let ring = tap_ring(layout, hole.grow(NTAP_INSET), Tap::N);
+    DeepNwell { nwell_outer, ring }
 }

@@ -24,12 +24,10 @@ pub const MET3_LABEL: Layer = Layer::new(70, 5);
 pub const MET3_PIN: Layer = Layer::new(70, 16);
 pub const VIA3: Layer = Layer::new(70, 44);
 pub const MET4: Layer = Layer::new(71, 20);
-pub const CAPM: Layer = Layer::new(89, 44);
 pub const NSDM: Layer = Layer::new(93, 44);
 pub const PSDM: Layer = Layer::new(94, 20);
 pub const HVI: Layer = Layer::new(75, 20);
 pub const HVNTM: Layer = Layer::new(125, 20);
-pub const BOUNDARY: Layer = Layer::new(235, 4);
 
 /// Manufacturing grid.
 pub const GRID: Nm = 5;
@@ -41,13 +39,9 @@ pub const GRID: Nm = 5;
 
 pub const POLY_13_MV_L_MIN: Nm = 500; // poly.13, MV gate length
 pub const DIFFTAP_14_MV_DIFF_W: Nm = 290; // diff/tap.14
-pub const DIFFTAP_15A_MV_DIFF_SPACE: Nm = 300; // diff/tap.15a
-pub const DIFFTAP_15B_NDIFF_PTAP: Nm = 370; // diff/tap.15b
 pub const DIFFTAP_20_NTAP_PTAP: Nm = 760; // diff/tap.20 with diff/tap.17 and 19
 pub const DIFFTAP_11_PTAP_NWELL: Nm = 130; // diff/tap.11
-pub const DIFFTAP_9_NDIFF_NWELL: Nm = 340; // diff/tap.9
 pub const DIFFTAP_19_NWELL_MV_NTAP: Nm = 330; // diff/tap.19
-pub const DIFFTAP_17_NWELL_MV_PDIFF: Nm = 330; // diff/tap.17
 pub const POLY_2_SPACE: Nm = 210; // poly.2
 pub const POLY_7_DIFF_PAST_GATE: Nm = 250; // poly.7
 pub const POLY_8_ENDCAP: Nm = 130; // poly.8
@@ -61,38 +55,23 @@ pub const LICON_11_GATE_SPACE: Nm = 55; // licon.11
 pub const LICON_14_PC_DIFF: Nm = 190; // licon.14
 pub const LICON_9_PC_PDIFF: Nm = 235; // licon.9 with psdm.5a
 pub const NPC_LICON_ENC: Nm = 100; // npc grown about poly contacts, as Magic writes it
-pub const NPC_1_WIDTH: Nm = 270; // npc.1
 pub const LI_1_WIDTH: Nm = 170; // li.1
-pub const LI_3_SPACE: Nm = 170; // li.3
 pub const LI_5_LICON_ENC: Nm = 80; // li.5
 pub const CT_1_SIZE: Nm = 170; // ct.1, mcon
 pub const CT_2_SPACE: Nm = 190; // ct.2
 pub const M1_4_MCON_ENC: Nm = 30; // m1.4
 pub const M1_5_MCON_ENC_DIR: Nm = 60; // m1.5
-pub const M1_2_SPACE: Nm = 140; // m1.2
 pub const VIA_1A_SIZE: Nm = 150; // via.1a
-pub const VIA_2_SPACE: Nm = 170; // via.2
 pub const VIA_5A_M1_ENC_DIR: Nm = 85; // via.5a
 pub const M2_5_VIA_ENC_DIR: Nm = 85; // m2.5
-pub const M2_2_SPACE: Nm = 140; // m2.2
 pub const VIA2_1A_SIZE: Nm = 200; // via2.1a
-pub const VIA2_2_SPACE: Nm = 200; // via2.2
 pub const VIA2_5_M3_ENC_DIR: Nm = 85; // via2.5 and via2.4
 pub const M3_1_WIDTH: Nm = 300; // m3.1
 pub const M3_2_SPACE: Nm = 300; // m3.2
 pub const NSDM_PSDM_DIFF_ENC: Nm = 125; // nsd.5a and psd.5a
-pub const NSDM_1_SPACE: Nm = 380; // nsdm.1 and psdm.1
 pub const HVNTM_MV_NDIFF_ENC: Nm = 185; // hvntm.3, the growth Magic uses
-pub const HVNTM_1_WIDTH: Nm = 700; // hvntm.1
 pub const NWELL_5A_DNWELL_OUT: Nm = 400; // nwell.5a, nwell past the deep n-well edge
 pub const NWELL_6_DNWELL_IN: Nm = 1030; // nwell.6, nwell inside the deep n-well edge
-pub const DNWELL_1_WIDTH: Nm = 3000; // dnwell.1
-pub const HVI_2A_SPACE: Nm = 700; // hvi.2a
-
-/// True where `v` lies on the manufacturing grid.
-pub fn on_grid(v: Nm) -> bool {
-    v.rem_euclid(GRID) == 0
-}
 
 /// Round down to the grid.
 pub fn snap(v: Nm) -> Nm {

@@ -31,7 +31,7 @@ fn fixed_dates() -> GdsDateTimes {
 }
 
 pub fn gds(cell: &Cell) -> GdsLibrary {
-    let mut top = GdsStruct::new(cell.name.as_str());
+    let mut top = GdsStruct::new(cell.layout.name.as_str());
     top.dates = fixed_dates();
     let point = |x: Nm, y: Nm| GdsPoint::new(x as i32, y as i32);
     for shape in &cell.layout.shapes {
