@@ -55,4 +55,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 
 | Run | Wall time |
 | --- | --- |
-| `.ci/run` on a clean clone, empty HOME, 8 cores | see below |
+| `.ci/run` on a clean clone of 80611cd with `shared/` beside it, empty HOME, 8 cores | 27 s |
+| its `signoff run`: drc, lvs with pex, faults (two patches) | 3 s, 1 s, 8 s |
+
+A two-core machine will take longer, mostly in the first `cargo build`. No bench runs yet, so these times do not include any simulation.
