@@ -1,3 +1,4 @@
+use crate::check::MatchedGroup;
 use crate::device::{Device, DeviceError, Kind};
 use crate::geom::{Layout, Nm, Rect};
 use crate::primitive::{self, Gate, Side, Tap};
@@ -30,21 +31,13 @@ pub struct Instance {
     pub device: Device,
 }
 
-/// Matched devices that must share a centroid, as `nqgen check` reads them.
-#[derive(Clone, Debug)]
-pub struct Matched {
-    pub name: String,
-    pub members: Vec<(char, String)>,
-    pub dummy_net: String,
-}
-
 pub struct Cell {
     pub name: String,
     pub ports: Vec<String>,
     pub instances: Vec<Instance>,
     pub layout: Layout,
     pub pins: Vec<Pin>,
-    pub matched: Vec<Matched>,
+    pub matched: Vec<MatchedGroup>,
 }
 
 pub const CELLS: [&str; 1] = ["nq_quad"];
@@ -222,22 +215,18 @@ fn build_quad(desc: &QuadDesc) -> Result<Cell, CellError> {
     }
 
     // GATE STRAPS
-    let heads = |letter: char| -> Option<Rect> {
+    let heads = |rows: &[&(primitive::Row, Nm, Vec<char>, Vec<String>)], letter: char| -> Option<Rect> {
         rows.iter()
             .flat_map(|(row, y, letters, _)| {
                 row.heads.iter().zip(letters).filter(move |(_, c)| **c == letter).filter_map(move |(h, _)| h.map(|h| h.shift(0, *y)))
             })
             .reduce(|a, b| a.union(&b))
     };
-    let (top_row, bottom_row) = (&rows[0], &rows[1]);
-    let outer_heads = |row: &(primitive::Row, Nm, Vec<char>, Vec<String>)| {
-        row.0.heads.iter().zip(&row.2).filter(|(_, c)| **c == outer.letter).filter_map(|(h, _)| h.map(|h| h.shift(0, row.1))).reduce(|a, b| a.union(&b))
-    };
     let pattern_error = || CellError::Pattern(format!("{}: a member has no fingers", desc.name));
     let strap = |heads: Rect, x0: Nm| Rect::new(x0 - route::VIA_PAD[1] / 2, heads.y0 - M1_5_MCON_ENC_DIR, heads.x1 + M1_5_MCON_ENC_DIR, heads.y1 + M1_5_MCON_ENC_DIR);
-    let top_strap = strap(outer_heads(top_row).ok_or_else(pattern_error)?, INP_X);
-    let bottom_strap = strap(outer_heads(bottom_row).ok_or_else(pattern_error)?, INP_X);
-    let mid_strap = strap(heads(inner.letter).ok_or_else(pattern_error)?, INN_X);
+    let top_strap = strap(heads(&[&rows[0]], outer.letter).ok_or_else(pattern_error)?, INP_X);
+    let bottom_strap = strap(heads(&[&rows[1]], outer.letter).ok_or_else(pattern_error)?, INP_X);
+    let mid_strap = strap(heads(&[&rows[0], &rows[1]], inner.letter).ok_or_else(pattern_error)?, INN_X);
     for s in [top_strap, bottom_strap, mid_strap] {
         layout.add(MET1, s);
     }
@@ -310,7 +299,7 @@ fn build_quad(desc: &QuadDesc) -> Result<Cell, CellError> {
     }
 
     let ports = [desc.well, desc.source, outer.gate, inner.gate, inner.drain, outer.drain].map(String::from).to_vec();
-    let matched = vec![Matched {
+    let matched = vec![MatchedGroup {
         name: "quad".into(),
         members: desc.members.iter().map(|m| (m.letter, m.gate.to_string())).collect(),
         dummy_net: desc.source.into(),
@@ -372,9 +361,7 @@ mod tests {
         let (l, sd) = (5800.0, primitive::SD as f64);
         let hand_x = bottom.x0 as f64 + sd + 2.5 * (l + sd) + l / 2.0;
         let hand_y = (bottom.y0 + bottom.y1 + top.y0 + top.y1) as f64 / 4.0;
-        let m = &cell.matched[0];
-        let group = check::MatchedGroup { name: m.name.clone(), members: m.members.clone(), dummy_net: m.dummy_net.clone() };
-        let report = check::centroid(&cell.layout, &group).unwrap().to_string();
+        let report = check::centroid(&cell.layout, &cell.matched[0]).unwrap().to_string();
         let expected = format!("A ({hand_x:.1}, {hand_y:.1}) B ({hand_x:.1}, {hand_y:.1}) nm");
         assert!(report.contains(&expected), "{report} lacks {expected}");
     }

@@ -92,12 +92,7 @@ fn check_cell(gds: &Path, description: &cell::Cell) -> Result<Vec<String>, Strin
     let layout = check::load_gds(gds, &description.name).map_err(|e| e.to_string())?;
     let mut lines = vec![format!("ring closure: {}", check::ring_closure(&layout).map_err(|e| e.to_string())?)];
     for group in &description.matched {
-        let matched = check::MatchedGroup {
-            name: group.name.clone(),
-            members: group.members.clone(),
-            dummy_net: group.dummy_net.clone(),
-        };
-        let report = check::centroid(&layout, &matched).map_err(|e| e.to_string())?;
+        let report = check::centroid(&layout, group).map_err(|e| e.to_string())?;
         lines.push(format!("common centroid {}: {report}", group.name));
     }
     Ok(lines)
