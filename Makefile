@@ -1,8 +1,11 @@
 NQGEN := target/release/nqgen
 CELLS := nq_quad
 SIGNOFF_CONFIG := signoff/nq_lpf.toml
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+PYTHON_READY := $(VENV)/installed
 
-.PHONY: all views check test signoff clean
+.PHONY: all views check test signoff bias clean
 
 all: views signoff
 
@@ -21,8 +24,18 @@ check: views
 signoff: views
 	signoff run $(SIGNOFF_CONFIG)
 
-test: views
+# A stamp, because touching the interpreter would follow its symlink.
+$(PYTHON_READY): bias/requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r bias/requirements.txt
+	touch $@
+
+bias: $(PYTHON_READY)
+	OMP_NUM_THREADS=1 $(PYTHON) -m bias.study --runs build/bias --report doc/bias_study.md
+
+test: views $(PYTHON_READY)
 	cargo test --release --locked
+	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider bias/tests
 	$(NQGEN) check --gds build/gds $(CELLS)
 	signoff run $(SIGNOFF_CONFIG)
 
