@@ -7,7 +7,8 @@ from scipy.optimize import brentq, minimize
 # DEVICE LAWS
 # i(X) is the drain current over K0 at overdrive X, with mobility reduction.
 # "taylor" keeps the first order in theta, as chapters 5 and 6 of the thesis
-# do; "exact" is the fitted law X^2 / (1 + theta X).
+# do; "exact" is the fitted law X^2 / (1 + theta X), whose fitted theta can
+# be slightly negative.
 
 
 @dataclass(frozen=True)
@@ -18,8 +19,6 @@ class Law:
     def __post_init__(self):
         if self.form not in ("taylor", "exact"):
             raise ValueError(f"unknown device law '{self.form}'")
-        if self.theta < 0.0:
-            raise ValueError(f"theta = {self.theta} 1/V is negative")
 
     def current(self, x):
         if self.form == "taylor":

@@ -211,8 +211,6 @@ def test_overdrive_for_a_transconductance():
 def test_refused_inputs():
     with pytest.raises(ValueError, match="unknown device law"):
         opt.Law(0.04, "cubic")
-    with pytest.raises(ValueError, match="negative"):
-        opt.Law(-0.01)
     with pytest.raises(ValueError, match="unknown structure"):
         thesis(structure="phase_set_9")
     with pytest.raises(ValueError, match="empty"):
@@ -221,3 +219,5 @@ def test_refused_inputs():
         thesis(structure="two_mos", common_mode=opt.CommonMode(0.05, 1.6))
     with pytest.raises(ValueError, match="no transconductance"):
         opt.evaluate(opt.Problem(opt.Law(1.0)), 2.0, 2.0)
+    with pytest.raises(ValueError, match="no transconductance or no current"):
+        opt.evaluate(opt.Problem(opt.Law(-0.6, "exact")), 2.0, 2.0)
