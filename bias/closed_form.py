@@ -3,6 +3,37 @@ from dataclasses import dataclass
 
 SQRT2 = math.sqrt(2.0)
 
+# TABLE 4.2, CALCULATED COLUMN
+# Structure, phase set (None for the two-MOS pair), then V_bias and the value
+# as printed. V_dd = -V_ss = 2.5 V and the fixed gate bias is 1.6 V (Table 4.1).
+TABLE_4_2 = [
+    ("Two-MOS unbalanced", None, [(1.0, "0.287"), (1.13, "0.301"), (1.2, "0.292"), (1.5, "0.28")]),
+    ("Four-MOS balanced, phase set 1", 1, [(0.9, "0.215"), (1.0, "0.177"), (1.2, "0.1")]),
+    ("Four-MOS balanced, phase set 2", 2, [(1.0, "0.294"), (1.13, "0.301"), (1.2, "0.3"), (1.5, "0.265")]),
+    ("Four-MOS balanced, phase sets 3, 4, 9", 3, [(0.9, "0.246"), (1.0, "0.235"), (1.2, "0.2")]),
+    ("Four-MOS balanced, phase sets 5, 6, 8", 5, [(1.0, "0.0588"), (1.6, "0.125"), (2.0, "0.115")]),
+]
+TABLE_4_1_FIXED = 1.6  # V
+TABLE_4_1_SUPPLY = 5.0  # V
+APPENDIX_C_THRESHOLD = 0.8  # V, the program's constant; Table 4.1 prints 0.84 V
+
+
+def agrees_with_print(value, printed):
+    """Within one unit of the last printed digit of a thesis table.
+
+    The thesis neither rounds nor truncates consistently (0.30178 is printed
+    0.301 and 0.17647 is printed 0.177), so half a unit would fail rows that
+    the formulas reproduce.
+    """
+    decimals = len(printed.split(".")[1]) if "." in printed else 0
+    return abs(value - float(printed)) <= 10.0 ** -decimals * (1.0 + 1e-9)
+
+
+def table_4_2_value(phase_set, v_bias, v_th=APPENDIX_C_THRESHOLD):
+    if phase_set is None:
+        return two_mos_unbalanced(TABLE_4_1_FIXED, v_bias, v_th, TABLE_4_1_SUPPLY)
+    return four_mos_balanced(phase_set, v_bias, TABLE_4_1_FIXED, v_th, TABLE_4_1_SUPPLY)
+
 
 # TWO-INPUT-MOS, GATE-BIASED, SATURATED
 

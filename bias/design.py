@@ -11,10 +11,9 @@ WINDOW = (1.0, 1.6)  # VC (V)
 SWING = 0.2  # peak differential input of 400 mVpp (V)
 LIMIT = 0.01  # n on DIS2 and DIS3, a sine HD3 of 0.25 %, 12 dB under the thd row
 
-# MISMATCH AND CHANNEL CHARGE
+# MISMATCH
 NFET_PAIR_SIGMA = 12.5e-3  # V um, sigma(dV_GS) of a pair times sqrt(W L)
 PFET_PAIR_SIGMA = 18.5e-3  # V um
-EPSILON_OX = 3.9 * 8.8541878128e-12  # F/m
 
 
 @dataclass(frozen=True)
@@ -145,7 +144,7 @@ def worst(settings, key, greatest=False):
     return chosen
 
 
-# OFFSET AND EXCESS PHASE
+# OFFSET
 
 def quad_offset_sigma(width, length):
     """Input offset sigma of one quad: two pairs in parallel, in V."""
@@ -161,13 +160,3 @@ def filter_offset_3sigma(width, length, load_area=200.0, overdrive_ratio=1.0):
     """3 sigma input offset of the filter; gm1 and gm2 add at DC, in V."""
     per_transconductor = math.hypot(quad_offset_sigma(width, length), load_offset_sigma(load_area, overdrive_ratio))
     return 3.0 * math.sqrt(2.0) * per_transconductor
-
-
-def oxide_capacitance(toxe):
-    return EPSILON_OX / toxe  # F/m^2
-
-
-def channel_lag_degrees(toxe, width, length, device_gm, frequency=CUTOFF):
-    """Drain-current lag omega (4/15) C_ox W L / g_m of a saturated device, W and L in um."""
-    charge = (4.0 / 15.0) * oxide_capacitance(toxe) * width * length * 1e-12
-    return math.degrees(2.0 * math.pi * frequency * charge / device_gm)

@@ -490,12 +490,15 @@ def parse_size_check(text, source):
     return gm, gds, current, oxides["xdut"][0], tuple(check.message for check in checks)
 
 
-def check_size(finger_width, length, fingers, folder, corner="tt", temperature=27, finger_binning=False):
+def check_size(finger_width, length, fingers, folder, corner="tt", temperature=27, finger_binning=False,
+               start_up=None):
     check_corner(corner)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name in OUTPUTS:
+    for name in OUTPUTS + (".spiceinit",):
         (folder / name).unlink(missing_ok=True)
+    if start_up:
+        (folder / ".spiceinit").write_text(start_up)
     deck = string.Template(CHECK_DECK).substitute(
         width=f"{finger_width * fingers:g}",
         length=f"{length:g}",

@@ -5,64 +5,44 @@ from scipy.optimize import minimize_scalar
 
 from bias import closed_form as cf
 
-# TABLE 4.1 CONDITIONS
-# Vdd = -Vss = 2.5 V. The calculated column of Table 4.2 follows V_th = 0.8 V,
-# the value in the program of Appendix C; the 0.84 V of Table 4.1 reproduces
-# none of its rows.
-SUPPLY = 5.0
-V_TH = 0.8
-V_FIXED = 1.6
-
-# TABLE 4.2, CALCULATED COLUMN
-TWO_MOS_UNBALANCED = [(1.0, "0.287"), (1.13, "0.301"), (1.2, "0.292"), (1.5, "0.28")]
-PHASE_SET_1 = [(0.9, "0.215"), (1.0, "0.177"), (1.2, "0.1")]
-PHASE_SET_2 = [(1.0, "0.294"), (1.13, "0.301"), (1.2, "0.3"), (1.5, "0.265")]
-PHASE_SET_3 = [(0.9, "0.246"), (1.0, "0.235"), (1.2, "0.2")]
-PHASE_SET_5 = [(1.0, "0.0588"), (1.6, "0.125"), (2.0, "0.115")]
+SUPPLY = cf.TABLE_4_1_SUPPLY
+V_TH = cf.APPENDIX_C_THRESHOLD
+V_FIXED = cf.TABLE_4_1_FIXED
 
 # Eqn 3.10 is the phase set 2 function with V_GS1 in place of V_b, yet the
 # thesis prints other values at three of these points. No single V_th fits
 # them (0.774 V, 0.780 V and 0.839 V would be needed), so they stay as misses.
 TWO_MOS_MISSES = {1.0, 1.2, 1.5}
+ROWS = [(structure, phase_set, v_bias, printed)
+        for structure, phase_set, points in cf.TABLE_4_2 for v_bias, printed in points]
 
-
-def last_digit(printed):
-    """One unit in the last printed place.
-
-    The thesis neither rounds nor truncates consistently (0.30178 is printed
-    0.301 and 0.17647 is printed 0.177), so half a unit would fail rows that
-    the formula reproduces.
-    """
-    decimals = len(printed.split(".")[1])
-    return 10.0 ** -decimals
-
-
-def agrees(value, printed):
-    return abs(value - float(printed)) <= last_digit(printed) * (1.0 + 1e-9)
+agrees = cf.agrees_with_print
 
 
 # TABLE 4.2 ROWS
 
-@pytest.mark.parametrize("v_bias, printed", TWO_MOS_UNBALANCED)
-def test_two_mos_unbalanced_rows(v_bias, printed):
-    if v_bias in TWO_MOS_MISSES:
+@pytest.mark.parametrize("structure, phase_set, v_bias, printed", ROWS)
+def test_table_4_2_rows(structure, phase_set, v_bias, printed):
+    if phase_set is None and v_bias in TWO_MOS_MISSES:
         pytest.xfail("Table 4.2 two-MOS unbalanced row differs from eqn 3.10 at every V_th")
-    value = cf.two_mos_unbalanced(V_FIXED, v_bias, V_TH, SUPPLY)
-    assert agrees(value, printed), value
+    value = cf.table_4_2_value(phase_set, v_bias)
+    assert agrees(value, printed), (structure, v_bias, value, printed)
+
+
+def test_table_4_2_has_the_rows_of_the_issue():
+    structures = [row[0] for row in cf.TABLE_4_2]
+    assert "Two-MOS unbalanced" in structures and "Four-MOS balanced, phase set 2" in structures
+    assert len(ROWS) == 17
+
+
+def test_the_misses_are_real():
+    for v_bias in TWO_MOS_MISSES:
+        printed = dict(cf.TABLE_4_2[0][2])[v_bias]
+        assert not agrees(cf.table_4_2_value(None, v_bias), printed)
 
 
 def test_two_mos_balanced_row():
     assert agrees(cf.two_mos_balanced(1.6, V_TH, SUPPLY), "0.25")
-
-
-@pytest.mark.parametrize(
-    "phase_set, rows",
-    [(2, PHASE_SET_2), (1, PHASE_SET_1), (3, PHASE_SET_3), (5, PHASE_SET_5)],
-)
-def test_four_mos_balanced_rows(phase_set, rows):
-    for v_c, printed in rows:
-        value = cf.four_mos_balanced(phase_set, v_c, V_FIXED, V_TH, SUPPLY)
-        assert agrees(value, printed), (v_c, value, printed)
 
 
 def test_phase_set_2_optimum_is_the_bold_row():
@@ -81,6 +61,8 @@ def test_two_mos_optimum_matches_its_bold_row():
 
 
 def test_one_unit_of_the_last_digit():
+    assert agrees(1.0, "1")
+    assert not agrees(2.01, "1")
     assert agrees(0.3018, "0.301")
     assert not agrees(0.3021, "0.301")
     assert agrees(0.0589, "0.0588")

@@ -78,10 +78,3 @@ def test_offset_by_hand():
     value = design.filter_offset_3sigma(5.8, 5.8, load_area=200.0, overdrive_ratio=1.0)
     assert value == pytest.approx(3 * math.sqrt(2) * math.hypot(1.5240e-3, 1.3081e-3), rel=1e-3)
     assert value == pytest.approx(8.52e-3, abs=0.01e-3)
-
-
-def test_channel_lag_by_hand():
-    # C_ox = 3.9 eps0 / 11.6 nm = 2.977 fF/um^2, (4/15) C_ox W L = 26.7 fF,
-    # omega * 26.7 fF / 31.6 uS = 0.0531 rad = 3.04 degrees.
-    assert design.channel_lag_degrees(11.6e-9, 5.8, 5.8, 31.6e-6) == pytest.approx(3.04, abs=0.01)
-    assert design.channel_lag_degrees(11.6e-9, 11.6, 11.6, 31.6e-6) == pytest.approx(4 * 3.04, abs=0.05)
