@@ -30,7 +30,11 @@ are listed below.
        mirror, plus one linear CMFB per output pair with about 100 uS per
        output at 2 MHz. The bias study carries the residual term in its HD3
        constraint.
-     - Tran bench at ff -40 C and tt on the schematic, printing the 2 MHz
+     - The bias study's HD3 constraint (``make bias``, section "Distortion
+       and the common-mode ripple" of ``doc/bias_study.md``): without
+       feedforward no W/L meets it, and with 5 % feedforward error and
+       100 uS of CMFB the worst model HD3 is -54.5 dB at ff -40 C. The tran
+       bench at ff -40 C and tt on the schematic, printing the 2 MHz
        common-mode ripple beside thd_db, then the thd row at all 30 points
        (planned).
    * - R2
@@ -52,8 +56,11 @@ are listed below.
      - Quad size set by offset, lag and current together (W = L of about
        5.8 um, or larger with MIM lead capacitors). The cross-check uses a
        small step and fits the slope of the log of the settling tail.
-     - excess_phase and fc_xcheck rows at all 30 points, and a bias-study
-       test of the simulated phase against the hand value (planned).
+     - ``bias/tests/test_sweep.py`` runs the fit deck at tt 27 C and holds
+       the simulated lag of each size within 20 % of the hand value; in
+       ``make bias`` the ratio lies between 0.95 and 1.05 at all 45 points,
+       and W = L = 5.8 um lags at most 3.45 degrees at the 10 MHz setting.
+       excess_phase and fc_xcheck rows at all 30 points (planned).
    * - R4
      - CI on a two-core machine. The first plan needed 426 ngspice runs, 85 to
        100 minutes of work.

@@ -2,16 +2,17 @@
 
 nutmeg-quad is a set of transconductor-C circuits on the open sky130 PDK with its 5 V devices. The first block is a fully differential four-input-MOS transconductor (`nq_gm`, a gate-biased quad tuned by VC, with CMFB, on 3.3 V) and the first-order gm-C low-pass filter `nq_lpf` that it drives on a MIM array. Every layout is generated from typed Rust descriptions by the program `nqgen`, and `signoff` judges what was built against the locked specification in `signoff/nq_lpf.limits.toml`.
 
-The project now contains the generator and the input quad `nq_quad`. The transconductor, the CMFB, the filter, the benches and the bias study are not built yet. Everything that is still open is listed in `signoff/pending`, which CI prints.
+The project now contains the generator, the input quad `nq_quad` and the bias study of the quad (`doc/bias_study.md`). The transconductor, the CMFB, the filter and the benches are not built yet. Everything that is still open is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
 ```
 make         # builds nqgen, writes every view into build/ and runs signoff run
-make test    # Rust unit tests, nqgen check, then signoff run once
+make test    # Rust and Python unit tests, nqgen check, then signoff run once
+make bias    # the bias study: ngspice sweeps, fits, optimum, doc/bias_study.md
 ```
 
-CI runs `.ci/run`, which fetches the crates, calls `make test` and prints `signoff/pending`.
+CI runs `.ci/run`, which fetches the crates, calls `make test` and prints `signoff/pending`. make sets up `.venv` with the Python packages of `bias/requirements.txt` from PyPI.
 
 The project needs these tools on the machine:
 
@@ -19,7 +20,8 @@ The project needs these tools on the machine:
 | --- | --- |
 | `signoff` | the project's sign-off: the kit's DRC (KLayout deck and Magic full rules), LVS with Magic and Netgen, extraction, LEF, rebuilt views, the lock and the faults |
 | Rust (cargo, rustup in `/root/.rustup`) | builds `nqgen` with the crates gds21 and lef21 |
-| ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also runs the studies in `sim/review` |
+| Python 3 with venv | the bias study, with NumPy, SciPy, matplotlib and pytest in `.venv` |
+| ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also runs the studies in `sim/review` and the bias study's sweeps |
 | sky130A under `$PDK_ROOT` | models, DRC decks and the Magic tech file |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and is not a sign-off.
@@ -35,9 +37,12 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | `src/` | `nqgen`: modules `tech`, `device`, `primitive`, `route`, `cell`, `write`, `check` |
 | `cells/`, `lef/` | committed SPICE and LEF views, written by `nqgen` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `bias/` | bias study: closed forms of the thesis, device fit, SLSQP optimum, design checks, report, tests |
+| `sim/bias/` | the device-sweep deck of the bias study |
 | `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
+| `tests/cases/`, `tests/fixtures/` | hand-written test inputs, and a committed ngspice sweep of the quad device |
 | `sim/review/` | short ngspice studies of the design-review cases (`make -C sim/review review`) |
-| `doc/` | design-review table |
+| `doc/` | design-review table, bias study and its plots |
 
 ## Cells
 
@@ -50,6 +55,10 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | INP | met3 | input |
 | INN | met2 | input |
 | OUTP, OUTN | met3 | output |
+
+## Bias study
+
+`make bias` redoes the thesis's g_ac/P_diss optimisation on our own quad device and writes `doc/bias_study.md` with its plots in `doc/bias/`. It sweeps three `nfet_g5v0d10v5` sizes at the five process corners and -40, 27 and 125 C, fits K0, V_th and theta, solves the constrained optimum with the common-mode ripple of the filter in its HD3 constraint, and checks the 10 MHz setting, the VC window, the offset and the channel-charge lag at every point. It keeps the quad at W = L = 5.8 um and W/L = 1, with no lead capacitors. Every deck must bin the quad per finger (`.option wnflag=1`, or the kit's `set ngbehavior=hsa`), because binned on total width its 2.9 um fingers trip the kit's Pclm check and read gds four times low.
 
 ## Measured times
 
