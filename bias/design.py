@@ -1,6 +1,8 @@
 import math
 from dataclasses import dataclass
 
+from scipy.optimize import brentq
+
 from bias import optimum as opt
 
 # FILTER TARGETS
@@ -120,7 +122,7 @@ def aspect_limits(devices, common_mode, limit=LIMIT, swing=SWING):
     limiting = {"least": None, "greatest": None}
     for device in devices:
         unit = setting(device, 1.0, common_mode, limit, swing)
-        need_high = 1.0 / (unit.fc_high / CUTOFF) if unit.fc_high > 0.0 else math.inf
+        need_high = CUTOFF / unit.fc_high if unit.fc_high > 0.0 else math.inf
         if need_high > least:
             least, limiting["least"] = need_high, (device, "tune_high")
         if unit.fc_low > 0.0:
@@ -132,6 +134,20 @@ def aspect_limits(devices, common_mode, limit=LIMIT, swing=SWING):
         if allow_ratio < greatest:
             greatest, limiting["greatest"] = allow_ratio, (device, "ratios")
     return least, greatest, limiting
+
+
+def feedforward_error_for(device, aspect, hd3_db, cmfb_ratio, swing=SWING):
+    """Feedforward error at which the model's sine HD3 reaches a given level, at this corner."""
+
+    def gap(error):
+        point = setting(device, aspect, opt.CommonMode(error, cmfb_ratio), swing=swing).point
+        return opt.decibels(opt.sine_harmonics(point)[1]) - hd3_db
+
+    if gap(1.0) < 0.0:
+        raise ValueError(f"HD3 of {hd3_db} dB is not reached even without feedforward")
+    if gap(1e-6) > 0.0:
+        raise ValueError(f"HD3 of {hd3_db} dB is exceeded with no feedforward error")
+    return brentq(gap, 1e-6, 1.0, xtol=1e-9)
 
 
 def worst(settings, key, greatest=False):

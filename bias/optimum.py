@@ -130,7 +130,8 @@ def evaluate(problem, x1, x2):
         ripple = problem.common_mode
         dis3_common_mode = ripple.residual() * ripple.quads * (d2[0] + d2[1]) ** 2 * v * v / (8.0 * a1 * a1)
 
-    # Both terms compress gm2 (the v^2 current pulls its gates down), so they add.
+    # The terms add as magnitudes. The ripple always compresses gm2 (the v^2
+    # current pulls its gates down), and so does mobility where theta > 0.
     return Point(
         x1=x1,
         x2=x2,

@@ -31,6 +31,8 @@ LOAD_AREA = 200.0  # um^2 of each PMOS load
 LOAD_OVERDRIVE_RATIO = 1.0  # X over V_ov,p of the loads
 OFFSET_LIMIT = 10e-3  # V, offset row
 PHASE_LIMIT = 5.0  # deg, excess_phase row
+PROBE_HD3_DB = -48.0  # plan's probe THD, tt -40 C, ideal 100 uS linear CMFB
+THD_LIMIT_DB = -40.0  # thd row
 PLOT_CORNERS = [("tt", 27), ("ss", 125), ("ff", -40)]
 PLOT_SUPPLY = 3.3  # V
 
@@ -200,6 +202,14 @@ def write_report(path, runs, scan, fits, total_width, kit_mode, timing, workers)
     narrow = design.worst(settings, key=lambda item: item.tune_ratio)
     distorting = design.worst(settings, key=lambda item: item.point.dis3, greatest=True)
 
+    cold = next(device for device in quads if (device.process, device.temp) == ("tt", -40))
+    probe_error = design.feedforward_error_for(cold, 1.0, PROBE_HD3_DB, RIPPLE.cmfb_ratio)
+    probe_ripple = opt.CommonMode(probe_error, RIPPLE.cmfb_ratio)
+    probe_low, probe_high, _ = design.aspect_limits(quads, probe_ripple)
+    probe_worst = design.worst([design.setting(device, 1.0, probe_ripple) for device in quads],
+                               key=lambda item: item.point.dis3, greatest=True)
+    probe = (probe_error, probe_low, probe_high, probe_worst)
+
     closed_rows, closed_misses, phase_2_opt, phase_2_best = closed_form_section()
     thesis, appendix_point, appendix_solved, floor = thesis_optimum_section()
 
@@ -256,9 +266,13 @@ def write_report(path, runs, scan, fits, total_width, kit_mode, timing, workers)
         f"allows an overdrive down to {x_minimum[(lowest.device.process, lowest.device.temp)].point.x1:.3f} V "
         f"at {lowest.device.process} {lowest.device.temp:g} C, so a W/L up to {greatest:.2f} would still meet "
         "the distortion constraint and would raise g_ac/P_diss in proportion to the smaller overdrive. We keep "
-        f"W/L = 1, because the margin of tune_high at {slow_top.device.process} {slow_top.device.temp:g} C "
-        f"({slow_top.fc_high / 1e6:.1f} MHz at VC = 1.6 V) shrinks at the same rate, and the loads, the "
-        "replica and the CMFB are not in this study.")
+        f"W/L = 1, because the margin of tune_low at {fast_bottom.device.process} {fast_bottom.device.temp:g} C "
+        f"({fast_bottom.fc_low / 1e6:.2f} MHz at VC = 1.0 V) shrinks at the same rate, and the loads, the "
+        "replica and the CMFB are not in this study. The range of W/L assumes a feedforward error of "
+        f"{RIPPLE.feedforward_error * 100:g} %. With the {probe[0] * 100:.0f} % that matches the plan's "
+        "schematic probe, no W/L meets the distortion constraint and tune_high together, and W/L = 1 keeps "
+        f"{THD_LIMIT_DB - opt.decibels(opt.sine_harmonics(probe[3].point)[1]):.1f} dB of margin to the thd row "
+        "in this model.")
     add("")
 
     # CLOSED FORMS
@@ -462,8 +476,9 @@ def write_report(path, runs, scan, fits, total_width, kit_mode, timing, workers)
         "The replica leaves a share epsilon of the current and the same share of the quads' common-mode "
         "conductance, and the CMFB conductance rho gm and the capacitance (omega C = 0.2 gm at 2 MHz) shunt "
         "it, so the ripple is scaled by epsilon / |epsilon + rho + 0.2 j|. The CMFB detector's own error is "
-        "not in this model. DIS3 is the sum of this term and the quad's own mobility term, because both "
-        f"compress. The design limit is n = {design.LIMIT * 100:g} % on both ratios at {design.SWING} V peak, "
+        "not in this model. DIS3 adds the magnitudes of this term and the quad's own mobility term. Both "
+        "compress at -40 C and 27 C, and at 125 C, where the fitted theta is slightly negative, the sum is a "
+        f"bound. The design limit is n = {design.LIMIT * 100:g} % on both ratios at {design.SWING} V peak, "
         "a sine HD3 of 0.25 % (-52 dB), 12 dB inside the thd row for the terms the model leaves out.")
     add("")
     rows = []
@@ -484,9 +499,19 @@ def write_report(path, runs, scan, fits, total_width, kit_mode, timing, workers)
         f"(about 100 uS of CMFB per output). Its worst HD3 at W/L = 1 is "
         f"{opt.decibels(opt.sine_harmonics(distorting.point)[1]):.1f} dB at {distorting.device.process} "
         f"{distorting.device.temp:g} C. Without feedforward no W/L meets both the distortion limit and "
-        "tune_high, which is the design review's R1 finding. The model is static and has no CMFB detector, so "
-        "it reads lower than the plan's schematic probe (-48 dB at tt -40 C with complete feedforward and an "
-        "ideal 100 uS CMFB). The tran bench on the schematic is the judge.")
+        "tune_high, which is the design review's R1 finding.")
+    add("")
+    probe_error, probe_low, probe_high, probe_worst = probe
+    probe_hd3 = opt.decibels(opt.sine_harmonics(probe_worst.point)[1])
+    add(f"The plan's schematic probe (kit devices for the quads, replicas and mirrors, an ideal linear CMFB of "
+        f"100 uS) gave a THD of {PROBE_HD3_DB:g} dB at tt -40 C. Taken as HD3, this model reaches that level at "
+        f"epsilon = {probe_error * 100:.1f} %, which stands for every "
+        "error of the real feedforward path (replica ratio, mirror and its pole at 2 MHz) that the probe had. At "
+        f"that epsilon the worst HD3 at W/L = 1 is {probe_hd3:.1f} "
+        f"dB at {probe_worst.device.process} {probe_worst.device.temp:g} C, inside the thd row, but n = "
+        f"{design.LIMIT * 100:g} % is met only for W/L up to {probe_high:.2f}, below the {probe_low:.2f} that "
+        "tune_high needs. So the 12 dB margin holds only if the feedforward is better than the probe's, and "
+        f"otherwise {THD_LIMIT_DB - probe_hd3:.1f} dB is left. The tran bench on the schematic is the judge.")
     add("")
 
     # SIZES

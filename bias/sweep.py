@@ -159,15 +159,9 @@ def read_figures(text, source):
         if not match:
             continue
         name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise RunError(f"{source}: figure {name} is not a number: {value}") from None
-        if not math.isfinite(number):
-            raise RunError(f"{source}: figure {name} is {value}")
         if name in figures:
             raise RunError(f"{source}: figure {name} printed twice")
-        figures[name] = number
+        figures[name] = number(value, f"{source}: figure {name}")
     return figures
 
 

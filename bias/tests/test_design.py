@@ -78,3 +78,16 @@ def test_offset_by_hand():
     value = design.filter_offset_3sigma(5.8, 5.8, load_area=200.0, overdrive_ratio=1.0)
     assert value == pytest.approx(3 * math.sqrt(2) * math.hypot(1.5240e-3, 1.3081e-3), rel=1e-3)
     assert value == pytest.approx(8.52e-3, abs=0.01e-3)
+
+
+def test_feedforward_error_for_a_probe_figure():
+    # Square law at X = 0.357 V, so HD3 = r v^2 / (16 X^2) with r = e / |e + 1.6 + 0.2 j|.
+    target = -48.0
+    error = design.feedforward_error_for(device(), 1.0, target, 1.6)
+    x = design.setting(device(), 1.0, RIPPLE).overdrive
+    residual = 10 ** (target / 20) * 16 * x * x / design.SWING ** 2
+    assert residual == pytest.approx(error / abs(complex(error + 1.6, 0.2)), rel=1e-6)
+    with pytest.raises(ValueError, match="not reached"):
+        design.feedforward_error_for(device(), 1.0, -10.0, 1.6)
+    with pytest.raises(ValueError, match="exceeded"):
+        design.feedforward_error_for(device(theta=0.3), 1.0, -120.0, 1.6)

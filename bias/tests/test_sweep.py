@@ -128,3 +128,13 @@ def test_deck_binned_on_total_width(tmp_path):
     sweep.write_summary([run], tmp_path)
     [loaded] = sweep.read_summary(tmp_path)
     assert loaded.devices["quad"].checks == run.devices["quad"].checks
+
+
+@pytest.mark.parametrize("text, message", [
+    ("quad_gm = nan\n", "figure quad_gm: value is not finite: nan"),
+    ("quad_gm = 3.1e-5x\n", "figure quad_gm: not a number: 3.1e-5x"),
+    ("quad_gm = 1\nquad_gm = 2\n", "figure quad_gm printed twice"),
+])
+def test_garbled_figures(text, message):
+    with pytest.raises(sweep.RunError, match=message):
+        sweep.read_figures(text, "log")

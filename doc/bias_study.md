@@ -4,7 +4,7 @@ This note is written by `make bias` (`bias/study.py`) and is committed with its 
 
 The input quad of `nq_gm` is four `nfet_g5v0d10v5` devices biased in saturation with every gate at VC and driven with phase set 2. We redo the thesis's optimisation of g_ac/P_diss on our own devices, with the common-mode ripple of the filter in the distortion constraint, and use it to choose the quad's size and to check the VC window. The study keeps the present quad device.
 
-Every figure below comes from one run of `make bias`. It ran 15 ngspice sweeps (five corners at -40, 27 and 125 C, three device sizes in each deck) in `build/bias/runs/<corner>_<temp>`, 17 single-device runs of the finger-width scan in `build/bias/scan` and one sweep binned on total width in `build/bias/total_width`, on 8 workers, with ngspice-45 and the sky130A models under `$PDK_ROOT`. The sweeps took 8.1 s and the scan 9.2 s. The closed forms and the optimiser need no simulation.
+Every figure below comes from one run of `make bias`. It ran 15 ngspice sweeps (five corners at -40, 27 and 125 C, three device sizes in each deck) in `build/bias/runs/<corner>_<temp>`, 17 single-device runs of the finger-width scan in `build/bias/scan` and one sweep binned on total width in `build/bias/total_width`, on 8 workers, with ngspice-45 and the sky130A models under `$PDK_ROOT`. The sweeps took 12.2 s and the scan 12.3 s. The closed forms and the optimiser need no simulation.
 
 ## Proposal
 
@@ -18,7 +18,7 @@ Every figure below comes from one run of `make bias`. It ran 15 ngspice sweeps (
 | MIM lead capacitors | not needed | the lag reaches 5 deg only at W = L = 7.0 um |
 | Model binning | per finger in every deck | total-width binning trips the kit's Pclm check at 2.9 um fingers and reads gds 4 times low |
 
-At W/L = 1 the overdrive of the 10 MHz setting runs from 0.210 V (ff -40 C) to 0.706 V (ss 125 C). The constrained optimum of g_ac/P_diss allows an overdrive down to 0.181 V at ff -40 C, so a W/L up to 1.15 would still meet the distortion constraint and would raise g_ac/P_diss in proportion to the smaller overdrive. We keep W/L = 1, because the margin of tune_high at ss 125 C (13.6 MHz at VC = 1.6 V) shrinks at the same rate, and the loads, the replica and the CMFB are not in this study.
+At W/L = 1 the overdrive of the 10 MHz setting runs from 0.210 V (ff -40 C) to 0.706 V (ss 125 C). The constrained optimum of g_ac/P_diss allows an overdrive down to 0.181 V at ff -40 C, so a W/L up to 1.15 would still meet the distortion constraint and would raise g_ac/P_diss in proportion to the smaller overdrive. We keep W/L = 1, because the margin of tune_low at ff 27 C (7.75 MHz at VC = 1.0 V) shrinks at the same rate, and the loads, the replica and the CMFB are not in this study. The range of W/L assumes a feedforward error of 5 %. With the 16 % that matches the plan's schematic probe, no W/L meets the distortion constraint and tune_high together, and W/L = 1 keeps 5.5 dB of margin to the thd row in this model.
 
 ## Closed forms of chapter 3
 
@@ -154,7 +154,7 @@ The plot shows the quad's g_ac/P_diss at 3.3 V over VC. Dots mark the 10 MHz set
 
 ## Distortion and the common-mode ripple
 
-Each quad draws a v^2 current into each output (K v^2 / 2 at equal overdrives). gm2 is a diode for the common mode, so that current moves the output common mode, which is gm2's gate bias, and gm2 mixes it into a compressive third-order term. The plan counts one quad (v^2/(8X)), but at 1 MHz the output follows the input and gm2 draws the same current, so we count both quads. This gives A^2/(16 X^2) for a sine of peak A with nothing cancelling the ripple, which is the design review's R1 estimate. The replica leaves a share epsilon of the current and the same share of the quads' common-mode conductance, and the CMFB conductance rho gm and the capacitance (omega C = 0.2 gm at 2 MHz) shunt it, so the ripple is scaled by epsilon / |epsilon + rho + 0.2 j|. The CMFB detector's own error is not in this model. DIS3 is the sum of this term and the quad's own mobility term, because both compress. The design limit is n = 1 % on both ratios at 0.2 V peak, a sine HD3 of 0.25 % (-52 dB), 12 dB inside the thd row for the terms the model leaves out.
+Each quad draws a v^2 current into each output (K v^2 / 2 at equal overdrives). gm2 is a diode for the common mode, so that current moves the output common mode, which is gm2's gate bias, and gm2 mixes it into a compressive third-order term. The plan counts one quad (v^2/(8X)), but at 1 MHz the output follows the input and gm2 draws the same current, so we count both quads. This gives A^2/(16 X^2) for a sine of peak A with nothing cancelling the ripple, which is the design review's R1 estimate. The replica leaves a share epsilon of the current and the same share of the quads' common-mode conductance, and the CMFB conductance rho gm and the capacitance (omega C = 0.2 gm at 2 MHz) shunt it, so the ripple is scaled by epsilon / |epsilon + rho + 0.2 j|. The CMFB detector's own error is not in this model. DIS3 adds the magnitudes of this term and the quad's own mobility term. Both compress at -40 C and 27 C, and at 125 C, where the fitted theta is slightly negative, the sum is a bound. The design limit is n = 1 % on both ratios at 0.2 V peak, a sine HD3 of 0.25 % (-52 dB), 12 dB inside the thd row for the terms the model leaves out.
 
 | Feedforward error epsilon | CMFB rho = g_cm/gm | Ripple factor | Least X (V) | W/L that meets every row | Worst HD3 at W/L = 1 (dB) |
 | --- | --- | --- | --- | --- | --- |
@@ -164,7 +164,9 @@ Each quad draws a v^2 current into each output (K v^2 / 2 at equal overdrives). 
 | 5 % | 0.5 | 0.085 | 0.294 to 0.298 | none (0.74 needed, 0.71 allowed) | -46.1 (ff -40 C) |
 | 100 % | 0 | 0.981 | 0.942 to 1.016 | none (0.74 needed, 0.23 allowed) | -25.2 (ff -40 C) |
 
-The design case is epsilon = 5 % and rho = 1.6 (about 100 uS of CMFB per output). Its worst HD3 at W/L = 1 is -54.5 dB at ff -40 C. Without feedforward no W/L meets both the distortion limit and tune_high, which is the design review's R1 finding. The model is static and has no CMFB detector, so it reads lower than the plan's schematic probe (-48 dB at tt -40 C with complete feedforward and an ideal 100 uS CMFB). The tran bench on the schematic is the judge.
+The design case is epsilon = 5 % and rho = 1.6 (about 100 uS of CMFB per output). Its worst HD3 at W/L = 1 is -54.5 dB at ff -40 C. Without feedforward no W/L meets both the distortion limit and tune_high, which is the design review's R1 finding.
+
+The plan's schematic probe (kit devices for the quads, replicas and mirrors, an ideal linear CMFB of 100 uS) gave a THD of -48 dB at tt -40 C. Taken as HD3, this model reaches that level at epsilon = 16.1 %, which stands for every error of the real feedforward path (replica ratio, mirror and its pole at 2 MHz) that the probe had. At that epsilon the worst HD3 at W/L = 1 is -45.5 dB at ff -40 C, inside the thd row, but n = 1 % is met only for W/L up to 0.69, below the 0.74 that tune_high needs. So the 12 dB margin holds only if the feedforward is better than the probe's, and otherwise 5.5 dB is left. The tran bench on the schematic is the judge.
 
 ## Sizes
 
