@@ -64,7 +64,9 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 
 | Run | Wall time |
 | --- | --- |
-| `.ci/run` on a clean clone of 80611cd with `shared/` beside it, empty HOME, 8 cores | 27 s |
-| its `signoff run`: drc, lvs with pex, faults (two patches) | 3 s, 1 s, 8 s |
+| `.ci/run` on a clean clone of 6289e1e with `shared/` beside it, empty HOME, 8 cores, crates and Python packages fetched fresh | 81 s |
+| its Python tests (`bias/tests`, one ngspice run per kit test) | 32 s |
+| `make bias` on 8 cores: 15 sweeps, 17 scan runs, one total-width sweep, fits, optimum and report | 49 s, of which the sweeps 9 s to 13 s |
+| `.ci/run` on a clean clone of 80611cd, before the bias study | 27 s |
 
-A two-core machine will take longer, mostly in the first `cargo build`. No bench runs yet, so these times do not include any simulation.
+A two-core machine will take longer, mostly in the first `cargo build` and the package download. No bench of the filter runs yet, so these times hold no filter simulation.
