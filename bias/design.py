@@ -1,3 +1,4 @@
+import functools
 import math
 from dataclasses import dataclass
 
@@ -98,6 +99,8 @@ def setting(device, aspect, common_mode, limit=LIMIT, swing=SWING):
     )
 
 
+# The study asks for the same corner several times, and each answer is 17 SLSQP runs.
+@functools.lru_cache(maxsize=None)
 def minimum_overdrive(device, common_mode, limit=LIMIT, swing=SWING):
     """The constrained optimum: the least balanced X that meets n at this corner."""
     problem = opt.Problem(device.law(), swing=swing, limit=limit, common_mode=common_mode)

@@ -1,12 +1,9 @@
-import argparse
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from bias import sweep
 
 EPSILON_0 = 8.8541878128e-12  # F/m
 OXIDE_PERMITTIVITY = 3.9
@@ -123,47 +120,3 @@ def hand_phase(toxe, width, length, gm, frequency=FREQUENCY):  # deg, width and 
 
 def device_phase(result):
     return hand_phase(result.toxe, result.device.width, result.device.length, result.gm)
-
-
-# REPORT
-
-def main():
-    parser = argparse.ArgumentParser(description="Fit K0, V_th and theta to the stored nfet_g5v0d10v5 sweeps.")
-    parser.add_argument("--summary", type=Path, default=sweep.RUNS, help="folder with figures.csv and sweeps.csv")
-    arguments = parser.parse_args()
-    runs = sweep.read_summary(arguments.summary)
-    order = {(corner, temperature): index for index, (corner, temperature) in
-             enumerate((c, t) for c in sweep.CORNERS for t in sweep.TEMPERATURES)}
-    runs.sort(key=lambda run: order[(run.corner, run.temperature)])
-
-    failures = []
-    for device in sweep.DEVICES:
-        print(f"\n{device.name}: W = L = {device.length:g} um, {device.fingers} fingers of {device.finger_width:g} um")
-        print("corner  T/C   K0 uA/V2  muCox uA/V2  Vth/V   theta 1/V  rms %  points | square law Vth/V  muCox  rms %")
-        for run in runs:
-            label = f"{run.corner} {run.temperature} C {device.name}"
-            row = f"{run.corner:6} {run.temperature:4}  "
-            try:
-                full = fit_device(run.devices[device.name], source=label)
-                row += (f"{full.k0 * 1e6:8.3f}  {full.mobility_cox * 1e6:10.2f}  {full.threshold:6.4f}  "
-                        f"{full.theta:8.4f}  {full.rms * 100:5.2f}  {full.points:6} | ")
-            except FitError as error:
-                failures.append(str(error))
-                row += f"{'fit failed, see below':56} | "
-            square = fit_device(run.devices[device.name], square_law=True, source=label)
-            print(row + f"{square.threshold:14.4f}  {square.mobility_cox * 1e6:6.2f}  {square.rms * 100:5.2f}")
-
-    print("\nphase of the drain current at 10 MHz, V_GS = V_DS = 1.13 V")
-    print("corner  T/C   device  gm/uS   sim/deg  hand/deg  sim/hand  model check")
-    for run in runs:
-        for name, result in run.devices.items():
-            hand = device_phase(result)
-            print(f"{run.corner:6} {run.temperature:4}   {name:6} {result.gm * 1e6:6.2f}  {result.phase:7.3f}  "
-                  f"{hand:8.3f}  {result.phase / hand:8.3f}  {' | '.join(result.checks)}")
-
-    if failures:
-        raise SystemExit("\nfits that failed:\n" + "\n".join(failures))
-
-
-if __name__ == "__main__":
-    main()

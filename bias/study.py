@@ -483,7 +483,7 @@ def write_report(path, runs, scan, fits, total_width, kit_mode, timing, workers)
     add("")
     rows = []
     for ripple in RIPPLE_CASES:
-        low, high, limits = design.aspect_limits(quads, ripple)
+        low, high, _ = design.aspect_limits(quads, ripple)
         x_values = [design.minimum_overdrive(device, ripple).point.x1 for device in quads]
         worst_setting = design.worst([design.setting(device, 1.0, ripple) for device in quads],
                                      key=lambda item: item.point.dis3, greatest=True)

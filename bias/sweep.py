@@ -1,11 +1,9 @@
-import argparse
 import csv
 import math
 import os
 import re
 import string
 import subprocess
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -520,34 +518,3 @@ def scan_finger_widths(folder=SCAN, widths=SCAN_WIDTHS, length=SCAN_LENGTH, fing
             for width in widths
         ]
     return [future.result() for future in futures]
-
-
-# STUDY
-
-def main():
-    parser = argparse.ArgumentParser(description="Run the nfet_g5v0d10v5 fit sweeps at every corner and temperature.")
-    parser.add_argument("--out", type=Path, default=RUNS, help="run folders and summary files")
-    parser.add_argument("--scan", type=Path, default=SCAN, help="folders of the finger-width scan")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
-    arguments = parser.parse_args()
-
-    start = time.monotonic()
-    runs = run_all(arguments.out, arguments.workers)
-    elapsed = time.monotonic() - start
-    write_summary(runs, arguments.out)
-    print(f"{len(runs)} runs on {arguments.workers} workers in {elapsed:.1f} s, summary in {arguments.out}")
-    for run in runs:
-        for name, message in run.checks:
-            print(f"{run.corner} {run.temperature:>4} C  {name:6} {run.devices[name].model}  {message}")
-
-    print(f"\nfinger widths at L = {SCAN_LENGTH} um, 2 fingers, tt 27 C, V_GS = V_DS = 1.13 V")
-    print("binning    W_f/um   bin             gds/nS   gds/W nS/um  gm/uS  Pclm check")
-    for finger_binning in (False, True):
-        for check in scan_finger_widths(arguments.scan, workers=arguments.workers, finger_binning=finger_binning):
-            print(f"{'finger' if finger_binning else 'total':10} {check.finger_width:6.2f}   {check.model:14} "
-                  f"{check.gds * 1e9:7.2f}   {check.gds_per_width * 1e9:10.3f}  {check.gm * 1e6:5.2f}  "
-                  f"{'trips' if check.checks else 'passes'}")
-
-
-if __name__ == "__main__":
-    main()

@@ -4,7 +4,7 @@ This note is written by `make bias` (`bias/study.py`) and is committed with its 
 
 The input quad of `nq_gm` is four `nfet_g5v0d10v5` devices biased in saturation with every gate at VC and driven with phase set 2. We redo the thesis's optimisation of g_ac/P_diss on our own devices, with the common-mode ripple of the filter in the distortion constraint, and use it to choose the quad's size and to check the VC window. The study keeps the present quad device.
 
-Every figure below comes from one run of `make bias`. It ran 15 ngspice sweeps (five corners at -40, 27 and 125 C, three device sizes in each deck) in `build/bias/runs/<corner>_<temp>`, 17 single-device runs of the finger-width scan in `build/bias/scan` and one sweep binned on total width in `build/bias/total_width`, on 8 workers, with ngspice-45 and the sky130A models under `$PDK_ROOT`. The sweeps took 12.2 s and the scan 12.3 s. The closed forms and the optimiser need no simulation.
+Every figure below comes from one run of `make bias`. It ran 15 ngspice sweeps (five corners at -40, 27 and 125 C, three device sizes in each deck) in `build/bias/runs/<corner>_<temp>`, 17 single-device runs of the finger-width scan in `build/bias/scan` and one sweep binned on total width in `build/bias/total_width`, on 8 workers, with ngspice-45 and the sky130A models under `$PDK_ROOT`. The sweeps took 9.7 s and the scan 9.1 s. The closed forms and the optimiser need no simulation.
 
 ## Proposal
 
