@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_READY := $(VENV)/installed
 
-.PHONY: all views check test signoff bias clean
+.PHONY: all views check lefcheck test signoff bias clean
 
 all: views signoff
 
@@ -20,6 +20,12 @@ views: $(NQGEN)
 
 check: views
 	$(NQGEN) check --gds build/gds $(CELLS)
+
+# OpenROAD must read every committed LEF after the kit's technology LEF, and
+# must refuse the bad cases in tests/cases/lef.
+lefcheck:
+	tests/lef/read_lef lef/*.lef
+	tests/lef/test_read_lef
 
 signoff: views
 	signoff run $(SIGNOFF_CONFIG)
@@ -37,6 +43,7 @@ test: views $(PYTHON_READY)
 	cargo test --release --locked
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider bias/tests
 	$(NQGEN) check --gds build/gds $(CELLS)
+	$(MAKE) --no-print-directory lefcheck
 	signoff run $(SIGNOFF_CONFIG)
 
 clean:

@@ -1,6 +1,6 @@
 # Written by nqgen from its cell description; do not edit.
 VERSION 5.8 ; 
-MACRO nq_quad ; 
+MACRO nq_quad
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
     SIZE 52.825 BY 16.17 ;

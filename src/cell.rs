@@ -4,30 +4,91 @@ use crate::geom::{Layout, Nm, Rect};
 use crate::primitive::{self, Gate, Side, Tap};
 use crate::route::{self, Direction, Pin, Use};
 use crate::tech::*;
+use std::collections::BTreeSet;
 use std::fmt;
 
 #[derive(Debug)]
 pub enum CellError {
     UnknownCell(String),
+    UnknownSubcell { instance: String, cell: String },
     Device(String, DeviceError),
+    NetCount { instance: String, of: String, terminals: Vec<String>, found: usize },
+    DuplicateName { cell: String, name: String },
     Pattern(String),
+    Ports(String),
 }
 
 impl fmt::Display for CellError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         match self {
             CellError::UnknownCell(name) => write!(f, "unknown cell '{name}'"),
-            CellError::Device(inst, e) => write!(f, "{inst}: {e}"),
-            CellError::Pattern(message) => write!(f, "{message}"),
+            CellError::UnknownSubcell { instance, cell } => write!(f, "{instance}: unknown cell '{cell}'"),
+            CellError::Device(group, e) => write!(f, "{group}: {e}"),
+            CellError::NetCount { instance, of, terminals, found } => write!(
+                f,
+                "{instance}: {of} takes {} nets ({}), {found} given",
+                terminals.len(),
+                terminals.join(" ")
+            ),
+            CellError::DuplicateName { cell, name } => write!(f, "{cell}: two SPICE lines are named {name}"),
+            CellError::Pattern(message) | CellError::Ports(message) => write!(f, "{message}"),
         }
     }
 }
 
-/// One SPICE instance of a kit device.
+// CELL DESCRIPTIONS
+
+pub struct CellDesc {
+    pub name: &'static str,
+    pub ports: &'static [&'static str],
+    pub groups: Vec<Group>,
+    pub subcells: Vec<Subcell>,
+    /// None for a cell that has a schematic only.
+    pub layout: Option<Generator>,
+}
+
+/// Devices of one kind and size. W is the finger width of a MOS device and
+/// the side of one unit of a MIM capacitor; a multiplier repeats every
+/// device's SPICE line, named `NAME_1`, `NAME_2` and so on.
+pub struct Group {
+    pub name: &'static str,
+    pub kind: Kind,
+    pub w: &'static str,
+    pub l: &'static str,
+    pub fingers: u32,
+    pub multiplier: u32,
+    /// Rows top first, split by '/', one letter per finger and D for a dummy.
+    pub pattern: Option<&'static str>,
+    pub devices: Vec<Member>,
+}
+
+/// One device of a group, with its nets in the kit's terminal order (drain,
+/// gate, source, body, or top plate, bottom plate). In a pattern the k-th
+/// device of a letter takes that letter's fingers in the k-th row holding it.
+pub struct Member {
+    pub name: &'static str,
+    pub letter: Option<char>,
+    pub nets: &'static [&'static str],
+}
+
+/// An instance of another cell of the list, its nets in that cell's port order.
+#[derive(Clone, Debug)]
+pub struct Subcell {
+    pub name: &'static str,
+    pub cell: &'static str,
+    pub nets: &'static [&'static str],
+}
+
+pub enum Generator {
+    /// Two nfet rows of two letters in a p-tap ring and a deep n-well.
+    Quad { well: &'static str },
+}
+
+/// One SPICE line of a kit device; the line's name is X and `name`.
 #[derive(Clone, Debug)]
 pub struct Instance {
     pub name: String,
-    pub nets: [String; 4],
+    pub nets: Vec<String>,
     pub device: Device,
 }
 
@@ -35,61 +96,299 @@ pub struct Cell {
     pub name: String,
     pub ports: Vec<String>,
     pub instances: Vec<Instance>,
+    pub subcells: Vec<Subcell>,
+    /// False for a schematic-only cell, whose layout and pins are empty.
+    pub drawn: bool,
     pub layout: Layout,
     pub pins: Vec<Pin>,
     pub matched: Vec<MatchedGroup>,
 }
 
-pub const CELLS: [&str; 1] = ["nq_quad"];
+// CELL LIST
+
+pub const CELLS: &[fn() -> CellDesc] = &[nq_quad];
+
+pub fn names() -> Vec<&'static str> {
+    CELLS.iter().map(|describe| describe().name).collect()
+}
+
+pub fn describe(name: &str) -> Result<CellDesc, CellError> {
+    CELLS
+        .iter()
+        .map(|describe| describe())
+        .find(|desc| desc.name == name)
+        .ok_or_else(|| CellError::UnknownCell(name.to_string()))
+}
 
 pub fn build(name: &str) -> Result<Cell, CellError> {
-    match name {
-        "nq_quad" => build_quad(&nq_quad()),
-        _ => Err(CellError::UnknownCell(name.to_string())),
-    }
+    elaborate(&describe(name)?)
 }
 
 // INPUT QUAD
 
-/// A letter of a row pattern: its gate and drain nets.
-pub struct Member {
-    pub letter: char,
-    pub gate: &'static str,
-    pub drain: &'static str,
-}
-
-pub struct QuadDesc {
-    pub name: &'static str,
-    pub kind: &'static str,
-    pub finger_w: &'static str,
-    pub l: &'static str,
-    /// Top row first; D is a dummy finger.
-    pub rows: [&'static str; 2],
-    /// Instance name for each letter of each row.
-    pub instances: [[(char, &'static str); 2]; 2],
-    pub members: [Member; 2],
-    pub source: &'static str,
-    pub well: &'static str,
-}
-
 /// The four input devices of nq_gm, phase set 2: M1 and M4 on INP drive
 /// OUTN, M2 and M3 on INN drive OUTP.
-pub fn nq_quad() -> QuadDesc {
-    QuadDesc {
+pub fn nq_quad() -> CellDesc {
+    CellDesc {
         name: "nq_quad",
-        kind: "nfet_g5v0d10v5",
-        finger_w: "2.9",
-        l: "5.8",
-        rows: ["DABBAD", "DBAABD"],
-        instances: [[('A', "M1"), ('B', "M2")], [('B', "M3"), ('A', "M4")]],
-        members: [
-            Member { letter: 'A', gate: "INP", drain: "OUTN" },
-            Member { letter: 'B', gate: "INN", drain: "OUTP" },
-        ],
-        source: "VSS",
-        well: "VDD",
+        ports: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"],
+        groups: vec![Group {
+            name: "quad",
+            kind: Kind::NfetG5,
+            w: "2.9",
+            l: "5.8",
+            fingers: 2,
+            multiplier: 1,
+            pattern: Some("DABBAD/DBAABD"),
+            devices: vec![
+                Member { name: "M1", letter: Some('A'), nets: &["OUTN", "INP", "VSS", "VSS"] },
+                Member { name: "M2", letter: Some('B'), nets: &["OUTP", "INN", "VSS", "VSS"] },
+                Member { name: "M3", letter: Some('B'), nets: &["OUTP", "INN", "VSS", "VSS"] },
+                Member { name: "M4", letter: Some('A'), nets: &["OUTN", "INP", "VSS", "VSS"] },
+            ],
+        }],
+        subcells: vec![],
+        layout: Some(Generator::Quad { well: "VDD" }),
     }
 }
+
+// ELABORATION
+
+fn strings(nets: &[&str]) -> Vec<String> {
+    nets.iter().map(|n| n.to_string()).collect()
+}
+
+fn check_nets(instance: String, of: String, terminals: &[&str], nets: &[&str]) -> Result<(), CellError> {
+    if nets.len() == terminals.len() {
+        return Ok(());
+    }
+    Err(CellError::NetCount { instance, of, terminals: strings(terminals), found: nets.len() })
+}
+
+pub fn elaborate(desc: &CellDesc) -> Result<Cell, CellError> {
+    let mut instances = Vec::new();
+    let mut matched = Vec::new();
+    let mut dummies = 0;
+
+    // DEVICE GROUPS
+    for group in &desc.groups {
+        let device = |fingers| {
+            Device::new(group.kind, group.w, group.l, fingers, group.multiplier)
+                .map_err(|e| CellError::Device(format!("{} group {}", desc.name, group.name), e))
+        };
+        let unit = device(group.fingers)?;
+        for member in &group.devices {
+            let instance = format!("{} X{}", desc.name, member.name);
+            check_nets(instance, group.kind.model(), group.kind.terminals(), member.nets)?;
+        }
+        let Some(place) = placement(desc.name, group)? else {
+            for member in &group.devices {
+                for k in 1..=group.multiplier {
+                    let name = if group.multiplier == 1 { member.name.to_string() } else { format!("{}_{k}", member.name) };
+                    instances.push(Instance { name, nets: strings(member.nets), device: unit.clone() });
+                }
+            }
+            continue;
+        };
+
+        // Each row's devices in list order, then the row's dummies. A dummy's
+        // drain is the column it shares with its neighbour, and its gate is on
+        // the source net.
+        let dummy = device(1)?;
+        for (r, row) in place.rows.iter().enumerate() {
+            for &m in &place.members[r] {
+                let member = &group.devices[m];
+                instances.push(Instance { name: member.name.into(), nets: strings(member.nets), device: unit.clone() });
+            }
+            for (i, &c) in row.iter().enumerate() {
+                if c != DUMMY {
+                    continue;
+                }
+                dummies += 1;
+                let inner = if i == 0 { 1 } else { i };
+                let nets = vec![place.columns[r][inner].clone(), place.source.into(), place.source.into(), place.body.into()];
+                instances.push(Instance { name: format!("MD{dummies}"), nets, device: dummy.clone() });
+            }
+        }
+        matched.push(MatchedGroup {
+            name: group.name.into(),
+            members: place.letters.iter().map(|l| (l.symbol, l.gate.to_string())).collect(),
+            dummy_net: place.source.into(),
+        });
+    }
+
+    // SUBCELLS
+    for sub in &desc.subcells {
+        let instance = format!("{} X{}", desc.name, sub.name);
+        let of = describe(sub.cell).map_err(|_| CellError::UnknownSubcell { instance: instance.clone(), cell: sub.cell.into() })?;
+        check_nets(instance, sub.cell.into(), of.ports, sub.nets)?;
+    }
+
+    // NAMES
+    let mut ports = BTreeSet::new();
+    if let Some(twice) = desc.ports.iter().find(|p| !ports.insert(**p)) {
+        return Err(CellError::Ports(format!("{}: port {twice} is listed twice", desc.name)));
+    }
+    let mut seen = BTreeSet::new();
+    for name in instances.iter().map(|i| i.name.as_str()).chain(desc.subcells.iter().map(|s| s.name)) {
+        if !seen.insert(name) {
+            return Err(CellError::DuplicateName { cell: desc.name.into(), name: format!("X{name}") });
+        }
+    }
+
+    // LAYOUT
+    let (layout, pins) = match &desc.layout {
+        None => (Layout::new(desc.name), Vec::new()),
+        Some(Generator::Quad { well }) => draw_quad(desc, well)?,
+    };
+    if desc.layout.is_some() {
+        let pin_names: BTreeSet<&str> = pins.iter().map(|p| p.name.as_str()).collect();
+        if pin_names != ports {
+            let pin_list: Vec<&str> = pin_names.into_iter().collect();
+            return Err(CellError::Ports(format!(
+                "{}: the layout has pins {} for ports {}",
+                desc.name,
+                pin_list.join(" "),
+                desc.ports.join(" ")
+            )));
+        }
+    }
+
+    Ok(Cell {
+        name: desc.name.into(),
+        ports: strings(desc.ports),
+        instances,
+        subcells: desc.subcells.clone(),
+        drawn: desc.layout.is_some(),
+        layout,
+        pins,
+        matched,
+    })
+}
+
+// PLACEMENT PATTERNS
+
+const DUMMY: char = 'D';
+
+/// A letter of a pattern: its gate and drain nets.
+struct Letter {
+    symbol: char,
+    gate: &'static str,
+    drain: &'static str,
+}
+
+struct Placement {
+    rows: Vec<Vec<char>>,
+    /// Net of every source and drain column of every row.
+    columns: Vec<Vec<String>>,
+    /// Devices of each row, as indices into the group's list.
+    members: Vec<Vec<usize>>,
+    /// In the order of their first device.
+    letters: Vec<Letter>,
+    source: &'static str,
+    body: &'static str,
+}
+
+fn placement(cell: &str, group: &Group) -> Result<Option<Placement>, CellError> {
+    let fail = |message: String| Err(CellError::Pattern(format!("{cell} group {}: {message}", group.name)));
+    let Some(pattern) = group.pattern else {
+        if let Some(member) = group.devices.iter().find(|m| m.letter.is_some()) {
+            return fail(format!("{} has a letter but the group has no pattern", member.name));
+        }
+        return Ok(None);
+    };
+    if !group.kind.is_mos() {
+        return fail(format!("a pattern places MOS rows, not {}", group.kind.name()));
+    }
+    if group.multiplier != 1 {
+        return fail("a placed group takes its repeats from the pattern, so its multiplier must be 1".into());
+    }
+    let Some(first) = group.devices.first() else {
+        return fail("a pattern needs devices".into());
+    };
+
+    // Every source column is shared by two gates, so the row has one source net.
+    let (source, body) = (first.nets[2], first.nets[3]);
+    if let Some(member) = group.devices.iter().find(|m| m.nets[2] != source || m.nets[3] != body) {
+        return fail(format!("{} has source and body {} {}, not {source} {body} as the other devices", member.name, member.nets[2], member.nets[3]));
+    }
+
+    // LETTERS
+    let mut letters: Vec<Letter> = Vec::new();
+    for member in &group.devices {
+        let Some(symbol) = member.letter else {
+            return fail(format!("{} has no letter", member.name));
+        };
+        if symbol == DUMMY || !symbol.is_ascii_uppercase() {
+            return fail(format!("{} has letter '{symbol}', and letters are A to Z without D", member.name));
+        }
+        match letters.iter().find(|l| l.symbol == symbol) {
+            Some(l) if l.gate != member.nets[1] || l.drain != member.nets[0] => {
+                return fail(format!("the devices of letter '{symbol}' differ in their nets"));
+            }
+            Some(_) => {}
+            None => letters.push(Letter { symbol, gate: member.nets[1], drain: member.nets[0] }),
+        }
+    }
+
+    // ROWS
+    let rows: Vec<Vec<char>> = pattern.split('/').map(|r| r.chars().collect()).collect();
+    for (row, text) in rows.iter().zip(pattern.split('/')) {
+        let n = row.len();
+        if n < 3 || row[0] != DUMMY || row[n - 1] != DUMMY || n % 2 != 0 {
+            return fail(format!("row '{text}' needs a dummy at each end and an even number of fingers"));
+        }
+        if let Some(c) = row.iter().find(|&&c| c != DUMMY && !letters.iter().any(|l| l.symbol == c)) {
+            return fail(format!("row '{text}' holds '{c}', which no device has"));
+        }
+    }
+    let mut members = vec![Vec::new(); rows.len()];
+    for letter in &letters {
+        let holding: Vec<usize> = (0..rows.len()).filter(|&r| rows[r].contains(&letter.symbol)).collect();
+        let devices: Vec<usize> = (0..group.devices.len()).filter(|&m| group.devices[m].letter == Some(letter.symbol)).collect();
+        if holding.len() != devices.len() {
+            return fail(format!("letter '{}' sits in {} rows but has {} devices", letter.symbol, holding.len(), devices.len()));
+        }
+        for (&r, &m) in holding.iter().zip(&devices) {
+            let fingers = rows[r].iter().filter(|&&c| c == letter.symbol).count();
+            if fingers != group.fingers as usize {
+                return fail(format!("{} has {fingers} fingers in its row, and the group has {}", group.devices[m].name, group.fingers));
+            }
+            members[r].push(m);
+        }
+    }
+    for row in &mut members {
+        row.sort();
+    }
+
+    // COLUMNS
+    // Sources sit on even columns and drains on odd ones, so two gates of
+    // different nets share only a source.
+    let mut columns = Vec::new();
+    for (row, text) in rows.iter().zip(pattern.split('/')) {
+        let mut nets = Vec::new();
+        for j in 0..=row.len() {
+            if j % 2 == 0 {
+                nets.push(source.to_string());
+                continue;
+            }
+            let drains: Vec<&str> = [row[j - 1], row[j]]
+                .iter()
+                .filter(|&&c| c != DUMMY)
+                .filter_map(|&c| letters.iter().find(|l| l.symbol == c).map(|l| l.drain))
+                .collect();
+            match drains.as_slice() {
+                [one] => nets.push(one.to_string()),
+                [a, b] if a == b => nets.push(a.to_string()),
+                _ => return fail(format!("row '{text}' puts two drains on column {j}")),
+            }
+        }
+        columns.push(nets);
+    }
+    Ok(Some(Placement { rows, columns, members, letters, source, body }))
+}
+
+// QUAD LAYOUT
 
 const ROW_GAP: Nm = 1400; // room for both rows' gate contacts and one strap
 const TRACK: Nm = 400;
@@ -106,107 +405,43 @@ const _: () = {
     assert!(COLUMN >= M3_1_WIDTH && OUT_PITCH - COLUMN >= M3_2_SPACE);
 };
 
-impl QuadDesc {
-    fn member(&self, letter: char) -> Result<&Member, CellError> {
-        self.members
-            .iter()
-            .find(|m| m.letter == letter)
-            .ok_or_else(|| CellError::Pattern(format!("{}: letter '{letter}' has no nets", self.name)))
+fn draw_quad(desc: &CellDesc, well: &str) -> Result<(Layout, Vec<Pin>), CellError> {
+    let refuse = |message: &str| CellError::Pattern(format!("{}: {message}", desc.name));
+    let group = match desc.groups.as_slice() {
+        [group] if group.kind == Kind::NfetG5 && group.pattern.is_some() => group,
+        _ => return Err(refuse("the quad generator draws exactly one placed nfet_g5v0d10v5 group")),
+    };
+    let place = placement(desc.name, group)?.expect("pattern given");
+    if place.rows.len() != 2 || place.letters.len() != 2 {
+        return Err(refuse("the quad generator draws two rows of two letters"));
     }
-
-    /// Net of every source and drain column: sources on even columns,
-    /// drains on odd ones, so two gates of different nets share only a source.
-    fn columns(&self, pattern: &str) -> Result<Vec<String>, CellError> {
-        let letters: Vec<char> = pattern.chars().collect();
-        let n = letters.len();
-        if n < 3 || letters[0] != 'D' || letters[n - 1] != 'D' || n % 2 != 0 {
-            return Err(CellError::Pattern(format!(
-                "{}: row '{pattern}' needs a dummy at each end and an even number of fingers",
-                self.name
-            )));
-        }
-        let mut nets = Vec::new();
-        for j in 0..=n {
-            if j % 2 == 0 {
-                nets.push(self.source.to_string());
-                continue;
-            }
-            let drains: Vec<&str> = [letters[j - 1], letters[j]]
-                .iter()
-                .filter(|&&c| c != 'D')
-                .map(|&c| self.member(c).map(|m| m.drain))
-                .collect::<Result<_, _>>()?;
-            match drains.as_slice() {
-                [one] => nets.push(one.to_string()),
-                [a, b] if a == b => nets.push(a.to_string()),
-                _ => {
-                    return Err(CellError::Pattern(format!(
-                        "{}: row '{pattern}' puts two drains on column {j}",
-                        self.name
-                    )))
-                }
-            }
-        }
-        Ok(nets)
-    }
-
-    pub fn instances(&self) -> Result<Vec<Instance>, CellError> {
-        let kind = Kind::from_name(self.kind).map_err(|e| CellError::Device(self.name.to_string(), e))?;
-        let mut out = Vec::new();
-        let mut dummies = 0;
-        for (r, pattern) in self.rows.iter().enumerate() {
-            let nets = self.columns(pattern)?;
-            for &(letter, inst) in &self.instances[r] {
-                let member = self.member(letter)?;
-                let fingers = pattern.chars().filter(|&c| c == letter).count() as u32;
-                let device = Device::new(kind, self.finger_w, self.l, fingers, 1)
-                    .map_err(|e| CellError::Device(inst.to_string(), e))?;
-                let nets = [member.drain, member.gate, self.source, self.source].map(String::from);
-                out.push(Instance { name: inst.to_string(), nets, device });
-            }
-            for (i, c) in pattern.chars().enumerate() {
-                if c != 'D' {
-                    continue;
-                }
-                dummies += 1;
-                let name = format!("MD{dummies}");
-                let device = Device::new(kind, self.finger_w, self.l, 1, 1).map_err(|e| CellError::Device(name.clone(), e))?;
-                let inner = if i == 0 { 1 } else { i };
-                let nets = [nets[inner].clone(), self.source.into(), self.source.into(), self.source.into()];
-                out.push(Instance { name, nets, device });
-            }
-        }
-        Ok(out)
-    }
-}
-
-fn build_quad(desc: &QuadDesc) -> Result<Cell, CellError> {
-    let instances = desc.instances()?;
-    let (w, l) = (instances[0].device.w, instances[0].device.l);
+    let device = Device::new(group.kind, group.w, group.l, group.fingers, 1)
+        .map_err(|e| CellError::Device(format!("{} group {}", desc.name, group.name), e))?;
+    let (w, l) = (device.w, device.l);
     let mut layout = Layout::new(desc.name);
     let mut pins = Vec::new();
-    let [outer, inner] = [&desc.members[0], &desc.members[1]];
+    let [outer, inner] = [&place.letters[0], &place.letters[1]];
 
     // ROWS
-    // The first member's gates are strapped outside the rows, the second's
+    // The first letter's gates are strapped outside the rows, the second's
     // in the gap between them; dummies are tied to the outer column.
     let mut rows = Vec::new();
-    for (r, pattern) in desc.rows.iter().enumerate() {
+    for (r, letters) in place.rows.iter().enumerate() {
         let toward_gap = if r == 0 { Side::Bottom } else { Side::Top };
         let away = if r == 0 { Side::Top } else { Side::Bottom };
-        let last = pattern.len() - 1;
-        let gates: Vec<Gate> = pattern
-            .chars()
+        let last = letters.len() - 1;
+        let gates: Vec<Gate> = letters
+            .iter()
             .enumerate()
-            .map(|(i, c)| match c {
-                'D' => Gate { side: away, tie: Some(if i == 0 { 0 } else { last + 1 }) },
-                c if c == inner.letter => Gate { side: toward_gap, tie: None },
+            .map(|(i, &c)| match c {
+                DUMMY => Gate { side: away, tie: Some(if i == 0 { 0 } else { last + 1 }) },
+                c if c == inner.symbol => Gate { side: toward_gap, tie: None },
                 _ => Gate { side: away, tie: None },
             })
             .collect();
         let row = primitive::mos_row(w, l, &gates);
         let y = if r == 0 { w + ROW_GAP } else { 0 };
-        rows.push((row, y, pattern.chars().collect::<Vec<char>>(), desc.columns(pattern)?));
+        rows.push((row, y, letters.clone(), place.columns[r].clone()));
     }
     for (row, y, _, _) in &rows {
         layout.append(&row.layout, 0, *y);
@@ -222,11 +457,11 @@ fn build_quad(desc: &QuadDesc) -> Result<Cell, CellError> {
             })
             .reduce(|a, b| a.union(&b))
     };
-    let pattern_error = || CellError::Pattern(format!("{}: a member has no fingers", desc.name));
+    let pattern_error = || refuse("a letter has no fingers");
     let strap = |heads: Rect, x0: Nm| Rect::new(x0 - route::VIA_PAD[1] / 2, heads.y0 - M1_5_MCON_ENC_DIR, heads.x1 + M1_5_MCON_ENC_DIR, heads.y1 + M1_5_MCON_ENC_DIR);
-    let top_strap = strap(heads(&[&rows[0]], outer.letter).ok_or_else(pattern_error)?, INP_X);
-    let bottom_strap = strap(heads(&[&rows[1]], outer.letter).ok_or_else(pattern_error)?, INP_X);
-    let mid_strap = strap(heads(&[&rows[0], &rows[1]], inner.letter).ok_or_else(pattern_error)?, INN_X);
+    let top_strap = strap(heads(&[&rows[0]], outer.symbol).ok_or_else(pattern_error)?, INP_X);
+    let bottom_strap = strap(heads(&[&rows[1]], outer.symbol).ok_or_else(pattern_error)?, INP_X);
+    let mid_strap = strap(heads(&[&rows[0], &rows[1]], inner.symbol).ok_or_else(pattern_error)?, INN_X);
     for s in [top_strap, bottom_strap, mid_strap] {
         layout.add(MET1, s);
     }
@@ -240,14 +475,14 @@ fn build_quad(desc: &QuadDesc) -> Result<Cell, CellError> {
     // RINGS
     let core = layout.bbox().expect("rows drawn");
     let ptap = primitive::tap_ring(&mut layout, core.grow(CLEARANCE), Tap::P);
-    let well = primitive::deep_nwell(&mut layout, ptap.outer);
-    layout.add(HVI, well.nwell_outer);
+    let deep = primitive::deep_nwell(&mut layout, ptap.outer);
+    layout.add(HVI, deep.nwell_outer);
 
     // SOURCE AND DRAIN TRACKS
-    let track_nets = [outer.drain, desc.source, inner.drain];
+    let track_nets = [outer.drain, place.source, inner.drain];
     let out_x = |net: &str| {
         let k = [outer.drain, inner.drain].iter().position(|&d| d == net).unwrap_or(0) as Nm;
-        well.nwell_outer.x1 + OUT_X + k * OUT_PITCH
+        deep.nwell_outer.x1 + OUT_X + k * OUT_PITCH
     };
     let vss_x = (ptap.metal[3].x0 + ptap.metal[3].x1) / 2;
     let mut out_tracks: Vec<(String, Rect)> = Vec::new();
@@ -261,10 +496,10 @@ fn build_quad(desc: &QuadDesc) -> Result<Cell, CellError> {
                     x0 = x0.min(cx - route::VIA_PAD[1] / 2);
                 }
             }
-            let x1 = if *net == desc.source { vss_x } else { out_x(net) } + COLUMN / 2;
+            let x1 = if *net == place.source { vss_x } else { out_x(net) } + COLUMN / 2;
             let track = Rect::new(x0, ty - TRACK / 2, x1, ty + TRACK / 2);
             layout.add(MET2, track);
-            if *net == desc.source {
+            if *net == place.source {
                 route::via_stack(&mut layout, vss_x, ty, 1, 2);
             } else {
                 layout.add(VIA2, route::square(out_x(net), ty, VIA2_1A_SIZE));
@@ -282,13 +517,13 @@ fn build_quad(desc: &QuadDesc) -> Result<Cell, CellError> {
         route::pin(&mut layout, &mut pins, net, 3, column, Direction::Output, Use::Signal);
     }
     route::pin(&mut layout, &mut pins, outer.gate, 3, inp_column, Direction::Input, Use::Signal);
-    let inn_end = well.nwell_outer.x0 - OUT_X;
+    let inn_end = deep.nwell_outer.x0 - OUT_X;
     let inn_y = snap(cy(mid_strap));
     layout.add(MET2, Rect::new(inn_end, inn_y - TRACK / 2, INN_X, inn_y + TRACK / 2));
     let inn_pin = Rect::new(inn_end, inn_y - TRACK / 2, inn_end + COLUMN * 2, inn_y + TRACK / 2);
     route::pin(&mut layout, &mut pins, inner.gate, 2, inn_pin, Direction::Input, Use::Signal);
-    route::pin(&mut layout, &mut pins, desc.well, 1, well.ring.metal[1], Direction::Inout, Use::Power);
-    route::pin(&mut layout, &mut pins, desc.source, 1, ptap.metal[1], Direction::Inout, Use::Ground);
+    route::pin(&mut layout, &mut pins, well, 1, deep.ring.metal[1], Direction::Inout, Use::Power);
+    route::pin(&mut layout, &mut pins, place.source, 1, ptap.metal[1], Direction::Inout, Use::Ground);
 
     // ORIGIN AT THE LOWER LEFT
     let bbox = layout.bbox().expect("cell drawn");
@@ -297,14 +532,7 @@ fn build_quad(desc: &QuadDesc) -> Result<Cell, CellError> {
     for pin in &mut pins {
         pin.rect = pin.rect.shift(-bbox.x0, -bbox.y0);
     }
-
-    let ports = [desc.well, desc.source, outer.gate, inner.gate, inner.drain, outer.drain].map(String::from).to_vec();
-    let matched = vec![MatchedGroup {
-        name: "quad".into(),
-        members: desc.members.iter().map(|m| (m.letter, m.gate.to_string())).collect(),
-        dummy_net: desc.source.into(),
-    }];
-    Ok(Cell { name: desc.name.into(), ports, instances, layout: placed, pins, matched })
+    Ok((placed, pins))
 }
 
 #[cfg(test)]
@@ -319,16 +547,12 @@ mod tests {
 
     #[test]
     fn short_gate_refused_with_rule() {
-        let desc = QuadDesc { l: "0.495", ..nq_quad() };
-        let message = build_quad(&desc).err().expect("L = 0.495 um must be refused").to_string();
-        assert!(message.contains("poly.13") && message.contains("0.495"), "{message}");
-        assert!(build_quad(&QuadDesc { l: "0.5", ..nq_quad() }).is_ok());
-    }
-
-    #[test]
-    fn unknown_device_kind_refused() {
-        let desc = QuadDesc { kind: "nfet_nokit", ..nq_quad() };
-        assert!(matches!(build_quad(&desc), Err(CellError::Device(_, DeviceError::UnknownKind(_)))));
+        let mut desc = nq_quad();
+        desc.groups[0].l = "0.495";
+        let message = elaborate(&desc).err().expect("L = 0.495 um must be refused").to_string();
+        assert!(message.contains("poly.13") && message.contains("0.495") && message.contains("group quad"), "{message}");
+        desc.groups[0].l = "0.5";
+        assert!(elaborate(&desc).is_ok());
     }
 
     #[test]
@@ -342,12 +566,14 @@ mod tests {
         let dummies: Vec<String> = cell.instances.iter().filter(|i| i.name.starts_with("MD")).map(|i| i.nets[0].clone()).collect();
         assert_eq!(dummies, ["OUTN", "OUTN", "OUTP", "OUTP"]);
         assert!(cell.instances.iter().filter(|i| !i.name.starts_with("MD")).all(|i| i.device.spice_params() == "L=5.8 W=5.8 nf=2"));
+        assert!(cell.drawn && cell.subcells.is_empty());
     }
 
     #[test]
     fn two_drains_on_one_column_refused() {
-        let desc = QuadDesc { rows: ["DABABD", "DBABAD"], ..nq_quad() };
-        assert!(matches!(build_quad(&desc), Err(CellError::Pattern(m)) if m.contains("two drains")));
+        let mut desc = nq_quad();
+        desc.groups[0].pattern = Some("DABABD/DBABAD");
+        assert!(matches!(elaborate(&desc), Err(CellError::Pattern(m)) if m.contains("two drains")));
     }
 
     // Centre of gate i in a row is SD + i (L + SD) + L/2 from the diffusion's
@@ -364,5 +590,178 @@ mod tests {
         let report = check::centroid(&cell.layout, &cell.matched[0]).unwrap().to_string();
         let expected = format!("A ({hand_x:.1}, {hand_y:.1}) B ({hand_x:.1}, {hand_y:.1}) nm");
         assert!(report.contains(&expected), "{report} lacks {expected}");
+    }
+
+    #[test]
+    fn pattern_faults_refused() {
+        type Change = fn(&mut CellDesc);
+        let cases: [(&str, Change); 9] = [
+            ("needs a dummy at each end", |d| d.groups[0].pattern = Some("ABBAD/DBAABD")),
+            ("even number of fingers", |d| d.groups[0].pattern = Some("DABBAD/DBAABDD")),
+            ("which no device has", |d| d.groups[0].pattern = Some("DABBAD/DBACBD")),
+            ("sits in 1 rows but has 2 devices", |d| d.groups[0].pattern = Some("DABBAD/DBBBBD")),
+            ("has 2 fingers in its row, and the group has 3", |d| d.groups[0].fingers = 3),
+            ("multiplier must be 1", |d| d.groups[0].multiplier = 2),
+            ("differ in their nets", |d| d.groups[0].devices[3].nets = &["OUTP", "INP", "VSS", "VSS"]),
+            ("not VSS VSS as the other devices", |d| d.groups[0].devices[2].nets = &["OUTP", "INN", "VDD", "VSS"]),
+            ("letters are A to Z without D", |d| d.groups[0].devices[0].letter = Some('D')),
+        ];
+        for (expected, change) in cases {
+            let mut desc = nq_quad();
+            change(&mut desc);
+            let message = elaborate(&desc).err().map(|e| e.to_string()).unwrap_or_default();
+            assert!(message.contains(expected), "'{message}' lacks '{expected}'");
+        }
+    }
+
+    #[test]
+    fn pins_must_match_ports() {
+        let mut desc = nq_quad();
+        desc.ports = &["VDD", "VSS", "INP", "INN", "OUTP", "OUT"];
+        assert!(matches!(elaborate(&desc), Err(CellError::Ports(m)) if m.contains("OUTN") && m.contains("OUT")));
+        desc.ports = &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "OUTN"];
+        assert!(matches!(elaborate(&desc), Err(CellError::Ports(m)) if m.contains("OUTN is listed twice")));
+    }
+
+    // SCHEMATIC-ONLY CELLS
+
+    fn sample() -> CellDesc {
+        CellDesc {
+            name: "nq_sample",
+            ports: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC"],
+            groups: vec![
+                Group {
+                    name: "load",
+                    kind: Kind::PfetG5,
+                    w: "2",
+                    l: "1",
+                    fingers: 4,
+                    multiplier: 2,
+                    pattern: None,
+                    devices: vec![
+                        Member { name: "MP1", letter: None, nets: &["OUTP", "VC", "VDD", "VDD"] },
+                        Member { name: "MP2", letter: None, nets: &["OUTN", "VC", "VDD", "VDD"] },
+                    ],
+                },
+                Group {
+                    name: "mirror",
+                    kind: Kind::NfetG5,
+                    w: "1",
+                    l: "2",
+                    fingers: 1,
+                    multiplier: 1,
+                    pattern: Some("DABD"),
+                    devices: vec![
+                        Member { name: "MN1", letter: Some('A'), nets: &["VC", "VC", "VSS", "VSS"] },
+                        Member { name: "MN2", letter: Some('B'), nets: &["TAIL", "VC", "VSS", "VSS"] },
+                    ],
+                },
+                Group {
+                    name: "load cap",
+                    kind: Kind::CapMim,
+                    w: "10",
+                    l: "10",
+                    fingers: 1,
+                    multiplier: 3,
+                    pattern: None,
+                    devices: vec![Member { name: "C1", letter: None, nets: &["OUTP", "OUTN"] }],
+                },
+            ],
+            subcells: vec![Subcell { name: "Q1", cell: "nq_quad", nets: &["VDD", "TAIL", "INP", "INN", "OUTP", "OUTN"] }],
+            layout: None,
+        }
+    }
+
+    #[test]
+    fn schematic_only_cell_netlist() {
+        let cell = elaborate(&sample()).unwrap();
+        assert!(!cell.drawn && cell.layout.shapes.is_empty() && cell.pins.is_empty());
+        assert_eq!(cell.matched.len(), 1);
+        let spice = crate::write::spice(&cell);
+        let lines: Vec<&str> = spice.lines().collect();
+        let expected = [
+            ".subckt nq_sample VDD VSS INP INN OUTP OUTN VC",
+            "XMP1_1 OUTP VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=4",
+            "XMP1_2 OUTP VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=4",
+            "XMP2_1 OUTN VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=4",
+            "XMP2_2 OUTN VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=4",
+            "XMN1 VC VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1",
+            "XMN2 TAIL VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1",
+            "XMD1 VC VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1",
+            "XMD2 TAIL VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1",
+            "XC1_1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
+            "XC1_2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
+            "XC1_3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
+            "XQ1 VDD TAIL INP INN OUTP OUTN nq_quad",
+            ".ends nq_sample",
+        ];
+        assert_eq!(lines[3..], expected, "{spice}");
+        assert!(!spice.contains("m="), "{spice}");
+    }
+
+    #[test]
+    fn subcell_faults_refused() {
+        let mut desc = sample();
+        desc.subcells[0].nets = &["VDD", "TAIL", "INP", "INN", "OUTP"];
+        let message = elaborate(&desc).err().expect("five nets for six ports must be refused").to_string();
+        assert!(message.contains("XQ1") && message.contains("takes 6 nets") && message.contains("5 given"), "{message}");
+        desc.subcells[0].nets = &["VDD", "TAIL", "INP", "INN", "OUTP", "OUTN", "VC"];
+        assert!(matches!(elaborate(&desc), Err(CellError::NetCount { found: 7, .. })));
+        desc.subcells[0].nets = &["VDD", "TAIL", "INP", "INN", "OUTP", "OUTN"];
+        desc.subcells[0].cell = "nq_nokit";
+        assert!(matches!(elaborate(&desc), Err(CellError::UnknownSubcell { cell, .. }) if cell == "nq_nokit"));
+    }
+
+    #[test]
+    fn device_faults_refused() {
+        let mut desc = sample();
+        desc.groups[2].devices[0].nets = &["OUTP", "OUTN", "VSS"];
+        let message = elaborate(&desc).err().unwrap().to_string();
+        assert!(message.contains("XC1") && message.contains("takes 2 nets (top bottom), 3 given"), "{message}");
+
+        let mut desc = sample();
+        desc.groups[0].devices[1].nets = &["OUTN", "VC", "VDD"];
+        assert!(matches!(elaborate(&desc), Err(CellError::NetCount { found: 3, .. })));
+
+        let mut desc = sample();
+        desc.groups[1].devices[1].name = "MD1";
+        assert!(matches!(elaborate(&desc), Err(CellError::DuplicateName { name, .. }) if name == "XMD1"));
+
+        let mut desc = sample();
+        desc.ports = &["VDD", "VSS", "VDD"];
+        assert!(matches!(elaborate(&desc), Err(CellError::Ports(m)) if m.contains("VDD is listed twice")));
+
+        let mut desc = sample();
+        desc.groups[0].devices[0].letter = Some('A');
+        assert!(matches!(elaborate(&desc), Err(CellError::Pattern(m)) if m.contains("no pattern")));
+
+        let mut desc = sample();
+        desc.groups[2].pattern = Some("DAD");
+        assert!(matches!(elaborate(&desc), Err(CellError::Pattern(m)) if m.contains("not cap_mim_m3_1")));
+    }
+
+    // Each size rule through a description, just past the limit on both sides.
+    #[test]
+    fn size_rules_refuse_the_build() {
+        let cases: [(usize, char, &str, &str, &str); 6] = [
+            (0, 'L', "0.495", "0.5", "poly.13"),
+            (0, 'W', "0.415", "0.42", "pfet_g5v0d10v5 model bins"),
+            (1, 'L', "0.495", "0.5", "poly.13"),
+            (1, 'W', "0.285", "0.29", "diff/tap.14"),
+            (2, 'W', "0.995", "1", "capm.1"),
+            (2, 'L', "1.0025", "1.005", "x.1b"),
+        ];
+        for (group, side, refused, passing, rule) in cases {
+            let mut desc = sample();
+            let set = |desc: &mut CellDesc, value| match side {
+                'W' => desc.groups[group].w = value,
+                _ => desc.groups[group].l = value,
+            };
+            set(&mut desc, refused);
+            let message = elaborate(&desc).err().map(|e| e.to_string()).unwrap_or_default();
+            assert!(message.contains(rule) && message.contains(refused), "'{message}' lacks {rule} or {refused}");
+            set(&mut desc, passing);
+            assert!(elaborate(&desc).is_ok(), "{side} = {passing} is refused");
+        }
     }
 }

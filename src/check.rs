@@ -1,4 +1,4 @@
-use std::collections::{BTreeMap, HashMap};
+use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::fmt;
 use std::path::Path;
 
@@ -20,6 +20,10 @@ pub enum CheckError {
     Implant { what: &'static str, rect: Rect },
     NoRing(&'static str),
     RingOpen { ring: &'static str, diffusion: Rect },
+    UnderRing { ring: &'static str, diffusion: Rect },
+    RingUnlabelled { ring: &'static str },
+    RingSupplies { ring: &'static str, nets: Vec<String> },
+    RingUntied { ring: &'static str, supply: String, sides: Vec<&'static str> },
     NoLabel { channel: Rect },
     NetConflict { channel: Rect, nets: Vec<String> },
     ForeignNet { channel: Rect, net: String },
@@ -48,6 +52,16 @@ impl fmt::Display for CheckError {
             RingOpen { ring, diffusion } => {
                 let at = show(diffusion);
                 write!(f, "{ring} ring is open: the diffusion at {at} reaches the outside through a gap or lies outside the loop")
+            }
+            UnderRing { ring, diffusion } => write!(f, "diffusion at {} lies wholly under the {ring} ring", show(diffusion)),
+            RingUnlabelled { ring } => {
+                write!(f, "{ring} ring reaches no labelled met1: no side has an mcon from its li to met1 that carries a label")
+            }
+            RingSupplies { ring, nets } => write!(f, "{ring} ring is tied to more than one labelled net: {}", nets.join(", ")),
+            RingUntied { ring, supply, sides } => {
+                let plural = if sides.len() > 1 { "s" } else { "" };
+                write!(f, "{ring} ring is not tied to {supply} on its {} side{plural}: ", sides.join(" and "))?;
+                write!(f, "no licon on the tap there has li with an mcon to met1 on {supply}")
             }
             NoLabel { channel } => write!(f, "gate of the channel at {} traces to no net label", show(channel)),
             NetConflict { channel, nets } => write!(f, "gate of the channel at {} joins {}", show(channel), nets.join(", ")),
@@ -273,18 +287,33 @@ pub fn load_gds(path: &Path, top: &str) -> Result<Layout, CheckError> {
 
 // RING CLOSURE
 
+pub const SIDES: [&str; 4] = ["bottom", "top", "left", "right"];
+
+/// A closed ring, the devices it encloses and the supply it is tied to, with
+/// the licon and mcon count of each side in the order of SIDES.
+#[derive(Clone, Debug, PartialEq)]
+pub struct RingTie {
+    pub ring: &'static str,
+    pub enclosed: usize,
+    pub supply: String,
+    pub contacts: [(usize, usize); 4],
+}
+
 #[derive(Clone, Debug)]
 pub struct RingReport {
     pub nfet: usize,
     pub pfet: usize,
-    pub rings: Vec<(&'static str, usize)>,
+    pub rings: Vec<RingTie>,
 }
 
 impl fmt::Display for RingReport {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         write!(f, "{} nfet and {} pfet diffusions", self.nfet, self.pfet)?;
-        for (ring, enclosed) in &self.rings {
-            write!(f, ", {ring} ring closed around {enclosed}")?;
+        for tie in &self.rings {
+            write!(f, ", {} ring closed around {} and tied to {}, licon/mcon", tie.ring, tie.enclosed, tie.supply)?;
+            for (side, (licon, mcon)) in SIDES.iter().zip(&tie.contacts) {
+                write!(f, " {side} {licon}/{mcon}")?;
+            }
         }
         Ok(())
     }
@@ -299,50 +328,219 @@ fn is_n(layout: &Layout, rect: &Rect, what: &'static str) -> Result<bool, CheckE
     Ok(n)
 }
 
-/// First diffusion from which the outside can be reached between the walls.
-fn first_open(walls: &[Rect], inside: &[Rect]) -> Option<Rect> {
-    let frame = walls.iter().chain(inside).fold(inside[0], |a, b| a.union(b)).grow(GRID);
-    let mut xs: Vec<Nm> = walls.iter().chain(inside).chain([&frame]).flat_map(|r| [r.x0, r.x1]).collect();
-    let mut ys: Vec<Nm> = walls.iter().chain(inside).chain([&frame]).flat_map(|r| [r.y0, r.y1]).collect();
-    xs.sort_unstable();
-    xs.dedup();
-    ys.sort_unstable();
-    ys.dedup();
-    let (nx, ny) = (xs.len() - 1, ys.len() - 1);
-    let column = |x: Nm| xs.binary_search(&x).unwrap();
-    let line = |y: Nm| ys.binary_search(&y).unwrap();
+fn within(outer: &Rect, inner: &Rect) -> bool {
+    outer.x0 <= inner.x0 && inner.x1 <= outer.x1 && outer.y0 <= inner.y0 && inner.y1 <= outer.y1
+}
 
-    const FREE: u8 = 0;
-    const WALL: u8 = 1;
-    const OUT: u8 = 2;
-    let mut cells = vec![FREE; nx * ny];
-    for w in walls {
-        for j in line(w.y0)..line(w.y1) {
-            cells[j * nx + column(w.x0)..j * nx + column(w.x1)].fill(WALL);
-        }
-    }
+const FREE: u8 = 0;
+const WALL: u8 = 1;
+const OUT: u8 = 2;
 
-    // The fill also steps diagonally, so two tap rectangles that meet only at a
-    // corner leave the ring open.
-    cells[0] = OUT;
-    let mut stack = vec![(0usize, 0usize)];
-    while let Some((i, j)) = stack.pop() {
-        for (di, dj) in [(-1, -1), (-1, 0), (-1, 1), (0, -1), (0, 1), (1, -1), (1, 0), (1, 1)] {
-            let (a, b) = (i as isize + di, j as isize + dj);
-            if a < 0 || b < 0 || a >= nx as isize || b >= ny as isize {
-                continue;
-            }
-            let k = b as usize * nx + a as usize;
-            if cells[k] == FREE {
-                cells[k] = OUT;
-                stack.push((a as usize, b as usize));
-            }
-        }
-    }
+/// The plane cut at every wall and device edge, each cell free, wall or
+/// reached from the outside.
+struct Fill {
+    xs: Vec<Nm>,
+    ys: Vec<Nm>,
+    cells: Vec<u8>,
+}
 
-    inside.iter().copied().find(|d| {
-        (line(d.y0)..line(d.y1)).any(|j| (column(d.x0)..column(d.x1)).any(|i| cells[j * nx + i] == OUT))
+fn neighbours(nx: usize, ny: usize, k: usize) -> impl Iterator<Item = usize> {
+    let (i, j) = ((k % nx) as isize, (k / nx) as isize);
+    [(-1, -1), (-1, 0), (-1, 1), (0, -1), (0, 1), (1, -1), (1, 0), (1, 1)].into_iter().filter_map(move |(di, dj)| {
+        let (a, b) = (i + di, j + dj);
+        (a >= 0 && b >= 0 && a < nx as isize && b < ny as isize).then(|| b as usize * nx + a as usize)
     })
+}
+
+impl Fill {
+    fn new(walls: &[Rect], inside: &[Rect]) -> Fill {
+        let frame = walls.iter().chain(inside).fold(inside[0], |a, b| a.union(b)).grow(GRID);
+        let edges = |pick: fn(&Rect) -> [Nm; 2]| {
+            let mut list: Vec<Nm> = walls.iter().chain(inside).chain([&frame]).flat_map(pick).collect();
+            list.sort_unstable();
+            list.dedup();
+            list
+        };
+        let (xs, ys) = (edges(|r| [r.x0, r.x1]), edges(|r| [r.y0, r.y1]));
+        let mut fill = Fill { cells: vec![FREE; (xs.len() - 1) * (ys.len() - 1)], xs, ys };
+        for w in walls {
+            for k in fill.under(w) {
+                fill.cells[k] = WALL;
+            }
+        }
+
+        // The fill also steps diagonally, so two tap rectangles that meet only at a
+        // corner leave the ring open.
+        let (nx, ny) = fill.size();
+        fill.cells[0] = OUT;
+        let mut stack = vec![0];
+        while let Some(k) = stack.pop() {
+            for n in neighbours(nx, ny, k) {
+                if fill.cells[n] == FREE {
+                    fill.cells[n] = OUT;
+                    stack.push(n);
+                }
+            }
+        }
+        fill
+    }
+
+    fn size(&self) -> (usize, usize) {
+        (self.xs.len() - 1, self.ys.len() - 1)
+    }
+
+    fn under(&self, r: &Rect) -> Vec<usize> {
+        let nx = self.size().0;
+        let column = |x: Nm| self.xs.binary_search(&x).unwrap();
+        let line = |y: Nm| self.ys.binary_search(&y).unwrap();
+        (line(r.y0)..line(r.y1)).flat_map(|j| (column(r.x0)..column(r.x1)).map(move |i| j * nx + i)).collect()
+    }
+
+    fn rect(&self, k: usize) -> Rect {
+        let (i, j) = (k % self.size().0, k / self.size().0);
+        Rect::new(self.xs[i], self.ys[j], self.xs[i + 1], self.ys[j + 1])
+    }
+
+    /// First diffusion from which the outside can be reached between the walls.
+    fn first_open(&self, inside: &[Rect]) -> Option<Rect> {
+        inside.iter().copied().find(|d| self.under(d).iter().any(|&k| self.cells[k] == OUT))
+    }
+
+    /// Extent of each enclosed region that holds a device, with its device
+    /// count; a device with no free cell is given back as the error.
+    fn holes(&self, inside: &[Rect]) -> Result<Vec<(Rect, usize)>, Rect> {
+        let (nx, ny) = self.size();
+        let mut region = vec![usize::MAX; self.cells.len()];
+        let mut holes: Vec<(Rect, usize)> = Vec::new();
+        for d in inside {
+            let Some(start) = self.under(d).into_iter().find(|&k| self.cells[k] == FREE) else { return Err(*d) };
+            if region[start] == usize::MAX {
+                let mut extent = self.rect(start);
+                region[start] = holes.len();
+                let mut stack = vec![start];
+                while let Some(k) = stack.pop() {
+                    for n in neighbours(nx, ny, k) {
+                        if self.cells[n] == FREE && region[n] == usize::MAX {
+                            region[n] = holes.len();
+                            extent = extent.union(&self.rect(n));
+                            stack.push(n);
+                        }
+                    }
+                }
+                holes.push((extent, 0));
+            }
+            holes[region[start]].1 += 1;
+        }
+        Ok(holes)
+    }
+}
+
+/// Li and metal traced for the tie of the rings, with the met1 labels that
+/// each metal net carries. Li and metal are traced apart, because a side
+/// whose met1 reaches the supply only through the li of the next side is no
+/// better tied than a side without mcons.
+struct Ties {
+    nets: Nets,
+    piece: Vec<usize>,
+    labelled: HashMap<usize, BTreeSet<String>>,
+}
+
+impl Ties {
+    fn trace(layout: &Layout) -> Ties {
+        let mut nets = Nets::trace_above(layout, MET1_LEVEL);
+        let piece = (0..nets.rects[LI_LEVEL].len()).map(|i| nets.root(LI_LEVEL, i)).collect();
+        let mut labelled: HashMap<usize, BTreeSet<String>> = HashMap::new();
+        for label in layout.labels.iter().filter(|l| l.layer == MET1_LABEL || l.layer == MET1_PIN) {
+            for i in 0..nets.rects[MET1_LEVEL].len() {
+                if nets.rects[MET1_LEVEL][i].contains_point(label.x, label.y) {
+                    labelled.entry(nets.root(MET1_LEVEL, i)).or_default().insert(label.text.clone());
+                }
+            }
+        }
+        Ties { nets, piece, labelled }
+    }
+
+    /// Supply names of the met1 under an mcon on li, with the li pieces
+    /// below it.
+    fn mcon(&mut self, cut: &Rect) -> (BTreeSet<usize>, BTreeSet<String>) {
+        let pieces = overlapping(&self.nets.rects[LI_LEVEL], cut).into_iter().map(|i| self.piece[i]).collect();
+        let mut names = BTreeSet::new();
+        for i in overlapping(&self.nets.rects[MET1_LEVEL], cut) {
+            if let Some(found) = self.labelled.get(&self.nets.root(MET1_LEVEL, i)) {
+                names.extend(found.iter().cloned());
+            }
+        }
+        (pieces, names)
+    }
+
+    /// Supply of the ring of `walls` around `hole`, and its licon and mcon
+    /// count on each side. A side counts a licon on the tap when its li piece
+    /// also holds an mcon on that side whose met1 carries the supply label.
+    fn tie(
+        &mut self,
+        layout: &Layout,
+        ring: &'static str,
+        walls: &[Rect],
+        hole: Rect,
+    ) -> Result<(String, [(usize, usize); 4]), CheckError> {
+        let mut parent: Vec<usize> = (0..walls.len()).collect();
+        for i in 0..walls.len() {
+            for j in i + 1..walls.len() {
+                if walls[i].touches(&walls[j]) {
+                    join(&mut parent, i, j);
+                }
+            }
+        }
+        let roots: BTreeSet<usize> =
+            (0..walls.len()).filter(|&i| walls[i].touches(&hole)).map(|i| find(&mut parent, i)).collect();
+        let taps: Vec<Rect> =
+            (0..walls.len()).filter(|&i| roots.contains(&find(&mut parent, i))).map(|i| walls[i]).collect();
+        let outer = taps.iter().fold(hole, |a, b| a.union(b));
+        let sides = [
+            Rect::new(hole.x0, outer.y0, hole.x1, hole.y0),
+            Rect::new(hole.x0, hole.y1, hole.x1, outer.y1),
+            Rect::new(outer.x0, hole.y0, hole.x0, hole.y1),
+            Rect::new(hole.x1, hole.y0, outer.x1, hole.y1),
+        ];
+
+        // mcons from li to labelled met1
+        let mut mcons: Vec<Vec<(BTreeSet<usize>, BTreeSet<String>)>> = Vec::new();
+        for side in &sides {
+            let cuts: Vec<Rect> = layout.on(MCON).filter(|c| within(side, c)).copied().collect();
+            let tied = cuts.iter().map(|c| self.mcon(c)).filter(|(pieces, names)| !pieces.is_empty() && !names.is_empty());
+            mcons.push(tied.collect());
+        }
+        let supplies: BTreeSet<String> = mcons.iter().flatten().flat_map(|(_, names)| names.iter().cloned()).collect();
+        let supply = match supplies.len() {
+            0 => return Err(CheckError::RingUnlabelled { ring }),
+            1 => supplies.into_iter().next().unwrap(),
+            _ => return Err(CheckError::RingSupplies { ring, nets: supplies.into_iter().collect() }),
+        };
+
+        // licons on the tap whose li holds one of those mcons
+        let mut contacts = [(0, 0); 4];
+        let mut untied = Vec::new();
+        for (k, side) in sides.iter().enumerate() {
+            let reached: BTreeSet<usize> = mcons[k].iter().flat_map(|(pieces, _)| pieces.iter().copied()).collect();
+            let mut used = BTreeSet::new();
+            for cut in layout.on(LICON).filter(|c| within(side, c) && taps.iter().any(|t| t.overlaps(c))) {
+                let li = overlapping(&self.nets.rects[LI_LEVEL], cut);
+                let pieces: Vec<usize> = li.into_iter().map(|i| self.piece[i]).filter(|p| reached.contains(p)).collect();
+                if !pieces.is_empty() {
+                    contacts[k].0 += 1;
+                    used.extend(pieces);
+                }
+            }
+            contacts[k].1 = mcons[k].iter().filter(|(pieces, _)| !pieces.is_disjoint(&used)).count();
+            if contacts[k].0 == 0 {
+                untied.push(SIDES[k]);
+            }
+        }
+        if !untied.is_empty() {
+            return Err(CheckError::RingUntied { ring, supply, sides: untied });
+        }
+        Ok((supply, contacts))
+    }
 }
 
 pub fn ring_closure(layout: &Layout) -> Result<RingReport, CheckError> {
@@ -363,6 +561,7 @@ pub fn ring_closure(layout: &Layout) -> Result<RingReport, CheckError> {
         }
     }
 
+    let mut ties = Ties::trace(layout);
     let mut rings = Vec::new();
     for (ring, walls, inside) in [("p-tap", &ptap, &nfet), ("n-tap", &ntap, &pfet), ("deep n-well n-tap", &ntap, &deep)] {
         if inside.is_empty() {
@@ -371,10 +570,15 @@ pub fn ring_closure(layout: &Layout) -> Result<RingReport, CheckError> {
         if walls.is_empty() {
             return Err(CheckError::NoRing(ring));
         }
-        if let Some(diffusion) = first_open(walls, inside) {
+        let fill = Fill::new(walls, inside);
+        if let Some(diffusion) = fill.first_open(inside) {
             return Err(CheckError::RingOpen { ring, diffusion });
         }
-        rings.push((ring, inside.len()));
+        let holes = fill.holes(inside).map_err(|diffusion| CheckError::UnderRing { ring, diffusion })?;
+        for (hole, enclosed) in holes {
+            let (supply, contacts) = ties.tie(layout, ring, walls, hole)?;
+            rings.push(RingTie { ring, enclosed, supply, contacts });
+        }
     }
     Ok(RingReport { nfet: nfet.len(), pfet: pfet.len(), rings })
 }
@@ -382,6 +586,8 @@ pub fn ring_closure(layout: &Layout) -> Result<RingReport, CheckError> {
 // CONNECTIVITY
 
 const CONDUCTORS: [Layer; 6] = [POLY, LI, MET1, MET2, MET3, MET4];
+const LI_LEVEL: usize = 1;
+const MET1_LEVEL: usize = 2;
 const CUTS: [(Layer, usize); 5] = [(LICON, 0), (MCON, 1), (VIA1, 2), (VIA2, 3), (VIA3, 4)];
 const LABELS: [(Layer, usize); 7] = [
     (LI_LABEL, 1),
@@ -420,6 +626,12 @@ fn join_touching(rects: &[Rect], parent: &mut [usize], base: usize) {
     }
 }
 
+/// Rectangles of an x0-sorted list that overlap `cut`.
+fn overlapping(list: &[Rect], cut: &Rect) -> Vec<usize> {
+    let end = list.partition_point(|r| r.x0 < cut.x1);
+    (0..end).filter(|&i| list[i].overlaps(cut)).collect()
+}
+
 struct Nets {
     rects: Vec<Vec<Rect>>,
     base: Vec<usize>,
@@ -429,6 +641,12 @@ struct Nets {
 
 impl Nets {
     fn trace(layout: &Layout) -> Nets {
+        Nets::trace_above(layout, 0)
+    }
+
+    /// Nets joined only by the cuts above conductor level `lowest`; below it
+    /// each conductor is joined by touch alone.
+    fn trace_above(layout: &Layout, lowest: usize) -> Nets {
         let rects: Vec<Vec<Rect>> = CONDUCTORS
             .iter()
             .map(|&layer| {
@@ -444,15 +662,13 @@ impl Nets {
         }
 
         // cuts join what they overlap on both sides
-        let overlapping = |level: usize, cut: &Rect| -> Vec<usize> {
-            let list = &rects[level];
-            let end = list.partition_point(|r| r.x0 < cut.x1);
-            (0..end).filter(|&i| list[i].overlaps(cut)).map(|i| base[level] + i).collect()
+        let under = |level: usize, cut: &Rect| -> Vec<usize> {
+            overlapping(&rects[level], cut).into_iter().map(|i| base[level] + i).collect()
         };
-        for (layer, below) in CUTS {
+        for (layer, below) in CUTS.into_iter().filter(|&(_, below)| below >= lowest) {
             for cut in layout.on(layer) {
-                let lower = overlapping(below, cut);
-                let upper = overlapping(below + 1, cut);
+                let lower = under(below, cut);
+                let upper = under(below + 1, cut);
                 if lower.is_empty() || upper.is_empty() {
                     continue;
                 }
@@ -477,8 +693,12 @@ impl Nets {
         Nets { rects, base, parent, names }
     }
 
+    fn root(&mut self, level: usize, index: usize) -> usize {
+        find(&mut self.parent, self.base[level] + index)
+    }
+
     fn names(&mut self, level: usize, index: usize) -> Vec<String> {
-        let root = find(&mut self.parent, self.base[level] + index);
+        let root = self.root(level, index);
         let mut list = self.names.get(&root).cloned().unwrap_or_default();
         list.sort();
         list
@@ -717,7 +937,9 @@ mod tests {
     const CLOSED: Style = Style::Gap(0);
 
     /// Tap ring of width 500 around `inner`, with a gap in its right side or a
-    /// top-right corner where two sides meet only at a point.
+    /// top-right corner where two sides meet only at a point. Every side has
+    /// li and met1 over the tap, joined by licons and mcons, and the met1 of
+    /// the top side carries the supply label.
     fn ring(layout: &mut Layout, implant: Layer, inner: Rect, style: Style) {
         let o = inner.grow(500);
         let mut sides = vec![Rect::new(o.x0, o.y0, o.x1, inner.y0), Rect::new(o.x0, inner.y0, inner.x0, inner.y1)];
@@ -736,16 +958,45 @@ mod tests {
         for side in sides {
             layout.add(TAP, side);
             layout.add(implant, side);
+            layout.add(LI, side);
+            layout.add(MET1, side);
+            let area = side.grow(-165);
+            crate::route::cuts(layout, LICON, area, 170, 170);
+            crate::route::cuts(layout, MCON, area, 170, 190);
         }
+        let supply = if implant == PSDM { "VSS" } else { "VDD" };
+        layout.label(MET1_LABEL, supply, (o.x0 + o.x1) / 2, o.y1 - 250);
     }
+
+    /// Bottom, top, left and right sides of a ring made by `ring`, the
+    /// corners with the bottom and the top.
+    fn sides(inner: Rect) -> [Rect; 4] {
+        let o = inner.grow(500);
+        [
+            Rect::new(o.x0, o.y0, o.x1, inner.y0),
+            Rect::new(o.x0, inner.y1, o.x1, o.y1),
+            Rect::new(o.x0, inner.y0, inner.x0, inner.y1),
+            Rect::new(inner.x1, inner.y0, o.x1, inner.y1),
+        ]
+    }
+
+    fn strip(layout: &mut Layout, layers: &[Layer], region: Rect) {
+        layout.shapes.retain(|s| !(layers.contains(&s.layer) && within(&region, &s.rect)));
+    }
+
+    fn core() -> Rect {
+        rows(&["DABBAD", "DBAABD"]).bbox().unwrap()
+    }
+
+    const PTAP: Nm = 1000; // inner edges of the rings from the core
+    const NTAP: Nm = 2750;
 
     /// The quad in a p-tap ring inside a deep n-well with its n-tap ring.
     fn quad(ptap: Style, ntap: Style) -> Layout {
         let mut layout = rows(&["DABBAD", "DBAABD"]);
-        let core = layout.bbox().unwrap();
-        ring(&mut layout, PSDM, core.grow(1000), ptap);
-        layout.add(DNWELL, core.grow(3000));
-        ring(&mut layout, NSDM, core.grow(2750), ntap);
+        ring(&mut layout, PSDM, core().grow(PTAP), ptap);
+        layout.add(DNWELL, core().grow(3000));
+        ring(&mut layout, NSDM, core().grow(NTAP), ntap);
         layout
     }
 
@@ -816,7 +1067,11 @@ mod tests {
         let layout = quad(CLOSED, CLOSED);
         let rings = ring_closure(&layout).unwrap();
         assert_eq!((rings.nfet, rings.pfet), (2, 0));
-        assert_eq!(rings.rings, vec![("p-tap", 2), ("deep n-well n-tap", 2)]);
+        let found: Vec<_> = rings.rings.iter().map(|r| (r.ring, r.enclosed, r.supply.as_str())).collect();
+        assert_eq!(found, vec![("p-tap", 2, "VSS"), ("deep n-well n-tap", 2, "VDD")]);
+        for tie in &rings.rings {
+            assert!(tie.contacts.iter().all(|&(licon, mcon)| licon > 0 && mcon > 0), "{rings}");
+        }
         let report = centroid(&layout, &group()).unwrap();
         assert_eq!(report.rows, vec!["DABBAD", "DBAABD"]);
         assert_eq!(report.centroids[0].1, report.centroids[1].1);
@@ -892,7 +1147,7 @@ mod tests {
     #[test]
     fn device_outside_the_loop_fails() {
         let mut layout = quad(CLOSED, CLOSED);
-        let core = rows(&["DABBAD", "DBAABD"]).bbox().unwrap();
+        let core = core();
         let stray = Rect::new(core.x1 + 1800, core.y0, core.x1 + 2300, core.y0 + 1000);
         layout.add(DIFF, stray);
         layout.add(NSDM, stray.grow(125));
@@ -909,6 +1164,132 @@ mod tests {
     fn corner_contact_fails() {
         let err = ring_closure(&quad(Style::Corner, CLOSED)).unwrap_err();
         assert!(matches!(err, CheckError::RingOpen { ring: "p-tap", .. }), "{err}");
+    }
+
+    // RING TIE FAILURES
+
+    fn untied(layout: &Layout) -> (&'static str, String, Vec<&'static str>) {
+        match ring_closure(layout).unwrap_err() {
+            CheckError::RingUntied { ring, supply, sides } => (ring, supply, sides),
+            err => panic!("{err}"),
+        }
+    }
+
+    #[test]
+    fn ring_without_contacts_fails() {
+        let mut layout = quad(CLOSED, CLOSED);
+        for side in sides(core().grow(PTAP)) {
+            strip(&mut layout, &[LICON, MCON], side);
+        }
+        assert_eq!(ring_closure(&layout).unwrap_err(), CheckError::RingUnlabelled { ring: "p-tap" });
+
+        let mut layout = quad(CLOSED, CLOSED);
+        for side in sides(core().grow(NTAP)) {
+            strip(&mut layout, &[LI, LICON, MCON, MET1], side);
+        }
+        assert_eq!(ring_closure(&layout).unwrap_err(), CheckError::RingUnlabelled { ring: "deep n-well n-tap" });
+    }
+
+    #[test]
+    fn side_without_contacts_fails() {
+        for (k, side) in sides(core().grow(PTAP)).into_iter().enumerate() {
+            let mut layout = quad(CLOSED, CLOSED);
+            strip(&mut layout, &[LICON, MCON], side);
+            assert_eq!(untied(&layout), ("p-tap", "VSS".into(), vec![SIDES[k]]));
+        }
+        for (k, side) in sides(core().grow(NTAP)).into_iter().enumerate() {
+            let mut layout = quad(CLOSED, CLOSED);
+            strip(&mut layout, &[LICON, MCON], side);
+            assert_eq!(untied(&layout), ("deep n-well n-tap", "VDD".into(), vec![SIDES[k]]));
+        }
+        let [bottom, _, left, _] = sides(core().grow(PTAP));
+        let mut layout = quad(CLOSED, CLOSED);
+        strip(&mut layout, &[LICON, MCON], bottom);
+        strip(&mut layout, &[LICON, MCON], left);
+        assert_eq!(untied(&layout), ("p-tap", "VSS".into(), vec!["bottom", "left"]));
+    }
+
+    // The li of every side joins the li of the next, so a side without mcons
+    // still has li that reaches met1 round the corner.
+    #[test]
+    fn side_without_licon_or_mcon_fails() {
+        let [_, _, left, right] = sides(core().grow(PTAP));
+        let mut layout = quad(CLOSED, CLOSED);
+        strip(&mut layout, &[LICON], left);
+        assert_eq!(untied(&layout), ("p-tap", "VSS".into(), vec!["left"]));
+        let mut layout = quad(CLOSED, CLOSED);
+        strip(&mut layout, &[MCON], right);
+        assert_eq!(untied(&layout), ("p-tap", "VSS".into(), vec!["right"]));
+    }
+
+    #[test]
+    fn one_contact_on_a_side_passes() {
+        let [_, _, left, _] = sides(core().grow(PTAP));
+        let mut layout = quad(CLOSED, CLOSED);
+        strip(&mut layout, &[LICON, MCON], left);
+        let cut = Rect::new(left.x0 + 165, left.y0 + 1000, left.x0 + 335, left.y0 + 1170);
+        layout.add(LICON, cut);
+        layout.add(MCON, cut);
+        let rings = ring_closure(&layout).unwrap();
+        assert_eq!(rings.rings[0].contacts[2], (1, 1), "{rings}");
+
+        // the licon moved off the ring, on li joined to the ring's li
+        let mut layout = quad(CLOSED, CLOSED);
+        strip(&mut layout, &[LICON, MCON], left);
+        let beside = cut.shift(-500, 0);
+        layout.add(LI, Rect::new(beside.x0 - 80, beside.y0 - 80, left.x0, beside.y1 + 80));
+        layout.add(LICON, beside);
+        layout.add(MCON, cut);
+        assert_eq!(untied(&layout), ("p-tap", "VSS".into(), vec!["left"]));
+    }
+
+    #[test]
+    fn met1_off_the_labelled_supply_fails() {
+        let inner = core().grow(PTAP);
+        let o = inner.grow(500);
+        let mut layout = quad(CLOSED, CLOSED);
+        layout.labels.retain(|l| l.text != "VSS" || l.layer != MET1_LABEL);
+        let pad = Rect::new(o.x0 - 1000, o.y1 - 500, o.x0 - 500, o.y1);
+        layout.add(MET1, pad);
+        layout.label(MET1_LABEL, "VSS", pad.x0 + 250, pad.y0 + 250);
+        assert_eq!(ring_closure(&layout).unwrap_err(), CheckError::RingUnlabelled { ring: "p-tap" });
+
+        // the pad joined to the ring again
+        layout.add(MET1, Rect::new(pad.x1, pad.y0, o.x0, pad.y1));
+        ring_closure(&layout).unwrap();
+
+        // a label on li over the ring is not a met1 label
+        let mut layout = quad(CLOSED, CLOSED);
+        let at = layout.labels.iter().position(|l| l.text == "VSS" && l.layer == MET1_LABEL).unwrap();
+        layout.labels[at].layer = LI_LABEL;
+        assert_eq!(ring_closure(&layout).unwrap_err(), CheckError::RingUnlabelled { ring: "p-tap" });
+    }
+
+    #[test]
+    fn side_met1_cut_off_fails() {
+        let [_, _, left, _] = sides(core().grow(PTAP));
+        let mut layout = quad(CLOSED, CLOSED);
+        let at = layout.shapes.iter().position(|s| s.layer == MET1 && s.rect == left).unwrap();
+        layout.shapes[at].rect = Rect::new(left.x0, left.y0 + 100, left.x1, left.y1 - 100);
+        assert_eq!(untied(&layout), ("p-tap", "VSS".into(), vec!["left"]));
+    }
+
+    #[test]
+    fn two_supply_labels_fail() {
+        let [bottom, ..] = sides(core().grow(PTAP));
+        for (extra, nets) in [("VDD", ["VDD", "VSS"]), ("VSUB", ["VSS", "VSUB"])] {
+            let mut layout = quad(CLOSED, CLOSED);
+            layout.label(MET1_PIN, extra, bottom.x0 + 250, bottom.y0 + 250);
+            let err = ring_closure(&layout).unwrap_err();
+            assert_eq!(err, CheckError::RingSupplies { ring: "p-tap", nets: nets.map(String::from).to_vec() });
+        }
+    }
+
+    #[test]
+    fn device_under_the_tap_is_refused() {
+        let walls = [Rect::new(0, 0, 1000, 500), Rect::new(0, 500, 500, 1500)];
+        let fill = Fill::new(&walls, &[walls[1]]);
+        assert_eq!(fill.holes(&[walls[1]]), Err(walls[1]));
     }
 
     // CENTROID FAILURES

@@ -10,15 +10,6 @@ pub enum Kind {
 }
 
 impl Kind {
-    pub fn from_name(name: &str) -> Result<Kind, DeviceError> {
-        match name {
-            "nfet_g5v0d10v5" => Ok(Kind::NfetG5),
-            "pfet_g5v0d10v5" => Ok(Kind::PfetG5),
-            "cap_mim_m3_1" => Ok(Kind::CapMim),
-            _ => Err(DeviceError::UnknownKind(name.to_string())),
-        }
-    }
-
     pub fn name(&self) -> &'static str {
         match self {
             Kind::NfetG5 => "nfet_g5v0d10v5",
@@ -34,15 +25,25 @@ impl Kind {
     pub fn is_mos(&self) -> bool {
         matches!(self, Kind::NfetG5 | Kind::PfetG5)
     }
+
+    /// Terminals in the order of the kit's subcircuit.
+    pub fn terminals(&self) -> &'static [&'static str] {
+        match self {
+            Kind::NfetG5 | Kind::PfetG5 => &["drain", "gate", "source", "body"],
+            Kind::CapMim => &["top", "bottom"],
+        }
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum DeviceError {
-    UnknownKind(String),
     BadNumber(String),
     OffGrid { what: &'static str, value: String },
     ShortGate { value: String },
     NarrowFinger { value: String },
+    Unbinned { value: String },
+    NarrowMim { what: &'static str, value: String },
+    MimFingers,
     NoFingers,
     NoMultiplier,
 }
@@ -50,7 +51,6 @@ pub enum DeviceError {
 impl fmt::Display for DeviceError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         match self {
-            DeviceError::UnknownKind(k) => write!(f, "unknown device kind '{k}'"),
             DeviceError::BadNumber(s) => write!(f, "'{s}' is not a length in um"),
             DeviceError::OffGrid { what, value } => {
                 write!(f, "{what} = {value} um is not a multiple of 5 nm (rule x.1b, manufacturing grid)")
@@ -61,11 +61,25 @@ impl fmt::Display for DeviceError {
             DeviceError::NarrowFinger { value } => {
                 write!(f, "W = {value} um is below 0.29 um on a 5 V device (rule diff/tap.14)")
             }
+            DeviceError::Unbinned { value } => write!(
+                f,
+                "W = {value} um is below {} um, the narrowest finger that the kit's sky130_fd_pr__pfet_g5v0d10v5 model bins cover",
+                Length::from_nm(PFET_G5_BIN_W_MIN).text()
+            ),
+            DeviceError::NarrowMim { what, value } => write!(
+                f,
+                "{what} = {value} um is below the {} um minimum side of a MIM unit (rule capm.1)",
+                Length::from_nm(CAPM_1_WIDTH).text()
+            ),
+            DeviceError::MimFingers => write!(f, "a cap_mim_m3_1 unit has no fingers; repeat it with the multiplier"),
             DeviceError::NoFingers => write!(f, "a device needs one finger or more"),
             DeviceError::NoMultiplier => write!(f, "a device needs a multiplier of one or more"),
         }
     }
 }
+
+const PFET_G5_BIN_W_MIN: Nm = 420; // narrowest bin of the kit's pfet_g5v0d10v5 models
+const CAPM_1_WIDTH: Nm = 1000; // capm.1
 
 /// A length written in um, exact to the picometre.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -107,7 +121,7 @@ impl Length {
     }
 }
 
-/// One device: W is the width of one finger.
+/// One device: W is the width of one finger, or the side of one MIM unit.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Device {
     pub kind: Kind,
@@ -134,6 +148,19 @@ impl Device {
             if w.nm() < tech::DIFFTAP_14_MV_DIFF_W {
                 return Err(DeviceError::NarrowFinger { value: w.text() });
             }
+            if kind == Kind::PfetG5 && w.nm() < PFET_G5_BIN_W_MIN {
+                return Err(DeviceError::Unbinned { value: w.text() });
+            }
+        }
+        if kind == Kind::CapMim {
+            for (what, side) in [("W", w), ("L", l)] {
+                if side.nm() < CAPM_1_WIDTH {
+                    return Err(DeviceError::NarrowMim { what, value: side.text() });
+                }
+            }
+            if fingers != 1 {
+                return Err(DeviceError::MimFingers);
+            }
         }
         if fingers == 0 {
             return Err(DeviceError::NoFingers);
@@ -144,10 +171,15 @@ impl Device {
         Ok(Device { kind, w: w.nm(), l: l.nm(), fingers, multiplier })
     }
 
-    /// Instance parameters for the kit's subcircuit, in um.
+    /// Instance parameters for the kit's subcircuit, in um. A MIM line
+    /// carries one unit.
     pub fn spice_params(&self) -> String {
+        let l = Length::from_nm(self.l).text();
+        if self.kind == Kind::CapMim {
+            return format!("W={} L={l}", Length::from_nm(self.w).text());
+        }
         let total = Length::from_nm(self.w * self.fingers as Nm);
-        format!("L={} W={} nf={}", Length::from_nm(self.l).text(), total.text(), self.fingers)
+        format!("L={l} W={} nf={}", total.text(), self.fingers)
     }
 }
 
@@ -184,9 +216,7 @@ mod tests {
     }
 
     #[test]
-    fn unknown_kind_and_garbled_numbers() {
-        assert_eq!(Kind::from_name("nfet_nokit"), Err(DeviceError::UnknownKind("nfet_nokit".into())));
-        assert_eq!(Kind::from_name("pfet_g5v0d10v5"), Ok(Kind::PfetG5));
+    fn garbled_numbers() {
         for text in ["", ".", "1e3", "-1", "1.2.3", "0.1234567", "5,8"] {
             assert!(matches!(nfet(text, "1"), Err(DeviceError::BadNumber(_))), "{text}");
         }
@@ -198,5 +228,71 @@ mod tests {
         assert_eq!(quad.spice_params(), "L=5.8 W=5.8 nf=2");
         let halved = Device::new(Kind::NfetG5, "2.9", "5.8", 1, 1).unwrap();
         assert_eq!(halved.spice_params(), "L=5.8 W=2.9 nf=1");
+    }
+
+    // PFET
+
+    fn pfet(w: &str, l: &str) -> Result<Device, DeviceError> {
+        Device::new(Kind::PfetG5, w, l, 2, 1)
+    }
+
+    #[test]
+    fn pfet_gate_length_limit() {
+        assert_eq!(pfet("1", "0.495"), Err(DeviceError::ShortGate { value: "0.495".into() }));
+        assert_eq!(pfet("1", "0.5").unwrap().l, 500);
+        let message = pfet("1", "0.495").unwrap_err().to_string();
+        assert!(message.contains("poly.13") && message.contains("0.495"), "{message}");
+    }
+
+    // The kit's narrowest pfet_g5v0d10v5 bin (0.42 um) lies above diff/tap.14
+    // (0.29 um), so the bin is the limit that binds.
+    #[test]
+    fn pfet_finger_width_limits() {
+        assert!(matches!(pfet("0.285", "1"), Err(DeviceError::NarrowFinger { .. })));
+        assert!(matches!(pfet("0.29", "1"), Err(DeviceError::Unbinned { .. })));
+        assert_eq!(pfet("0.415", "1"), Err(DeviceError::Unbinned { value: "0.415".into() }));
+        assert_eq!(pfet("0.42", "1").unwrap().w, 420);
+        let message = pfet("0.415", "1").unwrap_err().to_string();
+        assert!(message.contains("0.42 um") && message.contains("0.415") && message.contains("pfet_g5v0d10v5"), "{message}");
+        let message = pfet("0.285", "1").unwrap_err().to_string();
+        assert!(message.contains("diff/tap.14") && message.contains("0.285"), "{message}");
+    }
+
+    #[test]
+    fn pfet_grid() {
+        assert_eq!(pfet("1.0025", "1"), Err(DeviceError::OffGrid { what: "W", value: "1.0025".into() }));
+        assert_eq!(pfet("1", "0.5025"), Err(DeviceError::OffGrid { what: "L", value: "0.5025".into() }));
+        assert_eq!(pfet("1.005", "0.505").unwrap().w, 1005);
+    }
+
+    // MIM
+
+    fn mim(w: &str, l: &str) -> Result<Device, DeviceError> {
+        Device::new(Kind::CapMim, w, l, 1, 1)
+    }
+
+    #[test]
+    fn mim_side_limit() {
+        assert_eq!(mim("0.995", "2"), Err(DeviceError::NarrowMim { what: "W", value: "0.995".into() }));
+        assert_eq!(mim("2", "0.995"), Err(DeviceError::NarrowMim { what: "L", value: "0.995".into() }));
+        assert_eq!(mim("1", "1").unwrap().w, 1000);
+        let message = mim("0.995", "2").unwrap_err().to_string();
+        assert!(message.contains("capm.1") && message.contains("0.995"), "{message}");
+    }
+
+    #[test]
+    fn mim_grid() {
+        assert_eq!(mim("1.0025", "2"), Err(DeviceError::OffGrid { what: "W", value: "1.0025".into() }));
+        assert_eq!(mim("2", "1.0025"), Err(DeviceError::OffGrid { what: "L", value: "1.0025".into() }));
+        assert_eq!(mim("1.005", "1.005").unwrap().l, 1005);
+        let message = mim("1.0025", "2").unwrap_err().to_string();
+        assert!(message.contains("x.1b") && message.contains("1.0025"), "{message}");
+    }
+
+    #[test]
+    fn mim_unit_line() {
+        assert_eq!(mim("10", "12.5").unwrap().spice_params(), "W=10 L=12.5");
+        assert_eq!(Device::new(Kind::CapMim, "10", "10", 2, 1), Err(DeviceError::MimFingers));
+        assert_eq!(Device::new(Kind::CapMim, "10", "10", 1, 4).unwrap().multiplier, 4);
     }
 }

@@ -44,7 +44,7 @@ fn parse(args: &[String], flag: &str, default: &str) -> Result<(PathBuf, Vec<Str
         }
     }
     if cells.is_empty() {
-        cells = cell::CELLS.iter().map(|c| c.to_string()).collect();
+        cells = cell::names().iter().map(|c| c.to_string()).collect();
     }
     Ok((dir, cells))
 }
@@ -59,13 +59,21 @@ fn build(args: &[String]) -> Result<(), String> {
         std::fs::create_dir_all(out.join(kind)).map_err(|e| format!("{}: {e}", out.display()))?;
     }
     for c in &cells {
-        let path = |kind: &str, ext: &str| out.join(kind).join(format!("{}.{ext}", c.name));
-        std::fs::write(path("spice", "spice"), write::spice(c)).map_err(|e| e.to_string())?;
-        std::fs::write(path("lef", "lef"), write::lef(c)).map_err(|e| e.to_string())?;
-        write::gds(c).save(path("gds", "gds")).map_err(|e| format!("{}: {e:?}", c.name))?;
-        println!("{}: {} devices, {} shapes", c.name, c.instances.len(), c.layout.shapes.len());
+        println!("{}", write_views(&out, c)?);
     }
     Ok(())
+}
+
+/// A schematic-only cell gets its SPICE view and nothing else.
+fn write_views(out: &Path, c: &cell::Cell) -> Result<String, String> {
+    let path = |kind: &str, ext: &str| out.join(kind).join(format!("{}.{ext}", c.name));
+    std::fs::write(path("spice", "spice"), write::spice(c)).map_err(|e| e.to_string())?;
+    if !c.drawn {
+        return Ok(format!("{}: {} devices, {} subcells, SPICE only (no layout yet)", c.name, c.instances.len(), c.subcells.len()));
+    }
+    std::fs::write(path("lef", "lef"), write::lef(c)).map_err(|e| e.to_string())?;
+    write::gds(c).save(path("gds", "gds")).map_err(|e| format!("{}: {e:?}", c.name))?;
+    Ok(format!("{}: {} devices, {} shapes", c.name, c.instances.len(), c.layout.shapes.len()))
 }
 
 fn check(args: &[String]) -> Result<(), String> {
@@ -73,8 +81,7 @@ fn check(args: &[String]) -> Result<(), String> {
     let mut failed = 0;
     for name in &names {
         let description = cell::build(name).map_err(|e| e.to_string())?;
-        let gds = dir.join(format!("{name}.gds"));
-        match check_cell(&gds, &description) {
+        match check_cell(&dir, &description) {
             Ok(lines) => lines.iter().for_each(|l| println!("{name}: {l}")),
             Err(message) => {
                 println!("{name}: FAIL {message}");
@@ -88,12 +95,71 @@ fn check(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
-fn check_cell(gds: &Path, description: &cell::Cell) -> Result<Vec<String>, String> {
-    let layout = check::load_gds(gds, &description.name).map_err(|e| e.to_string())?;
+fn check_cell(dir: &Path, description: &cell::Cell) -> Result<Vec<String>, String> {
+    if !description.drawn {
+        return Ok(vec!["SKIP no layout yet (schematic only), ring closure and common centroid not checked".into()]);
+    }
+    let gds = dir.join(format!("{}.gds", description.name));
+    let layout = check::load_gds(&gds, &description.name).map_err(|e| e.to_string())?;
     let mut lines = vec![format!("ring closure: {}", check::ring_closure(&layout).map_err(|e| e.to_string())?)];
     for group in &description.matched {
         let report = check::centroid(&layout, group).map_err(|e| e.to_string())?;
         lines.push(format!("common centroid {}: {report}", group.name));
     }
     Ok(lines)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use cell::{CellDesc, Group, Member};
+    use device::Kind;
+
+    fn schematic_only() -> cell::Cell {
+        let desc = CellDesc {
+            name: "nq_sketch",
+            ports: &["A", "B"],
+            groups: vec![Group {
+                name: "cap",
+                kind: Kind::CapMim,
+                w: "5",
+                l: "5",
+                fingers: 1,
+                multiplier: 2,
+                pattern: None,
+                devices: vec![Member { name: "C1", letter: None, nets: &["A", "B"] }],
+            }],
+            subcells: vec![],
+            layout: None,
+        };
+        cell::elaborate(&desc).unwrap()
+    }
+
+    #[test]
+    fn schematic_only_cell_is_skipped_aloud() {
+        let missing = std::env::temp_dir().join(format!("nqgen-nokit-{}", std::process::id()));
+        let lines = check_cell(&missing, &schematic_only()).unwrap();
+        assert_eq!(lines.len(), 1);
+        assert!(lines[0].starts_with("SKIP no layout"), "{}", lines[0]);
+    }
+
+    #[test]
+    fn schematic_only_cell_writes_spice_only() {
+        let out = std::env::temp_dir().join(format!("nqgen-sketch-{}", std::process::id()));
+        for kind in ["spice", "gds", "lef"] {
+            std::fs::create_dir_all(out.join(kind)).unwrap();
+        }
+        let line = write_views(&out, &schematic_only()).unwrap();
+        assert!(line.contains("SPICE only"), "{line}");
+        let spice = std::fs::read_to_string(out.join("spice/nq_sketch.spice")).unwrap();
+        assert!(spice.contains("XC1_2 A B sky130_fd_pr__cap_mim_m3_1 W=5 L=5"), "{spice}");
+        assert!(!out.join("gds/nq_sketch.gds").exists() && !out.join("lef/nq_sketch.lef").exists());
+        std::fs::remove_dir_all(&out).unwrap();
+    }
+
+    #[test]
+    fn drawn_cell_without_gds_fails() {
+        let missing = std::env::temp_dir().join(format!("nqgen-nokit-{}", std::process::id()));
+        assert!(check_cell(&missing, &cell::build("nq_quad").unwrap()).is_err());
+    }
 }

@@ -21,6 +21,9 @@ pub fn spice(cell: &Cell) -> String {
             inst.device.spice_params()
         );
     }
+    for sub in &cell.subcells {
+        text += &format!("X{} {} {}\n", sub.name, sub.nets.join(" "), sub.cell);
+    }
     text += &format!(".ends {}\n", cell.name);
     text
 }
@@ -132,5 +135,15 @@ pub fn lef(cell: &Cell) -> String {
     lib.version = Some(LefDecimal::new(58, 1));
     lib.macros.push(mac);
     let body = lib.to_string().expect("LEF writer failed");
+
+    // lef21 ends the MACRO line with a semicolon, which the LEF syntax does not
+    // allow and which makes OpenROAD discard the file, so it is dropped here.
+    let body: String = body
+        .lines()
+        .map(|line| match line.trim().strip_prefix("MACRO ").and_then(|rest| rest.strip_suffix(';')) {
+            Some(name) => format!("MACRO {}\n", name.trim()),
+            None => format!("{line}\n"),
+        })
+        .collect();
     format!("# {WRITTEN_BY}\n{body}")
 }
