@@ -1,5 +1,5 @@
 NQGEN := target/release/nqgen
-CELLS := nq_quad
+CELLS := nq_quad nq_gm nq_cmfb nq_lpf
 SIGNOFF_CONFIG := signoff/nq_lpf.toml
 VENV := .venv
 PYTHON := $(VENV)/bin/python

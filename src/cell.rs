@@ -106,7 +106,7 @@ pub struct Cell {
 
 // CELL LIST
 
-pub const CELLS: &[fn() -> CellDesc] = &[nq_quad];
+pub const CELLS: &[fn() -> CellDesc] = &[nq_quad, nq_gm, nq_cmfb, nq_lpf];
 
 pub fn names() -> Vec<&'static str> {
     CELLS.iter().map(|describe| describe().name).collect()
@@ -149,6 +149,120 @@ pub fn nq_quad() -> CellDesc {
         }],
         subcells: vec![],
         layout: Some(Generator::Quad { well: "VDD" }),
+    }
+}
+
+// TRANSCONDUCTOR, CMFB AND FILTER
+
+fn device(name: &'static str, nets: &'static [&'static str]) -> Member {
+    Member { name, letter: None, nets }
+}
+
+/// A group with no placement pattern yet.
+fn group(name: &'static str, kind: Kind, w: &'static str, l: &'static str, fingers: u32, multiplier: u32, devices: Vec<Member>) -> Group {
+    Group { name, kind, w, l, fingers, multiplier, pattern: None, devices }
+}
+
+/// The quad with complete common-mode feedforward and wide-swing cascode
+/// loads. The replica draws a quarter of the quad's current and the mirror
+/// returns twice that to each output, so the quad's common-mode current is
+/// supplied where it is drawn. The balance sources and trims carry a fixed
+/// current that the CMFB steers through CMT.
+pub fn nq_gm() -> CellDesc {
+    use Kind::{NfetG5, PfetG5};
+    CellDesc {
+        name: "nq_gm",
+        ports: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS", "CMT"],
+        groups: vec![
+            group("replica", NfetG5, "2.9", "5.8", 1, 1, vec![
+                device("MRA", &["PG", "INP", "VSS", "VSS"]),
+                device("MRB", &["PG", "INN", "VSS", "VSS"]),
+            ]),
+            group("cascode_replica", NfetG5, "1.45", "5.8", 1, 1, vec![
+                device("MCA", &["PCAS", "INP", "VSS", "VSS"]),
+                device("MCB", &["PCAS", "INN", "VSS", "VSS"]),
+            ]),
+            group("cascode_diode", PfetG5, "4", "3.5", 1, 1, vec![device("PCD", &["PCAS", "PCAS", "VDD", "VDD"])]),
+            group("mirror_diode", PfetG5, "8", "3.5", 4, 1, vec![device("PM0", &["PX0", "PG", "VDD", "VDD"])]),
+            group("mirror_out", PfetG5, "8", "3.5", 4, 2, vec![
+                device("PM1", &["PX1", "PG", "VDD", "VDD"]),
+                device("PM2", &["PX2", "PG", "VDD", "VDD"]),
+            ]),
+            group("cascode_diode_side", PfetG5, "8", "1", 4, 1, vec![device("PC0", &["PG", "PCAS", "PX0", "VDD"])]),
+            group("cascode_out", PfetG5, "8", "1", 4, 2, vec![
+                device("PC1", &["OUTP", "PCAS", "PX1", "VDD"]),
+                device("PC2", &["OUTN", "PCAS", "PX2", "VDD"]),
+            ]),
+            group("balance", PfetG5, "4", "4", 1, 2, vec![
+                device("PBP", &["OUTP", "IBIAS", "VDD", "VDD"]),
+                device("PBN", &["OUTN", "IBIAS", "VDD", "VDD"]),
+            ]),
+            group("trim", NfetG5, "4", "1", 1, 2, vec![
+                device("MTP", &["OUTP", "CMT", "VSS", "VSS"]),
+                device("MTN", &["OUTN", "CMT", "VSS", "VSS"]),
+            ]),
+        ],
+        subcells: vec![Subcell { name: "Q", cell: "nq_quad", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"] }],
+        layout: None,
+    }
+}
+
+/// Deep-triode sense devices on the outputs against a reference pair on VC,
+/// compared by a pfet pair whose output diode is CMT. A VC replica sets the
+/// triode currents, so the sense drain sits near 0.39 of the overdrive at
+/// every corner. The MIM units give a second, exactly linear path: they slow
+/// node A and couple the outputs' average into node B with the same gain, so
+/// at 2 MHz the loop sees the capacitive average rather than the triode pair.
+pub fn nq_cmfb() -> CellDesc {
+    use Kind::{CapMim, NfetG5, PfetG5};
+    CellDesc {
+        name: "nq_cmfb",
+        ports: &["VDD", "VSS", "OUTP", "OUTN", "VC", "IBIAS", "CMT"],
+        groups: vec![
+            group("reference", PfetG5, "4", "4", 1, 2, vec![device("PR", &["IBIAS", "IBIAS", "VDD", "VDD"])]),
+            group("tail", PfetG5, "4", "4", 1, 2, vec![device("PT", &["T", "IBIAS", "VDD", "VDD"])]),
+            group("pair", PfetG5, "10", "0.5", 2, 1, vec![
+                device("PA", &["CMT", "A", "T", "VDD"]),
+                device("PB", &["DUMP", "B", "T", "VDD"]),
+            ]),
+            group("pair_load", NfetG5, "4", "1", 1, 1, vec![
+                device("MCMT", &["CMT", "CMT", "VSS", "VSS"]),
+                device("MDMP", &["DUMP", "DUMP", "VSS", "VSS"]),
+            ]),
+            group("vc_replica", NfetG5, "0.525", "4", 1, 1, vec![device("MREP", &["PREP", "VC", "VSS", "VSS"])]),
+            group("triode_bias", PfetG5, "4", "2", 1, 1, vec![
+                device("PRD", &["PREP", "PREP", "VDD", "VDD"]),
+                device("PTA", &["A", "PREP", "VDD", "VDD"]),
+                device("PTB", &["B", "PREP", "VDD", "VDD"]),
+            ]),
+            group("sense", NfetG5, "0.42", "4", 1, 1, vec![
+                device("MS1", &["A", "OUTP", "VSS", "VSS"]),
+                device("MS2", &["A", "OUTN", "VSS", "VSS"]),
+                device("MR1", &["B", "VC", "VSS", "VSS"]),
+                device("MR2", &["B", "VC", "VSS", "VSS"]),
+            ]),
+            group("sense_filter", CapMim, "11.5", "11.5", 1, 1, vec![device("CA", &["A", "VSS"])]),
+            group("average", CapMim, "6.4", "6.4", 1, 1, vec![device("CSP", &["OUTP", "B"]), device("CSN", &["OUTN", "B"])]),
+            group("average_shunt", CapMim, "7", "7", 1, 1, vec![device("CB", &["B", "VSS"])]),
+        ],
+        subcells: vec![],
+        layout: None,
+    }
+}
+
+/// gm1 on the inputs, gm2 with its inputs crossed onto the outputs, one CMFB
+/// for both, and four MIM units from each output to VSS.
+pub fn nq_lpf() -> CellDesc {
+    CellDesc {
+        name: "nq_lpf",
+        ports: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS"],
+        groups: vec![group("load", Kind::CapMim, "10", "10", 1, 4, vec![device("CP", &["OUTP", "VSS"]), device("CN", &["OUTN", "VSS"])])],
+        subcells: vec![
+            Subcell { name: "G1", cell: "nq_gm", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS", "CMT"] },
+            Subcell { name: "G2", cell: "nq_gm", nets: &["VDD", "VSS", "OUTN", "OUTP", "OUTP", "OUTN", "VC", "IBIAS", "CMT"] },
+            Subcell { name: "CM", cell: "nq_cmfb", nets: &["VDD", "VSS", "OUTP", "OUTN", "VC", "IBIAS", "CMT"] },
+        ],
+        layout: None,
     }
 }
 

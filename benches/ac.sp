@@ -1,0 +1,170 @@
+* ac bench of nq_lpf: 10 MHz setting, window ends, integrator
+.param vcset=1.2
+
+* FILTER
+vsupply vdd 0 {vdd}
+vvc vc 0 {vcset}
+vinp inp 0 dc {vcset} ac 0.5
+vinn inn 0 dc {vcset} ac 0.5 180
+iref ibias 0 5u
+xlpf vdd 0 inp inn outp outn vc ibias nq_lpf
+
+* INPUT TRANSCONDUCTANCE
+* A copy of gm1 with its outputs held at VC gives the short-circuit
+* transconductance that the filter's gm1 has at the same bias.
+vgsup gvdd 0 {vdd}
+xgm gvdd 0 inp inn goutp goutn vc gibias gcmt nq_gm
+xgmcm gvdd 0 goutp goutn vc gibias gcmt nq_cmfb
+igref gibias 0 5u
+vgoutp goutp 0 {vcset}
+vgoutn goutn 0 {vcset}
+
+* INTEGRATOR
+* gm1 with its own CMFB into the filter's MIM units and the gates of a
+* second transconductor, which has its own CMFB and load.
+visup ivdd 0 {vdd}
+viinp iinp 0 dc {vcset} ac 0.5
+viinn iinn 0 dc {vcset} ac 0.5 180
+xint ivdd 0 iinp iinn ioutp ioutn vc iibias icmt nq_gm
+xintcm ivdd 0 ioutp ioutn vc iibias icmt nq_cmfb
+iiref iibias 0 5u
+xcip1 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xcip2 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xcip3 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xcip4 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xcin1 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xcin2 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xcin3 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xcin4 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xload ivdd 0 ioutp ioutn loutp loutn vc liibias lcmt nq_gm
+xloadcm ivdd 0 loutp loutn vc liibias lcmt nq_cmfb
+liref liibias 0 5u
+xclp1 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xclp2 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xclp3 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xclp4 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xcln1 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xcln2 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xcln3 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xcln4 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+.control
+set noaskquit
+set target = 10e6
+set fallback = 1.2
+set steps = 16
+
+* WINDOW ENDS
+* fcut_at keeps -1 where its measure finds no crossing.
+set end = low
+foreach vcnow 1.0 1.6
+  alter vvc dc = $vcnow
+  alter vinp dc = $vcnow
+  alter vinn dc = $vcnow
+  op
+  let cmerr = 1e3*((v(outp) + v(outn))/2 - $vcnow)
+  set cm_$end = "$&cmerr"
+  ac dec 50 100k 1g
+  let gdiff = db(v(outp) - v(outn))
+  meas ac gref_at find gdiff at=100k
+  let gcut = gref_at - 3.0103
+  let fcut_at = -1
+  meas ac fcut_at when gdiff=$&gcut
+  set fc_$end = "$&fcut_at"
+  destroy all
+  set end = high
+end
+
+* BISECTION OF VC FOR THE 10 MHZ CUTOFF
+let found = 0
+if $fc_low > 0 and $fc_high > 0 and $fc_low < $target and $fc_high > $target
+  let found = 1
+end
+set found = "$&found"
+set vclo = 1.0
+set vchi = 1.6
+if $found eq 1
+  repeat $steps
+    let mid = ($vclo + $vchi)/2
+    set vcnow = "$&mid"
+    alter vvc dc = $vcnow
+    alter vinp dc = $vcnow
+    alter vinn dc = $vcnow
+    ac dec 50 100k 1g
+    let gdiff = db(v(outp) - v(outn))
+    meas ac gref_mid find gdiff at=100k
+    let gcut = gref_mid - 3.0103
+    let fcut_mid = -1
+    meas ac fcut_mid when gdiff=$&gcut
+    if fcut_mid > $target
+      set vchi = $vcnow
+    else
+      set vclo = $vcnow
+    end
+    destroy all
+  end
+  let vcset = ($vclo + $vchi)/2
+else
+  let vcset = $fallback
+end
+set vcset = "$&vcset"
+
+* FILTER AND INTEGRATOR AT THE SETTING
+alter vvc dc = $vcset
+alter vinp dc = $vcset
+alter vinn dc = $vcset
+alter vgoutp dc = $vcset
+alter vgoutn dc = $vcset
+alter viinp dc = $vcset
+alter viinn dc = $vcset
+op
+let idd = -1e6*i(vsupply)
+set idd = "$&idd"
+let vsupply = v(vdd)
+set vsupply = "$&vsupply"
+ac dec 50 1 100meg
+let gain = (v(ioutp) - v(ioutn))/(v(iinp) - v(iinn))
+let gaindb = db(gain)
+let phase = 180/pi*cph(gain)
+meas ac dc_gain_db find gaindb at=1
+meas ac integrator_phase_deg find phase at=10meg
+let transconductance = abs(i(vgoutp) - i(vgoutn))
+meas ac transconductance_s find transconductance at=100k
+
+* FIGURES
+let cmlow = $cm_low
+let cmhigh = $cm_high
+let cmworst = abs(cmlow)
+if abs(cmhigh) > cmworst
+  let cmworst = abs(cmhigh)
+end
+echo "window_cm_low_mv = $cm_low"
+echo "window_cm_high_mv = $cm_high"
+echo "window_cm_err_mv = $&cmworst"
+if $fc_low > 0
+  let fcmin = $fc_low/1e6
+  echo "fc_min_mhz = $&fcmin"
+end
+if $fc_high > 0
+  let fcmax = $fc_high/1e6
+  echo "fc_max_mhz = $&fcmax"
+end
+if $fc_low > 0 and $fc_high > 0
+  let ratio = $fc_high/$fc_low
+  echo "tune_ratio = $&ratio"
+end
+if $found eq 1
+  let phase_error = integrator_phase_deg + 90
+  let phase_mag = abs(phase_error)
+  let gmnow = transconductance_s*1e6
+  let efficiency = transconductance_s/($idd*1e-6*$vsupply)
+  echo "vc_10mhz_v = $vcset"
+  echo "idd_ua = $idd"
+  echo "gm1_us = $&gmnow"
+  echo "gac_pdiss = $&efficiency"
+  echo "excess_phase_deg = $&phase_mag"
+  echo "excess_phase_signed_deg = $&phase_error"
+else
+  echo "vc_fallback_v = $vcset"
+end
+.endc
