@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_READY := $(VENV)/installed
 
-.PHONY: all views check lefcheck test signoff bias clean
+.PHONY: all views check lefcheck test benchtest signoff bias probe oppoint clean
 
 all: views signoff
 
@@ -39,9 +39,23 @@ $(PYTHON_READY): bias/requirements.txt
 bias: $(PYTHON_READY)
 	OMP_NUM_THREADS=1 $(PYTHON) -m bias.study --runs build/bias --report doc/bias_study.md
 
+# Stub cells in tests/cases/ac stand in for the filter, so these need no kit.
+benchtest: $(PYTHON_READY)
+	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider benches/tests sim/lpf/tests
+
+# Transient probe of the filter at tt 27 C and ff -40 C, cap low
+probe: views
+	python3 sim/lpf/probe.py build/probe
+
+# Operating points, window-end saturation and hand checks for doc/nq_gm.md
+oppoint: views
+	python3 sim/lpf/op_points.py build/op > build/nq_gm_op.md
+	mv build/nq_gm_op.md doc/nq_gm_op.md
+
 test: views $(PYTHON_READY)
 	cargo test --release --locked
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider bias/tests
+	$(MAKE) --no-print-directory benchtest
 	$(NQGEN) check --gds build/gds $(CELLS)
 	$(MAKE) --no-print-directory lefcheck
 	signoff run $(SIGNOFF_CONFIG)

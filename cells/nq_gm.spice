@@ -6,7 +6,7 @@ XMRA PG INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=5.8 W=2.9 nf=1
 XMRB PG INN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=5.8 W=2.9 nf=1
 XMCA PCAS INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=5.8 W=1.45 nf=1
 XMCB PCAS INN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=5.8 W=1.45 nf=1
-XPCD PCAS PCAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3.5 W=4 nf=1
+XPCD PCAS PCAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3.5 W=3 nf=1
 XPM0 PX0 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3.5 W=32 nf=4
 XPM1_1 PX1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3.5 W=32 nf=4
 XPM1_2 PX1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3.5 W=32 nf=4

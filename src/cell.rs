@@ -182,7 +182,7 @@ pub fn nq_gm() -> CellDesc {
                 device("MCA", &["PCAS", "INP", "VSS", "VSS"]),
                 device("MCB", &["PCAS", "INN", "VSS", "VSS"]),
             ]),
-            group("cascode_diode", PfetG5, "4", "3.5", 1, 1, vec![device("PCD", &["PCAS", "PCAS", "VDD", "VDD"])]),
+            group("cascode_diode", PfetG5, "3", "3.5", 1, 1, vec![device("PCD", &["PCAS", "PCAS", "VDD", "VDD"])]),
             group("mirror_diode", PfetG5, "8", "3.5", 4, 1, vec![device("PM0", &["PX0", "PG", "VDD", "VDD"])]),
             group("mirror_out", PfetG5, "8", "3.5", 4, 2, vec![
                 device("PM1", &["PX1", "PG", "VDD", "VDD"]),

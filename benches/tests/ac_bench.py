@@ -1,0 +1,123 @@
+import math
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "ac.sp"
+CASES = ROOT / "tests" / "cases" / "ac"
+CONFIG = ROOT / "signoff" / "nq_lpf.toml"
+
+WINDOW = ("window_cm_low_mv", "window_cm_high_mv", "window_cm_err_mv", "fc_min_mhz", "fc_max_mhz", "tune_ratio")
+SETTING = ("vc_10mhz_v", "idd_ua", "gm1_us", "gac_pdiss", "excess_phase_deg", "excess_phase_signed_deg")
+TUNED = WINDOW + ("dc_gain_db",) + SETTING
+FALLBACK = WINDOW + ("dc_gain_db", "vc_fallback_v")
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*(.*)$")
+PROBLEM = re.compile(r"error|warning|singular matrix|failed", re.IGNORECASE)
+MEASURE_ERROR = re.compile(r"^Error: measure\s+(\w+)\s")
+MEASURE_FAILED = re.compile(r"^meas\s+\w+\s+(\w+)\s.*\bfailed!$")
+
+
+class BenchError(Exception):
+    pass
+
+
+# CONFIGURATION
+
+def read_toml(path):
+    if not path.is_file():
+        raise BenchError(f"{path}: file missing")
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def may_fail(config=CONFIG):
+    benches = [bench for bench in read_toml(config).get("bench", []) if bench.get("name") == "ac"]
+    if len(benches) != 1:
+        raise BenchError(f"{config}: {len(benches)} benches named ac, expected 1")
+    return set(benches[0].get("may_fail", []))
+
+
+def row_figures(config=CONFIG):
+    tables = [read_toml(config)]
+    included = tables[0].get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        tables.append(read_toml(ROOT / name))
+    figures = set()
+    for table in tables:
+        for row in table.get("spec", []):
+            bench, _, figure = row.get("figure", "").partition(".")
+            if bench == "ac":
+                figures.add(figure)
+    return figures
+
+
+# RUN
+
+def ngspice(stub, folder):
+    stub = Path(stub)
+    if not stub.is_file():
+        raise BenchError(f"{stub}: stub library missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "ac_run.sp").write_text(stub.read_text() + "\n" + DECK.read_text() + "\n.end\n")
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    log = folder / "ngspice.log"
+    with open(log, "w") as handle:
+        try:
+            completed = subprocess.run(["ngspice", "-b", "ac_run.sp"], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT, env=environment)
+        except FileNotFoundError:
+            raise BenchError(f"{folder}: ngspice is not on PATH") from None
+    if completed.returncode != 0:
+        raise BenchError(f"{log}: ngspice exited with {completed.returncode}")
+    return log.read_text(errors="replace")
+
+
+# LOG
+
+def check_log(text, source, allowed):
+    for line in text.splitlines():
+        line = line.strip()
+        measure = MEASURE_ERROR.match(line) or MEASURE_FAILED.match(line)
+        if measure and measure.group(1) in allowed:
+            continue
+        if PROBLEM.search(line):
+            raise BenchError(f"{source}: {line}")
+
+
+def read_figures(text, source):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"{source}: figure {name} is not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise BenchError(f"{source}: figure {name} is not finite: {value}")
+        figures.setdefault(name, []).append(number)
+    return figures
+
+
+def single(figures, name, source):
+    if name not in figures:
+        raise BenchError(f"{source}: no figure {name}")
+    if len(figures[name]) != 1:
+        raise BenchError(f"{source}: figure {name} printed {len(figures[name])} times")
+    return figures[name][0]
+
+
+def run_bench(stub, folder, expect=TUNED):
+    text = ngspice(stub, folder)
+    source = folder / "ngspice.log"
+    check_log(text, source, may_fail())
+    figures = read_figures(text, source)
+    return {name: single(figures, name, source) for name in expect}, figures

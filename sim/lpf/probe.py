@@ -1,0 +1,42 @@
+"""THD and 2 MHz output common-mode ripple of nq_lpf at the 10 MHz setting."""
+
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from kit import ROOT, PASSIVES, RunFailed, body, header, run, setting
+
+HERE = Path(__file__).resolve().parent
+POINTS = [("tt", 27, 3.3), ("ff", -40, 3.6)]
+
+
+def probe(point, runs):
+    process, temperature, supply = point
+    folder = runs / f"{process}_{temperature}_{supply}"
+    vc, _ = setting(folder, *point)
+    deck = body(HERE / "tran_probe.sp").replace(".param vcset=1.2", f".param vcset={vc}")
+    log = run(folder, "tran", f"probe at {process} {temperature} C {supply} V", header(*point) + deck)
+    thd = re.search(r"Fourier analysis for vd:.*?THD: (\S+) %", log, re.S)
+    ripple = re.search(r"Fourier analysis for vcm:.*?^\s*1\s+2(?:000000|e\+06)\s+(\S+)", log, re.S | re.M)
+    if not thd or not ripple:
+        raise RunFailed(f"{folder}/tran.log: no Fourier result")
+    return vc, 20 * math.log10(float(thd[1]) / 100), 1e3 * float(ripple[1])
+
+
+def main():
+    runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/probe"
+    with ThreadPoolExecutor(len(POINTS)) as pool:
+        results = list(pool.map(lambda point: probe(point, runs), POINTS))
+    print("| Corner | Passives | VC at 10 MHz (V) | THD (dB) | 2 MHz common-mode ripple (mV peak) |")
+    print("| --- | --- | --- | --- | --- |")
+    for (process, temperature, supply), (vc, thd_db, ripple_mv) in zip(POINTS, results):
+        print(f"| {process} {temperature} C {supply} V | {PASSIVES[process]} | {vc:.4f} | {thd_db:.1f} | {ripple_mv:.2f} |")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RunFailed as error:
+        sys.exit(f"probe: {error}")
