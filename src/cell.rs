@@ -670,6 +670,43 @@ mod tests {
     }
 
     #[test]
+    fn filter_cells_elaborate_without_layout() {
+        for name in ["nq_gm", "nq_cmfb", "nq_lpf"] {
+            let cell = build(name).unwrap();
+            assert!(!cell.drawn, "{name} has no layout yet");
+            let text = crate::write::spice(&cell);
+            assert!(!text.to_lowercase().contains(" m="), "{name} uses m=");
+        }
+    }
+
+    #[test]
+    fn feedback_transconductor_has_crossed_inputs() {
+        let cell = build("nq_lpf").unwrap();
+        let g2 = cell.subcells.iter().find(|s| s.name == "G2").unwrap();
+        assert_eq!(g2.nets[2..6], ["OUTN", "OUTP", "OUTP", "OUTN"]);
+        let g1 = cell.subcells.iter().find(|s| s.name == "G1").unwrap();
+        assert_eq!(g1.nets[2..6], ["INP", "INN", "OUTP", "OUTN"]);
+        let units = |net: &str| cell.instances.iter().filter(|i| i.nets == [net, "VSS"]).count();
+        assert_eq!((units("OUTP"), units("OUTN")), (4, 4));
+    }
+
+    // Quarter-size replica current, doubled by the mirror on each side,
+    // returns the quad's whole common-mode current.
+    #[test]
+    fn feedforward_ratios() {
+        let cell = build("nq_gm").unwrap();
+        let width = |prefix: &str| -> i64 {
+            cell.instances.iter().filter(|i| i.name.starts_with(prefix)).map(|i| i.device.w * i.device.fingers as i64).sum()
+        };
+        let quad = build("nq_quad").unwrap();
+        let quad_width: i64 = quad.instances.iter().filter(|i| !i.name.starts_with("MD")).map(|i| i.device.w * i.device.fingers as i64).sum();
+        assert_eq!(4 * width("MR"), quad_width);
+        assert_eq!(width("PM1"), 2 * width("PM0"));
+        assert_eq!(width("PM2"), 2 * width("PM0"));
+        assert_eq!(width("PC1"), 2 * width("PC0"));
+    }
+
+    #[test]
     fn quad_netlist_is_phase_set_2() {
         let cell = build("nq_quad").unwrap();
         let nets = |name: &str| cell.instances.iter().find(|i| i.name == name).unwrap().nets.join(" ");

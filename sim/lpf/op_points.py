@@ -107,8 +107,12 @@ def parse(log, devices):
     return points, {node: values[f"node_{node}"] for node in ["outp", "outn", "vc", "idd"]}
 
 
+def dummy(device):
+    return re.fullmatch(r"MD\d+", short_name(device)) is not None
+
+
 def must_saturate(device):
-    return short_name(device) not in TRIODE and not short_name(device).startswith("MD")
+    return short_name(device) not in TRIODE and not dummy(device)
 
 
 def least_margin(devices, points):
@@ -174,13 +178,13 @@ def agrees(hand, simulated, tolerance=TOLERANCE):
 def table(devices, points, nodes, title):
     lines = [f"### {title}", "", f"Outputs {nodes['outp']:.3f} V and {nodes['outn']:.3f} V, supply current "
              f"{1e6 * nodes['idd']:.1f} uA.", "",
-             "| Device | W (um) | L (um) | nf | I_D (uA) | V_GS (V) | V_DS (V) | V_DSAT (V) | V_DS - V_DSAT (V) |",
+             "| Device | Total W (um) | L (um) | nf | I_D (uA) | V_GS (V) | V_DS (V) | V_DSAT (V) | V_DS - V_DSAT (V) |",
              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for device, row in zip(mos(devices), points):
-        if short_name(device).startswith("MD"):
+        if dummy(device):
             continue
         parameters = device["parameters"]
-        note = " (triode by design)" if short_name(device) in TRIODE else ""
+        note = " (triode sense or reference)" if short_name(device) in TRIODE else ""
         lines.append(f"| {label(device)} | {parameters['W']} | {parameters['L']} | {parameters['nf']} | "
                      f"{1e6 * abs(row['id']):.2f} | {abs(row['vgs']):.3f} | {abs(row['vds']):.3f} | {abs(row['vdsat']):.3f} | "
                      f"{row['margin']:.3f}{note} |")

@@ -1,4 +1,5 @@
-"""THD and 2 MHz output common-mode ripple of nq_lpf at the 10 MHz setting."""
+"""THD, 2 MHz output common-mode ripple and common-mode conductance of nq_lpf
+at the 10 MHz setting."""
 
 import math
 import re
@@ -22,17 +23,22 @@ def probe(point, runs):
     ripple = re.search(r"Fourier analysis for vcm:.*?^\s*1\s+2(?:000000|e\+06)\s+(\S+)", log, re.S | re.M)
     if not thd or not ripple:
         raise RunFailed(f"{folder}/tran.log: no Fourier result")
-    return vc, 20 * math.log10(float(thd[1]) / 100), 1e3 * float(ripple[1])
+    deck = body(HERE / "cm_conductance.sp").replace(".param vcset=1.2", f".param vcset={vc}")
+    log = run(folder, "cm", f"common-mode conductance at {process} {temperature} C {supply} V", header(*point) + deck)
+    conductance = re.search(r"^cm_conductance_us\s*=\s*(\S+)", log, re.M)
+    if not conductance:
+        raise RunFailed(f"{folder}/cm.log: no common-mode conductance")
+    return vc, 20 * math.log10(float(thd[1]) / 100), 1e3 * float(ripple[1]), float(conductance[1])
 
 
 def main():
     runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/probe"
     with ThreadPoolExecutor(len(POINTS)) as pool:
         results = list(pool.map(lambda point: probe(point, runs), POINTS))
-    print("| Corner | Passives | VC at 10 MHz (V) | THD (dB) | 2 MHz common-mode ripple (mV peak) |")
-    print("| --- | --- | --- | --- | --- |")
-    for (process, temperature, supply), (vc, thd_db, ripple_mv) in zip(POINTS, results):
-        print(f"| {process} {temperature} C {supply} V | {PASSIVES[process]} | {vc:.4f} | {thd_db:.1f} | {ripple_mv:.2f} |")
+    print("| Corner | Passives | VC at 10 MHz (V) | THD (dB) | 2 MHz common-mode ripple (mV peak) | Common-mode conductance at 2 MHz (uS per output) |")
+    print("| --- | --- | --- | --- | --- | --- |")
+    for (process, temperature, supply), (vc, thd_db, ripple_mv, conductance) in zip(POINTS, results):
+        print(f"| {process} {temperature} C {supply} V | {PASSIVES[process]} | {vc:.4f} | {thd_db:.1f} | {ripple_mv:.2f} | {conductance:.0f} |")
 
 
 if __name__ == "__main__":

@@ -62,3 +62,11 @@ def test_mim_unit_by_hand():
 # = 0.04794 rad = 2.747 deg, less atan(1/100) = 0.573 deg at 40 dB.
 def test_channel_lag_by_hand():
     assert op_points.channel_lag_deg(35e-6, 5.8e-6, 5.8e-6, 40.0) == pytest.approx(2.747 - 0.573, abs=0.01)
+
+
+def test_dummies_are_only_the_numbered_ones():
+    devices = op_points.flatten(op_points.subcircuits())
+    names = {op_points.short_name(device) for device in op_points.mos(devices) if op_points.dummy(device)}
+    assert names == {"MD1", "MD2", "MD3", "MD4"}
+    dump = next(device for device in op_points.mos(devices) if op_points.short_name(device) == "MDMP")
+    assert op_points.must_saturate(dump)

@@ -35,7 +35,7 @@ Inputs and VC at the same voltage. The least V_DS - V_DSAT over every device tha
 
 Outputs 1.186 V and 1.186 V, supply current 112.8 uA.
 
-| Device | W (um) | L (um) | nf | I_D (uA) | V_GS (V) | V_DS (V) | V_DSAT (V) | V_DS - V_DSAT (V) |
+| Device | Total W (um) | L (um) | nf | I_D (uA) | V_GS (V) | V_DS (V) | V_DSAT (V) | V_DS - V_DSAT (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | G1/MRA | 2.9 | 5.8 | 1 | 3.62 | 1.184 | 2.084 | 0.308 | 1.776 |
 | G1/MRB | 2.9 | 5.8 | 1 | 3.62 | 1.184 | 2.084 | 0.308 | 1.776 |
@@ -98,20 +98,21 @@ Outputs 1.186 V and 1.186 V, supply current 112.8 uA.
 | CM/PA | 20 | 0.5 | 2 | 2.56 | 1.310 | 0.600 | 0.077 | 0.523 |
 | CM/PB | 20 | 0.5 | 2 | 2.48 | 1.308 | 0.602 | 0.077 | 0.526 |
 | CM/MCMT | 4 | 1 | 1 | 2.56 | 0.879 | 0.879 | 0.096 | 0.782 |
+| CM/MDMP | 4 | 1 | 1 | 2.48 | 0.877 | 0.877 | 0.095 | 0.781 |
 | CM/MREP | 0.525 | 4 | 1 | 0.93 | 1.184 | 2.164 | 0.322 | 1.842 |
 | CM/PRD | 4 | 2 | 1 | 0.93 | 1.136 | 1.136 | 0.144 | 0.991 |
 | CM/PTA | 4 | 2 | 1 | 1.03 | 1.136 | 3.131 | 0.144 | 2.986 |
 | CM/PTB | 4 | 2 | 1 | 1.03 | 1.136 | 3.129 | 0.144 | 2.985 |
-| CM/MS1 | 0.42 | 4 | 1 | 0.51 | 1.186 | 0.169 | 0.320 | -0.151 (triode by design) |
-| CM/MS2 | 0.42 | 4 | 1 | 0.51 | 1.186 | 0.169 | 0.320 | -0.151 (triode by design) |
-| CM/MR1 | 0.42 | 4 | 1 | 0.51 | 1.184 | 0.170 | 0.319 | -0.148 (triode by design) |
-| CM/MR2 | 0.42 | 4 | 1 | 0.51 | 1.184 | 0.170 | 0.319 | -0.148 (triode by design) |
+| CM/MS1 | 0.42 | 4 | 1 | 0.51 | 1.186 | 0.169 | 0.320 | -0.151 (triode sense or reference) |
+| CM/MS2 | 0.42 | 4 | 1 | 0.51 | 1.186 | 0.169 | 0.320 | -0.151 (triode sense or reference) |
+| CM/MR1 | 0.42 | 4 | 1 | 0.51 | 1.184 | 0.170 | 0.319 | -0.148 (triode sense or reference) |
+| CM/MR2 | 0.42 | 4 | 1 | 0.51 | 1.184 | 0.170 | 0.319 | -0.148 (triode sense or reference) |
 
 ### sf, 125 C, 3.0 V, VC = 1.6 V (least margin of this window end)
 
 Outputs 1.602 V and 1.602 V, supply current 335.2 uA.
 
-| Device | W (um) | L (um) | nf | I_D (uA) | V_GS (V) | V_DS (V) | V_DSAT (V) | V_DS - V_DSAT (V) |
+| Device | Total W (um) | L (um) | nf | I_D (uA) | V_GS (V) | V_DS (V) | V_DSAT (V) | V_DS - V_DSAT (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | G1/MRA | 2.9 | 5.8 | 1 | 13.38 | 1.600 | 1.595 | 0.739 | 0.856 |
 | G1/MRB | 2.9 | 5.8 | 1 | 13.38 | 1.600 | 1.595 | 0.739 | 0.856 |
@@ -174,20 +175,21 @@ Outputs 1.602 V and 1.602 V, supply current 335.2 uA.
 | CM/PA | 20 | 0.5 | 2 | 2.53 | 1.163 | 0.823 | 0.094 | 0.729 |
 | CM/PB | 20 | 0.5 | 2 | 2.48 | 1.162 | 0.825 | 0.094 | 0.731 |
 | CM/MCMT | 4 | 1 | 1 | 2.53 | 0.692 | 0.692 | 0.123 | 0.569 |
+| CM/MDMP | 4 | 1 | 1 | 2.48 | 0.691 | 0.691 | 0.123 | 0.568 |
 | CM/MREP | 0.525 | 4 | 1 | 3.79 | 1.599 | 1.727 | 0.791 | 0.936 |
 | CM/PRD | 4 | 2 | 1 | 3.79 | 1.272 | 1.272 | 0.331 | 0.941 |
 | CM/PTA | 4 | 2 | 1 | 3.94 | 1.272 | 2.647 | 0.331 | 2.316 |
 | CM/PTB | 4 | 2 | 1 | 3.94 | 1.272 | 2.646 | 0.331 | 2.315 |
-| CM/MS1 | 0.42 | 4 | 1 | 1.97 | 1.602 | 0.352 | 0.784 | -0.432 (triode by design) |
-| CM/MS2 | 0.42 | 4 | 1 | 1.97 | 1.602 | 0.352 | 0.784 | -0.432 (triode by design) |
-| CM/MR1 | 0.42 | 4 | 1 | 1.97 | 1.600 | 0.353 | 0.782 | -0.429 (triode by design) |
-| CM/MR2 | 0.42 | 4 | 1 | 1.97 | 1.600 | 0.353 | 0.782 | -0.429 (triode by design) |
+| CM/MS1 | 0.42 | 4 | 1 | 1.97 | 1.602 | 0.352 | 0.784 | -0.432 (triode sense or reference) |
+| CM/MS2 | 0.42 | 4 | 1 | 1.97 | 1.602 | 0.352 | 0.784 | -0.432 (triode sense or reference) |
+| CM/MR1 | 0.42 | 4 | 1 | 1.97 | 1.600 | 0.353 | 0.782 | -0.429 (triode sense or reference) |
+| CM/MR2 | 0.42 | 4 | 1 | 1.97 | 1.600 | 0.353 | 0.782 | -0.429 (triode sense or reference) |
 
 ### ss, -40 C, 3.0 V, VC = 1.0 V (least margin of this window end)
 
 Outputs 1.000 V and 1.000 V, supply current 39.8 uA.
 
-| Device | W (um) | L (um) | nf | I_D (uA) | V_GS (V) | V_DS (V) | V_DSAT (V) | V_DS - V_DSAT (V) |
+| Device | Total W (um) | L (um) | nf | I_D (uA) | V_GS (V) | V_DS (V) | V_DSAT (V) | V_DS - V_DSAT (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | G1/MRA | 2.9 | 5.8 | 1 | 0.43 | 1.000 | 1.795 | 0.097 | 1.698 |
 | G1/MRB | 2.9 | 5.8 | 1 | 0.43 | 1.000 | 1.795 | 0.097 | 1.698 |
@@ -250,14 +252,15 @@ Outputs 1.000 V and 1.000 V, supply current 39.8 uA.
 | CM/PA | 20 | 0.5 | 2 | 2.52 | 1.432 | 0.552 | 0.061 | 0.492 |
 | CM/PB | 20 | 0.5 | 2 | 2.48 | 1.431 | 0.553 | 0.061 | 0.493 |
 | CM/MCMT | 4 | 1 | 1 | 2.52 | 0.986 | 0.986 | 0.077 | 0.909 |
+| CM/MDMP | 4 | 1 | 1 | 2.48 | 0.985 | 0.985 | 0.077 | 0.908 |
 | CM/MREP | 0.525 | 4 | 1 | 0.09 | 1.000 | 1.854 | 0.097 | 1.758 |
 | CM/PRD | 4 | 2 | 1 | 0.09 | 1.146 | 1.146 | 0.050 | 1.095 |
 | CM/PTA | 4 | 2 | 1 | 0.11 | 1.146 | 2.893 | 0.050 | 2.843 |
 | CM/PTB | 4 | 2 | 1 | 0.11 | 1.146 | 2.892 | 0.050 | 2.842 |
-| CM/MS1 | 0.42 | 4 | 1 | 0.06 | 1.000 | 0.107 | 0.096 | 0.011 (triode by design) |
-| CM/MS2 | 0.42 | 4 | 1 | 0.06 | 1.000 | 0.107 | 0.096 | 0.011 (triode by design) |
-| CM/MR1 | 0.42 | 4 | 1 | 0.06 | 1.000 | 0.107 | 0.096 | 0.011 (triode by design) |
-| CM/MR2 | 0.42 | 4 | 1 | 0.06 | 1.000 | 0.107 | 0.096 | 0.011 (triode by design) |
+| CM/MS1 | 0.42 | 4 | 1 | 0.06 | 1.000 | 0.107 | 0.096 | 0.011 (triode sense or reference) |
+| CM/MS2 | 0.42 | 4 | 1 | 0.06 | 1.000 | 0.107 | 0.096 | 0.011 (triode sense or reference) |
+| CM/MR1 | 0.42 | 4 | 1 | 0.06 | 1.000 | 0.107 | 0.096 | 0.011 (triode sense or reference) |
+| CM/MR2 | 0.42 | 4 | 1 | 0.06 | 1.000 | 0.107 | 0.096 | 0.011 (triode sense or reference) |
 
 ## Hand checks at tt, 27 C, 3.3 V
 
