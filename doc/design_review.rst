@@ -33,10 +33,12 @@ are listed below.
      - The bias study's HD3 constraint (``make bias``, section "Distortion
        and the common-mode ripple" of ``doc/bias_study.md``): without
        feedforward no W/L meets it, and with 5 % feedforward error and
-       100 uS of CMFB the worst model HD3 is -54.5 dB at ff -40 C. The tran
-       bench at ff -40 C and tt on the schematic, printing the 2 MHz
-       common-mode ripple beside thd_db, then the thd row at all 30 points
-       (planned).
+       100 uS of CMFB the worst model HD3 is -54.5 dB at ff -40 C. The
+       schematic probe ``make probe`` (``doc/nq_gm.md``, section "Transient
+       probe"): -56.1 dB and 1.49 mV of 2 MHz ripple at tt 27 C, -47.8 dB and
+       2.15 mV at ff -40 C cap low, with 74 uS and 96 uS of common-mode
+       conductance per output. The thd row at all 30 points in the tran
+       bench (planned).
    * - R2
      - VC = 1.6 V, VDD = 3.0 V, ff -40 C and sf 125 C. A cascode gate from a
        fixed IBIAS mirror caps the load current, the outputs fall to about
@@ -46,8 +48,10 @@ are listed below.
        the mirror. Loads and trim are sized for VC = 1.6 V at -40 C. The
        window_cm row bounds the output common-mode error at both window ends
        to 50 mV. Case 3 below replaces the two-diode stack.
-     - window_cm row at all 30 points and ``make crossings`` at both window
-       ends (planned).
+     - window_cm row on the schematic at all 30 points in ``signoff run``
+       (worst 16.7 mV at sf -40 C 3.6 V), and the saturation table of
+       ``make oppoint`` at both window ends (``doc/nq_gm_op.md``). On
+       extracted netlists and ``make crossings`` (planned).
    * - R3
      - Every corner at the 10 MHz setting with W = L = 10 um. Channel charge
        gives 8.7 degrees of lag at 10 MHz and a right-half-plane zero near
@@ -60,7 +64,10 @@ are listed below.
        the simulated lag of each size within 20 % of the hand value; in
        ``make bias`` the ratio lies between 0.95 and 1.05 at all 45 points,
        and W = L = 5.8 um lags at most 3.45 degrees at the 10 MHz setting.
-       excess_phase and fc_xcheck rows at all 30 points (planned).
+       excess_phase row on the schematic at all 30 points in ``signoff run``
+       (worst 2.45 degrees at ff -40 C 3.6 V), and the channel-charge hand
+       check of ``make oppoint`` (ratio 1.10 at tt 27 C). fc_xcheck row
+       (planned).
    * - R4
      - CI on a two-core machine. The first plan needed 426 ngspice runs, 85 to
        100 minutes of work.
@@ -103,7 +110,9 @@ are listed below.
      - minor
      - Both are printed as magnitudes, with the signed values under other
        names.
-     - ``signoff run`` on the ac and tran benches (planned).
+     - ``signoff run`` on the ac bench (excess_phase_deg and
+       excess_phase_signed_deg), and ``benches/tests`` with a stub integrator
+       of known negative phase error. The tran bench (planned).
    * - R9
      - Two CMFB loops on one output pair. A reference mismatch of 1 mV to 2 mV
        can switch one cell's loads off.
@@ -118,7 +127,9 @@ are listed below.
      - minor
      - Every deck that judges a row at the 10 MHz setting runs the bisection
        itself.
-     - Each deck prints the VC it used (planned).
+     - The ac bench prints vc_10mhz_v, or vc_fallback_v where the window
+       holds no setting (``benches/tests``). The tran, offset and noise
+       benches (planned).
    * - R11
      - Concern that ``ROW/schematic`` items could not be listed as pending.
      - minor
@@ -133,14 +144,17 @@ The second review read the plan and the specification and ran nothing. We ran
 the shortest simulation that shows each of its four cases. The decks are in
 ``sim/review`` and ``make -C sim/review review`` runs them all, with run
 folders under ``build/review``. Case 3 uses the kit models. The CMFB, the loads and
-the benches are not designed yet, so cases 1, 2 and 4 use ideal stand-ins
+the benches were not designed when these decks were written, so cases 1, 2 and 4 use ideal stand-ins
 (controlled sources, resistors and capacitors). These decks are studies and
 sign no row off. Every figure below comes from one ``make review`` run, whose
 logs are in ``build/review/<deck>``.
 
-All four cases held for the plan. None of the parts involved is built, so
-each case stays open on ``signoff/pending`` under the row named below, with
-the rule that the part must carry.
+All four cases held for the plan. Each case stays open on ``signoff/pending``
+under the row named below, with the rule that the part must carry, until the
+part is built. Case 3 is now covered on the schematic by the saturation table
+of ``make oppoint`` (``doc/nq_gm_op.md``), which holds every branch of
+``nq_gm`` and ``nq_cmfb`` saturated at VC = 1.6 V and 1.0 V, -40 C and
+125 C, VDD = 3.0 V, at all five corners.
 
 .. list-table::
    :header-rows: 1
@@ -165,12 +179,13 @@ the rule that the part must carry.
      - Cascode bias from a two-diode stack does not fit
      - ``cascode.sp``, ``cascode_corners.sh``
      - yes, at all five corners
-     - ``nutmeg:cell:nq_gm``
+     - none on the schematic; the layout stays open under
+       ``nutmeg:cell:nq_gm``
    * - 4
      - Supply rejection measured on a symmetric circuit
      - ``psrr.sp`` and a hand calculation
      - yes
-     - ``nutmeg:bench:ac``, ``nutmeg:bench:offset``
+     - ``nutmeg:bench:offset``
 
 Case 1. Start-up against the run's own final value
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -354,6 +369,7 @@ resistor of the divider moves that side's supply gain by only 2 %, so the
 review's 34 dB assumes the 4 % lands on the supply gain itself. Either way the
 figure depends on mismatch that the corner runs do not contain.
 
-Rule for the ac and offset benches: psrr_db at 1 MHz is also measured on the
-fixed-seed mismatch samples of the offset bench, the worst sample is held to
-40 dB, and that figure is quoted in the datasheet.
+Rule for the offset bench: psrr_db at 1 MHz is measured on the fixed-seed
+mismatch samples of the offset bench, every sample is held to 40 dB, and that
+figure is quoted in the datasheet. The locked specification now puts the psrr
+row there, and the ac bench prints no psrr_db.

@@ -1,0 +1,142 @@
+# nq_gm, nq_cmfb and nq_lpf on the schematic
+
+The filter `nq_lpf` contains two transconductors `nq_gm`, one CMFB `nq_cmfb` and four MIM units from each output to VSS. gm1 takes INP and INN, and gm2 has its inputs crossed onto the outputs (its INP on OUTN, its INN on OUTP), so it loads each output with 1/gm and the filter is T(s) = gm/(gm + sC). The CMFB senses OUTP and OUTN against VC and drives the trims of both transconductors through the one net CMT. Every device is an `nfet_g5v0d10v5`, a `pfet_g5v0d10v5` or a `cap_mim_m3_1`. The netlists are written by `nqgen` from the descriptions in `src/cell.rs` and committed in `cells/`. No layout is drawn yet.
+
+## Pins
+
+| Cell | Pin | Direction | Function |
+| --- | --- | --- | --- |
+| all | VDD, VSS | supply | 3.0 V to 3.6 V, ground |
+| nq_lpf, nq_gm | INP, INN | input | differential input, common mode at VC |
+| nq_lpf, nq_gm, nq_cmfb | OUTP, OUTN | output (input of nq_cmfb) | differential output, common mode held at VC |
+| all but nq_quad | VC | input | tuning voltage, gate bias of the quad, reference of the CMFB |
+| nq_lpf, nq_cmfb | IBIAS | input | 5 uA drawn out of the pin through the reference diode of nq_cmfb |
+| nq_gm | IBIAS | input | gate line of the balance sources, driven by the reference diode of the nq_cmfb on the same outputs |
+| nq_gm, nq_cmfb | CMT | input of nq_gm, output of nq_cmfb | gate line of the trims |
+
+nq_gm has no reference diode of its own, so one nq_cmfb sets the bias of every transconductor on its outputs and the 5 uA never splits between cells. An nq_gm must always be used with an nq_cmfb, because the complete feedforward leaves its outputs with no other common-mode anchor.
+
+## nq_gm
+
+The quad is the subcell `nq_quad` (phase set 2, W = L = 5.8 um in two fingers). The rest of the cell returns the quad's common-mode current and holds the outputs at a high impedance.
+
+- A replica pair, one finger of the quad device on INP and one on INN, draws a quarter of the quad's current, including its v^2 term. It feeds the diode side of a pfet mirror whose outputs are twice its size, so each output receives half of the quad's common-mode current, and the quad's differential current is all that is left on the outputs.
+- The mirror is a wide-swing cascode. Its diode side holds one pfet threshold (the gate of PM0 is taken at the drain of its cascode PC0), and the cascode gate PCAS comes from the diode PCD on a second, smaller replica pair (MCA, MCB). Both replica currents follow the quad over the VC window.
+- The balance sources PBP and PBN (gate IBIAS) put a fixed current of about 5 uA into each output, and the trims MTP and MTN (gate CMT) take it out again. The CMFB steers the trims around that point.
+
+| Device | Kind | Finger W (um) | L (um) | Fingers | Instances | Role |
+| --- | --- | --- | --- | --- | --- | --- |
+| Q/M1 to M4 | nfet | 2.9 | 5.8 | 2 | 1 each | input quad, plus four one-finger dummies on VSS |
+| MRA, MRB | nfet | 2.9 | 5.8 | 1 | 1 each | replica pair on INP and INN into PG |
+| MCA, MCB | nfet | 1.45 | 5.8 | 1 | 1 each | cascode-bias replica into PCAS |
+| PCD | pfet | 3 | 3.5 | 1 | 1 | cascode-bias diode |
+| PM0 | pfet | 8 | 3.5 | 4 | 1 | mirror, diode side |
+| PM1, PM2 | pfet | 8 | 3.5 | 4 | 2 each | mirror, OUTP and OUTN sides |
+| PC0 | pfet | 8 | 1 | 4 | 1 | cascode of the diode side, drain on PG |
+| PC1, PC2 | pfet | 8 | 1 | 4 | 2 each | output cascodes |
+| PBP, PBN | pfet | 4 | 4 | 1 | 2 each | balance sources |
+| MTP, MTN | nfet | 4 | 1 | 1 | 2 each | trims |
+
+Each output mirror device has 224 um^2 of gate, above the 200 um^2 that the plan's offset budget asks of a load. The offset itself has not been simulated yet. The mirror's diode node carries five such gates, which slows the feedforward path, so part of the v^2 current at 2 MHz comes back late and the CMFB takes the remainder.
+
+## nq_cmfb
+
+Two pairs of nfets in deep triode form the detector. The sense pair MS1 and MS2 has its gates on OUTP and OUTN and its drains on node A, and the reference pair MR1 and MR2 has its gates on VC and its drains on node B. In the square law the current of a triode pair depends on the sum of its gate voltages only, so it detects the common mode without a v^2 term. A VC replica (MREP) and its mirror feed both nodes, so the triode current follows the overdrive over the corners and the VC window. MREP has 1.25 times the W/L of a sense device, which in the square law puts the drains at 0.39 of the overdrive. The operating point puts node A at 0.17 V at tt, 27 C (`doc/nq_gm_op.md`). The pfet pair PA and PB compares A with B, and PA's drain current into the diode MCMT sets CMT.
+
+The triode pair is not exactly linear at the cold corners, where the overdrive at the 10 MHz setting is only about 0.21 V (ff, -40 C, in the bias study) and the sense devices run in moderate inversion. The MIM units therefore add a second path. CA slows node A, and CSP and CSN couple the outputs' average into node B with the same gain as the triode path (CB sets the ratio). At low frequency the triode pair sets the common mode. Towards 2 MHz node A is slowed by CA and the capacitive average on node B, which is exactly linear, takes a growing share of the detection. In the probe below this more than halved the 2 MHz ripple at ff, -40 C. CSP and CSN also add 86 fF to each output for the differential signal.
+
+| Device | Kind | Finger W (um) | L (um) | Fingers | Instances | Role |
+| --- | --- | --- | --- | --- | --- | --- |
+| PR | pfet | 4 | 4 | 1 | 2 | reference diode on IBIAS |
+| PT | pfet | 4 | 4 | 1 | 2 | tail of the error pair |
+| PA, PB | pfet | 10 | 0.5 | 2 | 1 each | error pair on A and B, body on VDD |
+| MCMT | nfet | 4 | 1 | 1 | 1 | diode on CMT, one trim unit |
+| MDMP | nfet | 4 | 1 | 1 | 1 | load of PB, equal to MCMT |
+| MREP | nfet | 0.525 | 4 | 1 | 1 | VC replica |
+| PRD | pfet | 4 | 2 | 1 | 1 | diode of the replica |
+| PTA, PTB | pfet | 4 | 2 | 1 | 1 each | triode currents into A and B |
+| MS1, MS2 | nfet | 0.42 | 4 | 1 | 1 each | sense pair on OUTP and OUTN |
+| MR1, MR2 | nfet | 0.42 | 4 | 1 | 1 each | reference pair on VC |
+| CA | MIM | 11.5 by 11.5 | | | 1 | filter of node A |
+| CSP, CSN | MIM | 6.4 by 6.4 | | | 1 each | outputs to node B |
+| CB | MIM | 7 by 7 | | | 1 | node B to VSS |
+
+## nq_lpf
+
+| Device | Kind | Size | Instances | Role |
+| --- | --- | --- | --- | --- |
+| G1, G2 | nq_gm | | 1 each | input and feedback transconductors |
+| CM | nq_cmfb | | 1 | the one CMFB of the output pair |
+| CP, CN | MIM | 10 by 10 um | 4 each | output capacitors, 206 fF per unit at the typical corner |
+
+Each output has 0.82 pF of MIM to VSS and 0.09 pF in the CMFB's averaging unit, 0.91 pF in all. We took the MIM to VSS below the 0.9 pF of the plan by the size of the averaging unit, so the total capacitance, and with it the cutoff and the noise, stayed where the plan put them.
+
+## Operating point
+
+`make oppoint` runs the ac bench's own bisection at tt, 27 C, 3.3 V, then an operating point there and at both window ends, and writes every device's current, V_DS, V_DSAT and margin into `doc/nq_gm_op.md`. At the 10 MHz setting (VC = 1.184 V) the filter draws 112.8 uA, as follows.
+
+| Branch | Current (uA) |
+| --- | --- |
+| quad, per transconductor | 28.7 |
+| replica, per transconductor | 7.2 |
+| cascode-bias replica, per transconductor | 3.4 |
+| balance sources and trims, per transconductor | 10.1 |
+| nq_cmfb (reference, tail, VC replica, triode currents) | 13.0 |
+
+The saturation check of the second review (case 3) runs at VC = 1.6 V and 1.0 V, at -40 C and 125 C, VDD = 3.0 V and all five corners. Every device that must be saturated is, with the margins below. The triode sense and reference pairs and the quad's dummies are left out.
+
+| Window end | Least V_DS - V_DSAT | Where |
+| --- | --- | --- |
+| VC = 1.6 V, -40 C | 0.211 V | fs, mirror diode PM0 |
+| VC = 1.6 V, 125 C | 0.193 V | sf, cascode-bias replica MCA |
+| VC = 1.0 V, -40 C | 0.031 V | ss, mirror diode PM0 |
+| VC = 1.0 V, 125 C | 0.084 V | ss, mirror diode PM0 |
+
+At VC = 1.0 V and -40 C the quad draws under 1 uA per device and every pfet of the mirror is in weak inversion, where V_DSAT is about 3.4 U_T. The mirror's 0.1 V of V_DS is then about 5 U_T, which keeps the current within 1 % of its saturated value. The width of PCD sets this margin against the one at the top of the window. A 4 um diode gave 0.022 V at the bottom and a 1.5 um diode put MCA into triode at the top, and 3 um is the value between them that we kept.
+
+## Hand checks
+
+Both checks run in `make oppoint` at tt, 27 C, 3.3 V, at the setting found by the ac bench.
+
+| Figure | Hand | Simulated | Ratio |
+| --- | --- | --- | --- |
+| cutoff | 9.84 MHz | 10.00 MHz | 0.984 |
+| integrator phase lag at 10 MHz | 2.33 deg | 2.12 deg | 1.097 |
+
+The hand cutoff is gm/(2 pi C). gm is half the summed g_m of gm2's four quad devices (69.8 uS). C is the summed capacitance of OUTP: the MIM units and the averaging unit from their drawn sides, and the operating point's gate, overlap and junction capacitances of every device on the node (1129 fF). The lag is the plan's channel-charge estimate, omega (4/15) C_ox W L / g_m for one quad device (34.9 uS, C_ox from the model's 11.6 nm oxide), less atan(1/A_0) for the lead of the integrator's finite DC gain (42.5 dB). Both agree within the 20 % that the check allows.
+
+## Transient probe
+
+`make probe` finds the 10 MHz setting with the ac bench, then runs 8 us of the filter with 400 mVpp differential at 1 MHz and reads THD and the output common-mode ripple at 2 MHz with ngspice's `fourier` over the last period (`sim/lpf/tran_probe.sp`). It also measures the common-mode conductance per output at 2 MHz by injecting equal currents into both outputs (`sim/lpf/cm_conductance.sp`).
+
+| Corner | VC (V) | THD (dB) | Ripple at 2 MHz (mV peak) | Common-mode conductance at 2 MHz (uS per output) |
+| --- | --- | --- | --- | --- |
+| tt, 27 C, 3.3 V | 1.1841 | -56.1 | 1.49 | 74 |
+| ff, -40 C, 3.6 V, passives low | 1.0836 | -47.8 | 2.15 | 96 |
+
+The first nq_cmfb had the triode pair alone, with sense devices of W = 1 um and L = 4 um. The same probe deck, run by hand on that netlist (not kept), gave -39.3 dB and 4.98 mV of ripple at ff, -40 C, and -55.7 dB at tt, 27 C. With an ideal average of OUTP and OUTN on the sense gates it gave -51.4 dB at ff, -40 C, which located the error in the detector's curvature rather than in the loop gain or the feedforward. That is why the capacitive path was added before the CMFB was frozen. The thd row itself belongs to the tran bench, which is not written yet, so THD at the other 28 points has not been run through the bench.
+
+## ac bench
+
+`benches/ac.sp` runs once per point. It measures the filter at VC = 1.0 V and 1.6 V, bisects VC for a -3 dB cutoff of 10 MHz in 16 steps, and then measures the filter's supply current, the input transconductance (a copy of gm1 with its outputs held at VC) and the integrator (one nq_gm with its own nq_cmfb into four MIM units and the gates of a second nq_gm). Where the window holds no 10 MHz setting it falls back to VC = 1.2 V, prints dc_gain_db there and leaves out the figures that need the setting. Its control code is tested on stub cells in `benches/tests`.
+
+`signoff run` on commit 43d874e judged the seven rows on the schematic at all 30 points (five corners, -40, 27 and 125 C, 3.0 and 3.6 V), and all of them held.
+
+| Row | Limit | Worst of 30 | At |
+| --- | --- | --- | --- |
+| supply_current | at most 250 uA | 204.7 uA | ss, 125 C, 3.0 V |
+| tune_low | at most 10 MHz | 6.87 MHz | ff, 27 C, 3.6 V |
+| tune_high | at least 10 MHz | 11.91 MHz | ss, 125 C, 3.0 V |
+| tune_ratio | at least 2 | 2.295 | sf, 125 C, 3.0 V |
+| window_cm | at most 50 mV | 16.7 mV | sf, -40 C, 3.6 V |
+| dc_gain | at least 30 dB | 40.2 dB | sf, 125 C, 3.0 V |
+| excess_phase | at most 5 deg | 2.45 deg | ff, -40 C, 3.6 V |
+
+gac_pdiss, a stretch row with no limit, ran from 0.105 S/W (ss, 125 C, 3.6 V) to 0.280 S/W. The thesis's g_ac/P_diss (section 3.1, and 0.373 S/W in Table 6.1) counts the dc power of the input devices only, while ours also pays for the replicas, the balance current, the CMFB and the higher supply.
+
+## Open points
+
+- The layouts of all three cells, and with them every row on extracted netlists.
+- The thd row at all 30 points, the step cross-check, the common-mode steps and start-up (tran bench). The common-mode loop at VC = 1.0 V and -40 C runs on sub-microampere currents and is slow, which the cm_settle row will show.
+- Offset and supply rejection with mismatch, and noise. The sense and reference pairs are nfets in deep triode, for which the kit's noise model is known to go negative, so the noise bench must check .noise against trnoise before it trusts either.
+- In a fallback run the ac bench prints dc_gain_db at VC = 1.2 V, not at the 10 MHz setting. This keeps the dc_gain row failing when the setting is lost (first review, case 5), but the figure then belongs to another bias.
