@@ -2,7 +2,7 @@
 
 nutmeg-quad is a set of transconductor-C circuits on the open sky130 PDK with its 5 V devices. The first block is a fully differential four-input-MOS transconductor (`nq_gm`, a gate-biased quad tuned by VC, with CMFB, on 3.3 V) and the first-order gm-C low-pass filter `nq_lpf` that it drives on a MIM array. Every layout is generated from typed Rust descriptions by the program `nqgen`, and `signoff` judges what was built against the locked specification in `signoff/nq_lpf.limits.toml`.
 
-The project now contains the generator, the input quad `nq_quad` and the bias study of the quad (`doc/bias_study.md`). The transconductor, the CMFB, the filter and the benches are not built yet. Everything that is still open is listed in `signoff/pending`, which CI prints.
+The project now contains the generator, the input quad `nq_quad` with its layout, the bias study of the quad (`doc/bias_study.md`), and the transconductor `nq_gm`, the CMFB `nq_cmfb` and the filter `nq_lpf` on the schematic (`doc/nq_gm.md`). The ac bench holds its seven rows on the schematic at all 30 points. The three new cells have no layout yet, and the tran, offset and noise benches are not written. Everything that is still open is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -10,7 +10,11 @@ The project now contains the generator, the input quad `nq_quad` and the bias st
 make         # builds nqgen, writes every view into build/ and runs signoff run
 make test    # Rust and Python unit tests, nqgen check, then signoff run once
 make bias    # the bias study: ngspice sweeps, fits, optimum, doc/bias_study.md
+make probe   # transient probe of the filter: THD, 2 MHz common-mode ripple and conductance
+make oppoint # operating points, window-end saturation and hand checks into doc/nq_gm_op.md
 ```
+
+`make test` also runs `make benchtest` (the ac bench's control code on stub cells in `tests/cases/ac`, and the helpers of `make oppoint`) and `make lefcheck` (OpenROAD reads every committed LEF after the kit's sky130_fd_sc_hd technology LEF).
 
 CI runs `.ci/run`, which fetches the crates, calls `make test` and prints `signoff/pending`. make sets up `.venv` with the Python packages of `bias/requirements.txt` from PyPI.
 
@@ -21,14 +25,17 @@ The project needs these tools on the machine:
 | `signoff` | the project's sign-off: the kit's DRC (KLayout deck and Magic full rules), LVS with Magic and Netgen, extraction, LEF, rebuilt views, the lock and the faults |
 | Rust (cargo, rustup in `/root/.rustup`) | builds `nqgen` with the crates gds21 and lef21 |
 | Python 3 with venv | the bias study, with NumPy, SciPy, matplotlib and pytest in `.venv` |
-| ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also runs the studies in `sim/review` and the bias study's sweeps |
+| ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also runs the studies in `sim/review` and `sim/lpf`, the bias study's sweeps and the bench tests |
+| OpenROAD | `make lefcheck` reads the committed LEF views |
 | sky130A under `$PDK_ROOT` | models, DRC decks and the Magic tech file |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and is not a sign-off.
 
 ## nqgen
 
-`nqgen build [--out DIR] [CELL ...]` writes `DIR/spice/CELL.spice`, `DIR/gds/CELL.gds` and `DIR/lef/CELL.lef` for every cell (default `build/`). A description that breaks a size rule (an L below 0.5 um on a 5 V device, a W off the 5 nm grid) stops the build with the rule and the value, and nothing is written. `nqgen check [--gds DIR] [CELL ...]` reads the built GDS and checks that a closed tap guard ring encloses every device and that every matched group is common-centroid with a dummy at each row end.
+Every cell is one typed description in `src/cell.rs`: device groups (kind, finger width W, L, fingers, multiplier, placement pattern, nets) and instances of other cells. `nqgen build [--out DIR] [CELL ...]` writes `DIR/spice/CELL.spice` for every cell, and `DIR/gds/CELL.gds` and `DIR/lef/CELL.lef` for every cell that has a layout (default `build/`). A multiplier repeats the instance line. A description that breaks a size rule stops the build with the rule and the value, and nothing is written. The rules are an L below 0.5 um on a 5 V device, a pfet finger below 0.42 um, a MIM side below 1 um (capm.1), and any size off the 5 nm grid.
+
+`nqgen check [--gds DIR] [CELL ...]` reads the built GDS. A closed tap guard ring must enclose every device, and on each of its four sides its tap must reach the met1 that carries the ring's supply label through licon, li and mcon. Every matched group must be common-centroid with a dummy at each row end. A cell with no layout yet is named in a SKIP line.
 
 The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built ones. `signoff` holds them equal through its `[[rebuilt]]` entries. GDS is never committed.
 
@@ -39,10 +46,13 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `bias/` | bias study: closed forms of the thesis, device fit, SLSQP optimum, design checks, report, tests |
 | `sim/bias/` | the device-sweep deck of the bias study |
+| `benches/` | the ac bench deck and its tests on stub cells |
+| `sim/lpf/` | the filter's transient probe, common-mode conductance deck and operating-point study |
 | `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
-| `tests/cases/`, `tests/fixtures/` | hand-written test inputs, and a committed ngspice sweep of the quad device |
+| `tests/lef/` | the OpenROAD LEF read test |
+| `tests/cases/`, `tests/fixtures/` | hand-written test inputs (bias sweeps, stub cells for the ac bench, bad LEF files), and a committed ngspice sweep of the quad device |
 | `sim/review/` | short ngspice studies of the design-review cases (`make -C sim/review review`) |
-| `doc/` | design-review table, bias study and its plots |
+| `doc/` | design-review table, bias study and its plots, design note of the filter and its operating points |
 
 ## Cells
 
@@ -55,6 +65,24 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | INP | met3 | input |
 | INN | met2 | input |
 | OUTP, OUTN | met3 | output |
+
+`nq_gm` is the transconductor: the quad, a replica pair that returns the quad's common-mode current through a wide-swing cascode pfet mirror, balance sources on IBIAS and trims on CMT. `nq_cmfb` senses the outputs with nfets in deep triode against a reference pair on VC, adds a MIM averaging path, and drives CMT. `nq_lpf` holds gm1, gm2 with its inputs crossed onto the outputs, one `nq_cmfb` and four 10 um MIM units from each output to VSS. The three are schematic-only for now. Their devices, operating points and measured figures are in `doc/nq_gm.md`.
+
+| Cell | Pins, in port order |
+| --- | --- |
+| `nq_quad` | VDD VSS INP INN OUTP OUTN |
+| `nq_gm` | VDD VSS INP INN OUTP OUTN VC IBIAS CMT |
+| `nq_cmfb` | VDD VSS OUTP OUTN VC IBIAS CMT |
+| `nq_lpf` | VDD VSS INP INN OUTP OUTN VC IBIAS |
+
+| Pin | Function |
+| --- | --- |
+| VDD, VSS | 3.0 V to 3.6 V supply, ground |
+| INP, INN | differential input, common mode at VC |
+| OUTP, OUTN | differential output, common mode held at VC (inputs of `nq_cmfb`) |
+| VC | tuning voltage, 1.0 V to 1.6 V |
+| IBIAS | 5 uA drawn out of `nq_lpf` or `nq_cmfb` through the reference diode of `nq_cmfb`. On `nq_gm` it is the gate line of the balance sources, driven by that diode. |
+| CMT | trim gate line, output of `nq_cmfb` and input of every `nq_gm` on the same outputs |
 
 ## Bias study
 
