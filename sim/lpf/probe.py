@@ -11,6 +11,11 @@ from kit import ROOT, PASSIVES, RunFailed, body, header, run, setting
 
 HERE = Path(__file__).resolve().parent
 POINTS = [("tt", 27, 3.3), ("ff", -40, 3.6)]
+ADMITTANCE_TOLERANCE = 0.1
+
+
+def consistent(by_ac, by_transient, tolerance=ADMITTANCE_TOLERANCE):
+    return by_ac > 0 and by_transient > 0 and abs(by_transient / by_ac - 1) <= tolerance
 
 
 def probe(point, runs):
@@ -26,8 +31,14 @@ def probe(point, runs):
     deck = body(HERE / "cm_conductance.sp").replace(".param vcset=1.2", f".param vcset={vc}")
     log = run(folder, "cm", f"common-mode conductance at {process} {temperature} C {supply} V", header(*point) + deck)
     conductance = re.search(r"^cm_conductance_us\s*=\s*(\S+)", log, re.M)
-    if not conductance:
+    admittance = re.search(r"^cm_admittance_us\s*=\s*(\S+)", log, re.M)
+    swing = re.search(r"Fourier analysis for vcm:.*?^\s*1\s+2(?:000000|e\+06)\s+(\S+)", log, re.S | re.M)
+    if not conductance or not admittance or not swing:
         raise RunFailed(f"{folder}/cm.log: no common-mode conductance")
+    # A 1 uA tone in the transient must give the admittance of the .ac.
+    transient = 1e-6 / float(swing[1]) * 1e6
+    if not consistent(float(admittance[1]), transient):
+        raise RunFailed(f"{folder}/cm.log: admittance {float(admittance[1]):.1f} uS by .ac but {transient:.1f} uS by transient")
     return vc, 20 * math.log10(float(thd[1]) / 100), 1e3 * float(ripple[1]), float(conductance[1])
 
 

@@ -1,0 +1,15 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import probe  # noqa: E402
+
+
+def test_admittance_agreement_just_past_the_tolerance():
+    assert probe.consistent(100.0, 109.9)
+    assert not probe.consistent(100.0, 110.1)
+    assert probe.consistent(100.0, 90.1)
+    assert not probe.consistent(100.0, 89.9)
+    assert not probe.consistent(100.0, 200.0)
+    assert not probe.consistent(0.0, 0.0)

@@ -107,7 +107,7 @@ The hand cutoff is gm/(2 pi C). gm is half the summed g_m of gm2's four quad dev
 
 ## Transient probe
 
-`make probe` finds the 10 MHz setting with the ac bench, then runs 8 us of the filter with 400 mVpp differential at 1 MHz and reads THD and the output common-mode ripple at 2 MHz with ngspice's `fourier` over the last period (`sim/lpf/tran_probe.sp`). It also measures the common-mode conductance per output at 2 MHz by injecting equal currents into both outputs (`sim/lpf/cm_conductance.sp`).
+`make probe` finds the 10 MHz setting with the ac bench, then runs 8 us of the filter with 400 mVpp differential at 1 MHz and reads THD and the output common-mode ripple at 2 MHz with ngspice's `fourier` over the last period (`sim/lpf/tran_probe.sp`). It also measures the common-mode conductance per output at 2 MHz by injecting equal currents into both outputs (`sim/lpf/cm_conductance.sp`). A transient with a 1 uA tone at 2 MHz in the same deck gives the admittance's magnitude a second time, and the probe stops if the two differ by more than 10 %. They agreed within 1 % at both corners.
 
 | Corner | VC (V) | THD (dB) | Ripple at 2 MHz (mV peak) | Common-mode conductance at 2 MHz (uS per output) |
 | --- | --- | --- | --- | --- |
