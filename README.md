@@ -93,11 +93,11 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | Run | Wall time |
 | --- | --- |
 | `.ci/run` on a clean clone of e12a2b1 with `shared/` beside it, empty HOME, 8 cores, crates and Python packages fetched fresh | 99 s |
-| its `signoff run`, of which the ac bench (30 runs of `benches/ac.sp` on the schematic, 8 at a time) | 21 s |
+| the ac bench inside its `signoff run` (30 runs of `benches/ac.sp` on the schematic, 8 at a time) | 21 s |
 | one run of the ac bench (`signoff sim ... ac --corner tt --schematic`, 27 C, 3.3 V) | 5.3 s |
 | its Python tests: `bias/tests` (one ngspice run per kit test), then `benches/tests` and `sim/lpf/tests` | 30 s, then 0.5 s |
 | `make lefcheck` | about 1 s |
-| `make probe` (two corners in parallel) | 21 s |
+| `make probe` (two corners in parallel) | 25 s |
 | `make oppoint` (21 operating points and one ac bench run, 8 at a time) | 15 s |
 | `make bias` on 8 cores: 15 sweeps, 17 scan runs, one total-width sweep, fits, optimum and report | 49 s, of which the sweeps 9 s to 13 s |
 
