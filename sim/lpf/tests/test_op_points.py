@@ -1,13 +1,9 @@
 import math
-import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-import op_points  # noqa: E402
-from kit import RunFailed  # noqa: E402
+import op_points
+from kit import RunFailed
 
 
 def test_worst_picks_least_margin_in_both_orders():

@@ -1,9 +1,4 @@
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-import probe  # noqa: E402
+import probe
 
 
 def test_admittance_agreement_just_past_the_tolerance():
