@@ -41,7 +41,7 @@ pub enum DeviceError {
     OffGrid { what: &'static str, value: String },
     ShortGate { value: String },
     NarrowFinger { value: String },
-    Unbinned { value: String },
+    Unbinned { kind: Kind, value: String },
     NarrowMim { what: &'static str, value: String },
     MimFingers,
     NoFingers,
@@ -61,10 +61,11 @@ impl fmt::Display for DeviceError {
             DeviceError::NarrowFinger { value } => {
                 write!(f, "W = {value} um is below 0.29 um on a 5 V device (rule diff/tap.14)")
             }
-            DeviceError::Unbinned { value } => write!(
+            DeviceError::Unbinned { kind, value } => write!(
                 f,
-                "W = {value} um is below {} um, the narrowest finger that the kit's sky130_fd_pr__pfet_g5v0d10v5 model bins cover",
-                Length::from_nm(PFET_G5_BIN_W_MIN).text()
+                "W = {value} um is below {} um, the narrowest finger that the kit's {} model bins cover",
+                Length::from_nm(G5_BIN_W_MIN).text(),
+                kind.model()
             ),
             DeviceError::NarrowMim { what, value } => write!(
                 f,
@@ -78,7 +79,7 @@ impl fmt::Display for DeviceError {
     }
 }
 
-const PFET_G5_BIN_W_MIN: Nm = 420; // narrowest bin of the kit's pfet_g5v0d10v5 models
+const G5_BIN_W_MIN: Nm = 420; // narrowest bin of the kit's nfet_g5v0d10v5 and pfet_g5v0d10v5 models
 const CAPM_1_WIDTH: Nm = 1000; // capm.1
 
 /// A length written in um, exact to the picometre.
@@ -148,8 +149,8 @@ impl Device {
             if w.nm() < tech::DIFFTAP_14_MV_DIFF_W {
                 return Err(DeviceError::NarrowFinger { value: w.text() });
             }
-            if kind == Kind::PfetG5 && w.nm() < PFET_G5_BIN_W_MIN {
-                return Err(DeviceError::Unbinned { value: w.text() });
+            if w.nm() < G5_BIN_W_MIN {
+                return Err(DeviceError::Unbinned { kind, value: w.text() });
             }
         }
         if kind == Kind::CapMim {
@@ -212,7 +213,9 @@ mod tests {
     fn off_grid_length_and_narrow_finger() {
         assert!(matches!(nfet("1", "0.5025"), Err(DeviceError::OffGrid { what: "L", .. })));
         assert!(matches!(nfet("0.285", "1"), Err(DeviceError::NarrowFinger { .. })));
-        assert!(nfet("0.29", "1").is_ok());
+        assert!(matches!(nfet("0.29", "1"), Err(DeviceError::Unbinned { kind: Kind::NfetG5, .. })));
+        assert_eq!(nfet("0.415", "1"), Err(DeviceError::Unbinned { kind: Kind::NfetG5, value: "0.415".into() }));
+        assert_eq!(nfet("0.42", "1").unwrap().w, 420);
     }
 
     #[test]
@@ -244,13 +247,13 @@ mod tests {
         assert!(message.contains("poly.13") && message.contains("0.495"), "{message}");
     }
 
-    // The kit's narrowest pfet_g5v0d10v5 bin (0.42 um) lies above diff/tap.14
+    // The narrowest bin of both kit models (0.42 um) lies above diff/tap.14
     // (0.29 um), so the bin is the limit that binds.
     #[test]
     fn pfet_finger_width_limits() {
         assert!(matches!(pfet("0.285", "1"), Err(DeviceError::NarrowFinger { .. })));
         assert!(matches!(pfet("0.29", "1"), Err(DeviceError::Unbinned { .. })));
-        assert_eq!(pfet("0.415", "1"), Err(DeviceError::Unbinned { value: "0.415".into() }));
+        assert_eq!(pfet("0.415", "1"), Err(DeviceError::Unbinned { kind: Kind::PfetG5, value: "0.415".into() }));
         assert_eq!(pfet("0.42", "1").unwrap().w, 420);
         let message = pfet("0.415", "1").unwrap_err().to_string();
         assert!(message.contains("0.42 um") && message.contains("0.415") && message.contains("pfet_g5v0d10v5"), "{message}");
