@@ -24,6 +24,7 @@ pub enum CheckError {
     RingUnlabelled { ring: &'static str },
     RingSupplies { ring: &'static str, nets: Vec<String> },
     RingUntied { ring: &'static str, supply: String, sides: Vec<&'static str> },
+    RingWrongSupply { ring: &'static str, found: String, expected: String },
     NoLabel { channel: Rect },
     NetConflict { channel: Rect, nets: Vec<String> },
     ForeignNet { channel: Rect, net: String },
@@ -56,6 +57,9 @@ impl fmt::Display for CheckError {
             UnderRing { ring, diffusion } => write!(f, "diffusion at {} lies wholly under the {ring} ring", show(diffusion)),
             RingUnlabelled { ring } => {
                 write!(f, "{ring} ring reaches no labelled met1: no side has an mcon from its li to met1 that carries a label")
+            }
+            RingWrongSupply { ring, found, expected } => {
+                write!(f, "{ring} ring is tied to {found}, but the cell's supply for it is {expected}")
             }
             RingSupplies { ring, nets } => write!(f, "{ring} ring is tied to more than one labelled net: {}", nets.join(", ")),
             RingUntied { ring, supply, sides } => {
@@ -543,6 +547,18 @@ impl Ties {
     }
 }
 
+/// Each ring against the cell's own supplies: a p-tap ring must be tied to
+/// the ground net and an n-tap ring to the power net.
+pub fn tie_supplies(report: &RingReport, ground: &str, power: &str) -> Result<(), CheckError> {
+    for tie in &report.rings {
+        let expected = if tie.ring.contains("p-tap") { ground } else { power };
+        if tie.supply != expected {
+            return Err(CheckError::RingWrongSupply { ring: tie.ring, found: tie.supply.clone(), expected: expected.into() });
+        }
+    }
+    Ok(())
+}
+
 pub fn ring_closure(layout: &Layout) -> Result<RingReport, CheckError> {
     let diffusion: Vec<Rect> = layout.on(DIFF).copied().collect();
     if diffusion.is_empty() {
@@ -868,6 +884,24 @@ pub fn centroid(layout: &Layout, group: &MatchedGroup) -> Result<CentroidReport,
 
 #[cfg(test)]
 mod tests {
+    fn tied(ring: &'static str, supply: &str) -> RingTie {
+        RingTie { ring, enclosed: 2, supply: supply.into(), contacts: [(1, 1); 4] }
+    }
+
+    #[test]
+    fn ring_on_the_wrong_supply_fails() {
+        use super::{tie_supplies, RingReport};
+        let good = RingReport { nfet: 2, pfet: 0, rings: vec![tied("p-tap", "VSS"), tied("deep n-well n-tap", "VDD")] };
+        assert!(tie_supplies(&good, "VSS", "VDD").is_ok());
+        let swapped = RingReport { rings: vec![tied("p-tap", "VDD"), tied("deep n-well n-tap", "VSS")], ..good.clone() };
+        assert!(matches!(tie_supplies(&swapped, "VSS", "VDD"), Err(CheckError::RingWrongSupply { ring: "p-tap", .. })));
+        let late = RingReport { rings: vec![tied("p-tap", "VSS"), tied("deep n-well n-tap", "OUTP")], ..good.clone() };
+        let message = tie_supplies(&late, "VSS", "VDD").unwrap_err().to_string();
+        assert!(message.contains("OUTP") && message.contains("VDD") && message.contains("n-tap"), "{message}");
+        let signal = RingReport { rings: vec![tied("p-tap", "OUTN")], ..good };
+        assert!(tie_supplies(&signal, "VSS", "VDD").is_err());
+    }
+
     use super::*;
     use gds21::{GdsBoundary, GdsPoint, GdsStructRef, GdsTextElem};
 

@@ -101,7 +101,12 @@ fn check_cell(dir: &Path, description: &cell::Cell) -> Result<Vec<String>, Strin
     }
     let gds = dir.join(format!("{}.gds", description.name));
     let layout = check::load_gds(&gds, &description.name).map_err(|e| e.to_string())?;
-    let mut lines = vec![format!("ring closure: {}", check::ring_closure(&layout).map_err(|e| e.to_string())?)];
+    let rings = check::ring_closure(&layout).map_err(|e| e.to_string())?;
+    let supply = |usage: route::Use| {
+        description.pins.iter().find(|p| p.usage == usage).map(|p| p.name.clone()).ok_or(format!("{} has no {usage:?} pin", description.name))
+    };
+    check::tie_supplies(&rings, &supply(route::Use::Ground)?, &supply(route::Use::Power)?).map_err(|e| e.to_string())?;
+    let mut lines = vec![format!("ring closure: {rings}")];
     for group in &description.matched {
         let report = check::centroid(&layout, group).map_err(|e| e.to_string())?;
         lines.push(format!("common centroid {}: {report}", group.name));

@@ -35,7 +35,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 Every cell is one typed description in `src/cell.rs`: device groups (kind, finger width W, L, fingers, multiplier, placement pattern, nets) and instances of other cells. `nqgen build [--out DIR] [CELL ...]` writes `DIR/spice/CELL.spice` for every cell, and `DIR/gds/CELL.gds` and `DIR/lef/CELL.lef` for every cell that has a layout (default `build/`). A multiplier repeats the instance line. A description that breaks a size rule stops the build with the rule and the value, and nothing is written. The rules are an L below 0.5 um on a 5 V device, a finger below 0.42 um (the narrowest bin of the kit's 5 V models, above the 0.29 um of diff/tap.14), a MIM side below 1 um (capm.1), and any size off the 5 nm grid.
 
-`nqgen check [--gds DIR] [CELL ...]` reads the built GDS. A closed tap guard ring must enclose every device, and on each of its four sides its tap must reach the met1 that carries the ring's supply label through licon, li and mcon. Every matched group must be common-centroid with a dummy at each row end. A cell with no layout yet is named in a SKIP line.
+`nqgen check [--gds DIR] [CELL ...]` reads the built GDS. A closed tap guard ring must enclose every device, and on each of its four sides its tap must reach the met1 that carries the ring's supply label through licon, li and mcon. That label must be the cell's ground pin for a p-tap ring and its power pin for an n-tap ring. Every matched group must be common-centroid with a dummy at each row end. A cell with no layout yet is named in a SKIP line.
 
 The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built ones. `signoff` holds them equal through its `[[rebuilt]]` entries. GDS is never committed.
 
