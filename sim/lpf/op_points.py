@@ -9,10 +9,12 @@ from pathlib import Path
 
 from kit import ROOT, RunFailed, header, run, setting
 
+sys.path.insert(0, str(ROOT))
+from bias.fit import hand_phase  # noqa: E402
+
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TRIODE = {"MS1", "MS2", "MR1", "MR2"}  # sense and reference pairs of nq_cmfb, in deep triode by design
 TOLERANCE = 0.20
-EPSILON_OX = 3.9 * 8.854e-12
 TOXE = 11.6e-9  # nfet_g5v0d10v5 and pfet_g5v0d10v5 models
 FREQUENCY = 10e6
 MIM_AREA = 2e-15  # F per um^2, nominal, on the drawn side plus 0.15 um
@@ -161,10 +163,10 @@ def quad_transconductance(devices, points, transconductor="xlpf.xg2"):
 
 
 def channel_lag_deg(gm_device, width, length, dc_gain_db):
-    """Drain-current lag of the plan, omega (4/15) C_ox W L / g_m, less the lead of the finite DC gain."""
-    lag = 2 * math.pi * FREQUENCY * (4 / 15) * (EPSILON_OX / TOXE) * width * length / gm_device
-    lead = math.atan(10 ** (-dc_gain_db / 20))
-    return math.degrees(lag - lead)
+    """The bias study's channel-charge lag of one device (width and length in
+    um), less the lead of the integrator's finite DC gain."""
+    lead = math.degrees(math.atan(10 ** (-dc_gain_db / 20)))
+    return -hand_phase(TOXE, width, length, gm_device, FREQUENCY) - lead
 
 
 def agrees(hand, simulated, tolerance=TOLERANCE):
@@ -241,8 +243,8 @@ def main():
     dc_gain = float(re.search(r"^dc_gain_db\s*=\s*(\S+)", ac_log, re.M)[1])
     phase = float(re.search(r"^excess_phase_signed_deg = (\S+)", ac_log, re.M)[1])
     quad_device = next(device for device in mos(devices) if device["path"] == "xlpf.xg2.xq.xm1")
-    width = float(quad_device["parameters"]["W"]) * 1e-6
-    length = float(quad_device["parameters"]["L"]) * 1e-6
+    width = float(quad_device["parameters"]["W"])
+    length = float(quad_device["parameters"]["L"])
     lag_hand = channel_lag_deg(sum(quad) / 4, width, length, dc_gain)
     checks = [("cutoff", cutoff_hand / 1e6, FREQUENCY / 1e6, "MHz"), ("integrator phase lag", lag_hand, -phase, "deg")]
     out += ["## Hand checks at tt, 27 C, 3.3 V", "",

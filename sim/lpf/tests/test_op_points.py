@@ -57,7 +57,7 @@ def test_mim_unit_by_hand():
 # W = L = 5.8 um, g_m = 35 uS: 2 pi 1e7 * 0.2667 * 2.977e-15 * 33.64 / 35e-6
 # = 0.04794 rad = 2.747 deg, less atan(1/100) = 0.573 deg at 40 dB.
 def test_channel_lag_by_hand():
-    assert op_points.channel_lag_deg(35e-6, 5.8e-6, 5.8e-6, 40.0) == pytest.approx(2.747 - 0.573, abs=0.01)
+    assert op_points.channel_lag_deg(35e-6, 5.8, 5.8, 40.0) == pytest.approx(2.747 - 0.573, abs=0.01)
 
 
 def test_dummies_are_only_the_numbered_ones():
