@@ -290,7 +290,8 @@ pub fn elaborate(desc: &CellDesc) -> Result<Cell, CellError> {
             Device::new(group.kind, group.w, group.l, fingers, group.multiplier)
                 .map_err(|e| CellError::Device(format!("{} group {}", desc.name, group.name), e))
         };
-        let unit = device(group.fingers)?;
+        // Each repeat is its own instance line, so a line's device is one unit.
+        let unit = Device { multiplier: 1, ..device(group.fingers)? };
         for member in &group.devices {
             let instance = format!("{} X{}", desc.name, member.name);
             check_nets(instance, group.kind.model(), group.kind.terminals(), member.nets)?;
@@ -688,6 +689,7 @@ mod tests {
         assert_eq!(g1.nets[2..6], ["INP", "INN", "OUTP", "OUTN"]);
         let units = |net: &str| cell.instances.iter().filter(|i| i.nets == [net, "VSS"]).count();
         assert_eq!((units("OUTP"), units("OUTN")), (4, 4));
+        assert!(cell.instances.iter().all(|i| i.device.multiplier == 1), "a repeated line counts one unit");
     }
 
     // Quarter-size replica current, doubled by the mirror on each side,
