@@ -27,7 +27,8 @@ lefcheck:
 	tests/lef/read_lef lef/*.lef
 	tests/lef/test_read_lef
 
-signoff: views
+# The tran bench's post script runs in .venv.
+signoff: views $(PYTHON_READY)
 	signoff run $(SIGNOFF_CONFIG)
 
 # A stamp, because touching the interpreter would follow its symlink.

@@ -3,8 +3,8 @@ import re
 
 import pytest
 
-import ac_bench
-from ac_bench import CASES, FALLBACK, SETTING, TUNED, WINDOW, BenchError, run_bench
+import harness
+from harness import CASES, FALLBACK, SETTING, TUNED, WINDOW, BenchError, run_bench
 
 # STUB VALUES
 GM_SLOPE = 150e-6  # S/V above the knee, filter and gm1 alike
@@ -60,7 +60,7 @@ def test_first_order_setting(tmp_path):
 
 
 def test_row_figures_are_expected():
-    assert ac_bench.row_figures() <= set(TUNED)
+    assert harness.row_figures() <= set(TUNED)
 
 
 # FALLBACK
@@ -110,10 +110,13 @@ def preset_measures(text):
     return measured
 
 
-def test_preset_measures_may_fail():
-    measured = preset_measures(ac_bench.DECK.read_text())
+# The bisection's measures keep -1 where they find no crossing, so every bench
+# that includes the setting file must let them fail.
+@pytest.mark.parametrize("bench", ["ac", "tran"])
+def test_preset_measures_may_fail(bench):
+    measured = preset_measures(harness.SETTING_FILE.read_text())
     assert measured
-    assert measured <= ac_bench.may_fail()
+    assert measured <= harness.may_fail(name=bench)
 
 
 # WINDOW COMMON MODE
@@ -134,7 +137,7 @@ def test_window_cm_error(tmp_path, name, low, high):
     [("undriven_output", "vector outp is not available"), ("floating_output", "singular matrix")],
 )
 def test_broken_output_is_refused(tmp_path, name, refusal):
-    text = ac_bench.ngspice(stub(name), tmp_path / "raw")
+    text = harness.ngspice(stub(name), tmp_path / "raw")
     assert re.search(r"^Error: ", text, re.MULTILINE)
 
     with pytest.raises(BenchError, match=refusal):
@@ -142,8 +145,8 @@ def test_broken_output_is_refused(tmp_path, name, refusal):
 
 
 def test_flat_gain_is_refused(tmp_path):
-    text = ac_bench.ngspice(stub("flat_gain"), tmp_path / "raw")
-    printed = ac_bench.read_figures(text, "flat_gain")
+    text = harness.ngspice(stub("flat_gain"), tmp_path / "raw")
+    printed = harness.read_figures(text, "flat_gain")
     assert "fc_min_mhz" not in printed and "fc_max_mhz" not in printed
 
     with pytest.raises(BenchError, match="no figure fc_min_mhz"):
@@ -160,20 +163,20 @@ def test_flat_gain_is_refused(tmp_path):
 )
 def test_garbled_figure_is_refused(text, refusal):
     with pytest.raises(BenchError, match=refusal):
-        ac_bench.read_figures(text, "log")
+        harness.read_figures(text, "log")
 
 
 def test_repeated_figure_is_refused():
-    figures = ac_bench.read_figures("idd_ua = 105\nidd_ua = 106\n", "log")
+    figures = harness.read_figures("idd_ua = 105\nidd_ua = 106\n", "log")
     with pytest.raises(BenchError, match="idd_ua printed 2 times"):
-        ac_bench.single(figures, "idd_ua", "log")
+        harness.single(figures, "idd_ua", "log")
 
 
 def test_failed_measure_outside_may_fail_is_refused():
     text = "Error: measure  gref_at  find(AT) : out of interval\n"
     with pytest.raises(BenchError, match="gref_at"):
-        ac_bench.check_log(text, "log", {"fcut_at", "fcut_mid"})
-    ac_bench.check_log(text.replace("gref_at", "fcut_at"), "log", {"fcut_at", "fcut_mid"})
+        harness.check_log(text, "log", {"fcut_at", "fcut_mid"})
+    harness.check_log(text.replace("gref_at", "fcut_at"), "log", {"fcut_at", "fcut_mid"})
 
 
 def test_missing_stub_is_refused(tmp_path):
@@ -184,14 +187,14 @@ def test_missing_stub_is_refused(tmp_path):
 def test_missing_ngspice_is_refused(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(BenchError, match="ngspice is not on PATH"):
-        ac_bench.ngspice(stub("first_order"), tmp_path / "run")
+        harness.ngspice(stub("first_order"), tmp_path / "run")
 
 
 def test_config_without_bench_is_refused(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text('[[bench]]\nname = "tran"\ndeck = "benches/tran.sp"\n')
     with pytest.raises(BenchError, match="0 benches named ac"):
-        ac_bench.may_fail(config)
+        harness.may_fail(config)
 
 
 # INTEGRATOR PHASE

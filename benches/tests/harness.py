@@ -2,11 +2,15 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "ac.sp"
+TRAN_DECK = ROOT / "benches" / "tran.sp"
+POST = ROOT / "benches" / "tran_post.py"
+SETTING_FILE = ROOT / "benches" / "setting.inc"
 CASES = ROOT / "tests" / "cases" / "ac"
 CONFIG = ROOT / "signoff" / "nq_lpf.toml"
 
@@ -34,14 +38,14 @@ def read_toml(path):
         return tomllib.load(handle)
 
 
-def may_fail(config=CONFIG):
-    benches = [bench for bench in read_toml(config).get("bench", []) if bench.get("name") == "ac"]
+def may_fail(config=CONFIG, name="ac"):
+    benches = [bench for bench in read_toml(config).get("bench", []) if bench.get("name") == name]
     if len(benches) != 1:
-        raise BenchError(f"{config}: {len(benches)} benches named ac, expected 1")
+        raise BenchError(f"{config}: {len(benches)} benches named {name}, expected 1")
     return set(benches[0].get("may_fail", []))
 
 
-def row_figures(config=CONFIG):
+def row_figures(config=CONFIG, bench="ac"):
     tables = [read_toml(config)]
     included = tables[0].get("include", [])
     for name in [included] if isinstance(included, str) else included:
@@ -49,33 +53,43 @@ def row_figures(config=CONFIG):
     figures = set()
     for table in tables:
         for row in table.get("spec", []):
-            bench, _, figure = row.get("figure", "").partition(".")
-            if bench == "ac":
+            owner, _, figure = row.get("figure", "").partition(".")
+            if owner == bench:
                 figures.add(figure)
     return figures
 
 
 # RUN
 
-def ngspice(stub, folder):
+def ngspice(stub, folder, deck=DECK):
     stub = Path(stub)
     if not stub.is_file():
         raise BenchError(f"{stub}: stub library missing")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "ac_run.sp").write_text(stub.read_text() + "\n" + DECK.read_text() + "\n.end\n")
+    # The deck is included where it stands, so that its own .include of the
+    # shared setting file is found beside it.
+    (folder / "run.sp").write_text(f"* {deck.stem} bench on {stub.name}\n" + stub.read_text() + f'\n.include "{deck}"\n.end\n')
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     log = folder / "ngspice.log"
     with open(log, "w") as handle:
         try:
-            completed = subprocess.run(["ngspice", "-b", "ac_run.sp"], cwd=folder, stdout=handle,
+            completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
                                        stderr=subprocess.STDOUT, env=environment)
         except FileNotFoundError:
             raise BenchError(f"{folder}: ngspice is not on PATH") from None
     if completed.returncode != 0:
         raise BenchError(f"{log}: ngspice exited with {completed.returncode}")
     return log.read_text(errors="replace")
+
+
+def post(folder):
+    completed = subprocess.run([sys.executable, str(POST)], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                               capture_output=True, text=True)
+    if completed.returncode != 0:
+        raise BenchError(f"{POST.name}: {completed.stderr.strip()}")
+    return completed.stdout
 
 
 # LOG
@@ -120,4 +134,12 @@ def run_bench(stub, folder, expect=TUNED):
     source = folder / "ngspice.log"
     check_log(text, source, may_fail())
     figures = read_figures(text, source)
+    return {name: single(figures, name, source) for name in expect}, figures
+
+
+def run_tran(stub, folder, expect):
+    text = ngspice(stub, folder, TRAN_DECK)
+    source = folder / "ngspice.log"
+    check_log(text, source, may_fail(name="tran"))
+    figures = read_figures(text + post(folder), source)
     return {name: single(figures, name, source) for name in expect}, figures
