@@ -62,7 +62,8 @@ def run(folder, name, title, deck):
 def setting(folder, process, temperature, supply):
     """The 10 MHz setting found by the ac bench's own bisection."""
     title = f"ac bench at {process} {temperature} C {supply} V"
-    log = run(folder, "ac", title, header(process, temperature, supply) + body(ROOT / "benches/ac.sp"))
+    # Included where it stands, so that it finds its shared setting file.
+    log = run(folder, "ac", title, header(process, temperature, supply) + f'.include "{ROOT / "benches/ac.sp"}"\n')
     found = re.search(r"^vc_10mhz_v = (\S+)", log, re.M)
     if not found:
         raise RunFailed(f"{folder}/ac.log: the bisection found no 10 MHz setting")

@@ -1,7 +1,5 @@
-"""THD, 2 MHz output common-mode ripple and common-mode conductance of nq_lpf
-at the 10 MHz setting."""
+"""Common-mode conductance of nq_lpf at 2 MHz at the 10 MHz setting."""
 
-import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -22,12 +20,6 @@ def probe(point, runs):
     process, temperature, supply = point
     folder = runs / f"{process}_{temperature}_{supply}"
     vc, _ = setting(folder, *point)
-    deck = body(HERE / "tran_probe.sp").replace(".param vcset=1.2", f".param vcset={vc}")
-    log = run(folder, "tran", f"probe at {process} {temperature} C {supply} V", header(*point) + deck)
-    thd = re.search(r"Fourier analysis for vd:.*?THD: (\S+) %", log, re.S)
-    ripple = re.search(r"Fourier analysis for vcm:.*?^\s*1\s+2(?:000000|e\+06)\s+(\S+)", log, re.S | re.M)
-    if not thd or not ripple:
-        raise RunFailed(f"{folder}/tran.log: no Fourier result")
     deck = body(HERE / "cm_conductance.sp").replace(".param vcset=1.2", f".param vcset={vc}")
     log = run(folder, "cm", f"common-mode conductance at {process} {temperature} C {supply} V", header(*point) + deck)
     conductance = re.search(r"^cm_conductance_us\s*=\s*(\S+)", log, re.M)
@@ -39,17 +31,17 @@ def probe(point, runs):
     transient = 1e-6 / float(swing[1]) * 1e6
     if not consistent(float(admittance[1]), transient):
         raise RunFailed(f"{folder}/cm.log: admittance {float(admittance[1]):.1f} uS by .ac but {transient:.1f} uS by transient")
-    return vc, 20 * math.log10(float(thd[1]) / 100), 1e3 * float(ripple[1]), float(conductance[1])
+    return vc, float(conductance[1])
 
 
 def main():
     runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/probe"
     with ThreadPoolExecutor(len(POINTS)) as pool:
         results = list(pool.map(lambda point: probe(point, runs), POINTS))
-    print("| Corner | Passives | VC at 10 MHz (V) | THD (dB) | 2 MHz common-mode ripple (mV peak) | Common-mode conductance at 2 MHz (uS per output) |")
-    print("| --- | --- | --- | --- | --- | --- |")
-    for (process, temperature, supply), (vc, thd_db, ripple_mv, conductance) in zip(POINTS, results):
-        print(f"| {process} {temperature} C {supply} V | {PASSIVES[process]} | {vc:.4f} | {thd_db:.1f} | {ripple_mv:.2f} | {conductance:.0f} |")
+    print("| Corner | Passives | VC at 10 MHz (V) | Common-mode conductance at 2 MHz (uS per output) |")
+    print("| --- | --- | --- | --- |")
+    for (process, temperature, supply), (vc, conductance) in zip(POINTS, results):
+        print(f"| {process} {temperature} C {supply} V | {PASSIVES[process]} | {vc:.4f} | {conductance:.0f} |")
 
 
 if __name__ == "__main__":
