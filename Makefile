@@ -32,9 +32,9 @@ signoff: views $(PYTHON_READY)
 	signoff run $(SIGNOFF_CONFIG)
 
 # A stamp, because touching the interpreter would follow its symlink.
-$(PYTHON_READY): bias/requirements.txt
+$(PYTHON_READY): requirements.txt
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r bias/requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
 bias: $(PYTHON_READY)

@@ -13,6 +13,7 @@ STEP_WINDOW = (0.5, 0.05)  # fit ln|error| from 50 % down to 5 % of the step
 CM_BAND = 2e-3  # V
 STARTUP_BAND = 5e-3  # V
 FOURIER_GAP_DB = 3.0
+UNSETTLED = 1e6  # printed, in the figure's own unit, by a run that never settles
 CM_STEPS = ("setting", "low", "high")  # VC at the setting, 1.0 V, 1.6 V
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
@@ -163,10 +164,15 @@ def settling(time, traces, targets, band, start):
 
 
 def longest(times):
-    """The longest of the named settling times, as (name, seconds, settled)."""
+    """The longest of the named settling times, as (name, seconds, settled).
+    A step that never settled is longer than any that did."""
     if not times:
         raise PostError("no settling times")
-    return max(times, key=lambda item: item[1])
+    return max(times, key=lambda item: (not item[2], item[1]))
+
+
+def settle_figure(seconds, settled, unit):
+    return seconds / unit if settled else UNSETTLED
 
 
 # FIGURES
@@ -202,15 +208,15 @@ def figures(folder):
         time, (trace,) = read_waveforms(folder / f"cm_{index}", 1)
         target = value(values, f"cm_target_{index}", meta)
         seconds, settled = settling(time, [trace], [target], CM_BAND, value(values, "cm_step_at_s", meta))
-        printed[f"cm_settle_{name}_ns"] = seconds * 1e9
+        printed[f"cm_settle_{name}_ns"] = settle_figure(seconds, settled, 1e-9)
         printed[f"cm_settled_{name}"] = int(settled)
         steps.append((name, seconds, settled))
-    printed["cm_settle_ns"] = longest(steps)[1] * 1e9
+    printed["cm_settle_ns"] = settle_figure(*longest(steps)[1:], 1e-9)
 
     time, (positive, negative) = read_waveforms(folder / "startup.txt", 2)
     targets = [value(values, "startup_outp_v", meta), value(values, "startup_outn_v", meta)]
     seconds, settled = settling(time, [positive, negative], targets, STARTUP_BAND, 0.0)
-    printed["startup_us"] = seconds * 1e6
+    printed["startup_us"] = settle_figure(seconds, settled, 1e-6)
     printed["startup_settled"] = int(settled)
 
     # Without a 10 MHz setting every figure was taken at the fallback VC, so

@@ -33,12 +33,12 @@ are listed below.
      - The bias study's HD3 constraint (``make bias``, section "Distortion
        and the common-mode ripple" of ``doc/bias_study.md``): without
        feedforward no W/L meets it, and with 5 % feedforward error and
-       100 uS of CMFB the worst model HD3 is -54.5 dB at ff -40 C. The
-       schematic probe ``make probe`` (``doc/nq_gm.md``, section "Transient
-       probe"): -56.1 dB and 1.49 mV of 2 MHz ripple at tt 27 C, -47.8 dB and
-       2.15 mV at ff -40 C cap low, with 74 uS and 96 uS of common-mode
-       conductance per output. The thd row at all 30 points in the tran
-       bench (planned).
+       100 uS of CMFB the worst model HD3 is -54.5 dB at ff -40 C. The thd
+       row on the schematic at all 30 points in ``signoff run`` on 847803a
+       (worst -46.5 dB at fs -40 C 3.6 V, with 2.60 mV of 2 MHz ripple
+       printed beside it by the tran bench), and ``make probe``: 74 uS and
+       96 uS of common-mode conductance per output at tt 27 C and ff -40 C
+       cap low (``doc/nq_gm.md``).
    * - R2
      - VC = 1.6 V, VDD = 3.0 V, ff -40 C and sf 125 C. A cascode gate from a
        fixed IBIAS mirror caps the load current, the outputs fall to about
@@ -66,8 +66,11 @@ are listed below.
        and W = L = 5.8 um lags at most 3.45 degrees at the 10 MHz setting.
        excess_phase row on the schematic at all 30 points in ``signoff run``
        (worst 2.45 degrees at ff -40 C 3.6 V), and the channel-charge hand
-       check of ``make oppoint`` (ratio 1.10 at tt 27 C). fc_xcheck row
-       (planned).
+       check of ``make oppoint`` (ratio 1.10 at tt 27 C). fc_xcheck row on
+       the schematic at all 30 points in ``signoff run`` on 847803a (worst
+       0.58 % at ss -40 C 3.6 V). ``benches/tests`` holds the log-slope fit
+       on a step with a 20 % undershoot, whose 63 % crossing reads f_c 15 %
+       low.
    * - R4
      - CI on a two-core machine. The first plan needed 426 ngspice runs, 85 to
        100 minutes of work.
@@ -75,8 +78,9 @@ are listed below.
      - Rows run at 3.0 V and 3.6 V only (30 points), start-up moves into the
        tran bench, and each bench prints all its figures from one run. About
        320 runs remain.
-     - Measured time of the whole CI run in README.md. Time per bench
-       (planned).
+     - Measured time of the whole CI run and of the ac and tran benches in
+       README.md, with an estimate for two cores. The offset and noise
+       benches (planned).
    * - R5
      - Opened CMFB via. With two square-law sense devices the CMFB balances on
        the remaining one, the output common mode moves 83 mV to 265 mV and the
@@ -112,7 +116,9 @@ are listed below.
        names.
      - ``signoff run`` on the ac bench (excess_phase_deg and
        excess_phase_signed_deg), and ``benches/tests`` with a stub integrator
-       of known negative phase error. The tran bench (planned).
+       of known negative phase error. The tran bench prints fc_xcheck_pct and
+       fc_xcheck_signed_pct, and its post script is tested with steps of
+       both signs of error.
    * - R9
      - Two CMFB loops on one output pair. A reference mismatch of 1 mV to 2 mV
        can switch one cell's loads off.
@@ -128,8 +134,10 @@ are listed below.
      - Every deck that judges a row at the 10 MHz setting runs the bisection
        itself.
      - The ac bench prints vc_10mhz_v, or vc_fallback_v where the window
-       holds no setting (``benches/tests``). The tran, offset and noise
-       benches (planned).
+       holds no setting (``benches/tests``). The tran bench includes the
+       same bisection from ``benches/setting.inc`` and prints vc_10mhz_v, or
+       without a setting prints its figures under the prefix ``fallback_``.
+       The offset and noise benches (planned).
    * - R11
      - Concern that ``ROW/schematic`` items could not be listed as pending.
      - minor
@@ -154,7 +162,12 @@ under the row named below, with the rule that the part must carry, until the
 part is built. Case 3 is now covered on the schematic by the saturation table
 of ``make oppoint`` (``doc/nq_gm_op.md``), which holds every branch of
 ``nq_gm`` and ``nq_cmfb`` saturated at VC = 1.6 V and 1.0 V, -40 C and
-125 C, VDD = 3.0 V, at all five corners.
+125 C, VDD = 3.0 V, at all five corners. Cases 1 and 2 are covered on the
+schematic by the tran bench, whose rules are given under each case below. In
+``signoff run`` on 847803a start-up took at most 1.33 us (ss 125 C 3.0 V)
+against the operating point, and the longest of the three common-mode steps
+at most 238 ns (ss -40 C 3.6 V, at VC = 1.0 V). The step at VC = 1.6 V
+settled within 118 ns at every point and did not oscillate.
 
 .. list-table::
    :header-rows: 1
@@ -169,12 +182,12 @@ of ``make oppoint`` (``doc/nq_gm_op.md``), which holds every branch of
      - Start-up judged against the run's own final value
      - ``startup.sp``
      - yes
-     - ``nutmeg:bench:tran``
+     - none on the schematic; startup and cm_settle stay open for the layout
    * - 2
      - Common-mode loop unstable at the top of the VC window
      - ``cmloop.sp``
      - yes, on the plan's numbers
-     - ``nutmeg:bench:tran``
+     - none on the schematic; cm_settle stays open for the layout
    * - 3
      - Cascode bias from a two-diode stack does not fit
      - ``cascode.sp``, ``cascode_corners.sh``

@@ -75,13 +75,12 @@ def test_startup(stub_run):
 
 
 # A common-mode path of milliseconds drifts a few millivolts in the run. The
-# targets come from operating points, so both figures fail, at the length of
-# their records.
+# targets come from operating points, so both figures fail.
 def test_slow_common_mode_never_settles(tmp_path):
     figures, printed = run_tran(slow_stub(tmp_path), tmp_path / "run", ROWS)
 
-    assert figures["cm_settle_ns"] == pytest.approx(1500, abs=1)
-    assert figures["startup_us"] == pytest.approx(40, abs=0.01)
+    assert figures["cm_settle_ns"] == 1e6
+    assert figures["startup_us"] == 1e6
     assert printed["startup_settled"] == [0]
     assert [printed[name.replace("settle", "settled").removesuffix("_ns")] for name in STEPS] == [[0], [0], [0]]
 

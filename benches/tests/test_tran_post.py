@@ -190,6 +190,15 @@ def test_longest_common_mode_step(order):
     assert tran_post.longest([steps[index] for index in order]) == ("low", 250e-9, True)
 
 
+# An unsettled step reports its shorter record length, but still counts as the
+# longest.
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_unsettled_step_is_longest(order):
+    steps = [("low", 250e-9, True), ("high", 200e-9, False)]
+
+    assert tran_post.longest([steps[index] for index in order]) == ("high", 200e-9, False)
+
+
 # FILES
 
 def test_missing_waveform_file(tmp_path):
@@ -269,12 +278,12 @@ def test_figures_of_a_run(tmp_path, fc_step, signed):
     assert printed["startup_settled"] == 1
 
 
-def test_unsettled_runs_print_their_record_length(tmp_path):
+def test_unsettled_runs_print_a_failing_figure(tmp_path):
     printed = tran_post.figures(run_folder(tmp_path / "run", cm_tail=3e-3, startup_tail=6e-3))
 
-    assert printed["cm_settle_ns"] == pytest.approx(1500, abs=0.01)
+    assert printed["cm_settle_ns"] == 1e6
     assert printed["cm_settled_setting"] == 0
-    assert printed["startup_us"] == pytest.approx(40, abs=1e-6)
+    assert printed["startup_us"] == 1e6
     assert printed["startup_settled"] == 0
 
 

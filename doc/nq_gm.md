@@ -43,7 +43,7 @@ Each output mirror device has 224 um^2 of gate, above the 200 um^2 that the plan
 
 Two pairs of nfets in deep triode form the detector. The sense pair MS1 and MS2 has its gates on OUTP and OUTN and its drains on node A, and the reference pair MR1 and MR2 has its gates on VC and its drains on node B. In the square law the current of a triode pair depends on the sum of its gate voltages only, so it detects the common mode without a v^2 term. A VC replica (MREP) and its mirror feed both nodes, so the triode current follows the overdrive over the corners and the VC window. MREP has 1.25 times the W/L of a sense device, which in the square law puts the drains at 0.39 of the overdrive. The operating point puts node A at 0.17 V at tt, 27 C (`doc/nq_gm_op.md`). The pfet pair PA and PB compares A with B, and PA's drain current into the diode MCMT sets CMT.
 
-The triode pair is not exactly linear at the cold corners, where the overdrive at the 10 MHz setting is only about 0.21 V (ff, -40 C, in the bias study) and the sense devices run in moderate inversion. The MIM units therefore add a second path. CA slows node A, and CSP and CSN couple the outputs' average into node B with the same gain as the triode path (CB sets the ratio). At low frequency the triode pair sets the common mode. Towards 2 MHz node A is slowed by CA and the capacitive average on node B, which is exactly linear, takes a growing share of the detection. In the probe below this more than halved the 2 MHz ripple at ff, -40 C. CSP and CSN also add 86 fF to each output for the differential signal.
+The triode pair is not exactly linear at the cold corners, where the overdrive at the 10 MHz setting is only about 0.21 V (ff, -40 C, in the bias study) and the sense devices run in moderate inversion. The MIM units therefore add a second path. CA slows node A, and CSP and CSN couple the outputs' average into node B with the same gain as the triode path (CB sets the ratio). At low frequency the triode pair sets the common mode. Towards 2 MHz node A is slowed by CA and the capacitive average on node B, which is exactly linear, takes a growing share of the detection. In a transient at ff, -40 C this more than halved the 2 MHz ripple (section Common-mode conductance). CSP and CSN also add 86 fF to each output for the differential signal.
 
 | Device | Kind | Finger W (um) | L (um) | Fingers | Instances | Role |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -105,16 +105,16 @@ Both checks run in `make oppoint` at tt, 27 C, 3.3 V, at the setting found by th
 
 The hand cutoff is gm/(2 pi C). gm is half the summed g_m of gm2's four quad devices (69.8 uS). C is the summed capacitance of OUTP: the MIM units and the averaging unit from their drawn sides, and the operating point's gate, overlap and junction capacitances of every device on the node (1129 fF). The lag is the plan's channel-charge estimate, omega (4/15) C_ox W L / g_m for one quad device (34.9 uS, C_ox from the model's 11.6 nm oxide), less atan(1/A_0) for the lead of the integrator's finite DC gain (42.5 dB). Both agree within the 20 % that the check allows.
 
-## Transient probe
+## Common-mode conductance
 
-`make probe` finds the 10 MHz setting with the ac bench, then runs 8 us of the filter with 400 mVpp differential at 1 MHz and reads THD and the output common-mode ripple at 2 MHz with ngspice's `fourier` over the last period (`sim/lpf/tran_probe.sp`). It also measures the common-mode conductance per output at 2 MHz by injecting equal currents into both outputs (`sim/lpf/cm_conductance.sp`). A transient with a 1 uA tone at 2 MHz in the same deck gives the admittance's magnitude a second time, and the probe stops if the two differ by more than 10 %. They agreed within 1 % at both corners.
+`make probe` finds the 10 MHz setting with the ac bench and measures the common-mode conductance per output at 2 MHz by injecting equal currents into both outputs (`sim/lpf/cm_conductance.sp`). A transient with a 1 uA tone at 2 MHz in the same deck gives the admittance's magnitude a second time, and the probe stops if the two differ by more than 10 %. They agreed within 1 % at both corners.
 
-| Corner | VC (V) | THD (dB) | Ripple at 2 MHz (mV peak) | Common-mode conductance at 2 MHz (uS per output) |
-| --- | --- | --- | --- | --- |
-| tt, 27 C, 3.3 V | 1.1841 | -56.1 | 1.49 | 74 |
-| ff, -40 C, 3.6 V, passives low | 1.0836 | -47.8 | 2.15 | 96 |
+| Corner | VC (V) | Common-mode conductance at 2 MHz (uS per output) |
+| --- | --- | --- |
+| tt, 27 C, 3.3 V | 1.1841 | 74 |
+| ff, -40 C, 3.6 V, passives low | 1.0836 | 96 |
 
-The first nq_cmfb had the triode pair alone, with sense devices of W = 1 um and L = 4 um. The same probe deck, run by hand on that netlist (not kept), gave -39.3 dB and 4.98 mV of ripple at ff, -40 C, and -55.7 dB at tt, 27 C. With an ideal average of OUTP and OUTN on the sense gates it gave -51.4 dB at ff, -40 C, which located the error in the detector's curvature rather than in the loop gain or the feedforward. That is why the capacitive path was added before the CMFB was frozen. The thd row itself belongs to the tran bench, which is not written yet, so THD at the other 28 points has not been run through the bench.
+The first nq_cmfb had the triode pair alone, with sense devices of W = 1 um and L = 4 um. A 400 mVpp transient at the setting, run by hand on that netlist with ngspice's `fourier` (not kept), gave -39.3 dB of THD and 4.98 mV of 2 MHz ripple at ff, -40 C, and -55.7 dB at tt, 27 C. With an ideal average of OUTP and OUTN on the sense gates it gave -51.4 dB at ff, -40 C, which located the error in the detector's curvature rather than in the loop gain or the feedforward. That is why the capacitive path was added before the CMFB was frozen.
 
 ## ac bench
 
@@ -134,9 +134,46 @@ The first nq_cmfb had the triode pair alone, with sense devices of W = 1 um and 
 
 gac_pdiss, a stretch row with no limit, ran from 0.105 S/W (ss, 125 C, 3.6 V) to 0.280 S/W. The thesis's g_ac/P_diss (section 3.1, and 0.373 S/W in Table 6.1) counts the dc power of the input devices only, while ours also pays for the replicas, the balance current, the CMFB and the higher supply.
 
+## tran bench
+
+`benches/tran.sp` runs once per point. It finds the 10 MHz setting with the ac bench's window ends and bisection, which both decks include from `benches/setting.inc`, and prints the VC that it used. It then runs four experiments on the one filter and writes their waveforms into its run folder, where `benches/tran_post.py` computes the figures.
+
+- Step. Each input steps by 25 mV in opposite directions (50 mV differential). The post script fits the slope of ln|error| from 50 % down to 5 % of the step, against the differential output of an operating point with the stepped inputs, and takes f_step = 1/(2 pi tau). The window opens after the undershoot of the channel-charge zero. fc_xcheck_pct compares f_step with the -3 dB point of an .ac at the same VC, and fc_xcheck_signed_pct keeps the sign.
+- THD. 400 mVpp differential at 1 MHz, input common mode at VC, with reltol = 1e-5. After 1 us the deck samples the next two periods every 0.5 ns (`linearize`). The post script takes an FFT of that record and counts harmonics 2 to 9 in thd_db, and prints hd2_db, hd3_db and the 2 MHz ripple of the output common mode (cm_ripple_2mhz_mv, peak). A record that does not hold a whole number of periods is refused. The deck also runs ngspice's `fourier` on the last period, and the post script stops the run if the two THD values differ by more than 3 dB.
+- Common-mode steps. Both inputs step by 50 mV at the setting, at VC = 1.0 V and at VC = 1.6 V. Each target is an operating point solved with the stepped inputs, and a step has settled once the output common mode stays within 2 mV of it. cm_settle_ns is the longest of the three.
+- Start-up. VDD ramps from 0 V in 1 us with VC, the inputs and the 5 uA bias present, and the run lasts 40 us. startup_us is the time from the start of the ramp after which both outputs stay within 5 mV of the operating point at the full supply.
+
+A trace that ends outside its band prints 1e6 (ns or us) and a settled flag of 0. Where the window holds no 10 MHz setting, every figure is printed with the prefix `fallback_`, so that no row takes a value from another bias. The post script is tested on synthetic waveforms, and the deck on a first-order stub with a cubic input stage whose THD, step cutoff, common-mode settling and start-up time are known by hand (`benches/tests`).
+
+`signoff run` on commit 847803a judged the four rows on the schematic at all 30 points, and all of them held.
+
+| Row | Limit | Worst of 30 | At |
+| --- | --- | --- | --- |
+| thd | at most -40 dB | -46.5 dB | fs, -40 C, 3.6 V |
+| fc_xcheck | at most 5 % | 0.58 % | ss, -40 C, 3.6 V |
+| cm_settle | at most 300 ns | 238 ns | ss, -40 C, 3.6 V, step at VC = 1.0 V |
+| startup | at most 20 us | 1.33 us | ss, 125 C, 3.0 V |
+
+The distortion is HD3 at every point, since HD2 stays below -180 dB without mismatch. It follows the overdrive at the setting and the 2 MHz ripple. At -40 C THD runs from -53.9 dB to -46.5 dB with 1.4 mV to 2.6 mV of ripple, at 27 C from -67.0 dB to -52.9 dB, and at 125 C from -65.9 dB to -59.8 dB.
+
+The common-mode step is slowest at VC = 1.0 V. There the output common mode first dips by about 12 mV, then overshoots by 2 mV to 3 mV and settles with a time constant of 75 ns to 100 ns (ss, -40 C, 3.6 V). The dip is what a late feedforward would give, since the replica's current returns through the heavily loaded diode node of the mirror, but we have not separated it from the CMFB's own response by simulation. Whether the overshoot crosses the 2 mV band decides the figure. At VC = 1.0 V it is 91 ns at ss, 125 C, 3.0 V, with a 1.7 mV peak, but 227 ns at 3.6 V, with a 2.5 mV peak. Mismatch can move that peak, and the steps have not been run with mismatch samples. The steps at the setting and at VC = 1.6 V settle within 160 ns and 118 ns. No step oscillates. Over the last 0.5 us of its 1.5 us record every trace, at VC = 1.6 V too, stays within 0.01 mV of its target.
+
+### Second values at tt, 27 C, 3.3 V
+
+`signoff sim signoff/nq_lpf.toml tran --corner tt --schematic --at temp=27 --at vdd=3.3` on commit 847803a gave the values below.
+
+| Figure | Bench | Second value |
+| --- | --- | --- |
+| THD | -56.14 dB, FFT of two periods | -56.14 dB from ngspice's `fourier` on the last period (0.155955 %). Its table gives HD3 at 0.00156 and HD5 at 1.5e-5 of the fundamental. |
+| Fundamental, differential | 195.6 mV peak | 195.3 mV by hand: 200 mV times the DC gain of 0.981 (49.07 mV out of the 50 mV step) times 0.995 at 1 MHz |
+| Step cutoff | 10.004 MHz from the fit | 10.015 MHz by hand from two samples. The error against the 49.07 mV final value is 14.70 mV at 30.02 ns and 2.226 mV at 60.02 ns, so tau = 30 ns / ln 6.604 = 15.89 ns. The .ac gives 10.000 MHz. |
+
+The FFT and `fourier` agreed within 0.01 dB at all 30 points of the signoff run. The step undershoots by 2.17 mV (4.4 % of the step) right after the edge, which puts the channel-charge zero near 10 MHz / 0.044 = 225 MHz.
+
 ## Open points
 
 - The layouts of all three cells, and with them every row on extracted netlists.
-- The thd row at all 30 points, the step cross-check, the common-mode steps and start-up (tran bench). The common-mode loop at VC = 1.0 V and -40 C runs on sub-microampere currents and is slow, which the cm_settle row will show.
+- The common-mode step at VC = 1.0 V keeps 62 ns of margin at the worst point, and its settling time jumps with the size of a 2 mV to 3 mV overshoot. It has not been run with mismatch samples or at the crossings of the ranges (`make crossings`, not written).
+- Start-up runs with an ideal 5 uA bias. The later inverse-Widlar bias will need its own start-up run.
 - Offset and supply rejection with mismatch, and noise. The sense and reference pairs are nfets in deep triode, for which the kit's noise model is known to go negative, so the noise bench must check .noise against trnoise before it trusts either.
 - In a fallback run the ac bench prints dc_gain_db at VC = 1.2 V, not at the 10 MHz setting. This keeps the dc_gain row failing when the setting is lost (first review, case 5), but the figure then belongs to another bias.
