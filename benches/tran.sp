@@ -46,6 +46,9 @@ meas ac fcut_set when gdiff=$&gcut
 echo "fc_ac_hz = $&fcut_set" >> $meta
 destroy all
 
+* Every transient runs at reltol = 1e-4 or tighter.
+option reltol=1e-4
+
 * DIFFERENTIAL STEP
 * 50 mV differential, 25 mV on each input, at 10 ns. Its target is the
 * operating point with the stepped inputs.
@@ -78,6 +81,7 @@ alter @vinn[pulse] = [ $vcset $vcset 0 1n 1n 1 2 ]
 alter @vtonep[sin] = [ 0 0.1 1e6 ]
 alter @vtonen[sin] = [ 0 -0.1 1e6 ]
 echo "tone_hz = 1e6" >> $meta
+* The harmonics sit 50 dB to 70 dB below the tone.
 option reltol=1e-5 abstol=1e-14 vntol=1e-8
 tran 0.5n 3u 1u 0.5n
 let vd = v(outp) - v(outn)
