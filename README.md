@@ -92,13 +92,16 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 
 | Run | Wall time |
 | --- | --- |
-| `.ci/run` on a clean clone of e12a2b1 with `shared/` beside it, empty HOME, 8 cores, crates and Python packages fetched fresh | 99 s |
-| the ac bench inside its `signoff run` (30 runs of `benches/ac.sp` on the schematic, 8 at a time) | 21 s |
+| `.ci/run` on a clean clone of fcfb286 with `shared/` beside it, empty HOME, 8 cores, crates and Python packages fetched fresh | 147 s |
+| the same on two cores (`taskset -c 0,1`, so `signoff` runs two jobs at a time) | 321 s, of which the spec check 205 s |
+| the ac and tran benches inside that 8-core `signoff run` (60 runs on the schematic, 8 at a time) | 61 s |
+| the tran bench alone (`signoff sim signoff/nq_lpf.toml tran --schematic`, 30 runs, 8 at a time) | 42 s |
 | one run of the ac bench (`signoff sim ... ac --corner tt --schematic`, 27 C, 3.3 V) | 5.3 s |
-| its Python tests: `bias/tests` (one ngspice run per kit test), then `benches/tests` and `sim/lpf/tests` | 30 s, then 0.5 s |
+| one run of the tran bench, the same way | 9.7 s |
+| the Python tests: `bias/tests` (one ngspice run per kit test), then `benches/tests` and `sim/lpf/tests` (ngspice on stub cells) | 30 s, then 9 s |
 | `make lefcheck` | about 1 s |
-| `make probe` (two corners in parallel) | 25 s |
-| `make oppoint` (21 operating points and one ac bench run, 8 at a time) | 15 s |
+| `make probe` (two corners in parallel) | 16 s |
+| `make oppoint` (21 operating points and one ac bench run, 8 at a time) | 16 s |
 | `make bias` on 8 cores: 15 sweeps, 17 scan runs, one total-width sweep, fits, optimum and report | 49 s, of which the sweeps 9 s to 13 s |
 
-On two cores the ac bench's 30 runs take about 80 s (15 rounds of two 5.3 s runs), and the first `cargo build` and the package download take longer.
+On two cores the 60 bench runs took 205 s, close to the 225 s that 30 ac runs of 5.3 s and 30 tran runs of 9.7 s, two at a time, predict. The offset bench will add 200 runs of about the ac bench's length, or roughly 9 more minutes, which keeps CI far inside its 60 minutes.
