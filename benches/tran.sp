@@ -81,7 +81,7 @@ alter @vinn[pulse] = [ $vcset $vcset 0 1n 1n 1 2 ]
 alter @vtonep[sin] = [ 0 0.1 1e6 ]
 alter @vtonen[sin] = [ 0 -0.1 1e6 ]
 echo "tone_hz = 1e6" >> $meta
-* The harmonics sit 50 dB to 70 dB below the tone.
+* The harmonics sit 45 dB to 70 dB below the tone.
 option reltol=1e-5 abstol=1e-14 vntol=1e-8
 tran 0.5n 3u 1u 0.5n
 let vd = v(outp) - v(outn)
@@ -134,7 +134,6 @@ alter vinn dc = $vcset
 alter @vinp[pulse] = [ $vcset $vcset 0 1n 1n 1 2 ]
 alter @vinn[pulse] = [ $vcset $vcset 0 1n 1n 1 2 ]
 alter @vsupply[pwl] = [ 0 0 1u $vsup ]
-echo "ramp_s = 1e-6" >> $meta
 tran 10n 40u 0 10n
 wrdata startup.txt v(outp) v(outn)
 .endc

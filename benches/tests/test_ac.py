@@ -110,11 +110,11 @@ def preset_measures(text):
     return measured
 
 
-# The bisection's measures keep -1 where they find no crossing, so every bench
-# that includes the setting file must let them fail.
-@pytest.mark.parametrize("bench", ["ac", "tran"])
-def test_preset_measures_may_fail(bench):
-    measured = preset_measures(harness.SETTING_FILE.read_text())
+# Measures that keep -1 where they find no crossing must be allowed to fail,
+# in every bench that includes the setting file and in the tran bench's own.
+@pytest.mark.parametrize("deck, bench", [(harness.SETTING_FILE, "ac"), (harness.SETTING_FILE, "tran"), (harness.TRAN_DECK, "tran")])
+def test_preset_measures_may_fail(deck, bench):
+    measured = preset_measures(deck.read_text())
     assert measured
     assert measured <= harness.may_fail(name=bench)
 

@@ -245,7 +245,7 @@ def run_folder(folder, fc_step=FC, found=1, fourier_db=None, cm_tail=0.5e-3, sta
     thd_db = 20 * math.log10(math.hypot(hd2, hd3))  # -53.0 dB
     folder.mkdir(exist_ok=True)
     values = {"found": found, "vc_v": 1.18, "fc_ac_hz": FC, "step_final_v": 0.049, "step_at_s": STEP_AT,
-              "tone_hz": TONE, "cm_step_at_s": CM_AT, "startup_outp_v": 1.19, "startup_outn_v": 1.18, "ramp_s": 1e-6}
+              "tone_hz": TONE, "cm_step_at_s": CM_AT, "startup_outp_v": 1.19, "startup_outn_v": 1.18}
     values |= {f"cm_target_{index}": 1.2 for index in (1, 2, 3)}
     (folder / "tran_meta.txt").write_text("".join(f"{name} = {number}\n" for name, number in values.items()))
 
