@@ -1,16 +1,13 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+import harness
 import tran_post
+from harness import BenchError
 from tran_post import PostError
 
-SCRIPT = Path(tran_post.__file__)
 TONE = 1e6
 STEP_AT = 10e-9
 CM_AT = 20e-9
@@ -305,19 +302,14 @@ def test_run_without_a_file_fails(tmp_path, name):
     folder = run_folder(tmp_path / "run")
     (folder / name).unlink()
 
-    completed = subprocess.run([sys.executable, str(SCRIPT)], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                               capture_output=True, text=True)
-
-    assert completed.returncode != 0
-    assert f"{name}: file missing" in completed.stderr
-    assert completed.stdout == ""
+    with pytest.raises(BenchError, match=f"{name}: file missing"):
+        harness.post(folder)
 
 
 def test_run_prints_figures(tmp_path):
     folder = run_folder(tmp_path / "run")
 
-    completed = subprocess.run([sys.executable, str(SCRIPT)], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                               capture_output=True, text=True, check=True)
+    printed = harness.post(folder)
 
-    assert "thd_db = -53.01" in completed.stdout
-    assert "cm_settle_ns = 250" in completed.stdout
+    assert "thd_db = -53.01" in printed
+    assert "cm_settle_ns = 250" in printed
