@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "ac.sp"
 TRAN_DECK = ROOT / "benches" / "tran.sp"
+OFFSET_DECK = ROOT / "benches" / "offset.sp"
 POST = ROOT / "benches" / "tran_post.py"
 SETTING_FILE = ROOT / "benches" / "setting.inc"
 CASES = ROOT / "tests" / "cases" / "ac"
@@ -142,4 +143,12 @@ def run_tran(stub, folder, expect):
     source = folder / "ngspice.log"
     check_log(text, source, may_fail(name="tran"))
     figures = read_figures(text + post(folder), source)
+    return {name: single(figures, name, source) for name in expect}, figures
+
+
+def run_offset(stub, folder, expect, deck=OFFSET_DECK):
+    text = ngspice(stub, folder, deck)
+    source = folder / "ngspice.log"
+    check_log(text, source, may_fail(name="offset"))
+    figures = read_figures(text, source)
     return {name: single(figures, name, source) for name in expect}, figures

@@ -112,7 +112,8 @@ def preset_measures(text):
 
 # Measures that keep -1 where they find no crossing must be allowed to fail,
 # in every bench that includes the setting file and in the tran bench's own.
-@pytest.mark.parametrize("deck, bench", [(harness.SETTING_FILE, "ac"), (harness.SETTING_FILE, "tran"), (harness.TRAN_DECK, "tran")])
+@pytest.mark.parametrize("deck, bench", [(harness.SETTING_FILE, "ac"), (harness.SETTING_FILE, "tran"), (harness.TRAN_DECK, "tran"),
+                                         (harness.SETTING_FILE, "offset")])
 def test_preset_measures_may_fail(deck, bench):
     measured = preset_measures(deck.read_text())
     assert measured
