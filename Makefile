@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_READY := $(VENV)/installed
 
-.PHONY: all views check lefcheck test benchtest signoff bias probe oppoint clean
+.PHONY: all views check lefcheck test benchtest signoff bias probe oppoint mc clean
 
 all: views signoff
 
@@ -42,7 +42,7 @@ bias: $(PYTHON_READY)
 
 # Stub cells in tests/cases/ac stand in for the filter, so these need no kit.
 benchtest: $(PYTHON_READY)
-	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider benches/tests sim/lpf/tests
+	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider benches/tests sim/lpf/tests sim/mc/tests
 
 # Transient probe of the filter at tt 27 C and ff -40 C, cap low
 probe: views
@@ -52,6 +52,29 @@ probe: views
 oppoint: views $(PYTHON_READY)
 	OMP_NUM_THREADS=1 $(PYTHON) sim/lpf/op_points.py build/op > build/nq_gm_op.md
 	mv build/nq_gm_op.md doc/nq_gm_op.md
+
+# MONTE CARLO
+# Plain assignments, so that a TEMP in the environment is not taken for a
+# temperature; make mc TEMP=-40 VDD=3.6 still overrides them.
+BENCH = offset
+CORNER = tt
+TEMP =
+VDD =
+RUNS = 40
+FIGURE =
+MC_AT = $(if $(TEMP)$(VDD),--at temp=$(TEMP) --at vdd=$(VDD))
+MC_SIM = signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER) --schematic --samples $(RUNS) $(MC_AT)
+
+# signoff sim exits 1 when it misses a row. mc.py still writes the report
+# then, because every sample ran, and exits non-zero after it.
+mc: views $(PYTHON_READY)
+	@test "$(if $(TEMP),1,0)" = "$(if $(VDD),1,0)" || { echo "make mc: give TEMP and VDD together, or neither" >&2; exit 2; }
+	mkdir -p build/mc
+	OMP_NUM_THREADS=1 $(MC_SIM) > build/mc/signoff.log 2>&1; echo $$? > build/mc/signoff.status; cat build/mc/signoff.log
+	$(PYTHON) sim/mc/mc.py build/signoff/$(basename $(notdir $(SIGNOFF_CONFIG))).sim.$(BENCH)/spec/$(BENCH) \
+		--bench $(BENCH) --corner $(CORNER) --runs $(RUNS) $(if $(FIGURE),--figure $(FIGURE)) \
+		$(if $(TEMP)$(VDD),--temp $(TEMP) --vdd $(VDD)) --command "$(MC_SIM)" \
+		--signoff-output build/mc/signoff.log --signoff-status $$(cat build/mc/signoff.status)
 
 test: views $(PYTHON_READY)
 	cargo test --release --locked
