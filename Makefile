@@ -63,7 +63,7 @@ VDD =
 RUNS = 40
 FIGURE =
 MC_AT = $(if $(TEMP)$(VDD),--at temp=$(TEMP) --at vdd=$(VDD))
-MC_SIM = signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER) --schematic --samples $(RUNS) $(MC_AT)
+MC_SIM = $(strip signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER) --schematic --samples $(RUNS) $(MC_AT))
 
 # signoff sim exits 1 when it misses a row. mc.py still writes the report
 # then, because every sample ran, and exits non-zero after it.
