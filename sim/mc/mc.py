@@ -375,8 +375,8 @@ def write_report(out, bench, corner, point, runs, main, values, repeated, rows, 
     summaries = {figure: summarize(array) for figure, array in values.items()}
 
     lines = [f"# Monte Carlo of the {bench} bench at {corner}, {temp:g} C, {vdd:g} V, {runs} samples", ""]
-    run = f"`{command}` (exit {status})" if command else "no new run; the sample folders were read as they stood"
-    lines += [f"Mismatch samples with seeds 1 to {runs} on the schematic. Runs: {run}. "
+    run = f"Run by `{command}` (exit {status})." if command else "Read as they stood, without a new run."
+    lines += [f"Mismatch samples with seeds 1 to {runs} on the schematic. {run} "
               f"Commit {commit()}. Sigma is the sample standard deviation (ddof = 1).", ""]
 
     statistics = []

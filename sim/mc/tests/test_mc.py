@@ -371,7 +371,7 @@ def test_signoff_output_that_met(tmp_path):
     runs = write_runs(tmp_path / "runs", [sample()] * 3)
     text = report(runs, tmp_path / "out", 3, *with_signoff(tmp_path, SIGNOFF_MET, 0))
 
-    assert "Runs: `signoff sim x` (exit 0)." in text
+    assert "Run by `signoff sim x` (exit 0)." in text
 
 
 def test_missed_row_writes_the_report_and_fails(tmp_path):
