@@ -48,7 +48,7 @@ benchtest: $(PYTHON_READY)
 probe: views
 	python3 sim/lpf/probe.py build/probe
 
-# Operating points, window-end saturation and hand checks for doc/nq_gm.md
+# Operating points, window-end saturation, hand checks and the offset budget for doc/nq_gm.md
 oppoint: views $(PYTHON_READY)
 	OMP_NUM_THREADS=1 $(PYTHON) sim/lpf/op_points.py build/op > build/nq_gm_op.md
 	mv build/nq_gm_op.md doc/nq_gm_op.md

@@ -1,8 +1,9 @@
 """Operating points of nq_lpf, the saturation check at both VC window ends,
-and two hand checks at tt 27 C, 3.3 V."""
+and three hand checks at tt 27 C, 3.3 V."""
 
 import math
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,6 +11,9 @@ from pathlib import Path
 from kit import ROOT, RunFailed, header, run, setting
 
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "sim" / "mc"))
+import mc  # noqa: E402
+import offset_budget  # noqa: E402
 from bias.fit import hand_phase  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
@@ -17,6 +21,8 @@ TRIODE = {"MS1", "MS2", "MR1", "MR2"}  # sense and reference pairs of nq_cmfb, i
 TOLERANCE = 0.20
 TOXE = 11.6e-9  # nfet_g5v0d10v5 and pfet_g5v0d10v5 models
 FREQUENCY = 10e6
+OFFSET_SAMPLES = 40
+CONFIG = ROOT / "signoff" / "nq_lpf.toml"
 MIM_AREA = 2e-15  # F per um^2, nominal, on the drawn side plus 0.15 um
 
 DUT = """
@@ -175,6 +181,49 @@ def agrees(hand, simulated, tolerance=TOLERANCE):
     return abs(hand / simulated - 1) <= tolerance
 
 
+def simulated_offset(samples=OFFSET_SAMPLES):
+    """Sample sigma of vos_mv from the offset bench at tt, 27 C, 3.3 V."""
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "offset", "--corner", "tt", "--schematic",
+               "--samples", str(samples)]
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise RunFailed("signoff is not on PATH") from None
+    try:
+        # signoff sim exits 1 on a missed row as well as on a voided run.
+        missed = mc.missed_rows(done.stdout + done.stderr, " ".join(command))
+        if done.returncode != 0 and not missed:
+            raise RunFailed(f"{' '.join(command)} exited with {done.returncode}")
+        folder = ROOT / "build" / "signoff" / f"{CONFIG.stem}.sim.offset" / "spec" / "offset"
+        bench = mc.find_bench(mc.read_config(CONFIG), "offset")
+        values, _ = mc.collect(mc.sample_folders(folder, "tt", None, samples), bench, "vos_mv")
+        return mc.summarize(values["vos_mv"]), " ".join(command)
+    except mc.McError as error:
+        raise RunFailed(str(error)) from None
+
+
+def offset_section(devices, points, summary, command):
+    rows = offset_budget.budget(mos(devices), points)
+    hand = offset_budget.total_sigma(rows)
+    good = offset_budget.agrees(hand, summary.sigma)
+    lines = ["## Offset budget at tt, 27 C, 3.3 V", "",
+             "Each group adds (g_side / gm1) sigma_pair(A_side) to the input offset, where A_side is the gate area of "
+             "one side, g_side its summed gm and gm1 the input transconductance (half the summed gm of gm1's quad "
+             f"devices). The pair sigma is {offset_budget.PAIR_SIGMA['nfet']} mV um / sqrt(WL) for the nfets and "
+             f"{offset_budget.PAIR_SIGMA['pfet']} mV um / sqrt(WL) for the pfets. The output cascodes are left out. "
+             f"The simulated sigma is that of vos_mv over {summary.count} samples of `{command}`.", "",
+             "| Transconductor | Group | A_side (um^2) | sigma_pair (mV) | g_side / gm1 | Input sigma (mV) |",
+             "| --- | --- | --- | --- | --- | --- |"]
+    for row in rows:
+        lines.append(f"| {row['transconductor']} | {row['group']} | {row['area']:.1f} | {row['pair_mv']:.3f} | "
+                     f"{row['ratio']:.3f} | {row['sigma_mv']:.3f} |")
+    lines += ["", "| Filter | Hand | Simulated | Ratio | Within a factor of 1.5 |", "| --- | --- | --- | --- | --- |",
+              f"| sigma (mV) | {hand:.2f} | {summary.sigma:.2f} | {hand / summary.sigma:.3f} | {'yes' if good else 'NO'} |",
+              f"| 3 sigma (mV) | {3 * hand:.1f} | {3 * summary.sigma:.1f} | | |",
+              f"| mean (mV) | 0 | {summary.mean:.2f} | | |", ""]
+    return lines, good
+
+
 # REPORT
 
 def table(devices, points, nodes, title):
@@ -205,12 +254,14 @@ def main():
     ends = [(vc, (process, temperature, 3.0)) for vc in (1.6, 1.0) for temperature in (-40, 125) for process in CORNERS]
 
     with ThreadPoolExecutor(8) as pool:
+        offset_job = pool.submit(simulated_offset)
         setting_job = pool.submit(setting, runs / "setting", *nominal)
         end_jobs = [pool.submit(operating_point, devices, runs, f"{process}_{temperature}_{supply}_{vc}", (process, temperature, supply), vc)
                     for vc, (process, temperature, supply) in ends]
         vc_nominal, ac_log = setting_job.result()
         nominal_points, nominal_nodes = operating_point(devices, runs, "nominal", nominal, vc_nominal)
         end_results = [job.result() for job in end_jobs]
+        offset_summary, offset_command = offset_job.result()
 
     out = ["# Operating points of nq_lpf", "",
            "Written by sim/lpf/op_points.py (`make oppoint`) from cells/*.spice; do not edit.", ""]
@@ -259,9 +310,13 @@ def main():
         good = agrees(hand, simulated)
         failed += not good
         out.append(f"| {name} ({unit}) | {hand:.3f} | {simulated:.3f} | {hand / simulated:.3f} | {'yes' if good else 'NO'} |")
+    offset_lines, offset_good = offset_section(devices, nominal_points, offset_summary, offset_command)
+    out += [""] + offset_lines
     print("\n".join(out))
     if failed:
         sys.exit(f"op_points: {failed} hand check(s) outside {TOLERANCE:.0%}")
+    if not offset_good:
+        sys.exit(f"op_points: hand offset sigma outside a factor of {offset_budget.TOLERANCE} of the simulated one")
 
 
 if __name__ == "__main__":

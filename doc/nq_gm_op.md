@@ -270,3 +270,25 @@ gm of gm2 from its quad devices is 69.81 uS, and one output holds 1129 fF (MIM u
 | --- | --- | --- | --- | --- |
 | cutoff (MHz) | 9.844 | 10.000 | 0.984 | yes |
 | integrator phase lag (deg) | 2.331 | 2.124 | 1.097 | yes |
+
+## Offset budget at tt, 27 C, 3.3 V
+
+Each group adds (g_side / gm1) sigma_pair(A_side) to the input offset, where A_side is the gate area of one side, g_side its summed gm and gm1 the input transconductance (half the summed gm of gm1's quad devices). The pair sigma is 12.5 mV um / sqrt(WL) for the nfets and 18.5 mV um / sqrt(WL) for the pfets. The output cascodes are left out. The simulated sigma is that of vos_mv over 40 samples of `signoff sim signoff/nq_lpf.toml offset --corner tt --schematic --samples 40`.
+
+| Transconductor | Group | A_side (um^2) | sigma_pair (mV) | g_side / gm1 | Input sigma (mV) |
+| --- | --- | --- | --- | --- | --- |
+| G1 | quad | 67.3 | 1.524 | 1.000 | 1.524 |
+| G1 | mirror | 224.0 | 1.236 | 1.891 | 2.338 |
+| G1 | balance | 32.0 | 3.270 | 0.369 | 1.206 |
+| G1 | trims | 8.0 | 4.419 | 1.082 | 4.781 |
+| G2 | quad | 67.3 | 1.524 | 1.004 | 1.530 |
+| G2 | mirror | 224.0 | 1.236 | 1.900 | 2.349 |
+| G2 | balance | 32.0 | 3.270 | 0.369 | 1.206 |
+| G2 | trims | 8.0 | 4.419 | 1.082 | 4.781 |
+
+| Filter | Hand | Simulated | Ratio | Within a factor of 1.5 |
+| --- | --- | --- | --- | --- |
+| sigma (mV) | 8.02 | 8.44 | 0.950 | yes |
+| 3 sigma (mV) | 24.1 | 25.3 | | |
+| mean (mV) | 0 | 0.29 | | |
+
