@@ -78,9 +78,8 @@ are listed below.
      - Rows run at 3.0 V and 3.6 V only (30 points), start-up moves into the
        tran bench, and each bench prints all its figures from one run. About
        320 runs remain.
-     - Measured time of the whole CI run and of the ac and tran benches in
-       README.md, with an estimate for two cores. The offset and noise
-       benches (planned).
+     - Measured time of the whole CI run and of the ac, tran, offset and
+       noise benches in README.md, with the two-core figures.
    * - R5
      - Opened CMFB via. With two square-law sense devices the CMFB balances on
        the remaining one, the output common mode moves 83 mV to 265 mV and the
@@ -137,7 +136,9 @@ are listed below.
        holds no setting (``benches/tests``). The tran bench includes the
        same bisection from ``benches/setting.inc`` and prints vc_10mhz_v, or
        without a setting prints its figures under the prefix ``fallback_``.
-       The offset and noise benches (planned).
+       The offset and noise benches include the same file and do the same
+       (``benches/tests/test_offset.py`` holds the offset bench's fallback
+       on a stub).
    * - R11
      - Concern that ``ROW/schematic`` items could not be listed as pending.
      - minor
@@ -167,7 +168,10 @@ schematic by the tran bench, whose rules are given under each case below. In
 ``signoff run`` on 847803a start-up took at most 1.33 us (ss 125 C 3.0 V)
 against the operating point, and the longest of the three common-mode steps
 at most 238 ns (ss -40 C 3.6 V, at VC = 1.0 V). The step at VC = 1.6 V
-settled within 118 ns at every point and did not oscillate.
+settled within 118 ns at every point and did not oscillate. With the
+crossings ss_lo and fs_lo added, ``signoff run`` on RUNCOMMIT gave at most
+240 ns (fs_lo -40 C 3.6 V, at VC = 1.0 V). Case 4 is covered by the offset
+bench on the mismatch samples, as given under the case below.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +202,7 @@ settled within 118 ns at every point and did not oscillate.
      - Supply rejection measured on a symmetric circuit
      - ``psrr.sp`` and a hand calculation
      - yes
-     - ``nutmeg:bench:offset``
+     - none; the psrr row is a stretch row and holds on the schematic
 
 Case 1. Start-up against the run's own final value
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -386,3 +390,9 @@ Rule for the offset bench: psrr_db at 1 MHz is measured on the fixed-seed
 mismatch samples of the offset bench, every sample is held to 40 dB, and that
 figure is quoted in the datasheet. The locked specification now puts the psrr
 row there, and the ac bench prints no psrr_db.
+
+Covered by the offset bench (``benches/offset.sp``). ``signoff run`` on
+RUNCOMMIT ran 40 fixed-seed samples at each of the five corners and held every
+one of the 200 to 40 dB on the schematic. The least was 62.6 dB (ff, seed
+21). A transient with a 1 MHz tone on VDD gave the same figure within
+0.001 dB in 21 samples at ff (``doc/nq_gm.md``, offset bench).
