@@ -39,9 +39,19 @@ destroy all
 noise v(outp,outn) vid dec 50 10k 10meg
 setplot noise1
 wrdata noise_density.txt onoise_spectrum
-let vn = 1e6*noise2.inoise_total
-let vn_out = 1e6*noise2.onoise_total
 let density = inoise_spectrum
+
+* BAND INTEGRALS
+* Both densities are integrated here by the trapezoid rule in ln f, which
+* is exact for 1/f and within 2e-4 for a flat density at 50 points a
+* decade. ngspice's own inoise_total is not used, because it read 0.5 %
+* high on a flat input density behind a 10 MHz pole (tests/cases/noise).
+let last = length(frequency) - 1
+let step = ln(frequency[1,last]/frequency[0,last-1])
+let sfin = density^2*frequency
+let sfout = onoise_spectrum^2*frequency
+let vn = 1e6*sqrt(mean((sfin[1,last] + sfin[0,last-1])*step)*last/2)
+let vn_out = 1e6*sqrt(mean((sfout[1,last] + sfout[0,last-1])*step)*last/2)
 let en_10k = 1e9*density[0]
 let en_100k = 1e9*density[50]
 let en_1m = 1e9*density[100]
@@ -96,7 +106,7 @@ echo "fit = $&fit" >> $meta
 * for f nt << 1. The interpolation shapes both by sinc^4(f nt), which the
 * post script takes out of the output.
 set nt = 10n
-set tstop = 100u
+set tstop = 200u
 let na = sqrt(abs(white)/(2*$nt))
 let namp = sqrt(kflicker*(2*pi)^alpha*$nt^(alpha - 1)/2)
 set na = "$&na"

@@ -10,8 +10,11 @@ import numpy as np
 from tran_post import PostError, read_values, read_waveforms, value
 
 BAND = (10e3, 10e6)  # Hz
-TOLERANCE = 0.10  # largest |gap| of the in-band output rms, as a fraction
-SPREAD_SHARE = 0.25  # the expected 1-sigma spread may use at most this share of TOLERANCE
+# A factor of 2 in power moves the rms by -29 % or +41 %. The 10 % tolerance
+# is seven times the 1.43 % spread of the 200 us record at tt, and a record
+# whose spread is over a quarter of it is refused.
+TOLERANCE = 0.10
+SPREAD_SHARE = 0.25
 
 
 # SPECTRUM
@@ -88,13 +91,13 @@ def figures(folder):
     folder = Path(folder)
     meta = folder / "noise_meta.txt"
     values = read_values(meta)
+    expected = value(values, "vn_out_uvrms", meta)
+    if not expected > 0:
+        raise PostError(f"{meta}: .noise gave no output noise")
     if value(values, "fit", meta) != 1:
         raise PostError(f"{meta}: the input noise density is neither white nor white plus 1/f^alpha, "
                         "so no trnoise source was sized")
     grid = value(values, "nt_s", meta)
-    expected = value(values, "vn_out_uvrms", meta)
-    if not expected > 0:
-        raise PostError(f"{meta}: .noise gave no output noise")
 
     time, (output, differential) = read_waveforms(folder / "noise_tran.txt", 2)
     frequency, (density,) = read_waveforms(folder / "noise_density.txt", 1)
