@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_READY := $(VENV)/installed
 
-.PHONY: all views check lefcheck test benchtest signoff bias probe oppoint clean
+.PHONY: all views check lefcheck test benchtest signoff bias probe oppoint triode clean
 
 all: views signoff
 
@@ -42,7 +42,7 @@ bias: $(PYTHON_READY)
 
 # Stub cells in tests/cases/ac stand in for the filter, so these need no kit.
 benchtest: $(PYTHON_READY)
-	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider benches/tests sim/lpf/tests
+	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider benches/tests sim/lpf/tests sim/noise/tests
 
 # Transient probe of the filter at tt 27 C and ff -40 C, cap low
 probe: views
@@ -52,6 +52,10 @@ probe: views
 oppoint: views $(PYTHON_READY)
 	OMP_NUM_THREADS=1 $(PYTHON) sim/lpf/op_points.py build/op > build/nq_gm_op.md
 	mv build/nq_gm_op.md doc/nq_gm_op.md
+
+# Channel noise of the CMFB's triode devices, alone and inside the filter
+triode: views $(PYTHON_READY)
+	OMP_NUM_THREADS=1 $(PYTHON) sim/noise/triode.py build/noise
 
 test: views $(PYTHON_READY)
 	cargo test --release --locked

@@ -1,0 +1,55 @@
+import pytest
+
+import triode
+from kit import RunFailed
+
+LOG = """vod_v = 0
+outp_v = 1.1859
+DIFFERENTIAL
+onoise_total = 1.9e-04
+onoise_total.m.xlpf.xcm.xms1.msky130_fd_pr__nfet_g5v0d10v5 = 5e-09
+onoise_total.m.xlpf.xcm.xms1.msky130_fd_pr__nfet_g5v0d10v5.id = 2e-11
+onoise_total.m.xlpf.xcm.xmr1.msky130_fd_pr__nfet_g5v0d10v5 = 1.2e-08
+onoise_total.m.xlpf.xg1.xq.xm1.msky130_fd_pr__nfet_g5v0d10v5 = 3.7e-05
+COMMON MODE
+onoise_total = 4.2e-04
+onoise_total.m.xlpf.xcm.xms1.msky130_fd_pr__nfet_g5v0d10v5 = 1.3e-04
+"""
+
+
+def test_long_channel_factor():
+    assert triode.long_channel_factor(0.0, 0.32) == 1
+    assert triode.long_channel_factor(0.169, 0.32) == pytest.approx(0.767, abs=1e-3)
+    assert triode.long_channel_factor(0.32, 0.32) == pytest.approx(2 / 3)
+    assert triode.long_channel_factor(1.5, 0.32) == pytest.approx(2 / 3)
+
+
+# A part of a tenth of the total adds 0.5 % of power, so it must grow by
+# sqrt(1 + 0.0201/0.01) = 1.735 to add 1 % of rms.
+def test_factor_to_move_one_percent():
+    assert triode.to_move_one_percent(1.0, 0.1) == pytest.approx(1.7349, abs=1e-4)
+    assert triode.to_move_one_percent(1.0, 1e-3) == pytest.approx(141.78, abs=0.01)
+
+
+def test_contributions_are_split_by_output():
+    point, parts = triode.split_contributions(LOG, "log")
+
+    assert point == {"vod_v": 0.0, "outp_v": 1.1859}
+    assert parts["differential"]["total"] == 1.9e-4
+    assert parts["differential"]["xlpf.xcm.xms1.id"] == 2e-11
+    assert parts["common"]["xlpf.xcm.xms1"] == 1.3e-4
+    assert "xlpf.xcm.xmr1" not in parts["common"]
+
+
+# The CMFB total adds its own devices in power, and neither their parts
+# nor the transconductors' devices.
+def test_cmfb_total_adds_its_devices_only():
+    _, parts = triode.split_contributions(LOG, "log")
+
+    assert triode.cmfb(parts["differential"]) == pytest.approx(13e-9)
+
+
+@pytest.mark.parametrize("cut", ["COMMON MODE", "onoise_total = 4.2e-04\n", "DIFFERENTIAL"])
+def test_missing_section_or_total_fails(cut):
+    with pytest.raises(RunFailed):
+        triode.split_contributions(LOG.replace(cut, ""), "log")
