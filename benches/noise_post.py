@@ -105,7 +105,7 @@ def figures(folder):
     printed = {}
     printed["vn_tran_out_uvrms"] = 1e6 * math.sqrt(band_power(time, output, grid=grid))
     # The input is read at the trnoise grid itself, where its samples are
-    # independent and carry no interpolation shape.
+    # trnoise's own and carry no interpolation shape.
     printed["vn_tran_in_uvrms"] = 1e6 * math.sqrt(band_power(time, differential))
     printed["vn_tran_dof"] = freedom
     printed["vn_tran_spread_pct"] = 100 * spread(freedom)
