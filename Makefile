@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_READY := $(VENV)/installed
 
-.PHONY: all views check lefcheck test benchtest signoff bias probe oppoint mc clean
+.PHONY: all views check lefcheck test benchtest signoff bias probe oppoint triode mc clean
 
 all: views signoff
 
@@ -42,7 +42,7 @@ bias: $(PYTHON_READY)
 
 # Stub cells in tests/cases/ac stand in for the filter, so these need no kit.
 benchtest: $(PYTHON_READY)
-	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider benches/tests sim/lpf/tests sim/mc/tests
+	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider benches/tests sim/lpf/tests sim/noise/tests sim/mc/tests
 
 # Transient probe of the filter at tt 27 C and ff -40 C, cap low
 probe: views
@@ -75,6 +75,10 @@ mc: views $(PYTHON_READY)
 		--bench $(BENCH) --corner $(CORNER) --runs $(RUNS) $(if $(FIGURE),--figure $(FIGURE)) \
 		$(if $(TEMP)$(VDD),--temp $(TEMP) --vdd $(VDD)) --command "$(MC_SIM)" \
 		--signoff-output build/mc/signoff.log --signoff-status $$(cat build/mc/signoff.status)
+
+# Channel noise of the CMFB's triode devices, alone and inside the filter
+triode: views $(PYTHON_READY)
+	OMP_NUM_THREADS=1 $(PYTHON) sim/noise/triode.py build/noise
 
 test: views $(PYTHON_READY)
 	cargo test --release --locked
