@@ -78,7 +78,8 @@ mc: views $(PYTHON_READY)
 
 # Channel noise of the CMFB's triode devices, alone and inside the filter
 triode: views $(PYTHON_READY)
-	OMP_NUM_THREADS=1 $(PYTHON) sim/noise/triode.py build/noise
+	OMP_NUM_THREADS=1 $(PYTHON) sim/noise/triode.py build/noise > build/triode_noise.md
+	mv build/triode_noise.md doc/triode_noise.md
 
 test: views $(PYTHON_READY)
 	cargo test --release --locked

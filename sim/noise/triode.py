@@ -97,6 +97,7 @@ def main():
              ("fully on, W = 4 um, L = 1 um (trim size)", 3.3, 1e-3, 4.0, 1.0)]
 
     print(f"# Deep-triode noise at tt, 27 C, 3.3 V, VC = {vc:.4f} V\n")
+    print("Written by sim/noise/triode.py (`make triode`) from cells/*.spice; do not edit.\n")
     print("## One device, channel thermal noise at 10 MHz\n")
     print("| Case | V_GS (V) | V_DS (V) | V_DS / V_DSsat | g_ds0 (uS) | ngspice (pA/rtHz) | 4kT g_ds0 (pA/rtHz) "
           "| long-channel factor | ngspice / (factor 4kT g_ds0), power |")
