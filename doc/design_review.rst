@@ -169,7 +169,7 @@ schematic by the tran bench, whose rules are given under each case below. In
 against the operating point, and the longest of the three common-mode steps
 at most 238 ns (ss -40 C 3.6 V, at VC = 1.0 V). The step at VC = 1.6 V
 settled within 118 ns at every point and did not oscillate. With the
-crossings ss_lo and fs_lo added, ``signoff run`` on RUNCOMMIT gave at most
+crossings ss_lo and fs_lo added, ``signoff run`` on 4c724e5 gave at most
 240 ns (fs_lo -40 C 3.6 V, at VC = 1.0 V). Case 4 is covered by the offset
 bench on the mismatch samples, as given under the case below.
 
@@ -392,7 +392,7 @@ figure is quoted in the datasheet. The locked specification now puts the psrr
 row there, and the ac bench prints no psrr_db.
 
 Covered by the offset bench (``benches/offset.sp``). ``signoff run`` on
-RUNCOMMIT ran 40 fixed-seed samples at each of the five corners and held every
+4c724e5 ran 40 fixed-seed samples at each of the five corners and held every
 one of the 200 to 40 dB on the schematic. The least was 62.6 dB (ff, seed
 21). A transient with a 1 MHz tone on VDD gave the same figure within
 0.001 dB in 21 samples at ff (``doc/nq_gm.md``, offset bench).

@@ -14,6 +14,9 @@ MU_COX = 88e-6  # A/V^2, nfet_g5v0d10v5 at tt 27 C, square-law fit of the plan
 WIDTH, LENGTH = 0.42, 4.0  # um, MS1, MS2, MR1, MR2
 TRIODE = ("xms1", "xms2", "xmr1", "xmr2")
 SAMPLES = (1, 2, 3)
+# Groups of nq_gm by instance name, and nq_cmfb as one
+GROUPS = (("quad", "xq."), ("mirror", "xpm"), ("replicas", "xpcd"), ("cascodes", "xpc"), ("replicas", "xmr"),
+          ("replicas", "xmc"), ("balance", "xpb"), ("trims", "xmt"))
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 DEVICE = re.compile(r"^onoise_total\.m\.(\S+?)\.msky130_fd_pr__\w+?(?:\.(\w+))? = (\S+)$", re.M)
 
@@ -73,6 +76,31 @@ def cmfb(table):
     return math.sqrt(sum(value**2 for path, value in table.items() if path.startswith("xlpf.xcm.") and path.count(".") == 2))
 
 
+def group(path):
+    if path.startswith("xlpf.xcm."):
+        return "nq_cmfb"
+    inner = path.split(".", 2)[-1]
+    for name, prefix in GROUPS:
+        if inner.startswith(prefix):
+            return name
+    raise RunFailed(f"{path}: in no noise group")
+
+
+def group_shares(table):
+    """Each group's share of the output noise power, and the flicker share."""
+    devices = {path: value for path, value in table.items() if path.startswith("xlpf.") and path.count(".") == 2}
+    devices.update({path: value for path, value in table.items()
+                    if path.startswith("xlpf.") and ".xq." in path and path.count(".") == 3})
+    power = sum(value**2 for value in devices.values())
+    if not power > 0:
+        raise RunFailed("no device noise in the table")
+    shares = {}
+    for path, value in devices.items():
+        shares[group(path)] = shares.get(group(path), 0.0) + value**2 / power
+    flicker = sum(value**2 for path, value in table.items() if path.endswith(".1overf")) / power
+    return shares, flicker
+
+
 # HAND VALUES
 
 def long_channel_factor(drain, saturation):
@@ -129,6 +157,12 @@ def main():
     print(f"| nq_cmfb, all devices | {1e9 * cmfb(differential):.4g} | | {1e9 * cmfb(common):.4g} |")
     print(f"| nq_lpf, all devices | {1e9 * differential['total']:.6g} | | {1e9 * common['total']:.6g} |")
     triode = math.sqrt(sum(differential[f"xlpf.xcm.{name}"] ** 2 for name in TRIODE))
+    shares, flicker = group_shares(differential)
+    print("\n| Group, both transconductors | Share of the differential output noise power |")
+    print("| --- | --- |")
+    for name, share in sorted(shares.items(), key=lambda item: -item[1]):
+        print(f"| {name} | {100 * share:.3g} % |")
+    print(f"| flicker, every device | {100 * flicker:.3g} % |")
     print(f"\nThe noise of the four triode devices would have to be "
           f"{to_move_one_percent(differential['total'], triode):.3g} times its model value (in rms) "
           f"to raise the differential output noise by 1 %.\n")

@@ -53,3 +53,23 @@ def test_cmfb_total_adds_its_devices_only():
 def test_missing_section_or_total_fails(cut):
     with pytest.raises(RunFailed):
         triode.split_contributions(LOG.replace(cut, ""), "log")
+
+
+# 3^2 + 4^2 = 25 in all, of which the trims' flicker is 2^2.
+def test_group_shares():
+    table = {"total": 5.0, "xlpf.xg1.xq.xm1": 3.0, "xlpf.xg1.xq.xm1.id": 3.0, "xlpf.xg2.xmtp_1": 4.0,
+             "xlpf.xg2.xmtp_1.1overf": 2.0, "xlpf.xg2.xmtp_1.id": 3.4641, "xlpf.xcm.xms1": 0.0}
+    shares, flicker = triode.group_shares(table)
+
+    assert shares == pytest.approx({"quad": 0.36, "trims": 0.64, "nq_cmfb": 0.0})
+    assert flicker == pytest.approx(0.16)
+
+
+def test_cascode_bias_diode_is_a_replica():
+    assert triode.group("xlpf.xg1.xpcd") == "replicas"
+    assert triode.group("xlpf.xg1.xpc1_2") == "cascodes"
+
+
+def test_device_in_no_group_fails():
+    with pytest.raises(RunFailed, match="in no noise group"):
+        triode.group_shares({"xlpf.xg1.xnew": 1.0})

@@ -2,7 +2,7 @@
 
 nutmeg-quad is a set of transconductor-C circuits on the open sky130 PDK with its 5 V devices. The first block is a fully differential four-input-MOS transconductor (`nq_gm`, a gate-biased quad tuned by VC, with CMFB, on 3.3 V) and the first-order gm-C low-pass filter `nq_lpf` that it drives on a MIM array. Every layout is generated from typed Rust descriptions by the program `nqgen`, and `signoff` judges what was built against the locked specification in `signoff/nq_lpf.limits.toml`.
 
-The project now contains the generator, the input quad `nq_quad` with its layout, the bias study of the quad (`doc/bias_study.md`), and the transconductor `nq_gm`, the CMFB `nq_cmfb` and the filter `nq_lpf` on the schematic (`doc/nq_gm.md`). The ac and tran benches hold their eleven rows on the schematic at all 30 points. The three new cells have no layout yet, and the offset and noise benches are not written. Everything that is still open is listed in `signoff/pending`, which CI prints.
+The project now contains the generator, the input quad `nq_quad` with its layout, the bias study of the quad (`doc/bias_study.md`), and the transconductor `nq_gm`, the CMFB `nq_cmfb` and the filter `nq_lpf` on the schematic (`doc/nq_gm.md`). The ac, tran, offset and noise benches run on the schematic at all 42 points of the specification (five corners and the crossings ss_lo and fs_lo, at -40, 27 and 125 C and 3.0 and 3.6 V) and on 200 mismatch samples. Ten of the eleven ac and tran rows hold everywhere. THD misses at ss_lo, -40 C, 3.6 V, and the input offset misses at every corner (about 25 mV at 3 sigma at tt against 10 mV), so the transconductor and the CMFB are being redesigned for mismatch before anything more is laid out. The three new cells have no layout yet. Everything that is still open is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -11,10 +11,14 @@ make         # builds nqgen, writes every view into build/ and runs signoff run
 make test    # Rust and Python unit tests, nqgen check, then signoff run once
 make bias    # the bias study: ngspice sweeps, fits, optimum, doc/bias_study.md
 make probe   # common-mode conductance of the filter at 2 MHz, by .ac and by transient
-make oppoint # operating points, window-end saturation and hand checks into doc/nq_gm_op.md
+make oppoint # operating points, window-end saturation, hand checks and the offset budget into doc/nq_gm_op.md
+make mc      # fixed-seed Monte Carlo of one bench at one point, report and histogram in build/mc/
+make triode  # channel noise of the CMFB's triode devices, alone and inside the filter, into doc/triode_noise.md
 ```
 
-`make test` also runs `make benchtest` (the control code of the ac and tran benches on stub cells in `tests/cases/ac` and `tests/cases/tran`, the tran bench's post script on synthetic waveforms, and the helpers of `make oppoint`) and `make lefcheck` (OpenROAD reads every committed LEF after the kit's sky130_fd_sc_hd technology LEF).
+`make mc BENCH=offset CORNER=tt TEMP= VDD= RUNS=40 FIGURE=` shows the defaults. It runs `signoff sim` with RUNS mismatch samples (seeds 1 to RUNS) of the bench at the corner, at its base temperature and supply or at TEMP and VDD given together, and writes the count, mean, sample sigma, mean minus and plus 3 sigma, least and greatest of every figure, and for every figure that a row bounds the samples outside it and the worst sample with its seed. The histogram is of FIGURE, by default the figure of the bench's first row. A missing or voided run fails the target, and so does a missed row, after the report is written.
+
+`make test` also runs `make benchtest` (the control code of the ac, tran, offset and noise benches on stub cells in `tests/cases`, the tran and noise benches' post scripts on synthetic waveforms, the helpers of `make oppoint` and `make triode`, and the statistics of `make mc`) and `make lefcheck` (OpenROAD reads every committed LEF after the kit's sky130_fd_sc_hd technology LEF).
 
 CI runs `.ci/run`, which fetches the crates, calls `make test` and prints `signoff/pending`. make sets up `.venv` with the Python packages of `requirements.txt` from PyPI.
 
@@ -24,8 +28,8 @@ The project needs these tools on the machine:
 | --- | --- |
 | `signoff` | the project's sign-off: the kit's DRC (KLayout deck and Magic full rules), LVS with Magic and Netgen, extraction, LEF, rebuilt views, the lock and the faults |
 | Rust (cargo, rustup in `/root/.rustup`) | builds `nqgen` with the crates gds21 and lef21 |
-| Python 3 with venv | the bias study and the tran bench's post script, with NumPy, SciPy, matplotlib and pytest in `.venv` |
-| ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also runs the studies in `sim/review` and `sim/lpf`, the bias study's sweeps and the bench tests |
+| Python 3 with venv | the bias study, the post scripts of the tran and noise benches and `make mc`, with NumPy, SciPy, matplotlib and pytest in `.venv` |
+| ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also runs the studies in `sim/review`, `sim/lpf` and `sim/noise`, the bias study's sweeps and the bench tests |
 | OpenROAD | `make lefcheck` reads the committed LEF views |
 | sky130A under `$PDK_ROOT` | models, DRC decks and the Magic tech file |
 
@@ -46,13 +50,15 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `bias/` | bias study: closed forms of the thesis, device fit, SLSQP optimum, design checks, report, tests |
 | `sim/bias/` | the device-sweep deck of the bias study |
-| `benches/` | the ac and tran bench decks, their shared bisection `setting.inc`, the tran bench's post script, and their tests |
-| `sim/lpf/` | the filter's common-mode conductance probe and operating-point study |
+| `benches/` | the ac, tran, offset and noise bench decks, their shared bisection `setting.inc`, the post scripts of the tran and noise benches, and their tests |
+| `sim/lpf/` | the filter's common-mode conductance probe, operating-point study and offset budget |
+| `sim/mc/` | the statistics and report of `make mc`, and their tests |
+| `sim/noise/` | the deep-triode noise study of `make triode` |
 | `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
 | `tests/lef/` | the OpenROAD LEF read test |
-| `tests/cases/`, `tests/fixtures/` | hand-written test inputs (bias sweeps, stub cells for the ac and tran benches, bad LEF files), and a committed ngspice sweep of the quad device |
+| `tests/cases/`, `tests/fixtures/` | hand-written test inputs (bias sweeps, stub cells for the ac, tran, offset and noise benches, configurations for `make mc`, bad LEF files), and a committed ngspice sweep of the quad device |
 | `sim/review/` | short ngspice studies of the design-review cases (`make -C sim/review review`) |
-| `doc/` | design-review table, bias study and its plots, design note of the filter and its operating points |
+| `doc/` | design-review table, bias study and its plots, design note of the filter, its operating points and the triode-noise study |
 
 ## Cells
 

@@ -120,7 +120,7 @@ The first nq_cmfb had the triode pair alone, with sense devices of W = 1 um and 
 
 `benches/ac.sp` runs once per point. It measures the filter at VC = 1.0 V and 1.6 V, bisects VC for a -3 dB cutoff of 10 MHz in 16 steps, and then measures the filter's supply current, the input transconductance (a copy of gm1 with its outputs held at VC) and the integrator (one nq_gm with its own nq_cmfb into four MIM units and the gates of a second nq_gm). Where the window holds no 10 MHz setting it falls back to VC = 1.2 V, prints dc_gain_db there and leaves out the figures that need the setting. Its control code is tested on stub cells in `benches/tests`.
 
-`signoff run` on commit RUNCOMMIT judged the seven rows on the schematic at all 42 points (five corners and the crossings ss_lo and fs_lo, each at -40, 27 and 125 C and 3.0 and 3.6 V), and all of them held. The worst values are those that commit 43d874e gave at the first 30 points, because no row is worst at a crossing.
+`signoff run` on commit 4c724e5 judged the seven rows on the schematic at all 42 points (five corners and the crossings ss_lo and fs_lo, each at -40, 27 and 125 C and 3.0 and 3.6 V), and all of them held. The worst values are those that commit 43d874e gave at the first 30 points, because no row is worst at a crossing.
 
 | Row | Limit | Worst of 42 | At |
 | --- | --- | --- | --- |
@@ -145,7 +145,7 @@ gac_pdiss, a stretch row with no limit, ran from 0.105 S/W (ss, 125 C, 3.6 V) to
 
 Every transient runs at reltol = 1e-4, and the THD run at 1e-5. A run by hand of the same deck at ss, -40 C, 3.6 V with 1e-5 throughout (not kept) moved the settling times by less than 0.5 ns and f_step by 0.001 %. A trace that ends outside its band prints 1e6 (ns or us) and a settled flag of 0. Where the window holds no 10 MHz setting, every figure is printed with the prefix `fallback_`, so that no row takes a value from another bias. The post script is tested on synthetic waveforms, and the deck on a first-order stub with a cubic input stage whose THD, step cutoff, common-mode settling and start-up time are known by hand (`benches/tests`).
 
-`signoff run` on commit RUNCOMMIT judged the four rows on the schematic at all 42 points. THD misses at ss_lo, -40 C, 3.6 V, and the other rows held everywhere.
+`signoff run` on commit 4c724e5 judged the four rows on the schematic at all 42 points. THD misses at ss_lo, -40 C, 3.6 V, and the other rows held everywhere.
 
 | Row | Limit | Worst of 42 | At | Worst of the 30 corner points |
 | --- | --- | --- | --- | --- |
@@ -170,7 +170,7 @@ The common-mode step is slowest at VC = 1.0 V. There the output common mode firs
 | Fundamental, differential | 195.6 mV peak | 195.3 mV by hand: 200 mV times the DC gain of 0.981 (49.07 mV out of the 50 mV step) times 0.995 at 1 MHz |
 | Step cutoff | 10.004 MHz from the fit | 10.015 MHz by hand from two samples. The error against the 49.07 mV final value is 14.70 mV at 30.02 ns and 2.226 mV at 60.02 ns, so tau = 30 ns / ln 6.604 = 15.89 ns. The .ac gives 10.000 MHz. |
 
-The FFT and `fourier` agreed within 0.01 dB at all 42 points of the signoff run on RUNCOMMIT. The step undershoots by 2.17 mV (4.4 % of the step) right after the edge, which puts the channel-charge zero near 10 MHz / 0.044 = 225 MHz.
+The FFT and `fourier` agreed within 0.01 dB at all 42 points of the signoff run on 4c724e5. The step undershoots by 2.17 mV (4.4 % of the step) right after the edge, which puts the channel-charge zero near 10 MHz / 0.044 = 225 MHz.
 
 ## offset bench
 
@@ -182,7 +182,7 @@ The FFT and `fourier` agreed within 0.01 dB at all 42 points of the signoff run 
 
 The same fallback as in the other benches applies, so a run without a setting prints its figures with the prefix `fallback_`. `benches/tests/test_offset.py` runs the deck on a behavioural stub with a 3 mV input offset, a DC gain of 0.8, a 20 mV common-mode error and a capacitive supply path into one output, whose rejection is gm1/(omega C) = 44.08 dB by hand. The deck gives 3.000 mV, 0.800, 20.0 mV and 44.08 dB, and -3.000 mV for the stub with the offset reversed.
 
-`signoff run` on commit RUNCOMMIT ran 40 samples (seeds 1 to 40) at each corner's own temperature and supply, 200 runs in all.
+`signoff run` on commit 4c724e5 ran 40 samples (seeds 1 to 40) at each corner's own temperature and supply, 200 runs in all.
 
 | Corner | Point | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Least psrr_db | cm_setting_err_mv, sigma (mV) | DC gain, range |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -215,10 +215,38 @@ The filter's hand sigma is 8.02 mV against 8.44 mV from the 40 samples (ratio 0.
 | psrr_db | .ac at 1 MHz | `signoff sim signoff/nq_lpf.toml offset --corner ff --schematic --samples 21 --at xcheck=1` adds a transient with 100 mV at 1 MHz on VDD and takes the 1 MHz part of the differential output over four whole periods (psrr_tran_db). The two agreed within 0.001 dB in all 21 samples, 62.620 dB against 62.621 dB at seed 21. |
 | sigma of vos_mv | signoff's 3 sigma statistic | `make mc RUNS=40` computes mean and sample sigma from the same 40 runs at tt and gives 0.294 mV and 8.443 mV, and -25.035 mV and 25.622 mV at the mean minus and plus 3 sigma, as signoff's row does. |
 
+## noise bench
+
+`benches/noise.sp` runs at tt, 27 C, 3.3 V only, because the noise row is a stretch row. After the bisection it runs .noise of the differential output against one source vid, which two controlled sources split evenly about the DC level of each input, so that the input noise is referred to the differential input. The densities are taken at 50 points a decade from 10 kHz to 10 MHz and integrated in the deck by the trapezoid rule in ln f. ngspice's own inoise_total is not used, because it read 0.5 % high against the hand value on a resistor stub behind a 10 MHz pole. The deck prints vn_uvrms (input), vn_out_uvrms (output), the input density at 10 kHz, 100 kHz, 1 MHz and 10 MHz, and a white floor and flicker exponent fitted to the densities at the first three.
+
+The second value is a transient. A `trnoise` source on vid with the fitted white floor and 1/f term drives the same static case for 200 us on a 10 ns grid, and `benches/noise_post.py` takes the output power between 10 kHz and 10 MHz from one FFT of the record. Both band edges fall on bins and count half, and the sinc^4 shape of trnoise's linear interpolation is divided out. The post script compares the transient's output rms with vn_out_uvrms and stops the run if they differ by more than 10 %. The record has about 2,400 degrees of freedom, so its rms scatters by 1.4 % (1 sigma), and a factor of 2 in power (29 % or 41 % in rms) cannot pass. A white source alone would have read 9.5 % low, because the input density falls from 304 nV/rtHz at 10 kHz to 64 nV/rtHz at 10 MHz. ngspice draws a new trnoise record in every run, with or without a seed, so the gap differs from run to run. Twelve repeats of the deck gave a mean gap of -0.08 % and a standard deviation of 1.41 %. The deck is tested on a 100 kOhm resistor stub (128.68 uV input and 114.03 uV output by hand), on the same resistor with 1/f noise and on a noiseless stub, which must fail, and the post script on synthetic records (`benches/tests`).
+
+`signoff run` on commit 4c724e5 gave the figures below at VC = 1.1841 V.
+
+| Figure | Value |
+| --- | --- |
+| vn_uvrms, input, 10 kHz to 10 MHz | 220.2 uV (stretch limit 150 uV) |
+| vn_out_uvrms, output, same band | 194.8 uV |
+| output by the trnoise transient | 199.3 uV (+2.3 %, within the 1.4 % sigma of the record at 1.6 sigma) |
+| input density at 10 kHz, 100 kHz, 1 MHz, 10 MHz | 304.4, 124.0, 73.5, 64.2 nV/rtHz |
+| white floor, flicker exponent | 62.7 nV/rtHz, 0.89 |
+
+The noise misses the stretch row by 47 %. The plan's 135 uV counted the quads and the capacitance only, and the quads alone give about 119 uV here. `make triode` (`doc/triode_noise.md`) splits the output noise power by group: the trims 45.7 %, the quads 29.2 %, the mirror 21.0 %, the balance sources 4.2 %, and the cascodes, the replicas and nq_cmfb together under 0.01 %. Flicker is 21.7 % of the total. The trims and the mirror, which also set the offset, are therefore the levers for the noise too. The miss stays on `signoff/pending` under the noise bench's row.
+
+### Deep-triode devices
+
+The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triode` checks the CMFB's sense and reference devices (0.42 um by 4 um, in deep triode) before the bench trusts .noise. It runs one such device at its own operating point in the filter and compares ngspice's channel noise with 4kT g_ds0 times the long-channel factor (2/3)(1 + e + e^2)/(1 + e), e = 1 - V_DS/V_DSsat, where g_ds0 is the model's own g_ds at V_DS = 0. It then splits the filter's output noise by device.
+
+- At the operating point of MS1 (V_DS = 0.169 V, about half of V_DSsat) ngspice gives 1.14 times the long-channel value in power, so it does not read low there.
+- Near V_DS = 0 it reads low (0.79 of 4kT g_ds0 at 1 mV, where that value should hold exactly), and a fully-on device of the trim size (4 um by 1 um) gives a negative density. The trims are saturated in the filter, so this does not reach vn_uvrms.
+- Without mismatch the CMFB drives only the common mode, and its four triode devices add 7.0 nV to the 194.8 uV of differential output noise. Their noise would have to be about 3,900 times its model value in rms to move the differential output by 1 %. In three fixed-seed mismatch samples the factor was 4.4 to 15.
+- In the output common mode the CMFB dominates, at 389 uV of 416 uV. No row judges the common-mode noise.
+
 ## Open points
 
 - The layouts of all three cells, and with them every row on extracted netlists.
 - The offset misses its row at every corner by a factor of 2.2 to 3.2, and THD misses at ss_lo, -40 C, 3.6 V. Both wait for the redesign of the trims, the balance sources, the mirror and the CMFB for mismatch.
 - The common-mode step at VC = 1.0 V keeps 60 ns of margin at the worst point (fs_lo, -40 C, 3.6 V), and its settling time jumps with the size of a 2 mV to 3 mV overshoot. It runs upward only, and has not been run with mismatch samples or at the other crossings of the ranges (`make crossings`, not written).
+- Input noise is 220 uV against the 150 uV stretch limit, and the trims and the mirror carry two thirds of its power.
 - Start-up runs with an ideal 5 uA bias. The later inverse-Widlar bias will need its own start-up run.
 - In a fallback run the ac bench prints dc_gain_db at VC = 1.2 V, not at the 10 MHz setting. This keeps the dc_gain row failing when the setting is lost (first review, case 5), but the figure then belongs to another bias.
