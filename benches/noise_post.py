@@ -1,12 +1,11 @@
 """Transient second value of the noise bench from the record that benches/noise.sp writes."""
 
 import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
+import tran_post
 from tran_post import PostError, read_values, read_waveforms, value
 
 BAND = (10e3, 10e6)  # Hz
@@ -126,15 +125,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
-    if not folder:
-        sys.exit("noise_post: no run folder (SIGNOFF_DIR or an argument)")
-    try:
-        printed = figures(folder)
-    except PostError as error:
-        sys.exit(f"noise_post: {error}")
-    for name, number in printed.items():
-        print(f"{name} = {number:.6g}")
+    tran_post.main(figures, "noise_post")
 
 
 if __name__ == "__main__":

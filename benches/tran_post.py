@@ -226,16 +226,16 @@ def figures(folder):
     return printed
 
 
-def main():
+def main(compute=figures, name="tran_post"):
     folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
     if not folder:
-        sys.exit("tran_post: no run folder (SIGNOFF_DIR or an argument)")
+        sys.exit(f"{name}: no run folder (SIGNOFF_DIR or an argument)")
     try:
-        printed = figures(folder)
+        printed = compute(folder)
     except PostError as error:
-        sys.exit(f"tran_post: {error}")
-    for name, number in printed.items():
-        print(f"{name} = {number:.6g}")
+        sys.exit(f"{name}: {error}")
+    for figure, number in printed.items():
+        print(f"{figure} = {number:.6g}")
 
 
 if __name__ == "__main__":
