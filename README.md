@@ -98,16 +98,21 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 
 | Run | Wall time |
 | --- | --- |
-| `.ci/run` on a clean clone of fcfb286 with `shared/` beside it, empty HOME, 8 cores, crates and Python packages fetched fresh | 147 s |
-| the same on two cores (`taskset -c 0,1`, so `signoff` runs two jobs at a time) | 321 s, of which the spec check 205 s |
-| the ac and tran benches inside that 8-core `signoff run` (60 runs on the schematic, 8 at a time) | 61 s |
-| the tran bench alone (`signoff sim signoff/nq_lpf.toml tran --schematic`, 30 runs, 8 at a time) | 42 s |
+| `.ci/run` on a clean clone of 307961d with `shared/` beside it, empty HOME, 8 cores, crates and Python packages fetched fresh | 290 s, of which the spec check 179 s |
+| the same on two cores (`taskset -c 0,1`, so `signoff` runs two jobs at a time), on de8654d | 740 s, of which the spec check 584 s |
+| `signoff run` alone on 8 cores, on 4c724e5 | 203 s, of which the spec check 193 s |
+| the offset bench alone (`signoff sim signoff/nq_lpf.toml offset --schematic --samples 40`, 200 runs, 8 at a time) | 51 s |
+| 40 runs of the offset bench at tt, 8 at a time | 11 s |
+| one run of the noise bench (`signoff sim ... noise --corner tt --schematic`, with its 200 us transient) | 43 s to 53 s |
 | one run of the ac bench (`signoff sim ... ac --corner tt --schematic`, 27 C, 3.3 V) | 5.3 s |
 | one run of the tran bench, the same way | 9.7 s |
-| the Python tests: `bias/tests` (one ngspice run per kit test), then `benches/tests` and `sim/lpf/tests` (ngspice on stub cells) | 30 s, then 9 s |
+| `make mc RUNS=40` (offset at tt) on two cores | 32 s |
+| `make mc RUNS=200` (offset at tt) on two cores | 154 s |
+| the Python tests: `bias/tests` (one ngspice run per kit test), then `make benchtest` (ngspice on stub cells) | 36 s, then 23 s |
 | `make lefcheck` | about 1 s |
 | `make probe` (two corners in parallel) | 16 s |
-| `make oppoint` (21 operating points and one ac bench run, 8 at a time) | 16 s |
+| `make oppoint` (21 operating points, one ac bench run and 40 offset-bench samples) on 4 cores | 43 s |
+| `make triode` | 78 s |
 | `make bias` on 8 cores: 15 sweeps, 17 scan runs, one total-width sweep, fits, optimum and report | 49 s, of which the sweeps 9 s to 13 s |
 
-On two cores the 60 bench runs took 205 s, close to the 225 s that 30 ac runs of 5.3 s and 30 tran runs of 9.7 s, two at a time, predict. The offset bench will add 200 runs of about the ac bench's length, or roughly 9 more minutes, which keeps CI far inside its 60 minutes.
+A full `signoff run` now holds 42 ac, 42 tran, 200 offset and one noise run on the schematic.
