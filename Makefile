@@ -40,7 +40,8 @@ $(PYTHON_READY): requirements.txt
 bias: $(PYTHON_READY)
 	OMP_NUM_THREADS=1 $(PYTHON) -m bias.study --runs build/bias --report doc/bias_study.md
 
-# Stub cells in tests/cases/ac stand in for the filter, so these need no kit.
+# Stub cells in tests/cases stand in for the filter, and the Monte Carlo and
+# noise-study tests read text fixtures, so these need no kit.
 benchtest: $(PYTHON_READY)
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider benches/tests sim/lpf/tests sim/noise/tests sim/mc/tests
 
