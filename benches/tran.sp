@@ -99,30 +99,35 @@ alter @vtonep[sin] = [ 0 0 1e6 ]
 alter @vtonen[sin] = [ 0 0 1e6 ]
 
 * COMMON-MODE STEPS
-* 50 mV on both inputs at 20 ns, at the setting, VC = 1.0 V and 1.6 V. Each
-* target is the operating point with the stepped inputs.
+* Both inputs step 50 mV up, then in a second run 50 mV down, at 20 ns from
+* VC at the setting, 1.0 V and 1.6 V. Each target is the operating point with
+* the stepped inputs. Each record ends 1 us after the edge, ten time constants
+* of the slowest step on the schematic (about 100 ns at VC = 1.0 V).
 set tcm = 20e-9
 echo "cm_step_at_s = $tcm" >> $meta
 set k = 1
 foreach vcnow $vcset 1.0 1.6
-  let vup = $vcnow + 0.05
-  set vup = "$&vup"
-  alter vvc dc = $vcnow
-  alter vinp dc = $vup
-  alter vinn dc = $vup
-  op
-  let cm_target = (v(outp) + v(outn))/2
-  echo "cm_vc_$k = $vcnow" >> $meta
-  echo "cm_target_$k = $&cm_target" >> $meta
-  destroy all
-  alter @vinp[pulse] = [ $vcnow $vup $tcm 1n 1n 1 2 ]
-  alter @vinn[pulse] = [ $vcnow $vup $tcm 1n 1n 1 2 ]
-  tran 0.2n 1.52u 0 0.5n
-  let vcm = (v(outp) + v(outn))/2
-  wrdata cm_$k vcm
-  destroy all
-  let k = $k + 1
-  set k = "$&k"
+  foreach vstep 0.05 -0.05
+    let vstepped = $vcnow + $vstep
+    set vstepped = "$&vstepped"
+    alter vvc dc = $vcnow
+    alter vinp dc = $vstepped
+    alter vinn dc = $vstepped
+    op
+    let cm_target = (v(outp) + v(outn))/2
+    echo "cm_vc_$k = $vcnow" >> $meta
+    echo "cm_step_$k = $vstep" >> $meta
+    echo "cm_target_$k = $&cm_target" >> $meta
+    destroy all
+    alter @vinp[pulse] = [ $vcnow $vstepped $tcm 1n 1n 1 2 ]
+    alter @vinn[pulse] = [ $vcnow $vstepped $tcm 1n 1n 1 2 ]
+    tran 0.2n 1.02u 0 0.5n
+    let vcm = (v(outp) + v(outn))/2
+    wrdata cm_$k vcm
+    destroy all
+    let k = $k + 1
+    set k = "$&k"
+  end
 end
 
 * START-UP

@@ -14,7 +14,7 @@ CM_BAND = 2e-3  # V
 STARTUP_BAND = 5e-3  # V
 FOURIER_GAP_DB = 3.0
 UNSETTLED = 1e6  # printed, in the figure's own unit, by a run that never settles
-CM_STEPS = ("setting", "low", "high")  # VC at the setting, 1.0 V, 1.6 V
+CM_STEPS = ("setting_up", "setting_down", "low_up", "low_down", "high_up", "high_down")  # VC at the setting, 1.0 V, 1.6 V
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
@@ -205,6 +205,9 @@ def figures(folder):
 
     steps = []
     for index, name in enumerate(CM_STEPS, 1):
+        height = value(values, f"cm_step_{index}", meta)
+        if height == 0 or (height > 0) != name.endswith("_up"):
+            raise PostError(f"{meta}: cm_step_{index} = {height:g} V does not fit the {name} step")
         time, (trace,) = read_waveforms(folder / f"cm_{index}", 1)
         target = value(values, f"cm_target_{index}", meta)
         seconds, settled = settling(time, [trace], [target], CM_BAND, value(values, "cm_step_at_s", meta))

@@ -14,9 +14,11 @@ CUBIC = 0.5  # 1/V^2
 AMPLITUDE = 0.2  # V, differential, 400 mVpp
 RAMP = 1e-6
 CM_EDGE = 0.5e-9  # half the 1 ns edge of the common-mode step
+LEAK = 1e-9  # S, from each output to ground
 
 ROWS = ("vc_10mhz_v", "fc_xcheck_pct", "thd_db", "cm_settle_ns", "startup_us")
-STEPS = ("cm_settle_setting_ns", "cm_settle_low_ns", "cm_settle_high_ns")
+LEVELS = {"setting": SETTING, "low": 1.0, "high": 1.6}  # VC of each common-mode step
+STEPS = tuple(f"cm_settle_{level}_{direction}_ns" for level in LEVELS for direction in ("up", "down"))
 
 
 @pytest.fixture(scope="module")
@@ -24,10 +26,24 @@ def stub_run(tmp_path_factory):
     return run_tran(STUB, tmp_path_factory.mktemp("tran"), ROWS)
 
 
-def slow_stub(tmp_path):
-    stub = tmp_path / "slow.sp"
-    stub.write_text(STUB.read_text().replace(".param kcm = 150u", ".param kcm = 1n"))
+def changed_stub(tmp_path, old, new):
+    text = STUB.read_text()
+    assert old in text
+    stub = tmp_path / "changed.sp"
+    stub.write_text(text.replace(old, new))
     return stub
+
+
+def slow_stub(tmp_path):
+    return changed_stub(tmp_path, ".param kcm = 150u", ".param kcm = 1n")
+
+
+def cm_settle(vc, slowdown=1):
+    """Hand time for a 50 mV common-mode step to come within 2 mV of its
+    target, with the drive divided by `slowdown`."""
+    gcm = KCM * (vc - 0.8)
+    beyond = (vc - 0.05) * LEAK * (slowdown - 1) / gcm
+    return slowdown * CAP / gcm * math.log(0.05 / (2e-3 + beyond)) + CM_EDGE
 
 
 # The cubic gives Vid (1 - 3 cubic A^2/4) at 1 MHz and cubic A^3/4 at 3 MHz
@@ -53,14 +69,35 @@ def test_step_cutoff_of_a_single_pole(stub_run):
 
 # The output common mode follows a 50 mV input step with tau = C/gcm, so it
 # comes within 2 mV after tau ln 25: 51.2 ns at the setting, 107.3 ns at
-# VC = 1.0 V and 26.8 ns at 1.6 V.
+# VC = 1.0 V and 26.8 ns at 1.6 V. The stub's common-mode path is linear, so
+# the step down gives the same times as the step up.
 def test_common_mode_steps(stub_run):
     figures, printed = stub_run
 
-    for name, vc in zip(STEPS, (SETTING, 1.0, 1.6)):
-        expected = CAP / (KCM * (vc - 0.8)) * math.log(25) + CM_EDGE
-        assert printed[name][0] * 1e-9 == pytest.approx(expected, abs=1e-9), name
-    assert figures["cm_settle_ns"] == printed["cm_settle_low_ns"][0]
+    for level, vc in LEVELS.items():
+        up = printed[f"cm_settle_{level}_up_ns"][0]
+        down = printed[f"cm_settle_{level}_down_ns"][0]
+        assert up * 1e-9 == pytest.approx(cm_settle(vc), abs=1e-9), level
+        assert down * 1e-9 == pytest.approx(cm_settle(vc), abs=1e-9), level
+        assert down == pytest.approx(up, abs=0.5), level
+    assert figures["cm_settle_ns"] == printed["cm_settle_low_up_ns"][0]
+    assert [printed[name.replace("settle", "settled").removesuffix("_ns")] for name in STEPS] == [[1]] * 6
+
+
+# With half the drive below the input common mode, every step down settles
+# with 2 tau: 102.5 ns at the setting, 214.6 ns at VC = 1.0 V and 53.6 ns at
+# 1.6 V. The leaks then pull the output Vcm G/gcm further, 32 uV past the
+# target at VC = 1.0 V, which brings it into the band 1.0 ns earlier. The up
+# steps keep their times, and the low step down is the longest.
+def test_slower_steps_down(tmp_path):
+    stub = changed_stub(tmp_path, ".func cmdrive(error) {error}", ".func cmdrive(error) {max(error, error/2)}")
+
+    figures, printed = run_tran(stub, tmp_path / "run", ROWS)
+
+    for level, vc in LEVELS.items():
+        assert printed[f"cm_settle_{level}_up_ns"][0] * 1e-9 == pytest.approx(cm_settle(vc), abs=1e-9), level
+        assert printed[f"cm_settle_{level}_down_ns"][0] * 1e-9 == pytest.approx(cm_settle(vc, 2), abs=1e-9), level
+    assert figures["cm_settle_ns"] == printed["cm_settle_low_down_ns"][0]
 
 
 # The stub switches on as the 1 us ramp passes 2.5 V of 3.3 V, then its
@@ -82,7 +119,7 @@ def test_slow_common_mode_never_settles(tmp_path):
     assert figures["cm_settle_ns"] == 1e6
     assert figures["startup_us"] == 1e6
     assert printed["startup_settled"] == [0]
-    assert [printed[name.replace("settle", "settled").removesuffix("_ns")] for name in STEPS] == [[0], [0], [0]]
+    assert [printed[name.replace("settle", "settled").removesuffix("_ns")] for name in STEPS] == [[0]] * 6
 
 
 def test_tran_rows_are_printed():

@@ -13,6 +13,9 @@ STEP_AT = 10e-9
 CM_AT = 20e-9
 FC = 10e6
 TAU = 1 / (2 * math.pi * FC)  # 15.915 ns
+CM_NAMES = ("setting_up", "setting_down", "low_up", "low_down", "high_up", "high_down")
+CM_SETTLES = (120e-9, 160e-9, 250e-9, 270e-9, 80e-9, 60e-9)  # in the order of CM_NAMES
+CM_ENDS = (100e-9, 200e-9, 300e-9, 900e-9, 500e-9, 600e-9)  # each trace inside the band from here on
 
 
 def write_waveforms(path, time, *traces):
@@ -131,9 +134,9 @@ def test_step_without_height_is_refused():
 
 # SETTLING
 
-def settle_record(levels, end=1000e-9):
+def settle_record(levels, end=1000e-9, step=0.5e-9):
     """A trace at each (start time, offset from the target) until the next."""
-    time = np.arange(0, end + 1e-13, 0.5e-9)
+    time = np.arange(0, end + 1e-13, step)
     trace = np.zeros_like(time)
     for start, offset in levels:
         trace[time >= start - 1e-13] = offset
@@ -180,20 +183,31 @@ def test_later_of_two_outputs(late):
     assert tran_post.settling(time, traces, [0.0, 0.0], 5e-3, 0.0) == (pytest.approx(3e-6), True)
 
 
-@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0], [1, 2, 0]])
-def test_longest_common_mode_step(order):
-    steps = [("setting", 120e-9, True), ("low", 250e-9, True), ("high", 80e-9, True)]
+@pytest.mark.parametrize("ends", [CM_ENDS, CM_ENDS[::-1]])
+def test_latest_of_six_traces(ends):
+    time = settle_record([])[0]
+    traces = [settle_record([(0, 10e-3), (end, 0)])[1] for end in ends]
 
-    assert tran_post.longest([steps[index] for index in order]) == ("low", 250e-9, True)
+    assert tran_post.settling(time, traces, [0.0] * 6, 2e-3, CM_AT) == (pytest.approx(880e-9), True)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+@pytest.mark.parametrize("slowest", CM_NAMES)
+def test_longest_of_six_common_mode_steps(slowest, order):
+    steps = [(name, 250e-9 if name == slowest else (100 + 10 * index) * 1e-9, True) for index, name in enumerate(CM_NAMES)]
+    if order == "reversed":
+        steps.reverse()
+
+    assert tran_post.longest(steps) == (slowest, 250e-9, True)
 
 
 # An unsettled step reports its shorter record length, but still counts as the
 # longest.
-@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
 def test_unsettled_step_is_longest(order):
-    steps = [("low", 250e-9, True), ("high", 200e-9, False)]
+    steps = [("low_up", 250e-9, True), ("low_down", 200e-9, False), ("high_down", 280e-9, True)]
 
-    assert tran_post.longest([steps[index] for index in order]) == ("high", 200e-9, False)
+    assert tran_post.longest([steps[index] for index in order]) == ("low_down", 200e-9, False)
 
 
 # FILES
@@ -237,13 +251,17 @@ def test_garbled_values(tmp_path, text, refusal):
 
 # WHOLE RUN FOLDER
 
-def run_folder(folder, fc_step=FC, found=1, fourier_db=None, cm_tail=0.5e-3, startup_tail=1e-3):
+def run_folder(folder, fc_step=FC, found=1, fourier_db=None, cm_settles=CM_SETTLES, cm_tail=0.5e-3, startup_tail=1e-3,
+               changed=None):
     hd2, hd3 = 1e-3, 2e-3
     thd_db = 20 * math.log10(math.hypot(hd2, hd3))  # -53.0 dB
     folder.mkdir(exist_ok=True)
     values = {"found": found, "vc_v": 1.18, "fc_ac_hz": FC, "step_final_v": 0.049, "step_at_s": STEP_AT,
               "tone_hz": TONE, "cm_step_at_s": CM_AT, "startup_outp_v": 1.19, "startup_outn_v": 1.18}
-    values |= {f"cm_target_{index}": 1.2 for index in (1, 2, 3)}
+    for index, vc in enumerate((1.18, 1.18, 1.0, 1.0, 1.6, 1.6), 1):
+        values |= {f"cm_vc_{index}": vc, f"cm_step_{index}": 0.05 if index % 2 else -0.05, f"cm_target_{index}": 1.2}
+    values |= changed or {}
+    values = {name: number for name, number in values.items() if number is not None}
     (folder / "tran_meta.txt").write_text("".join(f"{name} = {number}\n" for name, number in values.items()))
 
     write_waveforms(folder / "step.txt", *step_record(tau=1 / (2 * math.pi * fc_step), undershoot=0.1))
@@ -251,10 +269,10 @@ def run_folder(folder, fc_step=FC, found=1, fourier_db=None, cm_tail=0.5e-3, sta
     write_waveforms(folder / "thd.txt", time, trace, 1.2 + 1e-3 * np.sin(4 * np.pi * TONE * time))
     percent = 100 * 10 ** ((thd_db if fourier_db is None else fourier_db) / 20)
     (folder / "fourier.txt").write_text(f"Fourier analysis for vd:\n  No. Harmonics: 10, THD: {percent:g} %, Gridsize: 2000\n")
-    for index, settle in zip((1, 2, 3), (120e-9, 250e-9, 80e-9)):
-        time, trace = settle_record([(0, 10e-3), (CM_AT + settle, cm_tail)], end=1.52e-6)
+    for index, settle in enumerate(cm_settles, 1):
+        time, trace = settle_record([(0, 10e-3), (CM_AT + settle, cm_tail)], end=1.02e-6)
         write_waveforms(folder / f"cm_{index}", time, trace + 1.2)
-    time, trace = settle_record([(0, -1.19), (0.9e-6, startup_tail)], end=40e-6)
+    time, trace = settle_record([(0, -1.19), (0.9e-6, startup_tail)], end=40e-6, step=10e-9)
     write_waveforms(folder / "startup.txt", time, trace + 1.19, trace + 1.18)
     return folder
 
@@ -269,17 +287,40 @@ def test_figures_of_a_run(tmp_path, fc_step, signed):
     assert printed["thd_db"] == pytest.approx(-53.01, abs=0.01)
     assert printed["thd_fourier_db"] == pytest.approx(-53.01, abs=0.01)
     assert printed["cm_ripple_2mhz_mv"] == pytest.approx(1.0, rel=1e-6)
-    assert printed["cm_settle_ns"] == pytest.approx(250, abs=0.01)
-    assert printed["cm_settle_low_ns"] == pytest.approx(250, abs=0.01)
+    assert printed["cm_settle_ns"] == pytest.approx(270, abs=0.01)
     assert printed["startup_us"] == pytest.approx(0.9, abs=1e-3)
     assert printed["startup_settled"] == 1
+
+
+@pytest.mark.parametrize("settles", [CM_SETTLES, CM_SETTLES[::-1]])
+def test_six_common_mode_steps_of_a_run(tmp_path, settles):
+    printed = tran_post.figures(run_folder(tmp_path / "run", cm_settles=settles))
+
+    for name, seconds in zip(CM_NAMES, settles):
+        assert printed[f"cm_settle_{name}_ns"] == pytest.approx(1e9 * seconds, abs=0.01), name
+        assert printed[f"cm_settled_{name}"] == 1, name
+    assert printed["cm_settle_ns"] == pytest.approx(270, abs=0.01)
+
+
+# Only the slowest step stays outside the band.
+@pytest.mark.parametrize("settles", [CM_SETTLES, CM_SETTLES[::-1]])
+def test_one_unsettled_step_fails_the_figure(tmp_path, settles):
+    folder = run_folder(tmp_path / "run", cm_settles=settles)
+    slowest = settles.index(max(settles)) + 1
+    time, trace = settle_record([(0, 10e-3), (CM_AT + 50e-9, 3e-3)], end=1.02e-6)
+    write_waveforms(folder / f"cm_{slowest}", time, trace + 1.2)
+
+    printed = tran_post.figures(folder)
+
+    assert printed["cm_settle_ns"] == 1e6
+    assert [printed[f"cm_settled_{name}"] for name in CM_NAMES] == [int(index != slowest) for index in range(1, 7)]
 
 
 def test_unsettled_runs_print_a_failing_figure(tmp_path):
     printed = tran_post.figures(run_folder(tmp_path / "run", cm_tail=3e-3, startup_tail=6e-3))
 
     assert printed["cm_settle_ns"] == 1e6
-    assert printed["cm_settled_setting"] == 0
+    assert [printed[f"cm_settled_{name}"] for name in CM_NAMES] == [0] * 6
     assert printed["startup_us"] == 1e6
     assert printed["startup_settled"] == 0
 
@@ -297,7 +338,8 @@ def test_fft_against_fourier(tmp_path, fourier_db):
         tran_post.figures(run_folder(tmp_path / "run", fourier_db=fourier_db))
 
 
-@pytest.mark.parametrize("name", ["tran_meta.txt", "step.txt", "thd.txt", "fourier.txt", "cm_2", "startup.txt"])
+@pytest.mark.parametrize("name", ["tran_meta.txt", "step.txt", "thd.txt", "fourier.txt", *(f"cm_{index}" for index in range(1, 7)),
+                                  "startup.txt"])
 def test_run_without_a_file_fails(tmp_path, name):
     folder = run_folder(tmp_path / "run")
     (folder / name).unlink()
@@ -306,10 +348,27 @@ def test_run_without_a_file_fails(tmp_path, name):
         harness.post(folder)
 
 
+@pytest.mark.parametrize("name", [f"cm_{kind}_{index}" for kind in ("target", "step") for index in range(1, 7)] + ["cm_step_at_s"])
+def test_run_without_a_value_fails(tmp_path, name):
+    folder = run_folder(tmp_path / "run", changed={name: None})
+
+    with pytest.raises(PostError, match=f"no value {name}$"):
+        tran_post.figures(folder)
+
+
+@pytest.mark.parametrize("changed", [{"cm_step_3": -0.05}, {"cm_step_4": 0.05}, {"cm_step_6": 0.0}])
+def test_step_in_the_wrong_direction_fails(tmp_path, changed):
+    folder = run_folder(tmp_path / "run", changed=changed)
+
+    with pytest.raises(PostError, match="does not fit"):
+        tran_post.figures(folder)
+
+
 def test_run_prints_figures(tmp_path):
     folder = run_folder(tmp_path / "run")
 
     printed = harness.post(folder)
 
     assert "thd_db = -53.01" in printed
-    assert "cm_settle_ns = 250" in printed
+    assert "cm_settle_ns = 270" in printed
+    assert "cm_settle_low_down_ns = 270" in printed
