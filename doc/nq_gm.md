@@ -140,7 +140,7 @@ gac_pdiss, a stretch row with no limit, ran from 0.105 S/W (ss, 125 C, 3.6 V) to
 
 - Step. Each input steps by 25 mV in opposite directions (50 mV differential). The post script fits the slope of ln|error| from 50 % down to 5 % of the step, against the differential output of an operating point with the stepped inputs, and takes f_step = 1/(2 pi tau). The window opens after the undershoot of the channel-charge zero. fc_xcheck_pct compares f_step with the -3 dB point of an .ac at the same VC, and fc_xcheck_signed_pct keeps the sign.
 - THD. 400 mVpp differential at 1 MHz, input common mode at VC, with reltol = 1e-5. After 1 us the deck samples the next two periods every 0.5 ns (`linearize`). The post script takes an FFT of that record and counts harmonics 2 to 9 in thd_db, and prints hd2_db, hd3_db and the 2 MHz ripple of the output common mode (cm_ripple_2mhz_mv, peak). A record that does not hold a whole number of periods is refused. The deck also runs ngspice's `fourier` on the last period, and the post script stops the run if the two THD values differ by more than 3 dB.
-- Common-mode steps. Both inputs step by 50 mV at the setting, at VC = 1.0 V and at VC = 1.6 V. Each target is an operating point solved with the stepped inputs, and a step has settled once the output common mode stays within 2 mV of it. cm_settle_ns is the longest of the three.
+- Common-mode steps. Both inputs step 50 mV up, and in a second run 50 mV down, from VC at the setting, at 1.0 V and at 1.6 V, and each run records 1 us after the edge. Each target is an operating point solved with the stepped inputs, and a step has settled once the output common mode stays within 2 mV of it. cm_settle_ns is the longest of the six, and each step prints its own time and settled flag (cm_settle_low_down_ns and cm_settled_low_down for the step down at VC = 1.0 V).
 - Start-up. VDD ramps from 0 V in 1 us with VC, the inputs and the 5 uA bias present, and the run lasts 40 us. startup_us is the time from the start of the ramp after which both outputs stay within 5 mV of the operating point at the full supply.
 
 Every transient runs at reltol = 1e-4, and the THD run at 1e-5. A run by hand of the same deck at ss, -40 C, 3.6 V with 1e-5 throughout (not kept) moved the settling times by less than 0.5 ns and f_step by 0.001 %. A trace that ends outside its band prints 1e6 (ns or us) and a settled flag of 0. Where the window holds no 10 MHz setting, every figure is printed with the prefix `fallback_`, so that no row takes a value from another bias. The post script is tested on synthetic waveforms, and the deck on a first-order stub with a cubic input stage whose THD, step cutoff, common-mode settling and start-up time are known by hand (`benches/tests`).
@@ -159,6 +159,20 @@ The distortion is HD3 at every point, since HD2 stays below -110 dB without mism
 The crossings with low passives are the worst case, because low MIM capacitance moves the setting to the lowest overdrive (VC = 1.137 V at ss_lo, -40 C). THD there is -39.04 dB at 3.6 V with 5.48 mV of 2 MHz ripple, and -43.9 dB at 3.0 V with 3.15 mV. fs_lo gives -41.07 dB at 3.6 V (4.23 mV) and -42.6 dB at 3.0 V (3.58 mV). The ripple grows with the supply at the same corner and temperature, which points at the common-mode path (the mirror's diode node and the CMFB) rather than at the quad. The redesign of nq_gm and nq_cmfb for mismatch must bring this row back inside -40 dB. Until then it stays open as `nq_lpf:spec:thd/schematic`.
 
 The common-mode step is slowest at VC = 1.0 V. There the output common mode first dips by about 12 mV, then overshoots by 2 mV to 3 mV and settles with a time constant of 75 ns to 100 ns (ss, -40 C, 3.6 V). The dip is what a late feedforward would give, since the replica's current returns through the heavily loaded diode node of the mirror, but we have not separated it from the CMFB's own response by simulation. Whether the overshoot crosses the 2 mV band decides the figure. At VC = 1.0 V it is 91 ns at ss, 125 C, 3.0 V, with a 1.7 mV peak, but 227 ns at 3.6 V, with a 2.5 mV peak. Mismatch can move that peak, and the steps have not been run with mismatch samples. The steps at the setting and at VC = 1.6 V settle within 160 ns and 118 ns. No step oscillates. Over the last 0.5 us of its 1.5 us record every trace, at VC = 1.6 V too, stays within 0.01 mV of its target.
+
+Commit e56168b added the steps down and cut each record to 1 us after the edge. We ran `signoff sim signoff/nq_lpf.toml tran --corner tt --schematic --at temp=27 --at vdd=3.3`, and the same with `--corner ss_lo --at temp=-40 --at vdd=3.6`, on that commit. The steps up gave the same times as the 1.5 us records of commit 21798ff, and over the last 0.5 us of every record the output common mode stayed within 0.07 mV of its target.
+
+| Step | tt, 27 C, 3.3 V | ss_lo, -40 C, 3.6 V |
+| --- | --- | --- |
+| at the setting, up | 73.75 ns | 151.25 ns |
+| at the setting, down | 78.75 ns | 157.75 ns |
+| VC = 1.0 V, up | 80.25 ns | 218.75 ns |
+| VC = 1.0 V, down | 94.25 ns | 208.25 ns |
+| VC = 1.6 V, up | 84.25 ns | 96.75 ns |
+| VC = 1.6 V, down | 88.25 ns | 47.75 ns |
+| cm_settle_ns | 94.25 ns | 218.75 ns |
+
+At tt the step down is the slower one at every VC, by 4 ns to 14 ns. At ss_lo, -40 C, 3.6 V the step down moves the output common mode less against the step (7.8 mV against 12.6 mV at VC = 1.0 V) and overshoots less. At VC = 1.6 V its overshoot peaks at 1.96 mV, just inside the 2 mV band, so it settles at 47.75 ns while the step up, which peaks at 2.36 mV, takes 96.75 ns. The worst of 42 in the table above comes from steps up only, and the steps down have not been run at the other 40 points.
 
 ### Second values at tt, 27 C, 3.3 V
 
