@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_READY := $(VENV)/installed
 
-.PHONY: all views check lefcheck test benchtest signoff bias probe oppoint triode mc clean
+.PHONY: all views check lefcheck test benchtest signoff bias probe oppoint triode mc crossings clean
 
 all: views signoff
 
@@ -40,10 +40,11 @@ $(PYTHON_READY): requirements.txt
 bias: $(PYTHON_READY)
 	OMP_NUM_THREADS=1 $(PYTHON) -m bias.study --runs build/bias --report doc/bias_study.md
 
-# Stub cells in tests/cases stand in for the filter, and the Monte Carlo and
-# noise-study tests read text fixtures, so these need no kit.
+# Stub cells in tests/cases stand in for the filter, and the Monte Carlo,
+# noise-study and crossings tests read text fixtures, so these need no kit.
 benchtest: $(PYTHON_READY)
-	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider benches/tests sim/lpf/tests sim/noise/tests sim/mc/tests
+	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider benches/tests sim/lpf/tests sim/noise/tests sim/mc/tests \
+		sim/crossings/tests
 
 # Transient probe of the filter at tt 27 C and ff -40 C, cap low
 probe: views
@@ -76,6 +77,25 @@ mc: views $(PYTHON_READY)
 		--bench $(BENCH) --corner $(CORNER) --runs $(RUNS) $(if $(FIGURE),--figure $(FIGURE)) \
 		$(if $(TEMP)$(VDD),--temp $(TEMP) --vdd $(VDD)) --command "$(MC_SIM)" \
 		--signoff-output build/mc/signoff.log --signoff-status $$(cat build/mc/signoff.status)
+
+# CROSSINGS
+CROSSINGS_CONFIG := signoff/crossings.toml
+CROSSINGS_TEMPS := -40,125
+CROSSINGS_VDDS := 3.0,3.6
+CROSSINGS_SIM = signoff sim $(CROSSINGS_CONFIG) ac tran --corner $$(cat build/crossings/corners) --schematic \
+	--at temp=$(CROSSINGS_TEMPS) --at vdd=$(CROSSINGS_VDDS) --out build/crossings/signoff
+
+# The corner list is checked against the limits file before anything runs.
+# As with make mc, a missed row fails the target after the table is written.
+crossings: views $(PYTHON_READY)
+	mkdir -p build/crossings
+	$(PYTHON) sim/crossings/crossings.py corners $(CROSSINGS_CONFIG) > build/crossings/corners
+	OMP_NUM_THREADS=1 $(CROSSINGS_SIM) > build/crossings/signoff.log 2>&1; echo $$? > build/crossings/signoff.status; \
+		cat build/crossings/signoff.log
+	$(PYTHON) sim/crossings/crossings.py table build/crossings/signoff --config $(CROSSINGS_CONFIG) \
+		--temps=$(CROSSINGS_TEMPS) --vdds=$(CROSSINGS_VDDS) --command "$(CROSSINGS_SIM)" \
+		--signoff-output build/crossings/signoff.log --signoff-status $$(cat build/crossings/signoff.status) \
+		--out build/crossings/crossings.md
 
 # Channel noise of the CMFB's triode devices, alone and inside the filter
 triode: views $(PYTHON_READY)
