@@ -89,6 +89,7 @@ CROSSINGS_SIM = signoff sim $(CROSSINGS_CONFIG) ac tran --corner $$(cat build/cr
 # As with make mc, a missed row fails the target after the table is written.
 crossings: views $(PYTHON_READY)
 	mkdir -p build/crossings
+	rm -f build/crossings/crossings.md
 	$(PYTHON) sim/crossings/crossings.py corners $(CROSSINGS_CONFIG) > build/crossings/corners
 	OMP_NUM_THREADS=1 $(CROSSINGS_SIM) > build/crossings/signoff.log 2>&1; echo $$? > build/crossings/signoff.status; \
 		cat build/crossings/signoff.log

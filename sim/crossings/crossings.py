@@ -1,5 +1,3 @@
-"""Worst figures of the ac and tran benches at the process and passive crossings."""
-
 import argparse
 import csv
 import math

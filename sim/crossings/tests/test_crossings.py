@@ -25,7 +25,7 @@ def case(tmp_path):
     folder = tmp_path / "signoff"
     (folder / "spec").mkdir(parents=True)
     shutil.copy(CASES / "values.csv", folder / "spec" / "values.csv")
-    shutil.copy(CASES / "signoff.log", tmp_path / "signoff.log")
+    shutil.copy(CASES / "signoff_output.txt", tmp_path / "signoff.log")
     for bench in crossings.BENCHES:
         for point in POINTS:
             run = folder / "spec" / bench / folder_name(point)

@@ -13,12 +13,15 @@ make bias    # the bias study: ngspice sweeps, fits, optimum, doc/bias_study.md
 make probe   # common-mode conductance of the filter at 2 MHz, by .ac and by transient
 make oppoint # operating points, window-end saturation, hand checks and the offset budget into doc/nq_gm_op.md
 make mc      # fixed-seed Monte Carlo of one bench at one point, report and histogram in build/mc/
+make crossings # ac and tran benches at the process and passive crossings the specification lacks, table in build/crossings/
 make triode  # channel noise of the CMFB's triode devices, alone and inside the filter, into doc/triode_noise.md
 ```
 
 `make mc BENCH=offset CORNER=tt TEMP= VDD= RUNS=40 FIGURE=` shows the defaults. It runs `signoff sim` with RUNS mismatch samples (seeds 1 to RUNS) of the bench at the corner, at its base temperature and supply or at TEMP and VDD given together, and writes the count, mean, sample sigma, mean minus and plus 3 sigma, least and greatest of every figure, and for every figure that a row bounds the samples outside it and the worst sample with its seed. The histogram is of FIGURE, by default the figure of the bench's first row. A missing or voided run fails the target, and so does a missed row, after the report is written.
 
-`make test` also runs `make benchtest` (the control code of the ac, tran, offset and noise benches on stub cells in `tests/cases`, the tran and noise benches' post scripts on synthetic waveforms, the helpers of `make oppoint` and `make triode`, and the statistics of `make mc`) and `make lefcheck` (OpenROAD reads every committed LEF after the kit's sky130_fd_sc_hd technology LEF).
+`make crossings` runs the ac and tran benches on the schematic at every process corner with both passive extremes (sky130 `res` and `cap` both low or both high) that the locked limits do not hold as a corner, at -40 and 125 C and 3.0 and 3.6 V. Those six corners (tt_lo, tt_hi, ff_hi, sf_lo, sf_hi and fs_hi) are listed in `signoff/crossings.toml`, which includes `signoff/nq_lpf.toml` and adds them as `[[corner]]` entries. The script checks before the run that the list is exactly the set of pairs that the limits file lacks. It then reads signoff's `values.csv`, its output and the run folders, and writes `build/crossings/crossings.md` with every value at every point and the worst value of each binding ac and tran row against that row's limit. A missing or voided run, a row that was not measured and a missing, garbled or non-finite value fail the target with exit 1 and no table. A missed row fails it too, after the table is written, with exit 3 and a line naming the row, so that a miss cannot pass for a finished run. On the current schematic every row holds at all 24 points, and the least margin is that of tune_ratio (2.29 at sf_lo, 125 C, 3.0 V, against at least 2).
+
+`make test` also runs `make benchtest` (the control code of the ac, tran, offset and noise benches on stub cells in `tests/cases`, the tran and noise benches' post scripts on synthetic waveforms, the helpers of `make oppoint` and `make triode`, the statistics of `make mc` and the table of `make crossings`) and `make lefcheck` (OpenROAD reads every committed LEF after the kit's sky130_fd_sc_hd technology LEF).
 
 CI runs `.ci/run`, which fetches the crates, calls `make test` and prints `signoff/pending`. make sets up `.venv` with the Python packages of `requirements.txt` from PyPI.
 
@@ -28,7 +31,7 @@ The project needs these tools on the machine:
 | --- | --- |
 | `signoff` | the project's sign-off: the kit's DRC (KLayout deck and Magic full rules), LVS with Magic and Netgen, extraction, LEF, rebuilt views, the lock and the faults |
 | Rust (cargo, rustup in `/root/.rustup`) | builds `nqgen` with the crates gds21 and lef21 |
-| Python 3 with venv | the bias study, the post scripts of the tran and noise benches and `make mc`, with NumPy, SciPy, matplotlib and pytest in `.venv` |
+| Python 3 with venv | the bias study, the post scripts of the tran and noise benches, `make mc` and `make crossings`, with NumPy, SciPy, matplotlib and pytest in `.venv` |
 | ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also runs the studies in `sim/review`, `sim/lpf` and `sim/noise`, the bias study's sweeps and the bench tests |
 | OpenROAD | `make lefcheck` reads the committed LEF views |
 | sky130A under `$PDK_ROOT` | models, DRC decks and the Magic tech file |
@@ -53,10 +56,11 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | `benches/` | the ac, tran, offset and noise bench decks, their shared bisection `setting.inc`, the post scripts of the tran and noise benches, and their tests |
 | `sim/lpf/` | the filter's common-mode conductance probe, operating-point study and offset budget |
 | `sim/mc/` | the statistics and report of `make mc`, and their tests |
+| `sim/crossings/` | the corner check and worst-value table of `make crossings`, and their tests |
 | `sim/noise/` | the deep-triode noise study of `make triode` |
 | `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
 | `tests/lef/` | the OpenROAD LEF read test |
-| `tests/cases/`, `tests/fixtures/` | hand-written test inputs (bias sweeps, stub cells for the ac, tran, offset and noise benches, configurations for `make mc`, bad LEF files), and a committed ngspice sweep of the quad device |
+| `tests/cases/`, `tests/fixtures/` | hand-written test inputs (bias sweeps, stub cells for the ac, tran, offset and noise benches, configurations for `make mc`, a configuration and signoff output for `make crossings`, bad LEF files), and a committed ngspice sweep of the quad device |
 | `sim/review/` | short ngspice studies of the design-review cases (`make -C sim/review review`) |
 | `doc/` | design-review table, bias study and its plots, design note of the filter, its operating points and the triode-noise study |
 
@@ -108,6 +112,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | one run of the tran bench, the same way | 9.7 s |
 | `make mc RUNS=40` (offset at tt) on two cores | 32 s |
 | `make mc RUNS=200` (offset at tt) on two cores | 154 s |
+| `make crossings` on two cores (`taskset -c 6,7`), 24 ac and 24 tran runs, nqgen already built | 201 s |
 | the Python tests: `bias/tests` (one ngspice run per kit test), then `make benchtest` (ngspice on stub cells) | 36 s, then 23 s |
 | `make lefcheck` | about 1 s |
 | `make probe` (two corners in parallel) | 16 s |
