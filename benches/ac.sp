@@ -13,8 +13,8 @@ xlpf vdd 0 inp inn outp outn vc ibias nq_lpf
 * A copy of gm1 with its outputs held at VC gives the short-circuit
 * transconductance that the filter's gm1 has at the same bias.
 vgsup gvdd 0 {vdd}
-xgm gvdd 0 inp inn goutp goutn vc gibias gcmt nq_gm
-xgmcm gvdd 0 goutp goutn vc gibias gcmt nq_cmfb
+xgm gvdd 0 inp inn goutp goutn vc gibias gcmt gtrack nq_gm
+xgmcm gvdd 0 goutp goutn vc gibias gcmt gtrack nq_cmfb
 igref gibias 0 5u
 vgoutp goutp 0 {vcset}
 vgoutn goutn 0 {vcset}
@@ -25,28 +25,28 @@ vgoutn goutn 0 {vcset}
 visup ivdd 0 {vdd}
 viinp iinp 0 dc {vcset} ac 0.5
 viinn iinn 0 dc {vcset} ac 0.5 180
-xint ivdd 0 iinp iinn ioutp ioutn vc iibias icmt nq_gm
-xintcm ivdd 0 ioutp ioutn vc iibias icmt nq_cmfb
+xint ivdd 0 iinp iinn ioutp ioutn vc iibias icmt itrack nq_gm
+xintcm ivdd 0 ioutp ioutn vc iibias icmt itrack nq_cmfb
 iiref iibias 0 5u
-xcip1 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcip2 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcip3 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcip4 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcin1 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcin2 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcin3 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcin4 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xload ivdd 0 ioutp ioutn loutp loutn vc liibias lcmt nq_gm
-xloadcm ivdd 0 loutp loutn vc liibias lcmt nq_cmfb
+xcip1 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xcip2 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xcip3 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xcip4 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xcin1 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xcin2 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xcin3 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xcin4 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xload ivdd 0 ioutp ioutn loutp loutn vc liibias lcmt ltrack nq_gm
+xloadcm ivdd 0 loutp loutn vc liibias lcmt ltrack nq_cmfb
 liref liibias 0 5u
-xclp1 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xclp2 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xclp3 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xclp4 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcln1 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcln2 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcln3 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-xcln4 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+xclp1 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xclp2 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xclp3 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xclp4 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xcln1 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xcln2 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xcln3 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
+xcln4 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9
 
 .include setting.inc
 

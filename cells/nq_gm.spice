@@ -1,29 +1,41 @@
 * nq_gm
 * Written by nqgen from its cell description; do not edit.
 
-.subckt nq_gm VDD VSS INP INN OUTP OUTN VC IBIAS CMT
-XMRA PG INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=5.8 W=2.9 nf=1
-XMRB PG INN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=5.8 W=2.9 nf=1
-XMCA PCAS INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=5.8 W=1.45 nf=1
-XMCB PCAS INN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=5.8 W=1.45 nf=1
-XPCD PCAS PCAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3.5 W=3 nf=1
-XPM0 PX0 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3.5 W=32 nf=4
-XPM1_1 PX1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3.5 W=32 nf=4
-XPM1_2 PX1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3.5 W=32 nf=4
-XPM2_1 PX2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3.5 W=32 nf=4
-XPM2_2 PX2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3.5 W=32 nf=4
-XPC0 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=4
-XPC1_1 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=4
-XPC1_2 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=4
-XPC2_1 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=4
-XPC2_2 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=4
-XPBP_1 OUTP IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1
-XPBP_2 OUTP IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1
-XPBN_1 OUTN IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1
-XPBN_2 OUTN IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1
-XMTP_1 OUTP CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1
-XMTP_2 OUTP CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1
-XMTN_1 OUTN CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1
-XMTN_2 OUTN CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1
+.subckt nq_gm VDD VSS INP INN OUTP OUTN VC IBIAS CMT TRACK
+XMRA PG INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=8 nf=2
+XMRB PG INN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=8 nf=2
+XMCA PCAS INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=2 nf=1
+XMCB PCAS INN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=2 nf=1
+XPCD PCAS PCAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3.5 W=3.1 nf=1
+XPM0_1 PX0 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
+XPM0_2 PX0 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
+XPM1_1 PX1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
+XPM1_2 PX1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
+XPM2_1 PX2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
+XPM2_2 PX2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
+XPC0_1 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
+XPC0_2 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
+XPC1_1 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
+XPC1_2 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
+XPC2_1 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
+XPC2_2 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
+XPBD_1 PG IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1
+XPBD_2 PG IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1
+XPBT_1 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
+XPBT_2 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
+XPBT_3 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
+XPBT_4 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
+XPBT_5 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
+XPBT_6 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
+XPBT_7 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
+XPBT_8 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
+XPBT_9 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
+XPBT_10 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
+XPBT_11 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
+XPBT_12 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
+XMT_1 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1
+XMT_2 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1
+XMT_3 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1
+XMT_4 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1
 XQ VDD VSS INP INN OUTP OUTN nq_quad
 .ends nq_gm

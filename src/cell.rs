@@ -135,8 +135,8 @@ pub fn nq_quad() -> CellDesc {
         groups: vec![Group {
             name: "quad",
             kind: Kind::NfetG5,
-            w: "2.9",
-            l: "5.8",
+            w: "4",
+            l: "6",
             fingers: 2,
             multiplier: 1,
             pattern: Some("DABBAD/DBAABD"),
@@ -164,43 +164,39 @@ fn group(name: &'static str, kind: Kind, w: &'static str, l: &'static str, finge
 }
 
 /// The quad with complete common-mode feedforward and wide-swing cascode
-/// loads. The replica draws a quarter of the quad's current and the mirror
-/// returns twice that to each output, so the quad's common-mode current is
-/// supplied where it is drawn. The balance sources and trims carry a fixed
-/// current that the CMFB steers through CMT.
+/// loads. The replica pair is as large as one side of the quad and the mirror
+/// is 1:1, so each output gets back exactly the common-mode current that its
+/// side draws. The CMFB acts on the diode side only: MT takes current out of
+/// PG against the balance sources PBD and PBT, so its mismatch moves both
+/// outputs together and adds no offset.
 pub fn nq_gm() -> CellDesc {
     use Kind::{NfetG5, PfetG5};
     CellDesc {
         name: "nq_gm",
-        ports: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS", "CMT"],
+        ports: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"],
         groups: vec![
-            group("replica", NfetG5, "2.9", "5.8", 1, 1, vec![
+            group("replica", NfetG5, "4", "6", 2, 1, vec![
                 device("MRA", &["PG", "INP", "VSS", "VSS"]),
                 device("MRB", &["PG", "INN", "VSS", "VSS"]),
             ]),
-            group("cascode_replica", NfetG5, "1.45", "5.8", 1, 1, vec![
+            group("cascode_replica", NfetG5, "2", "6", 1, 1, vec![
                 device("MCA", &["PCAS", "INP", "VSS", "VSS"]),
                 device("MCB", &["PCAS", "INN", "VSS", "VSS"]),
             ]),
-            group("cascode_diode", PfetG5, "3", "3.5", 1, 1, vec![device("PCD", &["PCAS", "PCAS", "VDD", "VDD"])]),
-            group("mirror_diode", PfetG5, "8", "3.5", 4, 1, vec![device("PM0", &["PX0", "PG", "VDD", "VDD"])]),
-            group("mirror_out", PfetG5, "8", "3.5", 4, 2, vec![
+            group("cascode_diode", PfetG5, "3.1", "3.5", 1, 1, vec![device("PCD", &["PCAS", "PCAS", "VDD", "VDD"])]),
+            group("mirror_diode", PfetG5, "4.7", "5.35", 4, 2, vec![device("PM0", &["PX0", "PG", "VDD", "VDD"])]),
+            group("mirror_out", PfetG5, "4.7", "5.35", 4, 2, vec![
                 device("PM1", &["PX1", "PG", "VDD", "VDD"]),
                 device("PM2", &["PX2", "PG", "VDD", "VDD"]),
             ]),
-            group("cascode_diode_side", PfetG5, "8", "1", 4, 1, vec![device("PC0", &["PG", "PCAS", "PX0", "VDD"])]),
-            group("cascode_out", PfetG5, "8", "1", 4, 2, vec![
+            group("cascode_diode_side", PfetG5, "20", "1", 4, 2, vec![device("PC0", &["PG", "PCAS", "PX0", "VDD"])]),
+            group("cascode_out", PfetG5, "20", "1", 4, 2, vec![
                 device("PC1", &["OUTP", "PCAS", "PX1", "VDD"]),
                 device("PC2", &["OUTN", "PCAS", "PX2", "VDD"]),
             ]),
-            group("balance", PfetG5, "4", "4", 1, 2, vec![
-                device("PBP", &["OUTP", "IBIAS", "VDD", "VDD"]),
-                device("PBN", &["OUTN", "IBIAS", "VDD", "VDD"]),
-            ]),
-            group("trim", NfetG5, "4", "1", 1, 2, vec![
-                device("MTP", &["OUTP", "CMT", "VSS", "VSS"]),
-                device("MTN", &["OUTN", "CMT", "VSS", "VSS"]),
-            ]),
+            group("balance", PfetG5, "4", "4", 1, 2, vec![device("PBD", &["PG", "IBIAS", "VDD", "VDD"])]),
+            group("balance_track", PfetG5, "2", "4", 1, 12, vec![device("PBT", &["PG", "TRACK", "VDD", "VDD"])]),
+            group("trim", NfetG5, "4", "2", 1, 4, vec![device("MT", &["PG", "CMT", "VSS", "VSS"])]),
         ],
         subcells: vec![Subcell { name: "Q", cell: "nq_quad", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"] }],
         layout: None,
@@ -208,42 +204,45 @@ pub fn nq_gm() -> CellDesc {
 }
 
 /// Deep-triode sense devices on the outputs against a reference pair on VC,
-/// compared by a pfet pair whose output diode is CMT. A VC replica sets the
-/// triode currents, so the sense drain sits near 0.39 of the overdrive at
-/// every corner. The MIM units give a second, exactly linear path: they slow
-/// node A and couple the outputs' average into node B with the same gain, so
-/// at 2 MHz the loop sees the capacitive average rather than the triode pair.
+/// compared by a pfet pair whose PB side is the CMT diode. A VC replica sets
+/// the triode currents through TRACK, so the sense drain follows the
+/// overdrive at every corner. CSP and CSN couple the outputs' average into
+/// node B and CA slows node A, so at 2 MHz the loop sees the capacitive
+/// average rather than the triode pair. The tail and the balance sources of
+/// every nq_gm on the outputs take a fixed part from IBIAS and a part from
+/// TRACK, so the loop's gain falls with the mirror's speed at the bottom of
+/// the VC window.
 pub fn nq_cmfb() -> CellDesc {
     use Kind::{CapMim, NfetG5, PfetG5};
     CellDesc {
         name: "nq_cmfb",
-        ports: &["VDD", "VSS", "OUTP", "OUTN", "VC", "IBIAS", "CMT"],
+        ports: &["VDD", "VSS", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"],
         groups: vec![
             group("reference", PfetG5, "4", "4", 1, 2, vec![device("PR", &["IBIAS", "IBIAS", "VDD", "VDD"])]),
-            group("tail", PfetG5, "4", "4", 1, 2, vec![device("PT", &["T", "IBIAS", "VDD", "VDD"])]),
-            group("pair", PfetG5, "10", "0.5", 2, 1, vec![
-                device("PA", &["CMT", "A", "T", "VDD"]),
-                device("PB", &["DUMP", "B", "T", "VDD"]),
+            group("tail", PfetG5, "4", "4", 1, 1, vec![device("PTF", &["T", "IBIAS", "VDD", "VDD"])]),
+            group("tail_track", PfetG5, "2", "4", 1, 6, vec![device("PTT", &["T", "TRACK", "VDD", "VDD"])]),
+            group("pair", PfetG5, "20", "1", 2, 1, vec![
+                device("PA", &["DUMP", "A", "T", "VDD"]),
+                device("PB", &["CMT", "B", "T", "VDD"]),
             ]),
-            group("pair_load", NfetG5, "4", "1", 1, 1, vec![
+            group("pair_load", NfetG5, "4", "2", 1, 1, vec![
                 device("MCMT", &["CMT", "CMT", "VSS", "VSS"]),
                 device("MDMP", &["DUMP", "DUMP", "VSS", "VSS"]),
             ]),
-            group("vc_replica", NfetG5, "0.525", "4", 1, 1, vec![device("MREP", &["PREP", "VC", "VSS", "VSS"])]),
-            group("triode_bias", PfetG5, "4", "2", 1, 1, vec![
-                device("PRD", &["PREP", "PREP", "VDD", "VDD"]),
-                device("PTA", &["A", "PREP", "VDD", "VDD"]),
-                device("PTB", &["B", "PREP", "VDD", "VDD"]),
+            group("vc_replica", NfetG5, "2.1", "4", 1, 1, vec![device("MREP", &["TRACK", "VC", "VSS", "VSS"])]),
+            group("track_diode", PfetG5, "2", "4", 1, 4, vec![device("PRD", &["TRACK", "TRACK", "VDD", "VDD"])]),
+            group("triode_bias", PfetG5, "7.8", "12", 1, 1, vec![
+                device("PTA", &["A", "TRACK", "VDD", "VDD"]),
+                device("PTB", &["B", "TRACK", "VDD", "VDD"]),
             ]),
-            group("sense", NfetG5, "0.42", "4", 1, 1, vec![
+            group("sense", NfetG5, "1.26", "12", 1, 1, vec![
                 device("MS1", &["A", "OUTP", "VSS", "VSS"]),
                 device("MS2", &["A", "OUTN", "VSS", "VSS"]),
                 device("MR1", &["B", "VC", "VSS", "VSS"]),
                 device("MR2", &["B", "VC", "VSS", "VSS"]),
             ]),
-            group("sense_filter", CapMim, "11.5", "11.5", 1, 1, vec![device("CA", &["A", "VSS"])]),
-            group("average", CapMim, "6.4", "6.4", 1, 1, vec![device("CSP", &["OUTP", "B"]), device("CSN", &["OUTN", "B"])]),
-            group("average_shunt", CapMim, "7", "7", 1, 1, vec![device("CB", &["B", "VSS"])]),
+            group("sense_filter", CapMim, "12", "12", 1, 1, vec![device("CA", &["A", "VSS"])]),
+            group("average", CapMim, "9", "9", 1, 1, vec![device("CSP", &["OUTP", "B"]), device("CSN", &["OUTN", "B"])]),
         ],
         subcells: vec![],
         layout: None,
@@ -256,11 +255,11 @@ pub fn nq_lpf() -> CellDesc {
     CellDesc {
         name: "nq_lpf",
         ports: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS"],
-        groups: vec![group("load", Kind::CapMim, "10", "10", 1, 4, vec![device("CP", &["OUTP", "VSS"]), device("CN", &["OUTN", "VSS"])])],
+        groups: vec![group("load", Kind::CapMim, "9", "9", 1, 4, vec![device("CP", &["OUTP", "VSS"]), device("CN", &["OUTN", "VSS"])])],
         subcells: vec![
-            Subcell { name: "G1", cell: "nq_gm", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS", "CMT"] },
-            Subcell { name: "G2", cell: "nq_gm", nets: &["VDD", "VSS", "OUTN", "OUTP", "OUTP", "OUTN", "VC", "IBIAS", "CMT"] },
-            Subcell { name: "CM", cell: "nq_cmfb", nets: &["VDD", "VSS", "OUTP", "OUTN", "VC", "IBIAS", "CMT"] },
+            Subcell { name: "G1", cell: "nq_gm", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"] },
+            Subcell { name: "G2", cell: "nq_gm", nets: &["VDD", "VSS", "OUTN", "OUTP", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"] },
+            Subcell { name: "CM", cell: "nq_cmfb", nets: &["VDD", "VSS", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"] },
         ],
         layout: None,
     }
@@ -692,8 +691,8 @@ mod tests {
         assert!(cell.instances.iter().all(|i| i.device.multiplier == 1), "a repeated line counts one unit");
     }
 
-    // Quarter-size replica current, doubled by the mirror on each side,
-    // returns the quad's whole common-mode current.
+    // A replica as large as one side of the quad and a 1:1 mirror return the
+    // quad's whole common-mode current to each output.
     #[test]
     fn feedforward_ratios() {
         let cell = build("nq_gm").unwrap();
@@ -702,10 +701,45 @@ mod tests {
         };
         let quad = build("nq_quad").unwrap();
         let quad_width: i64 = quad.instances.iter().filter(|i| !i.name.starts_with("MD")).map(|i| i.device.w * i.device.fingers as i64).sum();
-        assert_eq!(4 * width("MR"), quad_width);
-        assert_eq!(width("PM1"), 2 * width("PM0"));
-        assert_eq!(width("PM2"), 2 * width("PM0"));
-        assert_eq!(width("PC1"), 2 * width("PC0"));
+        assert_eq!(2 * width("MR"), quad_width);
+        assert_eq!(width("PM1"), width("PM0"));
+        assert_eq!(width("PM2"), width("PM0"));
+        assert_eq!(width("PC1"), width("PC0"));
+    }
+
+    // Every device that carries current into OUTP has its twin on OUTN, and
+    // the CMFB's trim and balance sources sit on the mirror's diode node only.
+    #[test]
+    fn trim_acts_on_the_diode_side_only() {
+        let cell = build("nq_gm").unwrap();
+        let on = |net: &str| -> Vec<String> {
+            let mut names: Vec<String> = cell.instances.iter().filter(|i| i.nets[0] == net).map(|i| i.name.clone()).collect();
+            names.sort();
+            names
+        };
+        assert_eq!(on("OUTP"), ["PC1_1", "PC1_2"]);
+        assert_eq!(on("OUTN"), ["PC2_1", "PC2_2"]);
+        let gates = |name: &str| cell.instances.iter().filter(|i| i.name.starts_with(name)).map(|i| i.nets[..2].join(" ")).collect::<Vec<_>>();
+        assert!(gates("MT").iter().all(|n| n == "PG CMT") && gates("MT").len() == 4);
+        assert!(gates("PBD").iter().all(|n| n == "PG IBIAS") && gates("PBD").len() == 2);
+        assert!(gates("PBT").iter().all(|n| n == "PG TRACK") && gates("PBT").len() == 12);
+    }
+
+    // MT's nominal current is four MCMT units, half the CMFB tail each, so
+    // the balance sources of one nq_gm are twice the tail, part by part.
+    #[test]
+    fn balance_sources_match_twice_the_tail() {
+        let gm = build("nq_gm").unwrap();
+        let cmfb = build("nq_cmfb").unwrap();
+        let total = |cell: &Cell, prefix: &str| -> (i64, i64, usize) {
+            let devices: Vec<&Instance> = cell.instances.iter().filter(|i| i.name.starts_with(prefix)).collect();
+            (devices.iter().map(|i| i.device.w).sum(), devices[0].device.l, devices.len())
+        };
+        let (tail_fixed, tail_track) = (total(&cmfb, "PTF"), total(&cmfb, "PTT"));
+        let (balance_fixed, balance_track) = (total(&gm, "PBD"), total(&gm, "PBT"));
+        assert_eq!((balance_fixed.0, balance_fixed.1), (2 * tail_fixed.0, tail_fixed.1));
+        assert_eq!((balance_track.0, balance_track.1), (2 * tail_track.0, tail_track.1));
+        assert_eq!(total(&gm, "MT").2, 4 * total(&cmfb, "MCMT").2);
     }
 
     #[test]
@@ -718,7 +752,7 @@ mod tests {
         assert_eq!(nets("M3"), "OUTP INN VSS VSS");
         let dummies: Vec<String> = cell.instances.iter().filter(|i| i.name.starts_with("MD")).map(|i| i.nets[0].clone()).collect();
         assert_eq!(dummies, ["OUTN", "OUTN", "OUTP", "OUTP"]);
-        assert!(cell.instances.iter().filter(|i| !i.name.starts_with("MD")).all(|i| i.device.spice_params() == "L=5.8 W=5.8 nf=2"));
+        assert!(cell.instances.iter().filter(|i| !i.name.starts_with("MD")).all(|i| i.device.spice_params() == "L=6 W=8 nf=2"));
         assert!(cell.drawn && cell.subcells.is_empty());
     }
 
@@ -737,7 +771,7 @@ mod tests {
         let cell = build("nq_quad").unwrap();
         let diffs: Vec<Rect> = cell.layout.on(DIFF).copied().collect();
         let (bottom, top) = (diffs.iter().min_by_key(|r| r.y0).unwrap(), diffs.iter().max_by_key(|r| r.y0).unwrap());
-        let (l, sd) = (5800.0, primitive::SD as f64);
+        let (l, sd) = (6000.0, primitive::SD as f64);
         let hand_x = bottom.x0 as f64 + sd + 2.5 * (l + sd) + l / 2.0;
         let hand_y = (bottom.y0 + bottom.y1 + top.y0 + top.y1) as f64 / 4.0;
         let report = check::centroid(&cell.layout, &cell.matched[0]).unwrap().to_string();

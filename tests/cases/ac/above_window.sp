@@ -11,7 +11,7 @@ rsupply VDD VSS 33k
 rbias IBIAS VDD 1meg
 .ends
 
-.subckt nq_gm VDD VSS INP INN OUTP OUTN VC IBIAS CMT
+.subckt nq_gm VDD VSS INP INN OUTP OUTN VC IBIAS CMT TRACK
 bp VSS OUTP i = 'kgm*(v(VC)-0.8)*v(INP,INN)/2 - 1m*((v(OUTP)+v(OUTN))/2 - v(VC))'
 bn VSS OUTN i = '-kgm*(v(VC)-0.8)*v(INP,INN)/2 - 1m*((v(OUTP)+v(OUTN))/2 - v(VC))'
 rleak OUTP OUTN 10meg
@@ -19,7 +19,7 @@ rbias IBIAS VDD 1meg
 rcmt CMT VSS 1meg
 .ends
 
-.subckt nq_cmfb VDD VSS OUTP OUTN VC IBIAS CMT
+.subckt nq_cmfb VDD VSS OUTP OUTN VC IBIAS CMT TRACK
 rbias IBIAS VDD 1meg
 rcmt CMT VSS 1meg
 .ends

@@ -11,7 +11,7 @@ rsupply VDD VSS 33k
 rbias IBIAS VDD 1meg
 .ends
 
-.subckt nq_gm VDD VSS INP INN OUTP OUTN VC IBIAS CMT
+.subckt nq_gm VDD VSS INP INN OUTP OUTN VC IBIAS CMT TRACK
 ein sense VSS INP INN 1
 rpole sense delayed 1k
 * 1 kohm and 1.59 pF put the second pole at 100 MHz
@@ -23,7 +23,7 @@ rbias IBIAS VDD 1meg
 rcmt CMT VSS 1meg
 .ends
 
-.subckt nq_cmfb VDD VSS OUTP OUTN VC IBIAS CMT
+.subckt nq_cmfb VDD VSS OUTP OUTN VC IBIAS CMT TRACK
 rbias IBIAS VDD 1meg
 rcmt CMT VSS 1meg
 .ends

@@ -12,14 +12,14 @@ bsupply VDD VSS i = '200u*(v(VC)-0.8)'
 rbias IBIAS VDD 1meg
 .ends
 
-.subckt nq_gm VDD VSS INP INN OUTP OUTN VC IBIAS CMT
+.subckt nq_gm VDD VSS INP INN OUTP OUTN VC IBIAS CMT TRACK
 bp VSS OUTP i = 'kgm*(v(VC)-0.8)*(v(INP,INN) - v(OUTP,OUTN)/300)/2 - 1m*((v(OUTP)+v(OUTN))/2 - v(VC))'
 bn VSS OUTN i = '-kgm*(v(VC)-0.8)*(v(INP,INN) - v(OUTP,OUTN)/300)/2 - 1m*((v(OUTP)+v(OUTN))/2 - v(VC))'
 rbias IBIAS VDD 1meg
 rcmt CMT VSS 1meg
 .ends
 
-.subckt nq_cmfb VDD VSS OUTP OUTN VC IBIAS CMT
+.subckt nq_cmfb VDD VSS OUTP OUTN VC IBIAS CMT TRACK
 rbias IBIAS VDD 1meg
 rcmt CMT VSS 1meg
 .ends
