@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The filter plan has been through two reviews. We keep
+The filter plan has been through three reviews. We keep
 every finding here with the case that fails, the fix and the test or run that
 covers it. A test or run that does not exist yet is marked planned.
 
@@ -396,3 +396,88 @@ Covered by the offset bench (``benches/offset.sp``). ``signoff run`` on
 one of the 200 to 40 dB on the schematic. The least was 62.6 dB (ff, seed
 21). A transient with a 1 MHz tone on VDD gave the same figure within
 0.001 dB in 21 samples at ff (``doc/nq_gm.md``, offset bench).
+
+Third review
+------------
+
+The third review read the requirements and the whole plan with its layout
+sections, with the schematic design note beside it, while simulations of the
+schematic with mismatch and at the passive crossings ran beside it. Its
+findings are T1 to T5, and the simulations gave P1 and P2. The redesign for
+mismatch (issue 14) answers T1, P1 and P2. T3 and T4 are rules for the
+layouts of ``nq_gm`` and ``nq_cmfb`` that are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Offset bench at tt, 27 C. The trims MTP and MTN ran in weak inversion
+       with a g_m near that of a quad device, and with the balance sources
+       and the mirror they put the filter's offset at 25.6 mV (mean plus
+       3 sigma of 40 samples) against 10 mV.
+     - serious
+     - The trims and balance sources left the outputs. The CMFB now steers
+       the mirror's diode node, where its mismatch moves both outputs
+       together. The mirror became 1:1 with 201 um^2 per output branch and a
+       lower W/L, and the quad grew to W = 8 um, L = 6 um. The offset budget
+       by hand counts every group on the outputs.
+     - The offset row in ``signoff run`` on RUN_COMMIT: mean plus or minus
+       3 sigma of 40 samples at most OFFSET_WORST at the five corners. The
+       budget by hand beside ``make mc`` in ``make oppoint``
+       (``doc/nq_gm_op.md``).
+   * - T2
+     - CI time with 40 offset samples at all 30 points, 1,321 runs and
+       60 minutes on two cores.
+     - refuted
+     - None. The locked offset row has no ``at``, so it runs 40 samples at
+       each corner's own temperature and supply, 200 runs, and the count was
+       wrong. ``make mc`` runs 40 samples at any other point.
+     - The README's measured times: ``.ci/run`` on two cores.
+   * - T3
+     - LVS of ``nq_gm`` and ``nq_cmfb``: row-end dummies that are not in the
+       netlists, and ``ABBA`` rows that put four dummies on one output.
+     - serious
+     - Every dummy is a device of the description, as in ``nq_quad``. The
+       redesign took the trims and balance sources off the outputs, so the
+       rows on OUTP and OUTN are the mirror's cascodes PC1 and PC2 only.
+     - LVS of each cell when it is drawn (issues 15 and 16).
+   * - T4
+     - The sense pattern ``SRRS/RSSR`` needs fingers of 0.21 um.
+     - minor
+     - ``SR/RS`` with one finger each. The redesigned sense and reference
+       devices are 1.26 um wide, one finger each.
+     - ``nqgen`` refuses a finger below 0.42 um (cargo tests).
+   * - T5
+     - No build target that stops before sign-off.
+     - refuted
+     - None. ``make views`` writes the views and runs nothing else, and every
+       ``[[fault]]`` entry builds with it.
+     - ``signoff/nq_lpf.toml``, the fault entries.
+   * - P1
+     - THD at fs, -40 C, 3.6 V down to -38.9 dB in eight mismatch samples,
+       four of eight failing with low passives. The output common mode moved
+       by up to 56 mV at the setting and window_cm reached 61.6 mV at tt, with
+       the integrator DC gain down to 29.9 dB. ss with low passives read
+       -39.0 dB without mismatch.
+     - serious
+     - The redesign above, the corners ss_lo and fs_lo in the lock, and an
+       acceptance run of 40 samples of the ac, tran and offset benches at
+       tt, ss_lo and fs_lo.
+     - The thd row at all 42 points in ``signoff run`` on RUN_COMMIT (worst
+       THD_WORST), and ``make acceptance`` (``doc/mismatch.md``).
+   * - P2
+     - A downward common-mode step at VC = 1.0 V, ss, -40 C, 3.6 V settled in
+       283.8 ns in one of eight samples, and the bench stepped upward only.
+     - serious
+     - The tran bench steps the common mode up and down at the setting, at
+       VC = 1.0 V and at VC = 1.6 V, and cm_settle_ns is the longest of the
+       six.
+     - The cm_settle row at all 42 points in ``signoff run`` on RUN_COMMIT
+       (worst SETTLE_WORST), the bench's stub test with hand values for both
+       directions (``benches/tests/test_tran.py``), and ``make acceptance``.

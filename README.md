@@ -2,7 +2,7 @@
 
 nutmeg-quad is a set of transconductor-C circuits on the open sky130 PDK with its 5 V devices. The first block is a fully differential four-input-MOS transconductor (`nq_gm`, a gate-biased quad tuned by VC, with CMFB, on 3.3 V) and the first-order gm-C low-pass filter `nq_lpf` that it drives on a MIM array. Every layout is generated from typed Rust descriptions by the program `nqgen`, and `signoff` judges what was built against the locked specification in `signoff/nq_lpf.limits.toml`.
 
-The project now contains the generator, the input quad `nq_quad` with its layout, the bias study of the quad (`doc/bias_study.md`), and the transconductor `nq_gm`, the CMFB `nq_cmfb` and the filter `nq_lpf` on the schematic (`doc/nq_gm.md`). The ac, tran, offset and noise benches run on the schematic at all 42 points of the specification (five corners and the crossings ss_lo and fs_lo, at -40, 27 and 125 C and 3.0 and 3.6 V) and on 200 mismatch samples. Ten of the eleven ac and tran rows hold everywhere. THD misses at ss_lo, -40 C, 3.6 V, and the input offset misses at every corner (about 25 mV at 3 sigma at tt against 10 mV), so the transconductor and the CMFB are being redesigned for mismatch before anything more is laid out. The three new cells have no layout yet. Everything that is still open is listed in `signoff/pending`, which CI prints.
+The project now contains the generator, the input quad `nq_quad` with its layout, the bias study of the quad (`doc/bias_study.md`), and the transconductor `nq_gm`, the CMFB `nq_cmfb` and the filter `nq_lpf` on the schematic (`doc/nq_gm.md`). The ac, tran, offset and noise benches run on the schematic at all 42 points of the specification (five corners and the crossings ss_lo and fs_lo, at -40, 27 and 125 C and 3.0 and 3.6 V), and the offset bench on 200 mismatch samples. The transconductor and the CMFB were redesigned for mismatch: the CMFB now acts on the load mirror's diode side, so only the quad and the mirror set the input offset. Every ac and tran row and the offset row hold on the schematic, and `doc/mismatch.md` holds the same rows on 40 mismatch samples at three points. The three new cells have no layout yet. Everything that is still open is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -66,7 +66,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 
 ## Cells
 
-`nq_quad` holds the four input devices of `nq_gm` in phase set 2. M1 and M4 have their gates on INP and drains on OUTN, M2 and M3 have their gates on INN and drains on OUTP, and all sources are on VSS. Each device is an `nfet_g5v0d10v5` with W = L = 5.8 um, drawn as two fingers of 2.9 um. The fingers are placed in two rows, `DABBAD` over `DBAABD`, where D is a dummy with its gate on VSS, inside a closed p-tap ring on VSS. The whole quad sits in a deep n-well whose n-well ring carries an n-tap ring on VDD.
+`nq_quad` holds the four input devices of `nq_gm` in phase set 2. M1 and M4 have their gates on INP and drains on OUTN, M2 and M3 have their gates on INN and drains on OUTP, and all sources are on VSS. Each device is an `nfet_g5v0d10v5` with W = 8 um and L = 6 um, drawn as two fingers of 4 um. The fingers are placed in two rows, `DABBAD` over `DBAABD`, where D is a dummy with its gate on VSS, inside a closed p-tap ring on VSS. The whole quad sits in a deep n-well whose n-well ring carries an n-tap ring on VDD.
 
 | Pin | Layer | Direction |
 | --- | --- | --- |
@@ -76,13 +76,13 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | INN | met2 | input |
 | OUTP, OUTN | met3 | output |
 
-`nq_gm` is the transconductor: the quad, a replica pair that returns the quad's common-mode current through a wide-swing cascode pfet mirror, balance sources on IBIAS and trims on CMT. `nq_cmfb` senses the outputs with nfets in deep triode against a reference pair on VC, adds a MIM averaging path, and drives CMT. `nq_lpf` holds gm1, gm2 with its inputs crossed onto the outputs, one `nq_cmfb` and four 10 um MIM units from each output to VSS. The three are schematic-only for now. Their devices, operating points and measured figures are in `doc/nq_gm.md`.
+`nq_gm` is the transconductor: the quad, a replica pair that returns the quad's common-mode current through a 1:1 wide-swing cascode pfet mirror, and trims on the mirror's diode node that the CMFB steers through CMT against balance sources on IBIAS and TRACK. `nq_cmfb` senses the outputs with nfets in deep triode against a reference pair on VC, adds a MIM averaging path, and drives CMT. Its VC replica drives TRACK, so part of the CMFB's tail and of the balance current follows the quad current over the VC window. `nq_lpf` holds gm1, gm2 with its inputs crossed onto the outputs, one `nq_cmfb` and four 9 um MIM units from each output to VSS. The three are schematic-only for now. Their devices, operating points and measured figures are in `doc/nq_gm.md`.
 
 | Cell | Pins, in port order |
 | --- | --- |
 | `nq_quad` | VDD VSS INP INN OUTP OUTN |
-| `nq_gm` | VDD VSS INP INN OUTP OUTN VC IBIAS CMT |
-| `nq_cmfb` | VDD VSS OUTP OUTN VC IBIAS CMT |
+| `nq_gm` | VDD VSS INP INN OUTP OUTN VC IBIAS CMT TRACK |
+| `nq_cmfb` | VDD VSS OUTP OUTN VC IBIAS CMT TRACK |
 | `nq_lpf` | VDD VSS INP INN OUTP OUTN VC IBIAS |
 
 | Pin | Function |
@@ -91,12 +91,13 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | INP, INN | differential input, common mode at VC |
 | OUTP, OUTN | differential output, common mode held at VC (inputs of `nq_cmfb`) |
 | VC | tuning voltage, 1.0 V to 1.6 V |
-| IBIAS | 5 uA drawn out of `nq_lpf` or `nq_cmfb` through the reference diode of `nq_cmfb`. On `nq_gm` it is the gate line of the balance sources, driven by that diode. |
+| IBIAS | 5 uA drawn out of `nq_lpf` or `nq_cmfb` through the reference diode of `nq_cmfb`. On `nq_gm` it is the gate line of the fixed balance sources, driven by that diode. |
 | CMT | trim gate line, output of `nq_cmfb` and input of every `nq_gm` on the same outputs |
+| TRACK | gate line of the balance and tail sources that follow VC, output of `nq_cmfb` and input of every `nq_gm` on the same outputs |
 
 ## Bias study
 
-`make bias` redoes the thesis's g_ac/P_diss optimisation on our own quad device and writes `doc/bias_study.md` with its plots in `doc/bias/`. It sweeps three `nfet_g5v0d10v5` sizes at the five process corners and -40, 27 and 125 C, fits K0, V_th and theta, solves the constrained optimum with the common-mode ripple of the filter in its HD3 constraint, and checks the 10 MHz setting, the VC window, the offset and the channel-charge lag at every point. It keeps the quad at W = L = 5.8 um and W/L = 1, with no lead capacitors. Every deck must bin the quad per finger (`.option wnflag=1`, or the kit's `set ngbehavior=hsa`), because binned on total width its 2.9 um fingers trip the kit's Pclm check and read gds four times low.
+`make bias` redoes the thesis's g_ac/P_diss optimisation on our own quad device and writes `doc/bias_study.md` with its plots in `doc/bias/`. It sweeps three `nfet_g5v0d10v5` sizes at the five process corners and -40, 27 and 125 C, fits K0, V_th and theta, solves the constrained optimum with the common-mode ripple of the filter in its HD3 constraint, and checks the 10 MHz setting, the VC window, the offset and the channel-charge lag at every point. It keeps the quad at W = L = 5.8 um and W/L = 1, with no lead capacitors. The mismatch redesign then moved the quad to W = 8 um and L = 6 um (`doc/nq_gm.md`), and the study has not been run again at that size. Every deck must bin the quad per finger (`.option wnflag=1`, or the kit's `set ngbehavior=hsa`), because binned on total width its 2.9 um fingers trip the kit's Pclm check and read gds four times low.
 
 ## Measured times
 

@@ -1,6 +1,8 @@
 # nq_gm, nq_cmfb and nq_lpf on the schematic
 
-The filter `nq_lpf` contains two transconductors `nq_gm`, one CMFB `nq_cmfb` and four MIM units from each output to VSS. gm1 takes INP and INN, and gm2 has its inputs crossed onto the outputs (its INP on OUTN, its INN on OUTP), so it loads each output with 1/gm and the filter is T(s) = gm/(gm + sC). The CMFB senses OUTP and OUTN against VC and drives the trims of both transconductors through the one net CMT. Every device is an `nfet_g5v0d10v5`, a `pfet_g5v0d10v5` or a `cap_mim_m3_1`. The netlists are written by `nqgen` from the descriptions in `src/cell.rs` and committed in `cells/`. No layout is drawn yet.
+The filter `nq_lpf` contains two transconductors `nq_gm`, one CMFB `nq_cmfb` and four MIM units from each output to VSS. gm1 takes INP and INN, and gm2 has its inputs crossed onto the outputs (its INP on OUTN, its INN on OUTP), so it loads each output with 1/gm and the filter is T(s) = gm/(gm + sC). The CMFB senses OUTP and OUTN against VC and sets the current of both transconductors' mirrors through the one net CMT. Every device is an `nfet_g5v0d10v5`, a `pfet_g5v0d10v5` or a `cap_mim_m3_1`. The netlists are written by `nqgen` from the descriptions in `src/cell.rs` and committed in `cells/`. Only `nq_quad` is drawn.
+
+The cells below are the redesign for mismatch (issue 14). The first schematic put the CMFB's trims and a set of balance sources on the outputs, and they carried most of the input offset. Now nothing but the quad and the mirror's output branches carries current into an output, and the CMFB acts on the mirror's diode node, where its mismatch moves both outputs together. Section Redesign for mismatch gives the steps and the figure that each one moved.
 
 ## Pins
 
@@ -11,55 +13,59 @@ The filter `nq_lpf` contains two transconductors `nq_gm`, one CMFB `nq_cmfb` and
 | nq_lpf, nq_gm, nq_cmfb | OUTP, OUTN | output (input of nq_cmfb) | differential output, common mode held at VC |
 | all but nq_quad | VC | input | tuning voltage, gate bias of the quad, reference of the CMFB |
 | nq_lpf, nq_cmfb | IBIAS | input | 5 uA drawn out of the pin through the reference diode of nq_cmfb |
-| nq_gm | IBIAS | input | gate line of the balance sources, driven by the reference diode of the nq_cmfb on the same outputs |
+| nq_gm | IBIAS | input | gate line of the fixed balance sources, driven by the reference diode of the nq_cmfb on the same outputs |
 | nq_gm, nq_cmfb | CMT | input of nq_gm, output of nq_cmfb | gate line of the trims |
+| nq_gm, nq_cmfb | TRACK | input of nq_gm, output of nq_cmfb | gate line of the balance and tail sources that follow VC, driven by the VC replica of nq_cmfb |
 
-nq_gm has no reference diode of its own, so one nq_cmfb sets the bias of every transconductor on its outputs and the 5 uA never splits between cells. An nq_gm must always be used with an nq_cmfb, because the complete feedforward leaves its outputs with no other common-mode anchor.
+nq_gm has no bias diode of its own, so one nq_cmfb sets the bias of every transconductor on its outputs. An nq_gm must always be used with an nq_cmfb, because the complete feedforward leaves its outputs with no other common-mode anchor.
 
 ## nq_gm
 
-The quad is the subcell `nq_quad` (phase set 2, W = L = 5.8 um in two fingers). The rest of the cell returns the quad's common-mode current and holds the outputs at a high impedance.
+The quad is the subcell `nq_quad` (phase set 2, W = 8 um in two fingers of 4 um, L = 6 um). The rest of the cell returns the quad's common-mode current and holds the outputs at a high impedance.
 
-- A replica pair, one finger of the quad device on INP and one on INN, draws a quarter of the quad's current, including its v^2 term. It feeds the diode side of a pfet mirror whose outputs are twice its size, so each output receives half of the quad's common-mode current, and the quad's differential current is all that is left on the outputs.
-- The mirror is a wide-swing cascode. Its diode side holds one pfet threshold (the gate of PM0 is taken at the drain of its cascode PC0), and the cascode gate PCAS comes from the diode PCD on a second, smaller replica pair (MCA, MCB). Both replica currents follow the quad over the VC window.
-- The balance sources PBP and PBN (gate IBIAS) put a fixed current of about 5 uA into each output, and the trims MTP and MTN (gate CMT) take it out again. The CMFB steers the trims around that point.
+- A replica pair, one quad device on INP and one on INN, draws the common-mode current of one side of the quad, including its v^2 term. It feeds the diode side of a 1:1 pfet mirror, so each output receives exactly what its side of the quad draws, and only the differential current is left on the outputs.
+- The mirror is a wide-swing cascode. Its diode side holds one pfet threshold (the gate of PM0 is taken at the drain of its cascode PC0), and the cascode gate PCAS comes from the diode PCD on a smaller replica pair (MCA, MCB). Both replica currents follow the quad over the VC window.
+- The trims MT (gate CMT) take current out of the diode node PG, and the balance sources PBD (gate IBIAS) and PBT (gate TRACK) put the same current back. The CMFB moves the mirror current of both outputs by steering MT around that point. Because MT, PBD and PBT sit on PG, their mismatch changes both output currents by the same amount, which the CMFB then absorbs, and none of it reaches the differential output.
 
 | Device | Kind | Finger W (um) | L (um) | Fingers | Instances | Role |
 | --- | --- | --- | --- | --- | --- | --- |
-| Q/M1 to M4 | nfet | 2.9 | 5.8 | 2 | 1 each | input quad, plus four one-finger dummies on VSS |
-| MRA, MRB | nfet | 2.9 | 5.8 | 1 | 1 each | replica pair on INP and INN into PG |
-| MCA, MCB | nfet | 1.45 | 5.8 | 1 | 1 each | cascode-bias replica into PCAS |
-| PCD | pfet | 3 | 3.5 | 1 | 1 | cascode-bias diode |
-| PM0 | pfet | 8 | 3.5 | 4 | 1 | mirror, diode side |
-| PM1, PM2 | pfet | 8 | 3.5 | 4 | 2 each | mirror, OUTP and OUTN sides |
-| PC0 | pfet | 8 | 1 | 4 | 1 | cascode of the diode side, drain on PG |
-| PC1, PC2 | pfet | 8 | 1 | 4 | 2 each | output cascodes |
-| PBP, PBN | pfet | 4 | 4 | 1 | 2 each | balance sources |
-| MTP, MTN | nfet | 4 | 1 | 1 | 2 each | trims |
+| Q/M1 to M4 | nfet | 4 | 6 | 2 | 1 each | input quad, plus four one-finger dummies on VSS |
+| MRA, MRB | nfet | 4 | 6 | 2 | 1 each | replica pair on INP and INN into PG |
+| MCA, MCB | nfet | 2 | 6 | 1 | 1 each | cascode-bias replica into PCAS |
+| PCD | pfet | 3.1 | 3.5 | 1 | 1 | cascode-bias diode |
+| PM0 | pfet | 4.7 | 5.35 | 4 | 2 | mirror, diode side |
+| PM1, PM2 | pfet | 4.7 | 5.35 | 4 | 2 each | mirror, OUTP and OUTN sides |
+| PC0 | pfet | 20 | 1 | 4 | 2 | cascode of the diode side, drain on PG |
+| PC1, PC2 | pfet | 20 | 1 | 4 | 2 each | output cascodes |
+| MT | nfet | 4 | 2 | 1 | 4 | trims, current out of PG |
+| PBD | pfet | 4 | 4 | 1 | 2 | balance into PG, fixed part (IBIAS) |
+| PBT | pfet | 2 | 4 | 1 | 12 | balance into PG, part that follows VC (TRACK) |
 
-Each output mirror device has 224 um^2 of gate, above the 200 um^2 that the plan's offset budget asks of a load. The offset itself has not been simulated yet. The mirror's diode node carries five such gates, which slows the feedforward path, so part of the v^2 current at 2 MHz comes back late and the CMFB takes the remainder.
+Each output branch of the mirror has 201 um^2 of gate in two units, and the whole diode node carries six units. The mirror's W/L of 3.5 per unit is the lowest that keeps PM1 and PM2 saturated at VC = 1.6 V, VDD = 3.0 V and -40 C, because a lower W/L lowers g_m/I_D at the setting and with it the mirror's share of the offset. The wide output cascodes (80 um per unit) and PCD at 3.1 um share out the headroom between the two window ends (section Operating point).
 
 ## nq_cmfb
 
-Two pairs of nfets in deep triode form the detector. The sense pair MS1 and MS2 has its gates on OUTP and OUTN and its drains on node A, and the reference pair MR1 and MR2 has its gates on VC and its drains on node B. In the square law the current of a triode pair depends on the sum of its gate voltages only, so it detects the common mode without a v^2 term. A VC replica (MREP) and its mirror feed both nodes, so the triode current follows the overdrive over the corners and the VC window. MREP has 1.25 times the W/L of a sense device, which in the square law puts the drains at 0.39 of the overdrive. The operating point puts node A at 0.17 V at tt, 27 C (`doc/nq_gm_op.md`). The pfet pair PA and PB compares A with B, and PA's drain current into the diode MCMT sets CMT.
+Two pairs of nfets in deep triode form the detector. The sense pair MS1 and MS2 has its gates on OUTP and OUTN and its drains on node A, and the reference pair MR1 and MR2 has its gates on VC and its drains on node B. In the square law the current of a triode pair depends on the sum of its gate voltages only, so it detects the common mode without a v^2 term. The triode currents come from PTA and PTB on TRACK, the diode line of the VC replica MREP, so they follow the overdrive over the corners and the VC window. The pfet pair PA and PB compares A with B. PB's drain current into the diode MCMT sets CMT, and PA's goes to the dump diode MDMP. A rising output common mode turns PA on, PB off and CMT down, so MT takes less current out of PG and the mirror supplies less.
 
-The triode pair is not exactly linear at the cold corners, where the overdrive at the 10 MHz setting is only about 0.21 V (ff, -40 C, in the bias study) and the sense devices run in moderate inversion. The MIM units therefore add a second path. CA slows node A, and CSP and CSN couple the outputs' average into node B with the same gain as the triode path (CB sets the ratio). At low frequency the triode pair sets the common mode. Towards 2 MHz node A is slowed by CA and the capacitive average on node B, which is exactly linear, takes a growing share of the detection. In a transient at ff, -40 C this more than halved the 2 MHz ripple (section Common-mode conductance). CSP and CSN also add 86 fF to each output for the differential signal.
+CSP and CSN couple the outputs' average into node B, and CA slows node A, so that towards 2 MHz the loop sees the exactly linear capacitive average rather than the triode pair. There is no shunt capacitor on B. Without a shunt capacitor the capacitive path's gain is about 0.8, close to the triode path's own gain at tt (0.84 at 10 kHz in a loop-gain run by hand, not kept), so the two paths hand over with little step in the loop gain. A step there leaves a slow tail in the common-mode settling with the time constant of node A.
+
+The tail of the pair has a fixed part PTF on IBIAS and a part PTT on TRACK. The balance sources PBD and PBT of every nq_gm copy the two parts at twice their size, because MT is four units of MCMT and MCMT carries half the tail. The mirror's diode node is slowest at the bottom of the VC window, where the quad draws least, and the part on TRACK lowers the common-mode loop gain there in step with it. With a fixed tail and a mirror of three times the first area, the loop had 18 degrees of phase margin at VC = 1.0 V (ss, -40 C, 3.6 V, low passives) and the step there took 550 ns. TRACK carries small units (2 um by 4 um) driven by a replica of 2.1 um by 4 um. With units of 4 um by 16 um its capacitance took 13 us to charge at start-up, against under 3 us now.
 
 | Device | Kind | Finger W (um) | L (um) | Fingers | Instances | Role |
 | --- | --- | --- | --- | --- | --- | --- |
 | PR | pfet | 4 | 4 | 1 | 2 | reference diode on IBIAS |
-| PT | pfet | 4 | 4 | 1 | 2 | tail of the error pair |
-| PA, PB | pfet | 10 | 0.5 | 2 | 1 each | error pair on A and B, body on VDD |
-| MCMT | nfet | 4 | 1 | 1 | 1 | diode on CMT, one trim unit |
-| MDMP | nfet | 4 | 1 | 1 | 1 | load of PB, equal to MCMT |
-| MREP | nfet | 0.525 | 4 | 1 | 1 | VC replica |
-| PRD | pfet | 4 | 2 | 1 | 1 | diode of the replica |
-| PTA, PTB | pfet | 4 | 2 | 1 | 1 each | triode currents into A and B |
-| MS1, MS2 | nfet | 0.42 | 4 | 1 | 1 each | sense pair on OUTP and OUTN |
-| MR1, MR2 | nfet | 0.42 | 4 | 1 | 1 each | reference pair on VC |
-| CA | MIM | 11.5 by 11.5 | | | 1 | filter of node A |
-| CSP, CSN | MIM | 6.4 by 6.4 | | | 1 each | outputs to node B |
-| CB | MIM | 7 by 7 | | | 1 | node B to VSS |
+| PTF | pfet | 4 | 4 | 1 | 1 | tail, fixed part |
+| PTT | pfet | 2 | 4 | 1 | 6 | tail, part on TRACK |
+| PA, PB | pfet | 20 | 1 | 2 | 1 each | error pair on A and B, body on VDD |
+| MCMT | nfet | 4 | 2 | 1 | 1 | diode on CMT, one trim unit, load of PB |
+| MDMP | nfet | 4 | 2 | 1 | 1 | load of PA, equal to MCMT |
+| MREP | nfet | 2.1 | 4 | 1 | 1 | VC replica |
+| PRD | pfet | 2 | 4 | 1 | 4 | TRACK diode |
+| PTA, PTB | pfet | 7.8 | 12 | 1 | 1 each | triode currents into A and B |
+| MS1, MS2 | nfet | 1.26 | 12 | 1 | 1 each | sense pair on OUTP and OUTN |
+| MR1, MR2 | nfet | 1.26 | 12 | 1 | 1 each | reference pair on VC |
+| CA | MIM | 12 by 12 | | | 1 | filter of node A |
+| CSP, CSN | MIM | 9 by 9 | | | 1 each | outputs to node B |
 
 ## nq_lpf
 
@@ -67,9 +73,37 @@ The triode pair is not exactly linear at the cold corners, where the overdrive a
 | --- | --- | --- | --- | --- |
 | G1, G2 | nq_gm | | 1 each | input and feedback transconductors |
 | CM | nq_cmfb | | 1 | the one CMFB of the output pair |
-| CP, CN | MIM | 10 by 10 um | 4 each | output capacitors, 206 fF per unit at the typical corner |
+| CP, CN | MIM | 9 by 9 um | 4 each | output capacitors |
 
-Each output has 0.82 pF of MIM to VSS and 0.09 pF in the CMFB's averaging unit, 0.91 pF in all. We took the MIM to VSS below the 0.9 pF of the plan by the size of the averaging unit, so the total capacitance, and with it the cutoff and the noise, stayed where the plan put them.
+The output MIM units shrank from 10 um to 9 um when CSP and CSN grew from 6.4 um to 9 um, so the total capacitance on each output, and with it the cutoff and the noise, stayed near where the plan put it. The ac bench's integrator load uses the same 9 um units.
+
+## Redesign for mismatch
+
+The first schematic (issue 7) met every row without mismatch, but 40 fixed-seed samples at tt put its offset at 25.6 mV (mean plus 3 sigma) against 10 mV, with 8.44 mV of sigma. The budget by hand gave the trims 71 % of the variance, the mirror 17 %, the balance sources 6 % and the quad 9 % (section Offset budget). The output common mode at the setting moved with 20.9 mV of sigma, and THD missed at ss_lo, -40 C, 3.6 V (-39.04 dB).
+
+The redesign took the steps below in this order. Each figure comes from `signoff sim ... --schematic` on a trial netlist by hand, with 40 samples where a sigma is given, in a scratch copy that was not kept. Only the final netlist is committed. A sigma from 40 samples scatters by about 11 % (one sigma), and every change of the device list moves which random draw lands on which device, so differences below about 20 % between two trials are not significant.
+
+| Step | Reason | Figure it moved |
+| --- | --- | --- |
+| Trims and balance sources off the outputs; four trim units MT on the diode node PG against balance sources, the CMFB's output taken from PB | their mismatch now moves both outputs together | offset sigma at tt 8.44 mV to 3.52 mV; common-mode error at the setting 20.9 mV to 17.4 mV of sigma |
+| Replica and mirror 1:1 instead of a quarter-size replica and a 1:2 mirror, with the sense devices and the triode bias made longer at the same time | PG's pole is g_m of the diode over the gates it carries, 1/3 of a unit's g_m/C instead of 1/5 | THD at ss_lo, -40 C, 3.6 V, -39.4 dB to -44.1 dB |
+| Four MCMT units of trim current per nq_gm | the mirror now carries the CMFB's correction 1:1, so the loop gain halved with the ratio; the common-mode conductance at 2 MHz sets the ripple | THD at ss_lo -44.1 dB to -55.6 dB; common-mode error sigma 16.7 mV to 13.2 mV |
+| MCMT, MDMP and MT at L = 2 um, PA and PB twice as wide, sense and reference pairs 1.26 um by 12 um | MCMT's threshold reaches PG through the four trim units, and PA/PB refer to the outputs through the detector's gain | common-mode error sigma 13.2 mV to 7.8 mV, mean 9.1 mV to 5.0 mV |
+| Mirror three times larger (tried and dropped) | the mirror then carried most of the offset | offset sigma 3.88 mV to 2.88 mV, but the step at VC = 1.0 V at ss_lo took 550 ns with 18 degrees of loop phase margin |
+| Tail and balance partly on TRACK | PG's pole falls with the quad current at the bottom of the window, so the loop gain must fall with it | phase margin at VC = 1.0 V, fs, -40 C, 3.6 V, low passives, 14 degrees to 53 degrees in a loop-gain run with the loop broken at CMT |
+| Quad W = 8 um, L = 6 um (W/L 1.33, 1.43 times the first area) | the mirror's share scales with the quad's overdrive at the setting and the quad's with one over the root of its area; a larger W/L also draws more current at VC = 1.0 V, which speeds PG there | its costs: tune_low rose to 8.1 MHz (ff, 27 C, 3.6 V) and excess_phase to 3.5 degrees (fs_lo, -40 C, 3.6 V) |
+| Mirror W/L 3.5 per unit instead of 4.6, with 80 um cascodes and PCD 3.1 um to keep the window ends saturated | a lower W/L lowers the mirror's g_m/I_D at the setting | worst offset of five corners (mean plus 3 sigma) 9.31 mV to 8.59 mV; supply current at ss, 125 C, 3.0 V, 219 uA to 239 uA (the 9 um load units later brought it back to 224 uA, and the larger fixed tail below to 236 uA) |
+| TRACK units 2 um by 4 um instead of 4 um by 16 um, replica 2.1 um by 4 um | the units' gate capacitance loaded TRACK, which charges from the replica's current at start-up | start-up at fs_lo, -40 C, 3.6 V, 13.2 us to 2.7 us |
+| CA 12 um instead of 20 um | with the faster TRACK bias the triode path stays linear at ff, -40 C, and a large CA leaves a slow tail in the steps at VC = 1.0 V | THD at ff, -40 C, 3.6 V, -45.8 dB to -51.6 dB; at fs_lo -45.3 dB to -50.6 dB |
+| Fixed tail 4 um instead of 2.5 um (balance PBD likewise) | more loop gain at VC = 1.0 V, where the TRACK part is small | THD at fs_lo -50.6 dB to -54.9 dB; step at VC = 1.0 V at fs_lo 248 ns to 210 ns |
+
+Three attempts did not work and were dropped.
+
+- A common-mode detector of two MOS pseudo-resistors from the outputs to node B, with CSP and CSN across them and an nfet pair comparing B with VC. It removes the triode pairs, but a resistor that is linear enough must be megaohms, and the values that fit load the outputs differentially: THD read -38.3 dB at fs_lo, -40 C, 3.6 V, and the step cross-check 3.4 %.
+- A fixed floor current through the mirror, returned to VSS by long-channel sinks on the outputs, to speed PG at VC = 1.0 V. It moved PM0 into moderate inversion, where g_m/I_D falls and the gate capacitance rises, so PG's pole did not move and the loop lost margin.
+- Half the triode bias current, to keep the sense pair further from saturation at ff, -40 C. The detector's gain fell to -12.7 dB at tt and the common-mode error sigma rose to 21 mV.
+
+The budget of the redesigned filter leaves two groups on the outputs, the quad and the mirror, and the output cascodes, whose mismatch reaches the outputs divided by their intrinsic gain. Section Offset budget gives them beside `make mc`.
 
 ## Operating point
 
@@ -258,9 +292,8 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 
 ## Open points
 
-- The layouts of all three cells, and with them every row on extracted netlists.
-- The offset misses its row at every corner by a factor of 2.2 to 3.2, and THD misses at ss_lo, -40 C, 3.6 V. Both wait for the redesign of the trims, the balance sources, the mirror and the CMFB for mismatch.
-- The common-mode step at VC = 1.0 V keeps 60 ns of margin at the worst point (fs_lo, -40 C, 3.6 V), and its settling time jumps with the size of a 2 mV to 3 mV overshoot. It runs upward only, and has not been run with mismatch samples or at the other crossings of the ranges (`make crossings`, not written).
-- Input noise is 220 uV against the 150 uV stretch limit, and the trims and the mirror carry two thirds of its power.
+- The layouts of all three cells, and with them every row on extracted netlists. Extraction adds wiring capacitance to the outputs, which raises the supply current at the setting (236 uA of 250 uA at ss, 125 C, 3.0 V on the schematic) and the excess phase (3.7 degrees of 5).
+- The common-mode steps at VC = 1.0 V are the slowest figure at the cold crossings. With mismatch a few samples settle slowly on a tail with the time constant of the triode node A, which is long at VC = 1.0 V and -40 C, where the sense pair is nearly off (`doc/mismatch.md`).
+- The bias study still describes the quad of W = L = 5.8 um and has not been run at W = 8 um, L = 6 um.
 - Start-up runs with an ideal 5 uA bias. The later inverse-Widlar bias will need its own start-up run.
 - In a fallback run the ac bench prints dc_gain_db at VC = 1.2 V, not at the 10 MHz setting. This keeps the dc_gain row failing when the setting is lost (first review, case 5), but the figure then belongs to another bias.
