@@ -8,14 +8,14 @@ from kit import RunFailed
 # 2, 6 and 12 um squares)
 PAIR_SIGMA = {"nfet": 12.5, "pfet": 18.5}
 
-# Sides of every group whose current reaches an output, as instance names
-# inside one nq_gm. The output cascodes are left out, because their mismatch
-# reaches the output divided by their own intrinsic gain.
+# Sides of every group whose current reaches one output only, as instance
+# names inside one nq_gm. The replicas, PM0 and the trims and balance
+# sources all act on PG, so their mismatch moves both outputs together and
+# adds no input offset. The output cascodes are left out, because their
+# mismatch reaches the output divided by their own intrinsic gain.
 GROUPS = {
     "quad": (("xq.xm1", "xq.xm4"), ("xq.xm2", "xq.xm3")),
     "mirror": (("xpm2_1", "xpm2_2"), ("xpm1_1", "xpm1_2")),
-    "balance": (("xpbn_1", "xpbn_2"), ("xpbp_1", "xpbp_2")),
-    "trims": (("xmtn_1", "xmtn_2"), ("xmtp_1", "xmtp_2")),
 }
 TRANSCONDUCTORS = ("xlpf.xg1", "xlpf.xg2")
 TOLERANCE = 1.5  # hand against simulated sigma, either way

@@ -210,7 +210,9 @@ def offset_section(devices, points, summary, command):
              "Each group adds (g_side / gm1) sigma_pair(A_side) to the input offset, where A_side is the gate area of "
              "one side, g_side its summed gm and gm1 the input transconductance (half the summed gm of gm1's quad "
              f"devices). The pair sigma is {offset_budget.PAIR_SIGMA['nfet']} mV um / sqrt(WL) for the nfets and "
-             f"{offset_budget.PAIR_SIGMA['pfet']} mV um / sqrt(WL) for the pfets. The output cascodes are left out. "
+             f"{offset_budget.PAIR_SIGMA['pfet']} mV um / sqrt(WL) for the pfets. Only the quad and the output side of "
+             "the mirror (PM1, PM2) are counted. The replicas, PM0, the trims and the balance sources act on PG and "
+             "move both outputs together, and the output cascodes are left out. "
              f"The simulated sigma is that of vos_mv over {summary.count} samples of `{command}`.", "",
              "| Transconductor | Group | A_side (um^2) | sigma_pair (mV) | g_side / gm1 | Input sigma (mV) |",
              "| --- | --- | --- | --- | --- | --- |"]

@@ -3,11 +3,12 @@ import math
 import pytest
 
 import offset_budget
+import op_points
 from kit import RunFailed
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
-SIZES = {"xq.xm": (NFET, 5.8, 5.8), "xpm": (PFET, 32, 3.5), "xpb": (PFET, 4, 4), "xmt": (NFET, 4, 1)}
+SIZES = {"xq.xm": (NFET, 8, 6), "xpm": (PFET, 18.8, 5.35)}
 
 
 def device(path, model, width, length):
@@ -27,22 +28,29 @@ def filter_devices(gm):
     return devices, points
 
 
-GM = {"quad": 35e-6, "mirror": 66e-6, "balance": 13e-6, "trims": 38e-6}
+GM = {"quad": 35e-6, "mirror": 66e-6}
 
 
-# gm1 = 2 x 35 uS. The quad's side has 67.3 um^2 and twice a device's gm,
-# so it adds 12.5 mV um / 8.20 um = 1.524 mV. The trims' side has 8 um^2 and
-# 76 uS, so 76/70 x 12.5/2.828 = 4.799 mV.
+# gm1 = 2 x 35 uS. The quad's side has 2 x 8 x 6 = 96 um^2 and twice a
+# device's gm, so it adds 12.5 mV um / 9.798 um = 1.2758 mV. The mirror's
+# side has 2 x 18.8 x 5.35 = 201.16 um^2 and 132 uS, so it adds
+# 132/70 x 18.5/14.183 = 2.4597 mV.
 def test_groups_against_hand_values():
     rows = offset_budget.budget(*filter_devices(GM))
     by_group = {(row["transconductor"], row["group"]): row for row in rows}
 
-    assert len(rows) == 8
-    assert by_group[("G1", "quad")]["sigma_mv"] == pytest.approx(12.5 / math.sqrt(2 * 5.8 * 5.8), rel=1e-6)
-    assert by_group[("G2", "trims")]["sigma_mv"] == pytest.approx(76 / 70 * 12.5 / math.sqrt(8), rel=1e-6)
-    assert by_group[("G1", "mirror")]["area"] == pytest.approx(224)
-    assert by_group[("G1", "mirror")]["pair_mv"] == pytest.approx(18.5 / math.sqrt(224))
-    assert by_group[("G1", "balance")]["ratio"] == pytest.approx(26 / 70)
+    assert len(rows) == 4
+    assert by_group[("G1", "quad")]["area"] == pytest.approx(96)
+    assert by_group[("G1", "quad")]["sigma_mv"] == pytest.approx(1.2758, abs=1e-4)
+    assert by_group[("G2", "mirror")]["area"] == pytest.approx(201.16)
+    assert by_group[("G2", "mirror")]["pair_mv"] == pytest.approx(1.30437, abs=1e-5)
+    assert by_group[("G2", "mirror")]["ratio"] == pytest.approx(132 / 70)
+    assert by_group[("G2", "mirror")]["sigma_mv"] == pytest.approx(2.4597, abs=1e-4)
+
+
+# Both transconductors in power: sqrt(2 (1.2758^2 + 2.4597^2)) = 3.9185 mV.
+def test_filter_total_by_hand():
+    assert offset_budget.total_sigma(offset_budget.budget(*filter_devices(GM))) == pytest.approx(3.9185, abs=1e-4)
 
 
 def test_total_adds_in_power():
@@ -58,13 +66,13 @@ def test_empty_budget_fails():
 
 def test_missing_device_fails():
     devices, points = filter_devices(GM)
-    index = next(number for number, item in enumerate(devices) if item["path"] == "xlpf.xg2.xmtp_2")
+    index = next(number for number, item in enumerate(devices) if item["path"] == "xlpf.xg2.xpm1_2")
     del devices[index], points[index]
-    with pytest.raises(RunFailed, match="xmtp_1, xmtp_2"):
+    with pytest.raises(RunFailed, match="xpm1_1, xpm1_2"):
         offset_budget.budget(devices, points)
 
 
-@pytest.mark.parametrize("changed", ["xlpf.xg1.xpbp_1", "xlpf.xg1.xpbn_1"])
+@pytest.mark.parametrize("changed", ["xlpf.xg1.xpm1_1", "xlpf.xg1.xpm2_1", "xlpf.xg2.xq.xm3"])
 def test_unequal_sides_fail(changed):
     devices, points = filter_devices(GM)
     next(item for item in devices if item["path"] == changed)["parameters"]["W"] = "5"
@@ -87,3 +95,14 @@ def test_agreement_just_past_the_factor():
     assert not offset_budget.agrees(2.0, 1.0)
     assert not offset_budget.agrees(math.nan, 1.0)
     assert not offset_budget.agrees(1.0, 0.0)
+
+
+# The names must be those of the committed cells, so the budget is run on
+# the flattened filter with the same gm on every device.
+def test_groups_name_devices_of_the_cells():
+    devices = op_points.mos(op_points.flatten(op_points.subcircuits()))
+    rows = offset_budget.budget(devices, [{"gm": 10e-6}] * len(devices))
+
+    assert {(row["transconductor"], row["group"]) for row in rows} == {
+        ("G1", "quad"), ("G1", "mirror"), ("G2", "quad"), ("G2", "mirror")}
+    assert {row["group"]: row["area"] for row in rows} == pytest.approx({"quad": 96, "mirror": 201.16})

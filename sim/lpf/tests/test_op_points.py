@@ -47,17 +47,17 @@ def test_missing_quantity_fails():
         op_points.parse("d0_id = 1e-6\n", devices)
 
 
-# 2 fF/um^2 on 10.15 um squared is 206.045 fF.
+# 2 fF/um^2 on 9.15 um squared is 167.445 fF.
 def test_mim_unit_by_hand():
-    unit = {"model": "sky130_fd_pr__cap_mim_m3_1", "parameters": {"W": "10", "L": "10"}, "nets": ["OUTP", "VSS"]}
-    assert op_points.mim_capacitance(unit) == pytest.approx(206.045e-15, rel=1e-6)
+    unit = {"model": "sky130_fd_pr__cap_mim_m3_1", "parameters": {"W": "9", "L": "9"}, "nets": ["OUTP", "VSS"]}
+    assert op_points.mim_capacitance(unit) == pytest.approx(167.445e-15, rel=1e-6)
 
 
 # omega (4/15) C_ox W L / g_m with C_ox = 3.9 eps0 / 11.6 nm = 2.977 fF/um^2,
-# W = L = 5.8 um, g_m = 35 uS: 2 pi 1e7 * 0.2667 * 2.977e-15 * 33.64 / 35e-6
-# = 0.04794 rad = 2.747 deg, less atan(1/100) = 0.573 deg at 40 dB.
+# W = 8 um, L = 6 um, g_m = 35 uS: 2 pi 1e7 * 0.2667 * 2.977e-15 * 48 / 35e-6
+# = 0.06840 rad = 3.919 deg, less atan(1/100) = 0.573 deg at 40 dB.
 def test_channel_lag_by_hand():
-    assert op_points.channel_lag_deg(35e-6, 5.8, 5.8, 40.0) == pytest.approx(2.747 - 0.573, abs=0.01)
+    assert op_points.channel_lag_deg(35e-6, 8, 6, 40.0) == pytest.approx(3.919 - 0.573, abs=0.01)
 
 
 def test_dummies_are_only_the_numbered_ones():
@@ -66,3 +66,14 @@ def test_dummies_are_only_the_numbered_ones():
     assert names == {"MD1", "MD2", "MD3", "MD4"}
     dump = next(device for device in op_points.mos(devices) if op_points.short_name(device) == "MDMP")
     assert op_points.must_saturate(dump)
+
+
+# Every device added with the TRACK line and the trims on PG must be
+# saturated, and only the sense and reference pairs are let off.
+def test_new_devices_must_saturate():
+    devices = op_points.mos(op_points.flatten(op_points.subcircuits()))
+    names = {op_points.short_name(device) for device in devices}
+    checked = {op_points.short_name(device) for device in devices if op_points.must_saturate(device)}
+
+    assert {"MT", "PBD", "PBT", "PTF", "PTT", "PRD", "MDMP", "MCMT"} <= checked
+    assert names - checked == {"MS1", "MS2", "MR1", "MR2", "MD1", "MD2", "MD3", "MD4"}
