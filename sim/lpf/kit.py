@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.tech/combined")
 CELLS = ["nq_quad", "nq_gm", "nq_cmfb", "nq_lpf"]
 
-# Per-finger binning, as signoff runs the benches; binned on total width the
-# quad's 2.9 um fingers fall into a bin whose Pclm is negative.
+# Per-finger binning, as signoff runs the benches, so that the studies pick
+# the same model bins as the benches for every multi-finger device.
 INIT = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
 
 # Passive corner of each process corner in the specification.
