@@ -11,12 +11,13 @@ from kit import RunFailed, body, header, run, setting  # noqa: E402
 HERE = Path(__file__).resolve().parent
 FOUR_KT = 4 * 1.380649e-23 * 300.15  # 27 C
 MU_COX = 88e-6  # A/V^2, nfet_g5v0d10v5 at tt 27 C, square-law fit of the plan
-WIDTH, LENGTH = 0.42, 4.0  # um, MS1, MS2, MR1, MR2
+WIDTH, LENGTH = 1.26, 12.0  # um, MS1, MS2, MR1, MR2
 TRIODE = ("xms1", "xms2", "xmr1", "xmr2")
 SAMPLES = (1, 2, 3)
-# Groups of nq_gm by instance name, and nq_cmfb as one
+# Groups of nq_gm by instance name, and nq_cmfb as one with its tail and
+# TRACK devices. The balance sources and the trims sit on PG.
 GROUPS = (("quad", "xq."), ("mirror", "xpm"), ("replicas", "xpcd"), ("cascodes", "xpc"), ("replicas", "xmr"),
-          ("replicas", "xmc"), ("balance", "xpb"), ("trims", "xmt"))
+          ("replicas", "xmc"), ("balance", "xpbd_"), ("balance", "xpbt_"), ("trims", "xmt_"))
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 DEVICE = re.compile(r"^onoise_total\.m\.(\S+?)\.msky130_fd_pr__\w+?(?:\.(\w+))? = (\S+)$", re.M)
 
@@ -30,7 +31,7 @@ def figures(log, source):
     return found
 
 
-def device(folder, name, gate, drain, width=0.42, length=4.0):
+def device(folder, name, gate, drain, width=WIDTH, length=LENGTH):
     # The last .param of a name wins, so the bias follows the deck's defaults.
     deck = header("tt", 27, 3.3) + body(HERE / "triode.sp")
     deck += f".param vgs={gate} vds={drain} width={width} length={length}\n"
@@ -122,7 +123,7 @@ def main():
              ("MS1 gate, V_DS = 1 mV", gate, 1e-3, WIDTH, LENGTH),
              ("MS1 gate, saturated", gate, 1.5, WIDTH, LENGTH),
              ("fully on, V_DS = 1 mV", 3.3, 1e-3, WIDTH, LENGTH),
-             ("fully on, W = 4 um, L = 1 um (trim size)", 3.3, 1e-3, 4.0, 1.0)]
+             ("fully on, W = 4 um, L = 2 um (trim size)", 3.3, 1e-3, 4.0, 2.0)]
 
     print(f"# Deep-triode noise at tt, 27 C, 3.3 V, VC = {vc:.4f} V\n")
     print("Written by sim/noise/triode.py (`make triode`) from cells/*.spice; do not edit.\n")
@@ -158,11 +159,16 @@ def main():
     print(f"| nq_lpf, all devices | {1e9 * differential['total']:.6g} | | {1e9 * common['total']:.6g} |")
     triode = math.sqrt(sum(differential[f"xlpf.xcm.{name}"] ** 2 for name in TRIODE))
     shares, flicker = group_shares(differential)
-    print("\n| Group, both transconductors | Share of the differential output noise power |")
-    print("| --- | --- |")
-    for name, share in sorted(shares.items(), key=lambda item: -item[1]):
-        print(f"| {name} | {100 * share:.3g} % |")
-    print(f"| flicker, every device | {100 * flicker:.3g} % |")
+    common_shares, common_flicker = group_shares(common)
+    print("\n| Group, both transconductors | Share of the differential output noise power "
+          "| Share of the common-mode output noise power |")
+    print("| --- | --- | --- |")
+    for name in sorted(set(shares) | set(common_shares), key=lambda name: -shares.get(name, 0.0)):
+        print(f"| {name} | {100 * shares.get(name, 0.0):.3g} % | {100 * common_shares.get(name, 0.0):.3g} % |")
+    print(f"| flicker, every device | {100 * flicker:.3g} % | {100 * common_flicker:.3g} % |")
+    print("\nThe balance sources (PBD, PBT) and the trims (MT) sit on PG, and the mirror group holds PM0 beside "
+          "PM1 and PM2. nq_cmfb counts every one of its devices, the tail PTF and PTT and the TRACK line MREP and "
+          "PRD among them.")
     print(f"\nThe noise of the four triode devices would have to be "
           f"{to_move_one_percent(differential['total'], triode):.3g} times its model value (in rms) "
           f"to raise the differential output noise by 1 %.\n")

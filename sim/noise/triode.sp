@@ -1,5 +1,5 @@
 * drain current noise of one nfet_g5v0d10v5 at a fixed gate and drain voltage
-.param vgs=1.2 vds=0.17 width=0.42 length=4
+.param vgs=1.2 vds=0.17 width=1.26 length=12
 
 * vmeas carries the whole drain current noise, because vd holds the drain
 * at ac ground, and hsense turns it into a voltage of 1 V per A.

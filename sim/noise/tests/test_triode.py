@@ -1,5 +1,6 @@
 import pytest
 
+import op_points
 import triode
 from kit import RunFailed
 
@@ -57,8 +58,8 @@ def test_missing_section_or_total_fails(cut):
 
 # 3^2 + 4^2 = 25 in all, of which the trims' flicker is 2^2.
 def test_group_shares():
-    table = {"total": 5.0, "xlpf.xg1.xq.xm1": 3.0, "xlpf.xg1.xq.xm1.id": 3.0, "xlpf.xg2.xmtp_1": 4.0,
-             "xlpf.xg2.xmtp_1.1overf": 2.0, "xlpf.xg2.xmtp_1.id": 3.4641, "xlpf.xcm.xms1": 0.0}
+    table = {"total": 5.0, "xlpf.xg1.xq.xm1": 3.0, "xlpf.xg1.xq.xm1.id": 3.0, "xlpf.xg2.xmt_1": 4.0,
+             "xlpf.xg2.xmt_1.1overf": 2.0, "xlpf.xg2.xmt_1.id": 3.4641, "xlpf.xcm.xms1": 0.0}
     shares, flicker = triode.group_shares(table)
 
     assert shares == pytest.approx({"quad": 0.36, "trims": 0.64, "nq_cmfb": 0.0})
@@ -68,6 +69,29 @@ def test_group_shares():
 def test_cascode_bias_diode_is_a_replica():
     assert triode.group("xlpf.xg1.xpcd") == "replicas"
     assert triode.group("xlpf.xg1.xpc1_2") == "cascodes"
+
+
+@pytest.mark.parametrize("path, name", [
+    ("xlpf.xg1.xpbd_2", "balance"), ("xlpf.xg2.xpbt_12", "balance"), ("xlpf.xg1.xmt_4", "trims"),
+    ("xlpf.xg2.xpm0_1", "mirror"), ("xlpf.xg1.xmra", "replicas"), ("xlpf.xcm.xptf", "nq_cmfb"),
+    ("xlpf.xcm.xptt_6", "nq_cmfb"), ("xlpf.xcm.xprd_1", "nq_cmfb"), ("xlpf.xcm.xmrep", "nq_cmfb")])
+def test_new_devices_find_their_group(path, name):
+    assert triode.group(path) == name
+
+
+# The balance sources and trims on the outputs are gone, and their old names
+# must not be taken for the new ones.
+@pytest.mark.parametrize("path", ["xlpf.xg1.xpbp_1", "xlpf.xg2.xpbn_2", "xlpf.xg1.xmtp_1", "xlpf.xg2.xmtn_2"])
+def test_old_names_are_in_no_group(path):
+    with pytest.raises(RunFailed, match="in no noise group"):
+        triode.group(path)
+
+
+def test_every_device_of_the_cells_has_a_group():
+    devices = op_points.mos(op_points.flatten(op_points.subcircuits()))
+    names = {triode.group(device["path"]) for device in devices}
+
+    assert names == {"quad", "mirror", "replicas", "cascodes", "balance", "trims", "nq_cmfb"}
 
 
 def test_device_in_no_group_fails():
