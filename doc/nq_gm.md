@@ -107,26 +107,26 @@ The budget of the redesigned filter leaves two groups on the outputs, the quad a
 
 ## Operating point
 
-`make oppoint` runs the ac bench's own bisection at tt, 27 C, 3.3 V, then an operating point there and at both window ends, and writes every device's current, V_DS, V_DSAT and margin into `doc/nq_gm_op.md`. At the 10 MHz setting (VC = 1.184 V) the filter draws 112.8 uA, as follows.
+`make oppoint` runs the ac bench's own bisection at tt, 27 C, 3.3 V, then an operating point there and at both window ends, and writes every device's current, V_DS, V_DSAT and margin into `doc/nq_gm_op.md`. At the 10 MHz setting (VC = 1.1072 V) the filter draws 125.7 uA, as follows.
 
 | Branch | Current (uA) |
 | --- | --- |
-| quad, per transconductor | 28.7 |
-| replica, per transconductor | 7.2 |
-| cascode-bias replica, per transconductor | 3.4 |
-| balance sources and trims, per transconductor | 10.1 |
-| nq_cmfb (reference, tail, VC replica, triode currents) | 13.0 |
+| quad, gm1 and gm2 | 26.2 and 26.8 |
+| replica, per transconductor | 13.2 |
+| cascode-bias replica, per transconductor | 3.1 |
+| balance sources into PG, equal to the trims out of it, per transconductor | 12.4 (5.0 fixed, 7.4 on TRACK) |
+| nq_cmfb (reference 5.0, tail 6.3, VC replica 2.5, triode currents 1.2) | 15.0 |
 
 The saturation check of the second review (case 3) runs at VC = 1.6 V and 1.0 V, at -40 C and 125 C, VDD = 3.0 V and all five corners. Every device that must be saturated is, with the margins below. The triode sense and reference pairs and the quad's dummies are left out.
 
 | Window end | Least V_DS - V_DSAT | Where |
 | --- | --- | --- |
-| VC = 1.6 V, -40 C | 0.211 V | fs, mirror diode PM0 |
-| VC = 1.6 V, 125 C | 0.193 V | sf, cascode-bias replica MCA |
-| VC = 1.0 V, -40 C | 0.031 V | ss, mirror diode PM0 |
-| VC = 1.0 V, 125 C | 0.084 V | ss, mirror diode PM0 |
+| VC = 1.6 V, -40 C | 0.063 V | ss, mirror output PM1 |
+| VC = 1.6 V, 125 C | 0.019 V | sf, cascode-bias replica MCA |
+| VC = 1.0 V, -40 C | 0.011 V | sf, mirror diode PM0 |
+| VC = 1.0 V, 125 C | 0.026 V | ss, mirror diode PM0 |
 
-At VC = 1.0 V and -40 C the quad draws under 1 uA per device and every pfet of the mirror is in weak inversion, where V_DSAT is about 3.4 U_T. The mirror's 0.1 V of V_DS is then about 5 U_T, which keeps the current within 1 % of its saturated value. The width of PCD sets this margin against the one at the top of the window. A 4 um diode gave 0.022 V at the bottom and a 1.5 um diode put MCA into triode at the top, and 3 um is the value between them that we kept.
+The mirror takes the whole headroom. Its W/L of 3.5 per unit gives the lowest g_m/I_D at the setting, and with it the smallest share of the offset, that still leaves PM1 and PM2 saturated at VC = 1.6 V, -40 C and 3.0 V. The width of PCD and of the cascodes share out the rest between the two window ends. At VC = 1.0 V and -40 C every pfet of the mirror is in weak inversion, where the model's V_DSAT (about 0.1 V) lies above the 4 U_T that a weak-inversion device needs. The mirror's V_DS of 0.11 V there is 5.4 U_T at -40 C, which keeps its current within 0.5 % of the saturated value. At the top of the window the least margin is MCA's 19 mV at sf, 125 C, where the cascode-bias replica runs at the highest overdrive of the window. The new devices of the CMFB path (MT, PBD, PBT, PTF, PTT, PRD, MCMT, MDMP) keep at least 0.48 V everywhere.
 
 ## Hand checks
 
@@ -134,39 +134,41 @@ These checks run in `make oppoint` at tt, 27 C, 3.3 V, at the setting found by t
 
 | Figure | Hand | Simulated | Ratio |
 | --- | --- | --- | --- |
-| cutoff | 9.84 MHz | 10.00 MHz | 0.984 |
-| integrator phase lag at 10 MHz | 2.33 deg | 2.12 deg | 1.097 |
+| cutoff | 9.94 MHz | 10.00 MHz | 0.994 |
+| integrator phase lag at 10 MHz | 3.37 deg | 3.06 deg | 1.104 |
 
-The hand cutoff is gm/(2 pi C). gm is half the summed g_m of gm2's four quad devices (69.8 uS). C is the summed capacitance of OUTP: the MIM units and the averaging unit from their drawn sides, and the operating point's gate, overlap and junction capacitances of every device on the node (1129 fF). The lag is the plan's channel-charge estimate, omega (4/15) C_ox W L / g_m for one quad device (34.9 uS, C_ox from the model's 11.6 nm oxide), less atan(1/A_0) for the lead of the integrator's finite DC gain (42.5 dB). Both agree within the 20 % that the check allows.
+The hand cutoff is gm/(2 pi C). gm is half the summed g_m of gm2's four quad devices (78.9 uS). C is the summed capacitance of OUTP: the MIM units and the averaging unit from their drawn sides, and the operating point's gate, overlap and junction capacitances of every device on the node (1262 fF). The lag is the plan's channel-charge estimate, omega (4/15) C_ox W L / g_m for one quad device (39.4 uS, C_ox from the model's 11.6 nm oxide), less atan(1/A_0) for the lead of the integrator's finite DC gain (54.8 dB). Both agree within the 20 % that the check allows. The larger quad is the reason for the larger lag, which is 1.2 degrees above the first schematic's.
 
 ## Common-mode conductance
 
-`make probe` finds the 10 MHz setting with the ac bench and measures the common-mode conductance per output at 2 MHz by injecting equal currents into both outputs (`sim/lpf/cm_conductance.sp`). A transient with a 1 uA tone at 2 MHz in the same deck gives the admittance's magnitude a second time, and the probe stops if the two differ by more than 10 %. They agreed within 1 % at both corners.
+`make probe` finds the 10 MHz setting with the ac bench and measures the common-mode conductance per output at 2 MHz by injecting equal currents into both outputs (`sim/lpf/cm_conductance.sp`). A transient with a 1 uA tone at 2 MHz in the same deck gives the admittance's magnitude a second time, and the probe stops if the two differ by more than 10 %. They agreed within 0.1 % at both corners.
 
 | Corner | VC (V) | Common-mode conductance at 2 MHz (uS per output) |
 | --- | --- | --- |
-| tt, 27 C, 3.3 V | 1.1841 | 74 |
-| ff, -40 C, 3.6 V, passives low | 1.0836 | 96 |
+| tt, 27 C, 3.3 V | 1.1072 | 168 |
+| ff, -40 C, 3.6 V, passives low | 1.0447 | 146 |
 
-The first nq_cmfb had the triode pair alone, with sense devices of W = 1 um and L = 4 um. A 400 mVpp transient at the setting, run by hand on that netlist with ngspice's `fourier` (not kept), gave -39.3 dB of THD and 4.98 mV of 2 MHz ripple at ff, -40 C, and -55.7 dB at tt, 27 C. With an ideal average of OUTP and OUTN on the sense gates it gave -51.4 dB at ff, -40 C, which located the error in the detector's curvature rather than in the loop gain or the feedforward. That is why the capacitive path was added before the CMFB was frozen.
+The first CMFB gave 74 uS and 96 uS at the same points. The gain of the loop now comes from four trim units per transconductor acting through the 1:1 mirror, and the plan asked for about 100 uS.
 
 ## ac bench
 
 `benches/ac.sp` runs once per point. It measures the filter at VC = 1.0 V and 1.6 V, bisects VC for a -3 dB cutoff of 10 MHz in 16 steps, and then measures the filter's supply current, the input transconductance (a copy of gm1 with its outputs held at VC) and the integrator (one nq_gm with its own nq_cmfb into four MIM units and the gates of a second nq_gm). Where the window holds no 10 MHz setting it falls back to VC = 1.2 V, prints dc_gain_db there and leaves out the figures that need the setting. Its control code is tested on stub cells in `benches/tests`.
 
-`signoff run` on commit 4c724e5 judged the seven rows on the schematic at all 42 points (five corners and the crossings ss_lo and fs_lo, each at -40, 27 and 125 C and 3.0 and 3.6 V), and all of them held. The worst values are those that commit 43d874e gave at the first 30 points, because no row is worst at a crossing.
+`signoff run` on commit 7a06362 (the cells of 1c88770) judged the seven rows on the schematic at all 42 points (five corners and the crossings ss_lo and fs_lo, each at -40, 27 and 125 C and 3.0 and 3.6 V), and all of them held.
 
-| Row | Limit | Worst of 42 | At |
-| --- | --- | --- | --- |
-| supply_current | at most 250 uA | 204.7 uA | ss, 125 C, 3.0 V |
-| tune_low | at most 10 MHz | 6.87 MHz | ff, 27 C, 3.6 V |
-| tune_high | at least 10 MHz | 11.91 MHz | ss, 125 C, 3.0 V |
-| tune_ratio | at least 2 | 2.295 | sf, 125 C, 3.0 V |
-| window_cm | at most 50 mV | 16.7 mV | sf, -40 C, 3.6 V |
-| dc_gain | at least 30 dB | 40.2 dB | sf, 125 C, 3.0 V |
-| excess_phase | at most 5 deg | 2.45 deg | ff, -40 C, 3.6 V |
+| Row | Limit | Worst of 42 | At | First schematic (4c724e5) |
+| --- | --- | --- | --- | --- |
+| supply_current | at most 250 uA | 235.8 uA | ss, 125 C, 3.0 V | 204.7 uA |
+| tune_low | at most 10 MHz | 8.29 MHz | ff, 27 C, 3.6 V | 6.87 MHz |
+| tune_high | at least 10 MHz | 14.81 MHz | ss, 125 C, 3.0 V | 11.91 MHz |
+| tune_ratio | at least 2 | 2.271 | sf, 125 C, 3.0 V | 2.295 |
+| window_cm | at most 50 mV | 9.15 mV | fs, 125 C, 3.6 V | 16.7 mV |
+| dc_gain | at least 30 dB | 49.3 dB | sf, 125 C, 3.0 V | 40.2 dB |
+| excess_phase | at most 5 deg | 3.69 deg | fs_lo, -40 C, 3.6 V | 2.45 deg |
 
-gac_pdiss, a stretch row with no limit, ran from 0.105 S/W (ss, 125 C, 3.6 V) to 0.287 S/W (fs_lo, -40 C, 3.0 V). The thesis's g_ac/P_diss (section 3.1, and 0.373 S/W in Table 6.1) counts the dc power of the input devices only, while ours also pays for the replicas, the balance current, the CMFB and the higher supply.
+The supply current rose with the 1:1 replica, which draws half of the quad's current instead of a quarter, and with the four trim units' balance current. The quad's larger W/L lowers its overdrive at the setting, which moves tune_low up and tune_high away from its limit, and its larger area raises the channel-charge lag. The DC gain rose by 9 dB because no trim or balance source loads the outputs any more.
+
+gac_pdiss, a stretch row with no limit, ran from 0.101 S/W to 0.308 S/W. The thesis's g_ac/P_diss (section 3.1, and 0.373 S/W in Table 6.1) counts the dc power of the input devices only, while ours also pays for the replicas, the balance current, the CMFB and the higher supply.
 
 ## tran bench
 
@@ -179,38 +181,33 @@ gac_pdiss, a stretch row with no limit, ran from 0.105 S/W (ss, 125 C, 3.6 V) to
 
 Every transient runs at reltol = 1e-4, and the THD run at 1e-5. A run by hand of the same deck at ss, -40 C, 3.6 V with 1e-5 throughout (not kept) moved the settling times by less than 0.5 ns and f_step by 0.001 %. A trace that ends outside its band prints 1e6 (ns or us) and a settled flag of 0. Where the window holds no 10 MHz setting, every figure is printed with the prefix `fallback_`, so that no row takes a value from another bias. The post script is tested on synthetic waveforms, and the deck on a first-order stub with a cubic input stage whose THD, step cutoff, common-mode settling and start-up time are known by hand (`benches/tests`).
 
-`signoff run` on commit 4c724e5 judged the four rows on the schematic at all 42 points. THD misses at ss_lo, -40 C, 3.6 V, and the other rows held everywhere.
+`signoff run` on commit 7a06362 (the cells of 1c88770) judged the four rows on the schematic at all 42 points, and all of them held.
 
-| Row | Limit | Worst of 42 | At | Worst of the 30 corner points |
-| --- | --- | --- | --- | --- |
-| thd | at most -40 dB | -39.04 dB, missed | ss_lo, -40 C, 3.6 V | -46.5 dB at fs, -40 C, 3.6 V |
-| fc_xcheck | at most 5 % | 1.43 % | ss_lo, -40 C, 3.6 V | 0.58 % at ss, -40 C, 3.6 V |
-| cm_settle | at most 300 ns | 240 ns | fs_lo, -40 C, 3.6 V, step at VC = 1.0 V | 238 ns at ss, -40 C, 3.6 V |
-| startup | at most 20 us | 1.33 us | ss, 125 C, 3.0 V | the same |
+| Row | Limit | Worst of 42 | At |
+| --- | --- | --- | --- |
+| thd | at most -40 dB | -54.0 dB | ff, -40 C, 3.0 V |
+| fc_xcheck | at most 5 % | 0.32 % | ss_lo, 125 C, 3.6 V |
+| cm_settle | at most 300 ns | 253 ns | fs, -40 C, 3.0 V, step down at VC = 1.0 V |
+| startup | at most 20 us | 2.82 us | fs_lo, -40 C, 3.6 V |
 
-The distortion is HD3 at every point, since HD2 stays below -110 dB without mismatch. It follows the overdrive at the setting and the 2 MHz ripple. At the five corners THD runs from -53.9 dB to -46.5 dB at -40 C with 1.4 mV to 2.6 mV of ripple, from -67.0 dB to -52.9 dB at 27 C, and from -65.9 dB to -59.8 dB at 125 C.
+The distortion is HD3 at every point, since HD2 stays below -103 dB without mismatch. At the five corners THD runs from -64.2 dB to -54.0 dB at -40 C with 0.48 mV to 1.0 mV of 2 MHz ripple, from -72.5 dB to -61.4 dB at 27 C, and from -72.6 dB to -66.8 dB at 125 C. The crossings with low passives, which the first schematic missed at -39.04 dB with 5.48 mV of ripple, now read -57.6 dB and -56.3 dB at ss_lo (-40 C, 3.6 V and 3.0 V) and -54.9 dB and -54.1 dB at fs_lo, with 0.75 mV to 1.04 mV of ripple. The ripple fell by a factor of five because the common-mode conductance at 2 MHz doubled (section Common-mode conductance) and the 1:1 mirror returns the replica's current faster.
 
-The crossings with low passives are the worst case, because low MIM capacitance moves the setting to the lowest overdrive (VC = 1.137 V at ss_lo, -40 C). THD there is -39.04 dB at 3.6 V with 5.48 mV of 2 MHz ripple, and -43.9 dB at 3.0 V with 3.15 mV. fs_lo gives -41.07 dB at 3.6 V (4.23 mV) and -42.6 dB at 3.0 V (3.58 mV). The ripple grows with the supply at the same corner and temperature, which points at the common-mode path (the mirror's diode node and the CMFB) rather than at the quad. The redesign of nq_gm and nq_cmfb for mismatch must bring this row back inside -40 dB. Until then it stays open as `nq_lpf:spec:thd/schematic`.
+The common-mode steps are slowest at VC = 1.0 V and -40 C, where the quad draws least and the mirror's diode node is slowest. The worst of each of the six over the 42 points is below.
 
-The common-mode step is slowest at VC = 1.0 V. There the output common mode first dips by about 12 mV, then overshoots by 2 mV to 3 mV and settles with a time constant of 75 ns to 100 ns (ss, -40 C, 3.6 V). The dip is what a late feedforward would give, since the replica's current returns through the heavily loaded diode node of the mirror, but we have not separated it from the CMFB's own response by simulation. Whether the overshoot crosses the 2 mV band decides the figure. At VC = 1.0 V it is 91 ns at ss, 125 C, 3.0 V, with a 1.7 mV peak, but 227 ns at 3.6 V, with a 2.5 mV peak. Mismatch can move that peak, and the steps have not been run with mismatch samples. The steps at the setting and at VC = 1.6 V settle within 160 ns and 118 ns. No step oscillates. Over the last 0.5 us of its 1.5 us record every trace, at VC = 1.6 V too, stays within 0.01 mV of its target.
-
-Commit e56168b added the steps down and cut each record to 1 us after the edge. We ran `signoff sim signoff/nq_lpf.toml tran --corner tt --schematic --at temp=27 --at vdd=3.3`, and the same with `--corner ss_lo --at temp=-40 --at vdd=3.6`, on that commit. The steps up gave the same times as the 1.5 us records of commit 21798ff, and over the last 0.5 us of every record the output common mode stayed within 0.07 mV of its target.
-
-| Step | tt, 27 C, 3.3 V | ss_lo, -40 C, 3.6 V |
+| Step | Worst of 42 | At |
 | --- | --- | --- |
-| at the setting, up | 73.75 ns | 151.25 ns |
-| at the setting, down | 78.75 ns | 157.75 ns |
-| VC = 1.0 V, up | 80.25 ns | 218.75 ns |
-| VC = 1.0 V, down | 94.25 ns | 208.25 ns |
-| VC = 1.6 V, up | 84.25 ns | 96.75 ns |
-| VC = 1.6 V, down | 88.25 ns | 47.75 ns |
-| cm_settle_ns | 94.25 ns | 218.75 ns |
+| at the setting, up | 122.75 ns | ss_lo, -40 C, 3.6 V |
+| at the setting, down | 120.75 ns | ss_lo, 125 C, 3.6 V |
+| VC = 1.0 V, up | 213.75 ns | fs_lo, -40 C, 3.0 V |
+| VC = 1.0 V, down | 253.25 ns | fs, -40 C, 3.0 V |
+| VC = 1.6 V, up | 91.25 ns | ss, 125 C, 3.6 V |
+| VC = 1.6 V, down | 93.75 ns | ss_lo, 125 C, 3.6 V |
 
-At tt the step down is the slower one at every VC, by 4 ns to 14 ns. At ss_lo, -40 C, 3.6 V the step down moves the output common mode less against the step (7.8 mV against 12.6 mV at VC = 1.0 V) and overshoots less. At VC = 1.6 V its overshoot peaks at 1.96 mV, just inside the 2 mV band, so it settles at 47.75 ns while the step up, which peaks at 2.36 mV, takes 96.75 ns. The worst of 42 in the table above comes from steps up only, and the steps down have not been run at the other 40 points.
+At VC = 1.0 V the output common mode first moves by 14 mV to 25 mV against the step (fs, -40 C, 3.0 V), because the replica's current reaches the outputs through the diode node's pole, then rings once with the loop's 50 degrees of phase margin, and settles on the time constant of the detector's node A. With mismatch that last part can be slow (`doc/mismatch.md`). No step oscillates.
 
 ### Second values at tt, 27 C, 3.3 V
 
-`signoff sim signoff/nq_lpf.toml tran --corner tt --schematic --at temp=27 --at vdd=3.3` on commit 847803a gave the values below.
+`signoff sim signoff/nq_lpf.toml tran --corner tt --schematic --at temp=27 --at vdd=3.3` on commit 847803a, the first schematic, gave the values below. They check the bench's own arithmetic, which the redesign did not change, and were not run again.
 
 | Figure | Bench | Second value |
 | --- | --- | --- |
@@ -218,7 +215,25 @@ At tt the step down is the slower one at every VC, by 4 ns to 14 ns. At ss_lo, -
 | Fundamental, differential | 195.6 mV peak | 195.3 mV by hand: 200 mV times the DC gain of 0.981 (49.07 mV out of the 50 mV step) times 0.995 at 1 MHz |
 | Step cutoff | 10.004 MHz from the fit | 10.015 MHz by hand from two samples. The error against the 49.07 mV final value is 14.70 mV at 30.02 ns and 2.226 mV at 60.02 ns, so tau = 30 ns / ln 6.604 = 15.89 ns. The .ac gives 10.000 MHz. |
 
-The FFT and `fourier` agreed within 0.01 dB at all 42 points of the signoff run on 4c724e5. The step undershoots by 2.17 mV (4.4 % of the step) right after the edge, which puts the channel-charge zero near 10 MHz / 0.044 = 225 MHz.
+The second values above are those of the first schematic. The FFT and `fourier` agreed within 0.01 dB at all 42 points of the signoff run on 4c724e5, and within 0.006 dB in the run on 7a06362. The step undershoots by 2.17 mV (4.4 % of the step) right after the edge, which puts the channel-charge zero near 10 MHz / 0.044 = 225 MHz.
+
+## Crossings outside the lock
+
+`make crossings` runs the ac and tran benches at the six process and passive combinations that the limits file does not hold (tt, sf with both passive extremes, ff and fs with high passives), at -40 C and 125 C and at 3.0 V and 3.6 V, 48 runs. It ran on commit 7a06362 (the design notes uncommitted) and every row held.
+
+| Row | Limit | Worst of 24 | At |
+| --- | --- | --- | --- |
+| supply_current | at most 250 uA | 233.9 uA | sf, high passives, 125 C, 3.0 V |
+| tune_low | at most 10 MHz | 8.83 MHz | sf, low passives, -40 C, 3.6 V |
+| tune_high | at least 10 MHz | 14.64 MHz | fs, high passives, 125 C, 3.0 V |
+| tune_ratio | at least 2 | 2.267 | sf, low passives, 125 C, 3.0 V |
+| window_cm | at most 50 mV | 9.15 mV | fs, high passives, 125 C, 3.6 V |
+| dc_gain | at least 30 dB | 48.8 dB | sf, high passives, 125 C, 3.0 V |
+| excess_phase | at most 5 deg | 3.44 deg | tt, low passives, -40 C, 3.6 V |
+| thd | at most -40 dB | -55.1 dB | tt, low passives, -40 C, 3.0 V |
+| fc_xcheck | at most 5 % | 0.31 % | sf, low passives, 125 C, 3.6 V |
+| cm_settle | at most 300 ns | 259.8 ns | fs, high passives, -40 C, 3.0 V |
+| startup | at most 20 us | 2.68 us | tt, low passives, -40 C, 3.6 V |
 
 ## offset bench
 
@@ -230,65 +245,64 @@ The FFT and `fourier` agreed within 0.01 dB at all 42 points of the signoff run 
 
 The same fallback as in the other benches applies, so a run without a setting prints its figures with the prefix `fallback_`. `benches/tests/test_offset.py` runs the deck on a behavioural stub with a 3 mV input offset, a DC gain of 0.8, a 20 mV common-mode error and a capacitive supply path into one output, whose rejection is gm1/(omega C) = 44.08 dB by hand. The deck gives 3.000 mV, 0.800, 20.0 mV and 44.08 dB, and -3.000 mV for the stub with the offset reversed.
 
-`signoff run` on commit 4c724e5 ran 40 samples (seeds 1 to 40) at each corner's own temperature and supply, 200 runs in all.
+`signoff run` on commit 7a06362 ran 40 samples (seeds 1 to 40) at each corner's own temperature and supply, 200 runs in all.
 
-| Corner | Point | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Least psrr_db | cm_setting_err_mv, sigma (mV) | DC gain, range |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 27 C, 3.3 V | 0.29 | 8.44 | -25.0 | 25.6 | 66.0 | 20.9 | 0.844 to 1.115 |
-| ss | 125 C, 3.0 V | 0.54 | 7.03 | -20.5 | 21.6 | 65.1 | 24.1 | 0.914 to 1.066 |
-| ff | -40 C, 3.6 V | 0.02 | 10.72 | -32.1 | 32.2 | 62.6 | 18.0 | 0.716 to 1.167 |
-| sf | -40 C, 3.0 V | 0.07 | 9.88 | -29.6 | 29.7 | 63.5 | 22.4 | 0.667 to 1.167 |
-| fs | 125 C, 3.0 V | 0.51 | 7.45 | -21.8 | 22.9 | 66.8 | 24.0 | 0.910 to 1.079 |
+| Corner | Point | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Least psrr_db | cm_setting_err_mv, mean and sigma (mV) | Largest cm_setting_err_mv | DC gain, range |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 27 C, 3.3 V | 0.05 | 2.16 | -6.4 | 6.5 | 76.6 (seed 9) | 4.8, 8.0 | 23.4 (seed 34) | 0.926 to 1.029 |
+| ss | 125 C, 3.0 V | 0.05 | 2.28 | -6.8 | 6.9 | 82.3 (seed 9) | 2.5, 6.2 | 17.0 (seed 34) | 0.967 to 1.009 |
+| ff | -40 C, 3.6 V | 0.06 | 2.09 | -6.2 | 6.3 | 68.6 (seed 2) | 7.2, 10.8 | 32.2 (seed 34) | 0.827 to 1.060 |
+| sf | -40 C, 3.0 V | 0.04 | 2.04 | -6.1 | 6.2 | 72.5 (seed 9) | 3.1, 8.8 | 23.8 (seed 34) | 0.886 to 1.059 |
+| fs | 125 C, 3.0 V | 0.06 | 2.32 | -6.9 | 7.0 | 81.3 (seed 9) | 4.5, 7.3 | 21.4 (seed 34) | 0.957 to 1.012 |
 
-The offset row misses at every corner, by a factor of 2.2 to 3.2, and stays open as `nq_lpf:spec:offset/schematic`. It is largest at the two cold corners. The trims stay in weak inversion, where g_m/I_D rises as the temperature falls, which would explain this, but the budget below was worked out at tt only. Every one of the 200 samples holds the psrr row, the least being 62.6 dB (ff, seed 21). The output common mode at the setting moves by up to 85.2 mV from VC (sf, seed 36) and by up to 59.6 mV at tt, and the filter's DC gain lies between 0.67 and 1.17, because gm2's gates sit at the outputs and its current follows their common mode. These are the figures that the mismatch redesign has to bring inside the limits.
+The offset row holds at every corner, at 7.0 mV at most (fs) against 10 mV, where the first schematic reached 32.2 mV. Every one of the 200 samples holds the psrr row, the least being 68.6 dB (ff, seed 2). The output common mode at the setting now stays within 32.2 mV of VC (ff, seed 34), against 85.2 mV before, and the filter's DC gain lies between 0.83 and 1.06. The common-mode error's mean is positive at every corner (2.5 mV to 7.2 mV), and its sigma is largest at ff. We have not separated the causes of either.
 
 ### Offset budget
 
-`make oppoint` writes the offset budget by hand beside the sigma of 40 samples of the bench at tt, 27 C, 3.3 V (`doc/nq_gm_op.md`). A group whose two sides have the gate area A_side and the summed transconductance g_side adds (g_side/gm1) sigma_pair(A_side) to the input offset, with gm1 = 69.5 uS the input transconductance and sigma_pair the plan's pair sigma of V_GS (12.5 mV um/sqrt(WL) for the nfets, 18.5 mV um/sqrt(WL) for the pfets). The groups of gm2 reach the input through the same gm1, so the two transconductors add in power. The output cascodes are left out, since their mismatch reaches the outputs divided by their intrinsic gain. A 1 mV shift on the gates of PC1 in a hand run (not kept) moved the output by 0.04 mV against 2.1 mV for the same shift on MTP, which supports that.
+`make oppoint` writes the offset budget by hand beside the sigma of 40 samples of the bench at tt, 27 C, 3.3 V (`doc/nq_gm_op.md`). A group whose two sides have the gate area A_side and the summed transconductance g_side adds (g_side/gm1) sigma_pair(A_side) to the input offset, with gm1 = 78.9 uS the input transconductance and sigma_pair the plan's pair sigma of V_GS (12.5 mV um/sqrt(WL) for the nfets, 18.5 mV um/sqrt(WL) for the pfets). The groups of gm2 reach the input through the same gm1, so the two transconductors add in power. Only two groups carry current into an output: the quad and the mirror's output branches. The replicas, PM0, the trims and the balance sources act on PG and move both outputs together. The output cascodes are left out, since their mismatch reaches the outputs divided by their intrinsic gain.
 
-| Group | One side | sigma_pair (mV) | g_side / gm1 | Input sigma per transconductor (mV) |
-| --- | --- | --- | --- | --- |
-| quad | M1 and M4, 2 x 5.8 x 5.8 um | 1.52 | 1.00 | 1.52 |
-| mirror | PM1_1 and PM1_2, 2 x 32 x 3.5 um | 1.24 | 1.89 | 2.34 |
-| balance | PBP_1 and PBP_2, 2 x 4 x 4 um | 3.27 | 0.37 | 1.21 |
-| trims | MTP_1 and MTP_2, 2 x 4 x 1 um | 4.42 | 1.08 | 4.78 |
+| Group | One side | sigma_pair (mV) | g_side / gm1 | Input sigma, gm1 (mV) | Input sigma, gm2 (mV) |
+| --- | --- | --- | --- | --- | --- |
+| quad | M1 and M4, 2 x 8 x 6 um | 1.276 | 1.000 | 1.276 | 1.290 |
+| mirror | PM1_1 and PM1_2, 2 x 18.8 x 5.35 um | 1.304 | 0.932 | 1.216 | 1.228 |
 
-The filter's hand sigma is 8.02 mV against 8.44 mV from the 40 samples (ratio 0.95), and `make oppoint` fails if the two differ by more than a factor of 1.5. The trims carry 71 % of the variance and the mirror 17 %, so the quad alone, at 1.52 mV per transconductor, is far from setting the offset.
+The filter's hand sigma is 2.51 mV against 2.16 mV from the 40 samples (ratio 1.16), and `make oppoint` fails if the two differ by more than a factor of 1.5. The quad and the mirror now carry about half of the variance each, and the hand 3 sigma of 7.5 mV keeps 2.5 mV of the 10 mV row for gradients and extraction, near the plan's design value of 8 mV. The first schematic's budget was 8.02 mV of sigma, with the trims at 4.78 mV and the balance sources at 1.21 mV per transconductor.
 
 ### Second values
 
 | Figure | Bench | Second value |
 | --- | --- | --- |
-| vos_mv referral | vos = vod/A0 in every sample | With -vos applied across the inputs, at most 0.032 mV of output is left at any of the 200 samples of the signoff run (ff, seed 31, where vod is 18.0 mV). |
-| psrr_db | .ac at 1 MHz | `signoff sim signoff/nq_lpf.toml offset --corner ff --schematic --samples 21 --at xcheck=1` adds a transient with 100 mV at 1 MHz on VDD and takes the 1 MHz part of the differential output over four whole periods (psrr_tran_db). The two agreed within 0.001 dB in all 21 samples, 62.620 dB against 62.621 dB at seed 21. |
+| vos_mv referral | vos = vod/A0 in every sample | With -vos applied across the inputs, at most 0.010 mV of output is left at any of the 200 samples of the signoff run on 7a06362, and 0.004 mV in the sample with the largest vod (fs, seed 2, 4.53 mV). The first schematic's run on 4c724e5 left at most 0.032 mV (ff, seed 31, where vod was 18.0 mV). |
+| psrr_db | .ac at 1 MHz | On the first schematic (not run again after the redesign): `signoff sim signoff/nq_lpf.toml offset --corner ff --schematic --samples 21 --at xcheck=1` adds a transient with 100 mV at 1 MHz on VDD and takes the 1 MHz part of the differential output over four whole periods (psrr_tran_db). The two agreed within 0.001 dB in all 21 samples, 62.620 dB against 62.621 dB at seed 21. |
 | sigma of vos_mv | signoff's 3 sigma statistic | `make mc RUNS=40` computes mean and sample sigma from the same 40 runs at tt and gives 0.294 mV and 8.443 mV, and -25.035 mV and 25.622 mV at the mean minus and plus 3 sigma, as signoff's row does. |
 
 ## noise bench
 
 `benches/noise.sp` runs at tt, 27 C, 3.3 V only, because the noise row is a stretch row. After the bisection it runs .noise of the differential output against one source vid, which two controlled sources split evenly about the DC level of each input, so that the input noise is referred to the differential input. The densities are taken at 50 points a decade from 10 kHz to 10 MHz and integrated in the deck by the trapezoid rule in ln f. ngspice's own inoise_total is not used, because it read 0.5 % high against the hand value on a resistor stub behind a 10 MHz pole. The deck prints vn_uvrms (input), vn_out_uvrms (output), the input density at 10 kHz, 100 kHz, 1 MHz and 10 MHz, and a white floor and flicker exponent fitted to the densities at the first three.
 
-The second value is a transient. A `trnoise` source on vid with the fitted white floor and 1/f term drives the same static case for 200 us on a 10 ns grid, and `benches/noise_post.py` takes the output power between 10 kHz and 10 MHz from one FFT of the record. Both band edges fall on bins and count half, and the sinc^4 shape of trnoise's linear interpolation is divided out. The post script compares the transient's output rms with vn_out_uvrms and stops the run if they differ by more than 10 %. The record has about 2,400 degrees of freedom, so its rms scatters by 1.4 % (1 sigma), and a factor of 2 in power (29 % or 41 % in rms) cannot pass. A white source alone would have read 9.5 % low, because the input density falls from 304 nV/rtHz at 10 kHz to 64 nV/rtHz at 10 MHz. ngspice draws a new trnoise record in every run, with or without a seed, so the gap differs from run to run. Twelve repeats of the deck gave a mean gap of -0.08 % and a standard deviation of 1.41 %. The deck is tested on a 100 kOhm resistor stub (128.68 uV input and 114.03 uV output by hand), on the same resistor with 1/f noise and on a noiseless stub, which must fail, and the post script on synthetic records (`benches/tests`).
+The second value is a transient. A `trnoise` source on vid with the fitted white floor and 1/f term drives the same static case for 200 us on a 10 ns grid, and `benches/noise_post.py` takes the output power between 10 kHz and 10 MHz from one FFT of the record. Both band edges fall on bins and count half, and the sinc^4 shape of trnoise's linear interpolation is divided out. The post script compares the transient's output rms with vn_out_uvrms and stops the run if they differ by more than 10 %. On the first schematic the record had about 2,400 degrees of freedom, so its rms scattered by 1.4 % (1 sigma), and a factor of 2 in power (29 % or 41 % in rms) cannot pass. A white source alone would have read 9.5 % low there, because the input density fell from 304 nV/rtHz at 10 kHz to 64 nV/rtHz at 10 MHz. ngspice draws a new trnoise record in every run, with or without a seed, so the gap differs from run to run. Twelve repeats of the deck on the first schematic gave a mean gap of -0.08 % and a standard deviation of 1.41 %. On the redesigned filter the record has about 3,700 degrees of freedom (1.2 % of scatter). The deck is tested on a 100 kOhm resistor stub (128.68 uV input and 114.03 uV output by hand), on the same resistor with 1/f noise and on a noiseless stub, which must fail, and the post script on synthetic records (`benches/tests`).
 
-`signoff run` on commit 4c724e5 gave the figures below at VC = 1.1841 V.
+`signoff run` on commit 7a06362 gave the figures below at VC = 1.1072 V.
 
 | Figure | Value |
 | --- | --- |
-| vn_uvrms, input, 10 kHz to 10 MHz | 220.2 uV (stretch limit 150 uV) |
-| vn_out_uvrms, output, same band | 194.8 uV |
-| output by the trnoise transient | 199.3 uV (+2.3 %, within the 1.4 % sigma of the record at 1.6 sigma) |
-| input density at 10 kHz, 100 kHz, 1 MHz, 10 MHz | 304.4, 124.0, 73.5, 64.2 nV/rtHz |
-| white floor, flicker exponent | 62.7 nV/rtHz, 0.89 |
+| vn_uvrms, input, 10 kHz to 10 MHz | 133.6 uV (stretch limit 150 uV, met) |
+| vn_out_uvrms, output, same band | 117.0 uV |
+| output by the trnoise transient | 116.0 uV (-0.9 %, within the 1.2 % sigma of the record) |
+| input density at 10 kHz, 100 kHz, 1 MHz, 10 MHz | 86.6, 49.7, 42.7, 41.7 nV/rtHz |
+| white floor, flicker exponent | 41.6 nV/rtHz, 0.89 |
 
-The noise misses the stretch row by 47 %. The plan's 135 uV counted the quads and the capacitance only, and the quads alone give about 119 uV here. `make triode` (`doc/triode_noise.md`) splits the output noise power by group: the trims 45.7 %, the quads 29.2 %, the mirror 21.0 %, the balance sources 4.2 %, and the cascodes, the replicas and nq_cmfb together under 0.01 %. Flicker is 21.7 % of the total. The trims and the mirror, which also set the offset, are therefore the levers for the noise too. The miss stays on `signoff/pending` under the noise bench's row.
+The first schematic gave 220.2 uV, and its trims and balance sources carried half of the output noise power. With both gone from the outputs the noise meets the stretch row. The quads now carry 74 % of the output noise power and the mirror 26 % (`make triode`, `doc/triode_noise.md`), so the plan's estimate of about 135 uV for the quads and the capacitance alone is close to what the filter gives.
 
 ### Deep-triode devices
 
-The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triode` checks the CMFB's sense and reference devices (0.42 um by 4 um, in deep triode) before the bench trusts .noise. It runs one such device at its own operating point in the filter and compares ngspice's channel noise with 4kT g_ds0 times the long-channel factor (2/3)(1 + e + e^2)/(1 + e), e = 1 - V_DS/V_DSsat, where g_ds0 is the model's own g_ds at V_DS = 0. It then splits the filter's output noise by device.
+The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triode` checks the CMFB's sense and reference devices (1.26 um by 12 um, in deep triode) before the bench trusts .noise. It runs one such device at its own operating point in the filter and compares ngspice's channel noise with 4kT g_ds0 times the long-channel factor (2/3)(1 + e + e^2)/(1 + e), e = 1 - V_DS/V_DSsat, where g_ds0 is the model's own g_ds at V_DS = 0. It then splits the filter's output noise by device (`doc/triode_noise.md`).
 
-- At the operating point of MS1 (V_DS = 0.169 V, about half of V_DSsat) ngspice gives 1.14 times the long-channel value in power, so it does not read low there.
-- Near V_DS = 0 it reads low (0.79 of 4kT g_ds0 at 1 mV, where that value should hold exactly), and a fully-on device of the trim size (4 um by 1 um) gives a negative density. The trims are saturated in the filter, so this does not reach vn_uvrms.
-- Without mismatch the CMFB drives only the common mode, and its four triode devices add 7.0 nV to the 194.8 uV of differential output noise. Their noise would have to be about 3,900 times its model value in rms to move the differential output by 1 %. In three fixed-seed mismatch samples the factor was 4.4 to 15.
-- In the output common mode the CMFB dominates, at 389 uV of 416 uV. No row judges the common-mode noise.
+- At the operating point of MS1 (V_DS = 0.121 V, about half of V_DSsat) ngspice gives 1.06 times the long-channel value in power, so it does not read low there.
+- Near V_DS = 0 it reads low (0.78 of 4kT g_ds0 at 1 mV), and a fully-on device of the trim size (4 um by 2 um) gives 0.53 of it. The trims are saturated in the filter, so this does not reach vn_uvrms.
+- Without mismatch the CMFB drives only the common mode, and its devices add 29 nV to the 117 uV of differential output noise. The noise of the four triode devices would have to be 563 times its model value in rms to move the differential output by 1 %, and 5.5 to 24 times in three fixed-seed mismatch samples.
+- The quads carry 73.9 % of the differential output noise power and the mirror 26.1 %. Flicker is 4.0 %. The trims and balance sources now sit on PG and add nothing to the differential noise, where the trims alone carried 45.7 % before.
+- In the output common mode the CMFB dominates (93 % of 387 uV). No row judges the common-mode noise.
 
 ## Open points
 
