@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_READY := $(VENV)/installed
 
-.PHONY: all views check lefcheck test benchtest signoff bias probe oppoint triode mc crossings clean
+.PHONY: all views check lefcheck test benchtest signoff bias probe oppoint triode mc acceptance crossings clean
 
 all: views signoff
 
@@ -44,7 +44,7 @@ bias: $(PYTHON_READY)
 # noise-study and crossings tests read text fixtures, so these need no kit.
 benchtest: $(PYTHON_READY)
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider benches/tests sim/lpf/tests sim/noise/tests sim/mc/tests \
-		sim/crossings/tests
+		sim/crossings/tests sim/acceptance/tests
 
 # Transient probe of the filter at tt 27 C and ff -40 C, cap low
 probe: views
@@ -64,6 +64,7 @@ TEMP =
 VDD =
 RUNS = 40
 FIGURE =
+MC_OUT = build/mc
 MC_AT = $(if $(TEMP)$(VDD),--at temp=$(TEMP) --at vdd=$(VDD))
 MC_SIM = $(strip signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER) --schematic --samples $(RUNS) $(MC_AT))
 
@@ -71,12 +72,28 @@ MC_SIM = $(strip signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER) --sch
 # then, because every sample ran, and exits non-zero after it.
 mc: views $(PYTHON_READY)
 	@test "$(if $(TEMP),1,0)" = "$(if $(VDD),1,0)" || { echo "make mc: give TEMP and VDD together, or neither" >&2; exit 2; }
-	mkdir -p build/mc
-	OMP_NUM_THREADS=1 $(MC_SIM) > build/mc/signoff.log 2>&1; echo $$? > build/mc/signoff.status; cat build/mc/signoff.log
+	mkdir -p $(MC_OUT)
+	OMP_NUM_THREADS=1 $(MC_SIM) > $(MC_OUT)/signoff.log 2>&1; echo $$? > $(MC_OUT)/signoff.status; cat $(MC_OUT)/signoff.log
 	$(PYTHON) sim/mc/mc.py build/signoff/$(basename $(notdir $(SIGNOFF_CONFIG))).sim.$(BENCH)/spec/$(BENCH) \
 		--bench $(BENCH) --corner $(CORNER) --runs $(RUNS) $(if $(FIGURE),--figure $(FIGURE)) \
-		$(if $(TEMP)$(VDD),--temp $(TEMP) --vdd $(VDD)) --command "$(MC_SIM)" \
-		--signoff-output build/mc/signoff.log --signoff-status $$(cat build/mc/signoff.status)
+		$(if $(TEMP)$(VDD),--temp $(TEMP) --vdd $(VDD)) --command "$(MC_SIM)" --out $(MC_OUT) \
+		--signoff-output $(MC_OUT)/signoff.log --signoff-status $$(cat $(MC_OUT)/signoff.status)
+
+# ACCEPTANCE
+# Every bench and point runs even after a failure, each through make mc with
+# its own log. mc.py writes a samples file only when every run was read, and
+# exits non-zero after it only for a row that signoff sim missed, so the note
+# is judged from the samples files alone and fails on any that is missing.
+acceptance: views $(PYTHON_READY)
+	rm -rf build/acceptance
+	mkdir -p build/acceptance
+	$(PYTHON) sim/acceptance/acceptance.py runs > build/acceptance/runs
+	while read bench corner temp vdd runs; do \
+		$(MAKE) --no-print-directory mc BENCH=$$bench CORNER=$$corner TEMP=$$temp VDD=$$vdd RUNS=$$runs FIGURE= \
+			MC_OUT=build/acceptance < /dev/null > build/acceptance/$${bench}_$${corner}.log 2>&1; \
+		echo "make acceptance: $$bench at $$corner, $$temp C, $$vdd V, exit $$?"; \
+	done < build/acceptance/runs
+	$(PYTHON) sim/acceptance/acceptance.py table build/acceptance --command "make acceptance"
 
 # CROSSINGS
 CROSSINGS_CONFIG := signoff/crossings.toml

@@ -1,6 +1,7 @@
 """Statistics of one fixed-seed Monte Carlo run of a signoff bench."""
 
 import argparse
+import json
 import math
 import re
 import subprocess
@@ -374,10 +375,11 @@ def write_report(out, bench, corner, point, runs, main, values, repeated, rows, 
     seeds = list(range(1, runs + 1))
     summaries = {figure: summarize(array) for figure, array in values.items()}
 
+    described = commit()
     lines = [f"# Monte Carlo of the {bench} bench at {corner}, {temp:g} C, {vdd:g} V, {runs} samples", ""]
     run = f"Run by `{command}` (exit {status})." if command else "Read as they stood, without a new run."
     lines += [f"Mismatch samples with seeds 1 to {runs} on the schematic. {run} "
-              f"Commit {commit()}. Sigma is the sample standard deviation (ddof = 1).", ""]
+              f"Commit {described}. Sigma is the sample standard deviation (ddof = 1).", ""]
 
     statistics = []
     for figure, summary in summaries.items():
@@ -413,6 +415,13 @@ def write_report(out, bench, corner, point, runs, main, values, repeated, rows, 
     histogram(out / f"{name}.png", main, values[main], summaries[main], main_rows,
               f"{bench} {main}, {corner} {temp:g} C {vdd:g} V, {runs} samples")
     (out / f"{name}.md").write_text("\n".join(lines))
+
+    # Every sample by seed, for other scripts
+    samples = {"bench": bench, "corner": corner, "temp": temp, "vdd": vdd, "runs": runs, "seeds": seeds,
+               "commit": described, "command": command, "signoff_status": status, "missed_rows": missed,
+               "repeated": repeated, "figures": {figure: [float(value) for value in array]
+                                                 for figure, array in values.items()}}
+    (out / f"{name}.json").write_text(json.dumps(samples, indent=1, allow_nan=False) + "\n")
     return out / f"{name}.md"
 
 
@@ -435,7 +444,7 @@ def run(arguments):
 
     # A report of an earlier run under the same name must not outlive a failure.
     name = report_name(arguments.bench, arguments.corner, *point, arguments.runs)
-    for suffix in (".md", ".png"):
+    for suffix in (".md", ".png", ".json"):
         (arguments.out / f"{name}{suffix}").unlink(missing_ok=True)
 
     missed = []

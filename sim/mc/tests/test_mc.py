@@ -1,3 +1,4 @@
+import json
 import math
 import subprocess
 import sys
@@ -417,3 +418,52 @@ def test_script_writes_report_and_histogram(tmp_path):
     assert "Commit " in text
     assert "![vos_mv](offset_tt_27C_3.3V_40runs.png)" in text
     assert (tmp_path / "out" / "offset_tt_27C_3.3V_40runs.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# SAMPLES FILE
+
+def samples_file(out, name="offset_tt_27C_3.3V_3runs"):
+    return json.loads((out / f"{name}.json").read_text())
+
+
+def test_samples_file_holds_every_value_by_seed(tmp_path):
+    runs = write_runs(tmp_path / "runs", [sample(vos=value) for value in (-2.0, 0.5, 4.0)])
+    report(runs, tmp_path / "out", 3, "--command", "signoff sim x")
+    written = samples_file(tmp_path / "out")
+
+    assert (written["bench"], written["corner"], written["temp"], written["vdd"]) == ("offset", "tt", 27, 3.3)
+    assert written["runs"] == 3 and written["seeds"] == [1, 2, 3]
+    assert written["figures"]["vos_mv"] == [-2.0, 0.5, 4.0]
+    assert written["figures"]["psrr_db"] == [60.0] * 3
+    assert written["repeated"] == ["gref_mid", "fcut_mid"]
+    assert "fcut_mid" not in written["figures"]
+    assert written["command"] == "signoff sim x"
+    assert (written["signoff_status"], written["missed_rows"]) == (None, [])
+    assert written["commit"] in (tmp_path / "out" / "offset_tt_27C_3.3V_3runs.md").read_text()
+
+
+def test_samples_file_in_seed_order_not_folder_order(tmp_path):
+    # seed 10 sorts before seed 2 by name
+    runs = write_runs(tmp_path / "runs", [sample(vos=float(seed)) for seed in range(1, 11)])
+    report(runs, tmp_path / "out", 10)
+
+    assert samples_file(tmp_path / "out", "offset_tt_27C_3.3V_10runs")["figures"]["vos_mv"] == \
+        [float(seed) for seed in range(1, 11)]
+
+
+def test_samples_file_names_the_missed_row(tmp_path):
+    write_runs(tmp_path / "runs", [sample()] * 3)
+    with pytest.raises(SystemExit, match="missed row offset"):
+        report(tmp_path / "runs", tmp_path / "out", 3, *with_signoff(tmp_path, SIGNOFF_MISSED, 1))
+    written = samples_file(tmp_path / "out")
+
+    assert (written["signoff_status"], written["missed_rows"]) == (1, ["offset"])
+
+
+def test_samples_file_is_removed_on_failure(tmp_path):
+    write_runs(tmp_path / "runs", [sample()] * 3)
+    report(tmp_path / "runs", tmp_path / "out", 3)
+    (tmp_path / "runs" / "tt_sample_2" / "run.log").write_text("")
+    failure(tmp_path, "empty")
+
+    assert not list((tmp_path / "out").glob("*.json"))
