@@ -10,7 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "sim" / "mc"))
+sys.path.insert(0, str(ROOT / "benches"))
 import mc  # noqa: E402
+from tran_post import UNSETTLED  # noqa: E402
 
 OUT = ROOT / "doc" / "mismatch.md"
 SCRIPT = "sim/acceptance/acceptance.py"
@@ -201,6 +203,29 @@ def table(header, lines):
     return mc.table(header, [[cell.replace("|", "\\|") for cell in line] for line in lines])
 
 
+def unsettled_text(found):
+    """Samples whose common mode never settled, which the tran post script
+    marks with UNSETTLED and which enter the statistic at that value."""
+    sentences = []
+    for point in POINTS:
+        values = found[("tran", point)]["values"]["cm_settle_ns"]
+        seeds = [seed for seed, value in enumerate(values, 1) if value == UNSETTLED]
+        if not seeds:
+            continue
+        named = ", ".join(str(seed) for seed in seeds)
+        sentence = f"At {point}, {'seed' if len(seeds) == 1 else 'seeds'} {named} did not settle."
+        rest = [value for value in values if value != UNSETTLED]
+        if len(rest) >= 2:
+            sentence += (f" Without {'it' if len(seeds) == 1 else 'them'}, mean + 3 sigma of the other {len(rest)} "
+                         f"samples is {number(mc.summarize(rest).high)} ns.")
+        sentences.append(sentence)
+    if not sentences:
+        return "Every sample's common mode settled within its record after all six steps."
+    return (f"A sample whose common mode did not settle within its record after one of the six steps prints "
+            f"cm_settle_ns = {UNSETTLED:g} ns, the tran post script's mark for a step that never settled, and it "
+            f"enters the statistic at that value. " + " ".join(sentences))
+
+
 def write_note(out, found, described, verdicts, command, rows):
     seeds = list(range(1, RUNS + 1))
     lines = ["# Mismatch acceptance of nq_lpf", ""]
@@ -240,6 +265,7 @@ def write_note(out, found, described, verdicts, command, rows):
                      str(verdict.worst_seed)])
     lines += [table(["Figure", "Point", "Count", "Mean", "Sigma", "Statistic", "Value", "Limit", "Status",
                      "Worst sample", "Seed"], body), ""]
+    lines += [unsettled_text(found), ""]
 
     lines += ["## Distortion", ""]
     lines += ["THD in dB is skewed, because good samples lie far below the limit and widen sigma, so mean + "

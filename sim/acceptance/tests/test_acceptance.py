@@ -8,7 +8,7 @@ import pytest
 
 import acceptance
 import mc
-from acceptance import CRITERIA, Point
+from acceptance import CRITERIA, UNSETTLED, Point
 
 CASES = mc.ROOT / "tests" / "cases" / "acceptance"
 CONFIG = mc.ROOT / "tests" / "cases" / "mc" / "mc.toml"
@@ -169,6 +169,49 @@ def test_every_miss_is_listed(tmp_path):
     assert "- thd_db at tt, 27 C, 3.3 V" in text
     assert "- dc_gain_db at ss_lo, -40 C, 3.6 V" in text
     assert sum("**missed**" in line for line in text.splitlines()) == 2
+
+
+# UNSETTLED SAMPLES
+
+def test_every_sample_settled(tmp_path):
+    assert "Every sample's common mode settled within its record" in note(folder(tmp_path), tmp_path)
+
+
+def test_unsettled_samples_are_named(tmp_path):
+    reports = folder(tmp_path)
+    values = np.full(40, 200.0)
+    values[1::2] = 210.0
+    values[[4, 6]] = UNSETTLED
+    set_values(reports, SETTLE, SS_LO, values)
+    text = note(reports, tmp_path, acceptance.MISSED)
+
+    rest = np.delete(values, [4, 6])
+    assert "prints cm_settle_ns = 1e+06 ns" in text
+    assert "Every sample's common mode settled" not in text
+    assert f"At ss_lo, -40 C, 3.6 V, seeds 5, 7 did not settle. Without them, mean + 3 sigma of the other 38 " \
+           f"samples is {mc.number(mc.summarize(rest).high)} ns." in text
+    assert "- cm_settle_ns at ss_lo, -40 C, 3.6 V" in text
+
+
+def test_unsettled_sample_just_under_the_mark_is_not_named(tmp_path):
+    reports = folder(tmp_path)
+    values = np.full(40, 200.0)
+    values[0] = UNSETTLED * (1 - 1e-9)
+    set_values(reports, SETTLE, TT, values)
+
+    assert "did not settle" not in note(reports, tmp_path, acceptance.MISSED)
+
+
+def test_all_but_one_unsettled(tmp_path):
+    reports = folder(tmp_path)
+    values = np.full(40, UNSETTLED)
+    values[9] = 200.0
+    set_values(reports, SETTLE, TT, values)
+    text = note(reports, tmp_path, acceptance.MISSED)
+
+    assert "seeds 1, 2, 3, 4, 5, 6, 7, 8, 9, 11, 12," in text
+    assert "39, 40 did not settle." in text
+    assert "Without" not in text
 
 
 # WORST SAMPLE
