@@ -13,15 +13,18 @@ make bias    # the bias study: ngspice sweeps, fits, optimum, doc/bias_study.md
 make probe   # common-mode conductance of the filter at 2 MHz, by .ac and by transient
 make oppoint # operating points, window-end saturation, hand checks and the offset budget into doc/nq_gm_op.md
 make mc      # fixed-seed Monte Carlo of one bench at one point, report and histogram in build/mc/
+make acceptance # 40 mismatch samples of the ac, tran and offset benches at three points, judged in doc/mismatch.md
 make crossings # ac and tran benches at the process and passive crossings the specification lacks, table in build/crossings/
 make triode  # channel noise of the CMFB's triode devices, alone and inside the filter, into doc/triode_noise.md
 ```
 
-`make mc BENCH=offset CORNER=tt TEMP= VDD= RUNS=40 FIGURE=` shows the defaults. It runs `signoff sim` with RUNS mismatch samples (seeds 1 to RUNS) of the bench at the corner, at its base temperature and supply or at TEMP and VDD given together, and writes the count, mean, sample sigma, mean minus and plus 3 sigma, least and greatest of every figure, and for every figure that a row bounds the samples outside it and the worst sample with its seed. The histogram is of FIGURE, by default the figure of the bench's first row. A missing or voided run fails the target, and so does a missed row, after the report is written.
+`make mc BENCH=offset CORNER=tt TEMP= VDD= RUNS=40 FIGURE=` shows the defaults. It runs `signoff sim` with RUNS mismatch samples (seeds 1 to RUNS) of the bench at the corner, at its base temperature and supply or at TEMP and VDD given together, and writes the count, mean, sample sigma, mean minus and plus 3 sigma, least and greatest of every figure, and for every figure that a row bounds the samples outside it and the worst sample with its seed. The histogram is of FIGURE, by default the figure of the bench's first row. A missing or voided run fails the target, and so does a missed row, after the report is written. Beside the report, mc.py writes a JSON file with every figure of every sample by seed, the commit, the command and signoff's exit and missed rows. `MC_OUT` (default `build/mc`) moves the report, the JSON file and signoff's output.
+
+`make acceptance` runs `make mc` with 40 samples for the ac, tran and offset benches at tt (27 C, 3.3 V) and at ss_lo and fs_lo (-40 C, 3.6 V), each into `build/acceptance/` with a log of its own, and runs all nine even after a failure. `sim/acceptance/acceptance.py` then writes `doc/mismatch.md` from the nine JSON files. The script holds the points and the five judged figures with their statistics and limits, and the note gives for each figure and point the count, mean, sigma, statistic, limit, verdict and worst sample with its seed, then THD with its harmonics, the offset and PSRR, and every signoff sim command. A missing or garbled JSON file, one of another bench, point, run count or commit, and a figure without 40 finite samples fail the target with exit 1 and no note. A missed figure fails it with exit 3 after the note is written. On a961498, five of the fifteen figures are missed (see the note).
 
 `make crossings` runs the ac and tran benches on the schematic at every process corner with both passive extremes (sky130 `res` and `cap` both low or both high) that the locked limits do not hold as a corner, at -40 and 125 C and 3.0 and 3.6 V. Those six corners (tt_lo, tt_hi, ff_hi, sf_lo, sf_hi and fs_hi) are listed in `signoff/crossings.toml`, which includes `signoff/nq_lpf.toml` and adds them as `[[corner]]` entries. The script checks before the run that the list is exactly the set of pairs that the limits file lacks. It then reads signoff's `values.csv`, its output and the run folders, and writes `build/crossings/crossings.md` with every value at every point and the worst value of each binding ac and tran row against that row's limit. A missing or voided run, a row that was not measured and a missing, garbled or non-finite value fail the target with exit 1 and no table. A missed row fails it too, after the table is written, with exit 3 and a line naming the row, so that a miss cannot pass for a finished run. On the current schematic every row holds at all 24 points, and the least margin is that of tune_ratio (2.29 at sf_lo, 125 C, 3.0 V, against at least 2).
 
-`make test` also runs `make benchtest` (the control code of the ac, tran, offset and noise benches on stub cells in `tests/cases`, the tran and noise benches' post scripts on synthetic waveforms, the helpers of `make oppoint` and `make triode`, the statistics of `make mc` and the table of `make crossings`) and `make lefcheck` (OpenROAD reads every committed LEF after the kit's sky130_fd_sc_hd technology LEF).
+`make test` also runs `make benchtest` (the control code of the ac, tran, offset and noise benches on stub cells in `tests/cases`, the tran and noise benches' post scripts on synthetic waveforms, the helpers of `make oppoint` and `make triode`, the statistics of `make mc`, the table of `make crossings` and the note of `make acceptance`) and `make lefcheck` (OpenROAD reads every committed LEF after the kit's sky130_fd_sc_hd technology LEF).
 
 CI runs `.ci/run`, which fetches the crates, calls `make test` and prints `signoff/pending`. make sets up `.venv` with the Python packages of `requirements.txt` from PyPI.
 
@@ -31,7 +34,7 @@ The project needs these tools on the machine:
 | --- | --- |
 | `signoff` | the project's sign-off: the kit's DRC (KLayout deck and Magic full rules), LVS with Magic and Netgen, extraction, LEF, rebuilt views, the lock and the faults |
 | Rust (cargo, rustup in `/root/.rustup`) | builds `nqgen` with the crates gds21 and lef21 |
-| Python 3 with venv | the bias study, the post scripts of the tran and noise benches, `make mc` and `make crossings`, with NumPy, SciPy, matplotlib and pytest in `.venv` |
+| Python 3 with venv | the bias study, the post scripts of the tran and noise benches, `make mc`, `make crossings` and `make acceptance`, with NumPy, SciPy, matplotlib and pytest in `.venv` |
 | ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also runs the studies in `sim/review`, `sim/lpf` and `sim/noise`, the bias study's sweeps and the bench tests |
 | OpenROAD | `make lefcheck` reads the committed LEF views |
 | sky130A under `$PDK_ROOT` | models, DRC decks and the Magic tech file |
@@ -57,12 +60,13 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | `sim/lpf/` | the filter's common-mode conductance probe, operating-point study and offset budget |
 | `sim/mc/` | the statistics and report of `make mc`, and their tests |
 | `sim/crossings/` | the corner check and worst-value table of `make crossings`, and their tests |
+| `sim/acceptance/` | the mismatch acceptance note of `make acceptance`, and its tests |
 | `sim/noise/` | the deep-triode noise study of `make triode` |
 | `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
 | `tests/lef/` | the OpenROAD LEF read test |
-| `tests/cases/`, `tests/fixtures/` | hand-written test inputs (bias sweeps, stub cells for the ac, tran, offset and noise benches, configurations for `make mc`, a configuration and signoff output for `make crossings`, bad LEF files), and a committed ngspice sweep of the quad device |
+| `tests/cases/`, `tests/fixtures/` | hand-written test inputs (bias sweeps, stub cells for the ac, tran, offset and noise benches, configurations for `make mc`, a configuration and signoff output for `make crossings`, bad LEF files), generated samples files for `make acceptance`, and a committed ngspice sweep of the quad device |
 | `sim/review/` | short ngspice studies of the design-review cases (`make -C sim/review review`) |
-| `doc/` | design-review table, bias study and its plots, design note of the filter, its operating points and the triode-noise study |
+| `doc/` | design-review table, bias study and its plots, design note of the filter, its operating points, the triode-noise study and the mismatch acceptance |
 
 ## Cells
 
@@ -112,6 +116,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | one run of the tran bench, the same way | 9.7 s |
 | `make mc RUNS=40` (offset at tt) on two cores | 32 s |
 | `make mc RUNS=200` (offset at tt) on two cores | 154 s |
+| `make acceptance` on four cores (`taskset -c 4-7`), 9 x 40 runs and nine runs without mismatch, on a961498 | 1277 s, of which each point took 211 s to 241 s of tran, 150 s to 171 s of ac and 34 s to 36 s of offset |
 | `make crossings` on two cores (`taskset -c 6,7`), 24 ac and 24 tran runs, nqgen already built | 201 s |
 | the Python tests: `bias/tests` (one ngspice run per kit test), then `make benchtest` (ngspice on stub cells) | 36 s, then 23 s |
 | `make lefcheck` | about 1 s |
