@@ -427,8 +427,8 @@ layouts of ``nq_gm`` and ``nq_cmfb`` that are not drawn yet.
        together. The mirror became 1:1 with 201 um^2 per output branch and a
        lower W/L, and the quad grew to W = 8 um, L = 6 um. The offset budget
        by hand counts every group on the outputs.
-     - The offset row in ``signoff run`` on RUN_COMMIT: mean plus or minus
-       3 sigma of 40 samples at most OFFSET_WORST at the five corners. The
+     - The offset row in ``signoff run`` on 7a06362: mean plus or minus
+       3 sigma of 40 samples at most 7.0 mV (fs) at the five corners. The
        budget by hand beside ``make mc`` in ``make oppoint``
        (``doc/nq_gm_op.md``).
    * - T2
@@ -469,8 +469,8 @@ layouts of ``nq_gm`` and ``nq_cmfb`` that are not drawn yet.
      - The redesign above, the corners ss_lo and fs_lo in the lock, and an
        acceptance run of 40 samples of the ac, tran and offset benches at
        tt, ss_lo and fs_lo.
-     - The thd row at all 42 points in ``signoff run`` on RUN_COMMIT (worst
-       THD_WORST), and ``make acceptance`` (``doc/mismatch.md``).
+     - The thd row at all 42 points in ``signoff run`` on 7a06362 (worst
+       -54.0 dB at ff, -40 C, 3.0 V), and ``make acceptance`` (``doc/mismatch.md``).
    * - P2
      - A downward common-mode step at VC = 1.0 V, ss, -40 C, 3.6 V settled in
        283.8 ns in one of eight samples, and the bench stepped upward only.
@@ -478,6 +478,6 @@ layouts of ``nq_gm`` and ``nq_cmfb`` that are not drawn yet.
      - The tran bench steps the common mode up and down at the setting, at
        VC = 1.0 V and at VC = 1.6 V, and cm_settle_ns is the longest of the
        six.
-     - The cm_settle row at all 42 points in ``signoff run`` on RUN_COMMIT
-       (worst SETTLE_WORST), the bench's stub test with hand values for both
+     - The cm_settle row at all 42 points in ``signoff run`` on 7a06362
+       (worst 253 ns at fs, -40 C, 3.0 V, step down at VC = 1.0 V), the bench's stub test with hand values for both
        directions (``benches/tests/test_tran.py``), and ``make acceptance``.
