@@ -2,7 +2,7 @@
 
 nutmeg-quad is a set of transconductor-C circuits on the open sky130 PDK with its 5 V devices. The first block is a fully differential four-input-MOS transconductor (`nq_gm`, a gate-biased quad tuned by VC, with CMFB, on 3.3 V) and the first-order gm-C low-pass filter `nq_lpf` that it drives on a MIM array. Every layout is generated from typed Rust descriptions by the program `nqgen`, and `signoff` judges what was built against the locked specification in `signoff/nq_lpf.limits.toml`.
 
-The project now contains the generator, the input quad `nq_quad` with its layout, the bias study of the quad (`doc/bias_study.md`), and the transconductor `nq_gm`, the CMFB `nq_cmfb` and the filter `nq_lpf` on the schematic (`doc/nq_gm.md`). The ac, tran, offset and noise benches run on the schematic at all 42 points of the specification (five corners and the crossings ss_lo and fs_lo, at -40, 27 and 125 C and 3.0 and 3.6 V), and the offset bench on 200 mismatch samples. The transconductor and the CMFB were redesigned for mismatch: the CMFB now acts on the load mirror's diode side, so only the quad and the mirror set the input offset. Every ac and tran row and the offset row hold on the schematic, and `doc/mismatch.md` holds the same rows on 40 mismatch samples at three points. The three new cells have no layout yet. Everything that is still open is listed in `signoff/pending`, which CI prints.
+The project now contains the generator, the input quad `nq_quad` with its layout, the bias study of the quad (`doc/bias_study.md`), and the transconductor `nq_gm`, the CMFB `nq_cmfb` and the filter `nq_lpf` on the schematic (`doc/nq_gm.md`). The ac, tran, offset and noise benches run on the schematic at all 42 points of the specification (five corners and the crossings ss_lo and fs_lo, at -40, 27 and 125 C and 3.0 and 3.6 V), and the offset bench on 200 mismatch samples. The transconductor and the CMFB were redesigned for mismatch: the CMFB now acts on the load mirror's diode side, so only the quad and the mirror set the input offset. Every ac and tran row and the offset row hold on the schematic. `doc/mismatch.md` judges five figures on 40 mismatch samples at three points, where the common-mode loop at VC = 1.0 V and -40 C and the spread of the integrator's DC gain still miss. The three new cells have no layout yet. Everything that is still open is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -22,7 +22,7 @@ make triode  # channel noise of the CMFB's triode devices, alone and inside the 
 
 `make acceptance` runs `make mc` with 40 samples for the ac, tran and offset benches at tt (27 C, 3.3 V) and at ss_lo and fs_lo (-40 C, 3.6 V), each into `build/acceptance/` with a log of its own, and runs all nine even after a failure. `sim/acceptance/acceptance.py` then writes `doc/mismatch.md` from the nine JSON files. The script holds the points and the five judged figures with their statistics and limits, and the note gives for each figure and point the count, mean, sigma, statistic, limit, verdict and worst sample with its seed, then THD with its harmonics, the offset and PSRR, and every signoff sim command. A missing or garbled JSON file, one of another bench, point, run count or commit, and a figure without 40 finite samples fail the target with exit 1 and no note. A missed figure fails it with exit 3 after the note is written. On a961498, five of the fifteen figures are missed (see the note).
 
-`make crossings` runs the ac and tran benches on the schematic at every process corner with both passive extremes (sky130 `res` and `cap` both low or both high) that the locked limits do not hold as a corner, at -40 and 125 C and 3.0 and 3.6 V. Those six corners (tt_lo, tt_hi, ff_hi, sf_lo, sf_hi and fs_hi) are listed in `signoff/crossings.toml`, which includes `signoff/nq_lpf.toml` and adds them as `[[corner]]` entries. The script checks before the run that the list is exactly the set of pairs that the limits file lacks. It then reads signoff's `values.csv`, its output and the run folders, and writes `build/crossings/crossings.md` with every value at every point and the worst value of each binding ac and tran row against that row's limit. A missing or voided run, a row that was not measured and a missing, garbled or non-finite value fail the target with exit 1 and no table. A missed row fails it too, after the table is written, with exit 3 and a line naming the row, so that a miss cannot pass for a finished run. On the current schematic every row holds at all 24 points, and the least margin is that of tune_ratio (2.29 at sf_lo, 125 C, 3.0 V, against at least 2).
+`make crossings` runs the ac and tran benches on the schematic at every process corner with both passive extremes (sky130 `res` and `cap` both low or both high) that the locked limits do not hold as a corner, at -40 and 125 C and 3.0 and 3.6 V. Those six corners (tt_lo, tt_hi, ff_hi, sf_lo, sf_hi and fs_hi) are listed in `signoff/crossings.toml`, which includes `signoff/nq_lpf.toml` and adds them as `[[corner]]` entries. The script checks before the run that the list is exactly the set of pairs that the limits file lacks. It then reads signoff's `values.csv`, its output and the run folders, and writes `build/crossings/crossings.md` with every value at every point and the worst value of each binding ac and tran row against that row's limit. A missing or voided run, a row that was not measured and a missing, garbled or non-finite value fail the target with exit 1 and no table. A missed row fails it too, after the table is written, with exit 3 and a line naming the row, so that a miss cannot pass for a finished run. On commit 7a06362 every row holds at all 24 points. The least margins are those of tune_ratio (2.27 at sf_lo, 125 C, 3.0 V, against at least 2) and cm_settle (260 ns at fs_hi, -40 C, 3.0 V, against at most 300 ns).
 
 `make test` also runs `make benchtest` (the control code of the ac, tran, offset and noise benches on stub cells in `tests/cases`, the tran and noise benches' post scripts on synthetic waveforms, the helpers of `make oppoint` and `make triode`, the statistics of `make mc`, the table of `make crossings` and the note of `make acceptance`) and `make lefcheck` (OpenROAD reads every committed LEF after the kit's sky130_fd_sc_hd technology LEF).
 

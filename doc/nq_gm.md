@@ -274,7 +274,26 @@ The filter's hand sigma is 2.51 mV against 2.16 mV from the 40 samples (ratio 1.
 | --- | --- | --- |
 | vos_mv referral | vos = vod/A0 in every sample | With -vos applied across the inputs, at most 0.010 mV of output is left at any of the 200 samples of the signoff run on 7a06362, and 0.004 mV in the sample with the largest vod (fs, seed 2, 4.53 mV). The first schematic's run on 4c724e5 left at most 0.032 mV (ff, seed 31, where vod was 18.0 mV). |
 | psrr_db | .ac at 1 MHz | On the first schematic (not run again after the redesign): `signoff sim signoff/nq_lpf.toml offset --corner ff --schematic --samples 21 --at xcheck=1` adds a transient with 100 mV at 1 MHz on VDD and takes the 1 MHz part of the differential output over four whole periods (psrr_tran_db). The two agreed within 0.001 dB in all 21 samples, 62.620 dB against 62.621 dB at seed 21. |
-| sigma of vos_mv | signoff's 3 sigma statistic | `make mc RUNS=40` computes mean and sample sigma from the same 40 runs at tt and gives 0.294 mV and 8.443 mV, and -25.035 mV and 25.622 mV at the mean minus and plus 3 sigma, as signoff's row does. |
+| sigma of vos_mv | signoff's 3 sigma statistic | `make mc` in `make acceptance` on a961498 computes mean and sample sigma from its own 40 runs at tt and gives -6.43 mV and 6.52 mV at the mean minus and plus 3 sigma, as signoff's row does on 7a06362 (-6.4 mV and 6.5 mV). |
+
+## Mismatch beyond the offset row
+
+`make acceptance` runs 40 fixed-seed samples of the ac, tran and offset benches at tt, 27 C, 3.3 V and at ss_lo and fs_lo, -40 C, 3.6 V, and `doc/mismatch.md` judges five figures on them (run on a961498, whose cells are those of 1c88770). THD and the common-mode error at the setting hold at all three points, and every figure holds at tt.
+
+| Figure | Statistic | tt | ss_lo | fs_lo | Limit |
+| --- | --- | --- | --- | --- | --- |
+| thd_db | mean + 3 sigma | -53.7 dB | -41.7 dB | -41.6 dB | at most -40 dB |
+| cm_setting_err_mv | magnitude of the mean + 3 sigma | 28.7 mV | 36.3 mV | 43.5 mV | at most 50 mV |
+| window_cm_err_mv | mean + 3 sigma | 30.5 mV | 44.9 mV | 62.5 mV, missed | at most 50 mV |
+| cm_settle_ns | mean + 3 sigma | 168 ns | 374 ns, missed | one sample never settles, missed | at most 300 ns |
+| dc_gain_db | mean - 3 sigma | 30.8 dB | 26.4 dB, missed | 25.7 dB, missed | at least 30 dB |
+
+The misses have two sources.
+
+- The CMFB at VC = 1.0 V and -40 C. There the sense and reference pairs are nearly off, so node A is slow and the detector's offset is large. One sample (seed 2) carries most of it: its window_cm is 64.8 mV at VC = 1.0 V, its step up at VC = 1.0 V at fs_lo ends 1 us after the edge still outside the 2 mV band, and at ss_lo it takes 530 ns. The other samples settle on the same slow tail when its amplitude is near 2 mV. Trials on CA (4 um to 26 um) and on a larger fixed tail (6 um) made the nominal steps at VC = 1.0 V slower or the loop's margin smaller, and a shorter VC replica (L = 2 um) left seed 2 unsettled at ss_lo too. These were runs by hand in a scratch copy, not kept.
+- The integrator's DC gain spreads from 31 dB to 59 dB over the samples at -40 C, with a mean of 49 dB. Every one of the 120 samples holds the row's 30 dB, but on the dB scale the sigma of 7.6 dB to 7.9 dB puts the mean minus 3 sigma below it. The mirror keeps only 11 mV to 66 mV of V_DS above V_DSAT at -40 C (section Operating point), and a branch that leaves saturation would lower the output resistance. We have not traced the low samples to a device.
+
+Both stay open on `signoff/pending` under `nutmeg:mismatch:common_mode` and `nutmeg:mismatch:dc_gain` with these figures.
 
 ## noise bench
 
@@ -307,7 +326,7 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 ## Open points
 
 - The layouts of all three cells, and with them every row on extracted netlists. Extraction adds wiring capacitance to the outputs, which raises the supply current at the setting (236 uA of 250 uA at ss, 125 C, 3.0 V on the schematic) and the excess phase (3.7 degrees of 5).
-- The common-mode steps at VC = 1.0 V are the slowest figure at the cold crossings. With mismatch a few samples settle slowly on a tail with the time constant of the triode node A, which is long at VC = 1.0 V and -40 C, where the sense pair is nearly off (`doc/mismatch.md`).
+- With mismatch the CMFB at VC = 1.0 V and -40 C misses window_cm and cm_settle in the acceptance run, and the integrator's DC gain spreads widely at -40 C (section Mismatch beyond the offset row, `doc/mismatch.md`).
 - The bias study still describes the quad of W = L = 5.8 um and has not been run at W = 8 um, L = 6 um.
 - Start-up runs with an ideal 5 uA bias. The later inverse-Widlar bias will need its own start-up run.
 - In a fallback run the ac bench prints dc_gain_db at VC = 1.2 V, not at the 10 MHz setting. This keeps the dc_gain row failing when the setting is lost (first review, case 5), but the figure then belongs to another bias.
