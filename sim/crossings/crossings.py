@@ -4,11 +4,13 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "sim" / "mc"))
+import mc  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "crossings.toml"
 OUT = ROOT / "build" / "crossings" / "crossings.md"
 
@@ -17,17 +19,17 @@ PASSIVES = ("low", "high")
 BENCHES = ("ac", "tran")
 MISSED = 3  # exit status when the table holds a missed row
 
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-NOT_FINITE = re.compile(r"[-+]?(nan|inf|infinity)", re.IGNORECASE)
+NUMBER = mc.NUMBER
+NOT_FINITE = mc.NOT_FINITE
 POINT = re.compile(r"^(?P<corner>\w+) temp=(?P<temp>\S+) vdd=(?P<vdd>\S+)$")
 FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>[^_]+)_vdd_(?P<vdd>[^_]+)$")
 
 # What signoff sim prints: a line per run, a verdict per row and the closing line
 SIGNOFF_RUN = re.compile(r"^(?P<bench>\w+) (?P<point>\w+ temp=\S+ vdd=\S+): (?P<body>.*)$")
 SIGNOFF_FIGURES = re.compile(r"^\w+=\S")
-SIGNOFF_ROW = re.compile(r"^row (\w+), (met|missed|measured) on the schematic: ")
+SIGNOFF_ROW = mc.SIGNOFF_ROW
 SIGNOFF_UNMEASURED = re.compile(r"^row (\w+), not measured: ")
-SIGNOFF_CLOSING = re.compile(r"^Not a sign-off\. ")
+SIGNOFF_CLOSING = mc.SIGNOFF_CLOSING
 
 
 class CrossingError(Exception):
@@ -37,14 +39,10 @@ class CrossingError(Exception):
 # CONFIGURATION
 
 def read_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CrossingError(f"{path}: file missing")
-    with open(path, "rb") as handle:
-        try:
-            return tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise CrossingError(f"{path}: {error}") from None
+    try:
+        return mc.read_toml(path)
+    except mc.McError as error:
+        raise CrossingError(str(error)) from None
 
 
 def read_tables(path):
