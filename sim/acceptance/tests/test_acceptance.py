@@ -370,3 +370,19 @@ def test_script_rows_and_signoff_verdicts(tmp_path):
     assert "| offset | tt, 27 C, 3.3 V | `signoff sim" in text
     assert "| 1 | offset |" in text
     assert "The specification's offset row asks -10 to 10 mV" in text
+
+
+# The acceptance holds the specification's own limits on samples, so each
+# criterion must carry the bound of the row with its figure, and the error at
+# the setting the bound of window_cm.
+def test_limits_are_the_rows():
+    config = mc.read_config(mc.CONFIG)
+    bound = {}
+    for bench in ("ac", "tran"):
+        for row in mc.bench_rows(config, bench):
+            bound[row.figure] = (row.minimum, row.maximum, row.unit)
+    for criterion in (THD, WINDOW, SETTLE, GAIN):
+        minimum, maximum, unit = bound[criterion.figure]
+        expected = minimum if criterion.kind == "min" else maximum
+        assert (criterion.limit, criterion.unit) == (expected, unit), criterion.figure
+    assert (SETTING.limit, SETTING.unit) == (WINDOW.limit, WINDOW.unit)
