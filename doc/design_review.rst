@@ -404,7 +404,7 @@ The third review read the requirements and the whole plan with its layout
 sections, with the schematic design note beside it, while simulations of the
 schematic with mismatch and at the passive crossings ran beside it. Its
 findings are T1 to T5, and the simulations gave P1 and P2. The redesign for
-mismatch (issue 14) answers T1, P1 and P2. T3 and T4 are rules for the
+mismatch answers T1, P1 and P2. T3 and T4 are rules for the
 layouts of ``nq_gm`` and ``nq_cmfb`` that are not drawn yet.
 
 .. list-table::
@@ -446,7 +446,7 @@ layouts of ``nq_gm`` and ``nq_cmfb`` that are not drawn yet.
      - Every dummy is a device of the description, as in ``nq_quad``. The
        redesign took the trims and balance sources off the outputs, so the
        rows on OUTP and OUTN are the mirror's cascodes PC1 and PC2 only.
-     - LVS of each cell when it is drawn (issues 15 and 16).
+     - LVS of each cell when it is drawn (planned).
    * - T4
      - The sense pattern ``SRRS/RSSR`` needs fingers of 0.21 um.
      - minor

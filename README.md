@@ -107,23 +107,21 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 
 | Run | Wall time |
 | --- | --- |
-| `.ci/run` on a clean clone of 307961d with `shared/` beside it, empty HOME, 8 cores, crates and Python packages fetched fresh | 290 s, of which the spec check 179 s |
-| the same on two cores (`taskset -c 0,1`, so `signoff` runs two jobs at a time), on de8654d | 740 s, of which the spec check 584 s |
-| `signoff run` alone on 8 cores, on 4c724e5 | 203 s, of which the spec check 193 s |
-| the offset bench alone (`signoff sim signoff/nq_lpf.toml offset --schematic --samples 40`, 200 runs, 8 at a time) | 51 s |
-| 40 runs of the offset bench at tt, 8 at a time | 11 s |
-| one run of the noise bench (`signoff sim ... noise --corner tt --schematic`, with its 200 us transient) | 43 s to 53 s |
-| one run of the ac bench (`signoff sim ... ac --corner tt --schematic`, 27 C, 3.3 V) | 5.3 s |
-| one run of the tran bench, the same way | 9.7 s |
-| `make mc RUNS=40` (offset at tt) on two cores | 32 s |
-| `make mc RUNS=200` (offset at tt) on two cores | 154 s |
-| `make acceptance` on four cores (`taskset -c 4-7`), 9 x 40 runs and nine runs without mismatch, on a961498 | 1277 s, of which each point took 211 s to 241 s of tran, 150 s to 171 s of ac and 34 s to 36 s of offset |
-| `make crossings` on two cores (`taskset -c 6,7`), 24 ac and 24 tran runs, nqgen already built | 201 s |
-| the Python tests: `bias/tests` (one ngspice run per kit test), then `make benchtest` (ngspice on stub cells) | 36 s, then 23 s |
+| `.ci/run` on a clean clone of 2177120 with `shared/` beside it, empty HOME, six cores (`taskset -c 2-7`) while a second clean clone ran on the other two, crates and Python packages fetched fresh | 542 s, of which the spec check 407 s |
+| the same on two cores (`taskset -c 0,1`, so `signoff` runs two jobs at a time), on 2177120, beside the six-core run for its first nine minutes | 1161 s, of which the spec check 988 s |
+| `signoff run` alone on two cores shared with three other jobs, on 7a06362 | the spec check 1134 s |
+| one run of the noise bench (`signoff sim ... noise --corner tt --schematic`, with its 200 us transient), two cores | 78 s |
+| one run of the tran bench (`signoff sim ... tran --corner tt --schematic --at temp=27 --at vdd=3.3`), six common-mode steps, on e56168b, two cores shared | 10.3 s to 15.2 s, median 12.5 s |
+| one run of the ac bench at one point during `make acceptance`, four cores shared by four runs | about 14 s |
+| `make mc RUNS=40` at one point on four cores (`taskset -c 4-7`), in `make acceptance` on a961498 | 34 s to 36 s (offset), 150 s to 171 s (ac), 211 s to 241 s (tran) |
+| `make acceptance` on four cores (`taskset -c 4-7`), 9 x 40 runs and nine runs without mismatch, on a961498 | 1277 s |
+| `make crossings` on two cores (`taskset -c 2,3`), 24 ac and 24 tran runs, on 7a06362 while six other jobs ran | 482 s |
+| the same on two cores of a quieter machine, on the first schematic (b563a39) | 201 s |
+| `make benchtest` (ngspice on stub cells and the Python tests of the scripts) | 31 s |
 | `make lefcheck` | about 1 s |
-| `make probe` (two corners in parallel) | 16 s |
-| `make oppoint` (21 operating points, one ac bench run and 40 offset-bench samples) on 4 cores | 43 s |
-| `make triode` | 78 s |
-| `make bias` on 8 cores: 15 sweeps, 17 scan runs, one total-width sweep, fits, optimum and report | 49 s, of which the sweeps 9 s to 13 s |
+| `make probe` (two corners in parallel), two cores | 23 s |
+| `make oppoint` (21 operating points, one ac bench run and 40 offset-bench samples) on two cores | 133 s |
+| `make triode`, two cores | 105 s |
+| `make bias` on 8 cores: 15 sweeps, 17 scan runs, one total-width sweep, fits, optimum and report (first schematic's quad, not run again) | 49 s, of which the sweeps 9 s to 13 s |
 
 A full `signoff run` now holds 42 ac, 42 tran, 200 offset and one noise run on the schematic.

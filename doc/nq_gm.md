@@ -2,7 +2,7 @@
 
 The filter `nq_lpf` contains two transconductors `nq_gm`, one CMFB `nq_cmfb` and four MIM units from each output to VSS. gm1 takes INP and INN, and gm2 has its inputs crossed onto the outputs (its INP on OUTN, its INN on OUTP), so it loads each output with 1/gm and the filter is T(s) = gm/(gm + sC). The CMFB senses OUTP and OUTN against VC and sets the current of both transconductors' mirrors through the one net CMT. Every device is an `nfet_g5v0d10v5`, a `pfet_g5v0d10v5` or a `cap_mim_m3_1`. The netlists are written by `nqgen` from the descriptions in `src/cell.rs` and committed in `cells/`. Only `nq_quad` is drawn.
 
-The cells below are the redesign for mismatch (issue 14). The first schematic put the CMFB's trims and a set of balance sources on the outputs, and they carried most of the input offset. Now nothing but the quad and the mirror's output branches carries current into an output, and the CMFB acts on the mirror's diode node, where its mismatch moves both outputs together. Section Redesign for mismatch gives the steps and the figure that each one moved.
+The cells below are the redesign for mismatch. The first schematic put the CMFB's trims and a set of balance sources on the outputs, and they carried most of the input offset. Now nothing but the quad and the mirror's output branches carries current into an output, and the CMFB acts on the mirror's diode node, where its mismatch moves both outputs together. Section Redesign for mismatch gives the steps and the figure that each one moved.
 
 ## Pins
 
@@ -79,7 +79,7 @@ The output MIM units shrank from 10 um to 9 um when CSP and CSN grew from 6.4 um
 
 ## Redesign for mismatch
 
-The first schematic (issue 7) met every row without mismatch, but 40 fixed-seed samples at tt put its offset at 25.6 mV (mean plus 3 sigma) against 10 mV, with 8.44 mV of sigma. The budget by hand gave the trims 71 % of the variance, the mirror 17 %, the balance sources 6 % and the quad 9 % (section Offset budget). The output common mode at the setting moved with 20.9 mV of sigma, and THD missed at ss_lo, -40 C, 3.6 V (-39.04 dB).
+The first schematic (commit 4c724e5) met every row without mismatch, but 40 fixed-seed samples at tt put its offset at 25.6 mV (mean plus 3 sigma) against 10 mV, with 8.44 mV of sigma. The budget by hand gave the trims 71 % of the variance, the mirror 17 %, the balance sources 6 % and the quad 9 % (section Offset budget). The output common mode at the setting moved with 20.9 mV of sigma, and THD missed at ss_lo, -40 C, 3.6 V (-39.04 dB).
 
 The redesign took the steps below in this order. Each figure comes from `signoff sim ... --schematic` on a trial netlist by hand, with 40 samples where a sigma is given, in a scratch copy that was not kept. Only the final netlist is committed. A sigma from 40 samples scatters by about 11 % (one sigma), and every change of the device list moves which random draw lands on which device, so differences below about 20 % between two trials are not significant.
 
