@@ -2,7 +2,6 @@ import argparse
 import csv
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -342,25 +341,15 @@ def worst(row, values, points):
 
 # REPORT
 
-def number(value):
-    return f"{value:.5g}"
-
-
-def table(header, lines):
-    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    text += ["| " + " | ".join(line) + " |" for line in lines]
-    return "\n".join(text)
+number = mc.number
+table = mc.table
 
 
 def commit():
     try:
-        described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                                   capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CrossingError("git is not on PATH") from None
-    if described.returncode != 0 or not described.stdout.strip():
-        raise CrossingError(f"git describe failed: {described.stderr.strip()}")
-    return described.stdout.strip()
+        return mc.commit()
+    except mc.McError as error:
+        raise CrossingError(str(error)) from None
 
 
 def write_report(out, corners, temps, vdds, rows, values, worsts, command, status):
