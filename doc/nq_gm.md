@@ -126,7 +126,7 @@ The saturation check of the second review (case 3) runs at VC = 1.6 V and 1.0 V,
 | VC = 1.0 V, -40 C | 0.011 V | sf, mirror diode PM0 |
 | VC = 1.0 V, 125 C | 0.026 V | ss, mirror diode PM0 |
 
-The mirror takes the whole headroom. Its W/L of 3.5 per unit gives the lowest g_m/I_D at the setting, and with it the smallest share of the offset, that still leaves PM1 and PM2 saturated at VC = 1.6 V, -40 C and 3.0 V. The width of PCD and of the cascodes share out the rest between the two window ends. At VC = 1.0 V and -40 C every pfet of the mirror is in weak inversion, where the model's V_DSAT (about 0.1 V) lies above the 4 U_T that a weak-inversion device needs. The mirror's V_DS of 0.11 V there is 5.4 U_T at -40 C, which keeps its current within 0.5 % of the saturated value. At the top of the window the least margin is MCA's 19 mV at sf, 125 C, where the cascode-bias replica runs at the highest overdrive of the window. The new devices of the CMFB path (MT, PBD, PBT, PTF, PTT, PRD, MCMT, MDMP) keep at least 0.48 V everywhere.
+The mirror takes the whole headroom. Its W/L of 3.5 per unit gives the lowest g_m/I_D at the setting, and with it the smallest share of the offset, that still leaves PM1 and PM2 saturated at VC = 1.6 V, -40 C and 3.0 V. The width of PCD and of the cascodes share out the rest between the two window ends. The thinnest margins are the mirror's at VC = 1.0 V and -40 C. At sf there each mirror unit carries 2.9 uA in moderate inversion, with 0.181 V of V_DS against a V_DSAT of 0.169 V. A mismatch sample can take a branch below that line, and the spread of the integrator's DC gain at -40 C (section Mismatch beyond the offset row) may come from it, which we have not checked. At the top of the window the least margin is MCA's 19 mV at sf, 125 C, where the cascode-bias replica runs at the highest overdrive of the window. The new devices of the CMFB path (MT, PBD, PBT, PTF, PTT, PRD, MCMT, MDMP) keep at least 0.48 V everywhere.
 
 ## Hand checks
 
