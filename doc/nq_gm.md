@@ -49,7 +49,7 @@ Two pairs of nfets in deep triode form the detector. The sense pair MS1 and MS2 
 
 CSP and CSN couple the outputs' average into node B, and CA slows node A, so that towards 2 MHz the loop sees the exactly linear capacitive average rather than the triode pair. There is no shunt capacitor on B. Without a shunt capacitor the capacitive path's gain is about 0.8, close to the triode path's own gain at tt (0.84 at 10 kHz in a loop-gain run by hand, not kept), so the two paths hand over with little step in the loop gain. A step there leaves a slow tail in the common-mode settling with the time constant of node A.
 
-The tail of the pair has a fixed part PTF on IBIAS and a part PTT on TRACK. The balance sources PBD and PBT of every nq_gm copy the two parts at twice their size, because MT is four units of MCMT and MCMT carries half the tail. The mirror's diode node is slowest at the bottom of the VC window, where the quad draws least, and the part on TRACK lowers the common-mode loop gain there in step with it. With a fixed tail and a mirror of three times the first area, the loop had 18 degrees of phase margin at VC = 1.0 V (ss, -40 C, 3.6 V, low passives) and the step there took 550 ns. TRACK carries small units (2 um by 4 um) driven by a replica of 2.1 um by 4 um. With units of 4 um by 16 um its capacitance took 13 us to charge at start-up, against under 3 us now.
+The tail of the pair has a fixed part PTF on IBIAS and a part PTT on TRACK. The balance sources PBD and PBT of every nq_gm copy the two parts at twice their size, because MT is four units of MCMT and MCMT carries half the tail. The mirror's diode node is slowest at the bottom of the VC window, where the quad draws least, and the part on TRACK lowers the common-mode loop gain there in step with it. With a fixed tail and a mirror of three times the first area, the loop had 18 degrees of phase margin at VC = 1.0 V (ss, -40 C, 3.6 V, low passives) and the step there took 550 ns. With the final cells the loop, broken at CMT in a loop-gain run by hand (not kept), has 43 to 53 degrees of phase margin at the points we ran: 43 and 46 degrees at VC = 1.0 V (fs and ss, -40 C, 3.6 V, low passives), 49 and 45 degrees at VC = 1.6 V (ff, -40 C, 3.0 V, low passives, and ss, 125 C, 3.0 V, high passives), and 51 and 53 degrees at the setting (tt, 27 C, 3.3 V, and ff, -40 C, 3.6 V, low passives). TRACK carries small units (2 um by 4 um) driven by a replica of 2.1 um by 4 um. With units of 4 um by 16 um its capacitance took 13 us to charge at start-up, against under 3 us now.
 
 | Device | Kind | Finger W (um) | L (um) | Fingers | Instances | Role |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -203,7 +203,7 @@ The common-mode steps are slowest at VC = 1.0 V and -40 C, where the quad draws 
 | VC = 1.6 V, up | 91.25 ns | ss, 125 C, 3.6 V |
 | VC = 1.6 V, down | 93.75 ns | ss_lo, 125 C, 3.6 V |
 
-At VC = 1.0 V the output common mode first moves by 14 mV to 25 mV against the step (fs, -40 C, 3.0 V), because the replica's current reaches the outputs through the diode node's pole, then rings once with the loop's 50 degrees of phase margin, and settles on the time constant of the detector's node A. With mismatch that last part can be slow (`doc/mismatch.md`). No step oscillates.
+At VC = 1.0 V the output common mode first moves by 14 mV to 25 mV against the step (fs, -40 C, 3.0 V), because the replica's current reaches the outputs through the diode node's pole, then rings once with the loop's phase margin of 43 to 46 degrees there, and settles on the time constant of the detector's node A. With mismatch that last part can be slow (`doc/mismatch.md`). No step oscillates.
 
 ### Second values at tt, 27 C, 3.3 V
 
