@@ -121,22 +121,15 @@ class Row:
     maximum: float | None
     unit: str
 
+    # Margin and limit text are mc.py's, so both reports judge a bound alike
+    def bound(self):
+        return mc.Row(self.name, self.figure, self.minimum, self.maximum, self.unit, False, None)
+
     def margin(self, value):
-        """Distance inside the nearer bound; negative outside."""
-        margins = []
-        if self.minimum is not None:
-            margins.append(value - self.minimum)
-        if self.maximum is not None:
-            margins.append(self.maximum - value)
-        return min(margins)
+        return self.bound().margin(value)
 
     def limit(self):
-        unit = f" {self.unit}" if self.unit else ""
-        if self.minimum is not None and self.maximum is not None:
-            return f"{self.minimum:g} to {self.maximum:g}{unit}"
-        if self.minimum is not None:
-            return f"at least {self.minimum:g}{unit}"
-        return f"at most {self.maximum:g}{unit}"
+        return self.bound().limit()
 
 
 def binding_rows(tables):
