@@ -101,8 +101,8 @@ alter @vtonen[sin] = [ 0 0 1e6 ]
 * COMMON-MODE STEPS
 * Both inputs step 50 mV up, then in a second run 50 mV down, at 20 ns from
 * VC at the setting, 1.0 V and 1.6 V. Each target is the operating point with
-* the stepped inputs. Each record ends 1 us after the edge, ten time constants
-* of the slowest step on the schematic (about 100 ns at VC = 1.0 V).
+* the stepped inputs. Each record ends 1 us after the edge, and a step still
+* outside its band then prints the mark of one that never settled.
 set tcm = 20e-9
 echo "cm_step_at_s = $tcm" >> $meta
 set k = 1
