@@ -92,6 +92,14 @@ pub struct Instance {
     pub device: Device,
 }
 
+/// A subcell drawn as a reference, its origin at x, y of the parent.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Placed {
+    pub cell: String,
+    pub x: Nm,
+    pub y: Nm,
+}
+
 pub struct Cell {
     pub name: String,
     pub ports: Vec<String>,
@@ -99,7 +107,9 @@ pub struct Cell {
     pub subcells: Vec<Subcell>,
     /// False for a schematic-only cell, whose layout and pins are empty.
     pub drawn: bool,
+    /// The cell's own shapes; subcells are in `placed`.
     pub layout: Layout,
+    pub placed: Vec<Placed>,
     pub pins: Vec<Pin>,
     pub matched: Vec<MatchedGroup>,
 }
@@ -375,9 +385,21 @@ pub fn elaborate(desc: &CellDesc) -> Result<Cell, CellError> {
         subcells: desc.subcells.clone(),
         drawn: desc.layout.is_some(),
         layout,
+        placed: Vec::new(),
         pins,
         matched,
     })
+}
+
+/// The cell's shapes with those of every placed subcell, as one flat layout.
+pub fn flatten(cell: &Cell) -> Result<Layout, CellError> {
+    let mut flat = Layout::new(&cell.name);
+    flat.append(&cell.layout, 0, 0);
+    for place in &cell.placed {
+        let sub = build(&place.cell)?;
+        flat.append(&flatten(&sub)?, place.x, place.y);
+    }
+    Ok(flat)
 }
 
 // PLACEMENT PATTERNS
