@@ -59,6 +59,7 @@ pub struct Group {
     pub multiplier: u32,
     /// Rows top first, split by '/', one letter per finger and D for a dummy.
     pub pattern: Option<&'static str>,
+    pub share: Share,
     pub devices: Vec<Member>,
 }
 
@@ -150,6 +151,7 @@ pub fn nq_quad() -> CellDesc {
             fingers: 2,
             multiplier: 1,
             pattern: Some("DABBAD/DBAABD"),
+            share: Share::Drain,
             devices: vec![
                 Member { name: "M1", letter: Some('A'), nets: &["OUTN", "INP", "VSS", "VSS"] },
                 Member { name: "M2", letter: Some('B'), nets: &["OUTP", "INN", "VSS", "VSS"] },
@@ -170,7 +172,7 @@ fn device(name: &'static str, nets: &'static [&'static str]) -> Member {
 
 /// A group with no placement pattern yet.
 fn group(name: &'static str, kind: Kind, w: &'static str, l: &'static str, fingers: u32, multiplier: u32, devices: Vec<Member>) -> Group {
-    Group { name, kind, w, l, fingers, multiplier, pattern: None, devices }
+    Group { name, kind, w, l, fingers, multiplier, pattern: None, share: Share::Drain, devices }
 }
 
 /// The quad with complete common-mode feedforward and wide-swing cascode
@@ -308,36 +310,31 @@ pub fn elaborate(desc: &CellDesc) -> Result<Cell, CellError> {
         let Some(place) = placement(desc.name, group)? else {
             for member in &group.devices {
                 for k in 1..=group.multiplier {
-                    let name = if group.multiplier == 1 { member.name.to_string() } else { format!("{}_{k}", member.name) };
-                    instances.push(Instance { name, nets: strings(member.nets), device: unit.clone() });
+                    instances.push(Instance { name: unit_name(member, group.multiplier, k), nets: strings(member.nets), device: unit.clone() });
                 }
             }
             continue;
         };
 
         // Each row's devices in list order, then the row's dummies. A dummy's
-        // drain is the column it shares with its neighbour, and its gate is on
-        // the source net.
+        // drain is the column it shares with its finger, and its gate and
+        // source are on the body net.
         let dummy = device(1)?;
         for (r, row) in place.rows.iter().enumerate() {
-            for &m in &place.members[r] {
-                let member = &group.devices[m];
-                instances.push(Instance { name: member.name.into(), nets: strings(member.nets), device: unit.clone() });
+            for (m, name) in &place.units[r] {
+                instances.push(Instance { name: name.clone(), nets: strings(group.devices[*m].nets), device: unit.clone() });
             }
-            for (i, &c) in row.iter().enumerate() {
-                if c != DUMMY {
-                    continue;
-                }
+            for i in (0..row.len()).filter(|&i| row[i] == DUMMY) {
                 dummies += 1;
-                let inner = if i == 0 { 1 } else { i };
-                let nets = vec![place.columns[r][inner].clone(), place.source.into(), place.source.into(), place.body.into()];
+                let (shared, outer) = place.dummy_columns(r, i);
+                let nets = vec![shared.into(), place.body.into(), outer.into(), place.body.into()];
                 instances.push(Instance { name: format!("MD{dummies}"), nets, device: dummy.clone() });
             }
         }
         matched.push(MatchedGroup {
             name: group.name.into(),
-            members: place.letters.iter().map(|l| (l.symbol, l.gate.to_string())).collect(),
-            dummy_net: place.source.into(),
+            members: place.letters.iter().map(|l| (l.symbol, l.gate.to_string(), l.drain.to_string())).collect(),
+            dummy_net: place.body.into(),
         });
     }
 
@@ -406,23 +403,49 @@ pub fn flatten(cell: &Cell) -> Result<Layout, CellError> {
 
 const DUMMY: char = 'D';
 
-/// A letter of a pattern: its gate and drain nets.
+/// Which terminal of a finger sits on the column that it shares with a
+/// dummy at the row's end. Sources sit on even columns for `Drain`, drains
+/// for `Source`.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Share {
+    Drain,
+    Source,
+}
+
+/// A letter of a pattern: its gate, drain and source nets.
 struct Letter {
     symbol: char,
     gate: &'static str,
     drain: &'static str,
+    source: &'static str,
 }
 
 struct Placement {
     rows: Vec<Vec<char>>,
     /// Net of every source and drain column of every row.
     columns: Vec<Vec<String>>,
-    /// Devices of each row, as indices into the group's list.
-    members: Vec<Vec<usize>>,
+    /// Devices of each row in list order, as the member's index and the line's name.
+    units: Vec<Vec<(usize, String)>>,
     /// In the order of their first device.
     letters: Vec<Letter>,
-    source: &'static str,
+    /// Gate and outer column of every dummy, and the body of every device.
     body: &'static str,
+}
+
+impl Placement {
+    /// The column that a dummy shares with its finger, and its other column.
+    fn dummy_columns(&self, row: usize, gate: usize) -> (&str, &str) {
+        let (left, right) = (&self.columns[row][gate], &self.columns[row][gate + 1]);
+        if gate > 0 && self.rows[row][gate - 1] != DUMMY { (left, right) } else { (right, left) }
+    }
+
+    fn letter(&self, symbol: char) -> &Letter {
+        self.letters.iter().find(|l| l.symbol == symbol).expect("letters are checked")
+    }
+}
+
+fn unit_name(member: &Member, multiplier: u32, k: u32) -> String {
+    if multiplier == 1 { member.name.to_string() } else { format!("{}_{k}", member.name) }
 }
 
 fn placement(cell: &str, group: &Group) -> Result<Option<Placement>, CellError> {
@@ -436,17 +459,12 @@ fn placement(cell: &str, group: &Group) -> Result<Option<Placement>, CellError> 
     if !group.kind.is_mos() {
         return fail(format!("a pattern places MOS rows, not {}", group.kind.name()));
     }
-    if group.multiplier != 1 {
-        return fail("a placed group takes its repeats from the pattern, so its multiplier must be 1".into());
-    }
     let Some(first) = group.devices.first() else {
         return fail("a pattern needs devices".into());
     };
-
-    // Every source column is shared by two gates, so the row has one source net.
-    let (source, body) = (first.nets[2], first.nets[3]);
-    if let Some(member) = group.devices.iter().find(|m| m.nets[2] != source || m.nets[3] != body) {
-        return fail(format!("{} has source and body {} {}, not {source} {body} as the other devices", member.name, member.nets[2], member.nets[3]));
+    let body = first.nets[3];
+    if let Some(member) = group.devices.iter().find(|m| m.nets[3] != body) {
+        return fail(format!("{} has body {}, not {body} as the other devices", member.name, member.nets[3]));
     }
 
     // LETTERS
@@ -458,12 +476,13 @@ fn placement(cell: &str, group: &Group) -> Result<Option<Placement>, CellError> 
         if symbol == DUMMY || !symbol.is_ascii_uppercase() {
             return fail(format!("{} has letter '{symbol}', and letters are A to Z without D", member.name));
         }
+        let [drain, gate, source, _] = [member.nets[0], member.nets[1], member.nets[2], member.nets[3]];
         match letters.iter().find(|l| l.symbol == symbol) {
-            Some(l) if l.gate != member.nets[1] || l.drain != member.nets[0] => {
+            Some(l) if (l.gate, l.drain, l.source) != (gate, drain, source) => {
                 return fail(format!("the devices of letter '{symbol}' differ in their nets"));
             }
             Some(_) => {}
-            None => letters.push(Letter { symbol, gate: member.nets[1], drain: member.nets[0] }),
+            None => letters.push(Letter { symbol, gate, drain, source }),
         }
     }
 
@@ -471,57 +490,86 @@ fn placement(cell: &str, group: &Group) -> Result<Option<Placement>, CellError> 
     let rows: Vec<Vec<char>> = pattern.split('/').map(|r| r.chars().collect()).collect();
     for (row, text) in rows.iter().zip(pattern.split('/')) {
         let n = row.len();
-        if n < 3 || row[0] != DUMMY || row[n - 1] != DUMMY || n % 2 != 0 {
-            return fail(format!("row '{text}' needs a dummy at each end and an even number of fingers"));
+        if n < 3 || row[0] != DUMMY || row[n - 1] != DUMMY {
+            return fail(format!("row '{text}' needs a dummy at each end"));
         }
         if let Some(c) = row.iter().find(|&&c| c != DUMMY && !letters.iter().any(|l| l.symbol == c)) {
             return fail(format!("row '{text}' holds '{c}', which no device has"));
         }
     }
-    let mut members = vec![Vec::new(); rows.len()];
+
+    // UNITS
+    // A letter's devices, each repeated by the multiplier, take its fingers
+    // row by row, `fingers` at a time.
+    let mut units = vec![Vec::new(); rows.len()];
+    let fingers = group.fingers as usize;
     for letter in &letters {
-        let holding: Vec<usize> = (0..rows.len()).filter(|&r| rows[r].contains(&letter.symbol)).collect();
-        let devices: Vec<usize> = (0..group.devices.len()).filter(|&m| group.devices[m].letter == Some(letter.symbol)).collect();
-        if holding.len() != devices.len() {
-            return fail(format!("letter '{}' sits in {} rows but has {} devices", letter.symbol, holding.len(), devices.len()));
+        let mut names = Vec::new();
+        for (m, member) in group.devices.iter().enumerate().filter(|(_, m)| m.letter == Some(letter.symbol)) {
+            names.extend((1..=group.multiplier).map(|k| (m, unit_name(member, group.multiplier, k))));
         }
-        for (&r, &m) in holding.iter().zip(&devices) {
-            let fingers = rows[r].iter().filter(|&&c| c == letter.symbol).count();
-            if fingers != group.fingers as usize {
-                return fail(format!("{} has {fingers} fingers in its row, and the group has {}", group.devices[m].name, group.fingers));
+        let mut left = names.into_iter();
+        let mut placed = 0;
+        for (r, row) in rows.iter().enumerate() {
+            let count = row.iter().filter(|&&c| c == letter.symbol).count();
+            if count % fingers != 0 {
+                return fail(format!("a row holds {count} fingers of '{}', not a whole number of devices of {fingers}", letter.symbol));
             }
-            members[r].push(m);
+            for _ in 0..count / fingers {
+                match left.next() {
+                    Some(unit) => units[r].push(unit),
+                    None => placed += 1,
+                }
+            }
+        }
+        let short = left.count();
+        if placed > 0 || short > 0 {
+            let total: usize = rows.iter().map(|row| row.iter().filter(|&&c| c == letter.symbol).count()).sum();
+            return fail(format!("letter '{}' has {total} fingers in the pattern, not {fingers} for each of its devices", letter.symbol));
         }
     }
-    for row in &mut members {
-        row.sort();
+    for row in &mut units {
+        row.sort_by_key(|(m, _)| *m);
     }
 
     // COLUMNS
-    // Sources sit on even columns and drains on odd ones, so two gates of
-    // different nets share only a source.
+    // A column takes the terminal of every finger beside it, and the body
+    // when no finger is beside it. Two nets on one column are refused.
+    let sources_even = group.share == Share::Drain;
     let mut columns = Vec::new();
     for (row, text) in rows.iter().zip(pattern.split('/')) {
         let mut nets = Vec::new();
         for j in 0..=row.len() {
-            if j % 2 == 0 {
-                nets.push(source.to_string());
-                continue;
-            }
-            let drains: Vec<&str> = [row[j - 1], row[j]]
-                .iter()
-                .filter(|&&c| c != DUMMY)
-                .filter_map(|&c| letters.iter().find(|l| l.symbol == c).map(|l| l.drain))
+            let on_source = (j % 2 == 0) == sources_even;
+            let beside: BTreeSet<&str> = [j.checked_sub(1), (j < row.len()).then_some(j)]
+                .into_iter()
+                .flatten()
+                .filter(|&i| row[i] != DUMMY)
+                .map(|i| {
+                    let l = letters.iter().find(|l| l.symbol == row[i]).unwrap();
+                    if on_source { l.source } else { l.drain }
+                })
                 .collect();
-            match drains.as_slice() {
-                [one] => nets.push(one.to_string()),
-                [a, b] if a == b => nets.push(a.to_string()),
-                _ => return fail(format!("row '{text}' puts two drains on column {j}")),
+            match beside.len() {
+                0 => nets.push(body.to_string()),
+                1 => nets.push(beside.into_iter().next().unwrap().to_string()),
+                _ => return fail(format!("row '{text}' puts two nets on column {j}: {}", beside.into_iter().collect::<Vec<_>>().join(" and "))),
+            }
+        }
+        // A dummy needs exactly one finger beside it, whose terminal is not the body.
+        for i in (0..row.len()).filter(|&i| row[i] == DUMMY) {
+            let fingers_beside = [i.checked_sub(1), (i + 1 < row.len()).then_some(i + 1)].into_iter().flatten().filter(|&k| row[k] != DUMMY).count();
+            if fingers_beside != 1 {
+                return fail(format!("row '{text}' has a dummy at {i} beside {fingers_beside} fingers, and a dummy needs exactly one"));
+            }
+            let shared = if i > 0 && row[i - 1] != DUMMY { &nets[i] } else { &nets[i + 1] };
+            if shared == body {
+                return fail(format!("row '{text}' shorts the dummy at {i}: the finger beside it has {body} on their shared column"));
             }
         }
         columns.push(nets);
     }
-    Ok(Some(Placement { rows, columns, members, letters, source, body }))
+    Ok(Some(Placement { rows, columns, units, letters, body }))
 }
 
 // QUAD LAYOUT
@@ -615,7 +663,7 @@ fn draw_quad(desc: &CellDesc, well: &str) -> Result<(Layout, Vec<Pin>), CellErro
     layout.add(HVI, deep.nwell_outer);
 
     // SOURCE AND DRAIN TRACKS
-    let track_nets = [outer.drain, place.source, inner.drain];
+    let track_nets = [outer.drain, place.body, inner.drain];
     let out_x = |net: &str| {
         let k = [outer.drain, inner.drain].iter().position(|&d| d == net).unwrap_or(0) as Nm;
         deep.nwell_outer.x1 + OUT_X + k * OUT_PITCH
@@ -632,10 +680,10 @@ fn draw_quad(desc: &CellDesc, well: &str) -> Result<(Layout, Vec<Pin>), CellErro
                     x0 = x0.min(cx - route::VIA_PAD[1] / 2);
                 }
             }
-            let x1 = if *net == place.source { vss_x } else { out_x(net) } + COLUMN / 2;
+            let x1 = if *net == place.body { vss_x } else { out_x(net) } + COLUMN / 2;
             let track = Rect::new(x0, ty - TRACK / 2, x1, ty + TRACK / 2);
             layout.add(MET2, track);
-            if *net == place.source {
+            if *net == place.body {
                 route::via_stack(&mut layout, vss_x, ty, 1, 2);
             } else {
                 layout.add(VIA2, route::square(out_x(net), ty, VIA2_1A_SIZE));
@@ -659,7 +707,7 @@ fn draw_quad(desc: &CellDesc, well: &str) -> Result<(Layout, Vec<Pin>), CellErro
     let inn_pin = Rect::new(inn_end, inn_y - TRACK / 2, inn_end + COLUMN * 2, inn_y + TRACK / 2);
     route::pin(&mut layout, &mut pins, inner.gate, 2, inn_pin, Direction::Input, Use::Signal);
     route::pin(&mut layout, &mut pins, well, 1, deep.ring.metal[1], Direction::Inout, Use::Power);
-    route::pin(&mut layout, &mut pins, place.source, 1, ptap.metal[1], Direction::Inout, Use::Ground);
+    route::pin(&mut layout, &mut pins, place.body, 1, ptap.metal[1], Direction::Inout, Use::Ground);
 
     // ORIGIN AT THE LOWER LEFT
     let bbox = layout.bbox().expect("cell drawn");
@@ -782,7 +830,7 @@ mod tests {
     fn two_drains_on_one_column_refused() {
         let mut desc = nq_quad();
         desc.groups[0].pattern = Some("DABABD/DBABAD");
-        assert!(matches!(elaborate(&desc), Err(CellError::Pattern(m)) if m.contains("two drains")));
+        assert!(matches!(elaborate(&desc), Err(CellError::Pattern(m)) if m.contains("two nets on column 3: OUTN and OUTP")));
     }
 
     // Centre of gate i in a row is SD + i (L + SD) + L/2 from the diffusion's
@@ -804,15 +852,17 @@ mod tests {
     #[test]
     fn pattern_faults_refused() {
         type Change = fn(&mut CellDesc);
-        let cases: [(&str, Change); 9] = [
+        let cases: [(&str, Change); 11] = [
             ("needs a dummy at each end", |d| d.groups[0].pattern = Some("ABBAD/DBAABD")),
-            ("even number of fingers", |d| d.groups[0].pattern = Some("DABBAD/DBAABDD")),
+            ("dummy at 6 beside 0 fingers", |d| d.groups[0].pattern = Some("DABBAD/DBAABDD")),
+            ("dummy at 2 beside 2 fingers", |d| d.groups[0].pattern = Some("DADABBD/DBAABD")),
             ("which no device has", |d| d.groups[0].pattern = Some("DABBAD/DBACBD")),
-            ("sits in 1 rows but has 2 devices", |d| d.groups[0].pattern = Some("DABBAD/DBBBBD")),
-            ("has 2 fingers in its row, and the group has 3", |d| d.groups[0].fingers = 3),
-            ("multiplier must be 1", |d| d.groups[0].multiplier = 2),
+            ("letter 'A' has 2 fingers in the pattern, not 2 for each", |d| d.groups[0].pattern = Some("DABBAD/DBBBBD")),
+            ("holds 2 fingers of 'A', not a whole number of devices of 3", |d| d.groups[0].fingers = 3),
+            ("letter 'A' has 4 fingers in the pattern, not 2 for each", |d| d.groups[0].multiplier = 2),
             ("differ in their nets", |d| d.groups[0].devices[3].nets = &["OUTP", "INP", "VSS", "VSS"]),
-            ("not VSS VSS as the other devices", |d| d.groups[0].devices[2].nets = &["OUTP", "INN", "VDD", "VSS"]),
+            ("differ in their nets", |d| d.groups[0].devices[2].nets = &["OUTP", "INN", "VDD", "VSS"]),
+            ("has body VDD, not VSS", |d| d.groups[0].devices[2].nets = &["OUTP", "INN", "VSS", "VDD"]),
             ("letters are A to Z without D", |d| d.groups[0].devices[0].letter = Some('D')),
         ];
         for (expected, change) in cases {
@@ -821,6 +871,60 @@ mod tests {
             let message = elaborate(&desc).err().map(|e| e.to_string()).unwrap_or_default();
             assert!(message.contains(expected), "'{message}' lacks '{expected}'");
         }
+    }
+
+    // Fingers with their own sources, the dummies sharing each source; the
+    // body fills the columns between dummies and takes their gates.
+    fn cascodes(pattern: &'static str, share: Share) -> CellDesc {
+        CellDesc {
+            name: "nq_cascodes",
+            ports: &["VDD", "G", "P", "N"],
+            groups: vec![Group {
+                name: "cascode",
+                kind: Kind::PfetG5,
+                w: "2",
+                l: "1",
+                fingers: 2,
+                multiplier: 2,
+                pattern: Some(pattern),
+                share,
+                devices: vec![
+                    Member { name: "MP", letter: Some('A'), nets: &["P", "G", "XP", "VDD"] },
+                    Member { name: "MN", letter: Some('B'), nets: &["N", "G", "XN", "VDD"] },
+                ],
+            }],
+            subcells: vec![],
+            layout: None,
+        }
+    }
+
+    #[test]
+    fn dummies_share_the_source() {
+        let cell = elaborate(&cascodes("DAADDBBD/DBBDDAAD", Share::Source)).unwrap();
+        let line = |name: &str| cell.instances.iter().find(|i| i.name == name).unwrap().nets.join(" ");
+        assert_eq!(line("MP_1"), "P G XP VDD");
+        assert_eq!(line("MD1"), "XP VDD VDD VDD");
+        assert_eq!(line("MD2"), "XP VDD VDD VDD");
+        assert_eq!(line("MD3"), "XN VDD VDD VDD");
+        assert_eq!(line("MD5"), "XN VDD VDD VDD");
+        let order: Vec<&str> = cell.instances.iter().map(|i| i.name.as_str()).collect();
+        assert_eq!(order, ["MP_1", "MN_1", "MD1", "MD2", "MD3", "MD4", "MP_2", "MN_2", "MD5", "MD6", "MD7", "MD8"]);
+        assert_eq!(cell.matched[0].members[1], ('B', "G".to_string(), "N".to_string()));
+
+        // with sources on even columns the same row puts each dummy on a drain
+        let cell = elaborate(&cascodes("DAADDBBD/DBBDDAAD", Share::Drain)).unwrap();
+        assert_eq!(cell.instances.iter().find(|i| i.name == "MD1").unwrap().nets.join(" "), "P VDD VDD VDD");
+    }
+
+    #[test]
+    fn shorted_dummy_refused() {
+        let mut desc = cascodes("DAADDBBD/DBBDDAAD", Share::Source);
+        desc.groups[0].devices[0].nets = &["P", "G", "VDD", "VDD"];
+        let message = elaborate(&desc).err().map(|e| e.to_string()).unwrap_or_default();
+        assert!(message.contains("shorts the dummy at 0") && message.contains("VDD"), "{message}");
+        let desc = cascodes("DAABBD/DBBDDAAD", Share::Source);
+        let message = elaborate(&desc).err().map(|e| e.to_string()).unwrap_or_default();
+        assert!(message.contains("two nets on column 3: XN and XP"), "{message}");
     }
 
     #[test]
@@ -847,6 +951,7 @@ mod tests {
                     fingers: 4,
                     multiplier: 2,
                     pattern: None,
+                    share: Share::Drain,
                     devices: vec![
                         Member { name: "MP1", letter: None, nets: &["OUTP", "VC", "VDD", "VDD"] },
                         Member { name: "MP2", letter: None, nets: &["OUTN", "VC", "VDD", "VDD"] },
@@ -860,6 +965,7 @@ mod tests {
                     fingers: 1,
                     multiplier: 1,
                     pattern: Some("DABD"),
+                    share: Share::Drain,
                     devices: vec![
                         Member { name: "MN1", letter: Some('A'), nets: &["VC", "VC", "VSS", "VSS"] },
                         Member { name: "MN2", letter: Some('B'), nets: &["TAIL", "VC", "VSS", "VSS"] },
@@ -873,6 +979,7 @@ mod tests {
                     fingers: 1,
                     multiplier: 3,
                     pattern: None,
+                    share: Share::Drain,
                     devices: vec![Member { name: "C1", letter: None, nets: &["OUTP", "OUTN"] }],
                 },
             ],

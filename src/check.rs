@@ -725,7 +725,8 @@ impl Nets {
 
 pub struct MatchedGroup {
     pub name: String,
-    pub members: Vec<(char, String)>,
+    /// Letter, gate net and drain net of each member.
+    pub members: Vec<(char, String, String)>,
     pub dummy_net: String,
 }
 
@@ -771,7 +772,7 @@ impl Sum {
 }
 
 fn compare(group: &MatchedGroup, sums: &[Sum], scope: &str) -> Result<(), CheckError> {
-    for ((_, net), sum) in group.members.iter().zip(sums) {
+    for ((_, net, _), sum) in group.members.iter().zip(sums) {
         if sum.area == 0 {
             return Err(CheckError::NoMember { net: net.clone(), scope: scope.to_string() });
         }
@@ -783,7 +784,7 @@ fn compare(group: &MatchedGroup, sums: &[Sum], scope: &str) -> Result<(), CheckE
     if equal {
         return Ok(());
     }
-    let centroids = group.members.iter().zip(sums).map(|((symbol, _), s)| (*symbol, s.at().0, s.at().1)).collect();
+    let centroids = group.members.iter().zip(sums).map(|((symbol, _, _), s)| (*symbol, s.at().0, s.at().1)).collect();
     Err(CheckError::NotCentroid { scope: scope.to_string(), centroids })
 }
 
@@ -793,6 +794,8 @@ struct Channel {
     rect: Rect,
     sum: Sum,
     nets: Vec<String>,
+    /// Nets of the nearest contacted diffusion on either side.
+    sides: Vec<String>,
 }
 
 /// Connected pieces of diffusion, as one root index per rectangle.
@@ -814,6 +817,7 @@ pub fn centroid(layout: &Layout, group: &MatchedGroup) -> Result<CentroidReport,
     let piece = pieces(&diffusion);
 
     // channels by row
+    let licons: Vec<Rect> = layout.on(LICON).copied().collect();
     let mut rows: BTreeMap<usize, Vec<Channel>> = BTreeMap::new();
     for poly in 0..nets.rects[0].len() {
         let gate = nets.rects[0][poly];
@@ -825,15 +829,38 @@ pub fn centroid(layout: &Layout, group: &MatchedGroup) -> Result<CentroidReport,
                     same.rect = same.rect.union(&c);
                     same.sum.add(&Sum::of(&c));
                 }
-                None => row.push(Channel { poly, rect: c, sum: Sum::of(&c), nets: nets.names(0, poly) }),
+                None => row.push(Channel { poly, rect: c, sum: Sum::of(&c), nets: nets.names(0, poly), sides: Vec::new() }),
             }
         }
     }
+    for (&p, row) in rows.iter_mut() {
+        let contacts: Vec<&Rect> =
+            licons.iter().filter(|l| (0..diffusion.len()).any(|d| piece[d] == p && within(&diffusion[d], l))).collect();
+        for channel in row.iter_mut() {
+            let c = channel.rect;
+            let level = |l: &&&Rect| l.y0 < c.y1 && c.y0 < l.y1;
+            let left = contacts.iter().filter(level).filter(|l| l.x1 <= c.x0).max_by_key(|l| l.x1);
+            let right = contacts.iter().filter(level).filter(|l| l.x0 >= c.x1).min_by_key(|l| l.x0);
+            let mut sides = Vec::new();
+            for cut in left.into_iter().chain(right) {
+                for i in overlapping(&nets.rects[LI_LEVEL], cut) {
+                    sides.extend(nets.names(LI_LEVEL, i));
+                }
+            }
+            sides.sort();
+            sides.dedup();
+            channel.sides = sides;
+        }
+    }
 
-    let member = |net: &str| group.members.iter().position(|(_, name)| name == net);
+    // A member is known by its gate and, where the channel's diffusion is
+    // contacted, by its drain, so that members on one gate net are told apart.
+    let member = |c: &Channel, net: &str| {
+        group.members.iter().position(|(_, gate, drain)| gate == net && (c.sides.is_empty() || c.sides.contains(drain)))
+    };
     let mut rows: Vec<Vec<Channel>> = rows
         .into_values()
-        .filter(|row| row.iter().any(|c| c.nets.iter().any(|n| member(n).is_some())))
+        .filter(|row| row.iter().any(|c| c.nets.iter().any(|n| member(c, n).is_some())))
         .collect();
     for row in &mut rows {
         row.sort_by_key(|c| (c.rect.x0, c.rect.y0));
@@ -860,7 +887,7 @@ pub fn centroid(layout: &Layout, group: &MatchedGroup) -> Result<CentroidReport,
             };
             if *net == group.dummy_net {
                 pattern.push('D');
-            } else if let Some(m) = member(net) {
+            } else if let Some(m) = member(c, net) {
                 pattern.push(group.members[m].0);
                 sums[m].add(&c.sum);
             } else {
@@ -878,7 +905,7 @@ pub fn centroid(layout: &Layout, group: &MatchedGroup) -> Result<CentroidReport,
     }
     compare(group, &total, &format!("all rows of {}", group.name))?;
 
-    let centroids = group.members.iter().zip(&total).map(|((symbol, _), s)| (*symbol, s.at().0, s.at().1)).collect();
+    let centroids = group.members.iter().zip(&total).map(|((symbol, _, _), s)| (*symbol, s.at().0, s.at().1)).collect();
     Ok(CentroidReport { rows: patterns, centroids })
 }
 
@@ -1037,7 +1064,7 @@ mod tests {
     fn group() -> MatchedGroup {
         MatchedGroup {
             name: "quad".into(),
-            members: vec![('A', "INP".into()), ('B', "INN".into())],
+            members: vec![('A', "INP".into(), "OUTN".into()), ('B', "INN".into(), "OUTP".into())],
             dummy_net: "VSS".into(),
         }
     }

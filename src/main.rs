@@ -132,6 +132,7 @@ mod tests {
                 fingers: 1,
                 multiplier: 2,
                 pattern: None,
+                share: cell::Share::Drain,
                 devices: vec![Member { name: "C1", letter: None, nets: &["A", "B"] }],
             }],
             subcells: vec![],
