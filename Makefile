@@ -13,10 +13,12 @@ $(NQGEN): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 	cargo build --release --locked
 
 # The committed SPICE and LEF views are copies of these; signoff's rebuilt
-# check holds them equal.
+# check holds them equal. Each cell's own GDS goes to build/gds/cell, and the
+# merge writes build/gds/CELL.gds with every subcell, which signoff reads.
 views: $(NQGEN)
 	rm -rf build/spice build/gds build/lef
 	$(NQGEN) build --out build $(CELLS)
+	$(NQGEN) merge --gds build/gds $(CELLS)
 
 check: views
 	$(NQGEN) check --gds build/gds $(CELLS)

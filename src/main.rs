@@ -2,6 +2,7 @@ mod cell;
 mod check;
 mod device;
 mod geom;
+mod merge;
 mod primitive;
 mod route;
 mod tech;
@@ -11,12 +12,14 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: nqgen build [--out DIR] [CELL ...]
+       nqgen merge [--gds DIR] [CELL ...]
        nqgen check [--gds DIR] [CELL ...]";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
+        Some("merge") => merge_cells(&args[1..]),
         Some("check") => check(&args[1..]),
         _ => Err(USAGE.to_string()),
     };
@@ -52,28 +55,54 @@ fn parse(args: &[String], flag: &str, default: &str) -> Result<(PathBuf, Vec<Str
 fn build(args: &[String]) -> Result<(), String> {
     let (out, names) = parse(args, "--out", "build")?;
 
-    // Every cell is built in memory first, so a refused description writes nothing.
-    let cells = names.iter().map(|n| cell::build(n).map_err(|e| e.to_string())).collect::<Result<Vec<_>, _>>()?;
-
-    for kind in ["spice", "gds", "lef"] {
-        std::fs::create_dir_all(out.join(kind)).map_err(|e| format!("{}: {e}", out.display()))?;
+    // Every cell is built and flattened in memory first, so a refused
+    // description writes nothing.
+    let mut cells = Vec::new();
+    for name in &names {
+        let c = cell::build(name).map_err(|e| e.to_string())?;
+        let flat = cell::flatten(&c).map_err(|e| format!("{name}: {e}"))?;
+        cells.push((c, flat));
     }
-    for c in &cells {
-        println!("{}", write_views(&out, c)?);
+
+    let own = out.join("gds").join(merge::OWN);
+    for folder in [out.join("spice"), own, out.join("lef")] {
+        std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    }
+    for (c, flat) in &cells {
+        println!("{}", write_views(&out, c, flat)?);
     }
     Ok(())
 }
 
-/// A schematic-only cell gets its SPICE view and nothing else.
-fn write_views(out: &Path, c: &cell::Cell) -> Result<String, String> {
+/// A schematic-only cell gets its SPICE view and nothing else. The GDS file
+/// holds the cell's own shapes and its references, and `nqgen merge` adds
+/// the subcells.
+fn write_views(out: &Path, c: &cell::Cell, flat: &geom::Layout) -> Result<String, String> {
     let path = |kind: &str, ext: &str| out.join(kind).join(format!("{}.{ext}", c.name));
     std::fs::write(path("spice", "spice"), write::spice(c)).map_err(|e| e.to_string())?;
     if !c.drawn {
         return Ok(format!("{}: {} devices, {} subcells, SPICE only (no layout yet)", c.name, c.instances.len(), c.subcells.len()));
     }
-    std::fs::write(path("lef", "lef"), write::lef(c)).map_err(|e| e.to_string())?;
-    write::gds(c).save(path("gds", "gds")).map_err(|e| format!("{}: {e:?}", c.name))?;
-    Ok(format!("{}: {} devices, {} shapes", c.name, c.instances.len(), c.layout.shapes.len()))
+    std::fs::write(path("lef", "lef"), write::lef(c, flat)).map_err(|e| e.to_string())?;
+    let gds = merge::own_file(&out.join("gds"), &c.name);
+    write::gds(c).save(&gds).map_err(|e| format!("{}: {e:?}", c.name))?;
+    let (devices, shapes, references) = (c.instances.len(), c.layout.shapes.len(), c.placed.len());
+    Ok(format!("{}: {devices} devices, {shapes} shapes, {references} references", c.name))
+}
+
+fn merge_cells(args: &[String]) -> Result<(), String> {
+    let (dir, names) = parse(args, "--gds", "build/gds")?;
+    for name in &names {
+        let description = cell::build(name).map_err(|e| e.to_string())?;
+        if !description.drawn {
+            println!("{name}: SKIP no layout yet (schematic only), nothing merged");
+            continue;
+        }
+        let structures = merge::write(&dir, name).map_err(|e| format!("merge of {name}: {e}"))?;
+        let noun = if structures == 1 { "structure" } else { "structures" };
+        println!("{name}: {structures} {noun} into {}", dir.join(format!("{name}.gds")).display());
+    }
+    Ok(())
 }
 
 fn check(args: &[String]) -> Result<(), String> {
@@ -151,14 +180,15 @@ mod tests {
     #[test]
     fn schematic_only_cell_writes_spice_only() {
         let out = std::env::temp_dir().join(format!("nqgen-sketch-{}", std::process::id()));
-        for kind in ["spice", "gds", "lef"] {
+        for kind in ["spice", "gds/cell", "lef"] {
             std::fs::create_dir_all(out.join(kind)).unwrap();
         }
-        let line = write_views(&out, &schematic_only()).unwrap();
+        let sketch = schematic_only();
+        let line = write_views(&out, &sketch, &cell::flatten(&sketch).unwrap()).unwrap();
         assert!(line.contains("SPICE only"), "{line}");
         let spice = std::fs::read_to_string(out.join("spice/nq_sketch.spice")).unwrap();
         assert!(spice.contains("XC1_2 A B sky130_fd_pr__cap_mim_m3_1 W=5 L=5"), "{spice}");
-        assert!(!out.join("gds/nq_sketch.gds").exists() && !out.join("lef/nq_sketch.lef").exists());
+        assert!(!out.join("gds/cell/nq_sketch.gds").exists() && !out.join("lef/nq_sketch.lef").exists());
         std::fs::remove_dir_all(&out).unwrap();
     }
 

@@ -1,7 +1,10 @@
 use crate::cell::Cell;
-use crate::geom::Nm;
+use crate::geom::{Layout, Nm};
 use crate::route::{Direction, Use};
-use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem,
+    GdsUnits,
+};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
     LefPinUse, LefPoint, LefPort, LefShape,
@@ -55,6 +58,13 @@ pub fn gds(cell: &Cell) -> GdsLibrary {
             ..Default::default()
         }));
     }
+    for place in &cell.placed {
+        top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: place.cell.clone(),
+            xy: point(place.x, place.y),
+            ..Default::default()
+        }));
+    }
     let mut lib = GdsLibrary::new(cell.name.as_str());
     lib.dates = fixed_dates();
     lib.units = GdsUnits::new(1e-3, 1e-9);
@@ -73,8 +83,10 @@ fn rect(r: &crate::geom::Rect) -> LefGeometry {
 const LEF_LAYERS: [(crate::geom::Layer, &str); 4] =
     [(crate::tech::LI, "li1"), (crate::tech::MET1, "met1"), (crate::tech::MET2, "met2"), (crate::tech::MET3, "met3")];
 
-pub fn lef(cell: &Cell) -> String {
-    let bbox = cell.layout.bbox().expect("empty cell");
+/// `flat` is the cell's layout with every placed subcell, so that the
+/// subcells' metal is under an obstruction too.
+pub fn lef(cell: &Cell, flat: &Layout) -> String {
+    let bbox = flat.bbox().expect("empty cell");
     let mut mac = LefMacro::new(cell.name.as_str());
     mac.class = Some(LefMacroClass::Block { tp: None });
     mac.origin = Some(LefPoint::new(um(0), um(0)));
@@ -112,8 +124,7 @@ pub fn lef(cell: &Cell) -> String {
         .map(|p| (crate::route::metal(p.level).layer, p.rect.x0, p.rect.y0, p.rect.x1, p.rect.y1))
         .collect();
     for (layer, name) in LEF_LAYERS {
-        let mut rects: Vec<_> = cell
-            .layout
+        let mut rects: Vec<_> = flat
             .on(layer)
             .filter(|r| !pin_shapes.contains(&(layer.layer, r.x0, r.y0, r.x1, r.y1)))
             .map(|r| (r.x0, r.y0, r.x1, r.y1))
@@ -146,4 +157,49 @@ pub fn lef(cell: &Cell) -> String {
         })
         .collect();
     format!("# {WRITTEN_BY}\n{body}")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::{self, Placed};
+
+    fn lef_rect(r: &crate::geom::Rect) -> String {
+        format!("RECT {} {} {} {} ;", um(r.x0), um(r.y0), um(r.x1), um(r.y1))
+    }
+
+    #[test]
+    fn lef_covers_the_metal_of_placed_subcells() {
+        let quad = cell::build("nq_quad").unwrap();
+        let mut parent = cell::build("nq_quad").unwrap();
+        parent.name = "nq_parent".into();
+        parent.placed.push(Placed { cell: "nq_quad".into(), x: 100_000, y: 0 });
+        let flat = cell::flatten(&parent).unwrap();
+        let text = lef(&parent, &flat);
+
+        let far = quad.layout.bbox().unwrap().shift(100_000, 0);
+        assert!(text.contains(&format!("SIZE {} BY {} ;", um(far.x1), um(far.y1))), "{text}");
+        for (layer, _) in LEF_LAYERS {
+            for r in quad.layout.on(layer) {
+                assert!(text.contains(&lef_rect(&r.shift(100_000, 0))), "{layer} {r:?} of the placed quad");
+            }
+        }
+    }
+
+    #[test]
+    fn gds_places_every_subcell_by_reference() {
+        let mut parent = cell::build("nq_quad").unwrap();
+        parent.placed.push(Placed { cell: "nq_child".into(), x: 1_000, y: -2_000 });
+        parent.placed.push(Placed { cell: "nq_other".into(), x: 0, y: 5 });
+        let lib = gds(&parent);
+        let references: Vec<_> = lib.structs[0]
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                GdsElement::GdsStructRef(s) => Some((s.name.as_str(), s.xy.x, s.xy.y, s.strans.is_none())),
+                _ => None,
+            })
+            .collect();
+        assert_eq!(references, [("nq_child", 1_000, -2_000, true), ("nq_other", 0, 5, true)]);
+    }
 }

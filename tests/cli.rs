@@ -26,9 +26,29 @@ fn build_then_check_passes() {
     let (ok, err) = nqgen(&["build", "--out", out.to_str().unwrap()]);
     assert!(ok, "{err}");
     let gds = out.join("gds");
+    let (ok, err) = nqgen(&["merge", "--gds", gds.to_str().unwrap()]);
+    assert!(ok, "{err}");
     let (ok, err) = nqgen(&["check", "--gds", gds.to_str().unwrap()]);
     assert!(ok, "{err}");
     std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn check_reads_the_merged_file_only() {
+    let out = scratch("unmerged");
+    let (ok, err) = nqgen(&["build", "--out", out.to_str().unwrap(), "nq_quad"]);
+    assert!(ok, "{err}");
+    let (ok, err) = nqgen(&["check", "--gds", out.join("gds").to_str().unwrap(), "nq_quad"]);
+    assert!(!ok && err.contains("failed the geometry checks"), "{err}");
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn merge_without_own_file_names_the_cell() {
+    let out = scratch("unbuilt");
+    let (ok, err) = nqgen(&["merge", "--gds", out.to_str().unwrap(), "nq_quad"]);
+    assert!(!ok && err.contains("merge of nq_quad: nq_quad: "), "{err}");
+    assert!(!out.join("nq_quad.gds").exists());
 }
 
 #[test]
