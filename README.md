@@ -43,15 +43,17 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 ## nqgen
 
-Every cell is one typed description in `src/cell.rs`: device groups (kind, finger width W, L, fingers, multiplier, placement pattern, nets) and instances of other cells. `nqgen build [--out DIR] [CELL ...]` writes `DIR/spice/CELL.spice` for every cell, and `DIR/gds/CELL.gds` and `DIR/lef/CELL.lef` for every cell that has a layout (default `build/`). A multiplier repeats the instance line. A description that breaks a size rule stops the build with the rule and the value, and nothing is written. The rules are an L below 0.5 um on a 5 V device, a finger below 0.42 um (the narrowest bin of the kit's 5 V models, above the 0.29 um of diff/tap.14), a MIM side below 1 um (capm.1), and any size off the 5 nm grid.
+Every cell is one typed description in `src/cell.rs`: device groups (kind, finger width W, L, fingers, multiplier, placement pattern, nets) and instances of other cells. `nqgen build [--out DIR] [CELL ...]` writes `DIR/spice/CELL.spice` for every cell, and `DIR/gds/cell/CELL.gds` and `DIR/lef/CELL.lef` for every cell that has a layout (default `build/`). A multiplier repeats the instance line. A description that breaks a size rule stops the build with the rule and the value, and nothing is written. The rules are an L below 0.5 um on a 5 V device, a finger below 0.42 um (the narrowest bin of the kit's 5 V models, above the 0.29 um of diff/tap.14), a MIM side below 1 um (capm.1), and any size off the 5 nm grid.
 
-`nqgen check [--gds DIR] [CELL ...]` reads the built GDS. A closed tap guard ring must enclose every device, and on each of its four sides its tap must reach the met1 that carries the ring's supply label through licon, li and mcon. That label must be the cell's ground pin for a p-tap ring and its power pin for an n-tap ring. Every matched group must be common-centroid with a dummy at each row end. A cell with no layout yet is named in a SKIP line.
+A placed subcell is drawn as a reference, so the GDS file in `DIR/gds/cell` holds only the cell's own shapes and one reference per subcell. The LEF view is written from the flattened cell, so the metal of every subcell is under a pin or an obstruction. `nqgen merge [--gds DIR] [CELL ...]` then writes `DIR/CELL.gds` (default `build/gds`) with the cell's structure and every structure that it places at any depth, each read from that cell's own file in `DIR/cell`. The merge stops with the names of the parent and the subcell when the subcell's file is missing or holds no structure of that name. It also stops when two copies of one structure name differ, when the units of two files differ and when cells place each other, and no merged file of that cell is left behind. `make views` builds every cell before it merges, because the merge reads whatever per-cell files are in the folder. `signoff` reads the merged file.
+
+`nqgen check [--gds DIR] [CELL ...]` reads the merged GDS. A closed tap guard ring must enclose every device, and on each of its four sides its tap must reach the met1 that carries the ring's supply label through licon, li and mcon. That label must be the cell's ground pin for a p-tap ring and its power pin for an n-tap ring. Every matched group must be common-centroid with a dummy at each row end. A cell with no layout yet is named in a SKIP line.
 
 The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built ones. `signoff` holds them equal through its `[[rebuilt]]` entries. GDS is never committed.
 
 | Folder | Contents |
 | --- | --- |
-| `src/` | `nqgen`: modules `tech`, `device`, `primitive`, `route`, `cell`, `write`, `check` |
+| `src/` | `nqgen`: modules `tech`, `device`, `primitive`, `route`, `cell`, `write`, `merge`, `check` |
 | `cells/`, `lef/` | committed SPICE and LEF views, written by `nqgen` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `bias/` | bias study: closed forms of the thesis, device fit, SLSQP optimum, design checks, report, tests |
