@@ -4,23 +4,55 @@
 .subckt nq_gm VDD VSS INP INN OUTP OUTN VC IBIAS CMT TRACK
 XMRA PG INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=8 nf=2
 XMRB PG INN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=8 nf=2
+XMD1 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=4 nf=1
+XMD2 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=4 nf=1
 XMCA PCAS INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=2 nf=1
 XMCB PCAS INN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=2 nf=1
 XPCD PCAS PCAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3.5 W=3.1 nf=1
 XPM0_1 PX0 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
-XPM0_2 PX0 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
 XPM1_1 PX1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
-XPM1_2 PX1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
 XPM2_1 PX2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
+XMD3 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1
+XMD4 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1
+XPM0_2 PX0 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
+XPM1_2 PX1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
 XPM2_2 PX2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
+XMD5 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1
+XMD6 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1
 XPC0_1 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
-XPC0_2 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
 XPC1_1 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
-XPC1_2 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
 XPC2_1 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
+XMD7 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD8 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD9 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD10 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD11 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD12 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD13 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD14 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD15 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD16 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD17 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD18 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XPC0_2 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
+XPC1_2 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
 XPC2_2 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
+XMD19 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD20 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD21 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD22 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD23 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD24 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD25 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD26 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD27 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD28 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD29 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XMD30 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
 XPBD_1 PG IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1
 XPBD_2 PG IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1
+XMD31 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1
+XMD32 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1
 XPBT_1 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
 XPBT_2 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
 XPBT_3 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
@@ -33,9 +65,13 @@ XPBT_9 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
 XPBT_10 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
 XPBT_11 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
 XPBT_12 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
+XMD33 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
+XMD34 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1
 XMT_1 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1
 XMT_2 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1
 XMT_3 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1
 XMT_4 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1
+XMD35 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1
+XMD36 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1
 XQ VDD VSS INP INN OUTP OUTN nq_quad
 .ends nq_gm

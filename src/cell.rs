@@ -1,10 +1,10 @@
 use crate::check::MatchedGroup;
 use crate::device::{Device, DeviceError, Kind};
 use crate::geom::{Layout, Nm, Rect};
-use crate::primitive::{self, Gate, Side, Tap};
+use crate::primitive::{self, Gate, Side, Tap, RING_WIDTH};
 use crate::route::{self, Direction, Pin, Use};
 use crate::tech::*;
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt;
 
 #[derive(Debug)]
@@ -83,6 +83,27 @@ pub struct Subcell {
 pub enum Generator {
     /// Two nfet rows of two letters in a p-tap ring and a deep n-well.
     Quad { well: &'static str },
+    /// Rows stacked in a pfet n-tap ladder over an nfet p-tap ladder, the
+    /// subcell below them, and every signal on a met3 bus at the right.
+    Stack(Stack),
+}
+
+/// Rows top first, each a group's row of its pattern or, for a group
+/// without one, a member's devices side by side.
+pub struct Stack {
+    pub pfet: &'static [RowOf],
+    pub nfet: &'static [RowOf],
+    /// The subcell under the nfet rows, whose OUTN and OUTP columns carry on
+    /// as the buses of the same name.
+    pub below: &'static str,
+    /// Met3 buses from left to right.
+    pub buses: &'static [&'static str],
+}
+
+#[derive(Clone, Copy)]
+pub enum RowOf {
+    Pattern(&'static str, usize),
+    Bare(&'static str, &'static str),
 }
 
 /// One SPICE line of a kit device; the line's name is X and `name`.
@@ -170,7 +191,26 @@ fn device(name: &'static str, nets: &'static [&'static str]) -> Member {
     Member { name, letter: None, nets }
 }
 
-/// A group with no placement pattern yet.
+fn letter(name: &'static str, letter: char, nets: &'static [&'static str]) -> Member {
+    Member { name, letter: Some(letter), nets }
+}
+
+#[allow(clippy::too_many_arguments)]
+fn placed(
+    name: &'static str,
+    kind: Kind,
+    w: &'static str,
+    l: &'static str,
+    fingers: u32,
+    multiplier: u32,
+    pattern: &'static str,
+    share: Share,
+    devices: Vec<Member>,
+) -> Group {
+    Group { name, kind, w, l, fingers, multiplier, pattern: Some(pattern), share, devices }
+}
+
+/// A group drawn without a pattern, or not drawn yet.
 fn group(name: &'static str, kind: Kind, w: &'static str, l: &'static str, fingers: u32, multiplier: u32, devices: Vec<Member>) -> Group {
     Group { name, kind, w, l, fingers, multiplier, pattern: None, share: Share::Drain, devices }
 }
@@ -187,31 +227,54 @@ pub fn nq_gm() -> CellDesc {
         name: "nq_gm",
         ports: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"],
         groups: vec![
-            group("replica", NfetG5, "4", "6", 2, 1, vec![
-                device("MRA", &["PG", "INP", "VSS", "VSS"]),
-                device("MRB", &["PG", "INN", "VSS", "VSS"]),
+            placed("replica", NfetG5, "4", "6", 2, 1, "DABBAD", Share::Drain, vec![
+                letter("MRA", 'A', &["PG", "INP", "VSS", "VSS"]),
+                letter("MRB", 'B', &["PG", "INN", "VSS", "VSS"]),
             ]),
             group("cascode_replica", NfetG5, "2", "6", 1, 1, vec![
                 device("MCA", &["PCAS", "INP", "VSS", "VSS"]),
                 device("MCB", &["PCAS", "INN", "VSS", "VSS"]),
             ]),
             group("cascode_diode", PfetG5, "3.1", "3.5", 1, 1, vec![device("PCD", &["PCAS", "PCAS", "VDD", "VDD"])]),
-            group("mirror_diode", PfetG5, "4.7", "5.35", 4, 2, vec![device("PM0", &["PX0", "PG", "VDD", "VDD"])]),
-            group("mirror_out", PfetG5, "4.7", "5.35", 4, 2, vec![
-                device("PM1", &["PX1", "PG", "VDD", "VDD"]),
-                device("PM2", &["PX2", "PG", "VDD", "VDD"]),
+            // PM0 in the middle, and the row ends on PX1 above and on PX2 below
+            placed("mirror", PfetG5, "4.7", "5.35", 4, 2, "DACCBBAABBCCAD/DCAABBCCBBAACD", Share::Drain, vec![
+                letter("PM0", 'B', &["PX0", "PG", "VDD", "VDD"]),
+                letter("PM1", 'A', &["PX1", "PG", "VDD", "VDD"]),
+                letter("PM2", 'C', &["PX2", "PG", "VDD", "VDD"]),
             ]),
-            group("cascode_diode_side", PfetG5, "20", "1", 4, 2, vec![device("PC0", &["PG", "PCAS", "PX0", "VDD"])]),
-            group("cascode_out", PfetG5, "20", "1", 4, 2, vec![
-                device("PC1", &["OUTP", "PCAS", "PX1", "VDD"]),
-                device("PC2", &["OUTN", "PCAS", "PX2", "VDD"]),
+            // Pairs of fingers on their own sources, so the dummies sit on the
+            // sources and the outputs see one drain column per pair.
+            placed("cascode", PfetG5, "20", "1", 4, 2, "DAADDCCDDBBDDBBDDCCDDAAD/DCCDDAADDBBDDBBDDAADDCCD", Share::Source, vec![
+                letter("PC0", 'B', &["PG", "PCAS", "PX0", "VDD"]),
+                letter("PC1", 'A', &["OUTP", "PCAS", "PX1", "VDD"]),
+                letter("PC2", 'C', &["OUTN", "PCAS", "PX2", "VDD"]),
             ]),
-            group("balance", PfetG5, "4", "4", 1, 2, vec![device("PBD", &["PG", "IBIAS", "VDD", "VDD"])]),
-            group("balance_track", PfetG5, "2", "4", 1, 12, vec![device("PBT", &["PG", "TRACK", "VDD", "VDD"])]),
-            group("trim", NfetG5, "4", "2", 1, 4, vec![device("MT", &["PG", "CMT", "VSS", "VSS"])]),
+            placed("balance", PfetG5, "4", "4", 1, 2, "DAAD", Share::Drain, vec![letter("PBD", 'A', &["PG", "IBIAS", "VDD", "VDD"])]),
+            placed("balance_track", PfetG5, "2", "4", 1, 12, "DAAAAAAAAAAAAD", Share::Drain, vec![
+                letter("PBT", 'A', &["PG", "TRACK", "VDD", "VDD"]),
+            ]),
+            placed("trim", NfetG5, "4", "2", 1, 4, "DAAAAD", Share::Drain, vec![letter("MT", 'A', &["PG", "CMT", "VSS", "VSS"])]),
         ],
         subcells: vec![Subcell { name: "Q", cell: "nq_quad", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"] }],
-        layout: None,
+        layout: Some(Generator::Stack(Stack {
+            pfet: &[
+                RowOf::Pattern("cascode", 0),
+                RowOf::Pattern("cascode", 1),
+                RowOf::Pattern("mirror", 0),
+                RowOf::Pattern("mirror", 1),
+                RowOf::Pattern("balance", 0),
+                RowOf::Pattern("balance_track", 0),
+                RowOf::Bare("cascode_diode", "PCD"),
+            ],
+            nfet: &[
+                RowOf::Pattern("replica", 0),
+                RowOf::Bare("cascode_replica", "MCA"),
+                RowOf::Bare("cascode_replica", "MCB"),
+                RowOf::Pattern("trim", 0),
+            ],
+            below: "nq_quad",
+            buses: &["PX1", "PX0", "PX2", "PCAS", "PG", "IBIAS", "TRACK", "CMT", "VC", "INP", "VDD", "INN", "OUTN", "OUTP"],
+        })),
     }
 }
 
@@ -358,9 +421,13 @@ pub fn elaborate(desc: &CellDesc) -> Result<Cell, CellError> {
     }
 
     // LAYOUT
-    let (layout, pins) = match &desc.layout {
-        None => (Layout::new(desc.name), Vec::new()),
-        Some(Generator::Quad { well }) => draw_quad(desc, well)?,
+    let (layout, pins, placed) = match &desc.layout {
+        None => (Layout::new(desc.name), Vec::new(), Vec::new()),
+        Some(Generator::Quad { well }) => {
+            let (layout, pins) = draw_quad(desc, well)?;
+            (layout, pins, Vec::new())
+        }
+        Some(Generator::Stack(stack)) => draw_stack(desc, stack)?,
     };
     if desc.layout.is_some() {
         let pin_names: BTreeSet<&str> = pins.iter().map(|p| p.name.as_str()).collect();
@@ -382,7 +449,7 @@ pub fn elaborate(desc: &CellDesc) -> Result<Cell, CellError> {
         subcells: desc.subcells.clone(),
         drawn: desc.layout.is_some(),
         layout,
-        placed: Vec::new(),
+        placed,
         pins,
         matched,
     })
@@ -719,6 +786,239 @@ fn draw_quad(desc: &CellDesc, well: &str) -> Result<(Layout, Vec<Pin>), CellErro
     Ok((placed, pins))
 }
 
+// STACKED ROWS
+
+const ROW_CLEAR: Nm = 800; // row to the rung beside it
+const SIDE_CLEAR: Nm = 800;
+const WELL_OVER_TAP: Nm = 400; // diff/tap.19
+const WELL_TO_RUNG: Nm = 1000;
+const JOG_SPACE: Nm = 3200; // the subcell's input jogs under the last rung
+const JOG_INN: Nm = 1000;
+const JOG_INP: Nm = 2000;
+const CHANNEL_CLEAR: Nm = 1000;
+const BUS_PITCH: Nm = 1200;
+const BUS: Nm = 600;
+const OUTER_CLEAR: Nm = 1000;
+const PIN_LENGTH: Nm = 1200;
+
+const _: () = {
+    assert!(BUS >= route::VIA_PAD[3] && BUS_PITCH - BUS >= M3_2_SPACE);
+    assert!(JOG_INP - JOG_INN >= primitive::TRACK + 2 * M3_2_SPACE && JOG_SPACE - JOG_INP >= primitive::TRACK);
+};
+
+struct RowPlan {
+    pfet: bool,
+    w: Nm,
+    l: Nm,
+    body: String,
+    gates: Vec<Option<String>>,
+    columns: Vec<String>,
+}
+
+fn plan_row(desc: &CellDesc, row: RowOf) -> Result<RowPlan, CellError> {
+    let refuse = |message: String| CellError::Pattern(format!("{}: {message}", desc.name));
+    let name = match row {
+        RowOf::Pattern(g, _) | RowOf::Bare(g, _) => g,
+    };
+    let group = desc.groups.iter().find(|g| g.name == name).ok_or_else(|| refuse(format!("the floorplan names no group {name}")))?;
+    let device = Device::new(group.kind, group.w, group.l, group.fingers, 1)
+        .map_err(|e| CellError::Device(format!("{} group {}", desc.name, group.name), e))?;
+    let pfet = group.kind == Kind::PfetG5;
+    match row {
+        RowOf::Pattern(_, r) => {
+            let place = placement(desc.name, group)?.ok_or_else(|| refuse(format!("group {name} has no pattern")))?;
+            let letters = place.rows.get(r).ok_or_else(|| refuse(format!("group {name} has no row {r}")))?;
+            let gates = letters.iter().map(|&c| (c != DUMMY).then(|| place.letter(c).gate.to_string())).collect();
+            Ok(RowPlan { pfet, w: device.w, l: device.l, body: place.body.into(), gates, columns: place.columns[r].clone() })
+        }
+        RowOf::Bare(_, member) => {
+            let m = group.devices.iter().find(|m| m.name == member).ok_or_else(|| refuse(format!("group {name} has no {member}")))?;
+            if group.pattern.is_some() {
+                return Err(refuse(format!("group {name} has a pattern, so its rows are the pattern's")));
+            }
+            let n = (group.fingers * group.multiplier) as usize;
+            let columns = (0..=n).map(|j| if j % 2 == 0 { m.nets[2] } else { m.nets[0] }.to_string()).collect();
+            Ok(RowPlan { pfet, w: device.w, l: device.l, body: m.nets[3].into(), gates: vec![Some(m.nets[1].to_string()); n], columns })
+        }
+    }
+}
+
+/// Rows in two tap ladders, the subcell below, buses at the right. A row's
+/// body tracks run left onto its ladder's side, and every other net runs
+/// right to its bus.
+fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<Placed>), CellError> {
+    let refuse = |message: String| CellError::Pattern(format!("{}: {message}", desc.name));
+    let strapped = |row: &RowOf, pfet: bool| -> Result<(primitive::Strapped, String), CellError> {
+        let plan = plan_row(desc, *row)?;
+        if plan.pfet != pfet {
+            return Err(refuse("a row stands in the ladder of the other device kind".into()));
+        }
+        let nets = primitive::RowNets {
+            gates: plan.gates.iter().map(|g| g.as_deref()).collect(),
+            columns: plan.columns.iter().map(String::as_str).collect(),
+        };
+        let row = primitive::strapped_row(plan.pfet, plan.w, plan.l, &nets).map_err(|e| refuse(e.to_string()))?;
+        Ok((row, plan.body))
+    };
+    let mut layout = Layout::new(desc.name);
+    let mut pins = Vec::new();
+    let right_end = |row: &primitive::Strapped| row.diff.x1 + primitive::STRAP_RUN + route::VIA_PAD[1] / 2;
+
+    // PFET LADDER
+    let mut rows = Vec::new();
+    let (mut y, mut rungs) = (0, Vec::new());
+    for (k, row) in stack.pfet.iter().enumerate() {
+        let (row, body) = strapped(row, true)?;
+        if k > 0 {
+            rungs.push(y - RING_WIDTH);
+            y -= RING_WIDTH;
+        }
+        let dy = y - ROW_CLEAR - row.extent.y1;
+        y = row.extent.y0 + dy - ROW_CLEAR;
+        rows.push((row, dy, body, true));
+    }
+    let x0 = rows.iter().map(|(r, ..)| r.extent.x0).min().ok_or_else(|| refuse("no pfet rows".into()))?;
+    let x1 = rows.iter().map(|(r, ..)| right_end(r)).max().unwrap();
+    let pladder = primitive::tap_ladder(&mut layout, Rect::new(x0 - SIDE_CLEAR, y, x1 + SIDE_CLEAR, 0), &rungs, Tap::N);
+    let nwell = pladder.outer.grow(WELL_OVER_TAP);
+    layout.add(NWELL, nwell);
+
+    // NFET ROWS
+    let mut y = nwell.y0 - WELL_TO_RUNG - RING_WIDTH;
+    let mut nrungs = vec![y];
+    for row in stack.nfet {
+        let (row, body) = strapped(row, false)?;
+        let dy = y - ROW_CLEAR - row.extent.y1;
+        y = row.extent.y0 + dy - ROW_CLEAR - RING_WIDTH;
+        nrungs.push(y);
+        rows.push((row, dy, body, false));
+    }
+    let last_rung = Rect::new(0, y, 0, y + RING_WIDTH);
+
+    // BUSES AND SUBCELL
+    let channel = rows.iter().map(|(r, ..)| right_end(r)).max().unwrap().max(pladder.outer.x1) + CHANNEL_CLEAR;
+    let bus_x = |net: &str| stack.buses.iter().position(|b| *b == net).map(|k| channel + k as Nm * BUS_PITCH);
+    let bus = |net: &str| bus_x(net).ok_or_else(|| refuse(format!("net {net} has no bus")));
+    let sub = build(stack.below)?;
+    let sub_box = flatten(&sub)?.bbox().ok_or_else(|| refuse(format!("{} is empty", stack.below)))?;
+    let sub_pin = |name: &str| {
+        sub.pins.iter().find(|p| p.name == name).map(|p| p.rect).ok_or_else(|| refuse(format!("{} has no pin {name}", stack.below)))
+    };
+    let center_x = |r: Rect| (r.x0 + r.x1) / 2;
+    let center_y = |r: Rect| (r.y0 + r.y1) / 2;
+    let dx = bus("OUTN")? - center_x(sub_pin("OUTN")?);
+    let dy = last_rung.y0 - JOG_SPACE - sub_box.y1;
+    if center_x(sub_pin("OUTP")?) + dx != bus("OUTP")? {
+        return Err(refuse(format!("the OUTN and OUTP columns of {} are not one bus pitch apart", stack.below)));
+    }
+    let placed = vec![Placed { cell: stack.below.into(), x: dx, y: dy }];
+    let sub_at = |r: Rect| r.shift(dx, dy);
+
+    // OUTER LADDER
+    let mut content = nwell.union(&sub_at(sub_box));
+    for (r, y, ..) in &rows {
+        content = content.union(&r.extent.shift(0, *y));
+    }
+    let last_bus = channel + (stack.buses.len() as Nm - 1) * BUS_PITCH + BUS / 2;
+    let inner = Rect::new(content.x0 - OUTER_CLEAR, content.y0 - OUTER_CLEAR, content.x1.max(last_bus) + OUTER_CLEAR, content.y1 + OUTER_CLEAR);
+    let nladder = primitive::tap_ladder(&mut layout, inner, &nrungs, Tap::P);
+    layout.add(HVI, nladder.outer);
+
+    // ROW PORTS
+    let mut reach: BTreeMap<String, Vec<Nm>> = BTreeMap::new();
+    for (row, y, body, pfet) in &rows {
+        layout.append(&row.layout, 0, *y);
+        let side = if *pfet { pladder.left } else { nladder.left };
+        for (net, rect) in &row.ports {
+            let r = rect.shift(0, *y);
+            let cy = center_y(r);
+            if net == body {
+                let sx = center_x(side);
+                layout.add(MET2, Rect::new(sx - route::VIA_PAD[1] / 2, r.y0, r.x1, r.y1));
+                route::via_stack(&mut layout, sx, cy, 1, 2);
+                continue;
+            }
+            let bx = bus(net)?;
+            layout.add(MET2, Rect::new(r.x0, r.y0, bx + route::VIA_PAD[2] / 2, r.y1));
+            route::via_stack(&mut layout, bx, cy, 2, 3);
+            reach.entry(net.clone()).or_default().push(cy);
+        }
+    }
+
+    // SUBCELL NETS
+    // The output columns carry on as the buses; each input climbs in met3
+    // to a met2 jog that runs to its bus.
+    for net in ["OUTN", "OUTP"] {
+        reach.entry(net.into()).or_default().push(sub_at(sub_pin(net)?).y1 - BUS);
+    }
+    let inp = sub_at(sub_pin("INP")?);
+    let inn = sub_at(sub_pin("INN")?);
+    let inn_x = snap(inn.x0 + BUS / 2);
+    for (net, x, from, jog) in [("INP", snap(center_x(inp)), inp.y1 - BUS, last_rung.y0 - JOG_INP), ("INN", inn_x, center_y(inn), last_rung.y0 - JOG_INN)] {
+        if net == "INN" {
+            route::via_stack(&mut layout, x, from, 2, 3);
+        }
+        layout.add(MET3, Rect::new(x - BUS / 2, from - BUS / 2, x + BUS / 2, jog + BUS / 2));
+        route::via_stack(&mut layout, x, jog, 2, 3);
+        let bx = bus(net)?;
+        layout.add(MET2, Rect::new(x - route::VIA_PAD[2] / 2, jog - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, jog + primitive::TRACK / 2));
+        route::via_stack(&mut layout, bx, jog, 2, 3);
+        reach.entry(net.into()).or_default().push(jog);
+    }
+
+    // SUPPLIES OF THE SUBCELL
+    let vdd = sub_at(sub_pin("VDD")?);
+    let bx = bus("VDD")?;
+    if bx - route::VIA_PAD[3] / 2 < vdd.x0 || bx + route::VIA_PAD[3] / 2 > vdd.x1 {
+        return Err(refuse(format!("the VDD bus misses the VDD pin of {}", stack.below)));
+    }
+    route::via_stack(&mut layout, bx, center_y(vdd), 1, 3);
+    let ladder_y = center_y(pladder.rungs[0]);
+    let side_x = center_x(pladder.right);
+    layout.add(MET2, Rect::new(side_x - route::VIA_PAD[1] / 2, ladder_y - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, ladder_y + primitive::TRACK / 2));
+    route::via_stack(&mut layout, side_x, ladder_y, 1, 2);
+    route::via_stack(&mut layout, bx, ladder_y, 2, 3);
+    reach.entry("VDD".into()).or_default().extend([center_y(vdd), ladder_y]);
+    let vss = sub_at(sub_pin("VSS")?);
+    let vss_x = snap(center_x(vss));
+    let rung_y = center_y(nladder.rungs[1]);
+    route::via_stack(&mut layout, vss_x, center_y(vss), 1, 3);
+    route::via_stack(&mut layout, vss_x, rung_y, 1, 3);
+    layout.add(MET3, Rect::new(vss_x - BUS / 2, center_y(vss) - BUS / 2, vss_x + BUS / 2, rung_y + BUS / 2));
+
+    // BUSES
+    // A port with nothing on it in this cell still gets its bus and pin.
+    let pin_floor = nrungs[0];
+    for net in stack.buses {
+        let ys = reach.get(*net).cloned().unwrap_or_else(|| vec![pin_floor]);
+        let hi = (*ys.iter().max().unwrap() + BUS / 2).max(pin_floor + PIN_LENGTH);
+        let lo = (*ys.iter().min().unwrap() - BUS / 2).min(hi - PIN_LENGTH);
+        let x = bus(net)?;
+        let rect = Rect::new(x - BUS / 2, lo, x + BUS / 2, hi);
+        layout.add(MET3, rect);
+        if desc.ports.contains(net) && *net != "VDD" {
+            let direction = if net.starts_with("OUT") { Direction::Output } else { Direction::Input };
+            route::pin(&mut layout, &mut pins, net, 3, Rect::new(rect.x0, hi - PIN_LENGTH, rect.x1, hi), direction, Use::Signal);
+        } else if !desc.ports.contains(net) {
+            layout.label(MET3_LABEL, net, x, snap((lo + hi) / 2));
+        }
+    }
+    route::pin(&mut layout, &mut pins, "VDD", 1, *pladder.rungs.last().unwrap(), Direction::Inout, Use::Power);
+    route::pin(&mut layout, &mut pins, "VSS", 1, *nladder.rungs.last().unwrap(), Direction::Inout, Use::Ground);
+
+    // ORIGIN AT THE LOWER LEFT
+    let mut all = layout.clone();
+    all.append(&flatten(&sub)?, dx, dy);
+    let bbox = all.bbox().expect("cell drawn");
+    let mut shifted = Layout::new(desc.name);
+    shifted.append(&layout, -bbox.x0, -bbox.y0);
+    for pin in &mut pins {
+        pin.rect = pin.rect.shift(-bbox.x0, -bbox.y0);
+    }
+    let placed = placed.into_iter().map(|p| Placed { x: p.x - bbox.x0, y: p.y - bbox.y0, ..p }).collect();
+    Ok((shifted, pins, placed))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -741,10 +1041,12 @@ mod tests {
 
     #[test]
     fn filter_cells_elaborate_without_layout() {
-        for name in ["nq_gm", "nq_cmfb", "nq_lpf"] {
+        for name in ["nq_cmfb", "nq_lpf"] {
             let cell = build(name).unwrap();
             assert!(!cell.drawn, "{name} has no layout yet");
-            let text = crate::write::spice(&cell);
+        }
+        for name in ["nq_gm", "nq_cmfb", "nq_lpf"] {
+            let text = crate::write::spice(&build(name).unwrap());
             assert!(!text.to_lowercase().contains(" m="), "{name} uses m=");
         }
     }

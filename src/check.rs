@@ -499,12 +499,19 @@ impl Ties {
             (0..walls.len()).filter(|&i| walls[i].touches(&hole)).map(|i| find(&mut parent, i)).collect();
         let taps: Vec<Rect> =
             (0..walls.len()).filter(|&i| roots.contains(&find(&mut parent, i))).map(|i| walls[i]).collect();
-        let outer = taps.iter().fold(hole, |a, b| a.union(b));
+        // Each side is as thick as the taps on that edge of the hole, so that
+        // the rungs of a ladder bound the holes above and below them.
+        let across = |t: &Rect| t.x0 < hole.x1 && hole.x0 < t.x1;
+        let along = |t: &Rect| t.y0 < hole.y1 && hole.y0 < t.y1;
+        let below = taps.iter().filter(|t| t.y1 == hole.y0 && across(t)).map(|t| t.y0).min().unwrap_or(hole.y0);
+        let above = taps.iter().filter(|t| t.y0 == hole.y1 && across(t)).map(|t| t.y1).max().unwrap_or(hole.y1);
+        let left = taps.iter().filter(|t| t.x1 == hole.x0 && along(t)).map(|t| t.x0).min().unwrap_or(hole.x0);
+        let right = taps.iter().filter(|t| t.x0 == hole.x1 && along(t)).map(|t| t.x1).max().unwrap_or(hole.x1);
         let sides = [
-            Rect::new(hole.x0, outer.y0, hole.x1, hole.y0),
-            Rect::new(hole.x0, hole.y1, hole.x1, outer.y1),
-            Rect::new(outer.x0, hole.y0, hole.x0, hole.y1),
-            Rect::new(hole.x1, hole.y0, outer.x1, hole.y1),
+            Rect::new(hole.x0, below, hole.x1, hole.y0),
+            Rect::new(hole.x0, hole.y1, hole.x1, above),
+            Rect::new(left, hole.y0, hole.x0, hole.y1),
+            Rect::new(hole.x1, hole.y0, right, hole.y1),
         ];
 
         // mcons from li to labelled met1

@@ -1,5 +1,5 @@
 use crate::geom::{Layout, Nm, Rect};
-use crate::route::cuts;
+use crate::route::{self, cuts};
 use crate::tech::*;
 
 // Row geometry. A source or drain column holds a 0.32 um met1 strip that
@@ -177,4 +177,172 @@ pub fn deep_nwell(layout: &mut Layout, enclosed: Rect) -> DeepNwell {
     }
     let ring = tap_ring(layout, hole.grow(NTAP_INSET), Tap::N);
     DeepNwell { nwell_outer, ring }
+}
+
+// STRAPPED ROW
+
+/// Nets of one row: the gate of every finger (None for a dummy) and every
+/// source and drain column. A dummy's gate is tied to the column beside it
+/// that no finger shares.
+pub struct RowNets<'a> {
+    pub gates: Vec<Option<&'a str>>,
+    pub columns: Vec<&'a str>,
+}
+
+/// A row with its straps, the lower left of its diffusion at 0, 0. Every
+/// net leaves on met2 at the right: a track along the row for each source
+/// and drain net, and a stub from each gate strap.
+pub struct Strapped {
+    pub layout: Layout,
+    pub diff: Rect,
+    pub extent: Rect,
+    pub ports: Vec<(String, Rect)>,
+}
+
+pub const TRACK: Nm = 400;
+const TRACK_GAP: Nm = 140; // m2.2
+const TRACK_EDGE: Nm = 300; // the lowest via1 still on the column's met1
+pub const STRAP_RUN: Nm = 900;
+
+#[derive(Debug, PartialEq, Eq)]
+pub enum RowError {
+    GateNets(Vec<String>),
+    Tracks { nets: usize, width: Nm },
+    Lengths,
+    DummyTie(usize),
+}
+
+impl std::fmt::Display for RowError {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        match self {
+            RowError::GateNets(nets) => write!(f, "a row straps two gate nets at most, not {}", nets.join(" ")),
+            RowError::Tracks { nets, width } => write!(f, "{nets} source and drain nets need more than the {width} nm of the row for their met2 tracks"),
+            RowError::Lengths => write!(f, "a row needs one more column than gates"),
+            RowError::DummyTie(i) => write!(f, "the dummy at {i} has no column of its own to tie its gate to"),
+        }
+    }
+}
+
+/// Fingers of width `w` and length `l` in one row with their implant: the
+/// first gate net is strapped above the row and the second below it.
+pub fn strapped_row(pfet: bool, w: Nm, l: Nm, nets: &RowNets) -> Result<Strapped, RowError> {
+    let n = nets.gates.len();
+    if nets.columns.len() != n + 1 {
+        return Err(RowError::Lengths);
+    }
+    let mut gate_nets: Vec<&str> = Vec::new();
+    for g in nets.gates.iter().flatten() {
+        if !gate_nets.contains(g) {
+            gate_nets.push(g);
+        }
+    }
+    if gate_nets.len() > 2 {
+        return Err(RowError::GateNets(gate_nets.iter().map(|g| g.to_string()).collect()));
+    }
+    let dummy_side = if gate_nets.len() == 1 { Side::Bottom } else { Side::Top };
+
+    // FINGERS
+    let lettered = |col: usize| (col > 0 && nets.gates[col - 1].is_some()) || (col < n && nets.gates[col].is_some());
+    let mut gates = Vec::new();
+    for (i, g) in nets.gates.iter().enumerate() {
+        gates.push(match g {
+            Some(net) => Gate { side: if *net == gate_nets[0] { Side::Top } else { Side::Bottom }, tie: None },
+            None => {
+                let own = [i, i + 1].into_iter().find(|&c| !lettered(c)).ok_or(RowError::DummyTie(i))?;
+                Gate { side: dummy_side, tie: Some(own) }
+            }
+        });
+    }
+    let row = mos_row(w, l, &gates);
+    let mut layout = row.layout;
+    let diff = row.diff;
+    if pfet {
+        layout.add(PSDM, diff.grow(NSDM_PSDM_DIFF_ENC));
+    } else {
+        layout.add(NSDM, diff.grow(NSDM_PSDM_DIFF_ENC));
+        layout.add(HVNTM, diff.grow(HVNTM_MV_NDIFF_ENC));
+    }
+
+    // SOURCE AND DRAIN TRACKS
+    let mut column_nets: Vec<&str> = Vec::new();
+    for c in &nets.columns {
+        if !column_nets.contains(c) {
+            column_nets.push(c);
+        }
+    }
+    let k = column_nets.len() as Nm;
+    let pitch = w / k;
+    if pitch < TRACK + TRACK_GAP || w / (2 * k) < TRACK_EDGE {
+        return Err(RowError::Tracks { nets: column_nets.len(), width: w });
+    }
+    let right = diff.x1 + STRAP_RUN + route::VIA_PAD[1];
+    let mut ports = Vec::new();
+    for (t, net) in column_nets.iter().enumerate() {
+        let y = snap(w * (2 * t as Nm + 1) / (2 * k));
+        let mut x0 = Nm::MAX;
+        for (cx, _) in row.columns.iter().zip(&nets.columns).filter(|(_, c)| *c == net) {
+            layout.add(VIA1, route::square(*cx, y, VIA_1A_SIZE));
+            x0 = x0.min(cx - route::VIA_PAD[1] / 2);
+        }
+        let track = Rect::new(x0, y - TRACK / 2, right, y + TRACK / 2);
+        layout.add(MET2, track);
+        ports.push((net.to_string(), track));
+    }
+
+    // GATE STRAPS
+    for net in &gate_nets {
+        let heads = row
+            .heads
+            .iter()
+            .zip(&nets.gates)
+            .filter(|(_, g)| **g == Some(*net))
+            .filter_map(|(h, _)| *h)
+            .reduce(|a, b| a.union(&b))
+            .expect("a strapped net has fingers");
+        let via_x = diff.x1 + STRAP_RUN;
+        let cy = snap((heads.y0 + heads.y1) / 2);
+        layout.add(MET1, Rect::new(heads.x0 - M1_5_MCON_ENC_DIR, heads.y0 - M1_5_MCON_ENC_DIR, via_x, heads.y1 + M1_5_MCON_ENC_DIR));
+        route::via_stack(&mut layout, via_x, cy, 1, 2);
+        let stub = Rect::new(via_x - route::VIA_PAD[1] / 2, cy - TRACK / 2, right, cy + TRACK / 2);
+        layout.add(MET2, stub);
+        ports.push((net.to_string(), stub));
+    }
+    let extent = layout.bbox().expect("row drawn");
+    Ok(Strapped { layout, diff, extent, ports })
+}
+
+// TAP LADDER
+
+/// A closed tap ring around `inner` with a rung across it at each given
+/// height, every piece contacted up to met1. Gives the met1 of the left and
+/// right sides and of every rung, bottom first.
+pub struct Ladder {
+    pub outer: Rect,
+    pub left: Rect,
+    pub right: Rect,
+    pub rungs: Vec<Rect>,
+}
+
+pub fn tap_ladder(layout: &mut Layout, inner: Rect, rungs_at: &[Nm], tap: Tap) -> Ladder {
+    let ring = tap_ring(layout, inner, tap);
+    let implant = match tap {
+        Tap::P => PSDM,
+        Tap::N => NSDM,
+    };
+    let inset = (RING_WIDTH - LICON_1_SIZE) / 2;
+    let mut rungs = vec![ring.metal[0]];
+    for &y in rungs_at {
+        let rung = Rect::new(inner.x0, y, inner.x1, y + RING_WIDTH);
+        layout.add(TAP, rung);
+        layout.add(implant, rung.grow(NSDM_PSDM_DIFF_ENC));
+        layout.add(LI, rung);
+        layout.add(MET1, rung);
+        let area = Rect::new(rung.x0 + CUT_MARGIN, rung.y0 + inset, rung.x1 - CUT_MARGIN, rung.y1 - inset);
+        cuts(layout, LICON, area, LICON_1_SIZE, LICON_2_SPACE);
+        cuts(layout, MCON, area, CT_1_SIZE, CT_2_SPACE);
+        rungs.push(rung);
+    }
+    rungs.push(ring.metal[1]);
+    rungs.sort_by_key(|r| r.y0);
+    Ladder { outer: ring.outer, left: ring.metal[2], right: ring.metal[3], rungs }
 }

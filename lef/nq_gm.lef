@@ -1,0 +1,830 @@
+# Written by nqgen from its cell description; do not edit.
+VERSION 5.8 ; 
+MACRO nq_gm
+    CLASS BLOCK  ;
+    ORIGIN 0 0 ;
+    SIZE 108.335 BY 131.13 ;
+    PIN IBIAS 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met3 ;
+                RECT 96.56 64.985 97.16 66.185 ; 
+        END 
+    END IBIAS 
+    PIN TRACK 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met3 ;
+                RECT 97.76 57.88 98.36 59.08 ; 
+        END 
+    END TRACK 
+    PIN CMT 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met3 ;
+                RECT 98.96 46.94 99.56 48.14 ; 
+        END 
+    END CMT 
+    PIN VC 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met3 ;
+                RECT 100.16 46.94 100.76 48.14 ; 
+        END 
+    END VC 
+    PIN INP 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met3 ;
+                RECT 101.36 46.94 101.96 48.14 ; 
+        END 
+    END INP 
+    PIN INN 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met3 ;
+                RECT 103.76 46.94 104.36 48.14 ; 
+        END 
+    END INN 
+    PIN OUTN 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met3 ;
+                RECT 104.96 119.325 105.56 120.525 ; 
+        END 
+    END OUTN 
+    PIN OUTP 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met3 ;
+                RECT 106.16 113.61 106.76 114.81 ; 
+        END 
+    END OUTP 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        PORT 
+            LAYER met1 ;
+                RECT 1.975 128.705 89.86 129.155 ; 
+        END 
+    END VDD 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        PORT 
+            LAYER met1 ;
+                RECT 0.125 130.555 108.21 131.005 ; 
+        END 
+    END VSS 
+    OBS 
+        LAYER li1 ;
+            RECT 0.125 0.125 108.21 0.575 ; 
+            RECT 0.125 0.575 0.575 130.555 ; 
+            RECT 0.125 130.555 108.21 131.005 ; 
+            RECT 0.575 23.145 107.76 23.595 ; 
+            RECT 0.575 30.25 107.76 30.7 ; 
+            RECT 0.575 35.035 107.76 35.485 ; 
+            RECT 0.575 39.82 107.76 40.27 ; 
+            RECT 0.575 46.94 107.76 47.39 ; 
+            RECT 1.975 48.79 89.86 49.24 ; 
+            RECT 1.975 49.24 2.425 128.705 ; 
+            RECT 1.975 128.705 89.86 129.155 ; 
+            RECT 2.425 54.675 89.41 55.125 ; 
+            RECT 2.425 59.78 89.41 60.23 ; 
+            RECT 2.425 66.885 89.41 67.335 ; 
+            RECT 2.425 74.69 89.41 75.14 ; 
+            RECT 2.425 82.495 89.41 82.945 ; 
+            RECT 2.425 105.6 89.41 106.05 ; 
+            RECT 3.515 24.415 5.815 24.745 ; 
+            RECT 3.515 24.415 5.815 28.78 ; 
+            RECT 3.515 31.855 3.805 33.545 ; 
+            RECT 3.515 36.64 3.805 38.33 ; 
+            RECT 3.515 41.74 9.855 46.105 ; 
+            RECT 3.515 45.775 9.855 46.105 ; 
+            RECT 3.515 50.265 3.805 53.315 ; 
+            RECT 3.515 55.945 7.835 56.275 ; 
+            RECT 3.515 55.945 7.835 58.29 ; 
+            RECT 3.515 61.05 7.835 61.38 ; 
+            RECT 3.515 61.05 7.835 65.415 ; 
+            RECT 3.515 68.155 9.19 68.485 ; 
+            RECT 3.515 68.155 9.19 73.21 ; 
+            RECT 3.515 75.96 9.19 76.29 ; 
+            RECT 3.515 75.96 9.19 81.015 ; 
+            RECT 3.515 83.765 4.805 84.095 ; 
+            RECT 3.515 83.765 4.805 104.12 ; 
+            RECT 3.515 106.87 4.805 107.2 ; 
+            RECT 3.515 106.87 4.805 127.225 ; 
+            RECT 4.025 53.51 7.415 53.84 ; 
+            RECT 4.085 33.87 9.855 34.2 ; 
+            RECT 4.085 38.655 9.855 38.985 ; 
+            RECT 5.135 84.41 5.425 104.12 ; 
+            RECT 5.135 107.515 5.425 127.225 ; 
+            RECT 5.755 104.435 6.425 104.765 ; 
+            RECT 5.755 127.54 6.425 127.87 ; 
+            RECT 6.135 25.05 6.425 28.78 ; 
+            RECT 6.745 29.085 8.435 29.415 ; 
+            RECT 6.755 84.41 7.045 104.12 ; 
+            RECT 6.755 107.515 7.045 127.225 ; 
+            RECT 7.375 104.435 8.045 104.765 ; 
+            RECT 7.375 127.54 8.045 127.87 ; 
+            RECT 7.635 50.265 7.925 53.315 ; 
+            RECT 8.135 56.6 8.425 58.29 ; 
+            RECT 8.135 61.685 8.425 65.415 ; 
+            RECT 8.375 84.41 8.665 104.12 ; 
+            RECT 8.375 107.515 8.665 127.225 ; 
+            RECT 8.725 58.615 12.455 58.945 ; 
+            RECT 8.725 65.72 12.455 66.05 ; 
+            RECT 8.755 25.05 9.045 28.78 ; 
+            RECT 8.995 83.765 10.285 84.095 ; 
+            RECT 8.995 83.765 11.285 84.095 ; 
+            RECT 8.995 83.765 11.285 104.12 ; 
+            RECT 8.995 106.87 10.285 107.2 ; 
+            RECT 8.995 106.87 11.285 107.2 ; 
+            RECT 8.995 106.87 11.285 127.225 ; 
+            RECT 9.365 29.085 11.055 29.415 ; 
+            RECT 9.485 68.8 9.775 73.21 ; 
+            RECT 9.485 76.605 9.775 81.015 ; 
+            RECT 10.07 73.525 15.16 73.855 ; 
+            RECT 10.07 81.33 15.16 81.66 ; 
+            RECT 10.135 31.855 10.425 33.545 ; 
+            RECT 10.135 36.64 10.425 38.33 ; 
+            RECT 10.135 41.74 10.425 45.47 ; 
+            RECT 10.705 45.775 16.475 46.105 ; 
+            RECT 11.375 25.05 11.665 28.78 ; 
+            RECT 11.615 84.41 11.905 104.12 ; 
+            RECT 11.615 107.515 11.905 127.225 ; 
+            RECT 11.985 29.085 13.675 29.415 ; 
+            RECT 12.235 104.435 12.905 104.765 ; 
+            RECT 12.235 127.54 12.905 127.87 ; 
+            RECT 12.755 56.6 13.045 58.29 ; 
+            RECT 12.755 61.685 13.045 65.415 ; 
+            RECT 13.235 84.41 13.525 104.12 ; 
+            RECT 13.235 107.515 13.525 127.225 ; 
+            RECT 13.345 58.615 17.075 58.945 ; 
+            RECT 13.345 65.72 17.075 66.05 ; 
+            RECT 13.855 104.435 14.525 104.765 ; 
+            RECT 13.855 127.54 14.525 127.87 ; 
+            RECT 13.995 25.05 14.285 28.78 ; 
+            RECT 14.605 29.085 16.295 29.415 ; 
+            RECT 14.855 84.41 15.145 104.12 ; 
+            RECT 14.855 107.515 15.145 127.225 ; 
+            RECT 15.455 68.8 15.745 73.21 ; 
+            RECT 15.455 76.605 15.745 81.015 ; 
+            RECT 15.475 83.765 16.765 84.095 ; 
+            RECT 15.475 83.765 17.765 84.095 ; 
+            RECT 15.475 83.765 17.765 104.12 ; 
+            RECT 15.475 106.87 16.765 107.2 ; 
+            RECT 15.475 106.87 17.765 107.2 ; 
+            RECT 15.475 106.87 17.765 127.225 ; 
+            RECT 16.04 73.525 21.13 73.855 ; 
+            RECT 16.04 81.33 21.13 81.66 ; 
+            RECT 16.615 25.05 16.905 28.78 ; 
+            RECT 16.755 41.74 17.045 45.47 ; 
+            RECT 17.225 24.415 19.525 24.745 ; 
+            RECT 17.225 24.415 19.525 28.78 ; 
+            RECT 17.325 41.105 23.095 41.435 ; 
+            RECT 17.375 56.6 17.665 58.29 ; 
+            RECT 17.375 61.685 17.665 65.415 ; 
+            RECT 17.965 58.615 21.695 58.945 ; 
+            RECT 17.965 61.05 22.285 61.38 ; 
+            RECT 17.965 61.05 22.285 65.415 ; 
+            RECT 18.095 84.41 18.385 104.12 ; 
+            RECT 18.095 107.515 18.385 127.225 ; 
+            RECT 18.715 104.435 19.385 104.765 ; 
+            RECT 18.715 127.54 19.385 127.87 ; 
+            RECT 19.715 84.41 20.005 104.12 ; 
+            RECT 19.715 107.515 20.005 127.225 ; 
+            RECT 20.335 104.435 21.005 104.765 ; 
+            RECT 20.335 127.54 21.005 127.87 ; 
+            RECT 21.335 84.41 21.625 104.12 ; 
+            RECT 21.335 107.515 21.625 127.225 ; 
+            RECT 21.425 68.8 21.715 73.21 ; 
+            RECT 21.425 76.605 21.715 81.015 ; 
+            RECT 21.955 83.765 23.245 84.095 ; 
+            RECT 21.955 83.765 24.245 84.095 ; 
+            RECT 21.955 83.765 24.245 104.12 ; 
+            RECT 21.955 106.87 23.245 107.2 ; 
+            RECT 21.955 106.87 24.245 107.2 ; 
+            RECT 21.955 106.87 24.245 127.225 ; 
+            RECT 21.995 56.6 22.285 58.29 ; 
+            RECT 22.01 73.525 27.1 73.855 ; 
+            RECT 22.01 81.33 27.1 81.66 ; 
+            RECT 22.585 58.615 26.315 58.945 ; 
+            RECT 23.375 41.74 23.665 45.47 ; 
+            RECT 23.945 41.105 29.715 41.435 ; 
+            RECT 24.575 84.41 24.865 104.12 ; 
+            RECT 24.575 107.515 24.865 127.225 ; 
+            RECT 25.195 104.435 25.865 104.765 ; 
+            RECT 25.195 127.54 25.865 127.87 ; 
+            RECT 26.195 84.41 26.485 104.12 ; 
+            RECT 26.195 107.515 26.485 127.225 ; 
+            RECT 26.615 56.6 26.905 58.29 ; 
+            RECT 26.815 104.435 27.485 104.765 ; 
+            RECT 26.815 127.54 27.485 127.87 ; 
+            RECT 27.205 58.615 30.935 58.945 ; 
+            RECT 27.395 68.8 27.685 73.21 ; 
+            RECT 27.395 76.605 27.685 81.015 ; 
+            RECT 27.815 84.41 28.105 104.12 ; 
+            RECT 27.815 107.515 28.105 127.225 ; 
+            RECT 27.98 73.525 33.07 73.855 ; 
+            RECT 27.98 81.33 33.07 81.66 ; 
+            RECT 28.435 83.765 29.725 84.095 ; 
+            RECT 28.435 83.765 30.725 84.095 ; 
+            RECT 28.435 83.765 30.725 104.12 ; 
+            RECT 28.435 106.87 29.725 107.2 ; 
+            RECT 28.435 106.87 30.725 107.2 ; 
+            RECT 28.435 106.87 30.725 127.225 ; 
+            RECT 29.995 41.74 30.285 45.47 ; 
+            RECT 30.565 45.775 36.335 46.105 ; 
+            RECT 31.055 84.41 31.345 104.12 ; 
+            RECT 31.055 107.515 31.345 127.225 ; 
+            RECT 31.235 56.6 31.525 58.29 ; 
+            RECT 31.675 104.435 32.345 104.765 ; 
+            RECT 31.675 127.54 32.345 127.87 ; 
+            RECT 31.825 58.615 35.555 58.945 ; 
+            RECT 32.675 84.41 32.965 104.12 ; 
+            RECT 32.675 107.515 32.965 127.225 ; 
+            RECT 33.295 104.435 33.965 104.765 ; 
+            RECT 33.295 127.54 33.965 127.87 ; 
+            RECT 33.365 68.8 33.655 73.21 ; 
+            RECT 33.365 76.605 33.655 81.015 ; 
+            RECT 33.95 73.525 39.04 73.855 ; 
+            RECT 33.95 81.33 39.04 81.66 ; 
+            RECT 34.295 84.41 34.585 104.12 ; 
+            RECT 34.295 107.515 34.585 127.225 ; 
+            RECT 34.915 83.765 36.205 84.095 ; 
+            RECT 34.915 83.765 37.205 84.095 ; 
+            RECT 34.915 83.765 37.205 104.12 ; 
+            RECT 34.915 106.87 36.205 107.2 ; 
+            RECT 34.915 106.87 37.205 107.2 ; 
+            RECT 34.915 106.87 37.205 127.225 ; 
+            RECT 35.855 56.6 36.145 58.29 ; 
+            RECT 36.445 58.615 40.175 58.945 ; 
+            RECT 36.615 41.74 36.905 45.47 ; 
+            RECT 37.185 41.74 43.525 46.105 ; 
+            RECT 37.185 45.775 43.525 46.105 ; 
+            RECT 37.535 84.41 37.825 104.12 ; 
+            RECT 37.535 107.515 37.825 127.225 ; 
+            RECT 38.155 104.435 38.825 104.765 ; 
+            RECT 38.155 127.54 38.825 127.87 ; 
+            RECT 39.155 84.41 39.445 104.12 ; 
+            RECT 39.155 107.515 39.445 127.225 ; 
+            RECT 39.335 68.8 39.625 73.21 ; 
+            RECT 39.335 76.605 39.625 81.015 ; 
+            RECT 39.775 104.435 40.445 104.765 ; 
+            RECT 39.775 127.54 40.445 127.87 ; 
+            RECT 39.92 73.525 45.01 73.855 ; 
+            RECT 39.92 81.33 45.01 81.66 ; 
+            RECT 40.475 56.6 40.765 58.29 ; 
+            RECT 40.775 84.41 41.065 104.12 ; 
+            RECT 40.775 107.515 41.065 127.225 ; 
+            RECT 41.065 58.615 44.795 58.945 ; 
+            RECT 41.395 83.765 42.685 84.095 ; 
+            RECT 41.395 83.765 42.685 104.12 ; 
+            RECT 41.395 106.87 42.685 107.2 ; 
+            RECT 41.395 106.87 42.685 127.225 ; 
+            RECT 45.095 56.6 45.385 58.29 ; 
+            RECT 45.305 68.8 45.595 73.21 ; 
+            RECT 45.305 76.605 45.595 81.015 ; 
+            RECT 45.685 58.615 49.415 58.945 ; 
+            RECT 45.89 73.525 50.98 73.855 ; 
+            RECT 45.89 81.33 50.98 81.66 ; 
+            RECT 49.715 56.6 50.005 58.29 ; 
+            RECT 50.305 58.615 54.035 58.945 ; 
+            RECT 51.275 68.8 51.565 73.21 ; 
+            RECT 51.275 76.605 51.565 81.015 ; 
+            RECT 51.86 73.525 56.95 73.855 ; 
+            RECT 51.86 81.33 56.95 81.66 ; 
+            RECT 54.335 56.6 54.625 58.29 ; 
+            RECT 54.51 2.35 103.485 2.8 ; 
+            RECT 54.51 2.8 54.96 18.72 ; 
+            RECT 54.51 18.72 103.485 19.17 ; 
+            RECT 54.925 58.615 58.655 58.945 ; 
+            RECT 56.335 4.175 101.66 4.625 ; 
+            RECT 56.335 4.625 56.785 16.895 ; 
+            RECT 56.335 16.895 101.66 17.345 ; 
+            RECT 57.245 68.8 57.535 73.21 ; 
+            RECT 57.245 76.605 57.535 81.015 ; 
+            RECT 57.83 73.525 62.92 73.855 ; 
+            RECT 57.83 81.33 62.92 81.66 ; 
+            RECT 58.955 56.6 59.245 58.29 ; 
+            RECT 59.545 58.615 63.275 58.945 ; 
+            RECT 60.05 5.56 66.39 5.89 ; 
+            RECT 60.05 5.56 66.39 9.925 ; 
+            RECT 60.05 11.595 66.39 15.96 ; 
+            RECT 60.05 15.63 66.39 15.96 ; 
+            RECT 63.215 68.8 63.505 73.21 ; 
+            RECT 63.215 76.605 63.505 81.015 ; 
+            RECT 63.575 56.6 63.865 58.29 ; 
+            RECT 63.8 73.525 68.89 73.855 ; 
+            RECT 63.8 81.33 68.89 81.66 ; 
+            RECT 64.165 55.945 68.485 56.275 ; 
+            RECT 64.165 55.945 68.485 58.29 ; 
+            RECT 66.67 6.195 66.96 9.925 ; 
+            RECT 66.67 11.595 66.96 15.325 ; 
+            RECT 67.24 10.23 73.01 10.56 ; 
+            RECT 67.24 15.63 73.01 15.96 ; 
+            RECT 69.185 68.8 69.475 73.21 ; 
+            RECT 69.185 76.605 69.475 81.015 ; 
+            RECT 69.77 73.525 74.86 73.855 ; 
+            RECT 69.77 81.33 74.86 81.66 ; 
+            RECT 73.29 6.195 73.58 9.925 ; 
+            RECT 73.29 11.595 73.58 15.325 ; 
+            RECT 73.86 5.56 79.63 5.89 ; 
+            RECT 73.86 10.96 79.63 11.29 ; 
+            RECT 75.155 68.8 75.445 73.21 ; 
+            RECT 75.155 76.605 75.445 81.015 ; 
+            RECT 75.74 73.525 80.83 73.855 ; 
+            RECT 75.74 81.33 80.83 81.66 ; 
+            RECT 79.91 6.195 80.2 9.925 ; 
+            RECT 79.91 11.595 80.2 15.325 ; 
+            RECT 80.48 5.56 86.25 5.89 ; 
+            RECT 80.48 10.96 86.25 11.29 ; 
+            RECT 81.125 68.8 81.415 73.21 ; 
+            RECT 81.125 76.605 81.415 81.015 ; 
+            RECT 81.71 68.155 87.385 68.485 ; 
+            RECT 81.71 68.155 87.385 73.21 ; 
+            RECT 81.71 75.96 87.385 76.29 ; 
+            RECT 81.71 75.96 87.385 81.015 ; 
+            RECT 86.53 6.195 86.82 9.925 ; 
+            RECT 86.53 11.595 86.82 15.325 ; 
+            RECT 87.1 10.23 92.87 10.56 ; 
+            RECT 87.1 15.63 92.87 15.96 ; 
+            RECT 89.41 49.24 89.86 128.705 ; 
+            RECT 93.15 6.195 93.44 9.925 ; 
+            RECT 93.15 11.595 93.44 15.325 ; 
+            RECT 93.72 5.56 100.06 5.89 ; 
+            RECT 93.72 5.56 100.06 9.925 ; 
+            RECT 93.72 11.595 100.06 15.96 ; 
+            RECT 93.72 15.63 100.06 15.96 ; 
+            RECT 101.21 4.625 101.66 16.895 ; 
+            RECT 103.035 2.8 103.485 18.72 ; 
+            RECT 107.76 0.575 108.21 130.555 ; 
+        LAYER met1 ;
+            RECT 0.125 0.125 108.21 0.575 ; 
+            RECT 0.125 0.575 0.575 130.555 ; 
+            RECT 0.19 25.755 0.51 26.075 ; 
+            RECT 0.19 32.04 0.51 32.36 ; 
+            RECT 0.19 36.825 0.51 37.145 ; 
+            RECT 0.19 42.445 0.51 42.765 ; 
+            RECT 0.575 23.145 107.76 23.595 ; 
+            RECT 0.575 30.25 107.76 30.7 ; 
+            RECT 0.575 35.035 107.76 35.485 ; 
+            RECT 0.575 39.82 107.76 40.27 ; 
+            RECT 0.575 46.94 107.76 47.39 ; 
+            RECT 1.975 48.79 89.86 49.24 ; 
+            RECT 1.975 49.24 2.425 128.705 ; 
+            RECT 2.04 50.855 2.36 51.175 ; 
+            RECT 2.04 56.785 2.36 57.105 ; 
+            RECT 2.04 62.39 2.36 62.71 ; 
+            RECT 2.04 69.08 2.36 69.4 ; 
+            RECT 2.04 76.885 2.36 77.205 ; 
+            RECT 2.04 85.53 2.36 85.85 ; 
+            RECT 2.04 108.635 2.36 108.955 ; 
+            RECT 2.425 54.675 89.41 55.125 ; 
+            RECT 2.425 59.78 89.41 60.23 ; 
+            RECT 2.425 66.885 89.41 67.335 ; 
+            RECT 2.425 74.69 89.41 75.14 ; 
+            RECT 2.425 82.495 89.41 82.945 ; 
+            RECT 2.425 105.6 89.41 106.05 ; 
+            RECT 3.5 25.15 3.82 28.68 ; 
+            RECT 3.5 31.835 3.82 33.565 ; 
+            RECT 3.5 36.62 3.82 38.35 ; 
+            RECT 3.5 41.84 3.82 45.37 ; 
+            RECT 3.5 50.205 3.82 53.375 ; 
+            RECT 3.5 56.58 3.82 58.31 ; 
+            RECT 3.5 61.785 3.82 65.315 ; 
+            RECT 3.5 68.88 3.82 73.13 ; 
+            RECT 3.5 76.685 3.82 80.935 ; 
+            RECT 3.5 84.4 3.82 104.13 ; 
+            RECT 3.5 107.505 3.82 127.235 ; 
+            RECT 4.125 33.89 11.49 34.18 ; 
+            RECT 4.125 38.675 11.49 38.965 ; 
+            RECT 4.135 53.53 8.99 53.82 ; 
+            RECT 5.12 84.4 5.44 104.13 ; 
+            RECT 5.12 107.505 5.44 127.235 ; 
+            RECT 5.765 104.455 43.75 104.745 ; 
+            RECT 5.765 127.56 43.75 127.85 ; 
+            RECT 6.12 25.15 6.44 28.68 ; 
+            RECT 6.725 29.105 20.59 29.395 ; 
+            RECT 6.74 84.4 7.06 104.13 ; 
+            RECT 6.74 107.505 7.06 127.235 ; 
+            RECT 7.62 50.205 7.94 53.375 ; 
+            RECT 8.12 56.58 8.44 58.31 ; 
+            RECT 8.12 61.785 8.44 65.315 ; 
+            RECT 8.36 84.4 8.68 104.13 ; 
+            RECT 8.36 107.505 8.68 127.235 ; 
+            RECT 8.74 25.15 9.06 28.68 ; 
+            RECT 8.825 58.635 69.55 58.925 ; 
+            RECT 8.825 65.74 23.35 66.03 ; 
+            RECT 8.83 53.515 9.15 53.835 ; 
+            RECT 9.47 68.88 9.79 73.13 ; 
+            RECT 9.47 76.685 9.79 80.935 ; 
+            RECT 9.98 84.4 10.3 104.13 ; 
+            RECT 9.98 107.505 10.3 127.235 ; 
+            RECT 10.12 31.835 10.44 33.565 ; 
+            RECT 10.12 36.62 10.44 38.35 ; 
+            RECT 10.12 41.84 10.44 45.37 ; 
+            RECT 10.13 73.545 88.45 73.835 ; 
+            RECT 10.13 81.35 88.45 81.64 ; 
+            RECT 10.745 45.795 44.59 46.085 ; 
+            RECT 11.33 33.875 11.65 34.195 ; 
+            RECT 11.33 38.66 11.65 38.98 ; 
+            RECT 11.36 25.15 11.68 28.68 ; 
+            RECT 11.6 84.4 11.92 104.13 ; 
+            RECT 11.6 107.505 11.92 127.235 ; 
+            RECT 12.74 56.58 13.06 58.31 ; 
+            RECT 12.74 61.785 13.06 65.315 ; 
+            RECT 13.22 84.4 13.54 104.13 ; 
+            RECT 13.22 107.505 13.54 127.235 ; 
+            RECT 13.98 25.15 14.3 28.68 ; 
+            RECT 14.84 84.4 15.16 104.13 ; 
+            RECT 14.84 107.505 15.16 127.235 ; 
+            RECT 15.44 68.88 15.76 73.13 ; 
+            RECT 15.44 76.685 15.76 80.935 ; 
+            RECT 16.46 84.4 16.78 104.13 ; 
+            RECT 16.46 107.505 16.78 127.235 ; 
+            RECT 16.6 25.15 16.92 28.68 ; 
+            RECT 16.74 41.84 17.06 45.37 ; 
+            RECT 17.36 56.58 17.68 58.31 ; 
+            RECT 17.36 61.785 17.68 65.315 ; 
+            RECT 17.365 41.125 44.59 41.415 ; 
+            RECT 18.08 84.4 18.4 104.13 ; 
+            RECT 18.08 107.505 18.4 127.235 ; 
+            RECT 19.22 25.15 19.54 28.68 ; 
+            RECT 19.7 84.4 20.02 104.13 ; 
+            RECT 19.7 107.505 20.02 127.235 ; 
+            RECT 20.43 29.09 20.75 29.41 ; 
+            RECT 21.32 84.4 21.64 104.13 ; 
+            RECT 21.32 107.505 21.64 127.235 ; 
+            RECT 21.41 68.88 21.73 73.13 ; 
+            RECT 21.41 76.685 21.73 80.935 ; 
+            RECT 21.98 56.58 22.3 58.31 ; 
+            RECT 21.98 61.785 22.3 65.315 ; 
+            RECT 22.94 84.4 23.26 104.13 ; 
+            RECT 22.94 107.505 23.26 127.235 ; 
+            RECT 23.19 65.725 23.51 66.045 ; 
+            RECT 23.36 41.84 23.68 45.37 ; 
+            RECT 24.56 84.4 24.88 104.13 ; 
+            RECT 24.56 107.505 24.88 127.235 ; 
+            RECT 26.18 84.4 26.5 104.13 ; 
+            RECT 26.18 107.505 26.5 127.235 ; 
+            RECT 26.6 56.58 26.92 58.31 ; 
+            RECT 27.38 68.88 27.7 73.13 ; 
+            RECT 27.38 76.685 27.7 80.935 ; 
+            RECT 27.8 84.4 28.12 104.13 ; 
+            RECT 27.8 107.505 28.12 127.235 ; 
+            RECT 29.42 84.4 29.74 104.13 ; 
+            RECT 29.42 107.505 29.74 127.235 ; 
+            RECT 29.98 41.84 30.3 45.37 ; 
+            RECT 31.04 84.4 31.36 104.13 ; 
+            RECT 31.04 107.505 31.36 127.235 ; 
+            RECT 31.22 56.58 31.54 58.31 ; 
+            RECT 32.66 84.4 32.98 104.13 ; 
+            RECT 32.66 107.505 32.98 127.235 ; 
+            RECT 33.35 68.88 33.67 73.13 ; 
+            RECT 33.35 76.685 33.67 80.935 ; 
+            RECT 34.28 84.4 34.6 104.13 ; 
+            RECT 34.28 107.505 34.6 127.235 ; 
+            RECT 35.84 56.58 36.16 58.31 ; 
+            RECT 35.9 84.4 36.22 104.13 ; 
+            RECT 35.9 107.505 36.22 127.235 ; 
+            RECT 36.6 41.84 36.92 45.37 ; 
+            RECT 37.52 84.4 37.84 104.13 ; 
+            RECT 37.52 107.505 37.84 127.235 ; 
+            RECT 39.14 84.4 39.46 104.13 ; 
+            RECT 39.14 107.505 39.46 127.235 ; 
+            RECT 39.32 68.88 39.64 73.13 ; 
+            RECT 39.32 76.685 39.64 80.935 ; 
+            RECT 40.46 56.58 40.78 58.31 ; 
+            RECT 40.76 84.4 41.08 104.13 ; 
+            RECT 40.76 107.505 41.08 127.235 ; 
+            RECT 42.38 84.4 42.7 104.13 ; 
+            RECT 42.38 107.505 42.7 127.235 ; 
+            RECT 43.22 41.84 43.54 45.37 ; 
+            RECT 43.59 104.44 43.91 104.76 ; 
+            RECT 43.59 127.545 43.91 127.865 ; 
+            RECT 44.43 41.11 44.75 41.43 ; 
+            RECT 44.43 45.78 44.75 46.1 ; 
+            RECT 45.08 56.58 45.4 58.31 ; 
+            RECT 45.29 68.88 45.61 73.13 ; 
+            RECT 45.29 76.685 45.61 80.935 ; 
+            RECT 49.7 56.58 50.02 58.31 ; 
+            RECT 51.26 68.88 51.58 73.13 ; 
+            RECT 51.26 76.685 51.58 80.935 ; 
+            RECT 54.32 56.58 54.64 58.31 ; 
+            RECT 54.51 2.35 103.485 2.8 ; 
+            RECT 54.51 2.8 54.96 18.72 ; 
+            RECT 54.51 18.72 103.485 19.17 ; 
+            RECT 56.335 4.175 101.66 4.625 ; 
+            RECT 56.335 4.625 56.785 16.895 ; 
+            RECT 56.335 16.895 101.66 17.345 ; 
+            RECT 57.23 68.88 57.55 73.13 ; 
+            RECT 57.23 76.685 57.55 80.935 ; 
+            RECT 57.725 5.565 58.045 5.885 ; 
+            RECT 57.725 5.58 86.21 5.87 ; 
+            RECT 57.725 15.635 58.045 15.955 ; 
+            RECT 57.725 15.65 92.83 15.94 ; 
+            RECT 58.725 10.25 92.83 11.27 ; 
+            RECT 58.725 10.6 59.045 10.92 ; 
+            RECT 58.94 56.58 59.26 58.31 ; 
+            RECT 60.035 6.295 60.355 9.825 ; 
+            RECT 60.035 11.695 60.355 15.225 ; 
+            RECT 63.2 68.88 63.52 73.13 ; 
+            RECT 63.2 76.685 63.52 80.935 ; 
+            RECT 63.56 56.58 63.88 58.31 ; 
+            RECT 66.655 6.295 66.975 9.825 ; 
+            RECT 66.655 11.695 66.975 15.225 ; 
+            RECT 68.18 56.58 68.5 58.31 ; 
+            RECT 69.17 68.88 69.49 73.13 ; 
+            RECT 69.17 76.685 69.49 80.935 ; 
+            RECT 69.39 58.62 69.71 58.94 ; 
+            RECT 73.275 6.295 73.595 9.825 ; 
+            RECT 73.275 11.695 73.595 15.225 ; 
+            RECT 75.14 68.88 75.46 73.13 ; 
+            RECT 75.14 76.685 75.46 80.935 ; 
+            RECT 78.835 16.96 79.155 17.28 ; 
+            RECT 78.835 23.21 79.155 23.53 ; 
+            RECT 79.895 6.295 80.215 9.825 ; 
+            RECT 79.895 11.695 80.215 15.225 ; 
+            RECT 81.11 68.88 81.43 73.13 ; 
+            RECT 81.11 76.685 81.43 80.935 ; 
+            RECT 86.515 6.295 86.835 9.825 ; 
+            RECT 86.515 11.695 86.835 15.225 ; 
+            RECT 87.08 68.88 87.4 73.13 ; 
+            RECT 87.08 76.685 87.4 80.935 ; 
+            RECT 88.29 73.53 88.61 73.85 ; 
+            RECT 88.29 81.335 88.61 81.655 ; 
+            RECT 89.41 49.24 89.86 128.705 ; 
+            RECT 89.475 48.855 89.795 49.175 ; 
+            RECT 93.135 6.295 93.455 9.825 ; 
+            RECT 93.135 11.695 93.455 15.225 ; 
+            RECT 99.755 6.295 100.075 9.825 ; 
+            RECT 99.755 11.695 100.075 15.225 ; 
+            RECT 101.21 4.625 101.66 16.895 ; 
+            RECT 101.275 7.9 101.595 8.22 ; 
+            RECT 101.275 13.3 101.595 13.62 ; 
+            RECT 102.7 18.785 103.02 19.105 ; 
+            RECT 103.035 2.8 103.485 18.72 ; 
+            RECT 107.76 0.575 108.21 130.555 ; 
+        LAYER met2 ;
+            RECT 0.16 25.725 0.54 26.105 ; 
+            RECT 0.16 32.01 0.54 32.39 ; 
+            RECT 0.16 36.795 0.54 37.175 ; 
+            RECT 0.16 42.415 0.54 42.795 ; 
+            RECT 0.19 25.715 20.91 26.115 ; 
+            RECT 0.19 32 11.81 32.4 ; 
+            RECT 0.19 36.785 11.81 37.185 ; 
+            RECT 0.19 42.405 44.91 42.805 ; 
+            RECT 2.01 50.825 2.39 51.205 ; 
+            RECT 2.01 56.755 2.39 57.135 ; 
+            RECT 2.01 62.36 2.39 62.74 ; 
+            RECT 2.01 69.05 2.39 69.43 ; 
+            RECT 2.01 76.855 2.39 77.235 ; 
+            RECT 2.01 85.5 2.39 85.88 ; 
+            RECT 2.01 108.605 2.39 108.985 ; 
+            RECT 2.04 50.815 9.31 51.215 ; 
+            RECT 2.04 56.745 69.87 57.145 ; 
+            RECT 2.04 62.35 23.67 62.75 ; 
+            RECT 2.04 69.04 88.77 69.44 ; 
+            RECT 2.04 76.845 88.77 77.245 ; 
+            RECT 2.04 85.49 44.07 85.89 ; 
+            RECT 2.04 108.595 44.07 108.995 ; 
+            RECT 3.5 25.715 20.91 26.115 ; 
+            RECT 3.5 32 11.81 32.4 ; 
+            RECT 3.5 36.785 11.81 37.185 ; 
+            RECT 3.5 42.405 44.91 42.805 ; 
+            RECT 3.5 50.815 9.31 51.215 ; 
+            RECT 3.5 56.745 69.87 57.145 ; 
+            RECT 3.5 62.35 23.67 62.75 ; 
+            RECT 3.5 69.04 88.77 69.44 ; 
+            RECT 3.5 76.845 88.77 77.245 ; 
+            RECT 3.5 85.49 44.07 85.89 ; 
+            RECT 3.5 108.595 44.07 108.995 ; 
+            RECT 5.12 88.35 44.07 88.75 ; 
+            RECT 5.12 88.35 93.45 88.75 ; 
+            RECT 5.12 111.455 44.07 111.855 ; 
+            RECT 5.12 111.455 91.05 111.855 ; 
+            RECT 6.12 27.715 20.91 28.115 ; 
+            RECT 6.12 27.715 95.85 28.115 ; 
+            RECT 6.74 91.205 44.07 91.605 ; 
+            RECT 6.74 91.205 105.45 91.605 ; 
+            RECT 6.74 114.31 44.07 114.71 ; 
+            RECT 6.74 114.31 106.65 114.71 ; 
+            RECT 7.62 52.365 9.31 52.765 ; 
+            RECT 7.62 52.365 94.65 52.765 ; 
+            RECT 8.12 57.745 69.87 58.145 ; 
+            RECT 8.12 57.745 95.85 58.145 ; 
+            RECT 8.12 64.35 23.67 64.75 ; 
+            RECT 8.12 64.35 95.85 64.75 ; 
+            RECT 8.8 53.485 9.18 53.865 ; 
+            RECT 8.83 53.475 9.31 53.875 ; 
+            RECT 8.83 53.475 94.65 53.875 ; 
+            RECT 9.47 70.215 88.77 70.615 ; 
+            RECT 9.47 70.215 93.45 70.615 ; 
+            RECT 9.47 78.02 88.77 78.42 ; 
+            RECT 9.47 78.02 91.05 78.42 ; 
+            RECT 10.12 33 11.81 33.4 ; 
+            RECT 10.12 33 94.65 33.4 ; 
+            RECT 10.12 37.785 11.81 38.185 ; 
+            RECT 10.12 37.785 94.65 38.185 ; 
+            RECT 10.12 44.405 44.91 44.805 ; 
+            RECT 10.12 44.405 95.85 44.805 ; 
+            RECT 11.3 33.845 11.68 34.225 ; 
+            RECT 11.3 38.63 11.68 39.01 ; 
+            RECT 11.33 33.835 11.81 34.235 ; 
+            RECT 11.33 33.835 104.25 34.235 ; 
+            RECT 11.33 38.62 11.81 39.02 ; 
+            RECT 11.33 38.62 101.85 39.02 ; 
+            RECT 11.6 94.065 44.07 94.465 ; 
+            RECT 11.6 94.065 91.05 94.465 ; 
+            RECT 11.6 117.17 44.07 117.57 ; 
+            RECT 11.6 117.17 93.45 117.57 ; 
+            RECT 13.22 96.92 44.07 97.32 ; 
+            RECT 13.22 96.92 106.65 97.32 ; 
+            RECT 13.22 120.025 44.07 120.425 ; 
+            RECT 13.22 120.025 105.45 120.425 ; 
+            RECT 18.08 99.775 44.07 100.175 ; 
+            RECT 18.08 99.775 92.25 100.175 ; 
+            RECT 18.08 122.88 44.07 123.28 ; 
+            RECT 18.08 122.88 92.25 123.28 ; 
+            RECT 19.7 102.635 44.07 103.035 ; 
+            RECT 19.7 102.635 95.85 103.035 ; 
+            RECT 19.7 125.74 44.07 126.14 ; 
+            RECT 19.7 125.74 95.85 126.14 ; 
+            RECT 20.4 29.06 20.78 29.44 ; 
+            RECT 20.43 29.05 20.91 29.45 ; 
+            RECT 20.43 29.05 99.45 29.45 ; 
+            RECT 21.41 71.39 88.77 71.79 ; 
+            RECT 21.41 71.39 91.05 71.79 ; 
+            RECT 21.41 79.195 88.77 79.595 ; 
+            RECT 21.41 79.195 93.45 79.595 ; 
+            RECT 23.16 65.695 23.54 66.075 ; 
+            RECT 23.19 65.685 23.67 66.085 ; 
+            RECT 23.19 65.685 97.05 66.085 ; 
+            RECT 33.35 72.565 88.77 72.965 ; 
+            RECT 33.35 72.565 92.25 72.965 ; 
+            RECT 33.35 80.37 88.77 80.77 ; 
+            RECT 33.35 80.37 92.25 80.77 ; 
+            RECT 43.56 104.41 43.94 104.79 ; 
+            RECT 43.56 127.515 43.94 127.895 ; 
+            RECT 43.59 104.4 44.07 104.8 ; 
+            RECT 43.59 104.4 94.65 104.8 ; 
+            RECT 43.59 127.505 44.07 127.905 ; 
+            RECT 43.59 127.505 94.65 127.905 ; 
+            RECT 44.4 41.08 44.78 41.46 ; 
+            RECT 44.4 45.75 44.78 46.13 ; 
+            RECT 44.43 41.07 44.91 41.47 ; 
+            RECT 44.43 41.07 104.25 41.47 ; 
+            RECT 44.43 45.74 44.91 46.14 ; 
+            RECT 44.43 45.74 101.85 46.14 ; 
+            RECT 52.735 10.56 58.885 10.96 ; 
+            RECT 52.845 10.57 53.225 10.95 ; 
+            RECT 52.845 21.945 104.25 22.345 ; 
+            RECT 52.845 21.955 53.225 22.335 ; 
+            RECT 57.695 5.535 58.075 5.915 ; 
+            RECT 57.695 15.605 58.075 15.985 ; 
+            RECT 57.695 20.945 101.85 21.345 ; 
+            RECT 57.695 20.955 58.075 21.335 ; 
+            RECT 58.695 10.57 59.075 10.95 ; 
+            RECT 60.035 7.86 101.735 8.26 ; 
+            RECT 60.035 13.26 101.735 13.66 ; 
+            RECT 66.655 9.19 106.76 9.59 ; 
+            RECT 66.655 11.925 105.56 12.325 ; 
+            RECT 69.36 58.59 69.74 58.97 ; 
+            RECT 69.39 58.58 69.87 58.98 ; 
+            RECT 69.39 58.58 98.25 58.98 ; 
+            RECT 78.805 16.93 79.185 17.31 ; 
+            RECT 78.805 23.18 79.185 23.56 ; 
+            RECT 79.895 6.525 105.56 6.925 ; 
+            RECT 79.895 14.59 106.76 14.99 ; 
+            RECT 88.26 73.5 88.64 73.88 ; 
+            RECT 88.26 81.305 88.64 81.685 ; 
+            RECT 88.29 73.49 88.77 73.89 ; 
+            RECT 88.29 73.49 95.85 73.89 ; 
+            RECT 88.29 81.295 88.77 81.695 ; 
+            RECT 88.29 81.295 95.85 81.695 ; 
+            RECT 89.445 48.825 89.825 49.205 ; 
+            RECT 89.475 48.815 103.05 49.215 ; 
+            RECT 90.67 71.4 91.05 71.78 ; 
+            RECT 90.67 78.03 91.05 78.41 ; 
+            RECT 90.67 94.075 91.05 94.455 ; 
+            RECT 90.67 111.465 91.05 111.845 ; 
+            RECT 91.87 72.575 92.25 72.955 ; 
+            RECT 91.87 80.38 92.25 80.76 ; 
+            RECT 91.87 99.785 92.25 100.165 ; 
+            RECT 91.87 122.89 92.25 123.27 ; 
+            RECT 93.07 70.225 93.45 70.605 ; 
+            RECT 93.07 79.205 93.45 79.585 ; 
+            RECT 93.07 88.36 93.45 88.74 ; 
+            RECT 93.07 117.18 93.45 117.56 ; 
+            RECT 94.27 33.01 94.65 33.39 ; 
+            RECT 94.27 37.795 94.65 38.175 ; 
+            RECT 94.27 52.375 94.65 52.755 ; 
+            RECT 94.27 53.485 94.65 53.865 ; 
+            RECT 94.27 104.41 94.65 104.79 ; 
+            RECT 94.27 127.515 94.65 127.895 ; 
+            RECT 95.47 27.725 95.85 28.105 ; 
+            RECT 95.47 44.415 95.85 44.795 ; 
+            RECT 95.47 57.755 95.85 58.135 ; 
+            RECT 95.47 64.36 95.85 64.74 ; 
+            RECT 95.47 73.5 95.85 73.88 ; 
+            RECT 95.47 81.305 95.85 81.685 ; 
+            RECT 95.47 102.645 95.85 103.025 ; 
+            RECT 95.47 125.75 95.85 126.13 ; 
+            RECT 96.67 65.695 97.05 66.075 ; 
+            RECT 97.87 58.59 98.25 58.97 ; 
+            RECT 99.07 29.06 99.45 29.44 ; 
+            RECT 101.245 7.87 101.625 8.25 ; 
+            RECT 101.245 13.27 101.625 13.65 ; 
+            RECT 101.47 20.955 101.85 21.335 ; 
+            RECT 101.47 38.63 101.85 39.01 ; 
+            RECT 101.47 45.75 101.85 46.13 ; 
+            RECT 102.67 18.755 103.05 19.135 ; 
+            RECT 102.67 48.825 103.05 49.205 ; 
+            RECT 103.87 21.955 104.25 22.335 ; 
+            RECT 103.87 33.845 104.25 34.225 ; 
+            RECT 103.87 41.08 104.25 41.46 ; 
+            RECT 105.07 91.215 105.45 91.595 ; 
+            RECT 105.07 120.035 105.45 120.415 ; 
+            RECT 106.27 96.93 106.65 97.31 ; 
+            RECT 106.27 114.32 106.65 114.7 ; 
+        LAYER met3 ;
+            RECT 52.735 10.46 53.335 22.445 ; 
+            RECT 52.785 10.51 53.285 11.01 ; 
+            RECT 52.785 21.895 53.285 22.395 ; 
+            RECT 57.585 5.425 58.185 16.095 ; 
+            RECT 57.585 15.195 58.185 21.445 ; 
+            RECT 57.635 5.475 58.135 5.975 ; 
+            RECT 57.635 15.545 58.135 16.045 ; 
+            RECT 57.635 20.895 58.135 21.395 ; 
+            RECT 78.695 16.82 79.295 23.67 ; 
+            RECT 78.745 16.87 79.245 17.37 ; 
+            RECT 78.745 23.12 79.245 23.62 ; 
+            RECT 90.56 71.29 91.16 111.955 ; 
+            RECT 90.61 71.34 91.11 71.84 ; 
+            RECT 90.61 77.97 91.11 78.47 ; 
+            RECT 90.61 94.015 91.11 94.515 ; 
+            RECT 90.61 111.405 91.11 111.905 ; 
+            RECT 91.76 72.465 92.36 123.38 ; 
+            RECT 91.81 72.515 92.31 73.015 ; 
+            RECT 91.81 80.32 92.31 80.82 ; 
+            RECT 91.81 99.725 92.31 100.225 ; 
+            RECT 91.81 122.83 92.31 123.33 ; 
+            RECT 92.96 70.115 93.56 117.67 ; 
+            RECT 93.01 70.165 93.51 70.665 ; 
+            RECT 93.01 79.145 93.51 79.645 ; 
+            RECT 93.01 88.3 93.51 88.8 ; 
+            RECT 93.01 117.12 93.51 117.62 ; 
+            RECT 94.16 32.9 94.76 128.005 ; 
+            RECT 94.21 32.95 94.71 33.45 ; 
+            RECT 94.21 37.735 94.71 38.235 ; 
+            RECT 94.21 52.315 94.71 52.815 ; 
+            RECT 94.21 53.425 94.71 53.925 ; 
+            RECT 94.21 104.35 94.71 104.85 ; 
+            RECT 94.21 127.455 94.71 127.955 ; 
+            RECT 95.36 27.615 95.96 126.24 ; 
+            RECT 95.41 27.665 95.91 28.165 ; 
+            RECT 95.41 44.355 95.91 44.855 ; 
+            RECT 95.41 57.695 95.91 58.195 ; 
+            RECT 95.41 64.3 95.91 64.8 ; 
+            RECT 95.41 73.44 95.91 73.94 ; 
+            RECT 95.41 81.245 95.91 81.745 ; 
+            RECT 95.41 102.585 95.91 103.085 ; 
+            RECT 95.41 125.69 95.91 126.19 ; 
+            RECT 96.61 65.635 97.11 66.135 ; 
+            RECT 97.81 58.53 98.31 59.03 ; 
+            RECT 98.96 28.95 99.56 48.14 ; 
+            RECT 99.01 29 99.51 29.5 ; 
+            RECT 100.16 46.64 100.76 48.14 ; 
+            RECT 101.36 20.845 101.96 48.14 ; 
+            RECT 101.41 20.895 101.91 21.395 ; 
+            RECT 101.41 38.57 101.91 39.07 ; 
+            RECT 101.41 45.69 101.91 46.19 ; 
+            RECT 102.56 18.645 103.16 49.315 ; 
+            RECT 102.61 18.695 103.11 19.195 ; 
+            RECT 102.61 48.765 103.11 49.265 ; 
+            RECT 103.76 21.845 104.36 48.14 ; 
+            RECT 103.81 21.895 104.31 22.395 ; 
+            RECT 103.81 33.785 104.31 34.285 ; 
+            RECT 103.81 41.02 104.31 41.52 ; 
+            RECT 104.96 6.425 105.56 12.425 ; 
+            RECT 104.96 11.525 105.56 120.525 ; 
+            RECT 105.01 91.155 105.51 91.655 ; 
+            RECT 105.01 119.975 105.51 120.475 ; 
+            RECT 106.16 9.09 106.76 15.09 ; 
+            RECT 106.16 14.19 106.76 114.81 ; 
+            RECT 106.21 96.87 106.71 97.37 ; 
+            RECT 106.21 114.26 106.71 114.76 ; 
+    END 
+END nq_gm 
+END LIBRARY 
+
