@@ -44,7 +44,7 @@ bias: $(PYTHON_READY)
 # noise-study and crossings tests read text fixtures, so these need no kit.
 benchtest: $(PYTHON_READY)
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider benches/tests sim/lpf/tests sim/noise/tests sim/mc/tests \
-		sim/crossings/tests sim/acceptance/tests
+		sim/crossings/tests sim/acceptance/tests sim/pex/tests
 
 # LAYOUT PLOT
 # KLayout's Python module lives in the interpreter that PYTHON_EXE names, not
