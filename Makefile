@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_READY := $(VENV)/installed
 
-.PHONY: all views check lefcheck test benchtest plottest plot signoff bias probe oppoint triode mc acceptance crossings clean
+.PHONY: all views check lefcheck test benchtest layouttest plot signoff bias probe oppoint triode mc acceptance crossings clean
 
 all: views signoff
 
@@ -48,24 +48,24 @@ benchtest: $(PYTHON_READY)
 
 # LAYOUT PLOT
 # KLayout's Python module lives in the interpreter that PYTHON_EXE names, not
-# in .venv, so its tests get a pytest of their own under build/.
+# in .venv, so the tests that need it get a pytest of their own under build/.
 CELL = nq_gm
 KLAYOUT_PYTHON = $(PYTHON_EXE)
-PLOT_PYTEST := build/plot-pytest
+LAYOUT_PYTEST := build/layout-pytest
 
 plot: views
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "make plot: PYTHON_EXE names no Python with the klayout module" >&2; exit 2; }
 	$(KLAYOUT_PYTHON) doc/layout/plot.py build/gds/$(CELL).gds $(CELL) doc/layout/$(CELL).png
 
-$(PLOT_PYTEST)/installed: requirements.txt
-	@test -n "$(KLAYOUT_PYTHON)" || { echo "make plottest: PYTHON_EXE names no Python with the klayout module" >&2; exit 2; }
-	rm -rf $(PLOT_PYTEST)
-	$(KLAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --target $(PLOT_PYTEST) \
+$(LAYOUT_PYTEST)/installed: requirements.txt
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "make layouttest: PYTHON_EXE names no Python with the klayout module" >&2; exit 2; }
+	rm -rf $(LAYOUT_PYTEST)
+	$(KLAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --target $(LAYOUT_PYTEST) \
 		$$(grep '^pytest==' requirements.txt)
 	touch $@
 
-plottest: $(PLOT_PYTEST)/installed
-	PYTHONPATH=$(PLOT_PYTEST) $(KLAYOUT_PYTHON) -m pytest -q -p no:cacheprovider doc/layout/tests
+layouttest: $(LAYOUT_PYTEST)/installed
+	PYTHONPATH=$(LAYOUT_PYTEST) $(KLAYOUT_PYTHON) -m pytest -q -p no:cacheprovider doc/layout/tests sim/pex/layout_tests
 
 # Transient probe of the filter at tt 27 C and ff -40 C, cap low
 probe: views
@@ -145,7 +145,7 @@ test: views $(PYTHON_READY)
 	cargo test --release --locked
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider bias/tests
 	$(MAKE) --no-print-directory benchtest
-	$(MAKE) --no-print-directory plottest
+	$(MAKE) --no-print-directory layouttest
 	$(NQGEN) check --gds build/gds $(CELLS)
 	$(MAKE) --no-print-directory lefcheck
 	signoff run $(SIGNOFF_CONFIG)

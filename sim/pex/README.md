@@ -1,0 +1,48 @@
+# Wiring capacitance of the outputs
+
+The architecture asks that the extracted capacitances of OUTP and OUTN to VSS agree within 2 %, because an unequal load turns the common-mode ripple into a differential error. `wiring.py` reads the netlist that Magic writes for `signoff` (`build/signoff/nq_lpf/netlists/CELL.spice` after a run with the pex check) and prints, for each net asked, its total wiring capacitance and the part to every other net. It then judges the first two nets against each other.
+
+```
+.venv/bin/python sim/pex/wiring.py build/signoff/nq_lpf/netlists/nq_quad.spice [NET ...] [--supply VSS]
+```
+
+The nets default to OUTP and OUTN. Ground is the supply net together with every node that the netlist ties to node 0, which is Magic's substrate node (`untied_substrate`) in a cell without a substrate tap of its own. The benches put VSS on node 0, so both parts load the output in the same way. The two nets agree when the larger capacitance to ground exceeds the smaller by at most 2 %, whichever of the two is larger. The ratio to VSS alone is printed beside it and is not judged.
+
+Both forms of the netlist are read. With `parasitics = "c"` every net is one node. With `"rc"` Magic splits a net into nodes such as `OUTP__label1xn3` joined by `Rw` resistors, and the script joins them back into the net before it adds up the `Cw` capacitors.
+
+| Exit | Meaning |
+| --- | --- |
+| 0 | the table is printed and the pair agrees |
+| 1 | a missing file, a net or supply not in the netlist, a line that is not a device, `Cw`, `Rw` or tie to node 0, a value that is negative or not a finite number, or a pair with no capacitance to ground; nothing is printed |
+| 3 | the table is printed and the pair is more than 2 % apart |
+
+The tests (`make benchtest`) use the hand-written netlists in `tests/cases/pex`, among them pairs 2.01 % and 1.99 % apart with either output the larger.
+
+## The quad on 90ca915
+
+We ran `signoff run signoff/nq_lpf.toml --only drc,lvs,pex` (6 s on one core) and read its netlist of `nq_quad`. The configuration sets no `parasitics` key for the quad, so that netlist is the C-only form. A scratch configuration under `build/` with `parasitics = "rc"` gave the same sums for every net to 0.001 fF.
+
+| Net | All wiring | VSS | Substrate | To ground | INN | INP | Other output | VDD |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| OUTP | 11.876 fF | 5.523 fF | 1.030 fF | 6.553 fF | 2.305 fF | 0.824 fF | 1.663 fF | 0.530 fF |
+| OUTN | 11.655 fF | 5.578 fF | 0.772 fF | 6.349 fF | 1.188 fF | 1.876 fF | 1.663 fF | 0.579 fF |
+
+The quad alone misses the 2 % rule. To ground the outputs are 3.21 % apart (ratio 1.0321), while to VSS alone they are 0.98 % apart (ratio 0.9903). The difference is in the substrate part. The met2 and met3 output straps leave the quad's n-well (which ends at x = 51.5 um) and run over bare substrate to the pins, and OUTP's reaches 1.2 um further than OUTN's (x = 53.7 um against 52.5 um). In `nq_lpf` the outer p-tap ring ties the substrate to VSS and the straps will end elsewhere, so the rule has to be judged again on the extracted `nq_gm` and `nq_lpf`.
+
+## Hand check of one net
+
+Magic's per-net figure was compared once with a hand estimate from the layout. `hand_check.py` runs under `$PYTHON_EXE`, which has the klayout module. It traces one labelled net of the GDS through the metal, li and their cuts down to source and drain diffusion (diffusion less poly, so that no channel joins two nets) and takes the merged area and perimeter of the net on li, met1, met2 and met3. Each layer's area is multiplied by the kit's nominal `defaultareacap` to substrate and its perimeter by `defaultperimeter`, both read from the extract section of the kit's Magic tech file. The estimate ignores shielding by lower conductors and all coupling to neighbours.
+
+```
+$PYTHON_EXE sim/pex/hand_check.py build/gds/nq_quad.gds nq_quad OUTP \
+    build/signoff/nq_lpf/netlists/nq_quad.spice --tech $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech
+```
+
+| Layer | Area | Perimeter | Area coefficient | Fringe coefficient | Capacitance |
+| --- | --- | --- | --- | --- | --- |
+| li | 3.245 um² | 24.12 um | 36.99 aF/um² | 40.70 aF/um | 1.102 fF |
+| met1 | 3.389 um² | 23.10 um | 25.78 aF/um² | 40.57 aF/um | 1.025 fF |
+| met2 | 26.788 um² | 135.54 um | 17.50 aF/um² | 37.76 aF/um | 5.587 fF |
+| met3 | 3.600 um² | 13.20 um | 12.37 aF/um² | 40.99 aF/um | 0.586 fF |
+
+For OUTP of `nq_quad` the hand estimate is 8.30 fF, against Magic's 11.88 fF for all wiring of the net (ratio 0.70) and 6.55 fF to ground (ratio 1.27). OUTN gives 8.10 fF against 11.66 fF (0.70). The estimate lies between Magic's part to ground and its total, as it should, because Magic moves shielded area from the substrate to the conductor below and adds sidewall coupling to the inputs and the other output. The two agree well within the factor of 2 that this check is meant to catch. The script exits 3 when they are further apart than that, and its tests run in `make layouttest`.
