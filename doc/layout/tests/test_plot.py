@@ -6,11 +6,17 @@ import klayout.db as db
 import klayout.lay as lay
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import plot  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[3]
 SCRIPT = ROOT / "doc" / "layout" / "plot.py"
 CASE = ROOT / "tests" / "cases" / "layout" / "two_level.txt"
-MET1 = 0xFF3C6EE0
-MET4 = 0xFFB0287A
+
+# Opaque pixels in a layer's own colour
+COLOURS = {name: 0xFF000000 | colour for name, _, _, colour, _ in plot.LAYERS}
+MET1 = COLOURS["met1"]
+MET4 = COLOURS["met4"]
 
 
 def read_case():

@@ -18,7 +18,7 @@ Both forms of the netlist are read. With `parasitics = "c"` every net is one nod
 
 The tests (`make benchtest`) use the hand-written netlists in `tests/cases/pex`, among them pairs 2.01 % and 1.99 % apart with either output the larger.
 
-## The quad on 90ca915
+## The quad on 88a5682
 
 We ran `signoff run signoff/nq_lpf.toml --only drc,lvs,pex` (6 s on one core) and read its netlist of `nq_quad`. The configuration sets no `parasitics` key for the quad, so that netlist is the C-only form. A scratch configuration under `build/` with `parasitics = "rc"` gave the same sums for every net to 0.001 fF.
 
