@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_READY := $(VENV)/installed
 
-.PHONY: all views check lefcheck test benchtest signoff bias probe oppoint triode mc acceptance crossings clean
+.PHONY: all views check lefcheck test benchtest layouttest plot signoff bias probe oppoint triode mc acceptance crossings clean
 
 all: views signoff
 
@@ -46,7 +46,28 @@ bias: $(PYTHON_READY)
 # noise-study and crossings tests read text fixtures, so these need no kit.
 benchtest: $(PYTHON_READY)
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider benches/tests sim/lpf/tests sim/noise/tests sim/mc/tests \
-		sim/crossings/tests sim/acceptance/tests
+		sim/crossings/tests sim/acceptance/tests sim/pex/tests
+
+# LAYOUT PLOT
+# KLayout's Python module lives in the interpreter that PYTHON_EXE names, not
+# in .venv, so the tests that need it get a pytest of their own under build/.
+CELL = nq_gm
+KLAYOUT_PYTHON = $(PYTHON_EXE)
+LAYOUT_PYTEST := build/layout-pytest
+
+plot: views
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "make plot: PYTHON_EXE names no Python with the klayout module" >&2; exit 2; }
+	$(KLAYOUT_PYTHON) doc/layout/plot.py build/gds/$(CELL).gds $(CELL) doc/layout/$(CELL).png
+
+$(LAYOUT_PYTEST)/installed: requirements.txt
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "make layouttest: PYTHON_EXE names no Python with the klayout module" >&2; exit 2; }
+	rm -rf $(LAYOUT_PYTEST)
+	$(KLAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --target $(LAYOUT_PYTEST) \
+		$$(grep '^pytest==' requirements.txt)
+	touch $@
+
+layouttest: $(LAYOUT_PYTEST)/installed
+	PYTHONPATH=$(LAYOUT_PYTEST) $(KLAYOUT_PYTHON) -m pytest -q -p no:cacheprovider doc/layout/tests sim/pex/layout_tests
 
 # Transient probe of the filter at tt 27 C and ff -40 C, cap low
 probe: views
@@ -126,6 +147,7 @@ test: views $(PYTHON_READY)
 	cargo test --release --locked
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider bias/tests
 	$(MAKE) --no-print-directory benchtest
+	$(MAKE) --no-print-directory layouttest
 	$(NQGEN) check --gds build/gds $(CELLS)
 	$(MAKE) --no-print-directory lefcheck
 	signoff run $(SIGNOFF_CONFIG)
