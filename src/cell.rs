@@ -1229,6 +1229,115 @@ mod tests {
         assert!(message.contains("two nets on column 3: XN and XP"), "{message}");
     }
 
+    // MIRROR AND PFET ROWS
+
+    fn mirror_report(pattern: &'static str) -> Result<check::CentroidReport, String> {
+        let mut desc = nq_gm();
+        let mirror = desc.groups.iter_mut().find(|g| g.name == "mirror").unwrap();
+        mirror.pattern = Some(pattern);
+        let cell = elaborate(&desc).map_err(|e| e.to_string())?;
+        let group = cell.matched.iter().find(|g| g.name == "mirror").unwrap();
+        check::centroid(&cell.layout, group).map_err(|e| e.to_string())
+    }
+
+    // The three letters share the gate PG, so the check must find them by
+    // their drains; moving PM0's pair (B) one pair to the left or to the
+    // right of PM2's (C) must be refused with the centroids in that order.
+    #[test]
+    fn mirror_centroids_equal_and_moved_unit_refused() {
+        let report = mirror_report("DACCBBAABBCCAD/DCAABBCCBBAACD").unwrap();
+        assert_eq!(report.rows, ["DACCBBAABBCCAD", "DCAABBCCBBAACD"]);
+        let (b, a, c) = (report.centroids[0], report.centroids[1], report.centroids[2]);
+        assert!(a.1 == b.1 && b.1 == c.1 && a.2 == b.2 && b.2 == c.2, "{report}");
+        for (pattern, b_left) in [("DABBCCAABBCCAD/DCAABBCCBBAACD", true), ("DACCBBAACCBBAD/DCAABBCCBBAACD", false)] {
+            let message = mirror_report(pattern).unwrap_err();
+            assert!(message.contains("centroids differ in row"), "{message}");
+            let x = |symbol: char| -> f64 {
+                let at = message.find(&format!(" {symbol} at (")).unwrap() + 7;
+                message[at..].split(',').next().unwrap().parse().unwrap()
+            };
+            assert_eq!(x('B') < x('C'), b_left, "{message}");
+        }
+    }
+
+    fn pfet_row(w: Nm, columns: &[&str]) -> Result<primitive::Strapped, primitive::RowError> {
+        let gates = vec![None, Some("G"), Some("G"), None];
+        primitive::strapped_row(true, w, 1000, &primitive::RowNets { gates, columns: columns.to_vec() })
+    }
+
+    // A pfet row carries the p implant with psd.5a's enclosure and nothing of
+    // an nfet, and its poly contacts keep licon.9 from the p diffusion.
+    #[test]
+    fn pfet_row_implant_and_poly_contacts() {
+        let row = pfet_row(1200, &["VDD", "D", "VDD", "D", "VDD"]).unwrap();
+        let psdm: Vec<&Rect> = row.layout.on(PSDM).collect();
+        assert_eq!(psdm, [&row.diff.grow(NSDM_PSDM_DIFF_ENC)]);
+        assert_eq!(NSDM_PSDM_DIFF_ENC, 125);
+        assert!(row.layout.on(NSDM).next().is_none() && row.layout.on(HVNTM).next().is_none());
+        let gap = row
+            .layout
+            .on(LICON)
+            .filter(|c| !c.overlaps(&row.diff))
+            .map(|c| (row.diff.y0 - c.y1).max(c.y0 - row.diff.y1))
+            .min()
+            .unwrap();
+        assert!(gap >= LICON_9_PC_PDIFF && LICON_9_PC_PDIFF == 235, "poly contact {gap} nm from the p diffusion");
+    }
+
+    // Each net of the row takes a 0.4 um met2 track, m2.2 apart, and the
+    // outer tracks' vias must land on the columns' met1, so two nets need a
+    // 1.2 um finger and three need 1.8 um.
+    #[test]
+    fn pfet_row_tracks_just_past_the_width() {
+        let two = ["VDD", "D", "VDD", "D", "VDD"];
+        let three = ["VDD", "D", "S", "D", "VDD"];
+        assert!(pfet_row(1200, &two).is_ok());
+        assert_eq!(pfet_row(1195, &two).err(), Some(primitive::RowError::Tracks { nets: 2, width: 1195 }));
+        assert!(pfet_row(1800, &three).is_ok());
+        assert_eq!(pfet_row(1795, &three).err(), Some(primitive::RowError::Tracks { nets: 3, width: 1795 }));
+    }
+
+    fn enclosure(outer: &Rect, inner: &Rect) -> Nm {
+        (inner.x0 - outer.x0).min(outer.x1 - inner.x1).min(inner.y0 - outer.y0).min(outer.y1 - inner.y1)
+    }
+
+    /// Least enclosure of each inner rectangle by the outer one that holds it,
+    /// and whether every inner one is held.
+    fn least_enclosure(outers: &[Rect], inners: &[Rect]) -> Option<Nm> {
+        inners.iter().map(|i| outers.iter().map(|o| enclosure(o, i)).filter(|&e| e >= 0).max()).collect::<Option<Vec<Nm>>>()?.into_iter().min()
+    }
+
+    #[test]
+    fn enclosure_helper_just_past() {
+        let well = [Rect::new(0, 0, 10_000, 10_000)];
+        assert_eq!(least_enclosure(&well, &[Rect::new(330, 330, 9_670, 9_670)]), Some(330));
+        assert_eq!(least_enclosure(&well, &[Rect::new(325, 400, 9_000, 9_000), Rect::new(400, 400, 9_000, 9_000)]), Some(325));
+        assert_eq!(least_enclosure(&well, &[Rect::new(400, 400, 9_000, 9_000), Rect::new(325, 400, 9_000, 9_000)]), Some(325));
+        assert_eq!(least_enclosure(&well, &[Rect::new(-5, 400, 9_000, 9_000)]), None);
+    }
+
+    // Every p diffusion of nq_gm and every n-tap of its ladder lies in the
+    // n-well by 0.33 um (diff/tap.17 and .19) or more, and every point of a
+    // pfet row lies within 15 um of the ladder's taps (LU.3).
+    #[test]
+    fn pfet_rows_sit_in_their_well() {
+        let cell = build("nq_gm").unwrap();
+        let layout = &cell.layout;
+        let wells: Vec<Rect> = layout.on(NWELL).copied().collect();
+        let pdiff: Vec<Rect> = layout.on(DIFF).filter(|d| layout.on(PSDM).any(|p| p.overlaps(d))).copied().collect();
+        let ntaps: Vec<Rect> = layout.on(TAP).filter(|t| layout.on(NSDM).any(|n| n.overlaps(t))).copied().collect();
+        assert_eq!(pdiff.len(), 7);
+        assert!(least_enclosure(&wells, &pdiff).unwrap() >= 330);
+        assert!(least_enclosure(&wells, &ntaps).unwrap() >= 330);
+        for d in &pdiff {
+            let reach = |x: Nm, y: Nm| ntaps.iter().map(|t| (t.x0 - x).max(x - t.x1).max(0).max((t.y0 - y).max(y - t.y1).max(0))).min().unwrap();
+            let (cx, cy) = ((d.x0 + d.x1) / 2, (d.y0 + d.y1) / 2);
+            for (x, y) in [(d.x0, d.y0), (d.x1, d.y1), (cx, cy), (cx, d.y0), (cx, d.y1)] {
+                assert!(reach(x, y) < 15_000, "p diffusion at {x}, {y} is {} nm from an n-tap", reach(x, y));
+            }
+        }
+    }
+
     #[test]
     fn pins_must_match_ports() {
         let mut desc = nq_quad();
