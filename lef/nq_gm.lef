@@ -3,7 +3,7 @@ VERSION 5.8 ;
 MACRO nq_gm
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 108.335 BY 131.13 ;
+    SIZE 110.335 BY 131.13 ;
     PIN IBIAS 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
@@ -36,20 +36,12 @@ MACRO nq_gm
                 RECT 100.16 46.94 100.76 48.14 ; 
         END 
     END VC 
-    PIN INP 
-        DIRECTION INPUT ; 
-        USE SIGNAL ; 
-        PORT 
-            LAYER met3 ;
-                RECT 101.36 46.94 101.96 48.14 ; 
-        END 
-    END INP 
     PIN INN 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 103.76 46.94 104.36 48.14 ; 
+                RECT 102.56 46.94 103.16 48.14 ; 
         END 
     END INN 
     PIN OUTN 
@@ -57,7 +49,7 @@ MACRO nq_gm
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 104.96 119.325 105.56 120.525 ; 
+                RECT 103.76 119.325 104.36 120.525 ; 
         END 
     END OUTN 
     PIN OUTP 
@@ -65,9 +57,17 @@ MACRO nq_gm
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 106.16 113.61 106.76 114.81 ; 
+                RECT 104.96 113.61 105.56 114.81 ; 
         END 
     END OUTP 
+    PIN INP 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met3 ;
+                RECT 106.16 46.94 106.76 48.14 ; 
+        END 
+    END INP 
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
@@ -81,19 +81,19 @@ MACRO nq_gm
         USE GROUND ; 
         PORT 
             LAYER met1 ;
-                RECT 0.125 130.555 108.21 131.005 ; 
+                RECT 0.125 130.555 110.21 131.005 ; 
         END 
     END VSS 
     OBS 
         LAYER li1 ;
-            RECT 0.125 0.125 108.21 0.575 ; 
+            RECT 0.125 0.125 110.21 0.575 ; 
             RECT 0.125 0.575 0.575 130.555 ; 
-            RECT 0.125 130.555 108.21 131.005 ; 
-            RECT 0.575 23.145 107.76 23.595 ; 
-            RECT 0.575 30.25 107.76 30.7 ; 
-            RECT 0.575 35.035 107.76 35.485 ; 
-            RECT 0.575 39.82 107.76 40.27 ; 
-            RECT 0.575 46.94 107.76 47.39 ; 
+            RECT 0.125 130.555 110.21 131.005 ; 
+            RECT 0.575 23.145 109.76 23.595 ; 
+            RECT 0.575 30.25 109.76 30.7 ; 
+            RECT 0.575 35.035 109.76 35.485 ; 
+            RECT 0.575 39.82 109.76 40.27 ; 
+            RECT 0.575 46.94 109.76 47.39 ; 
             RECT 1.975 48.79 89.86 49.24 ; 
             RECT 1.975 49.24 2.425 128.705 ; 
             RECT 1.975 128.705 89.86 129.155 ; 
@@ -303,24 +303,24 @@ MACRO nq_gm
             RECT 51.275 76.605 51.565 81.015 ; 
             RECT 51.86 73.525 56.95 73.855 ; 
             RECT 51.86 81.33 56.95 81.66 ; 
+            RECT 53.31 2.35 102.285 2.8 ; 
+            RECT 53.31 2.8 53.76 18.72 ; 
+            RECT 53.31 18.72 102.285 19.17 ; 
             RECT 54.335 56.6 54.625 58.29 ; 
-            RECT 54.51 2.35 103.485 2.8 ; 
-            RECT 54.51 2.8 54.96 18.72 ; 
-            RECT 54.51 18.72 103.485 19.17 ; 
             RECT 54.925 58.615 58.655 58.945 ; 
-            RECT 56.335 4.175 101.66 4.625 ; 
-            RECT 56.335 4.625 56.785 16.895 ; 
-            RECT 56.335 16.895 101.66 17.345 ; 
+            RECT 55.135 4.175 100.46 4.625 ; 
+            RECT 55.135 4.625 55.585 16.895 ; 
+            RECT 55.135 16.895 100.46 17.345 ; 
             RECT 57.245 68.8 57.535 73.21 ; 
             RECT 57.245 76.605 57.535 81.015 ; 
             RECT 57.83 73.525 62.92 73.855 ; 
             RECT 57.83 81.33 62.92 81.66 ; 
+            RECT 58.85 5.56 65.19 5.89 ; 
+            RECT 58.85 5.56 65.19 9.925 ; 
+            RECT 58.85 11.595 65.19 15.96 ; 
+            RECT 58.85 15.63 65.19 15.96 ; 
             RECT 58.955 56.6 59.245 58.29 ; 
             RECT 59.545 58.615 63.275 58.945 ; 
-            RECT 60.05 5.56 66.39 5.89 ; 
-            RECT 60.05 5.56 66.39 9.925 ; 
-            RECT 60.05 11.595 66.39 15.96 ; 
-            RECT 60.05 15.63 66.39 15.96 ; 
             RECT 63.215 68.8 63.505 73.21 ; 
             RECT 63.215 76.605 63.505 81.015 ; 
             RECT 63.575 56.6 63.865 58.29 ; 
@@ -328,58 +328,58 @@ MACRO nq_gm
             RECT 63.8 81.33 68.89 81.66 ; 
             RECT 64.165 55.945 68.485 56.275 ; 
             RECT 64.165 55.945 68.485 58.29 ; 
-            RECT 66.67 6.195 66.96 9.925 ; 
-            RECT 66.67 11.595 66.96 15.325 ; 
-            RECT 67.24 10.23 73.01 10.56 ; 
-            RECT 67.24 15.63 73.01 15.96 ; 
+            RECT 65.47 6.195 65.76 9.925 ; 
+            RECT 65.47 11.595 65.76 15.325 ; 
+            RECT 66.04 10.23 71.81 10.56 ; 
+            RECT 66.04 15.63 71.81 15.96 ; 
             RECT 69.185 68.8 69.475 73.21 ; 
             RECT 69.185 76.605 69.475 81.015 ; 
             RECT 69.77 73.525 74.86 73.855 ; 
             RECT 69.77 81.33 74.86 81.66 ; 
-            RECT 73.29 6.195 73.58 9.925 ; 
-            RECT 73.29 11.595 73.58 15.325 ; 
-            RECT 73.86 5.56 79.63 5.89 ; 
-            RECT 73.86 10.96 79.63 11.29 ; 
+            RECT 72.09 6.195 72.38 9.925 ; 
+            RECT 72.09 11.595 72.38 15.325 ; 
+            RECT 72.66 5.56 78.43 5.89 ; 
+            RECT 72.66 10.96 78.43 11.29 ; 
             RECT 75.155 68.8 75.445 73.21 ; 
             RECT 75.155 76.605 75.445 81.015 ; 
             RECT 75.74 73.525 80.83 73.855 ; 
             RECT 75.74 81.33 80.83 81.66 ; 
-            RECT 79.91 6.195 80.2 9.925 ; 
-            RECT 79.91 11.595 80.2 15.325 ; 
-            RECT 80.48 5.56 86.25 5.89 ; 
-            RECT 80.48 10.96 86.25 11.29 ; 
+            RECT 78.71 6.195 79 9.925 ; 
+            RECT 78.71 11.595 79 15.325 ; 
+            RECT 79.28 5.56 85.05 5.89 ; 
+            RECT 79.28 10.96 85.05 11.29 ; 
             RECT 81.125 68.8 81.415 73.21 ; 
             RECT 81.125 76.605 81.415 81.015 ; 
             RECT 81.71 68.155 87.385 68.485 ; 
             RECT 81.71 68.155 87.385 73.21 ; 
             RECT 81.71 75.96 87.385 76.29 ; 
             RECT 81.71 75.96 87.385 81.015 ; 
-            RECT 86.53 6.195 86.82 9.925 ; 
-            RECT 86.53 11.595 86.82 15.325 ; 
-            RECT 87.1 10.23 92.87 10.56 ; 
-            RECT 87.1 15.63 92.87 15.96 ; 
+            RECT 85.33 6.195 85.62 9.925 ; 
+            RECT 85.33 11.595 85.62 15.325 ; 
+            RECT 85.9 10.23 91.67 10.56 ; 
+            RECT 85.9 15.63 91.67 15.96 ; 
             RECT 89.41 49.24 89.86 128.705 ; 
-            RECT 93.15 6.195 93.44 9.925 ; 
-            RECT 93.15 11.595 93.44 15.325 ; 
-            RECT 93.72 5.56 100.06 5.89 ; 
-            RECT 93.72 5.56 100.06 9.925 ; 
-            RECT 93.72 11.595 100.06 15.96 ; 
-            RECT 93.72 15.63 100.06 15.96 ; 
-            RECT 101.21 4.625 101.66 16.895 ; 
-            RECT 103.035 2.8 103.485 18.72 ; 
-            RECT 107.76 0.575 108.21 130.555 ; 
+            RECT 91.95 6.195 92.24 9.925 ; 
+            RECT 91.95 11.595 92.24 15.325 ; 
+            RECT 92.52 5.56 98.86 5.89 ; 
+            RECT 92.52 5.56 98.86 9.925 ; 
+            RECT 92.52 11.595 98.86 15.96 ; 
+            RECT 92.52 15.63 98.86 15.96 ; 
+            RECT 100.01 4.625 100.46 16.895 ; 
+            RECT 101.835 2.8 102.285 18.72 ; 
+            RECT 109.76 0.575 110.21 130.555 ; 
         LAYER met1 ;
-            RECT 0.125 0.125 108.21 0.575 ; 
+            RECT 0.125 0.125 110.21 0.575 ; 
             RECT 0.125 0.575 0.575 130.555 ; 
             RECT 0.19 25.755 0.51 26.075 ; 
             RECT 0.19 32.04 0.51 32.36 ; 
             RECT 0.19 36.825 0.51 37.145 ; 
             RECT 0.19 42.445 0.51 42.765 ; 
-            RECT 0.575 23.145 107.76 23.595 ; 
-            RECT 0.575 30.25 107.76 30.7 ; 
-            RECT 0.575 35.035 107.76 35.485 ; 
-            RECT 0.575 39.82 107.76 40.27 ; 
-            RECT 0.575 46.94 107.76 47.39 ; 
+            RECT 0.575 23.145 109.76 23.595 ; 
+            RECT 0.575 30.25 109.76 30.7 ; 
+            RECT 0.575 35.035 109.76 35.485 ; 
+            RECT 0.575 39.82 109.76 40.27 ; 
+            RECT 0.575 46.94 109.76 47.39 ; 
             RECT 1.975 48.79 89.86 49.24 ; 
             RECT 1.975 49.24 2.425 128.705 ; 
             RECT 2.04 50.855 2.36 51.175 ; 
@@ -520,61 +520,61 @@ MACRO nq_gm
             RECT 49.7 56.58 50.02 58.31 ; 
             RECT 51.26 68.88 51.58 73.13 ; 
             RECT 51.26 76.685 51.58 80.935 ; 
+            RECT 53.31 2.35 102.285 2.8 ; 
+            RECT 53.31 2.8 53.76 18.72 ; 
+            RECT 53.31 18.72 102.285 19.17 ; 
             RECT 54.32 56.58 54.64 58.31 ; 
-            RECT 54.51 2.35 103.485 2.8 ; 
-            RECT 54.51 2.8 54.96 18.72 ; 
-            RECT 54.51 18.72 103.485 19.17 ; 
-            RECT 56.335 4.175 101.66 4.625 ; 
-            RECT 56.335 4.625 56.785 16.895 ; 
-            RECT 56.335 16.895 101.66 17.345 ; 
+            RECT 55.135 4.175 100.46 4.625 ; 
+            RECT 55.135 4.625 55.585 16.895 ; 
+            RECT 55.135 16.895 100.46 17.345 ; 
+            RECT 56.525 5.565 56.845 5.885 ; 
+            RECT 56.525 5.58 85.01 5.87 ; 
+            RECT 56.525 15.635 56.845 15.955 ; 
+            RECT 56.525 15.65 91.63 15.94 ; 
             RECT 57.23 68.88 57.55 73.13 ; 
             RECT 57.23 76.685 57.55 80.935 ; 
-            RECT 57.725 5.565 58.045 5.885 ; 
-            RECT 57.725 5.58 86.21 5.87 ; 
-            RECT 57.725 15.635 58.045 15.955 ; 
-            RECT 57.725 15.65 92.83 15.94 ; 
-            RECT 58.725 10.25 92.83 11.27 ; 
-            RECT 58.725 10.6 59.045 10.92 ; 
+            RECT 57.525 10.25 91.63 11.27 ; 
+            RECT 57.525 10.6 57.845 10.92 ; 
+            RECT 58.835 6.295 59.155 9.825 ; 
+            RECT 58.835 11.695 59.155 15.225 ; 
             RECT 58.94 56.58 59.26 58.31 ; 
-            RECT 60.035 6.295 60.355 9.825 ; 
-            RECT 60.035 11.695 60.355 15.225 ; 
             RECT 63.2 68.88 63.52 73.13 ; 
             RECT 63.2 76.685 63.52 80.935 ; 
             RECT 63.56 56.58 63.88 58.31 ; 
-            RECT 66.655 6.295 66.975 9.825 ; 
-            RECT 66.655 11.695 66.975 15.225 ; 
+            RECT 65.455 6.295 65.775 9.825 ; 
+            RECT 65.455 11.695 65.775 15.225 ; 
             RECT 68.18 56.58 68.5 58.31 ; 
             RECT 69.17 68.88 69.49 73.13 ; 
             RECT 69.17 76.685 69.49 80.935 ; 
             RECT 69.39 58.62 69.71 58.94 ; 
-            RECT 73.275 6.295 73.595 9.825 ; 
-            RECT 73.275 11.695 73.595 15.225 ; 
+            RECT 72.075 6.295 72.395 9.825 ; 
+            RECT 72.075 11.695 72.395 15.225 ; 
             RECT 75.14 68.88 75.46 73.13 ; 
             RECT 75.14 76.685 75.46 80.935 ; 
-            RECT 78.835 16.96 79.155 17.28 ; 
-            RECT 78.835 23.21 79.155 23.53 ; 
-            RECT 79.895 6.295 80.215 9.825 ; 
-            RECT 79.895 11.695 80.215 15.225 ; 
+            RECT 77.635 16.96 77.955 17.28 ; 
+            RECT 77.635 23.21 77.955 23.53 ; 
+            RECT 78.695 6.295 79.015 9.825 ; 
+            RECT 78.695 11.695 79.015 15.225 ; 
             RECT 81.11 68.88 81.43 73.13 ; 
             RECT 81.11 76.685 81.43 80.935 ; 
-            RECT 86.515 6.295 86.835 9.825 ; 
-            RECT 86.515 11.695 86.835 15.225 ; 
+            RECT 85.315 6.295 85.635 9.825 ; 
+            RECT 85.315 11.695 85.635 15.225 ; 
             RECT 87.08 68.88 87.4 73.13 ; 
             RECT 87.08 76.685 87.4 80.935 ; 
             RECT 88.29 73.53 88.61 73.85 ; 
             RECT 88.29 81.335 88.61 81.655 ; 
             RECT 89.41 49.24 89.86 128.705 ; 
             RECT 89.475 48.855 89.795 49.175 ; 
-            RECT 93.135 6.295 93.455 9.825 ; 
-            RECT 93.135 11.695 93.455 15.225 ; 
-            RECT 99.755 6.295 100.075 9.825 ; 
-            RECT 99.755 11.695 100.075 15.225 ; 
-            RECT 101.21 4.625 101.66 16.895 ; 
-            RECT 101.275 7.9 101.595 8.22 ; 
-            RECT 101.275 13.3 101.595 13.62 ; 
-            RECT 102.7 18.785 103.02 19.105 ; 
-            RECT 103.035 2.8 103.485 18.72 ; 
-            RECT 107.76 0.575 108.21 130.555 ; 
+            RECT 91.935 6.295 92.255 9.825 ; 
+            RECT 91.935 11.695 92.255 15.225 ; 
+            RECT 98.555 6.295 98.875 9.825 ; 
+            RECT 98.555 11.695 98.875 15.225 ; 
+            RECT 100.01 4.625 100.46 16.895 ; 
+            RECT 100.075 7.9 100.395 8.22 ; 
+            RECT 100.075 13.3 100.395 13.62 ; 
+            RECT 101.5 18.785 101.82 19.105 ; 
+            RECT 101.835 2.8 102.285 18.72 ; 
+            RECT 109.76 0.575 110.21 130.555 ; 
         LAYER met2 ;
             RECT 0.16 25.725 0.54 26.105 ; 
             RECT 0.16 32.01 0.54 32.39 ; 
@@ -618,7 +618,7 @@ MACRO nq_gm
             RECT 6.74 91.205 44.07 91.605 ; 
             RECT 6.74 91.205 105.45 91.605 ; 
             RECT 6.74 114.31 44.07 114.71 ; 
-            RECT 6.74 114.31 106.65 114.71 ; 
+            RECT 6.74 114.31 105.45 114.71 ; 
             RECT 7.62 52.365 9.31 52.765 ; 
             RECT 7.62 52.365 94.65 52.765 ; 
             RECT 8.12 57.745 69.87 58.145 ; 
@@ -641,15 +641,15 @@ MACRO nq_gm
             RECT 11.3 33.845 11.68 34.225 ; 
             RECT 11.3 38.63 11.68 39.01 ; 
             RECT 11.33 33.835 11.81 34.235 ; 
-            RECT 11.33 33.835 104.25 34.235 ; 
+            RECT 11.33 33.835 103.05 34.235 ; 
             RECT 11.33 38.62 11.81 39.02 ; 
-            RECT 11.33 38.62 101.85 39.02 ; 
+            RECT 11.33 38.62 106.65 39.02 ; 
             RECT 11.6 94.065 44.07 94.465 ; 
             RECT 11.6 94.065 91.05 94.465 ; 
             RECT 11.6 117.17 44.07 117.57 ; 
             RECT 11.6 117.17 93.45 117.57 ; 
             RECT 13.22 96.92 44.07 97.32 ; 
-            RECT 13.22 96.92 106.65 97.32 ; 
+            RECT 13.22 96.92 105.45 97.32 ; 
             RECT 13.22 120.025 44.07 120.425 ; 
             RECT 13.22 120.025 105.45 120.425 ; 
             RECT 18.08 99.775 44.07 100.175 ; 
@@ -683,29 +683,29 @@ MACRO nq_gm
             RECT 44.4 41.08 44.78 41.46 ; 
             RECT 44.4 45.75 44.78 46.13 ; 
             RECT 44.43 41.07 44.91 41.47 ; 
-            RECT 44.43 41.07 104.25 41.47 ; 
+            RECT 44.43 41.07 103.05 41.47 ; 
             RECT 44.43 45.74 44.91 46.14 ; 
-            RECT 44.43 45.74 101.85 46.14 ; 
-            RECT 52.735 10.56 58.885 10.96 ; 
-            RECT 52.845 10.57 53.225 10.95 ; 
-            RECT 52.845 21.945 104.25 22.345 ; 
-            RECT 52.845 21.955 53.225 22.335 ; 
-            RECT 57.695 5.535 58.075 5.915 ; 
-            RECT 57.695 15.605 58.075 15.985 ; 
-            RECT 57.695 20.945 101.85 21.345 ; 
-            RECT 57.695 20.955 58.075 21.335 ; 
-            RECT 58.695 10.57 59.075 10.95 ; 
-            RECT 60.035 7.86 101.735 8.26 ; 
-            RECT 60.035 13.26 101.735 13.66 ; 
-            RECT 66.655 9.19 106.76 9.59 ; 
-            RECT 66.655 11.925 105.56 12.325 ; 
+            RECT 44.43 45.74 106.65 46.14 ; 
+            RECT 51.535 10.56 57.685 10.96 ; 
+            RECT 51.645 10.57 52.025 10.95 ; 
+            RECT 51.645 21.945 103.05 22.345 ; 
+            RECT 51.645 21.955 52.025 22.335 ; 
+            RECT 56.495 5.535 56.875 5.915 ; 
+            RECT 56.495 15.605 56.875 15.985 ; 
+            RECT 56.495 20.945 106.65 21.345 ; 
+            RECT 56.495 20.955 56.875 21.335 ; 
+            RECT 57.495 10.57 57.875 10.95 ; 
+            RECT 58.835 7.86 100.535 8.26 ; 
+            RECT 58.835 13.26 100.535 13.66 ; 
+            RECT 65.455 9.19 105.56 9.59 ; 
+            RECT 65.455 11.925 105.56 12.325 ; 
             RECT 69.36 58.59 69.74 58.97 ; 
             RECT 69.39 58.58 69.87 58.98 ; 
             RECT 69.39 58.58 98.25 58.98 ; 
-            RECT 78.805 16.93 79.185 17.31 ; 
-            RECT 78.805 23.18 79.185 23.56 ; 
-            RECT 79.895 6.525 105.56 6.925 ; 
-            RECT 79.895 14.59 106.76 14.99 ; 
+            RECT 77.605 16.93 77.985 17.31 ; 
+            RECT 77.605 23.18 77.985 23.56 ; 
+            RECT 78.695 6.525 105.56 6.925 ; 
+            RECT 78.695 14.59 105.56 14.99 ; 
             RECT 88.26 73.5 88.64 73.88 ; 
             RECT 88.26 81.305 88.64 81.685 ; 
             RECT 88.29 73.49 88.77 73.89 ; 
@@ -713,7 +713,7 @@ MACRO nq_gm
             RECT 88.29 81.295 88.77 81.695 ; 
             RECT 88.29 81.295 95.85 81.695 ; 
             RECT 89.445 48.825 89.825 49.205 ; 
-            RECT 89.475 48.815 103.05 49.215 ; 
+            RECT 89.475 48.815 101.85 49.215 ; 
             RECT 90.67 71.4 91.05 71.78 ; 
             RECT 90.67 78.03 91.05 78.41 ; 
             RECT 90.67 94.075 91.05 94.455 ; 
@@ -743,32 +743,32 @@ MACRO nq_gm
             RECT 96.67 65.695 97.05 66.075 ; 
             RECT 97.87 58.59 98.25 58.97 ; 
             RECT 99.07 29.06 99.45 29.44 ; 
-            RECT 101.245 7.87 101.625 8.25 ; 
-            RECT 101.245 13.27 101.625 13.65 ; 
-            RECT 101.47 20.955 101.85 21.335 ; 
-            RECT 101.47 38.63 101.85 39.01 ; 
-            RECT 101.47 45.75 101.85 46.13 ; 
-            RECT 102.67 18.755 103.05 19.135 ; 
-            RECT 102.67 48.825 103.05 49.205 ; 
-            RECT 103.87 21.955 104.25 22.335 ; 
-            RECT 103.87 33.845 104.25 34.225 ; 
-            RECT 103.87 41.08 104.25 41.46 ; 
-            RECT 105.07 91.215 105.45 91.595 ; 
-            RECT 105.07 120.035 105.45 120.415 ; 
-            RECT 106.27 96.93 106.65 97.31 ; 
-            RECT 106.27 114.32 106.65 114.7 ; 
+            RECT 100.045 7.87 100.425 8.25 ; 
+            RECT 100.045 13.27 100.425 13.65 ; 
+            RECT 101.47 18.755 101.85 19.135 ; 
+            RECT 101.47 48.825 101.85 49.205 ; 
+            RECT 102.67 21.955 103.05 22.335 ; 
+            RECT 102.67 33.845 103.05 34.225 ; 
+            RECT 102.67 41.08 103.05 41.46 ; 
+            RECT 103.87 91.215 104.25 91.595 ; 
+            RECT 103.87 120.035 104.25 120.415 ; 
+            RECT 105.07 96.93 105.45 97.31 ; 
+            RECT 105.07 114.32 105.45 114.7 ; 
+            RECT 106.27 20.955 106.65 21.335 ; 
+            RECT 106.27 38.63 106.65 39.01 ; 
+            RECT 106.27 45.75 106.65 46.13 ; 
         LAYER met3 ;
-            RECT 52.735 10.46 53.335 22.445 ; 
-            RECT 52.785 10.51 53.285 11.01 ; 
-            RECT 52.785 21.895 53.285 22.395 ; 
-            RECT 57.585 5.425 58.185 16.095 ; 
-            RECT 57.585 15.195 58.185 21.445 ; 
-            RECT 57.635 5.475 58.135 5.975 ; 
-            RECT 57.635 15.545 58.135 16.045 ; 
-            RECT 57.635 20.895 58.135 21.395 ; 
-            RECT 78.695 16.82 79.295 23.67 ; 
-            RECT 78.745 16.87 79.245 17.37 ; 
-            RECT 78.745 23.12 79.245 23.62 ; 
+            RECT 51.535 10.46 52.135 22.445 ; 
+            RECT 51.585 10.51 52.085 11.01 ; 
+            RECT 51.585 21.895 52.085 22.395 ; 
+            RECT 56.385 5.425 56.985 16.095 ; 
+            RECT 56.385 15.195 56.985 21.445 ; 
+            RECT 56.435 5.475 56.935 5.975 ; 
+            RECT 56.435 15.545 56.935 16.045 ; 
+            RECT 56.435 20.895 56.935 21.395 ; 
+            RECT 77.495 16.82 78.095 23.67 ; 
+            RECT 77.545 16.87 78.045 17.37 ; 
+            RECT 77.545 23.12 78.045 23.62 ; 
             RECT 90.56 71.29 91.16 111.955 ; 
             RECT 90.61 71.34 91.11 71.84 ; 
             RECT 90.61 77.97 91.11 78.47 ; 
@@ -805,25 +805,25 @@ MACRO nq_gm
             RECT 98.96 28.95 99.56 48.14 ; 
             RECT 99.01 29 99.51 29.5 ; 
             RECT 100.16 46.64 100.76 48.14 ; 
-            RECT 101.36 20.845 101.96 48.14 ; 
-            RECT 101.41 20.895 101.91 21.395 ; 
-            RECT 101.41 38.57 101.91 39.07 ; 
-            RECT 101.41 45.69 101.91 46.19 ; 
-            RECT 102.56 18.645 103.16 49.315 ; 
-            RECT 102.61 18.695 103.11 19.195 ; 
-            RECT 102.61 48.765 103.11 49.265 ; 
-            RECT 103.76 21.845 104.36 48.14 ; 
-            RECT 103.81 21.895 104.31 22.395 ; 
-            RECT 103.81 33.785 104.31 34.285 ; 
-            RECT 103.81 41.02 104.31 41.52 ; 
-            RECT 104.96 6.425 105.56 12.425 ; 
-            RECT 104.96 11.525 105.56 120.525 ; 
-            RECT 105.01 91.155 105.51 91.655 ; 
-            RECT 105.01 119.975 105.51 120.475 ; 
-            RECT 106.16 9.09 106.76 15.09 ; 
-            RECT 106.16 14.19 106.76 114.81 ; 
-            RECT 106.21 96.87 106.71 97.37 ; 
-            RECT 106.21 114.26 106.71 114.76 ; 
+            RECT 101.36 18.645 101.96 49.315 ; 
+            RECT 101.41 18.695 101.91 19.195 ; 
+            RECT 101.41 48.765 101.91 49.265 ; 
+            RECT 102.56 21.845 103.16 48.14 ; 
+            RECT 102.61 21.895 103.11 22.395 ; 
+            RECT 102.61 33.785 103.11 34.285 ; 
+            RECT 102.61 41.02 103.11 41.52 ; 
+            RECT 103.76 6.425 104.36 12.425 ; 
+            RECT 103.76 11.525 104.36 120.525 ; 
+            RECT 103.81 91.155 104.31 91.655 ; 
+            RECT 103.81 119.975 104.31 120.475 ; 
+            RECT 104.96 9.09 105.56 15.09 ; 
+            RECT 104.96 14.19 105.56 114.81 ; 
+            RECT 105.01 96.87 105.51 97.37 ; 
+            RECT 105.01 114.26 105.51 114.76 ; 
+            RECT 106.16 20.845 106.76 48.14 ; 
+            RECT 106.21 20.895 106.71 21.395 ; 
+            RECT 106.21 38.57 106.71 39.07 ; 
+            RECT 106.21 45.69 106.71 46.19 ; 
     END 
 END nq_gm 
 END LIBRARY 

@@ -125,8 +125,8 @@ MACRO nq_quad
             RECT 7.3 6.285 49 6.685 ; 
             RECT 7.3 11.685 49 12.085 ; 
             RECT 13.92 7.615 54.025 8.015 ; 
-            RECT 13.92 10.35 52.825 10.75 ; 
-            RECT 27.16 4.95 52.825 5.35 ; 
+            RECT 13.92 10.35 54.025 10.75 ; 
+            RECT 27.16 4.95 54.025 5.35 ; 
             RECT 27.16 13.015 54.025 13.415 ; 
             RECT 48.51 6.295 48.89 6.675 ; 
             RECT 48.51 11.695 48.89 12.075 ; 

@@ -98,6 +98,9 @@ pub struct Stack {
     pub below: &'static str,
     /// Met3 buses from left to right.
     pub buses: &'static [&'static str],
+    /// Nets whose row tracks both run to the farther of their two buses, so
+    /// that the pair carries the same met2.
+    pub pairs: &'static [(&'static str, &'static str)],
 }
 
 #[derive(Clone, Copy)]
@@ -273,7 +276,8 @@ pub fn nq_gm() -> CellDesc {
                 RowOf::Pattern("trim", 0),
             ],
             below: "nq_quad",
-            buses: &["PX1", "PX0", "PX2", "PCAS", "PG", "IBIAS", "TRACK", "CMT", "VC", "INP", "VDD", "INN", "OUTN", "OUTP"],
+            buses: &["PX1", "PX0", "PX2", "PCAS", "PG", "IBIAS", "TRACK", "CMT", "VC", "VDD", "INN", "OUTN", "OUTP", "INP"],
+            pairs: &[("OUTN", "OUTP")],
         })),
     }
 }
@@ -747,7 +751,10 @@ fn draw_quad(desc: &CellDesc, well: &str) -> Result<(Layout, Vec<Pin>), CellErro
                     x0 = x0.min(cx - route::VIA_PAD[1] / 2);
                 }
             }
-            let x1 = if *net == place.body { vss_x } else { out_x(net) } + COLUMN / 2;
+            // Both outputs' tracks run to the farther column, so that they
+            // carry the same met2.
+            let far = out_x(inner.drain).max(out_x(outer.drain));
+            let x1 = if *net == place.body { vss_x } else { far } + COLUMN / 2;
             let track = Rect::new(x0, ty - TRACK / 2, x1, ty + TRACK / 2);
             layout.add(MET2, track);
             if *net == place.body {
@@ -799,6 +806,7 @@ const CHANNEL_CLEAR: Nm = 1000;
 const BUS_PITCH: Nm = 1200;
 const BUS: Nm = 600;
 const OUTER_CLEAR: Nm = 1000;
+const CHANNEL_END: Nm = 3000; // keeps the outer ring off the last buses
 const PIN_LENGTH: Nm = 1200;
 
 const _: () = {
@@ -920,7 +928,7 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         content = content.union(&r.extent.shift(0, *y));
     }
     let last_bus = channel + (stack.buses.len() as Nm - 1) * BUS_PITCH + BUS / 2;
-    let inner = Rect::new(content.x0 - OUTER_CLEAR, content.y0 - OUTER_CLEAR, content.x1.max(last_bus) + OUTER_CLEAR, content.y1 + OUTER_CLEAR);
+    let inner = Rect::new(content.x0 - OUTER_CLEAR, content.y0 - OUTER_CLEAR, content.x1.max(last_bus + CHANNEL_END), content.y1 + OUTER_CLEAR);
     let nladder = primitive::tap_ladder(&mut layout, inner, &nrungs, Tap::P);
     layout.add(HVI, nladder.outer);
 
@@ -939,7 +947,8 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
                 continue;
             }
             let bx = bus(net)?;
-            layout.add(MET2, Rect::new(r.x0, r.y0, bx + route::VIA_PAD[2] / 2, r.y1));
+            let end = stack.pairs.iter().find(|(a, b)| a == net || b == net).map_or(Ok(bx), |(a, b)| Ok::<Nm, CellError>(bus(a)?.max(bus(b)?)))?;
+            layout.add(MET2, Rect::new(r.x0, r.y0, end + route::VIA_PAD[2] / 2, r.y1));
             route::via_stack(&mut layout, bx, cy, 2, 3);
             reach.entry(net.clone()).or_default().push(cy);
         }
