@@ -112,8 +112,32 @@ pub struct Ring {
 }
 
 pub const RING_WIDTH: Nm = 450; // licon.7 on both sides of a 0.17 um contact, with margin
+const TAP_CUT_PITCH: Nm = 5000;
+const TAP_CUT_RUN: Nm = 1000;
 
-/// Closed tap ring around `inner`, contacted all round up to met1.
+/// Licons and mcons on a tap strip in short runs about 5 um apart. Dense
+/// contacts along every ring and rung gave nq_gm over 20,000 resistors in
+/// Magic's rc extraction, and one ac run on that netlist took about 15
+/// minutes against 15 s on the schematic.
+fn tap_cuts(layout: &mut Layout, area: Rect) {
+    let along_x = area.width() >= area.height();
+    let (lo, len) = if along_x { (area.x0, area.width()) } else { (area.y0, area.height()) };
+    let runs = ((len - TAP_CUT_RUN) / TAP_CUT_PITCH + 1).max(1);
+    let run = TAP_CUT_RUN.min(len);
+    let step = if runs > 1 { (len - run) / (runs - 1) } else { 0 };
+    for k in 0..runs {
+        let start = snap(lo + if runs > 1 { k * step } else { (len - run) / 2 });
+        let piece = if along_x {
+            Rect::new(start, area.y0, start + run, area.y1)
+        } else {
+            Rect::new(area.x0, start, area.x1, start + run)
+        };
+        cuts(layout, LICON, piece, LICON_1_SIZE, LICON_2_SPACE);
+        cuts(layout, MCON, piece, CT_1_SIZE, CT_2_SPACE);
+    }
+}
+
+/// Closed tap ring around `inner`, contacted up to met1 in runs about 5 um apart.
 pub fn tap_ring(layout: &mut Layout, inner: Rect, tap: Tap) -> Ring {
     let w = RING_WIDTH;
     let outer = inner.grow(w);
@@ -138,8 +162,7 @@ pub fn tap_ring(layout: &mut Layout, inner: Rect, tap: Tap) -> Ring {
         } else {
             Rect::new(side.x0 + inset, side.y0 + CUT_MARGIN, side.x1 - inset, side.y1 - CUT_MARGIN)
         };
-        cuts(layout, LICON, area, LICON_1_SIZE, LICON_2_SPACE);
-        cuts(layout, MCON, area, CT_1_SIZE, CT_2_SPACE);
+        tap_cuts(layout, area);
     }
     Ring { outer, metal: sides }
 }
@@ -338,11 +361,53 @@ pub fn tap_ladder(layout: &mut Layout, inner: Rect, rungs_at: &[Nm], tap: Tap) -
         layout.add(LI, rung);
         layout.add(MET1, rung);
         let area = Rect::new(rung.x0 + CUT_MARGIN, rung.y0 + inset, rung.x1 - CUT_MARGIN, rung.y1 - inset);
-        cuts(layout, LICON, area, LICON_1_SIZE, LICON_2_SPACE);
-        cuts(layout, MCON, area, CT_1_SIZE, CT_2_SPACE);
+        tap_cuts(layout, area);
         rungs.push(rung);
     }
     rungs.push(ring.metal[1]);
     rungs.sort_by_key(|r| r.y0);
     Ladder { outer: ring.outer, left: ring.metal[2], right: ring.metal[3], rungs }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// Largest gap between neighbouring licons along x, and the outermost licon edges.
+    fn licon_spread(layout: &Layout) -> (Nm, Nm, Nm) {
+        let mut xs: Vec<(Nm, Nm)> = layout.on(LICON).map(|r| (r.x0, r.x1)).collect();
+        xs.sort();
+        let gap = xs.windows(2).map(|w| w[1].0 - w[0].1).max().unwrap_or(0);
+        (gap, xs.first().unwrap().0, xs.last().unwrap().1)
+    }
+
+    #[test]
+    fn tap_cuts_in_runs_along_a_long_strip() {
+        let mut layout = Layout::new("t");
+        let area = Rect::new(0, 0, 21_000, 450);
+        tap_cuts(&mut layout, area);
+        let (gap, first, last) = licon_spread(&layout);
+        // Runs 5 um apart from the strip's start to its end: the gap between
+        // runs stays under the pitch, and no cut leaves the strip.
+        assert!(gap > LICON_2_SPACE && gap < TAP_CUT_PITCH, "gap {gap}");
+        assert!(first >= 0 && first < 300 && last <= 21_000 && last > 20_700, "{first} {last}");
+        assert!(layout.on(MCON).count() > 0);
+        assert!(layout.on(LICON).all(|r| r.y0 >= 0 && r.y1 <= 450));
+    }
+
+    #[test]
+    fn tap_cuts_on_a_short_rung_and_across() {
+        // A strip shorter than one run is contacted whole; an upright strip
+        // gets its runs along y.
+        let mut short = Layout::new("s");
+        tap_cuts(&mut short, Rect::new(0, 0, 700, 450));
+        assert!(short.on(LICON).count() >= 2);
+        let (gap, _, _) = licon_spread(&short);
+        assert!(gap < 1000, "gap {gap}");
+        let mut upright = Layout::new("u");
+        tap_cuts(&mut upright, Rect::new(0, 0, 450, 12_000));
+        let ys: Vec<Nm> = upright.on(LICON).map(|r| r.y0).collect();
+        assert!(ys.iter().max().unwrap() - ys.iter().min().unwrap() > 10_000);
+        assert!(upright.on(LICON).all(|r| r.x0 >= 0 && r.x1 <= 450));
+    }
 }
