@@ -19,36 +19,36 @@ XPM1_2 PX1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
 XPM2_2 PX2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4
 XMD5 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1
 XMD6 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1
-XPC0_1 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
-XPC1_1 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
-XPC2_1 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
-XMD7 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD8 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD9 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD10 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD11 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD12 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD13 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD14 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD15 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD16 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD17 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD18 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XPC0_2 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
-XPC1_2 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
-XPC2_2 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=4
-XMD19 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD20 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD21 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD22 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD23 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD24 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD25 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD26 PX0 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD27 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD28 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD29 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
-XMD30 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1
+XPC0_1 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4
+XPC1_1 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4
+XPC2_1 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4
+XMD7 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD8 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD9 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD10 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD11 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD12 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD13 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD14 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD15 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD16 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD17 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD18 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XPC0_2 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4
+XPC1_2 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4
+XPC2_2 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4
+XMD19 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD20 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD21 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD22 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD23 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD24 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD25 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD26 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD27 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD28 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD29 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
+XMD30 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1
 XPBD_1 PG IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1
 XPBD_2 PG IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1
 XMD31 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1

@@ -3,7 +3,7 @@ VERSION 5.8 ;
 MACRO nq_gm
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 110.335 BY 131.13 ;
+    SIZE 110.335 BY 111.13 ;
     PIN IBIAS 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
@@ -49,7 +49,7 @@ MACRO nq_gm
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 103.76 119.325 104.36 120.525 ; 
+                RECT 103.76 101.47 104.36 102.67 ; 
         END 
     END OUTN 
     PIN OUTP 
@@ -57,7 +57,7 @@ MACRO nq_gm
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 104.96 113.61 105.56 114.81 ; 
+                RECT 104.96 98.61 105.56 99.81 ; 
         END 
     END OUTP 
     PIN INP 
@@ -73,7 +73,7 @@ MACRO nq_gm
         USE POWER ; 
         PORT 
             LAYER met1 ;
-                RECT 1.975 128.705 89.86 129.155 ; 
+                RECT 1.975 108.705 89.86 109.155 ; 
         END 
     END VDD 
     PIN VSS 
@@ -81,28 +81,28 @@ MACRO nq_gm
         USE GROUND ; 
         PORT 
             LAYER met1 ;
-                RECT 0.125 130.555 110.21 131.005 ; 
+                RECT 0.125 110.555 110.21 111.005 ; 
         END 
     END VSS 
     OBS 
         LAYER li1 ;
             RECT 0.125 0.125 110.21 0.575 ; 
-            RECT 0.125 0.575 0.575 130.555 ; 
-            RECT 0.125 130.555 110.21 131.005 ; 
+            RECT 0.125 0.575 0.575 110.555 ; 
+            RECT 0.125 110.555 110.21 111.005 ; 
             RECT 0.575 23.145 109.76 23.595 ; 
             RECT 0.575 30.25 109.76 30.7 ; 
             RECT 0.575 35.035 109.76 35.485 ; 
             RECT 0.575 39.82 109.76 40.27 ; 
             RECT 0.575 46.94 109.76 47.39 ; 
             RECT 1.975 48.79 89.86 49.24 ; 
-            RECT 1.975 49.24 2.425 128.705 ; 
-            RECT 1.975 128.705 89.86 129.155 ; 
+            RECT 1.975 49.24 2.425 108.705 ; 
+            RECT 1.975 108.705 89.86 109.155 ; 
             RECT 2.425 54.675 89.41 55.125 ; 
             RECT 2.425 59.78 89.41 60.23 ; 
             RECT 2.425 66.885 89.41 67.335 ; 
             RECT 2.425 74.69 89.41 75.14 ; 
             RECT 2.425 82.495 89.41 82.945 ; 
-            RECT 2.425 105.6 89.41 106.05 ; 
+            RECT 2.425 95.6 89.41 96.05 ; 
             RECT 3.515 24.415 5.815 24.745 ; 
             RECT 3.515 24.415 5.815 28.78 ; 
             RECT 3.515 31.855 3.805 33.545 ; 
@@ -118,74 +118,90 @@ MACRO nq_gm
             RECT 3.515 68.155 9.19 73.21 ; 
             RECT 3.515 75.96 9.19 76.29 ; 
             RECT 3.515 75.96 9.19 81.015 ; 
-            RECT 3.515 83.765 4.805 84.095 ; 
-            RECT 3.515 83.765 4.805 104.12 ; 
-            RECT 3.515 106.87 4.805 107.2 ; 
-            RECT 3.515 106.87 4.805 127.225 ; 
+            RECT 3.515 83.765 4.385 84.095 ; 
+            RECT 3.515 83.765 4.385 94.19 ; 
+            RECT 3.515 96.87 4.385 97.2 ; 
+            RECT 3.515 96.87 4.385 107.295 ; 
             RECT 4.025 53.51 7.415 53.84 ; 
             RECT 4.085 33.87 9.855 34.2 ; 
             RECT 4.085 38.655 9.855 38.985 ; 
-            RECT 5.135 84.41 5.425 104.12 ; 
-            RECT 5.135 107.515 5.425 127.225 ; 
-            RECT 5.755 104.435 6.425 104.765 ; 
-            RECT 5.755 127.54 6.425 127.87 ; 
+            RECT 4.635 84.34 4.925 94.19 ; 
+            RECT 4.635 97.445 4.925 107.295 ; 
+            RECT 5.175 94.435 5.505 94.765 ; 
+            RECT 5.175 107.54 5.505 107.87 ; 
+            RECT 5.755 84.34 6.045 94.19 ; 
+            RECT 5.755 97.445 6.045 107.295 ; 
             RECT 6.135 25.05 6.425 28.78 ; 
+            RECT 6.295 94.435 6.625 94.765 ; 
+            RECT 6.295 107.54 6.625 107.87 ; 
             RECT 6.745 29.085 8.435 29.415 ; 
-            RECT 6.755 84.41 7.045 104.12 ; 
-            RECT 6.755 107.515 7.045 127.225 ; 
-            RECT 7.375 104.435 8.045 104.765 ; 
-            RECT 7.375 127.54 8.045 127.87 ; 
+            RECT 6.875 84.34 7.165 94.19 ; 
+            RECT 6.875 97.445 7.165 107.295 ; 
+            RECT 7.415 83.765 8.285 84.095 ; 
+            RECT 7.415 83.765 8.865 84.095 ; 
+            RECT 7.415 83.765 8.865 94.19 ; 
+            RECT 7.415 96.87 8.285 97.2 ; 
+            RECT 7.415 96.87 8.865 97.2 ; 
+            RECT 7.415 96.87 8.865 107.295 ; 
             RECT 7.635 50.265 7.925 53.315 ; 
             RECT 8.135 56.6 8.425 58.29 ; 
             RECT 8.135 61.685 8.425 65.415 ; 
-            RECT 8.375 84.41 8.665 104.12 ; 
-            RECT 8.375 107.515 8.665 127.225 ; 
             RECT 8.725 58.615 12.455 58.945 ; 
             RECT 8.725 65.72 12.455 66.05 ; 
             RECT 8.755 25.05 9.045 28.78 ; 
-            RECT 8.995 83.765 10.285 84.095 ; 
-            RECT 8.995 83.765 11.285 84.095 ; 
-            RECT 8.995 83.765 11.285 104.12 ; 
-            RECT 8.995 106.87 10.285 107.2 ; 
-            RECT 8.995 106.87 11.285 107.2 ; 
-            RECT 8.995 106.87 11.285 127.225 ; 
+            RECT 9.115 84.34 9.405 94.19 ; 
+            RECT 9.115 97.445 9.405 107.295 ; 
             RECT 9.365 29.085 11.055 29.415 ; 
             RECT 9.485 68.8 9.775 73.21 ; 
             RECT 9.485 76.605 9.775 81.015 ; 
+            RECT 9.655 94.435 9.985 94.765 ; 
+            RECT 9.655 107.54 9.985 107.87 ; 
             RECT 10.07 73.525 15.16 73.855 ; 
             RECT 10.07 81.33 15.16 81.66 ; 
             RECT 10.135 31.855 10.425 33.545 ; 
             RECT 10.135 36.64 10.425 38.33 ; 
             RECT 10.135 41.74 10.425 45.47 ; 
+            RECT 10.235 84.34 10.525 94.19 ; 
+            RECT 10.235 97.445 10.525 107.295 ; 
             RECT 10.705 45.775 16.475 46.105 ; 
+            RECT 10.775 94.435 11.105 94.765 ; 
+            RECT 10.775 107.54 11.105 107.87 ; 
+            RECT 11.355 84.34 11.645 94.19 ; 
+            RECT 11.355 97.445 11.645 107.295 ; 
             RECT 11.375 25.05 11.665 28.78 ; 
-            RECT 11.615 84.41 11.905 104.12 ; 
-            RECT 11.615 107.515 11.905 127.225 ; 
+            RECT 11.895 83.765 12.765 84.095 ; 
+            RECT 11.895 83.765 13.345 84.095 ; 
+            RECT 11.895 83.765 13.345 94.19 ; 
+            RECT 11.895 96.87 12.765 97.2 ; 
+            RECT 11.895 96.87 13.345 97.2 ; 
+            RECT 11.895 96.87 13.345 107.295 ; 
             RECT 11.985 29.085 13.675 29.415 ; 
-            RECT 12.235 104.435 12.905 104.765 ; 
-            RECT 12.235 127.54 12.905 127.87 ; 
             RECT 12.755 56.6 13.045 58.29 ; 
             RECT 12.755 61.685 13.045 65.415 ; 
-            RECT 13.235 84.41 13.525 104.12 ; 
-            RECT 13.235 107.515 13.525 127.225 ; 
             RECT 13.345 58.615 17.075 58.945 ; 
             RECT 13.345 65.72 17.075 66.05 ; 
-            RECT 13.855 104.435 14.525 104.765 ; 
-            RECT 13.855 127.54 14.525 127.87 ; 
+            RECT 13.595 84.34 13.885 94.19 ; 
+            RECT 13.595 97.445 13.885 107.295 ; 
             RECT 13.995 25.05 14.285 28.78 ; 
+            RECT 14.135 94.435 14.465 94.765 ; 
+            RECT 14.135 107.54 14.465 107.87 ; 
             RECT 14.605 29.085 16.295 29.415 ; 
-            RECT 14.855 84.41 15.145 104.12 ; 
-            RECT 14.855 107.515 15.145 127.225 ; 
+            RECT 14.715 84.34 15.005 94.19 ; 
+            RECT 14.715 97.445 15.005 107.295 ; 
+            RECT 15.255 94.435 15.585 94.765 ; 
+            RECT 15.255 107.54 15.585 107.87 ; 
             RECT 15.455 68.8 15.745 73.21 ; 
             RECT 15.455 76.605 15.745 81.015 ; 
-            RECT 15.475 83.765 16.765 84.095 ; 
-            RECT 15.475 83.765 17.765 84.095 ; 
-            RECT 15.475 83.765 17.765 104.12 ; 
-            RECT 15.475 106.87 16.765 107.2 ; 
-            RECT 15.475 106.87 17.765 107.2 ; 
-            RECT 15.475 106.87 17.765 127.225 ; 
+            RECT 15.835 84.34 16.125 94.19 ; 
+            RECT 15.835 97.445 16.125 107.295 ; 
             RECT 16.04 73.525 21.13 73.855 ; 
             RECT 16.04 81.33 21.13 81.66 ; 
+            RECT 16.375 83.765 17.245 84.095 ; 
+            RECT 16.375 83.765 17.825 84.095 ; 
+            RECT 16.375 83.765 17.825 94.19 ; 
+            RECT 16.375 96.87 17.245 97.2 ; 
+            RECT 16.375 96.87 17.825 97.2 ; 
+            RECT 16.375 96.87 17.825 107.295 ; 
             RECT 16.615 25.05 16.905 28.78 ; 
             RECT 16.755 41.74 17.045 45.47 ; 
             RECT 17.225 24.415 19.525 24.745 ; 
@@ -196,101 +212,85 @@ MACRO nq_gm
             RECT 17.965 58.615 21.695 58.945 ; 
             RECT 17.965 61.05 22.285 61.38 ; 
             RECT 17.965 61.05 22.285 65.415 ; 
-            RECT 18.095 84.41 18.385 104.12 ; 
-            RECT 18.095 107.515 18.385 127.225 ; 
-            RECT 18.715 104.435 19.385 104.765 ; 
-            RECT 18.715 127.54 19.385 127.87 ; 
-            RECT 19.715 84.41 20.005 104.12 ; 
-            RECT 19.715 107.515 20.005 127.225 ; 
-            RECT 20.335 104.435 21.005 104.765 ; 
-            RECT 20.335 127.54 21.005 127.87 ; 
-            RECT 21.335 84.41 21.625 104.12 ; 
-            RECT 21.335 107.515 21.625 127.225 ; 
+            RECT 18.075 84.34 18.365 94.19 ; 
+            RECT 18.075 97.445 18.365 107.295 ; 
+            RECT 18.615 94.435 18.945 94.765 ; 
+            RECT 18.615 107.54 18.945 107.87 ; 
+            RECT 19.195 84.34 19.485 94.19 ; 
+            RECT 19.195 97.445 19.485 107.295 ; 
+            RECT 19.735 94.435 20.065 94.765 ; 
+            RECT 19.735 107.54 20.065 107.87 ; 
+            RECT 20.315 84.34 20.605 94.19 ; 
+            RECT 20.315 97.445 20.605 107.295 ; 
+            RECT 20.855 83.765 21.725 84.095 ; 
+            RECT 20.855 83.765 22.305 84.095 ; 
+            RECT 20.855 83.765 22.305 94.19 ; 
+            RECT 20.855 96.87 21.725 97.2 ; 
+            RECT 20.855 96.87 22.305 97.2 ; 
+            RECT 20.855 96.87 22.305 107.295 ; 
             RECT 21.425 68.8 21.715 73.21 ; 
             RECT 21.425 76.605 21.715 81.015 ; 
-            RECT 21.955 83.765 23.245 84.095 ; 
-            RECT 21.955 83.765 24.245 84.095 ; 
-            RECT 21.955 83.765 24.245 104.12 ; 
-            RECT 21.955 106.87 23.245 107.2 ; 
-            RECT 21.955 106.87 24.245 107.2 ; 
-            RECT 21.955 106.87 24.245 127.225 ; 
             RECT 21.995 56.6 22.285 58.29 ; 
             RECT 22.01 73.525 27.1 73.855 ; 
             RECT 22.01 81.33 27.1 81.66 ; 
+            RECT 22.555 84.34 22.845 94.19 ; 
+            RECT 22.555 97.445 22.845 107.295 ; 
             RECT 22.585 58.615 26.315 58.945 ; 
+            RECT 23.095 94.435 23.425 94.765 ; 
+            RECT 23.095 107.54 23.425 107.87 ; 
             RECT 23.375 41.74 23.665 45.47 ; 
+            RECT 23.675 84.34 23.965 94.19 ; 
+            RECT 23.675 97.445 23.965 107.295 ; 
             RECT 23.945 41.105 29.715 41.435 ; 
-            RECT 24.575 84.41 24.865 104.12 ; 
-            RECT 24.575 107.515 24.865 127.225 ; 
-            RECT 25.195 104.435 25.865 104.765 ; 
-            RECT 25.195 127.54 25.865 127.87 ; 
-            RECT 26.195 84.41 26.485 104.12 ; 
-            RECT 26.195 107.515 26.485 127.225 ; 
+            RECT 24.215 94.435 24.545 94.765 ; 
+            RECT 24.215 107.54 24.545 107.87 ; 
+            RECT 24.795 84.34 25.085 94.19 ; 
+            RECT 24.795 97.445 25.085 107.295 ; 
+            RECT 25.335 83.765 26.205 84.095 ; 
+            RECT 25.335 83.765 26.785 84.095 ; 
+            RECT 25.335 83.765 26.785 94.19 ; 
+            RECT 25.335 96.87 26.205 97.2 ; 
+            RECT 25.335 96.87 26.785 97.2 ; 
+            RECT 25.335 96.87 26.785 107.295 ; 
             RECT 26.615 56.6 26.905 58.29 ; 
-            RECT 26.815 104.435 27.485 104.765 ; 
-            RECT 26.815 127.54 27.485 127.87 ; 
+            RECT 27.035 84.34 27.325 94.19 ; 
+            RECT 27.035 97.445 27.325 107.295 ; 
             RECT 27.205 58.615 30.935 58.945 ; 
             RECT 27.395 68.8 27.685 73.21 ; 
             RECT 27.395 76.605 27.685 81.015 ; 
-            RECT 27.815 84.41 28.105 104.12 ; 
-            RECT 27.815 107.515 28.105 127.225 ; 
+            RECT 27.575 94.435 27.905 94.765 ; 
+            RECT 27.575 107.54 27.905 107.87 ; 
             RECT 27.98 73.525 33.07 73.855 ; 
             RECT 27.98 81.33 33.07 81.66 ; 
-            RECT 28.435 83.765 29.725 84.095 ; 
-            RECT 28.435 83.765 30.725 84.095 ; 
-            RECT 28.435 83.765 30.725 104.12 ; 
-            RECT 28.435 106.87 29.725 107.2 ; 
-            RECT 28.435 106.87 30.725 107.2 ; 
-            RECT 28.435 106.87 30.725 127.225 ; 
+            RECT 28.155 84.34 28.445 94.19 ; 
+            RECT 28.155 97.445 28.445 107.295 ; 
+            RECT 28.695 94.435 29.025 94.765 ; 
+            RECT 28.695 107.54 29.025 107.87 ; 
+            RECT 29.275 84.34 29.565 94.19 ; 
+            RECT 29.275 97.445 29.565 107.295 ; 
+            RECT 29.815 83.765 30.685 84.095 ; 
+            RECT 29.815 83.765 30.685 94.19 ; 
+            RECT 29.815 96.87 30.685 97.2 ; 
+            RECT 29.815 96.87 30.685 107.295 ; 
             RECT 29.995 41.74 30.285 45.47 ; 
             RECT 30.565 45.775 36.335 46.105 ; 
-            RECT 31.055 84.41 31.345 104.12 ; 
-            RECT 31.055 107.515 31.345 127.225 ; 
             RECT 31.235 56.6 31.525 58.29 ; 
-            RECT 31.675 104.435 32.345 104.765 ; 
-            RECT 31.675 127.54 32.345 127.87 ; 
             RECT 31.825 58.615 35.555 58.945 ; 
-            RECT 32.675 84.41 32.965 104.12 ; 
-            RECT 32.675 107.515 32.965 127.225 ; 
-            RECT 33.295 104.435 33.965 104.765 ; 
-            RECT 33.295 127.54 33.965 127.87 ; 
             RECT 33.365 68.8 33.655 73.21 ; 
             RECT 33.365 76.605 33.655 81.015 ; 
             RECT 33.95 73.525 39.04 73.855 ; 
             RECT 33.95 81.33 39.04 81.66 ; 
-            RECT 34.295 84.41 34.585 104.12 ; 
-            RECT 34.295 107.515 34.585 127.225 ; 
-            RECT 34.915 83.765 36.205 84.095 ; 
-            RECT 34.915 83.765 37.205 84.095 ; 
-            RECT 34.915 83.765 37.205 104.12 ; 
-            RECT 34.915 106.87 36.205 107.2 ; 
-            RECT 34.915 106.87 37.205 107.2 ; 
-            RECT 34.915 106.87 37.205 127.225 ; 
             RECT 35.855 56.6 36.145 58.29 ; 
             RECT 36.445 58.615 40.175 58.945 ; 
             RECT 36.615 41.74 36.905 45.47 ; 
             RECT 37.185 41.74 43.525 46.105 ; 
             RECT 37.185 45.775 43.525 46.105 ; 
-            RECT 37.535 84.41 37.825 104.12 ; 
-            RECT 37.535 107.515 37.825 127.225 ; 
-            RECT 38.155 104.435 38.825 104.765 ; 
-            RECT 38.155 127.54 38.825 127.87 ; 
-            RECT 39.155 84.41 39.445 104.12 ; 
-            RECT 39.155 107.515 39.445 127.225 ; 
             RECT 39.335 68.8 39.625 73.21 ; 
             RECT 39.335 76.605 39.625 81.015 ; 
-            RECT 39.775 104.435 40.445 104.765 ; 
-            RECT 39.775 127.54 40.445 127.87 ; 
             RECT 39.92 73.525 45.01 73.855 ; 
             RECT 39.92 81.33 45.01 81.66 ; 
             RECT 40.475 56.6 40.765 58.29 ; 
-            RECT 40.775 84.41 41.065 104.12 ; 
-            RECT 40.775 107.515 41.065 127.225 ; 
             RECT 41.065 58.615 44.795 58.945 ; 
-            RECT 41.395 83.765 42.685 84.095 ; 
-            RECT 41.395 83.765 42.685 104.12 ; 
-            RECT 41.395 106.87 42.685 107.2 ; 
-            RECT 41.395 106.87 42.685 127.225 ; 
             RECT 45.095 56.6 45.385 58.29 ; 
             RECT 45.305 68.8 45.595 73.21 ; 
             RECT 45.305 76.605 45.595 81.015 ; 
@@ -358,7 +358,7 @@ MACRO nq_gm
             RECT 85.33 11.595 85.62 15.325 ; 
             RECT 85.9 10.23 91.67 10.56 ; 
             RECT 85.9 15.63 91.67 15.96 ; 
-            RECT 89.41 49.24 89.86 128.705 ; 
+            RECT 89.41 49.24 89.86 108.705 ; 
             RECT 91.95 6.195 92.24 9.925 ; 
             RECT 91.95 11.595 92.24 15.325 ; 
             RECT 92.52 5.56 98.86 5.89 ; 
@@ -367,10 +367,10 @@ MACRO nq_gm
             RECT 92.52 15.63 98.86 15.96 ; 
             RECT 100.01 4.625 100.46 16.895 ; 
             RECT 101.835 2.8 102.285 18.72 ; 
-            RECT 109.76 0.575 110.21 130.555 ; 
+            RECT 109.76 0.575 110.21 110.555 ; 
         LAYER met1 ;
             RECT 0.125 0.125 110.21 0.575 ; 
-            RECT 0.125 0.575 0.575 130.555 ; 
+            RECT 0.125 0.575 0.575 110.555 ; 
             RECT 0.19 25.755 0.51 26.075 ; 
             RECT 0.19 32.04 0.51 32.36 ; 
             RECT 0.19 36.825 0.51 37.145 ; 
@@ -381,20 +381,20 @@ MACRO nq_gm
             RECT 0.575 39.82 109.76 40.27 ; 
             RECT 0.575 46.94 109.76 47.39 ; 
             RECT 1.975 48.79 89.86 49.24 ; 
-            RECT 1.975 49.24 2.425 128.705 ; 
+            RECT 1.975 49.24 2.425 108.705 ; 
             RECT 2.04 50.855 2.36 51.175 ; 
             RECT 2.04 56.785 2.36 57.105 ; 
             RECT 2.04 62.39 2.36 62.71 ; 
             RECT 2.04 69.08 2.36 69.4 ; 
             RECT 2.04 76.885 2.36 77.205 ; 
-            RECT 2.04 85.53 2.36 85.85 ; 
-            RECT 2.04 108.635 2.36 108.955 ; 
+            RECT 2.04 84.815 2.36 85.135 ; 
+            RECT 2.04 97.92 2.36 98.24 ; 
             RECT 2.425 54.675 89.41 55.125 ; 
             RECT 2.425 59.78 89.41 60.23 ; 
             RECT 2.425 66.885 89.41 67.335 ; 
             RECT 2.425 74.69 89.41 75.14 ; 
             RECT 2.425 82.495 89.41 82.945 ; 
-            RECT 2.425 105.6 89.41 106.05 ; 
+            RECT 2.425 95.6 89.41 96.05 ; 
             RECT 3.5 25.15 3.82 28.68 ; 
             RECT 3.5 31.835 3.82 33.565 ; 
             RECT 3.5 36.62 3.82 38.35 ; 
@@ -404,114 +404,114 @@ MACRO nq_gm
             RECT 3.5 61.785 3.82 65.315 ; 
             RECT 3.5 68.88 3.82 73.13 ; 
             RECT 3.5 76.685 3.82 80.935 ; 
-            RECT 3.5 84.4 3.82 104.13 ; 
-            RECT 3.5 107.505 3.82 127.235 ; 
+            RECT 3.5 84.44 3.82 94.09 ; 
+            RECT 3.5 97.545 3.82 107.195 ; 
             RECT 4.125 33.89 11.49 34.18 ; 
             RECT 4.125 38.675 11.49 38.965 ; 
             RECT 4.135 53.53 8.99 53.82 ; 
-            RECT 5.12 84.4 5.44 104.13 ; 
-            RECT 5.12 107.505 5.44 127.235 ; 
-            RECT 5.765 104.455 43.75 104.745 ; 
-            RECT 5.765 127.56 43.75 127.85 ; 
+            RECT 4.62 84.44 4.94 94.09 ; 
+            RECT 4.62 97.545 4.94 107.195 ; 
+            RECT 5.195 94.455 31.75 94.745 ; 
+            RECT 5.195 107.56 31.75 107.85 ; 
+            RECT 5.74 84.44 6.06 94.09 ; 
+            RECT 5.74 97.545 6.06 107.195 ; 
             RECT 6.12 25.15 6.44 28.68 ; 
             RECT 6.725 29.105 20.59 29.395 ; 
-            RECT 6.74 84.4 7.06 104.13 ; 
-            RECT 6.74 107.505 7.06 127.235 ; 
+            RECT 6.86 84.44 7.18 94.09 ; 
+            RECT 6.86 97.545 7.18 107.195 ; 
             RECT 7.62 50.205 7.94 53.375 ; 
+            RECT 7.98 84.44 8.3 94.09 ; 
+            RECT 7.98 97.545 8.3 107.195 ; 
             RECT 8.12 56.58 8.44 58.31 ; 
             RECT 8.12 61.785 8.44 65.315 ; 
-            RECT 8.36 84.4 8.68 104.13 ; 
-            RECT 8.36 107.505 8.68 127.235 ; 
             RECT 8.74 25.15 9.06 28.68 ; 
             RECT 8.825 58.635 69.55 58.925 ; 
             RECT 8.825 65.74 23.35 66.03 ; 
             RECT 8.83 53.515 9.15 53.835 ; 
+            RECT 9.1 84.44 9.42 94.09 ; 
+            RECT 9.1 97.545 9.42 107.195 ; 
             RECT 9.47 68.88 9.79 73.13 ; 
             RECT 9.47 76.685 9.79 80.935 ; 
-            RECT 9.98 84.4 10.3 104.13 ; 
-            RECT 9.98 107.505 10.3 127.235 ; 
             RECT 10.12 31.835 10.44 33.565 ; 
             RECT 10.12 36.62 10.44 38.35 ; 
             RECT 10.12 41.84 10.44 45.37 ; 
             RECT 10.13 73.545 88.45 73.835 ; 
             RECT 10.13 81.35 88.45 81.64 ; 
+            RECT 10.22 84.44 10.54 94.09 ; 
+            RECT 10.22 97.545 10.54 107.195 ; 
             RECT 10.745 45.795 44.59 46.085 ; 
             RECT 11.33 33.875 11.65 34.195 ; 
             RECT 11.33 38.66 11.65 38.98 ; 
+            RECT 11.34 84.44 11.66 94.09 ; 
+            RECT 11.34 97.545 11.66 107.195 ; 
             RECT 11.36 25.15 11.68 28.68 ; 
-            RECT 11.6 84.4 11.92 104.13 ; 
-            RECT 11.6 107.505 11.92 127.235 ; 
+            RECT 12.46 84.44 12.78 94.09 ; 
+            RECT 12.46 97.545 12.78 107.195 ; 
             RECT 12.74 56.58 13.06 58.31 ; 
             RECT 12.74 61.785 13.06 65.315 ; 
-            RECT 13.22 84.4 13.54 104.13 ; 
-            RECT 13.22 107.505 13.54 127.235 ; 
+            RECT 13.58 84.44 13.9 94.09 ; 
+            RECT 13.58 97.545 13.9 107.195 ; 
             RECT 13.98 25.15 14.3 28.68 ; 
-            RECT 14.84 84.4 15.16 104.13 ; 
-            RECT 14.84 107.505 15.16 127.235 ; 
+            RECT 14.7 84.44 15.02 94.09 ; 
+            RECT 14.7 97.545 15.02 107.195 ; 
             RECT 15.44 68.88 15.76 73.13 ; 
             RECT 15.44 76.685 15.76 80.935 ; 
-            RECT 16.46 84.4 16.78 104.13 ; 
-            RECT 16.46 107.505 16.78 127.235 ; 
+            RECT 15.82 84.44 16.14 94.09 ; 
+            RECT 15.82 97.545 16.14 107.195 ; 
             RECT 16.6 25.15 16.92 28.68 ; 
             RECT 16.74 41.84 17.06 45.37 ; 
+            RECT 16.94 84.44 17.26 94.09 ; 
+            RECT 16.94 97.545 17.26 107.195 ; 
             RECT 17.36 56.58 17.68 58.31 ; 
             RECT 17.36 61.785 17.68 65.315 ; 
             RECT 17.365 41.125 44.59 41.415 ; 
-            RECT 18.08 84.4 18.4 104.13 ; 
-            RECT 18.08 107.505 18.4 127.235 ; 
+            RECT 18.06 84.44 18.38 94.09 ; 
+            RECT 18.06 97.545 18.38 107.195 ; 
+            RECT 19.18 84.44 19.5 94.09 ; 
+            RECT 19.18 97.545 19.5 107.195 ; 
             RECT 19.22 25.15 19.54 28.68 ; 
-            RECT 19.7 84.4 20.02 104.13 ; 
-            RECT 19.7 107.505 20.02 127.235 ; 
+            RECT 20.3 84.44 20.62 94.09 ; 
+            RECT 20.3 97.545 20.62 107.195 ; 
             RECT 20.43 29.09 20.75 29.41 ; 
-            RECT 21.32 84.4 21.64 104.13 ; 
-            RECT 21.32 107.505 21.64 127.235 ; 
             RECT 21.41 68.88 21.73 73.13 ; 
             RECT 21.41 76.685 21.73 80.935 ; 
+            RECT 21.42 84.44 21.74 94.09 ; 
+            RECT 21.42 97.545 21.74 107.195 ; 
             RECT 21.98 56.58 22.3 58.31 ; 
             RECT 21.98 61.785 22.3 65.315 ; 
-            RECT 22.94 84.4 23.26 104.13 ; 
-            RECT 22.94 107.505 23.26 127.235 ; 
+            RECT 22.54 84.44 22.86 94.09 ; 
+            RECT 22.54 97.545 22.86 107.195 ; 
             RECT 23.19 65.725 23.51 66.045 ; 
             RECT 23.36 41.84 23.68 45.37 ; 
-            RECT 24.56 84.4 24.88 104.13 ; 
-            RECT 24.56 107.505 24.88 127.235 ; 
-            RECT 26.18 84.4 26.5 104.13 ; 
-            RECT 26.18 107.505 26.5 127.235 ; 
+            RECT 23.66 84.44 23.98 94.09 ; 
+            RECT 23.66 97.545 23.98 107.195 ; 
+            RECT 24.78 84.44 25.1 94.09 ; 
+            RECT 24.78 97.545 25.1 107.195 ; 
+            RECT 25.9 84.44 26.22 94.09 ; 
+            RECT 25.9 97.545 26.22 107.195 ; 
             RECT 26.6 56.58 26.92 58.31 ; 
+            RECT 27.02 84.44 27.34 94.09 ; 
+            RECT 27.02 97.545 27.34 107.195 ; 
             RECT 27.38 68.88 27.7 73.13 ; 
             RECT 27.38 76.685 27.7 80.935 ; 
-            RECT 27.8 84.4 28.12 104.13 ; 
-            RECT 27.8 107.505 28.12 127.235 ; 
-            RECT 29.42 84.4 29.74 104.13 ; 
-            RECT 29.42 107.505 29.74 127.235 ; 
+            RECT 28.14 84.44 28.46 94.09 ; 
+            RECT 28.14 97.545 28.46 107.195 ; 
+            RECT 29.26 84.44 29.58 94.09 ; 
+            RECT 29.26 97.545 29.58 107.195 ; 
             RECT 29.98 41.84 30.3 45.37 ; 
-            RECT 31.04 84.4 31.36 104.13 ; 
-            RECT 31.04 107.505 31.36 127.235 ; 
+            RECT 30.38 84.44 30.7 94.09 ; 
+            RECT 30.38 97.545 30.7 107.195 ; 
             RECT 31.22 56.58 31.54 58.31 ; 
-            RECT 32.66 84.4 32.98 104.13 ; 
-            RECT 32.66 107.505 32.98 127.235 ; 
+            RECT 31.59 94.44 31.91 94.76 ; 
+            RECT 31.59 107.545 31.91 107.865 ; 
             RECT 33.35 68.88 33.67 73.13 ; 
             RECT 33.35 76.685 33.67 80.935 ; 
-            RECT 34.28 84.4 34.6 104.13 ; 
-            RECT 34.28 107.505 34.6 127.235 ; 
             RECT 35.84 56.58 36.16 58.31 ; 
-            RECT 35.9 84.4 36.22 104.13 ; 
-            RECT 35.9 107.505 36.22 127.235 ; 
             RECT 36.6 41.84 36.92 45.37 ; 
-            RECT 37.52 84.4 37.84 104.13 ; 
-            RECT 37.52 107.505 37.84 127.235 ; 
-            RECT 39.14 84.4 39.46 104.13 ; 
-            RECT 39.14 107.505 39.46 127.235 ; 
             RECT 39.32 68.88 39.64 73.13 ; 
             RECT 39.32 76.685 39.64 80.935 ; 
             RECT 40.46 56.58 40.78 58.31 ; 
-            RECT 40.76 84.4 41.08 104.13 ; 
-            RECT 40.76 107.505 41.08 127.235 ; 
-            RECT 42.38 84.4 42.7 104.13 ; 
-            RECT 42.38 107.505 42.7 127.235 ; 
             RECT 43.22 41.84 43.54 45.37 ; 
-            RECT 43.59 104.44 43.91 104.76 ; 
-            RECT 43.59 127.545 43.91 127.865 ; 
             RECT 44.43 41.11 44.75 41.43 ; 
             RECT 44.43 45.78 44.75 46.1 ; 
             RECT 45.08 56.58 45.4 58.31 ; 
@@ -563,7 +563,7 @@ MACRO nq_gm
             RECT 87.08 76.685 87.4 80.935 ; 
             RECT 88.29 73.53 88.61 73.85 ; 
             RECT 88.29 81.335 88.61 81.655 ; 
-            RECT 89.41 49.24 89.86 128.705 ; 
+            RECT 89.41 49.24 89.86 108.705 ; 
             RECT 89.475 48.855 89.795 49.175 ; 
             RECT 91.935 6.295 92.255 9.825 ; 
             RECT 91.935 11.695 92.255 15.225 ; 
@@ -574,7 +574,7 @@ MACRO nq_gm
             RECT 100.075 13.3 100.395 13.62 ; 
             RECT 101.5 18.785 101.82 19.105 ; 
             RECT 101.835 2.8 102.285 18.72 ; 
-            RECT 109.76 0.575 110.21 130.555 ; 
+            RECT 109.76 0.575 110.21 110.555 ; 
         LAYER met2 ;
             RECT 0.16 25.725 0.54 26.105 ; 
             RECT 0.16 32.01 0.54 32.39 ; 
@@ -589,15 +589,15 @@ MACRO nq_gm
             RECT 2.01 62.36 2.39 62.74 ; 
             RECT 2.01 69.05 2.39 69.43 ; 
             RECT 2.01 76.855 2.39 77.235 ; 
-            RECT 2.01 85.5 2.39 85.88 ; 
-            RECT 2.01 108.605 2.39 108.985 ; 
+            RECT 2.01 84.785 2.39 85.165 ; 
+            RECT 2.01 97.89 2.39 98.27 ; 
             RECT 2.04 50.815 9.31 51.215 ; 
             RECT 2.04 56.745 69.87 57.145 ; 
             RECT 2.04 62.35 23.67 62.75 ; 
             RECT 2.04 69.04 88.77 69.44 ; 
             RECT 2.04 76.845 88.77 77.245 ; 
-            RECT 2.04 85.49 44.07 85.89 ; 
-            RECT 2.04 108.595 44.07 108.995 ; 
+            RECT 2.04 84.775 32.07 85.175 ; 
+            RECT 2.04 97.88 32.07 98.28 ; 
             RECT 3.5 25.715 20.91 26.115 ; 
             RECT 3.5 32 11.81 32.4 ; 
             RECT 3.5 36.785 11.81 37.185 ; 
@@ -607,18 +607,18 @@ MACRO nq_gm
             RECT 3.5 62.35 23.67 62.75 ; 
             RECT 3.5 69.04 88.77 69.44 ; 
             RECT 3.5 76.845 88.77 77.245 ; 
-            RECT 3.5 85.49 44.07 85.89 ; 
-            RECT 3.5 108.595 44.07 108.995 ; 
-            RECT 5.12 88.35 44.07 88.75 ; 
-            RECT 5.12 88.35 93.45 88.75 ; 
-            RECT 5.12 111.455 44.07 111.855 ; 
-            RECT 5.12 111.455 91.05 111.855 ; 
+            RECT 3.5 84.775 32.07 85.175 ; 
+            RECT 3.5 97.88 32.07 98.28 ; 
+            RECT 4.62 86.205 32.07 86.605 ; 
+            RECT 4.62 86.205 105.45 86.605 ; 
+            RECT 4.62 99.31 32.07 99.71 ; 
+            RECT 4.62 99.31 105.45 99.71 ; 
+            RECT 5.74 87.635 32.07 88.035 ; 
+            RECT 5.74 87.635 93.45 88.035 ; 
+            RECT 5.74 100.74 32.07 101.14 ; 
+            RECT 5.74 100.74 91.05 101.14 ; 
             RECT 6.12 27.715 20.91 28.115 ; 
             RECT 6.12 27.715 95.85 28.115 ; 
-            RECT 6.74 91.205 44.07 91.605 ; 
-            RECT 6.74 91.205 105.45 91.605 ; 
-            RECT 6.74 114.31 44.07 114.71 ; 
-            RECT 6.74 114.31 105.45 114.71 ; 
             RECT 7.62 52.365 9.31 52.765 ; 
             RECT 7.62 52.365 94.65 52.765 ; 
             RECT 8.12 57.745 69.87 58.145 ; 
@@ -628,6 +628,10 @@ MACRO nq_gm
             RECT 8.8 53.485 9.18 53.865 ; 
             RECT 8.83 53.475 9.31 53.875 ; 
             RECT 8.83 53.475 94.65 53.875 ; 
+            RECT 9.1 89.065 32.07 89.465 ; 
+            RECT 9.1 89.065 105.45 89.465 ; 
+            RECT 9.1 102.17 32.07 102.57 ; 
+            RECT 9.1 102.17 105.45 102.57 ; 
             RECT 9.47 70.215 88.77 70.615 ; 
             RECT 9.47 70.215 93.45 70.615 ; 
             RECT 9.47 78.02 88.77 78.42 ; 
@@ -638,28 +642,24 @@ MACRO nq_gm
             RECT 10.12 37.785 94.65 38.185 ; 
             RECT 10.12 44.405 44.91 44.805 ; 
             RECT 10.12 44.405 95.85 44.805 ; 
+            RECT 10.22 90.49 32.07 90.89 ; 
+            RECT 10.22 90.49 91.05 90.89 ; 
+            RECT 10.22 103.595 32.07 103.995 ; 
+            RECT 10.22 103.595 93.45 103.995 ; 
             RECT 11.3 33.845 11.68 34.225 ; 
             RECT 11.3 38.63 11.68 39.01 ; 
             RECT 11.33 33.835 11.81 34.235 ; 
             RECT 11.33 33.835 103.05 34.235 ; 
             RECT 11.33 38.62 11.81 39.02 ; 
             RECT 11.33 38.62 106.65 39.02 ; 
-            RECT 11.6 94.065 44.07 94.465 ; 
-            RECT 11.6 94.065 91.05 94.465 ; 
-            RECT 11.6 117.17 44.07 117.57 ; 
-            RECT 11.6 117.17 93.45 117.57 ; 
-            RECT 13.22 96.92 44.07 97.32 ; 
-            RECT 13.22 96.92 105.45 97.32 ; 
-            RECT 13.22 120.025 44.07 120.425 ; 
-            RECT 13.22 120.025 105.45 120.425 ; 
-            RECT 18.08 99.775 44.07 100.175 ; 
-            RECT 18.08 99.775 92.25 100.175 ; 
-            RECT 18.08 122.88 44.07 123.28 ; 
-            RECT 18.08 122.88 92.25 123.28 ; 
-            RECT 19.7 102.635 44.07 103.035 ; 
-            RECT 19.7 102.635 95.85 103.035 ; 
-            RECT 19.7 125.74 44.07 126.14 ; 
-            RECT 19.7 125.74 95.85 126.14 ; 
+            RECT 13.58 91.92 32.07 92.32 ; 
+            RECT 13.58 91.92 95.85 92.32 ; 
+            RECT 13.58 105.025 32.07 105.425 ; 
+            RECT 13.58 105.025 95.85 105.425 ; 
+            RECT 14.7 93.35 32.07 93.75 ; 
+            RECT 14.7 93.35 92.25 93.75 ; 
+            RECT 14.7 106.455 32.07 106.855 ; 
+            RECT 14.7 106.455 92.25 106.855 ; 
             RECT 20.4 29.06 20.78 29.44 ; 
             RECT 20.43 29.05 20.91 29.45 ; 
             RECT 20.43 29.05 99.45 29.45 ; 
@@ -670,16 +670,16 @@ MACRO nq_gm
             RECT 23.16 65.695 23.54 66.075 ; 
             RECT 23.19 65.685 23.67 66.085 ; 
             RECT 23.19 65.685 97.05 66.085 ; 
+            RECT 31.56 94.41 31.94 94.79 ; 
+            RECT 31.56 107.515 31.94 107.895 ; 
+            RECT 31.59 94.4 32.07 94.8 ; 
+            RECT 31.59 94.4 94.65 94.8 ; 
+            RECT 31.59 107.505 32.07 107.905 ; 
+            RECT 31.59 107.505 94.65 107.905 ; 
             RECT 33.35 72.565 88.77 72.965 ; 
             RECT 33.35 72.565 92.25 72.965 ; 
             RECT 33.35 80.37 88.77 80.77 ; 
             RECT 33.35 80.37 92.25 80.77 ; 
-            RECT 43.56 104.41 43.94 104.79 ; 
-            RECT 43.56 127.515 43.94 127.895 ; 
-            RECT 43.59 104.4 44.07 104.8 ; 
-            RECT 43.59 104.4 94.65 104.8 ; 
-            RECT 43.59 127.505 44.07 127.905 ; 
-            RECT 43.59 127.505 94.65 127.905 ; 
             RECT 44.4 41.08 44.78 41.46 ; 
             RECT 44.4 45.75 44.78 46.13 ; 
             RECT 44.43 41.07 44.91 41.47 ; 
@@ -716,30 +716,30 @@ MACRO nq_gm
             RECT 89.475 48.815 101.85 49.215 ; 
             RECT 90.67 71.4 91.05 71.78 ; 
             RECT 90.67 78.03 91.05 78.41 ; 
-            RECT 90.67 94.075 91.05 94.455 ; 
-            RECT 90.67 111.465 91.05 111.845 ; 
+            RECT 90.67 90.5 91.05 90.88 ; 
+            RECT 90.67 100.75 91.05 101.13 ; 
             RECT 91.87 72.575 92.25 72.955 ; 
             RECT 91.87 80.38 92.25 80.76 ; 
-            RECT 91.87 99.785 92.25 100.165 ; 
-            RECT 91.87 122.89 92.25 123.27 ; 
+            RECT 91.87 93.36 92.25 93.74 ; 
+            RECT 91.87 106.465 92.25 106.845 ; 
             RECT 93.07 70.225 93.45 70.605 ; 
             RECT 93.07 79.205 93.45 79.585 ; 
-            RECT 93.07 88.36 93.45 88.74 ; 
-            RECT 93.07 117.18 93.45 117.56 ; 
+            RECT 93.07 87.645 93.45 88.025 ; 
+            RECT 93.07 103.605 93.45 103.985 ; 
             RECT 94.27 33.01 94.65 33.39 ; 
             RECT 94.27 37.795 94.65 38.175 ; 
             RECT 94.27 52.375 94.65 52.755 ; 
             RECT 94.27 53.485 94.65 53.865 ; 
-            RECT 94.27 104.41 94.65 104.79 ; 
-            RECT 94.27 127.515 94.65 127.895 ; 
+            RECT 94.27 94.41 94.65 94.79 ; 
+            RECT 94.27 107.515 94.65 107.895 ; 
             RECT 95.47 27.725 95.85 28.105 ; 
             RECT 95.47 44.415 95.85 44.795 ; 
             RECT 95.47 57.755 95.85 58.135 ; 
             RECT 95.47 64.36 95.85 64.74 ; 
             RECT 95.47 73.5 95.85 73.88 ; 
             RECT 95.47 81.305 95.85 81.685 ; 
-            RECT 95.47 102.645 95.85 103.025 ; 
-            RECT 95.47 125.75 95.85 126.13 ; 
+            RECT 95.47 91.93 95.85 92.31 ; 
+            RECT 95.47 105.035 95.85 105.415 ; 
             RECT 96.67 65.695 97.05 66.075 ; 
             RECT 97.87 58.59 98.25 58.97 ; 
             RECT 99.07 29.06 99.45 29.44 ; 
@@ -750,10 +750,10 @@ MACRO nq_gm
             RECT 102.67 21.955 103.05 22.335 ; 
             RECT 102.67 33.845 103.05 34.225 ; 
             RECT 102.67 41.08 103.05 41.46 ; 
-            RECT 103.87 91.215 104.25 91.595 ; 
-            RECT 103.87 120.035 104.25 120.415 ; 
-            RECT 105.07 96.93 105.45 97.31 ; 
-            RECT 105.07 114.32 105.45 114.7 ; 
+            RECT 103.87 86.215 104.25 86.595 ; 
+            RECT 103.87 102.18 104.25 102.56 ; 
+            RECT 105.07 89.075 105.45 89.455 ; 
+            RECT 105.07 99.32 105.45 99.7 ; 
             RECT 106.27 20.955 106.65 21.335 ; 
             RECT 106.27 38.63 106.65 39.01 ; 
             RECT 106.27 45.75 106.65 46.13 ; 
@@ -769,37 +769,37 @@ MACRO nq_gm
             RECT 77.495 16.82 78.095 23.67 ; 
             RECT 77.545 16.87 78.045 17.37 ; 
             RECT 77.545 23.12 78.045 23.62 ; 
-            RECT 90.56 71.29 91.16 111.955 ; 
+            RECT 90.56 71.29 91.16 101.24 ; 
             RECT 90.61 71.34 91.11 71.84 ; 
             RECT 90.61 77.97 91.11 78.47 ; 
-            RECT 90.61 94.015 91.11 94.515 ; 
-            RECT 90.61 111.405 91.11 111.905 ; 
-            RECT 91.76 72.465 92.36 123.38 ; 
+            RECT 90.61 90.44 91.11 90.94 ; 
+            RECT 90.61 100.69 91.11 101.19 ; 
+            RECT 91.76 72.465 92.36 106.955 ; 
             RECT 91.81 72.515 92.31 73.015 ; 
             RECT 91.81 80.32 92.31 80.82 ; 
-            RECT 91.81 99.725 92.31 100.225 ; 
-            RECT 91.81 122.83 92.31 123.33 ; 
-            RECT 92.96 70.115 93.56 117.67 ; 
+            RECT 91.81 93.3 92.31 93.8 ; 
+            RECT 91.81 106.405 92.31 106.905 ; 
+            RECT 92.96 70.115 93.56 104.095 ; 
             RECT 93.01 70.165 93.51 70.665 ; 
             RECT 93.01 79.145 93.51 79.645 ; 
-            RECT 93.01 88.3 93.51 88.8 ; 
-            RECT 93.01 117.12 93.51 117.62 ; 
-            RECT 94.16 32.9 94.76 128.005 ; 
+            RECT 93.01 87.585 93.51 88.085 ; 
+            RECT 93.01 103.545 93.51 104.045 ; 
+            RECT 94.16 32.9 94.76 108.005 ; 
             RECT 94.21 32.95 94.71 33.45 ; 
             RECT 94.21 37.735 94.71 38.235 ; 
             RECT 94.21 52.315 94.71 52.815 ; 
             RECT 94.21 53.425 94.71 53.925 ; 
-            RECT 94.21 104.35 94.71 104.85 ; 
-            RECT 94.21 127.455 94.71 127.955 ; 
-            RECT 95.36 27.615 95.96 126.24 ; 
+            RECT 94.21 94.35 94.71 94.85 ; 
+            RECT 94.21 107.455 94.71 107.955 ; 
+            RECT 95.36 27.615 95.96 105.525 ; 
             RECT 95.41 27.665 95.91 28.165 ; 
             RECT 95.41 44.355 95.91 44.855 ; 
             RECT 95.41 57.695 95.91 58.195 ; 
             RECT 95.41 64.3 95.91 64.8 ; 
             RECT 95.41 73.44 95.91 73.94 ; 
             RECT 95.41 81.245 95.91 81.745 ; 
-            RECT 95.41 102.585 95.91 103.085 ; 
-            RECT 95.41 125.69 95.91 126.19 ; 
+            RECT 95.41 91.87 95.91 92.37 ; 
+            RECT 95.41 104.975 95.91 105.475 ; 
             RECT 96.61 65.635 97.11 66.135 ; 
             RECT 97.81 58.53 98.31 59.03 ; 
             RECT 98.96 28.95 99.56 48.14 ; 
@@ -813,13 +813,13 @@ MACRO nq_gm
             RECT 102.61 33.785 103.11 34.285 ; 
             RECT 102.61 41.02 103.11 41.52 ; 
             RECT 103.76 6.425 104.36 12.425 ; 
-            RECT 103.76 11.525 104.36 120.525 ; 
-            RECT 103.81 91.155 104.31 91.655 ; 
-            RECT 103.81 119.975 104.31 120.475 ; 
+            RECT 103.76 11.525 104.36 102.67 ; 
+            RECT 103.81 86.155 104.31 86.655 ; 
+            RECT 103.81 102.12 104.31 102.62 ; 
             RECT 104.96 9.09 105.56 15.09 ; 
-            RECT 104.96 14.19 105.56 114.81 ; 
-            RECT 105.01 96.87 105.51 97.37 ; 
-            RECT 105.01 114.26 105.51 114.76 ; 
+            RECT 104.96 14.19 105.56 99.81 ; 
+            RECT 105.01 89.015 105.51 89.515 ; 
+            RECT 105.01 99.26 105.51 99.76 ; 
             RECT 106.16 20.845 106.76 48.14 ; 
             RECT 106.21 20.895 106.71 21.395 ; 
             RECT 106.21 38.57 106.71 39.07 ; 

@@ -245,9 +245,10 @@ pub fn nq_gm() -> CellDesc {
                 letter("PM1", 'A', &["PX1", "PG", "VDD", "VDD"]),
                 letter("PM2", 'C', &["PX2", "PG", "VDD", "VDD"]),
             ]),
-            // Pairs of fingers on their own sources, so the dummies sit on the
-            // sources and the outputs see one drain column per pair.
-            placed("cascode", PfetG5, "20", "1", 4, 2, "DAADDCCDDBBDDBBDDCCDDAAD/DCCDDAADDBBDDBBDDAADDCCD", Share::Source, vec![
+            // Short cascodes, and dummies on the drains, keep PX light. Its
+            // capacitance sets the damping of the common-mode loop at
+            // VC = 1.0 V and -40 C.
+            placed("cascode", PfetG5, "10", "0.5", 4, 2, "DAADDCCDDBBDDBBDDCCDDAAD/DCCDDAADDBBDDBBDDAADDCCD", Share::Drain, vec![
                 letter("PC0", 'B', &["PG", "PCAS", "PX0", "VDD"]),
                 letter("PC1", 'A', &["OUTP", "PCAS", "PX1", "VDD"]),
                 letter("PC2", 'C', &["OUTN", "PCAS", "PX2", "VDD"]),
@@ -334,7 +335,7 @@ pub fn nq_lpf() -> CellDesc {
     CellDesc {
         name: "nq_lpf",
         ports: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS"],
-        groups: vec![group("load", Kind::CapMim, "9", "9", 1, 4, vec![device("CP", &["OUTP", "VSS"]), device("CN", &["OUTN", "VSS"])])],
+        groups: vec![group("load", Kind::CapMim, "7", "7", 1, 4, vec![device("CP", &["OUTP", "VSS"]), device("CN", &["OUTN", "VSS"])])],
         subcells: vec![
             Subcell { name: "G1", cell: "nq_gm", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"] },
             Subcell { name: "G2", cell: "nq_gm", nets: &["VDD", "VSS", "OUTN", "OUTP", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"] },
@@ -1093,13 +1094,21 @@ mod tests {
     #[test]
     fn trim_acts_on_the_diode_side_only() {
         let cell = build("nq_gm").unwrap();
-        let on = |net: &str| -> Vec<String> {
-            let mut names: Vec<String> = cell.instances.iter().filter(|i| i.nets[0] == net).map(|i| i.name.clone()).collect();
+        let on = |net: &str, dummy: bool| -> Vec<String> {
+            let mut names: Vec<String> = cell
+                .instances
+                .iter()
+                .filter(|i| i.nets[0] == net && i.name.starts_with("MD") == dummy)
+                .map(|i| i.name.clone())
+                .collect();
             names.sort();
             names
         };
-        assert_eq!(on("OUTP"), ["PC1_1", "PC1_2"]);
-        assert_eq!(on("OUTN"), ["PC2_1", "PC2_2"]);
+        assert_eq!(on("OUTP", false), ["PC1_1", "PC1_2"]);
+        assert_eq!(on("OUTN", false), ["PC2_1", "PC2_2"]);
+        // The cascode rows' dummies share the drains, as many on each output.
+        assert!(!on("OUTP", true).is_empty());
+        assert_eq!(on("OUTP", true).len(), on("OUTN", true).len());
         let gates = |name: &str| cell.instances.iter().filter(|i| i.name.starts_with(name)).map(|i| i.nets[..2].join(" ")).collect::<Vec<_>>();
         assert!(gates("MT").iter().all(|n| n == "PG CMT") && gates("MT").len() == 4);
         assert!(gates("PBD").iter().all(|n| n == "PG IBIAS") && gates("PBD").len() == 2);
