@@ -335,7 +335,7 @@ pub fn nq_lpf() -> CellDesc {
     CellDesc {
         name: "nq_lpf",
         ports: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS"],
-        groups: vec![group("load", Kind::CapMim, "7", "7", 1, 4, vec![device("CP", &["OUTP", "VSS"]), device("CN", &["OUTN", "VSS"])])],
+        groups: vec![group("load", Kind::CapMim, "7.4", "7.4", 1, 4, vec![device("CP", &["OUTP", "VSS"]), device("CN", &["OUTN", "VSS"])])],
         subcells: vec![
             Subcell { name: "G1", cell: "nq_gm", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"] },
             Subcell { name: "G2", cell: "nq_gm", nets: &["VDD", "VSS", "OUTN", "OUTP", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"] },
@@ -855,6 +855,17 @@ fn plan_row(desc: &CellDesc, row: RowOf) -> Result<RowPlan, CellError> {
 /// Rows in two tap ladders, the subcell below, buses at the right. A row's
 /// body tracks run left onto its ladder's side, and every other net runs
 /// right to its bus.
+fn shift_row(row: primitive::Strapped, dx: Nm) -> primitive::Strapped {
+    let mut layout = Layout::new(&row.layout.name);
+    layout.append(&row.layout, dx, 0);
+    primitive::Strapped {
+        layout,
+        diff: row.diff.shift(dx, 0),
+        extent: row.extent.shift(dx, 0),
+        ports: row.ports.into_iter().map(|(net, r)| (net, r.shift(dx, 0))).collect(),
+    }
+}
+
 fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<Placed>), CellError> {
     let refuse = |message: String| CellError::Pattern(format!("{}: {message}", desc.name));
     let strapped = |row: &RowOf, pfet: bool| -> Result<(primitive::Strapped, String), CellError> {
@@ -886,8 +897,16 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         y = row.extent.y0 + dy - ROW_CLEAR;
         rows.push((row, dy, body, true));
     }
-    let x0 = rows.iter().map(|(r, ..)| r.extent.x0).min().ok_or_else(|| refuse("no pfet rows".into()))?;
-    let x1 = rows.iter().map(|(r, ..)| right_end(r)).max().unwrap();
+    // Rows end at the bus channel, so that their tracks to the buses stay short
+    let x1 = rows.iter().map(|(r, ..)| right_end(r)).max().ok_or_else(|| refuse("no pfet rows".into()))?;
+    let mut rows: Vec<_> = rows
+        .into_iter()
+        .map(|(r, dy, body, pfet)| {
+            let dx = x1 - right_end(&r);
+            (shift_row(r, dx), dy, body, pfet)
+        })
+        .collect();
+    let x0 = rows.iter().map(|(r, ..)| r.extent.x0).min().unwrap();
     let pladder = primitive::tap_ladder(&mut layout, Rect::new(x0 - SIDE_CLEAR, y, x1 + SIDE_CLEAR, 0), &rungs, Tap::N);
     let nwell = pladder.outer.grow(WELL_OVER_TAP);
     layout.add(NWELL, nwell);
@@ -897,6 +916,8 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
     let mut nrungs = vec![y];
     for row in stack.nfet {
         let (row, body) = strapped(row, false)?;
+        let dx = (x1 - right_end(&row)).max(0);
+        let row = shift_row(row, dx);
         let dy = y - ROW_CLEAR - row.extent.y1;
         y = row.extent.y0 + dy - ROW_CLEAR - RING_WIDTH;
         nrungs.push(y);
@@ -1142,7 +1163,7 @@ mod tests {
         assert_eq!(nets("M3"), "OUTP INN VSS VSS");
         let dummies: Vec<String> = cell.instances.iter().filter(|i| i.name.starts_with("MD")).map(|i| i.nets[0].clone()).collect();
         assert_eq!(dummies, ["OUTN", "OUTN", "OUTP", "OUTP"]);
-        assert!(cell.instances.iter().filter(|i| !i.name.starts_with("MD")).all(|i| i.device.spice_params() == "L=6 W=8 nf=2"));
+        assert!(cell.instances.iter().filter(|i| !i.name.starts_with("MD")).all(|i| i.device.spice_params() == "L=6 W=8 nf=2 ad=2.48 as=2.48 pd=9.24 ps=9.24"));
         assert!(cell.drawn && cell.subcells.is_empty());
     }
 
@@ -1426,14 +1447,14 @@ mod tests {
         let lines: Vec<&str> = spice.lines().collect();
         let expected = [
             ".subckt nq_sample VDD VSS INP INN OUTP OUTN VC",
-            "XMP1_1 OUTP VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=4",
-            "XMP1_2 OUTP VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=4",
-            "XMP2_1 OUTN VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=4",
-            "XMP2_2 OUTN VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=4",
-            "XMN1 VC VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1",
-            "XMN2 TAIL VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1",
-            "XMD1 VC VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1",
-            "XMD2 TAIL VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1",
+            "XMP1_1 OUTP VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=4 ad=2.48 as=2.48 pd=10.48 ps=10.48",
+            "XMP1_2 OUTP VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=4 ad=2.48 as=2.48 pd=10.48 ps=10.48",
+            "XMP2_1 OUTN VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=4 ad=2.48 as=2.48 pd=10.48 ps=10.48",
+            "XMP2_2 OUTN VC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=1 W=8 nf=4 ad=2.48 as=2.48 pd=10.48 ps=10.48",
+            "XMN1 VC VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.31 as=0.31 pd=1.62 ps=1.62",
+            "XMN2 TAIL VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.31 as=0.31 pd=1.62 ps=1.62",
+            "XMD1 VC VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.31 as=0.31 pd=1.62 ps=1.62",
+            "XMD2 TAIL VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.31 as=0.31 pd=1.62 ps=1.62",
             "XC1_1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
             "XC1_2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
             "XC1_3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10",

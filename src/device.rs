@@ -180,8 +180,27 @@ impl Device {
             return format!("W={} L={l}", Length::from_nm(self.w).text());
         }
         let total = Length::from_nm(self.w * self.fingers as Nm);
-        format!("L={l} W={} nf={}", total.text(), self.fingers)
+        // Each side of a finger owns half of the contact column beside it, as
+        // in Magic's extraction. Row ends are counted as half columns too.
+        let half = crate::primitive::SD as f64 / 2e3;
+        let area = total.nm() as f64 / 1e3 * half;
+        let perimeter = self.fingers as f64 * (self.w as f64 / 1e3 + 2.0 * half);
+        format!(
+            "L={l} W={} nf={} ad={} as={} pd={} ps={}",
+            total.text(),
+            self.fingers,
+            decimal(area),
+            decimal(area),
+            decimal(perimeter),
+            decimal(perimeter)
+        )
     }
+}
+
+/// A value in um or um^2 to 1e-4, without trailing zeros.
+fn decimal(value: f64) -> String {
+    let text = format!("{value:.4}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
 #[cfg(test)]
@@ -228,9 +247,19 @@ mod tests {
     #[test]
     fn spice_width_counts_fingers() {
         let quad = Device::new(Kind::NfetG5, "2.9", "5.8", 2, 1).unwrap();
-        assert_eq!(quad.spice_params(), "L=5.8 W=5.8 nf=2");
+        assert_eq!(quad.spice_params(), "L=5.8 W=5.8 nf=2 ad=1.798 as=1.798 pd=7.04 ps=7.04");
         let halved = Device::new(Kind::NfetG5, "2.9", "5.8", 1, 1).unwrap();
-        assert_eq!(halved.spice_params(), "L=5.8 W=2.9 nf=1");
+        assert_eq!(halved.spice_params(), "L=5.8 W=2.9 nf=1 ad=0.899 as=0.899 pd=3.52 ps=3.52");
+    }
+
+    // Magic gives a 4 um finger beside a shared column ad=1.24 and pd=4.62
+    // in the extracted nq_gm, and a column at an open row end twice that.
+    #[test]
+    fn junction_matches_a_shared_column() {
+        let finger = Device::new(Kind::NfetG5, "4", "6", 1, 1).unwrap();
+        assert!(finger.spice_params().ends_with("ad=1.24 as=1.24 pd=4.62 ps=4.62"));
+        let pair = Device::new(Kind::PfetG5, "10", "0.5", 4, 1).unwrap();
+        assert!(pair.spice_params().ends_with("ad=12.4 as=12.4 pd=42.48 ps=42.48"), "{}", pair.spice_params());
     }
 
     // PFET
