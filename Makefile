@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_READY := $(VENV)/installed
 
-.PHONY: all views check lefcheck test benchtest layouttest plot signoff bias probe oppoint triode mc acceptance crossings clean
+.PHONY: all views check lefcheck test benchtest layouttest plot signoff pexrc xtran bias probe oppoint triode mc acceptance crossings clean
 
 all: views signoff
 
@@ -68,6 +68,31 @@ $(LAYOUT_PYTEST)/installed: requirements.txt
 
 layouttest: $(LAYOUT_PYTEST)/installed
 	PYTHONPATH=$(LAYOUT_PYTEST) $(KLAYOUT_PYTHON) -m pytest -q -p no:cacheprovider doc/layout/tests sim/pex/layout_tests
+
+# WIRE RESISTANCE
+# The sign-off run extracts nq_gm with wiring capacitance only. This runs the
+# ac bench at ss, 125 C, 3.0 V on that netlist and on Magic's rc netlist, and
+# fails when wire resistance moves a figure more than rc_check.py allows. Both
+# runs use KLU, which solves the rc netlist about twice as fast as
+# ngspice's default solver.
+PEXRC := build/pexrc
+pexrc: views $(PYTHON_READY)
+	rm -rf $(PEXRC) && mkdir -p $(PEXRC)
+	grep -q '^parasitics = "c"$$' $(SIGNOFF_CONFIG)
+	! grep -q '^\[spice\]' $(SIGNOFF_CONFIG)
+	printf '\n[spice]\noptions = "klu"\n' > $(PEXRC)/klu.toml
+	cat $(SIGNOFF_CONFIG) $(PEXRC)/klu.toml > $(PEXRC)/c.toml
+	sed 's/^parasitics = "c"$$/parasitics = "rc"/' $(PEXRC)/c.toml > $(PEXRC)/rc.toml
+	signoff sim $(PEXRC)/c.toml ac --corner ss --at temp=125 --at vdd=3.0 --out $(PEXRC)/c > $(PEXRC)/c.txt
+	signoff sim $(PEXRC)/rc.toml ac --corner ss --at temp=125 --at vdd=3.0 --out $(PEXRC)/rc > $(PEXRC)/rc.txt
+	$(PYTHON) sim/pex/rc_check.py $(PEXRC)/c.txt $(PEXRC)/rc.txt
+
+# The tran bench simulates the schematic nq_gm until nq_lpf is drawn. This
+# runs its deck at the slow common-mode points with the extracted nq_gm too.
+XTRAN_POINTS := fs,-40,3.6 fs,-40,3.0 fs_lo,-40,3.6 ss,-40,3.6 ss_lo,-40,3.6 ff,-40,3.0
+xtran: views $(PYTHON_READY)
+	signoff extract $(SIGNOFF_CONFIG) nq_gm
+	$(PYTHON) sim/pex/xtran.py build/xtran build/extracted/nq_gm.spice $(XTRAN_POINTS)
 
 # Transient probe of the filter at tt 27 C and ff -40 C, cap low
 probe: views
@@ -150,7 +175,7 @@ test: views $(PYTHON_READY)
 	$(MAKE) --no-print-directory layouttest
 	$(NQGEN) check --gds build/gds $(CELLS)
 	$(MAKE) --no-print-directory lefcheck
-	signoff run $(SIGNOFF_CONFIG)
+	$(MAKE) --no-print-directory -j2 -O pexrc signoff
 
 clean:
 	rm -rf build target

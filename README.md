@@ -2,7 +2,7 @@
 
 nutmeg-quad is a set of transconductor-C circuits on the open sky130 PDK with its 5 V devices. The first block is a fully differential four-input-MOS transconductor (`nq_gm`, a gate-biased quad tuned by VC, with CMFB, on 3.3 V) and the first-order gm-C low-pass filter `nq_lpf` that it drives on a MIM array. Every layout is generated from typed Rust descriptions by the program `nqgen`, and `signoff` judges what was built against the locked specification in `signoff/nq_lpf.limits.toml`.
 
-The project now contains the generator, the input quad `nq_quad` with its layout, the bias study of the quad (`doc/bias_study.md`), and the transconductor `nq_gm`, the CMFB `nq_cmfb` and the filter `nq_lpf` on the schematic (`doc/nq_gm.md`). The ac, tran, offset and noise benches run on the schematic at all 42 points of the specification (five corners and the crossings ss_lo and fs_lo, at -40, 27 and 125 C and 3.0 and 3.6 V), and the offset bench on 200 mismatch samples. The transconductor and the CMFB were redesigned for mismatch: the CMFB now acts on the load mirror's diode side, so only the quad and the mirror set the input offset. Every ac and tran row and the offset row hold on the schematic. `doc/mismatch.md` judges five figures on 40 mismatch samples at three points, where the common-mode loop at VC = 1.0 V and -40 C and the spread of the integrator's DC gain still miss. The three new cells have no layout yet. Everything that is still open is listed in `signoff/pending`, which CI prints.
+The project now contains the generator, the input quad `nq_quad` and the transconductor `nq_gm` with their layouts, the bias study of the quad (`doc/bias_study.md`), and the CMFB `nq_cmfb` and the filter `nq_lpf` on the schematic (`doc/nq_gm.md`). The ac, tran, offset and noise benches run on the schematic at all 42 points of the specification (five corners and the crossings ss_lo and fs_lo, at -40, 27 and 125 C and 3.0 and 3.6 V), and the offset bench on 200 mismatch samples. The transconductor and the CMFB were redesigned for mismatch: the CMFB now acts on the load mirror's diode side, so only the quad and the mirror set the input offset. Every ac and tran row and the offset row hold on the schematic. `doc/mismatch.md` judges five figures on 40 mismatch samples at three points, where the common-mode loop at VC = 1.0 V and -40 C and the spread of the integrator's DC gain still miss. `nq_cmfb` and `nq_lpf` have no layout yet, so the spec rows are judged on the schematic `nq_lpf` with the extracted `nq_gm` in the ac bench, which places `nq_gm` itself, and the schematic `nq_gm` in the tran, offset and noise benches, which place only `nq_lpf`. Everything that is still open is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -16,6 +16,11 @@ make mc      # fixed-seed Monte Carlo of one bench at one point, report and hist
 make acceptance # 40 mismatch samples of the ac, tran and offset benches at three points, judged in doc/mismatch.md
 make crossings # ac and tran benches at the process and passive crossings the specification lacks, table in build/crossings/
 make triode  # channel noise of the CMFB's triode devices, alone and inside the filter, into doc/triode_noise.md
+make views   # nqgen build and nqgen merge: SPICE, per-cell and merged GDS, LEF into build/
+make check   # nqgen check on the merged GDS: guard rings and common centroids
+make plot CELL=nq_gm # PNG of a cell's merged GDS into doc/layout/
+make pexrc   # ac bench at ss, 125 C, 3.0 V on the C-only and the rc netlist of nq_gm, compared
+make xtran   # tran bench at the slow common-mode points with the extracted nq_gm, table to stdout
 ```
 
 `make mc BENCH=offset CORNER=tt TEMP= VDD= RUNS=40 FIGURE=` shows the defaults. It runs `signoff sim` with RUNS mismatch samples (seeds 1 to RUNS) of the bench at the corner, at its base temperature and supply or at TEMP and VDD given together, and writes the count, mean, sample sigma, mean minus and plus 3 sigma, least and greatest of every figure, and for every figure that a row bounds the samples outside it and the worst sample with its seed. The histogram is of FIGURE, by default the figure of the bench's first row. A missing or voided run fails the target, and so does a missed row, after the report is written. Beside the report, mc.py writes a JSON file with every figure of every sample by seed, the commit, the command and signoff's exit and missed rows. `MC_OUT` (default `build/mc`) moves the report, the JSON file and signoff's output.
@@ -24,7 +29,7 @@ make triode  # channel noise of the CMFB's triode devices, alone and inside the 
 
 `make crossings` runs the ac and tran benches on the schematic at every process corner with both passive extremes (sky130 `res` and `cap` both low or both high) that the locked limits do not hold as a corner, at -40 and 125 C and 3.0 and 3.6 V. Those six corners (tt_lo, tt_hi, ff_hi, sf_lo, sf_hi and fs_hi) are listed in `signoff/crossings.toml`, which includes `signoff/nq_lpf.toml` and adds them as `[[corner]]` entries. The script checks before the run that the list is exactly the set of pairs that the limits file lacks. It then reads signoff's `values.csv`, its output and the run folders, and writes `build/crossings/crossings.md` with every value at every point and the worst value of each binding ac and tran row against that row's limit. A missing or voided run, a row that was not measured and a missing, garbled or non-finite value fail the target with exit 1 and no table. A missed row fails it too, after the table is written, with exit 3 and a line naming the row, so that a miss cannot pass for a finished run. On commit 7a06362 every row holds at all 24 points. The least margins are those of tune_ratio (2.27 at sf_lo, 125 C, 3.0 V, against at least 2) and cm_settle (260 ns at fs_hi, -40 C, 3.0 V, against at most 300 ns).
 
-`make test` also runs `make benchtest` (the control code of the ac, tran, offset and noise benches on stub cells in `tests/cases`, the tran and noise benches' post scripts on synthetic waveforms, the helpers of `make oppoint` and `make triode`, the statistics of `make mc`, the table of `make crossings` and the note of `make acceptance`) and `make lefcheck` (OpenROAD reads every committed LEF after the kit's sky130_fd_sc_hd technology LEF).
+`make test` also runs `make benchtest` (the control code of the ac, tran, offset and noise benches on stub cells in `tests/cases`, the tran and noise benches' post scripts on synthetic waveforms, the helpers of `make oppoint` and `make triode`, the statistics of `make mc`, the table of `make crossings` and the note of `make acceptance`) `make layouttest` (the plot script and the hand check of a net's wiring capacitance, under `$PYTHON_EXE`, which has KLayout's Python module), `make lefcheck` (OpenROAD reads every committed LEF after the kit's sky130_fd_sc_hd technology LEF) and `make pexrc` beside `signoff run`.
 
 CI runs `.ci/run`, which fetches the crates, calls `make test` and prints `signoff/pending`. make sets up `.venv` with the Python packages of `requirements.txt` from PyPI.
 
@@ -34,7 +39,8 @@ The project needs these tools on the machine:
 | --- | --- |
 | `signoff` | the project's sign-off: the kit's DRC (KLayout deck and Magic full rules), LVS with Magic and Netgen, extraction, LEF, rebuilt views, the lock and the faults |
 | Rust (cargo, rustup in `/root/.rustup`) | builds `nqgen` with the crates gds21 and lef21 |
-| Python 3 with venv | the bias study, the post scripts of the tran and noise benches, `make mc`, `make crossings` and `make acceptance`, with NumPy, SciPy, matplotlib and pytest in `.venv` |
+| Python 3 with venv | the bias study, the post scripts of the tran and noise benches, `make mc`, `make crossings`, `make acceptance`, `make pexrc` and `make xtran`, with NumPy, SciPy, matplotlib and pytest in `.venv` |
+| KLayout's Python module in `$PYTHON_EXE` | `make plot`, `make layouttest` and the hand check of wiring capacitance |
 | ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also runs the studies in `sim/review`, `sim/lpf` and `sim/noise`, the bias study's sweeps and the bench tests |
 | OpenROAD | `make lefcheck` reads the committed LEF views |
 | sky130A under `$PDK_ROOT` | models, DRC decks and the Magic tech file |
@@ -64,6 +70,8 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | `sim/crossings/` | the corner check and worst-value table of `make crossings`, and their tests |
 | `sim/acceptance/` | the mismatch acceptance note of `make acceptance`, and its tests |
 | `sim/noise/` | the deep-triode noise study of `make triode` |
+| `sim/pex/` | wiring capacitance per net of a Magic netlist, its hand check, the rc comparison of `make pexrc` and the extracted tran runs of `make xtran`, with tests |
+| `doc/layout/` | the plot script and the plots of the drawn cells |
 | `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
 | `tests/lef/` | the OpenROAD LEF read test |
 | `tests/cases/`, `tests/fixtures/` | hand-written test inputs (bias sweeps, stub cells for the ac, tran, offset and noise benches, configurations for `make mc`, a configuration and signoff output for `make crossings`, bad LEF files), generated samples files for `make acceptance`, and a committed ngspice sweep of the quad device |
@@ -82,7 +90,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | INN | met2 | input |
 | OUTP, OUTN | met3 | output |
 
-`nq_gm` is the transconductor: the quad, a replica pair that returns the quad's common-mode current through a 1:1 wide-swing cascode pfet mirror, and trims on the mirror's diode node that the CMFB steers through CMT against balance sources on IBIAS and TRACK. `nq_cmfb` senses the outputs with nfets in deep triode against a reference pair on VC, adds a MIM averaging path, and drives CMT. Its VC replica drives TRACK, so part of the CMFB's tail and of the balance current follows the quad current over the VC window. `nq_lpf` holds gm1, gm2 with its inputs crossed onto the outputs, one `nq_cmfb` and four 9 um MIM units from each output to VSS. The three are schematic-only for now. Their devices, operating points and measured figures are in `doc/nq_gm.md`.
+`nq_gm` is the transconductor: the quad, a replica pair that returns the quad's common-mode current through a 1:1 wide-swing cascode pfet mirror, and trims on the mirror's diode node that the CMFB steers through CMT against balance sources on IBIAS and TRACK. `nq_cmfb` senses the outputs with nfets in deep triode against a reference pair on VC, adds a MIM averaging path, and drives CMT. Its VC replica drives TRACK, so part of the CMFB's tail and of the balance current follows the quad current over the VC window. `nq_lpf` holds gm1, gm2 with its inputs crossed onto the outputs, one `nq_cmfb` and four 7 um MIM units from each output to VSS. `nq_gm` is drawn (pfet rows of the mirror, cascodes and balance sources in one n-well in an n-tap ladder on VDD, nfet rows of the replicas and trims in the p-tap ladder on VSS, `nq_quad` as a reference, every signal on a met3 bus at the right, signal pins on met3 and the supplies on the met1 rings). `nq_cmfb` and `nq_lpf` are schematic-only for now. Their devices, operating points, measured figures and the layout of `nq_gm` with its plot are in `doc/nq_gm.md`.
 
 | Cell | Pins, in port order |
 | --- | --- |
@@ -122,6 +130,9 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | the same on two cores of a quieter machine, on the first schematic (b563a39) | 201 s |
 | `make benchtest` (ngspice on stub cells and the Python tests of the scripts) | 31 s |
 | `make lefcheck` | about 1 s |
+| `make views` (nqgen build of four cells and the merge) on 35e5f51, crates already built | 15 s, of which 0.3 s after the compile |
+| `signoff run` on bdebdd3 on six cores (`taskset -c 0-5`) beside two other jobs | 776 s, of which the spec check 763 s |
+| `.ci/run` on a clean clone after nq_gm was drawn | not run |
 | `make probe` (two corners in parallel), two cores | 23 s |
 | `make oppoint` (21 operating points, one ac bench run and 40 offset-bench samples) on two cores | 133 s |
 | `make triode`, two cores | 105 s |

@@ -1,6 +1,6 @@
-# nq_gm, nq_cmfb and nq_lpf on the schematic
+# nq_gm, nq_cmfb and nq_lpf
 
-The filter `nq_lpf` contains two transconductors `nq_gm`, one CMFB `nq_cmfb` and four MIM units from each output to VSS. gm1 takes INP and INN, and gm2 has its inputs crossed onto the outputs (its INP on OUTN, its INN on OUTP), so it loads each output with 1/gm and the filter is T(s) = gm/(gm + sC). The CMFB senses OUTP and OUTN against VC and sets the current of both transconductors' mirrors through the one net CMT. Every device is an `nfet_g5v0d10v5`, a `pfet_g5v0d10v5` or a `cap_mim_m3_1`. The netlists are written by `nqgen` from the descriptions in `src/cell.rs` and committed in `cells/`. Only `nq_quad` is drawn.
+The filter `nq_lpf` contains two transconductors `nq_gm`, one CMFB `nq_cmfb` and four MIM units from each output to VSS. gm1 takes INP and INN, and gm2 has its inputs crossed onto the outputs (its INP on OUTN, its INN on OUTP), so it loads each output with 1/gm and the filter is T(s) = gm/(gm + sC). The CMFB senses OUTP and OUTN against VC and sets the current of both transconductors' mirrors through the one net CMT. Every device is an `nfet_g5v0d10v5`, a `pfet_g5v0d10v5` or a `cap_mim_m3_1`. The netlists are written by `nqgen` from the descriptions in `src/cell.rs` and committed in `cells/`. `nq_quad` and `nq_gm` are drawn (section Layout of nq_gm), and `nq_cmfb` and `nq_lpf` are still schematics.
 
 The cells below are the redesign for mismatch. The first schematic put the CMFB's trims and a set of balance sources on the outputs, and they carried most of the input offset. Now nothing but the quad and the mirror's output branches carries current into an output, and the CMFB acts on the mirror's diode node, where its mismatch moves both outputs together. Section Redesign for mismatch gives the steps and the figure that each one moved.
 
@@ -35,13 +35,13 @@ The quad is the subcell `nq_quad` (phase set 2, W = 8 um in two fingers of 4 um,
 | PCD | pfet | 3.1 | 3.5 | 1 | 1 | cascode-bias diode |
 | PM0 | pfet | 4.7 | 5.35 | 4 | 2 | mirror, diode side |
 | PM1, PM2 | pfet | 4.7 | 5.35 | 4 | 2 each | mirror, OUTP and OUTN sides |
-| PC0 | pfet | 20 | 1 | 4 | 2 | cascode of the diode side, drain on PG |
-| PC1, PC2 | pfet | 20 | 1 | 4 | 2 each | output cascodes |
+| PC0 | pfet | 10 | 0.5 | 4 | 2 | cascode of the diode side, drain on PG |
+| PC1, PC2 | pfet | 10 | 0.5 | 4 | 2 each | output cascodes |
 | MT | nfet | 4 | 2 | 1 | 4 | trims, current out of PG |
 | PBD | pfet | 4 | 4 | 1 | 2 | balance into PG, fixed part (IBIAS) |
 | PBT | pfet | 2 | 4 | 1 | 12 | balance into PG, part that follows VC (TRACK) |
 
-Each output branch of the mirror has 201 um^2 of gate in two units, and the whole diode node carries six units. The mirror's W/L of 3.5 per unit is the lowest that keeps PM1 and PM2 saturated at VC = 1.6 V, VDD = 3.0 V and -40 C, because a lower W/L lowers g_m/I_D at the setting and with it the mirror's share of the offset. The wide output cascodes (80 um per unit) and PCD at 3.1 um share out the headroom between the two window ends (section Operating point).
+Each output branch of the mirror has 201 um^2 of gate in two units, and the whole diode node carries six units. The mirror's W/L of 3.5 per unit is the lowest that keeps PM1 and PM2 saturated at VC = 1.6 V, VDD = 3.0 V and -40 C, because a lower W/L lowers g_m/I_D at the setting and with it the mirror's share of the offset. The output cascodes (W/L = 80 per unit) and PCD at 3.1 um share out the headroom between the two window ends (section Operating point). The cascodes were 80 um by 1 um per unit until the layout was extracted, and are now 40 um by 0.5 um at the same W/L, for the smaller capacitance on PX (section Layout).
 
 ## nq_cmfb
 
@@ -73,9 +73,81 @@ The tail of the pair has a fixed part PTF on IBIAS and a part PTT on TRACK. The 
 | --- | --- | --- | --- | --- |
 | G1, G2 | nq_gm | | 1 each | input and feedback transconductors |
 | CM | nq_cmfb | | 1 | the one CMFB of the output pair |
-| CP, CN | MIM | 9 by 9 um | 4 each | output capacitors |
+| CP, CN | MIM | 7 by 7 um | 4 each | output capacitors |
 
-The output MIM units shrank from 10 um to 9 um when CSP and CSN grew from 6.4 um to 9 um, so the total capacitance on each output, and with it the cutoff and the noise, stayed near where the plan put it. The ac bench's integrator load uses the same 9 um units.
+The output MIM units shrank from 10 um to 9 um when CSP and CSN grew from 6.4 um to 9 um, so the total capacitance on each output, and with it the cutoff and the noise, stayed near where the plan put it. They shrank again to 7 um when nq_gm was extracted, because its wiring and junctions added about as much capacitance to each output as the 2 um took away (section Layout). The ac bench's integrator load uses the same units as the filter.
+
+## Layout of nq_gm
+
+![nq_gm](layout/nq_gm.png)
+
+The plot is written from the merged GDS by `make plot CELL=nq_gm` (`doc/layout/plot.py`, KLayout's Python module). `nqgen` draws the cell from the same description that writes `cells/nq_gm.spice`, so every drawn dummy is a device of the netlist. The cell is 110.34 um by 111.13 um, 12,262 um^2 (nq_gm.area_um2 in the signoff run on fca55c7, the same outline as the final layout).
+
+From the top, the pfet rows share one n-well inside an n-tap ladder on VDD, with a rung between every two rows.
+
+| Rows | Devices | Pattern | Row-end and separating dummies share |
+| --- | --- | --- | --- |
+| 1, 2 | PC0 (B), PC1 (A), PC2 (C) | `DAADDCCDDBBDDBBDDCCDDAAD` over `DCCDDAADDBBDDBBDDAADDCCD` | the drain (PG, OUTP, OUTN) |
+| 3, 4 | PM0 (B), PM1 (A), PM2 (C) | `DACCBBAABBCCAD` over `DCAABBCCBBAACD` | the drain (PX1, PX2) |
+| 5 | PBD | `DAAD` | the drain (PG) |
+| 6 | PBT | `D`, twelve `A`, `D` | the drain (PG) |
+| 7 | PCD | one device | none |
+
+Below the n-well the nfet rows sit in the rungs of the outer p-tap ladder on VSS: the replica pair MRA (A) and MRB (B) as `DABBAD`, MCA and MCB alone, and the trims MT as `DAAAAD`. The quad `nq_quad` is placed as a reference at the bottom right, with its own guard rings, so that its OUTN and OUTP columns run on as the buses. Every net leaves its row on a met2 track and climbs to a met3 bus at the right, and the pins sit at the top of the buses. OUTP and OUTN take the two buses that lie farther from their rows, so that both tracks are equally long. `nqgen check` finds every matched group's centroids equal on the merged GDS and both rings tied.
+
+The outer p-tap ring on VSS closes around the whole cell. Tap rings and rungs are contacted in 1 um runs about 5 um apart. Dense contacts gave Magic's rc netlist of nq_gm 23,467 resistors, and one ac run on it took about 15 minutes against 15 s on the schematic. With the runs it has 3,387, and a run takes 530 s on one core.
+
+### Extraction
+
+The signoff run extracts nq_gm with wiring capacitance only (`parasitics = "c"`). Every bench holds up to four copies of nq_gm, and each rc copy adds about 550 nodes, so a full signoff run on the rc netlist would take hours. `make pexrc` runs the ac bench at ss, 125 C, 3.0 V on both netlists and holds the figures to within 2 % (0.5 dB, 0.5 degree and 1 mV for the DC gain, the excess phase and the common-mode error). On the layout of 35e5f51 (before the last layout changes) wire resistance moved fc_max_mhz by 1.0 %, fc_min_mhz by 0.5 %, idd_ua by 0.2 % and the excess phase by 0.03 degree (`tests/cases/pex/rc`). `make pexrc` on the final layout was started but had not finished when this note was written.
+
+The wiring capacitance of the outputs, from `sim/pex/wiring.py` on the netlist of `signoff run --only drc,lvs,pex,lef` of the final layout (a scratch copy of fca55c7 with the row shift of a43b4bd, which draws what a43b4bd draws):
+
+| Net | All wiring | To ground (VSS) |
+| --- | --- | --- |
+| OUTP | 60.30 fF | 11.47 fF |
+| OUTN | 60.51 fF | 11.23 fF |
+| INP | 47.30 fF | 28.90 fF |
+| INN | 44.06 fF | 24.59 fF |
+
+In all, the outputs' wiring agrees within 0.4 %, but to VSS alone OUTP exceeds OUTN by 2.14 %, against the 2 % of the plan (Hierarchy and extraction). The difference is 0.24 fF, and it is still open (section Open points). HD2 on the extracted nq_gm stays below -96 dB without mismatch (`make xtran`).
+
+### What the layout moved
+
+The drawn dummies entered the schematic first. On the schematic they moved the ac figures by less than 0.2 % (ss, 125 C, 3.0 V: 236.0 uA and 14.79 MHz against 235.8 uA and 14.81 MHz), but the 24 cascode dummies on PX put cm_settle at 328.75 ns (fs, -40 C, 3.6 V) against 253 ns before, and three points missed the row (signoff run on 4855a35).
+
+The signoff run on 4855a35 then simulated the ac bench on the extracted nq_gm. Wiring and junction capacitance added about 20 % to each integrating node, the tuning moved VC up to 1.40 V at ss, 125 C, 3.0 V, and the supply current rose to 337.4 uA, over the 250 uA row at nine points. The tran bench still simulates the schematic nq_gm inside the schematic nq_lpf. We ran its deck by hand with the extracted nq_gm in place of the schematic one, and cm_settle read 402 ns at fs, -40 C, 3.6 V. The common-mode response peaked by 4.1 dB near 6 MHz at VC = 1.0 V (an .ac from input to output common mode, by hand), where the schematic peaked by 1.7 dB. Taking the wiring and the junctions out of the extracted netlist net by net showed PX as the node that costs the damping.
+
+Five changes mend both rows without touching nq_cmfb.
+
+- The cascodes went from 80 um by 1 um to 40 um by 0.5 um per unit. The W/L and with it the headroom stay, while PX carries half the junction and a quarter of the gate capacitance.
+- The cascode rows' dummies now share the drains (PG, OUTP, OUTN), which carry far more capacitance already, instead of PX.
+- Every row ends at the bus channel, so that its tracks to the buses are short. This took OUTP's wiring from 70.9 fF to 60.3 fF and INP's from 61.2 fF to 47.3 fF.
+- The schematic now carries each finger's junctions (ad, as, pd and ps of half a contact column on each side, Magic's value for a shared column), so the benches that still simulate the schematic nq_gm see part of what extraction adds.
+- The output MIM units shrank from 9 um to 7.4 um. The ac bench, which holds the extracted nq_gm, then draws 238.65 uA at ss, 125 C, 3.0 V, and the schematic filter keeps a 10 MHz setting at ff and sf, 27 C, 3.6 V (fc_min 9.42 MHz and 9.40 MHz). With 7 um units the schematic filter lost the setting at eight points (signoff run on fca55c7), and with 7.5 um the ac bench drew 243.4 uA. The window between the two is narrow because extraction adds about 20 % to each integrating node, and most of it is wiring.
+
+With the first three changes and 7 um units the peak of the common-mode response at fs, -40 C, 3.6 V and VC = 1.0 V fell to 0.8 dB on the extracted nq_gm and 0.7 dB on the schematic. `make xtran` on bdebdd3 (the final cells, each point run apart on its own core) gave the figures below.
+
+| Point | nq_gm | THD (dB) | HD2 (dB) | cm_settle (ns) | fc_xcheck (%) | startup (us) |
+| --- | --- | --- | --- | --- | --- | --- |
+| fs, -40 C, 3.6 V | schematic | -51.78 | -92.46 | 214.8 | 0.16 | 2.66 |
+| fs, -40 C, 3.6 V | extracted | -54.37 | -98.54 | 248.8 | 0.11 | 2.20 |
+| fs, -40 C, 3.0 V | schematic | -51.38 | -94.75 | 182.2 | 0.14 | 2.58 |
+| fs, -40 C, 3.0 V | extracted | -53.66 | -99.92 | 208.2 | 0.14 | 2.12 |
+| fs_lo, -40 C, 3.6 V | schematic | -49.37 | -90.04 | 179.2 | 0.01 | 2.61 |
+| fs_lo, -40 C, 3.6 V | extracted | -51.99 | -98.23 | 205.2 | 0.29 | 2.11 |
+| ss, -40 C, 3.6 V | schematic | -56.53 | -98.49 | 189.2 | 0.28 | 2.69 |
+| ss, -40 C, 3.6 V | extracted | -59.14 | -97.82 | 214.2 | 0.05 | 2.32 |
+| ss_lo, -40 C, 3.6 V | schematic | -51.41 | -94.24 | 162.2 | 0.01 | 2.68 |
+| ss_lo, -40 C, 3.6 V | extracted | -54.01 | -96.57 | 184.2 | 0.25 | 2.10 |
+| ff, -40 C, 3.0 V | schematic | -49.65 | -98.27 | 129.2 | 0.08 | 2.34 |
+| ff, -40 C, 3.0 V | extracted | -51.66 | -98.19 | 145.2 | 0.31 | 1.90 |
+
+The full signoff run on bdebdd3 was started when this note was written and its table is not in this note. `signoff/pending` holds its figures where it finished.
+
+### Halved-finger fault
+
+`tests/faults/halved_finger.patch` leaves M1 of every quad with one of its two 4 um fingers, in the description, the netlist and the layout. The freed place and the end dummy beside it become dummies with every terminal on VSS, so DRC and LVS pass on the patched copy (`signoff run --only drc,lvs` in a scratch copy of bdebdd3). By hand with the tran bench on the schematic, at tt, 27 C, 3.3 V the patched filter gives THD -32.93 dB, HD2 -32.95 dB and HD3 -55.94 dB, against -59.96 dB, -117.9 dB and -59.98 dB clean. At fs_lo, -40 C, 3.6 V, the clean filter's worst THD point in the table above, the patched filter finds no 10 MHz setting (the uneven quad leaves the replica a quarter of one side too strong), and at the fallback VC = 1.2 V it gives THD -32.38 dB and HD2 -32.40 dB. An earlier run of all 42 points on 4855a35 found the setting at 19 points, and 17 of them missed the thd row. The fault has no `[[fault]]` entry yet. With one, the faults check of the signoff run on fca55c7 said "spec:thd fails without the fault too, so it can catch nothing", because the thd row fails on the missing layout of nq_lpf. The entry comes with that layout.
 
 ## Redesign for mismatch
 
@@ -325,7 +397,10 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 
 ## Open points
 
-- The layouts of all three cells, and with them every row on extracted netlists. Extraction adds wiring capacitance to the outputs, which raises the supply current at the setting (236 uA of 250 uA at ss, 125 C, 3.0 V on the schematic) and the excess phase (3.7 degrees of 5).
+- The layouts of `nq_cmfb` and `nq_lpf`, and with them every row on extracted netlists. Their wiring will add capacitance to the outputs again, so the output units will be sized once more from the extracted filter, and the supply current (238.65 uA of 250 uA at ss, 125 C, 3.0 V in the ac bench on the extracted nq_gm) has little room for it.
+- The tran, offset and noise benches simulate the schematic `nq_gm` until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` at six points, where cm_settle holds with little margin at fs, -40 C.
+- OUTP and OUTN of the extracted `nq_gm` are 2.14 % apart to VSS against the plan's 2 %.
+- The schematic `nq_gm` in the tran bench carries none of the wiring and junction capacitance that the 7 um output units were sized to absorb, so the tran rows see about 20 % less capacitance than the extracted filter. THD reads lower there (worst -49.37 dB at fs_lo, -40 C, 3.6 V) than with the extracted `nq_gm` (worst -50.9 dB, `make xtran`).
 - With mismatch the CMFB at VC = 1.0 V and -40 C misses window_cm and cm_settle in the acceptance run, and the integrator's DC gain spreads widely at -40 C (section Mismatch beyond the offset row, `doc/mismatch.md`).
 - The bias study still describes the quad of W = L = 5.8 um and has not been run at W = 8 um, L = 6 um.
 - Start-up runs with an ideal 5 uA bias. The later inverse-Widlar bias will need its own start-up run.

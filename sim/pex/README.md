@@ -46,3 +46,20 @@ $PYTHON_EXE sim/pex/hand_check.py build/gds/nq_quad.gds nq_quad OUTP \
 | met3 | 3.600 um² | 13.20 um | 12.37 aF/um² | 40.99 aF/um | 0.586 fF |
 
 For OUTP of `nq_quad` the hand estimate is 8.30 fF, against Magic's 11.88 fF for all wiring of the net (ratio 0.70) and 6.55 fF to ground (ratio 1.27). OUTN gives 8.10 fF against 11.66 fF (0.70). The estimate lies between Magic's part to ground and its total, as it should, because Magic moves shielded area from the substrate to the conductor below and adds sidewall coupling to the inputs and the other output. The two agree well within the factor of 2 that this check is meant to catch. The script exits 3 when they are further apart than that, and its tests run in `make layouttest`.
+
+# Wire resistance
+
+The sign-off run extracts `nq_gm` with `parasitics = "c"`, because Magic's rc netlist of it is not reduced. It has a node for every device terminal and tile, about 550 a copy, and every bench holds up to four copies. `make pexrc` stands in for the rc extraction. It writes two configurations under `build/pexrc/` from `signoff/nq_lpf.toml`, one as it is and one with `parasitics = "rc"`, both with KLU as the solver, and runs the ac bench at ss, 125 C, 3.0 V on each. `rc_check.py` then compares the two outputs.
+
+| Figure | Allowed change |
+| --- | --- |
+| fc_min_mhz, fc_max_mhz, tune_ratio, vc_10mhz_v, idd_ua | 2 % of the C-only value |
+| dc_gain_db | 0.5 dB |
+| excess_phase_deg | 0.5 degree |
+| window_cm_err_mv | 1 mV |
+
+The script exits 0 when every figure is within its allowance, 3 when one is not (the table marks it), and 1 for a missing file, a missing or garbled figure, a line that is not one number, no result line or two of them, and two runs at different points. Its tests (`make benchtest`) take the two outputs in `tests/cases/pex/rc`, which were run on the layout of 35e5f51 (before the cascodes were shortened), and move each figure just inside and just past its allowance in both senses and with either run as the base.
+
+# Transient bench with the extracted nq_gm
+
+The tran bench places only `nq_lpf`, which has no layout, so `signoff` simulates it with the schematic `nq_gm`. `make xtran` runs `signoff extract` for `nq_gm`, and for each point in `XTRAN_POINTS` (the slow common-mode points at -40 C and the worst THD point) runs the bench through `signoff sim --schematic`, copies its deck, puts the extracted `nq_gm` in place of the schematic one and runs the deck and `benches/tran_post.py` again. It prints both sets of figures as a table. It stops with exit 1 when signoff sim, ngspice or the post script fails or a figure is missing. The subcircuit swap is tested in `make benchtest`.
