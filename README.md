@@ -130,7 +130,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | the same on two cores of a quieter machine, on the first schematic (b563a39) | 201 s |
 | `make benchtest` (ngspice on stub cells and the Python tests of the scripts) | 31 s |
 | `make lefcheck` | about 1 s |
-| `make views` (nqgen build of four cells and the merge) on 35e5f51, crates already built | 15 s, of which 0.3 s after the compile |
+| `make views` (nqgen build of four cells and the merge) on 35e5f51, with the release build of nqgen and its crates | 15 s |
 | `signoff run` on bdebdd3 on six cores (`taskset -c 0-5`) beside two other jobs | 776 s, of which the spec check 763 s |
 | `.ci/run` on a clean clone after nq_gm was drawn | not run |
 | `make probe` (two corners in parallel), two cores | 23 s |
