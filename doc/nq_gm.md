@@ -143,7 +143,23 @@ With the first three changes and 7 um units the peak of the common-mode response
 | ff, -40 C, 3.0 V | schematic | -49.65 | -98.27 | 129.2 | 0.08 | 2.34 |
 | ff, -40 C, 3.0 V | extracted | -51.66 | -98.19 | 145.2 | 0.31 | 1.90 |
 
-The full signoff run on bdebdd3 was started when this note was written and its table is not in this note. `signoff/pending` holds its figures where it finished.
+`signoff run` on bdebdd3 (six cores, 776 s) judged the rows on the schematic nq_lpf, with the extracted nq_gm in the ac bench and the schematic nq_gm in the tran and offset benches.
+
+| Row | Limit | Worst of 42 | At |
+| --- | --- | --- | --- |
+| supply_current | at most 250 uA | 238.7 uA | ss, 125 C, 3.0 V |
+| tune_low | at most 10 MHz | 8.11 MHz | sf, 27 C, 3.6 V |
+| tune_high | at least 10 MHz | 14.69 MHz | ss, 125 C, 3.0 V |
+| tune_ratio | at least 2 | 2.260 | sf, 125 C, 3.0 V |
+| window_cm | at most 50 mV | 9.19 mV | fs_lo, 125 C, 3.6 V |
+| dc_gain | at least 30 dB | 48.8 dB | sf, 125 C, 3.0 V |
+| excess_phase | at most 5 deg | 3.48 deg | fs_lo, -40 C, 3.6 V |
+| thd | at most -40 dB | -49.1 dB | fs_lo, -40 C, 3.0 V |
+| fc_xcheck | at most 5 % | 0.36 % | ss_lo, 125 C, 3.6 V |
+| cm_settle | at most 300 ns | 214.8 ns | fs, -40 C, 3.6 V |
+| startup | at most 20 us | 2.75 us | ss_lo, -40 C, 3.0 V |
+
+The offset row failed on the schematic: 8 of the 40 mismatch samples at ff found no 10 MHz setting, because the schematic filter's cutoff at VC = 1.0 V is 9.4 MHz there without mismatch. The run therefore ends in SIGNOFF FAIL (section Open points).
 
 ### Halved-finger fault
 
@@ -397,6 +413,7 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 
 ## Open points
 
+- The offset row fails on the schematic at ff (8 of 40 samples without a 10 MHz setting, signoff run on bdebdd3). The output units sit between the supply current of the extracted filter and tune_low of the schematic one, and that window is too narrow for mismatch. Less wiring on the outputs and inputs of nq_gm would widen it.
 - The layouts of `nq_cmfb` and `nq_lpf`, and with them every row on extracted netlists. Their wiring will add capacitance to the outputs again, so the output units will be sized once more from the extracted filter, and the supply current (238.65 uA of 250 uA at ss, 125 C, 3.0 V in the ac bench on the extracted nq_gm) has little room for it.
 - The tran, offset and noise benches simulate the schematic `nq_gm` until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` at six points, where cm_settle holds with little margin at fs, -40 C.
 - OUTP and OUTN of the extracted `nq_gm` are 2.14 % apart to VSS against the plan's 2 %.
