@@ -14,7 +14,7 @@ VDD = 3.3
 SUPPLY_RESISTOR = 33e3
 BIAS_CURRENT = 5e-6  # drawn from VDD through the IBIAS pin
 LEAK = 10e6  # ohm across the gm1 outputs
-MIM_UNIT = 2e-15 * (10 + 0.15) ** 2  # W = L = 10
+MIM_UNIT = 2e-15 * (7.4 + 0.15) ** 2  # W = L = 7.4, as in benches/ac.sp
 INTEGRATOR_CAP = 4 * MIM_UNIT  # F per output
 SECOND_POLE = 100e6  # Hz
 
@@ -201,7 +201,7 @@ def test_config_without_bench_is_refused(tmp_path):
 # INTEGRATOR PHASE
 
 # Phase + 90 deg = atan(2/(w C Rleak)) - atan(f/fp2) at 10 MHz, with C the
-# four MIM units per output (824.2 fF) and Rleak = 10 Mohm: +0.2213 deg from
+# four MIM units per output (456.0 fF) and Rleak = 10 Mohm: +0.3999 deg from
 # the leak, and -5.7106 deg more from a 100 MHz second pole.
 @pytest.mark.parametrize("name, second_pole", [("first_order", math.inf), ("integrator_pole", SECOND_POLE)])
 def test_excess_phase_sign(tmp_path, name, second_pole):

@@ -15,9 +15,11 @@ WIDTH, LENGTH = 1.26, 12.0  # um, MS1, MS2, MR1, MR2
 TRIODE = ("xms1", "xms2", "xmr1", "xmr2")
 SAMPLES = (1, 2, 3)
 # Groups of nq_gm by instance name, and nq_cmfb as one with its tail and
-# TRACK devices. The balance sources and the trims sit on PG.
+# TRACK devices. The balance sources and the trims sit on PG. The row
+# dummies (XMD1 to XMD36) are off, with gate on source.
 GROUPS = (("quad", "xq."), ("mirror", "xpm"), ("replicas", "xpcd"), ("cascodes", "xpc"), ("replicas", "xmr"),
-          ("replicas", "xmc"), ("balance", "xpbd_"), ("balance", "xpbt_"), ("trims", "xmt_"))
+          ("replicas", "xmc"), ("balance", "xpbd_"), ("balance", "xpbt_"), ("trims", "xmt_"),
+          ("dummies", "xmd"))
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 DEVICE = re.compile(r"^onoise_total\.m\.(\S+?)\.msky130_fd_pr__\w+?(?:\.(\w+))? = (\S+)$", re.M)
 

@@ -60,10 +60,14 @@ def test_channel_lag_by_hand():
     assert op_points.channel_lag_deg(35e-6, 8, 6, 40.0) == pytest.approx(3.919 - 0.573, abs=0.01)
 
 
+# cells/nq_gm.spice numbers its row dummies XMD1 to XMD36.
+DUMMIES = {f"MD{number}" for number in range(1, 37)}
+
+
 def test_dummies_are_only_the_numbered_ones():
     devices = op_points.flatten(op_points.subcircuits())
     names = {op_points.short_name(device) for device in op_points.mos(devices) if op_points.dummy(device)}
-    assert names == {"MD1", "MD2", "MD3", "MD4"}
+    assert names == DUMMIES
     dump = next(device for device in op_points.mos(devices) if op_points.short_name(device) == "MDMP")
     assert op_points.must_saturate(dump)
 
@@ -76,4 +80,4 @@ def test_new_devices_must_saturate():
     checked = {op_points.short_name(device) for device in devices if op_points.must_saturate(device)}
 
     assert {"MT", "PBD", "PBT", "PTF", "PTT", "PRD", "MDMP", "MCMT"} <= checked
-    assert names - checked == {"MS1", "MS2", "MR1", "MR2", "MD1", "MD2", "MD3", "MD4"}
+    assert names - checked == {"MS1", "MS2", "MR1", "MR2"} | DUMMIES

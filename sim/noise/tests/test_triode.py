@@ -91,7 +91,7 @@ def test_every_device_of_the_cells_has_a_group():
     devices = op_points.mos(op_points.flatten(op_points.subcircuits()))
     names = {triode.group(device["path"]) for device in devices}
 
-    assert names == {"quad", "mirror", "replicas", "cascodes", "balance", "trims", "nq_cmfb"}
+    assert names == {"quad", "mirror", "replicas", "cascodes", "balance", "trims", "dummies", "nq_cmfb"}
 
 
 def test_device_in_no_group_fails():
