@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_READY := $(VENV)/installed
 
-.PHONY: all views check lefcheck test benchtest layouttest plot signoff pexrc xtran bias probe oppoint triode mc acceptance crossings clean
+.PHONY: all views check lefcheck test benchtest layouttest plot signoff pexrc xtran bias probe oppoint cmshare triode mc acceptance crossings clean
 
 all: views signoff
 
@@ -102,6 +102,12 @@ probe: views
 oppoint: views $(PYTHON_READY)
 	OMP_NUM_THREADS=1 $(PYTHON) sim/lpf/op_points.py build/op > build/nq_gm_op.md
 	mv build/nq_gm_op.md doc/nq_gm_op.md
+
+# Share of each device's mismatch in the output common-mode error at ff,
+# -40 C, 3.6 V, VC = 1.0 V, against 40 mismatch samples, for doc/cm_error_share.md
+cmshare: $(PYTHON_READY)
+	OMP_NUM_THREADS=1 $(PYTHON) sim/lpf/cm_share.py build/cmshare build/cm_error_share.md
+	mv build/cm_error_share.md doc/cm_error_share.md
 
 # MONTE CARLO
 # Plain assignments, so that a TEMP in the environment is not taken for a
