@@ -12,6 +12,7 @@ make test    # Rust and Python unit tests, nqgen check, then signoff run once
 make bias    # the bias study: ngspice sweeps, fits, optimum, doc/bias_study.md
 make probe   # common-mode conductance of the filter at 2 MHz, by .ac and by transient
 make oppoint # operating points, window-end saturation, hand checks and the offset budget into doc/nq_gm_op.md
+make cmshare # each device's share of the output common-mode error at ff, -40 C, 3.6 V, VC = 1.0 V, beside 40 mismatch samples, into doc/cm_error_share.md
 make mc      # fixed-seed Monte Carlo of one bench at one point, report and histogram in build/mc/
 make acceptance # 40 mismatch samples of the ac, tran and offset benches at three points, judged in doc/mismatch.md
 make crossings # ac and tran benches at the process and passive crossings the specification lacks, table in build/crossings/
@@ -29,7 +30,7 @@ make xtran   # tran bench at the slow common-mode points with the extracted nq_g
 
 `make crossings` runs the ac and tran benches on the schematic at every process corner with both passive extremes (sky130 `res` and `cap` both low or both high) that the locked limits do not hold as a corner, at -40 and 125 C and 3.0 and 3.6 V. Those six corners (tt_lo, tt_hi, ff_hi, sf_lo, sf_hi and fs_hi) are listed in `signoff/crossings.toml`, which includes `signoff/nq_lpf.toml` and adds them as `[[corner]]` entries. The script checks before the run that the list is exactly the set of pairs that the limits file lacks. It then reads signoff's `values.csv`, its output and the run folders, and writes `build/crossings/crossings.md` with every value at every point and the worst value of each binding ac and tran row against that row's limit. A missing or voided run, a row that was not measured and a missing, garbled or non-finite value fail the target with exit 1 and no table. A missed row fails it too, after the table is written, with exit 3 and a line naming the row, so that a miss cannot pass for a finished run. On commit 7a06362 every row holds at all 24 points. The least margins are those of tune_ratio (2.27 at sf_lo, 125 C, 3.0 V, against at least 2) and cm_settle (260 ns at fs_hi, -40 C, 3.0 V, against at most 300 ns).
 
-`make test` also runs `make benchtest` (the control code of the ac, tran, offset and noise benches on stub cells in `tests/cases`, the tran and noise benches' post scripts on synthetic waveforms, the helpers of `make oppoint` and `make triode`, the statistics of `make mc`, the table of `make crossings` and the note of `make acceptance`) `make layouttest` (the plot script and the hand check of a net's wiring capacitance, under `$PYTHON_EXE`, which has KLayout's Python module), `make lefcheck` (OpenROAD reads every committed LEF after the kit's sky130_fd_sc_hd technology LEF) and `make pexrc` beside `signoff run`.
+`make test` also runs `make benchtest` (the control code of the ac, tran, offset and noise benches on stub cells in `tests/cases`, the tran and noise benches' post scripts on synthetic waveforms, the helpers of `make oppoint`, `make cmshare` and `make triode`, the statistics of `make mc`, the table of `make crossings` and the note of `make acceptance`) `make layouttest` (the plot script and the hand check of a net's wiring capacitance, under `$PYTHON_EXE`, which has KLayout's Python module), `make lefcheck` (OpenROAD reads every committed LEF after the kit's sky130_fd_sc_hd technology LEF) and `make pexrc` beside `signoff run`.
 
 CI runs `.ci/run`, which fetches the crates, calls `make test` and prints `signoff/pending`. make sets up `.venv` with the Python packages of `requirements.txt` from PyPI.
 
@@ -65,7 +66,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | `bias/` | bias study: closed forms of the thesis, device fit, SLSQP optimum, design checks, report, tests |
 | `sim/bias/` | the device-sweep deck of the bias study |
 | `benches/` | the ac, tran, offset and noise bench decks, their shared bisection `setting.inc`, the post scripts of the tran and noise benches, and their tests |
-| `sim/lpf/` | the filter's common-mode conductance probe, operating-point study and offset budget |
+| `sim/lpf/` | the filter's common-mode conductance probe, operating-point study, offset budget and the common-mode error shares of `make cmshare` |
 | `sim/mc/` | the statistics and report of `make mc`, and their tests |
 | `sim/crossings/` | the corner check and worst-value table of `make crossings`, and their tests |
 | `sim/acceptance/` | the mismatch acceptance note of `make acceptance`, and its tests |
@@ -135,6 +136,9 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | `.ci/run` on a clean clone after nq_gm was drawn | not run |
 | `make probe` (two corners in parallel), two cores | 23 s |
 | `make oppoint` (21 operating points, one ac bench run and 40 offset-bench samples) on two cores | 133 s |
+| `make oppoint` on f7c03d7, three cores shared with a `make pexrc` | 113 s |
+| `make cmshare` (103 operating points and ac runs, and 40 mismatch samples) on three cores shared with `make pexrc` and `signoff run` | 452 s |
+| `make pexrc` on a fresh clone of f7c03d7 (release build of nqgen, views, one ac run on each netlist), three cores shared with `signoff run` | 676 s |
 | `make triode`, two cores | 105 s |
 | `make bias` on 8 cores: 15 sweeps, 17 scan runs, one total-width sweep, fits, optimum and report (first schematic's quad, not run again) | 49 s, of which the sweeps 9 s to 13 s |
 

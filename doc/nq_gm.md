@@ -159,7 +159,7 @@ With the first three changes and 7 um units the peak of the common-mode response
 | cm_settle | at most 300 ns | 214.8 ns | fs, -40 C, 3.6 V |
 | startup | at most 20 us | 2.75 us | ss_lo, -40 C, 3.0 V |
 
-The offset row failed on the schematic: 8 of the 40 mismatch samples at ff found no 10 MHz setting, because the schematic filter's cutoff at VC = 1.0 V is 9.4 MHz there without mismatch. The run therefore ends in SIGNOFF FAIL (section Open points).
+The offset row failed on the schematic: 8 of the 200 mismatch samples (seeds 16, 32, 34 and 38 at ff and at sf) found no 10 MHz setting. With no pending row for that item the run ended in SIGNOFF FAIL. `signoff run` on f7c03d7 (five cores, 1083 s for the spec check) gave the same figures in every row, and `signoff/pending` now lists the item as `nq_lpf:spec:offset/schematic`, so that run ends in SIGNOFF OPEN. The cause is the common-mode error at the low end of the window (section The common-mode error at VC = 1.0 V).
 
 ### Halved-finger fault
 
@@ -195,26 +195,28 @@ The budget of the redesigned filter leaves two groups on the outputs, the quad a
 
 ## Operating point
 
-`make oppoint` runs the ac bench's own bisection at tt, 27 C, 3.3 V, then an operating point there and at both window ends, and writes every device's current, V_DS, V_DSAT and margin into `doc/nq_gm_op.md`. At the 10 MHz setting (VC = 1.1072 V) the filter draws 125.7 uA, as follows.
+`make oppoint` runs the ac bench's own bisection at tt, 27 C, 3.3 V, then an operating point there and at both window ends, and writes every device's current, V_DS, V_DSAT and margin into `doc/nq_gm_op.md` (run on f7c03d7, whose cells are those of bdebdd3). At the 10 MHz setting (VC = 1.0650 V) the filter draws 100.4 uA, as follows.
 
 | Branch | Current (uA) |
 | --- | --- |
-| quad, gm1 and gm2 | 26.2 and 26.8 |
-| replica, per transconductor | 13.2 |
-| cascode-bias replica, per transconductor | 3.1 |
-| balance sources into PG, equal to the trims out of it, per transconductor | 12.4 (5.0 fixed, 7.4 on TRACK) |
-| nq_cmfb (reference 5.0, tail 6.3, VC replica 2.5, triode currents 1.2) | 15.0 |
+| quad, gm1 and gm2 | 20.1 and 20.6 |
+| replica, per transconductor | 10.1 and 10.4 |
+| cascode-bias replica, per transconductor | 2.4 |
+| balance sources into PG, equal to the trims out of it, per transconductor | 10.8 (5.0 fixed, 5.8 on TRACK) |
+| nq_cmfb (reference 5.0, tail 5.4, VC replica 1.9, triode currents 0.9) | 13.2 |
 
-The saturation check of the second review (case 3) runs at VC = 1.6 V and 1.0 V, at -40 C and 125 C, VDD = 3.0 V and all five corners. Every device that must be saturated is, with the margins below. The triode sense and reference pairs and the quad's dummies are left out.
+The setting and the current are lower than before the layout (VC = 1.1072 V and 125.7 uA on the cells of a961498), because the output units went from 9 um to 7.4 um.
+
+The saturation check of the second review (case 3) runs at VC = 1.6 V and 1.0 V, at -40 C and 125 C, VDD = 3.0 V and all five corners. Every device that must be saturated is, with the margins below. The triode sense and reference pairs and the dummies are left out.
 
 | Window end | Least V_DS - V_DSAT | Where |
 | --- | --- | --- |
-| VC = 1.6 V, -40 C | 0.063 V | ss, mirror output PM1 |
+| VC = 1.6 V, -40 C | 0.070 V | sf, cascode-bias replica MCA |
 | VC = 1.6 V, 125 C | 0.019 V | sf, cascode-bias replica MCA |
-| VC = 1.0 V, -40 C | 0.011 V | sf, mirror diode PM0 |
-| VC = 1.0 V, 125 C | 0.026 V | ss, mirror diode PM0 |
+| VC = 1.0 V, -40 C | 0.094 V | ss, mirror diode PM0 |
+| VC = 1.0 V, 125 C | 0.105 V | ss, mirror diode PM0 |
 
-The mirror takes the whole headroom. Its W/L of 3.5 per unit gives the lowest g_m/I_D at the setting, and with it the smallest share of the offset, that still leaves PM1 and PM2 saturated at VC = 1.6 V, -40 C and 3.0 V. The width of PCD and of the cascodes share out the rest between the two window ends. The thinnest margins are the mirror's at VC = 1.0 V and -40 C. At sf there each mirror unit carries 2.9 uA in moderate inversion, with 0.181 V of V_DS against a V_DSAT of 0.169 V. A mismatch sample can take a branch below that line, and the spread of the integrator's DC gain at -40 C (section Mismatch beyond the offset row) may come from it, which we have not checked. At the top of the window the least margin is MCA's 19 mV at sf, 125 C, where the cascode-bias replica runs at the highest overdrive of the window. The new devices of the CMFB path (MT, PBD, PBT, PTF, PTT, PRD, MCMT, MDMP) keep at least 0.48 V everywhere.
+The mirror takes most of the headroom. Its W/L of 3.5 per unit gives the lowest g_m/I_D at the setting, and with it the smallest share of the offset, that still leaves PM1 and PM2 saturated at VC = 1.6 V, -40 C and 3.0 V (least 0.152 V, at ss). The shorter cascodes of the layout (40 um by 0.5 um per unit, at the same W/L) need less V_GS than the 80 um by 1 um units did, so PX sits higher. At VC = 1.0 V and -40 C, PC0 now takes 1.09 V and PM0 keeps 0.094 V of margin (ss), where the old units took 1.27 V and left PM0 0.011 V (sf, the old least point, from the run on a961498). At the top of the window the least margin is still MCA's 19 mV at sf, 125 C, where the cascode-bias replica runs at the highest overdrive of the window. The devices of the CMFB path (MT, PBD, PBT, PTF, PTT, PRD, MCMT, MDMP) keep at least 0.48 V everywhere.
 
 ## Hand checks
 
@@ -222,10 +224,10 @@ These checks run in `make oppoint` at tt, 27 C, 3.3 V, at the setting found by t
 
 | Figure | Hand | Simulated | Ratio |
 | --- | --- | --- | --- |
-| cutoff | 9.94 MHz | 10.00 MHz | 0.994 |
-| integrator phase lag at 10 MHz | 3.37 deg | 3.06 deg | 1.104 |
+| cutoff | 9.95 MHz | 10.00 MHz | 0.995 |
+| integrator phase lag at 10 MHz | 3.88 deg | 3.48 deg | 1.116 |
 
-The hand cutoff is gm/(2 pi C). gm is half the summed g_m of gm2's four quad devices (78.9 uS). C is the summed capacitance of OUTP: the MIM units and the averaging unit from their drawn sides, and the operating point's gate, overlap and junction capacitances of every device on the node (1262 fF). The lag is the plan's channel-charge estimate, omega (4/15) C_ox W L / g_m for one quad device (39.4 uS, C_ox from the model's 11.6 nm oxide), less atan(1/A_0) for the lead of the integrator's finite DC gain (54.8 dB). Both agree within the 20 % that the check allows. The larger quad is the reason for the larger lag, which is 1.2 degrees above the first schematic's.
+The hand cutoff is gm/(2 pi C). gm is half the summed g_m of gm2's four quad devices (69.0 uS). C is the summed capacitance of OUTP: the MIM units and the averaging unit from their drawn sides, and the operating point's gate, overlap and junction capacitances of every device on the node (1103 fF, with the junction parameters that nqgen now writes). The lag is the plan's channel-charge estimate, omega (4/15) C_ox W L / g_m for one quad device (34.5 uS, C_ox from the model's 11.6 nm oxide), less atan(1/A_0) for the lead of the integrator's finite DC gain (55.5 dB). Both agree within the 20 % that the check allows (run on f7c03d7). The larger quad, and its lower g_m at the lower setting of the 7.4 um units, raise the lag.
 
 ## Common-mode conductance
 
@@ -333,17 +335,29 @@ The second values above are those of the first schematic. The FFT and `fourier` 
 
 The same fallback as in the other benches applies, so a run without a setting prints its figures with the prefix `fallback_`. `benches/tests/test_offset.py` runs the deck on a behavioural stub with a 3 mV input offset, a DC gain of 0.8, a 20 mV common-mode error and a capacitive supply path into one output, whose rejection is gm1/(omega C) = 44.08 dB by hand. The deck gives 3.000 mV, 0.800, 20.0 mV and 44.08 dB, and -3.000 mV for the stub with the offset reversed.
 
-`signoff run` on commit 7a06362 ran 40 samples (seeds 1 to 40) at each corner's own temperature and supply, 200 runs in all.
+`signoff run` on f7c03d7 (the cells of bdebdd3) ran 40 samples (seeds 1 to 40) at each corner's own temperature and supply, 200 runs in all, on the schematic nq_lpf. Eight runs found no 10 MHz setting: seeds 16, 32, 34 and 38 at both ff and sf. Their cutoff at VC = 1.0 V is 10.09 MHz to 11.02 MHz at ff and 10.02 MHz to 10.60 MHz at sf, above the 10 MHz that the bisection needs, so the offset row fails on the schematic (section The common-mode error at VC = 1.0 V). The table gives the other 192 samples.
 
-| Corner | Point | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Least psrr_db | cm_setting_err_mv, mean and sigma (mV) | Largest cm_setting_err_mv | DC gain, range |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 27 C, 3.3 V | 0.05 | 2.16 | -6.4 | 6.5 | 76.6 (seed 9) | 4.8, 8.0 | 23.4 (seed 34) | 0.926 to 1.029 |
-| ss | 125 C, 3.0 V | 0.05 | 2.28 | -6.8 | 6.9 | 82.3 (seed 9) | 2.5, 6.2 | 17.0 (seed 34) | 0.967 to 1.009 |
-| ff | -40 C, 3.6 V | 0.06 | 2.09 | -6.2 | 6.3 | 68.6 (seed 2) | 7.2, 10.8 | 32.2 (seed 34) | 0.827 to 1.060 |
-| sf | -40 C, 3.0 V | 0.04 | 2.04 | -6.1 | 6.2 | 72.5 (seed 9) | 3.1, 8.8 | 23.8 (seed 34) | 0.886 to 1.059 |
-| fs | 125 C, 3.0 V | 0.06 | 2.32 | -6.9 | 7.0 | 81.3 (seed 9) | 4.5, 7.3 | 21.4 (seed 34) | 0.957 to 1.012 |
+| Corner | Point | Samples with a setting | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Least psrr_db | cm_setting_err_mv, mean and sigma (mV) | Largest cm_setting_err_mv | DC gain, range |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 27 C, 3.3 V | 40 | 0.15 | 2.25 | -6.6 | 6.9 | 69.3 (seed 22) | 6.4, 9.4 | 28.6 (seed 38) | 0.896 to 1.040 |
+| ss | 125 C, 3.0 V | 40 | 0.16 | 2.34 | -6.9 | 7.2 | 75.5 (seed 22) | 4.2, 7.1 | 18.8 (seed 32) | 0.959 to 1.014 |
+| ff | -40 C, 3.6 V | 36 | 0.11 | 2.29 | -6.8 | 7.0 | 64.4 (seed 22) | 5.9, 9.3 | 26.4 (seed 28) | 0.843 to 1.079 |
+| sf | -40 C, 3.0 V | 36 | 0.11 | 2.23 | -6.6 | 6.8 | 65.6 (seed 22) | 2.1, 7.8 | 17.7 (seed 28) | 0.906 to 1.076 |
+| fs | 125 C, 3.0 V | 40 | 0.16 | 2.39 | -7.0 | 7.3 | 73.6 (seed 22) | 6.2, 8.3 | 24.1 (seed 32) | 0.945 to 1.018 |
 
-The offset row holds at every corner, at 7.0 mV at most (fs) against 10 mV, where the first schematic reached 32.2 mV. Every one of the 200 samples holds the psrr row, the least being 68.6 dB (ff, seed 2). The output common mode at the setting now stays within 32.2 mV of VC (ff, seed 34), against 85.2 mV before, and the filter's DC gain lies between 0.83 and 1.06. The common-mode error's mean is positive at every corner (2.5 mV to 7.2 mV), and its sigma is largest at ff. We have not separated the causes of either.
+Where a setting was found, the offset stays within 7.3 mV (fs, mean plus 3 sigma) of the 10 mV row, and every sample holds the psrr row, the least being 64.4 dB (ff, seed 22). With -vos across the inputs at most 0.010 mV of output is left in any sample. The output common mode at the setting stays within 28.6 mV of VC (tt, seed 38), and the filter's DC gain lies between 0.84 and 1.08. The common-mode error's mean is positive at every corner (2.1 mV to 6.4 mV). The run on 7a06362, before the layout, found a setting in all 200 samples and gave 7.0 mV at most (fs).
+
+### The common-mode error at VC = 1.0 V
+
+The cutoff at the low end of the window follows gm2's input common mode, which is the output common mode: at VC = 1.0 V and -40 C the quad runs close to its threshold, so a few millivolts of error move gm2 by percent. `make cmshare` (`sim/lpf/cm_share.py`, `doc/cm_error_share.md`, run on 7c05941) holds ff, -40 C, 3.6 V, VC = 1.0 V. It shifts the gate of one device at a time by 1 mV without mismatch, weighs the change of the common-mode error with that device's own sigma of V_GS, and runs 40 mismatch samples at the same point beside it.
+
+- Without mismatch the error is +5.86 mV and the cutoff at VC = 1.0 V is 8.75 MHz. Over the samples the cutoff follows the error on a straight line, 0.061 MHz per mV (correlation 0.999), and the four samples above 10 MHz are the four with the largest error, 27.9 mV to 43.7 mV: seeds 16, 32, 34 and 38, the same that found no setting in the signoff run.
+- The shares add up to 10.60 mV of sigma, against 13.32 mV over the samples, whose tail is long on the positive side (mean +9.19 mV, largest +43.67 mV).
+- nq_cmfb carries nearly all of it. MCMT gives 6.82 mV, PA 4.09 mV and PB 3.90 mV, PTB 2.77 mV and PTA 2.45 mV, PTF 1.83 mV. The trims MT give 1.77 mV in each nq_gm, and the sense and reference devices 1.1 mV to 1.3 mV each. The quad, the mirror, the replicas and the cascodes give less than 0.5 mV each.
+- 1 mV at PA's gate moves the error by 1.98 mV, so the detector's gain from the output common mode to node A is about 0.5 there, and every error behind it is doubled. MCMT sets the ratio of the trim mirror (MCMT against the eight MT units), which runs in moderate inversion. Its 1 mV moves the trim current by a few percent, and the loop must take that back through PA and PB.
+- As a check of the method, the sense devices MS1 and MS2 move the error by -0.501 mV each for 1 mV at their gates, -1.00 mV together, as a common-mode sense must.
+
+A trim mirror in strong inversion (MCMT and MT longer and narrower at the same area) and larger PA, PB, PTA and PTB would take most of the spread. MT is drawn in nq_gm, and PA and PB load node B, the fast path of the loop, so cm_settle and THD must be run again with any such change. That belongs with the layout of nq_cmfb, and none of it was tried here. The extracted filter will also carry wiring on its outputs that the schematic lacks, which lowers the cutoff at VC = 1.0 V, but no run has shown by how much at these samples.
 
 ### Offset budget
 
@@ -413,11 +427,11 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 
 ## Open points
 
-- The offset row fails on the schematic at ff (8 of 40 samples without a 10 MHz setting, signoff run on bdebdd3). The output units sit between the supply current of the extracted filter and tune_low of the schematic one, and that window is too narrow for mismatch. Less wiring on the outputs and inputs of nq_gm would widen it.
+- The offset row fails on the schematic: 8 of 200 samples (seeds 16, 32, 34 and 38 at ff and sf) find no 10 MHz setting, because the CMFB's offset raises the output common mode and with it the cutoff at VC = 1.0 V (section The common-mode error at VC = 1.0 V). The output units sit between the supply current of the extracted filter and the cutoff at VC = 1.0 V of the schematic one, so a larger unit is no way out. The trim mirror and PA, PB, PTA and PTB of nq_cmfb are the place to mend it.
 - The layouts of `nq_cmfb` and `nq_lpf`, and with them every row on extracted netlists. Their wiring will add capacitance to the outputs again, so the output units will be sized once more from the extracted filter, and the supply current (238.65 uA of 250 uA at ss, 125 C, 3.0 V in the ac bench on the extracted nq_gm) has little room for it.
 - The tran, offset and noise benches simulate the schematic `nq_gm` until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` at six points, where cm_settle holds with little margin at fs, -40 C.
 - OUTP and OUTN of the extracted `nq_gm` are 2.14 % apart to VSS against the plan's 2 %.
-- The schematic `nq_gm` in the tran bench carries none of the wiring and junction capacitance that the 7 um output units were sized to absorb, so the tran rows see about 20 % less capacitance than the extracted filter. THD reads lower there (worst -49.37 dB at fs_lo, -40 C, 3.6 V) than with the extracted `nq_gm` (worst -50.9 dB, `make xtran`).
+- The schematic `nq_gm` in the tran bench carries none of the wiring capacitance that the 7.4 um output units were sized to absorb, so the tran rows see about 20 % less capacitance than the extracted filter. THD reads lower there (worst -49.37 dB at fs_lo, -40 C, 3.6 V) than with the extracted `nq_gm` (worst -50.9 dB, `make xtran`).
 - With mismatch the CMFB at VC = 1.0 V and -40 C misses window_cm and cm_settle in the acceptance run, and the integrator's DC gain spreads widely at -40 C (section Mismatch beyond the offset row, `doc/mismatch.md`).
 - The bias study still describes the quad of W = L = 5.8 um and has not been run at W = 8 um, L = 6 um.
 - Start-up runs with an ideal 5 uA bias. The later inverse-Widlar bias will need its own start-up run.
