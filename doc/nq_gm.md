@@ -361,14 +361,14 @@ A trim mirror in strong inversion (MCMT and MT longer and narrower at the same a
 
 ### Offset budget
 
-`make oppoint` writes the offset budget by hand beside the sigma of 40 samples of the bench at tt, 27 C, 3.3 V (`doc/nq_gm_op.md`). A group whose two sides have the gate area A_side and the summed transconductance g_side adds (g_side/gm1) sigma_pair(A_side) to the input offset, with gm1 = 78.9 uS the input transconductance and sigma_pair the plan's pair sigma of V_GS (12.5 mV um/sqrt(WL) for the nfets, 18.5 mV um/sqrt(WL) for the pfets). The groups of gm2 reach the input through the same gm1, so the two transconductors add in power. Only two groups carry current into an output: the quad and the mirror's output branches. The replicas, PM0, the trims and the balance sources act on PG and move both outputs together. The output cascodes are left out, since their mismatch reaches the outputs divided by their intrinsic gain.
+`make oppoint` writes the offset budget by hand beside the sigma of 40 samples of the bench at tt, 27 C, 3.3 V (`doc/nq_gm_op.md`). A group whose two sides have the gate area A_side and the summed transconductance g_side adds (g_side/gm1) sigma_pair(A_side) to the input offset, with gm1 the input transconductance (half the summed g_m of gm1's four quad devices) and sigma_pair the plan's pair sigma of V_GS (12.5 mV um/sqrt(WL) for the nfets, 18.5 mV um/sqrt(WL) for the pfets). The groups of gm2 reach the input through the same gm1, so the two transconductors add in power. Only two groups carry current into an output: the quad and the mirror's output branches. The replicas, PM0, the trims and the balance sources act on PG and move both outputs together. The output cascodes are left out, since their mismatch reaches the outputs divided by their intrinsic gain.
 
 | Group | One side | sigma_pair (mV) | g_side / gm1 | Input sigma, gm1 (mV) | Input sigma, gm2 (mV) |
 | --- | --- | --- | --- | --- | --- |
-| quad | M1 and M4, 2 x 8 x 6 um | 1.276 | 1.000 | 1.276 | 1.290 |
-| mirror | PM1_1 and PM1_2, 2 x 18.8 x 5.35 um | 1.304 | 0.932 | 1.216 | 1.228 |
+| quad | M1 and M4, 2 x 8 x 6 um | 1.276 | 1.000 | 1.276 | 1.295 |
+| mirror | PM1_1 and PM1_2, 2 x 18.8 x 5.35 um | 1.304 | 0.991 | 1.292 | 1.310 |
 
-The filter's hand sigma is 2.51 mV against 2.16 mV from the 40 samples (ratio 1.16), and `make oppoint` fails if the two differ by more than a factor of 1.5. The quad and the mirror now carry about half of the variance each, and the hand 3 sigma of 7.5 mV keeps 2.5 mV of the 10 mV row for gradients and extraction, near the plan's design value of 8 mV. The first schematic's budget was 8.02 mV of sigma, with the trims at 4.78 mV and the balance sources at 1.21 mV per transconductor.
+The filter's hand sigma is 2.59 mV against 2.25 mV from the 40 samples (ratio 1.15, `make oppoint` on f7c03d7), and `make oppoint` fails if the two differ by more than a factor of 1.5. The quad and the mirror carry about half of the variance each, and the hand 3 sigma of 7.8 mV keeps 2.2 mV of the 10 mV row for gradients and extraction, near the plan's design value of 8 mV. At the lower setting of the 7.4 um units the mirror's g_m came nearer to gm1 (0.991 of it, 0.932 before the layout). The first schematic's budget was 8.02 mV of sigma, with the trims at 4.78 mV and the balance sources at 1.21 mV per transconductor.
 
 ### Second values
 
