@@ -133,7 +133,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | `make lefcheck` | about 1 s |
 | `make views` (nqgen build of four cells and the merge) on 35e5f51, with the release build of nqgen and its crates | 15 s |
 | `signoff run` on bdebdd3 on six cores (`taskset -c 0-5`) beside two other jobs | 776 s, of which the spec check 763 s |
-| `.ci/run` on a clean clone after nq_gm was drawn | not run |
+| `.ci/run` on a clean clone of e3b6448 (nq_gm drawn) with `shared/` beside it, empty HOME, 8 cores, crates and Python packages fetched fresh; `make pexrc` runs beside `signoff run` | 903 s, of which the spec check 747 s |
 | `make probe` (two corners in parallel), two cores | 23 s |
 | `make oppoint` (21 operating points, one ac bench run and 40 offset-bench samples) on two cores | 133 s |
 | `make oppoint` on f7c03d7, three cores shared with a `make pexrc` | 113 s |
