@@ -1,13 +1,4 @@
-"""Share of each device's threshold mismatch in the output common-mode error
-of nq_lpf at the low end of the VC window, where the cutoff is most
-sensitive to it.
-
-Each device's gate is shifted by 1 mV through a series source, one device at
-a time and without mismatch, and the change of the output common mode is
-multiplied by the device's own sigma of V_GS (the plan's pair sigma over
-sqrt(2 W L)). The root sum of squares is compared with the sigma of the same
-error over fixed-seed mismatch samples at the same point, and the cutoff at
-VC = 1.0 V is printed beside each sample."""
+"""Each device's share of the output common-mode error of nq_lpf at the low end of the VC window."""
 
 import math
 import os
