@@ -23,8 +23,19 @@ vgoutn goutn 0 {vcset}
 * gm1 with its own CMFB into the filter's MIM units and the gates of a
 * second transconductor, which has its own CMFB and load.
 visup ivdd 0 {vdd}
-viinp iinp 0 dc {vcset} ac 0.5
-viinn iinn 0 dc {vcset} ac 0.5 180
+viinp iinpsrc 0 dc {vcset} ac 0.5
+viinn iinnsrc 0 dc {vcset} ac 0.5 180
+
+* DC servo of the integrator's differential output
+* A mismatch sample's offset times the open-loop gain would put the outputs
+* hundreds of millivolts apart and one side into triode. This loop holds
+* them together at DC, as gm2 does in the filter, and with 40000 s of time
+* constant it has no effect at 1 Hz. The common mode is left to the CMFB.
+eservodiff iservoin 0 ioutp ioutn 1
+rservo iservoin iservo 1e9
+cservo iservo 0 40u
+eservop iinp iinpsrc iservo 0 -0.5
+eservon iinn iinnsrc iservo 0 0.5
 xint ivdd 0 iinp iinn ioutp ioutn vc iibias icmt itrack nq_gm
 xintcm ivdd 0 ioutp ioutn vc iibias icmt itrack nq_cmfb
 iiref iibias 0 5u
@@ -62,6 +73,8 @@ alter viinn dc = $vcset
 op
 let idd = -1e6*i(vsupply)
 set idd = "$&idd"
+let integrator_vod = 1e3*(v(ioutp) - v(ioutn))
+set integrator_vod = "$&integrator_vod"
 let vsupply = v(vdd)
 set vsupply = "$&vsupply"
 ac dec 50 1 100meg
@@ -109,4 +122,5 @@ if $found eq 1
 else
   echo "vc_fallback_v = $vcset"
 end
+echo "integrator_vod_mv = $integrator_vod"
 .endc

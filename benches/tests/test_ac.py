@@ -212,3 +212,22 @@ def test_excess_phase_sign(tmp_path, name, second_pole):
     assert figures["excess_phase_signed_deg"] == pytest.approx(signed, abs=0.1)
     assert figures["excess_phase_deg"] == pytest.approx(abs(signed), abs=0.1)
     assert (figures["excess_phase_signed_deg"] < 0) == (name == "integrator_pole")
+
+
+# INTEGRATOR SERVO
+
+# The stub integrator has gm (vid + offset)/2 into 10 Mohm across its
+# outputs, so A0 = gm R/2 and the servo leaves A0 offset/(1 + A0) at DC,
+# where the open stage would sit at A0 offset (1.6 V for 5 mV).
+@pytest.mark.parametrize("offset_mv", [5.0, -5.0])
+def test_servo_holds_the_integrator_outputs_together(tmp_path, offset_mv):
+    case = tmp_path / "integrator_offset.sp"
+    case.write_text(stub("integrator_offset").read_text().replace(".param offset = 5m", f".param offset = {offset_mv}m"))
+    figures, _ = run_bench(case, tmp_path / "run", TUNED + ("integrator_vod_mv",))
+    clean, _ = run_bench(stub("first_order"), tmp_path / "clean", TUNED + ("integrator_vod_mv",))
+
+    gain = 10 ** (figures["dc_gain_db"] / 20)
+    assert figures["integrator_vod_mv"] == pytest.approx(offset_mv * gain / (1 + gain), abs=0.01)
+    assert abs(figures["integrator_vod_mv"]) < 5.0
+    assert figures["dc_gain_db"] == pytest.approx(clean["dc_gain_db"], abs=0.01)
+    assert clean["integrator_vod_mv"] == pytest.approx(0.0, abs=1e-6)
