@@ -244,6 +244,8 @@ The first CMFB gave 74 uS and 96 uS at the same points. The gain of the loop now
 
 `benches/ac.sp` runs once per point. It measures the filter at VC = 1.0 V and 1.6 V, bisects VC for a -3 dB cutoff of 10 MHz in 16 steps, and then measures the filter's supply current, the input transconductance (a copy of gm1 with its outputs held at VC) and the integrator (one nq_gm with its own nq_cmfb into four MIM units and the gates of a second nq_gm). Where the window holds no 10 MHz setting it falls back to VC = 1.2 V, prints dc_gain_db there and leaves out the figures that need the setting. Its control code is tested on stub cells in `benches/tests`.
 
+The integrator runs open loop, so a mismatch sample's offset times its DC gain of about 50 dB would put its outputs hundreds of millivolts apart. In the acceptance run on d3c81f3, before the servo, seed 23 at fs_lo, -40 C, 3.6 V had them at 0.25 V and 1.23 V (VC = 1.10 V), with the load's outputs at the rails, and read 28.6 dB, the gain of a stage with one side in triode. In the filter gm2 holds the same outputs together. The bench therefore closes a DC servo around the integrator: its differential output, through an ideal low-pass of 1 Gohm and 40 uF (40,000 s), is taken from the input in equal halves. At DC it leaves the outputs apart by the input offset times A0/(1 + A0), and at 1 Hz, where dc_gain_db is read, its loop gain is below 0.005 for a DC gain up to 60 dB. It acts on the differential output only, and the common mode is left to the CMFB. integrator_vod_mv prints what is left. On the stub integrator with a 5 mV input offset and A0 = 314 (49.94 dB) the bench gives 4.984 mV, as A0 offset/(1 + A0) gives by hand, and -4.984 mV for -5 mV, with the DC gain of the stub without the offset. Without mismatch the servo has nothing to hold: at tt, 125 C, 3.6 V and at fs_lo, -40 C, 3.6 V the bench gives the same dc_gain_db and excess_phase_deg as before it to every printed digit (49.765 dB and 2.8565 deg, 58.999 dB and 3.478 deg, `signoff sim` of the deck with the servo, before integrator_vod_mv was added to it, against the signoff run on f7c03d7).
+
 `signoff run` on commit 7a06362 (the cells of 1c88770) judged the seven rows on the schematic at all 42 points (five corners and the crossings ss_lo and fs_lo, each at -40, 27 and 125 C and 3.0 and 3.6 V), and all of them held.
 
 | Row | Limit | Worst of 42 | At | First schematic (4c724e5) |
@@ -380,22 +382,23 @@ The filter's hand sigma is 2.59 mV against 2.25 mV from the 40 samples (ratio 1.
 
 ## Mismatch beyond the offset row
 
-`make acceptance` runs 40 fixed-seed samples of the ac, tran and offset benches at tt, 27 C, 3.3 V and at ss_lo and fs_lo, -40 C, 3.6 V, and `doc/mismatch.md` judges five figures on them (run on a961498, whose cells are those of 1c88770). THD and the common-mode error at the setting hold at all three points, and every figure holds at tt.
+`make acceptance` runs 40 fixed-seed samples of the ac, tran and offset benches at tt, 27 C, 3.3 V and at ss_lo and fs_lo, -40 C, 3.6 V, and `doc/mismatch.md` judges five figures on them. The table gives the run on 04ed9db (the cells of bdebdd3, with the integrator servo of the ac bench) beside the run on a961498, before the layout.
 
-| Figure | Statistic | tt | ss_lo | fs_lo | Limit |
-| --- | --- | --- | --- | --- | --- |
-| thd_db | mean + 3 sigma | -53.7 dB | -41.7 dB | -41.6 dB | at most -40 dB |
-| cm_setting_err_mv | magnitude of the mean + 3 sigma | 28.7 mV | 36.3 mV | 43.5 mV | at most 50 mV |
-| window_cm_err_mv | mean + 3 sigma | 30.5 mV | 44.9 mV | 62.5 mV, missed | at most 50 mV |
-| cm_settle_ns | mean + 3 sigma | 168 ns | 374 ns, missed | one sample never settles, missed | at most 300 ns |
-| dc_gain_db | mean - 3 sigma | 30.8 dB | 26.4 dB, missed | 25.7 dB, missed | at least 30 dB |
+| Figure | Statistic | tt | ss_lo | fs_lo | fs_lo on a961498 | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| thd_db | mean + 3 sigma | -49.0 dB | -37.7 dB, missed | -35.8 dB, missed | -41.6 dB | at most -40 dB |
+| cm_setting_err_mv | magnitude of the mean + 3 sigma | 34.6 mV | 47.4 mV | 60.7 mV, missed | 43.5 mV | at most 50 mV |
+| window_cm_err_mv | mean + 3 sigma | 34.7 mV | 54.5 mV, missed | 79.0 mV, missed | 62.5 mV | at most 50 mV |
+| cm_settle_ns | mean + 3 sigma | 161 ns | 239 ns | seed 34 never settles, missed (370 ns without it) | seed 2 never settles | at most 300 ns |
+| dc_gain_db | mean - 3 sigma | 54.8 dB | 57.9 dB | 58.4 dB | 25.7 dB | at least 30 dB |
 
-The misses have two sources.
+THD, window_cm and the error at the setting are worse than before the layout at all three points, on the same 40 seeds, while cm_settle improved at tt and ss_lo (168 ns to 161 ns and 374 ns to 239 ns). The output units went from 9 um to 7.4 um for the extracted nq_gm, so the setting moved down the window (VC = 1.065 V against 1.107 V at tt), where the CMFB is weakest (section The common-mode error at VC = 1.0 V). The worst samples are those with the largest common-mode error: seed 38 is worst in window_cm, in cm_setting_err_mv and in THD at fs_lo, and seed 34 is the one that never settles after its step at fs_lo. We have not run the tran bench on these samples with the error taken away, so the share of THD that comes from the error is not measured.
 
-- The CMFB at VC = 1.0 V and -40 C. There the sense and reference pairs are nearly off, so node A is slow and the detector's offset is large. One sample (seed 2) carries most of it: its window_cm is 64.8 mV at VC = 1.0 V, its step up at VC = 1.0 V at fs_lo ends 1 us after the edge still outside the 2 mV band, and at ss_lo it takes 530 ns. The other samples settle on the same slow tail when its amplitude is near 2 mV. Trials on CA (4 um to 26 um) and on a larger fixed tail (6 um) made the nominal steps at VC = 1.0 V slower or the loop's margin smaller, and a shorter VC replica (L = 2 um) left seed 2 unsettled at ss_lo too. These were runs by hand in a scratch copy, not kept.
-- The integrator's DC gain spreads from 31 dB to 59 dB over the samples at -40 C, with a mean of 49 dB. Every one of the 120 samples holds the row's 30 dB, but on the dB scale the sigma of 7.6 dB to 7.9 dB puts the mean minus 3 sigma below it. The mirror keeps only 11 mV to 66 mV of V_DS above V_DSAT at -40 C (section Operating point), and a branch that leaves saturation would lower the output resistance. We have not traced the low samples to a device.
+The DC gain no longer misses. On a961498 it spread from 31 dB to 59 dB, and without the servo on d3c81f3 from 28.6 dB to 61.5 dB. The integrator of the ac bench runs open loop, and a sample's offset times its gain put the outputs hundreds of millivolts apart, at 0.25 V and 1.23 V in seed 23 at fs_lo, with one side of the stage in triode (section ac bench). With the servo the gain at fs_lo is 60.0 dB with 0.56 dB of sigma.
 
-Both stay open on `signoff/pending` under `nutmeg:mismatch:common_mode` and `nutmeg:mismatch:dc_gain` with these figures.
+The excess phase of the integrator, which the acceptance does not judge, also moves with the setting. At fs_lo it reaches 6.71 deg (seed 38), and 5 of the 40 samples are above the 5 deg of the excess_phase row, which holds at every corner without mismatch (3.48 deg at most). At tt and ss_lo every sample holds it (3.67 deg and 4.27 deg at most).
+
+The misses stay open on `signoff/pending` under `nutmeg:mismatch:thd` and `nutmeg:mismatch:common_mode`, and `nutmeg:mismatch:dc_gain` is dropped.
 
 ## noise bench
 
@@ -432,7 +435,7 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 - The tran, offset and noise benches simulate the schematic `nq_gm` until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` at six points, where cm_settle holds with little margin at fs, -40 C.
 - OUTP and OUTN of the extracted `nq_gm` are 2.14 % apart to VSS against the plan's 2 %.
 - The schematic `nq_gm` in the tran bench carries none of the wiring capacitance that the 7.4 um output units were sized to absorb, so the tran rows see about 20 % less capacitance than the extracted filter. THD reads lower there (worst -49.37 dB at fs_lo, -40 C, 3.6 V) than with the extracted `nq_gm` (worst -50.9 dB, `make xtran`).
-- With mismatch the CMFB at VC = 1.0 V and -40 C misses window_cm and cm_settle in the acceptance run, and the integrator's DC gain spreads widely at -40 C (section Mismatch beyond the offset row, `doc/mismatch.md`).
+- With mismatch THD and the common-mode figures miss at ss_lo and fs_lo (-40 C, 3.6 V) in the acceptance run on 04ed9db, and at fs_lo 5 of 40 samples put the integrator's excess phase above 5 deg (section Mismatch beyond the offset row, `doc/mismatch.md`). The output units of 7.4 um lowered the setting towards the CMFB's weak end.
 - The bias study still describes the quad of W = L = 5.8 um and has not been run at W = 8 um, L = 6 um.
 - Start-up runs with an ideal 5 uA bias. The later inverse-Widlar bias will need its own start-up run.
 - In a fallback run the ac bench prints dc_gain_db at VC = 1.2 V, not at the 10 MHz setting. This keeps the dc_gain row failing when the setting is lost (first review, case 5), but the figure then belongs to another bias.
