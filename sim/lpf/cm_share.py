@@ -10,6 +10,7 @@ from pathlib import Path
 
 from kit import ROOT, RunFailed, header, run
 from offset_budget import PAIR_SIGMA
+import op_points
 from op_points import flatten, mos, subcircuits
 
 POINT = ("ff", -40, 3.6)
@@ -157,8 +158,8 @@ def shares(rows):
     return sorted(table, key=lambda row: (-row[2], row[0]))
 
 
-def agrees(estimate, sampled, tolerance=TOLERANCE):
-    return sampled > 0 and estimate > 0 and abs(estimate / sampled - 1) <= tolerance
+def agrees(estimate, sampled):
+    return op_points.agrees(estimate, sampled, TOLERANCE)
 
 
 def report(nominal, table, rss, samples):

@@ -77,6 +77,8 @@ def test_agreement_just_past_the_tolerance():
     assert cm_share.agrees(0.751, 1.0)
     assert not cm_share.agrees(0.749, 1.0)
     assert not cm_share.agrees(1.0, 0.0)
+    assert not cm_share.agrees(-1.0, 1.0)
+    assert not cm_share.agrees(float("nan"), 1.0)
 
 
 def test_report_counts_cutoffs_above_ten_megahertz_and_fits_a_line():
