@@ -311,21 +311,23 @@ The second values above are those of the first schematic. The FFT and `fourier` 
 
 ## Crossings outside the lock
 
-`make crossings` runs the ac and tran benches at the six process and passive combinations that the limits file does not hold (tt, sf with both passive extremes, ff and fs with high passives), at -40 C and 125 C and at 3.0 V and 3.6 V, 48 runs. It ran on commit 7a06362 (the design notes uncommitted) and every row held.
+`make crossings` runs the ac and tran benches on the schematic at the six process and passive combinations that the limits file does not hold (tt, sf with both passive extremes, ff and fs with high passives), at -40 C and 125 C and at 3.0 V and 3.6 V, 48 runs. It ran on commit 231568e (the cells of bdebdd3, with the integrator servo), and every row held, tune_low by only 0.02 MHz.
 
-| Row | Limit | Worst of 24 | At |
-| --- | --- | --- | --- |
-| supply_current | at most 250 uA | 233.9 uA | sf, high passives, 125 C, 3.0 V |
-| tune_low | at most 10 MHz | 8.83 MHz | sf, low passives, -40 C, 3.6 V |
-| tune_high | at least 10 MHz | 14.64 MHz | fs, high passives, 125 C, 3.0 V |
-| tune_ratio | at least 2 | 2.267 | sf, low passives, 125 C, 3.0 V |
-| window_cm | at most 50 mV | 9.15 mV | fs, high passives, 125 C, 3.6 V |
-| dc_gain | at least 30 dB | 48.8 dB | sf, high passives, 125 C, 3.0 V |
-| excess_phase | at most 5 deg | 3.44 deg | tt, low passives, -40 C, 3.6 V |
-| thd | at most -40 dB | -55.1 dB | tt, low passives, -40 C, 3.0 V |
-| fc_xcheck | at most 5 % | 0.31 % | sf, low passives, 125 C, 3.6 V |
-| cm_settle | at most 300 ns | 259.8 ns | fs, high passives, -40 C, 3.0 V |
-| startup | at most 20 us | 2.68 us | tt, low passives, -40 C, 3.6 V |
+| Row | Limit | Worst of 24 | At | On 7a06362, before the layout |
+| --- | --- | --- | --- | --- |
+| supply_current | at most 250 uA | 178.8 uA | sf, high passives, 125 C, 3.0 V | 233.9 uA |
+| tune_low | at most 10 MHz | 9.98 MHz | sf, low passives, -40 C, 3.6 V | 8.83 MHz |
+| tune_high | at least 10 MHz | 16.89 MHz | fs, high passives, 125 C, 3.0 V | 14.64 MHz |
+| tune_ratio | at least 2 | 2.260 | sf, low passives, 125 C, 3.0 V | 2.267 |
+| window_cm | at most 50 mV | 9.22 mV | fs, high passives, 125 C, 3.6 V | 9.15 mV |
+| dc_gain | at least 30 dB | 49.3 dB | sf, high passives, 125 C, 3.0 V | 48.8 dB |
+| excess_phase | at most 5 deg | 3.89 deg | tt, low passives, -40 C, 3.6 V | 3.44 deg |
+| thd | at most -40 dB | -50.3 dB | tt, low passives, -40 C, 3.0 V | -55.1 dB |
+| fc_xcheck | at most 5 % | 0.36 % | tt, low passives, 125 C, 3.6 V | 0.31 % |
+| cm_settle | at most 300 ns | 225.3 ns | fs, high passives, -40 C, 3.0 V | 259.8 ns |
+| startup | at most 20 us | 2.72 us | fs, high passives, -40 C, 3.6 V | 2.68 us |
+
+The output units are now 7.4 um instead of 9 um, sized for the extracted nq_gm, and the schematic carries none of its wiring, so these rows see less capacitance than before and than the extracted filter will. That is why the supply current fell and tune_low rose against 7a06362. With the extracted nq_gm the ac bench of the signoff run gives tune_low 8.11 MHz at most at the locked points, but no crossing was run with it.
 
 ## offset bench
 
