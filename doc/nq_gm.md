@@ -244,7 +244,7 @@ The first CMFB gave 74 uS and 96 uS at the same points. The gain of the loop now
 
 `benches/ac.sp` runs once per point. It measures the filter at VC = 1.0 V and 1.6 V, bisects VC for a -3 dB cutoff of 10 MHz in 16 steps, and then measures the filter's supply current, the input transconductance (a copy of gm1 with its outputs held at VC) and the integrator (one nq_gm with its own nq_cmfb into four MIM units and the gates of a second nq_gm). Where the window holds no 10 MHz setting it falls back to VC = 1.2 V, prints dc_gain_db there and leaves out the figures that need the setting. Its control code is tested on stub cells in `benches/tests`.
 
-The integrator runs open loop, so a mismatch sample's offset times its DC gain of about 50 dB would put its outputs hundreds of millivolts apart. In the acceptance run on d3c81f3, before the servo, seed 23 at fs_lo, -40 C, 3.6 V had them at 0.25 V and 1.23 V (VC = 1.10 V), with the load's outputs at the rails, and read 28.6 dB, the gain of a stage with one side in triode. In the filter gm2 holds the same outputs together. The bench therefore closes a DC servo around the integrator: its differential output, through an ideal low-pass of 1 Gohm and 40 uF (40,000 s), is taken from the input in equal halves. At DC it leaves the outputs apart by the input offset times A0/(1 + A0), and at 1 Hz, where dc_gain_db is read, its loop gain is below 0.005 for a DC gain up to 60 dB. It acts on the differential output only, and the common mode is left to the CMFB. integrator_vod_mv prints what is left. On the stub integrator with a 5 mV input offset and A0 = 314 (49.94 dB) the bench gives 4.984 mV, as A0 offset/(1 + A0) gives by hand, and -4.984 mV for -5 mV, with the DC gain of the stub without the offset. Without mismatch the servo has nothing to hold: at tt, 125 C, 3.6 V and at fs_lo, -40 C, 3.6 V the bench gives the same dc_gain_db and excess_phase_deg as before it to every printed digit (49.765 dB and 2.8565 deg, 58.999 dB and 3.478 deg, `signoff sim` of the deck with the servo, before integrator_vod_mv was added to it, against the signoff run on f7c03d7).
+The integrator runs open loop, so a mismatch sample's offset times its DC gain of about 50 dB would put its outputs hundreds of millivolts apart. In the acceptance run on d3c81f3, before the servo, seed 23 at fs_lo, -40 C, 3.6 V had them at 0.25 V and 1.23 V (VC = 1.10 V), with the load's outputs at the rails, and read 28.6 dB, the gain of a stage with one side in triode. In the filter gm2 holds the same outputs together. The bench therefore closes a DC servo around the integrator: its differential output, through an ideal low-pass of 1 Gohm and 40 uF (40,000 s), is taken from the input in equal halves. At DC it leaves the outputs apart by the input offset times A0/(1 + A0), and at 1 Hz, where dc_gain_db is read, its loop gain is below 0.005 for a DC gain up to 60 dB. It acts on the differential output only, and the common mode is left to the CMFB. integrator_vod_mv prints what is left. On the stub integrator with a 5 mV input offset and A0 = 314 (49.94 dB) the bench gives 4.984 mV, as A0 offset/(1 + A0) gives by hand, and -4.984 mV for -5 mV, with the DC gain of the stub without the offset. Without mismatch the servo has nothing to hold: at tt, 125 C, 3.6 V and at fs_lo, -40 C, 3.6 V the bench gives the same dc_gain_db and excess_phase_deg as before it to every printed digit (49.765 dB and 2.8565 deg, 58.999 dB and 3.478 deg, `signoff sim` of the deck with the servo, before integrator_vod_mv was added to it, against the signoff run on f7c03d7). The signoff run of `.ci/run` on 231568e, with the servo, gave the same worst value of every ac row at the 42 points as the run on f7c03d7 without it.
 
 `signoff run` on commit 7a06362 (the cells of 1c88770) judged the seven rows on the schematic at all 42 points (five corners and the crossings ss_lo and fs_lo, each at -40, 27 and 125 C and 3.0 and 3.6 V), and all of them held.
 
@@ -339,7 +339,7 @@ The output units are now 7.4 um instead of 9 um, sized for the extracted nq_gm, 
 
 The same fallback as in the other benches applies, so a run without a setting prints its figures with the prefix `fallback_`. `benches/tests/test_offset.py` runs the deck on a behavioural stub with a 3 mV input offset, a DC gain of 0.8, a 20 mV common-mode error and a capacitive supply path into one output, whose rejection is gm1/(omega C) = 44.08 dB by hand. The deck gives 3.000 mV, 0.800, 20.0 mV and 44.08 dB, and -3.000 mV for the stub with the offset reversed.
 
-`signoff run` on f7c03d7 (the cells of bdebdd3) ran 40 samples (seeds 1 to 40) at each corner's own temperature and supply, 200 runs in all, on the schematic nq_lpf. Eight runs found no 10 MHz setting: seeds 16, 32, 34 and 38 at both ff and sf. Their cutoff at VC = 1.0 V is 10.09 MHz to 11.02 MHz at ff and 10.02 MHz to 10.60 MHz at sf, above the 10 MHz that the bisection needs, so the offset row fails on the schematic (section The common-mode error at VC = 1.0 V). The table gives the other 192 samples.
+`signoff run` on f7c03d7 (the cells of bdebdd3) ran 40 samples (seeds 1 to 40) at each corner's own temperature and supply, 200 runs in all, on the schematic nq_lpf. Eight runs found no 10 MHz setting: seeds 16, 32, 34 and 38 at both ff and sf. Their cutoff at VC = 1.0 V is 10.09 MHz to 11.02 MHz at ff and 10.02 MHz to 10.60 MHz at sf, above the 10 MHz that the bisection needs, so the offset row fails on the schematic (section The common-mode error at VC = 1.0 V). The table gives the other 192 samples. The psrr stretch row is not measured on the same eight runs, which print their figures with the prefix `fallback_`.
 
 | Corner | Point | Samples with a setting | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Least psrr_db | cm_setting_err_mv, mean and sigma (mV) | Largest cm_setting_err_mv | DC gain, range |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
