@@ -244,7 +244,7 @@ The first CMFB gave 74 uS and 96 uS at the same points. The gain of the loop now
 
 `benches/ac.sp` runs once per point. It measures the filter at VC = 1.0 V and 1.6 V, bisects VC for a -3 dB cutoff of 10 MHz in 16 steps, and then measures the filter's supply current, the input transconductance (a copy of gm1 with its outputs held at VC) and the integrator (one nq_gm with its own nq_cmfb into four MIM units and the gates of a second nq_gm). Where the window holds no 10 MHz setting it falls back to VC = 1.2 V, prints dc_gain_db there and leaves out the figures that need the setting. Its control code is tested on stub cells in `benches/tests`.
 
-The integrator runs open loop, so a mismatch sample's offset times its DC gain of about 50 dB would put its outputs hundreds of millivolts apart. In the acceptance run on d3c81f3, before the servo, seed 23 at fs_lo, -40 C, 3.6 V had them at 0.25 V and 1.23 V (VC = 1.10 V), with the load's outputs at the rails, and read 28.6 dB, the gain of a stage with one side in triode. In the filter gm2 holds the same outputs together. The bench therefore closes a DC servo around the integrator: its differential output, through an ideal low-pass of 1 Gohm and 40 uF (40,000 s), is taken from the input in equal halves. At DC it leaves the outputs apart by the input offset times A0/(1 + A0), and at 1 Hz, where dc_gain_db is read, its loop gain is below 0.005 for a DC gain up to 60 dB. It acts on the differential output only, and the common mode is left to the CMFB. integrator_vod_mv prints what is left. On the stub integrator with a 5 mV input offset and A0 = 314 (49.94 dB) the bench gives 4.984 mV, as A0 offset/(1 + A0) gives by hand, and -4.984 mV for -5 mV, with the DC gain of the stub without the offset. Without mismatch the servo has nothing to hold: at tt, 125 C, 3.6 V and at fs_lo, -40 C, 3.6 V the bench gives the same dc_gain_db and excess_phase_deg as before it to every printed digit (49.765 dB and 2.8565 deg, 58.999 dB and 3.478 deg, `signoff sim` of the deck with the servo, before integrator_vod_mv was added to it, against the signoff run on f7c03d7). The signoff run of `.ci/run` on 231568e, with the servo, gave the same worst value of every ac row at the 42 points as the run on f7c03d7 without it.
+The integrator runs open loop, so a mismatch sample's offset times its DC gain of about 50 dB would put its outputs hundreds of millivolts apart. Seed 23 at fs_lo, -40 C, 3.6 V read 28.6 dB in the acceptance run on d3c81f3, before the servo, and a rerun by hand of its deck with the node voltages printed put the outputs at 0.25 V and 1.23 V (VC = 1.10 V) and the load's outputs at the rails. That is the gain of a stage with one side in triode. In the filter gm2 holds the same outputs together. The bench therefore closes a DC servo around the integrator: its differential output, through an ideal low-pass of 1 Gohm and 40 uF (40,000 s), is taken from the input in equal halves. At DC it leaves the outputs apart by the input offset times A0/(1 + A0), and at 1 Hz, where dc_gain_db is read, its loop gain is below 0.005 for a DC gain up to 60 dB. It acts on the differential output only, and the common mode is left to the CMFB. integrator_vod_mv prints what is left. On the stub integrator with a 5 mV input offset and A0 = 314 (49.94 dB) the bench gives 4.984 mV, as A0 offset/(1 + A0) gives by hand, and -4.984 mV for -5 mV, with the DC gain of the stub without the offset. Without mismatch the servo has nothing to hold: at tt, 125 C, 3.6 V and at fs_lo, -40 C, 3.6 V the bench gives the same dc_gain_db and excess_phase_deg as before it to every printed digit (49.765 dB and 2.8565 deg, 58.999 dB and 3.478 deg, `signoff sim` of the deck with the servo, before integrator_vod_mv was added to it, against the signoff run on f7c03d7). The signoff run of `.ci/run` on 231568e, with the servo, gave the same worst value of every ac row at the 42 points as the run on f7c03d7 without it.
 
 `signoff run` on commit 7a06362 (the cells of 1c88770) judged the seven rows on the schematic at all 42 points (five corners and the crossings ss_lo and fs_lo, each at -40, 27 and 125 C and 3.0 and 3.6 V), and all of them held.
 
@@ -394,11 +394,11 @@ The filter's hand sigma is 2.59 mV against 2.25 mV from the 40 samples (ratio 1.
 | cm_settle_ns | mean + 3 sigma | 161 ns | 239 ns | seed 34 never settles, missed (370 ns without it) | seed 2 never settles | at most 300 ns |
 | dc_gain_db | mean - 3 sigma | 54.8 dB | 57.9 dB | 58.4 dB | 25.7 dB | at least 30 dB |
 
-THD, window_cm and the error at the setting are worse than before the layout at all three points, on the same 40 seeds, while cm_settle improved at tt and ss_lo (168 ns to 161 ns and 374 ns to 239 ns). The output units went from 9 um to 7.4 um for the extracted nq_gm, so the setting moved down the window (VC = 1.065 V against 1.107 V at tt), where the CMFB is weakest (section The common-mode error at VC = 1.0 V). The worst samples are those with the largest common-mode error: seed 38 is worst in window_cm, in cm_setting_err_mv and in THD at fs_lo, and seed 34 is the one that never settles after its step at fs_lo. We have not run the tran bench on these samples with the error taken away, so the share of THD that comes from the error is not measured.
+THD, window_cm and the error at the setting are worse than before the layout at all three points, on the same 40 seeds, while cm_settle improved at tt and ss_lo (168 ns to 161 ns and 374 ns to 239 ns). The output units went from 9 um to 7.4 um for the extracted nq_gm, so the setting moved down the window (VC = 1.065 V against 1.107 V at tt), where the CMFB is weakest (section The common-mode error at VC = 1.0 V). Seed 38, which has the largest common-mode error at VC = 1.0 V in `make cmshare` (at ff), is the worst sample of window_cm, of the error at the setting and of THD at fs_lo, and seed 34, the third largest there, is the one that never settles after its step at fs_lo. We have not run the tran bench on these samples with the error taken away, so the share of THD that comes from the error is not measured.
 
-The DC gain no longer misses. On a961498 it spread from 31 dB to 59 dB, and without the servo on d3c81f3 from 28.6 dB to 61.5 dB. The integrator of the ac bench runs open loop, and a sample's offset times its gain put the outputs hundreds of millivolts apart, at 0.25 V and 1.23 V in seed 23 at fs_lo, with one side of the stage in triode (section ac bench). With the servo the gain at fs_lo is 60.0 dB with 0.56 dB of sigma.
+The DC gain no longer misses. On a961498 it spread from 31 dB to 59 dB, and without the servo on d3c81f3 from 28.6 dB to 61.5 dB. The integrator of the ac bench runs open loop, and a sample's offset times its gain put the outputs hundreds of millivolts apart, with one side of the stage in triode (section ac bench). With the servo the gain at fs_lo is 60.0 dB with 0.56 dB of sigma.
 
-The excess phase of the integrator, which the acceptance does not judge, also moves with the setting. At fs_lo it reaches 6.71 deg (seed 38), and 5 of the 40 samples are above the 5 deg of the excess_phase row, which holds at every corner without mismatch (3.48 deg at most). At tt and ss_lo every sample holds it (3.67 deg and 4.27 deg at most).
+The excess phase of the integrator, which the acceptance does not judge, also spreads with mismatch. At fs_lo it reaches 6.71 deg (seed 38), and 5 of the 40 samples are above the 5 deg of the excess_phase row, which holds at every corner without mismatch (3.48 deg at most). At tt and ss_lo every sample holds it (3.67 deg and 4.27 deg at most).
 
 The misses stay open on `signoff/pending` under `nutmeg:mismatch:thd` and `nutmeg:mismatch:common_mode`, and `nutmeg:mismatch:dc_gain` is dropped.
 
@@ -432,7 +432,7 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 
 ## Open points
 
-- The offset row fails on the schematic: 8 of 200 samples (seeds 16, 32, 34 and 38 at ff and sf) find no 10 MHz setting, because the CMFB's offset raises the output common mode and with it the cutoff at VC = 1.0 V (section The common-mode error at VC = 1.0 V). The output units sit between the supply current of the extracted filter and the cutoff at VC = 1.0 V of the schematic one, so a larger unit is no way out. The trim mirror and PA, PB, PTA and PTB of nq_cmfb are the place to mend it.
+- The offset row fails on the schematic: 8 of 200 samples (seeds 16, 32, 34 and 38 at ff and sf) find no 10 MHz setting, because the CMFB's offset raises the output common mode and with it the cutoff at VC = 1.0 V (section The common-mode error at VC = 1.0 V). The output units sit between the supply current of the extracted filter and the cutoff at VC = 1.0 V of the schematic one, so the units have little room either way. The trim mirror and PA, PB, PTA and PTB of nq_cmfb are the place to mend it.
 - The layouts of `nq_cmfb` and `nq_lpf`, and with them every row on extracted netlists. Their wiring will add capacitance to the outputs again, so the output units will be sized once more from the extracted filter, and the supply current (238.65 uA of 250 uA at ss, 125 C, 3.0 V in the ac bench on the extracted nq_gm) has little room for it.
 - The tran, offset and noise benches simulate the schematic `nq_gm` until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` at six points, where cm_settle holds with little margin at fs, -40 C.
 - OUTP and OUTN of the extracted `nq_gm` are 2.14 % apart to VSS against the plan's 2 %.
