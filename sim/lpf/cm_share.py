@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kit import ROOT, RunFailed, header, run
+import offset_budget
 from offset_budget import PAIR_SIGMA
 import op_points
 from op_points import flatten, mos, subcircuits
@@ -18,7 +19,6 @@ VC = 1.0
 SHIFT_MV = 1.0
 SEEDS = 40
 TOLERANCE = 0.25  # rss of the shares against the samples' sigma, either way
-DUMMY = re.compile(r"xmd\d+")
 
 DUT = f"""
 vsupply vdd 0 {{vdd}}
@@ -44,14 +44,9 @@ echo "fc_low_hz = $&fcut"
 # NETLIST
 
 def netlist():
-    """Every subcircuit of the cells as (its .subckt line, its body lines)."""
-    cells = {}
-    for path in sorted((ROOT / "cells").glob("nq_*.spice")):
-        for head, name, body in re.findall(r"^(\.subckt (\S+)[^\n]*)\n(.*?)^\.ends", path.read_text(), re.S | re.M):
-            cells[name] = (head, [line for line in body.split("\n") if line.strip()])
-    if "nq_lpf" not in cells:
-        raise RunFailed("cells/nq_lpf.spice holds no nq_lpf")
-    return cells
+    """Every subcircuit of the cells as (its .subckt line, its instance lines)."""
+    return {name: (f".subckt {name} {' '.join(ports)}", [" ".join(words) for words in lines])
+            for name, (ports, lines) in subcircuits().items()}
 
 
 def shifted(cells, cell, path, millivolts):
@@ -91,22 +86,15 @@ def text(cells):
 
 def devices():
     """Transistors of the filter that are not dummies, with their sigma of V_GS in mV."""
-    found = []
-    for device in mos(flatten(subcircuits())):
-        if DUMMY.fullmatch(device["path"].rsplit(".", 1)[1]):
-            continue
-        found.append((device["path"], sigma(device)))
+    found = [(device["path"], sigma(device)) for device in mos(flatten(subcircuits())) if not op_points.dummy(device)]
     if not found:
         raise RunFailed("no transistors in nq_lpf")
     return found
 
 
 def sigma(device):
-    kind = next((name for name in PAIR_SIGMA if name in device["model"]), None)
-    if kind is None:
-        raise RunFailed(f"{device['path']}: no pair sigma for {device['model']}")
     area = float(device["parameters"]["W"]) * float(device["parameters"]["L"])
-    return PAIR_SIGMA[kind] / math.sqrt(2 * area)
+    return PAIR_SIGMA[offset_budget.kind(device)] / math.sqrt(2 * area)
 
 
 # RUNS
