@@ -133,12 +133,13 @@ class Row:
 
 
 def binding_rows(tables):
-    """Binding rows of the ac and tran benches, in the order of the files."""
+    """Binding rows of the ac and tran benches, in the order of the files.
+    A sampled row is left out, because the crossings run without mismatch."""
     rows = []
     for table in reversed(tables):
         for entry in table.get("spec", []):
             bench, _, figure = entry.get("figure", "").partition(".")
-            if bench not in BENCHES or entry.get("stretch"):
+            if bench not in BENCHES or entry.get("stretch") or entry.get("samples"):
                 continue
             row = Row(entry["name"], bench, figure, entry.get("min"), entry.get("max"), entry.get("unit", ""))
             if row.minimum is None and row.maximum is None:

@@ -89,7 +89,7 @@ def test_project_corners_are_the_lacking_pairs():
     corners = crossings.check_crossings(crossings.CONFIG)
 
     assert {(corner.process, corner.res) for corner in corners} == {
-        ("tt", "low"), ("tt", "high"), ("ff", "high"), ("sf", "low"), ("sf", "high"), ("fs", "high")}
+        ("tt", "low"), ("tt", "high"), ("ff", "high"), ("sf", "high"), ("fs", "high")}
 
 
 def test_corners_command_prints_the_names(capsys):
@@ -151,6 +151,15 @@ def test_binding_rows_of_the_limits_file():
 
     assert rows == [MAX_ROW, MIN_ROW, NEGATIVE_MAX_ROW]
     assert [row.limit() for row in rows] == ["at most 220 uA", "at least 35 dB", "at most -45 dB"]
+
+
+def test_sampled_row_is_left_out():
+    sampled = {"name": "low_mc", "figure": "ac.fc_min_mhz", "max": 10, "unit": "MHz", "samples": 40}
+    plain = {"name": "low", "figure": "ac.fc_min_mhz", "max": 10, "unit": "MHz"}
+
+    rows = crossings.binding_rows([{"spec": [sampled, plain]}])
+
+    assert [row.name for row in rows] == ["low"]
 
 
 def test_project_rows_are_the_ac_and_tran_rows():

@@ -28,7 +28,7 @@ make xtran   # tran bench at the slow common-mode points with the extracted nq_g
 
 `make acceptance` runs `make mc` with 40 samples for the ac, tran and offset benches at tt (27 C, 3.3 V) and at ss_lo and fs_lo (-40 C, 3.6 V), each into `build/acceptance/` with a log of its own, and runs all nine even after a failure. `sim/acceptance/acceptance.py` then writes `doc/mismatch.md` from the nine JSON files. The script holds the points and the five judged figures with their statistics and limits, and the note gives for each figure and point the count, mean, sigma, statistic, limit, verdict and worst sample with its seed, then THD with its harmonics, the offset and PSRR, and every signoff sim command. A missing or garbled JSON file, one of another bench, point, run count or commit, and a figure without 40 finite samples fail the target with exit 1 and no note. A missed figure fails it with exit 3 after the note is written. On 04ed9db, six of the fifteen figures are missed (see the note).
 
-`make crossings` runs the ac and tran benches on the schematic at every process corner with both passive extremes (sky130 `res` and `cap` both low or both high) that the locked limits do not hold as a corner, at -40 and 125 C and 3.0 and 3.6 V. Those six corners (tt_lo, tt_hi, ff_hi, sf_lo, sf_hi and fs_hi) are listed in `signoff/crossings.toml`, which includes `signoff/nq_lpf.toml` and adds them as `[[corner]]` entries. The script checks before the run that the list is exactly the set of pairs that the limits file lacks. It then reads signoff's `values.csv`, its output and the run folders, and writes `build/crossings/crossings.md` with every value at every point and the worst value of each binding ac and tran row against that row's limit. A missing or voided run, a row that was not measured and a missing, garbled or non-finite value fail the target with exit 1 and no table. A missed row fails it too, after the table is written, with exit 3 and a line naming the row, so that a miss cannot pass for a finished run. On commit 231568e every row holds at all 24 points on the schematic. The least margin is that of tune_low (9.98 MHz at sf_lo, -40 C, 3.6 V, against at most 10 MHz), then tune_ratio (2.26 at sf_lo, 125 C, 3.0 V, against at least 2).
+`make crossings` runs the ac and tran benches on the schematic at every process corner with both passive extremes (sky130 `res` and `cap` both low or both high) that the locked limits do not hold as a corner, at -40 and 125 C and 3.0 and 3.6 V. Those five corners (tt_lo, tt_hi, ff_hi, sf_hi and fs_hi) are listed in `signoff/crossings.toml`, which includes `signoff/nq_lpf.toml` and adds them as `[[corner]]` entries. The script checks before the run that the list is exactly the set of pairs that the limits file lacks. It then reads signoff's `values.csv`, its output and the run folders, and writes `build/crossings/crossings.md` with every value at every point and the worst value of each binding ac and tran row against that row's limit. The sampled row tune_low_mc is left out, because the crossings run without mismatch, and sf_lo has been a locked corner since the lock of 08d5c05. A missing or voided run, a row that was not measured and a missing, garbled or non-finite value fail the target with exit 1 and no table. A missed row fails it too, after the table is written, with exit 3 and a line naming the row, so that a miss cannot pass for a finished run. On commit 231568e every row holds at all 24 points on the schematic. The least margin is that of tune_low (9.98 MHz at sf_lo, -40 C, 3.6 V, against at most 10 MHz), then tune_ratio (2.26 at sf_lo, 125 C, 3.0 V, against at least 2).
 
 `make test` also runs `make benchtest` (the control code of the ac, tran, offset and noise benches on stub cells in `tests/cases`, the tran and noise benches' post scripts on synthetic waveforms, the helpers of `make oppoint`, `make cmshare` and `make triode`, the statistics of `make mc`, the table of `make crossings` and the note of `make acceptance`) `make layouttest` (the plot script and the hand check of a net's wiring capacitance, under `$PYTHON_EXE`, which has KLayout's Python module), `make lefcheck` (OpenROAD reads every committed LEF after the kit's sky130_fd_sc_hd technology LEF) and `make pexrc` beside `signoff run`.
 
