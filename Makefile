@@ -134,20 +134,31 @@ mc: views $(PYTHON_READY)
 		--signoff-output $(MC_OUT)/signoff.log --signoff-status $$(cat $(MC_OUT)/signoff.status)
 
 # ACCEPTANCE
+# The worst points come from the values file of a sign-off run, by default
+# the one make signoff leaves. It is copied first, so that the points and the
+# note read the same file even if a sign-off run starts meanwhile.
+# SIGNOFF_COMMIT names that run's commit in the note.
+SIGNOFF_VALUES = build/signoff/$(basename $(notdir $(SIGNOFF_CONFIG)))/spec/values.csv
+SIGNOFF_COMMIT =
+
 # Every bench and point runs even after a failure, each through make mc with
 # its own log. mc.py writes a samples file only when every run was read, and
 # exits non-zero after it only for a row that signoff sim missed, so the note
 # is judged from the samples files alone and fails on any that is missing.
 acceptance: views $(PYTHON_READY)
+	@test -f "$(SIGNOFF_VALUES)" || { echo "make acceptance: no values file of a sign-off run at $(SIGNOFF_VALUES) (run make signoff, or give SIGNOFF_VALUES)" >&2; exit 2; }
 	rm -rf build/acceptance
 	mkdir -p build/acceptance
-	$(PYTHON) sim/acceptance/acceptance.py runs > build/acceptance/runs
+	cp "$(SIGNOFF_VALUES)" build/acceptance/signoff_values.csv
+	$(PYTHON) sim/acceptance/acceptance.py points build/acceptance/signoff_values.csv > build/acceptance/runs
 	while read bench corner temp vdd runs; do \
 		$(MAKE) --no-print-directory mc BENCH=$$bench CORNER=$$corner TEMP=$$temp VDD=$$vdd RUNS=$$runs FIGURE= \
-			MC_OUT=build/acceptance < /dev/null > build/acceptance/$${bench}_$${corner}.log 2>&1; \
+			MC_OUT=build/acceptance < /dev/null > build/acceptance/$${bench}_$${corner}_$${temp}C_$${vdd}V.log 2>&1; \
 		echo "make acceptance: $$bench at $$corner, $$temp C, $$vdd V, exit $$?"; \
 	done < build/acceptance/runs
-	$(PYTHON) sim/acceptance/acceptance.py table build/acceptance --command "make acceptance"
+	$(PYTHON) sim/acceptance/acceptance.py table build/acceptance --values build/acceptance/signoff_values.csv \
+		--values-source "$(SIGNOFF_VALUES)" $(if $(SIGNOFF_COMMIT),--signoff-commit "$(SIGNOFF_COMMIT)") \
+		--command "make acceptance"
 
 # CROSSINGS
 CROSSINGS_CONFIG := signoff/crossings.toml

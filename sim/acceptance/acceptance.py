@@ -1,9 +1,13 @@
 """Mismatch acceptance of nq_lpf from the reports of make mc."""
 
 import argparse
+import csv
+import hashlib
+import io
 import json
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,10 +33,16 @@ class Point:
     vdd: float
 
     def __str__(self):
-        return f"{self.corner}, {self.temp:g} C, {self.vdd:g} V"
+        return f"{self.corner}, {self.temp:g} C, {volts(self.vdd)} V"
 
 
-POINTS = (Point("tt", 27.0, 3.3), Point("ss_lo", -40.0, 3.6), Point("fs_lo", -40.0, 3.6))
+def volts(value):
+    """A supply as the specification writes it, 3.0 rather than 3."""
+    text = f"{value:g}"
+    return text if "." in text or "e" in text else f"{text}.0"
+
+
+FIXED = (Point("tt", 27.0, 3.3), Point("ss_lo", -40.0, 3.0), Point("fs_lo", -40.0, 3.0))
 
 STATISTICS = {"max": "mean + 3 sigma", "min": "mean - 3 sigma", "magnitude": "|mean| + 3 sigma"}
 
@@ -44,6 +54,7 @@ class Criterion:
     kind: str  # max, min or magnitude, as in STATISTICS
     limit: float
     unit: str
+    row: str | None  # spec row whose sign-off values give the worst point
 
     def statistic(self, summary):
         if self.kind == "max":
@@ -68,15 +79,17 @@ class Criterion:
 
 
 CRITERIA = (
-    Criterion("thd_db", "tran", "max", -40.0, "dB"),
-    Criterion("window_cm_err_mv", "ac", "max", 50.0, "mV"),
-    Criterion("cm_setting_err_mv", "offset", "magnitude", 50.0, "mV"),
-    Criterion("cm_settle_ns", "tran", "max", 300.0, "ns"),
-    Criterion("dc_gain_db", "ac", "min", 30.0, "dB"),
+    Criterion("thd_db", "tran", "max", -40.0, "dB", "thd"),
+    Criterion("window_cm_err_mv", "ac", "max", 50.0, "mV", "window_cm"),
+    Criterion("cm_setting_err_mv", "offset", "magnitude", 50.0, "mV", None),
+    Criterion("cm_settle_ns", "tran", "max", 300.0, "ns", "cm_settle"),
+    Criterion("excess_phase_deg", "ac", "max", 5.0, "deg", "excess_phase"),
+    Criterion("idd_ua", "ac", "max", 250.0, "uA", "supply_current"),
+    Criterion("dc_gain_db", "ac", "min", 30.0, "dB", "dc_gain"),
 )
 
-# Figures the note shows beside the acceptance
-EXTRA = {"tran": ("hd2_db", "hd3_db"), "offset": ("vos_mv", "psrr_db"), "ac": ()}
+# Figures the note shows beside a judged one, wherever that one is judged
+SHOWN = {"thd_db": ("hd2_db", "hd3_db"), "cm_setting_err_mv": ("vos_mv", "psrr_db")}
 
 
 class AcceptanceError(Exception):
@@ -86,6 +99,172 @@ class AcceptanceError(Exception):
 def pick(values, seeds, key):
     index = min(range(len(values)), key=lambda index: (key(values[index]), seeds[index]))
     return seeds[index], values[index]
+
+
+# SIGN-OFF VALUES
+
+WHERE = re.compile(r"^(?P<corner>\w+) temp=(?P<temp>\S+) vdd=(?P<vdd>\S+)$")
+COLUMNS = ("row", "where", "value", "unit", "netlist")
+
+
+@dataclass(frozen=True)
+class SignoffRow:
+    name: str
+    criterion: Criterion
+    unit: str
+    points: tuple  # in the order of the limits file: corner, then temperature, then supply
+
+
+def as_list(value):
+    if value is None:
+        return []
+    return list(value) if isinstance(value, list) else [value]
+
+
+def signoff_row(config, criterion):
+    """The spec row that holds the criterion's figure at every corner,
+    temperature and supply of the sign-off run."""
+    entries = [entry for entry in config["spec"] if entry.get("name") == criterion.row]
+    if len(entries) != 1:
+        raise AcceptanceError(f"{len(entries)} spec rows named {criterion.row} in the configuration, expected 1")
+    entry = entries[0]
+    if entry.get("figure") != f"{criterion.bench}.{criterion.figure}":
+        raise AcceptanceError(f"row {criterion.row} holds {entry.get('figure')}, not "
+                              f"{criterion.bench}.{criterion.figure}")
+    bound, other = ("min", "max") if criterion.kind == "min" else ("max", "min")
+    if entry.get(bound) is None or entry.get(other) is not None:
+        raise AcceptanceError(f"row {criterion.row} is not bounded by a {bound} alone, so its worst point is "
+                              f"not the {'least' if bound == 'min' else 'greatest'} value")
+
+    at = entry.get("at") or {}
+    temps, vdds = as_list(at.get("temp")), as_list(at.get("vdd"))
+    if not temps or not vdds:
+        raise AcceptanceError(f"row {criterion.row} has no list of temperatures and supplies, so the sign-off "
+                              f"run gives it no points to choose from")
+    corners = entry.get("corners") or [corner.get("name") for corner in config["corner"]]
+    points = tuple(Point(corner, float(temp), float(vdd)) for corner in corners for temp in temps for vdd in vdds)
+    return SignoffRow(criterion.row, criterion, entry.get("unit", ""), points)
+
+
+def find_point(points, where, source):
+    match = WHERE.match(where)
+    if not match:
+        raise AcceptanceError(f"{source}: {where!r} is not a corner, temperature and supply")
+    try:
+        temp, vdd = float(match["temp"]), float(match["vdd"])
+    except ValueError:
+        raise AcceptanceError(f"{source}: {where!r} is not a corner, temperature and supply") from None
+    for point in points:
+        if point.corner == match["corner"] and math.isclose(point.temp, temp, abs_tol=1e-9) \
+                and math.isclose(point.vdd, vdd, abs_tol=1e-9):
+            return point
+    raise AcceptanceError(f"{source}: {where} is not a point of the row")
+
+
+def parse_value(text, source):
+    text = text.strip()
+    if mc.NUMBER.fullmatch(text):
+        value = float(text)
+        if math.isfinite(value):
+            return value
+    raise AcceptanceError(f"{source}: {text!r} is not a finite number")
+
+
+def read_signoff_values(path, rows):
+    """Each row's schematic value at each of its points, from the values file
+    of a sign-off run. Values of another netlist are not read, because the
+    samples run on the schematic."""
+    path = Path(path)
+    if not path.is_file():
+        raise AcceptanceError(f"{path}: missing, so there is no sign-off run to take the worst points from")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise AcceptanceError(f"{path}: not a values file of signoff") from None
+    if not text.strip():
+        raise AcceptanceError(f"{path}: empty")
+
+    by_name = {row.name: row for row in rows}
+    values = {row.name: {} for row in rows}
+    reader = csv.DictReader(io.StringIO(text))
+    try:
+        entries = list(enumerate(reader, 2))
+    except csv.Error as error:
+        raise AcceptanceError(f"{path}: not a values file of signoff: {error}") from None
+    if not set(COLUMNS) <= set(reader.fieldnames or []):
+        raise AcceptanceError(f"{path}: header {reader.fieldnames} lacks one of {', '.join(COLUMNS)}")
+    for line, entry in entries:
+        source = f"{path}:{line}"
+        if None in entry or None in entry.values():
+            raise AcceptanceError(f"{source}: not {len(reader.fieldnames)} fields")
+        row = by_name.get(entry["row"])
+        if row is None or entry["netlist"] != "schematic":
+            continue
+        point = find_point(row.points, entry["where"], f"{source}: row {row.name}")
+        if entry["unit"] != row.unit:
+            raise AcceptanceError(f"{source}: unit {entry['unit']!r} of row {row.name}, the limits give "
+                                  f"{row.unit!r}")
+        if point in values[row.name]:
+            raise AcceptanceError(f"{source}: row {row.name} at {point} given twice")
+        values[row.name][point] = parse_value(entry["value"], f"{source}: row {row.name} at {point}")
+
+    for row in rows:
+        lacking = [point for point in row.points if point not in values[row.name]]
+        if lacking:
+            raise AcceptanceError(f"{path}: row {row.name} has no schematic value at {lacking[0]}"
+                                  + (f" and {len(lacking) - 1} more points" if len(lacking) > 1 else ""))
+    return values
+
+
+@dataclass(frozen=True)
+class Worst:
+    row: SignoffRow
+    point: Point
+    value: float
+
+
+def worst_point(row, values):
+    """The point farthest towards the row's bound, the first in the row's
+    point order on a tie."""
+    sign = 1 if row.criterion.kind == "min" else -1
+    index = min(range(len(row.points)), key=lambda index: (sign * values[row.points[index]], index))
+    return Worst(row, row.points[index], values[row.points[index]])
+
+
+# PLAN
+
+@dataclass(frozen=True)
+class Plan:
+    judged: dict  # criteria judged at each point, fixed points first
+    worst: dict  # worst point of each criterion that has a row, by figure
+    count: dict  # number of sign-off points of each such row, by figure
+
+    @property
+    def points(self):
+        return list(self.judged)
+
+    def benches(self, point):
+        return [bench for bench in BENCHES if any(criterion.bench == bench for criterion in self.judged[point])]
+
+    def worst_at(self, point):
+        return [worst for worst in self.worst.values() if worst.point == point]
+
+
+def make_plan(values_path, config):
+    rows = [signoff_row(config, criterion) for criterion in CRITERIA if criterion.row]
+    values = read_signoff_values(values_path, rows)
+    worst = {row.criterion.figure: worst_point(row, values[row.name]) for row in rows}
+    judged = {point: list(CRITERIA) for point in FIXED}
+    for criterion in CRITERIA:
+        if criterion.figure in worst:
+            criteria = judged.setdefault(worst[criterion.figure].point, [])
+            if criterion not in criteria:
+                criteria.append(criterion)
+    return Plan(judged, worst, {row.criterion.figure: len(row.points) for row in rows})
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 # SAMPLES
@@ -106,9 +285,9 @@ def figure_values(samples, figure, source):
     return [float(value) for value in values]
 
 
-def read_samples(folder, bench, point):
-    """The samples file that mc.py wrote for one bench at one point, checked
-    against the run it must come from."""
+def read_samples(folder, bench, point, figures):
+    """The given figures of the samples file that mc.py wrote for one bench at
+    one point, checked against the run it must come from."""
     path = Path(folder) / (mc.report_name(bench, point.corner, point.temp, point.vdd, RUNS) + ".json")
     if not path.is_file():
         raise AcceptanceError(f"{path}: missing, so the {bench} bench at {point} did not finish")
@@ -130,14 +309,22 @@ def read_samples(folder, bench, point):
     if "signoff_status" not in samples or not isinstance(samples["signoff_status"], int):
         raise AcceptanceError(f"{path}: signoff_status missing, so this was not a run of signoff sim")
 
-    figures = [criterion.figure for criterion in CRITERIA if criterion.bench == bench] + list(EXTRA[bench])
     values = {figure: figure_values(samples, figure, path) for figure in figures}
     return {"path": path, "commit": samples["commit"], "command": samples["command"],
             "status": samples["signoff_status"], "missed_rows": samples["missed_rows"], "values": values}
 
 
-def read_all(folder):
-    found = {(bench, point): read_samples(folder, bench, point) for point in POINTS for bench in BENCHES}
+def needed(plan, bench, point):
+    figures = []
+    for criterion in plan.judged[point]:
+        if criterion.bench == bench:
+            figures += [criterion.figure, *SHOWN.get(criterion.figure, ())]
+    return figures
+
+
+def read_all(folder, plan):
+    found = {(bench, point): read_samples(folder, bench, point, needed(plan, bench, point))
+             for point in plan.points for bench in plan.benches(point)}
     commits = sorted({samples["commit"] for samples in found.values()})
     if len(commits) != 1:
         raise AcceptanceError(f"the reports name {len(commits)} commits ({', '.join(commits)}), so they are "
@@ -165,11 +352,11 @@ class Verdict:
     worst_value: float
 
 
-def judge(found):
+def judge(found, plan):
     seeds = list(range(1, RUNS + 1))
     verdicts = []
     for criterion in CRITERIA:
-        for point in POINTS:
+        for point in (point for point in plan.points if criterion in plan.judged[point]):
             values = found[(criterion.bench, point)]["values"][criterion.figure]
             summary = mc.summarize(values)
             value = criterion.statistic(summary)
@@ -203,11 +390,11 @@ def table(header, lines):
     return mc.table(header, [[cell.replace("|", "\\|") for cell in line] for line in lines])
 
 
-def unsettled_text(found):
+def unsettled_text(found, plan):
     """Samples whose common mode never settled, which the tran post script
     marks with UNSETTLED and which enter the statistic at that value."""
     sentences = []
-    for point in POINTS:
+    for point in judged_at(plan, "cm_settle_ns"):
         values = found[("tran", point)]["values"]["cm_settle_ns"]
         seeds = [seed for seed, value in enumerate(values, 1) if value == UNSETTLED]
         if not seeds:
@@ -226,25 +413,70 @@ def unsettled_text(found):
             f"enters the statistic at that value. " + " ".join(sentences))
 
 
-def write_note(out, found, described, verdicts, command, rows):
+def judged_at(plan, figure):
+    return [point for point in plan.points if any(criterion.figure == figure for criterion in plan.judged[point])]
+
+
+def words(count):
+    names = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten")
+    return names[count] if count < len(names) else str(count)
+
+
+def listed(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def reason_text(plan, point):
+    worst = []
+    for entry in plan.worst_at(point):
+        unit = f" {entry.row.unit}" if entry.row.unit else ""
+        worst.append(f"{entry.row.criterion.figure} ({number(entry.value)}{unit})")
+    if not worst:
+        return "Fixed point"
+    if point in FIXED:
+        return f"Fixed point, and the worst point of {listed(worst)}"
+    return f"Worst point of {listed(worst)}"
+
+
+def source_text(source, sha, signoff_commit):
+    run = f"the sign-off run on {signoff_commit}" if signoff_commit else "a sign-off run whose commit was not given"
+    return f"`{source}` (SHA-256 {sha[:12]}), written by {run}"
+
+
+def write_note(out, found, described, verdicts, command, rows, plan, source, sha, signoff_commit):
     seeds = list(range(1, RUNS + 1))
+    counts = sorted(set(plan.count.values()))
+    among = f"{counts[0]}" if len(counts) == 1 else f"{counts[0]} to {counts[-1]}"
     lines = ["# Mismatch acceptance of nq_lpf", ""]
-    lines += [f"We accept the filter for mismatch on five figures of {RUNS} fixed-seed mismatch samples (seeds 1 "
-              f"to {RUNS}) of the schematic, at {POINTS[0]} and at the crossings {POINTS[1]} and "
-              f"{POINTS[2]}. Each figure is judged by one statistic of its samples against a limit. Sigma is "
-              f"the sample standard deviation (ddof = 1). The statistic is taken on the values as the benches "
+    lines += [f"We accept the filter for mismatch on {words(len(CRITERIA))} figures of {RUNS} fixed-seed mismatch "
+              f"samples (seeds 1 to {RUNS}) of the schematic. Each figure is judged at three fixed points, "
+              f"{FIXED[0]} and the crossings {FIXED[1]} and {FIXED[2]}, and at the point among the {among} of a "
+              f"sign-off run where its row's value lay farthest towards the limit, when that is not a fixed point "
+              f"already. At each point a figure is judged by one statistic of its samples against a limit. Sigma "
+              f"is the sample standard deviation (ddof = 1). The statistic is taken on the values as the benches "
               f"print them, so THD is judged on its dB values, as the acceptance defines it.", ""]
-    lines += [table(["Figure", "Bench", "Statistic", "Limit"],
-                       [[criterion.figure, criterion.bench, STATISTICS[criterion.kind], criterion.limit_text()]
-                        for criterion in CRITERIA]), ""]
+    lines += [table(["Figure", "Bench", "Statistic", "Limit", "Worst point from row"],
+                    [[criterion.figure, criterion.bench, STATISTICS[criterion.kind], criterion.limit_text(),
+                      criterion.row or "none"] for criterion in CRITERIA]), ""]
     lines += ["The common-mode error at the setting (cm_setting_err_mv) is signed, so its magnitude is judged "
-              "as |mean| + 3 sigma. The settling time (cm_settle_ns) is the longest of the six common-mode "
-              "steps of a sample.", ""]
+              "as |mean| + 3 sigma. No row of the sign-off run holds it, so it is judged at the fixed points "
+              "only. The settling time (cm_settle_ns) is the longest of the six common-mode steps of a sample.",
+              ""]
 
     affinity = cores()
     on = f" on cores {affinity}" if affinity else ""
-    lines += [f"This note was generated by `{SCRIPT}` from the nine reports of `{command}`, run{on} at commit "
-              f"{described}.", ""]
+    lines += [f"This note was generated by `{SCRIPT}` from the {len(found)} reports of `{command}`, run{on} at "
+              f"commit {described}.", ""]
+
+    lines += ["## Points", ""]
+    lines += [f"The worst point of a figure is the point where the row's schematic value in the sign-off run lies "
+              f"farthest towards the row's limit, which is the greatest value under a max and the least above a "
+              f"min. On a tie the first point in the order of the limits file is taken. The values were read "
+              f"from {source_text(source, sha, signoff_commit)}. Each point runs only the benches of the figures "
+              f"judged there.", ""]
+    lines += [table(["Point", "Benches", "Reason"],
+                    [[str(point), ", ".join(plan.benches(point)), reason_text(plan, point)]
+                     for point in plan.points]), ""]
 
     lines += ["## Result", ""]
     missed = [verdict for verdict in verdicts if not verdict.met]
@@ -255,7 +487,7 @@ def write_note(out, found, described, verdicts, command, rows):
                   for verdict in missed]
         lines += [""]
     else:
-        lines += ["Every figure is met at all three points.", ""]
+        lines += ["Every figure is met at every point where it is judged.", ""]
     body = []
     for verdict in verdicts:
         criterion, summary = verdict.criterion, verdict.summary
@@ -265,16 +497,17 @@ def write_note(out, found, described, verdicts, command, rows):
                      str(verdict.worst_seed)])
     lines += [table(["Figure", "Point", "Count", "Mean", "Sigma", "Statistic", "Value", "Limit", "Status",
                      "Worst sample", "Seed"], body), ""]
-    lines += [unsettled_text(found), ""]
+    lines += [unsettled_text(found, plan), ""]
 
     lines += ["## Distortion", ""]
     lines += ["THD in dB is skewed, because good samples lie far below the limit and widen sigma, so mean + "
               "3 sigma can stand above the worst sample. The table gives the worst sample with its second and "
               "third harmonic, and mean + 3 sigma of each harmonic in dB.", ""]
+    thd = next(criterion for criterion in CRITERIA if criterion.figure == "thd_db")
     body = []
-    for point in POINTS:
+    for point in judged_at(plan, "thd_db"):
         values = found[("tran", point)]["values"]
-        seed, worst = CRITERIA[0].worst(values["thd_db"], seeds)
+        seed, worst = thd.worst(values["thd_db"], seeds)
         body.append([str(point), number(mc.summarize(values["thd_db"]).high), number(worst), str(seed),
                      number(values["hd2_db"][seed - 1]), number(values["hd3_db"][seed - 1]),
                      number(mc.summarize(values["hd2_db"]).high), number(mc.summarize(values["hd3_db"]).high)])
@@ -289,7 +522,7 @@ def write_note(out, found, described, verdicts, command, rows):
               f"stretch row, asks {psrr_row.limit()} of every sample of psrr_db at "
               f"{', '.join(psrr_row.corners or ('every corner',))}.", ""]
     body = []
-    for point in POINTS:
+    for point in judged_at(plan, "cm_setting_err_mv"):
         values = found[("offset", point)]["values"]
         offset = mc.summarize(values["vos_mv"])
         seed, least = pick(values["psrr_db"], seeds, lambda value: value)
@@ -304,8 +537,8 @@ def write_note(out, found, described, verdicts, command, rows):
               f"the specification's rows on its own runs. Its verdicts do not enter the acceptance and are "
               f"listed here as it gave them.", ""]
     body = []
-    for point in POINTS:
-        for bench in BENCHES:
+    for point in plan.points:
+        for bench in plan.benches(point):
             samples = found[(bench, point)]
             missed_rows = ", ".join(samples["missed_rows"]) or "none"
             body.append([bench, str(point), f"`{samples['command']}`", str(samples["status"]), missed_rows])
@@ -317,23 +550,27 @@ def write_note(out, found, described, verdicts, command, rows):
 
 # MAIN
 
-def runs_command(arguments):
-    for point in POINTS:
-        for bench in BENCHES:
-            print(bench, point.corner, f"{point.temp:g}", f"{point.vdd:g}", RUNS)
+def points_command(arguments):
+    plan = make_plan(arguments.values, read_config(arguments.config))
+    for point in plan.points:
+        for bench in plan.benches(point):
+            print(bench, point.corner, f"{point.temp:g}", volts(point.vdd), RUNS)
 
 
 def table_command(arguments):
     # A note of an earlier run must not outlive a failure.
     arguments.out.unlink(missing_ok=True)
 
-    found, described = read_all(arguments.folder)
-    verdicts = judge(found)
-    rows = {row.name: row for row in mc.bench_rows(read_config(arguments.config), "offset")}
+    config = read_config(arguments.config)
+    plan = make_plan(arguments.values, config)
+    found, described = read_all(arguments.folder, plan)
+    verdicts = judge(found, plan)
+    rows = {row.name: row for row in mc.bench_rows(config, "offset")}
     for name in ("offset", "psrr"):
         if name not in rows:
             raise AcceptanceError(f"{arguments.config}: no {name} row of the offset bench")
-    write_note(arguments.out, found, described, verdicts, arguments.command, rows)
+    write_note(arguments.out, found, described, verdicts, arguments.command, rows, plan,
+               arguments.values_source or arguments.values, digest(arguments.values), arguments.signoff_commit)
     print(f"acceptance: wrote {arguments.out}")
 
     missed = [verdict for verdict in verdicts if not verdict.met]
@@ -348,11 +585,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Mismatch acceptance of nq_lpf from the reports of make mc.")
     commands = parser.add_subparsers(dest="command_name", required=True)
 
-    runs = commands.add_parser("runs", help="print each bench and point to run: bench, corner, temp, vdd, runs")
-    runs.set_defaults(handler=runs_command)
+    points = commands.add_parser("points", help="print each bench and point to run: bench, corner, temp, vdd, runs")
+    points.add_argument("values", type=Path, help="spec/values.csv of a signoff run")
+    points.add_argument("--config", type=Path, default=mc.CONFIG)
+    points.set_defaults(handler=points_command)
 
     note = commands.add_parser("table", help="write the note from the samples files of make mc")
     note.add_argument("folder", type=Path, help="the --out folder of mc.py")
+    note.add_argument("--values", type=Path, required=True, help="the values file given to the points step")
+    note.add_argument("--values-source", help="where that file came from, for the note; default --values")
+    note.add_argument("--signoff-commit", help="commit of the sign-off run that wrote the values, for the note")
     note.add_argument("--command", required=True, help="the command of the run, for the note")
     note.add_argument("--config", type=Path, default=mc.CONFIG)
     note.add_argument("--out", type=Path, default=OUT)

@@ -14,7 +14,7 @@ make probe   # common-mode conductance of the filter at 2 MHz, by .ac and by tra
 make oppoint # operating points, window-end saturation, hand checks and the offset budget into doc/nq_gm_op.md
 make cmshare # each device's share of the output common-mode error at ff, -40 C, 3.6 V, VC = 1.0 V, beside 40 mismatch samples, into doc/cm_error_share.md
 make mc      # fixed-seed Monte Carlo of one bench at one point, report and histogram in build/mc/
-make acceptance # 40 mismatch samples of the ac, tran and offset benches at three points, judged in doc/mismatch.md
+make acceptance # 40 mismatch samples of the ac, tran and offset benches at three fixed points and each figure's worst sign-off point, judged in doc/mismatch.md
 make crossings # ac and tran benches at the process and passive crossings the specification lacks, table in build/crossings/
 make triode  # channel noise of the CMFB's triode devices, alone and inside the filter, into doc/triode_noise.md
 make views   # nqgen build and nqgen merge: SPICE, per-cell and merged GDS, LEF into build/
@@ -26,7 +26,9 @@ make xtran   # tran bench at the slow common-mode points with the extracted nq_g
 
 `make mc BENCH=offset CORNER=tt TEMP= VDD= RUNS=40 FIGURE=` shows the defaults. It runs `signoff sim` with RUNS mismatch samples (seeds 1 to RUNS) of the bench at the corner, at its base temperature and supply or at TEMP and VDD given together, and writes the count, mean, sample sigma, mean minus and plus 3 sigma, least and greatest of every figure, and for every figure that a row bounds the samples outside it and the worst sample with its seed. The histogram is of FIGURE, by default the figure of the bench's first row. A missing or voided run fails the target, and so does a missed row, after the report is written. Beside the report, mc.py writes a JSON file with every figure of every sample by seed, the commit, the command and signoff's exit and missed rows. `MC_OUT` (default `build/mc`) moves the report, the JSON file and signoff's output.
 
-`make acceptance` runs `make mc` with 40 samples for the ac, tran and offset benches at tt (27 C, 3.3 V) and at ss_lo and fs_lo (-40 C, 3.6 V), each into `build/acceptance/` with a log of its own, and runs all nine even after a failure. `sim/acceptance/acceptance.py` then writes `doc/mismatch.md` from the nine JSON files. The script holds the points and the five judged figures with their statistics and limits, and the note gives for each figure and point the count, mean, sigma, statistic, limit, verdict and worst sample with its seed, then THD with its harmonics, the offset and PSRR, and every signoff sim command. A missing or garbled JSON file, one of another bench, point, run count or commit, and a figure without 40 finite samples fail the target with exit 1 and no note. A missed figure fails it with exit 3 after the note is written. On 04ed9db, six of the fifteen figures are missed (see the note).
+`make acceptance` judges seven figures on 40 mismatch samples (seeds 1 to 40): THD, window_cm, the output common-mode error at the setting, cm_settle, the excess phase, the supply current and the integrator DC gain. Each is judged by mean + 3 sigma (|mean| + 3 sigma for the signed error at the setting, mean - 3 sigma for the DC gain) against the limit of its row, and the error at the setting against that of window_cm. Every figure is judged at three fixed points, tt (27 C, 3.3 V) and ss_lo and fs_lo (-40 C, 3.0 V), and at its own worst point of a sign-off run. That run is given by its values file, `SIGNOFF_VALUES`, by default `build/signoff/nq_lpf/spec/values.csv` as `make signoff` leaves it, and without it the target fails before anything runs. The worst point is where the schematic value of the figure's row lies farthest towards its limit among the row's points (the greatest under a max, the least above a min, on a tie the first in the order of the limits file). The error at the setting has no row there, so it is judged at the fixed points only.
+
+`sim/acceptance/acceptance.py points` reads the values file and prints a line for every bench and point to run, and a worst point that is not a fixed point runs only the benches of the figures judged there. Each line runs `make mc` with 40 samples into `build/acceptance/` with a log of its own, and every line runs even after a failure. `acceptance.py table` then writes `doc/mismatch.md` from the JSON files. The note says why each point was run, names the values file by path and SHA-256 and the sign-off run's commit when `SIGNOFF_COMMIT` gives it, and gives for each figure and point the count, mean, sigma, statistic, limit, verdict and worst sample with its seed, then THD with its harmonics, the offset and PSRR, and every signoff sim command. A garbled values file, or one without a value of a row at one of its points, fails the points step with exit 1 and no line to run, so no bench runs either. A missing or garbled JSON file, one of another bench, point, run count or commit, and a figure without 40 finite samples fail the target with exit 1 and no note. A missed figure fails it with exit 3 after the note is written. The committed note is of the earlier five figures at 3.6 V for ss_lo and fs_lo, where six of the fifteen figures are missed on 04ed9db.
 
 `make crossings` runs the ac and tran benches on the schematic at every process corner with both passive extremes (sky130 `res` and `cap` both low or both high) that the locked limits do not hold as a corner, at -40 and 125 C and 3.0 and 3.6 V. Those six corners (tt_lo, tt_hi, ff_hi, sf_lo, sf_hi and fs_hi) are listed in `signoff/crossings.toml`, which includes `signoff/nq_lpf.toml` and adds them as `[[corner]]` entries. The script checks before the run that the list is exactly the set of pairs that the limits file lacks. It then reads signoff's `values.csv`, its output and the run folders, and writes `build/crossings/crossings.md` with every value at every point and the worst value of each binding ac and tran row against that row's limit. A missing or voided run, a row that was not measured and a missing, garbled or non-finite value fail the target with exit 1 and no table. A missed row fails it too, after the table is written, with exit 3 and a line naming the row, so that a miss cannot pass for a finished run. On commit 231568e every row holds at all 24 points on the schematic. The least margin is that of tune_low (9.98 MHz at sf_lo, -40 C, 3.6 V, against at most 10 MHz), then tune_ratio (2.26 at sf_lo, 125 C, 3.0 V, against at least 2).
 
@@ -75,7 +77,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | `doc/layout/` | the plot script and the plots of the drawn cells |
 | `tests/faults/` | planted faults, each a patch that `signoff` applies to a copy |
 | `tests/lef/` | the OpenROAD LEF read test |
-| `tests/cases/`, `tests/fixtures/` | hand-written test inputs (bias sweeps, stub cells for the ac, tran, offset and noise benches, configurations for `make mc`, a configuration and signoff output for `make crossings`, bad LEF files), generated samples files for `make acceptance`, and a committed ngspice sweep of the quad device |
+| `tests/cases/`, `tests/fixtures/` | hand-written test inputs (bias sweeps, stub cells for the ac, tran, offset and noise benches, configurations for `make mc`, a configuration and signoff output for `make crossings`, a configuration for `make acceptance`, bad LEF files), generated samples files and a sign-off values file for `make acceptance` with the script that writes them, and a committed ngspice sweep of the quad device |
 | `sim/review/` | short ngspice studies of the design-review cases (`make -C sim/review review`) |
 | `doc/` | design-review table, bias study and its plots, design note of the filter, its operating points, the triode-noise study and the mismatch acceptance |
 
