@@ -1,6 +1,7 @@
 use crate::check::MatchedGroup;
 use crate::device::{Device, DeviceError, Kind};
 use crate::geom::{Layout, Nm, Rect};
+use crate::mim;
 use crate::primitive::{self, Gate, Side, Tap, RING_WIDTH};
 use crate::route::{self, Direction, Pin, Use};
 use crate::tech::*;
@@ -362,6 +363,7 @@ pub fn elaborate(desc: &CellDesc) -> Result<Cell, CellError> {
     let mut instances = Vec::new();
     let mut matched = Vec::new();
     let mut dummies = 0;
+    let mut mim_dummies = 0;
 
     // DEVICE GROUPS
     for group in &desc.groups {
@@ -374,6 +376,10 @@ pub fn elaborate(desc: &CellDesc) -> Result<Cell, CellError> {
         for member in &group.devices {
             let instance = format!("{} X{}", desc.name, member.name);
             check_nets(instance, group.kind.model(), group.kind.terminals(), member.nets)?;
+        }
+        if group.kind == Kind::CapMim && group.pattern.is_some() {
+            instances.extend(mim_units(desc.name, group, &unit, &mut mim_dummies)?);
+            continue;
         }
         let Some(place) = placement(desc.name, group)? else {
             for member in &group.devices {
@@ -642,6 +648,57 @@ fn placement(cell: &str, group: &Group) -> Result<Option<Placement>, CellError> 
         columns.push(nets);
     }
     Ok(Some(Placement { rows, columns, units, letters, body }))
+}
+
+/// Unit lines of a MIM array: every member's units in list order, then a
+/// line for each dummy of the ring, both plates on the common bottom net.
+/// Signoff's LVS drops such a dummy from both netlists, but Netgen with the
+/// kit's setup alone keeps it and needs it in the schematic, so it is written.
+fn mim_units(cell: &str, group: &Group, unit: &Device, dummies: &mut usize) -> Result<Vec<Instance>, CellError> {
+    let fail = |message: String| Err(CellError::Pattern(format!("{cell} group {}: {message}", group.name)));
+    let pattern = group.pattern.expect("a placed group");
+    if unit.w != unit.l {
+        return fail(format!("a MIM array draws square units, not W = {} um and L = {} um", group.w, group.l));
+    }
+    let (inner, _) = mim::plan(pattern).map_err(|e| CellError::Pattern(format!("{cell} group {}: {e}", group.name)))?;
+    let Some(first) = group.devices.first() else {
+        return fail("a pattern needs devices".into());
+    };
+    let bottom = first.nets[1];
+    if let Some(member) = group.devices.iter().find(|m| m.nets[1] != bottom) {
+        return fail(format!("{} has its bottom plate on {}, and the array's one bottom plate is on {bottom}", member.name, member.nets[1]));
+    }
+
+    let mut lines = Vec::new();
+    let mut letters: Vec<(char, &[&str])> = Vec::new();
+    for member in &group.devices {
+        let Some(symbol) = member.letter else {
+            return fail(format!("{} has no letter", member.name));
+        };
+        match letters.iter().find(|(s, _)| *s == symbol) {
+            Some((_, nets)) if *nets != member.nets => return fail(format!("the devices of letter '{symbol}' differ in their nets")),
+            Some(_) => {}
+            None => letters.push((symbol, member.nets)),
+        }
+        for k in 1..=group.multiplier {
+            lines.push(Instance { name: unit_name(member, group.multiplier, k), nets: strings(member.nets), device: unit.clone() });
+        }
+    }
+    if let Some(c) = inner.chars().find(|&c| c != '/' && !letters.iter().any(|(s, _)| *s == c)) {
+        return fail(format!("the pattern holds '{c}', which no device has"));
+    }
+    for (symbol, _) in &letters {
+        let drawn = inner.chars().filter(|c| c == symbol).count();
+        let listed = group.devices.iter().filter(|m| m.letter == Some(*symbol)).count() * group.multiplier as usize;
+        if drawn != listed {
+            return fail(format!("letter '{symbol}' has {drawn} units in the pattern and {listed} devices"));
+        }
+    }
+    for _ in pattern.chars().filter(|&c| c == mim::DUMMY) {
+        *dummies += 1;
+        lines.push(Instance { name: format!("CD{dummies}"), nets: vec![bottom.into(), bottom.into()], device: unit.clone() });
+    }
+    Ok(lines)
 }
 
 // QUAD LAYOUT
@@ -1503,7 +1560,81 @@ mod tests {
 
         let mut desc = sample();
         desc.groups[2].pattern = Some("DAD");
-        assert!(matches!(elaborate(&desc), Err(CellError::Pattern(m)) if m.contains("not cap_mim_m3_1")));
+        assert!(matches!(elaborate(&desc), Err(CellError::Pattern(m)) if m.contains("exactly one ring")));
+    }
+
+    // MIM ARRAY
+
+    fn averaging(pattern: &'static str) -> CellDesc {
+        CellDesc {
+            name: "nq_sample",
+            ports: &["VSS", "OUTP", "OUTN", "B"],
+            groups: vec![Group {
+                name: "average",
+                kind: Kind::CapMim,
+                w: "9",
+                l: "9",
+                fingers: 1,
+                multiplier: 2,
+                pattern: Some(pattern),
+                share: Share::Drain,
+                devices: vec![letter("CSP", 'P', &["OUTP", "B"]), letter("CSN", 'N', &["OUTN", "B"])],
+            }],
+            subcells: vec![],
+            layout: None,
+        }
+    }
+
+    #[test]
+    fn mim_pattern_writes_units_and_ring_dummies() {
+        let cell = elaborate(&averaging("DDDD/DPND/DNPD/DDDD")).unwrap();
+        let spice = crate::write::spice(&cell);
+        let lines: Vec<&str> = spice.lines().filter(|l| l.starts_with('X')).collect();
+        let mut expected = vec![
+            "XCSP_1 OUTP B sky130_fd_pr__cap_mim_m3_1 W=9 L=9".to_string(),
+            "XCSP_2 OUTP B sky130_fd_pr__cap_mim_m3_1 W=9 L=9".to_string(),
+            "XCSN_1 OUTN B sky130_fd_pr__cap_mim_m3_1 W=9 L=9".to_string(),
+            "XCSN_2 OUTN B sky130_fd_pr__cap_mim_m3_1 W=9 L=9".to_string(),
+        ];
+        expected.extend((1..=12).map(|k| format!("XCD{k} B B sky130_fd_pr__cap_mim_m3_1 W=9 L=9")));
+        assert_eq!(lines, expected, "{spice}");
+        assert!(cell.matched.is_empty());
+
+        let bare = elaborate(&averaging("PN/NP")).unwrap();
+        assert_eq!(bare.instances.len(), 4);
+    }
+
+    #[test]
+    fn mim_pattern_faults_refused() {
+        let refused = |desc: &CellDesc, words: &str| {
+            let message = elaborate(desc).err().map(|e| e.to_string()).unwrap_or_default();
+            assert!(message.contains(words) && message.contains("group average"), "'{message}' lacks '{words}'");
+        };
+        refused(&averaging("DDDD/DPND/DPND/DDDD"), "centroids differ");
+        refused(&averaging("DDDD/DPND/DNPD"), "exactly one ring");
+        refused(&averaging("DDDDDD/DPNNPD/DNPPND/DDDDDD"), "letter 'P' has 4 units in the pattern and 2 devices");
+        refused(&averaging("DDDD/DPQD/DQPD/DDDD"), "holds 'Q'");
+        refused(&averaging("DDDD/DpnD/DnpD/DDDD"), "'p' is no capacitor");
+
+        let mut desc = averaging("PN/NP");
+        desc.groups[0].l = "9.005";
+        refused(&desc, "square units");
+        let mut desc = averaging("PN/NP");
+        desc.groups[0].devices[1].nets = &["OUTN", "VSS"];
+        refused(&desc, "CSN has its bottom plate on VSS");
+        let mut desc = averaging("PN/NP");
+        desc.groups[0].devices[1].letter = None;
+        refused(&desc, "CSN has no letter");
+        let mut desc = averaging("PN/NP");
+        desc.groups[0].devices.push(letter("CSX", 'P', &["OUTN", "B"]));
+        refused(&desc, "letter 'P' differ in their nets");
+        let mut desc = averaging("PN/NP");
+        desc.groups[0].devices.clear();
+        refused(&desc, "needs devices");
+        let mut desc = averaging("PN/NP");
+        desc.groups[0].w = "0.995";
+        desc.groups[0].l = "0.995";
+        refused(&desc, "capm.1");
     }
 
     // Each size rule through a description, just past the limit on both sides.

@@ -70,7 +70,7 @@ impl fmt::Display for DeviceError {
             DeviceError::NarrowMim { what, value } => write!(
                 f,
                 "{what} = {value} um is below the {} um minimum side of a MIM unit (rule capm.1)",
-                Length::from_nm(CAPM_1_WIDTH).text()
+                Length::from_nm(tech::CAPM_1_WIDTH).text()
             ),
             DeviceError::MimFingers => write!(f, "a cap_mim_m3_1 unit has no fingers; repeat it with the multiplier"),
             DeviceError::NoFingers => write!(f, "a device needs one finger or more"),
@@ -80,7 +80,6 @@ impl fmt::Display for DeviceError {
 }
 
 const G5_BIN_W_MIN: Nm = 420; // narrowest bin of the kit's nfet_g5v0d10v5 and pfet_g5v0d10v5 models
-const CAPM_1_WIDTH: Nm = 1000; // capm.1
 
 /// A length written in um, exact to the picometre.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -155,7 +154,7 @@ impl Device {
         }
         if kind == Kind::CapMim {
             for (what, side) in [("W", w), ("L", l)] {
-                if side.nm() < CAPM_1_WIDTH {
+                if side.nm() < tech::CAPM_1_WIDTH {
                     return Err(DeviceError::NarrowMim { what, value: side.text() });
                 }
             }

@@ -3,6 +3,9 @@ mod check;
 mod device;
 mod geom;
 mod merge;
+// The MIM array has no cell that draws it yet.
+#[cfg_attr(not(test), allow(dead_code))]
+mod mim;
 mod primitive;
 mod route;
 mod tech;

@@ -24,6 +24,7 @@ pub const MET3_LABEL: Layer = Layer::new(70, 5);
 pub const MET3_PIN: Layer = Layer::new(70, 16);
 pub const VIA3: Layer = Layer::new(70, 44);
 pub const MET4: Layer = Layer::new(71, 20);
+pub const CAPM: Layer = Layer::new(89, 44);
 pub const NSDM: Layer = Layer::new(93, 44);
 pub const PSDM: Layer = Layer::new(94, 20);
 pub const HVI: Layer = Layer::new(75, 20);
@@ -72,6 +73,21 @@ pub const NSDM_PSDM_DIFF_ENC: Nm = 125; // nsd.5a and psd.5a
 pub const HVNTM_MV_NDIFF_ENC: Nm = 185; // hvntm.3, the growth Magic uses
 pub const NWELL_5A_DNWELL_OUT: Nm = 400; // nwell.5a, nwell past the deep n-well edge
 pub const NWELL_6_DNWELL_IN: Nm = 1030; // nwell.6, nwell inside the deep n-well edge
+pub const CAPM_1_WIDTH: Nm = 1000; // capm.1
+pub const CAPM_2A_SPACE: Nm = 840; // capm.2a
+pub const CAPM_3_M3_ENC: Nm = 140; // capm.3
+pub const CAPM_4_VIA3_ENC: Nm = 140; // capm.4
+pub const CAPM_5_VIA3_SPACE: Nm = 140; // capm.5
+pub const CAPM_11_M3_SPACE: Nm = 1340; // capm.11 in Magic, capm.2b_a from the grown plate in KLayout
+pub const VIA3_1_SIZE: Nm = 200; // via3.1a and via3.1b
+pub const VIA3_2_SPACE: Nm = 200; // via3.2
+pub const VIA3_5_M3_ENC_DIR: Nm = 90; // via3.5, kept on every side
+pub const M4_1_WIDTH: Nm = 300; // m4.1
+pub const M4_2_SPACE: Nm = 300; // m4.2
+pub const M4_3_VIA3_ENC: Nm = 65; // m4.3
+pub const M4_4A_AREA: i128 = 240_000; // m4.4a, nm^2
+pub const M4_5B_WIDE_SPACE: Nm = 400; // m4.5b, beside metal wider than 3 um
+pub const M4_WIDE: Nm = 3000; // m4.5b, the width above which a shape is wide
 
 /// Round down to the grid.
 pub fn snap(v: Nm) -> Nm {

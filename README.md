@@ -60,7 +60,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 
 | Folder | Contents |
 | --- | --- |
-| `src/` | `nqgen`: modules `tech`, `device`, `primitive`, `route`, `cell`, `write`, `merge`, `check` |
+| `src/` | `nqgen`: modules `tech`, `device`, `primitive`, `mim`, `route`, `cell`, `write`, `merge`, `check` |
 | `cells/`, `lef/` | committed SPICE and LEF views, written by `nqgen` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `bias/` | bias study: closed forms of the thesis, device fit, SLSQP optimum, design checks, report, tests |
@@ -70,6 +70,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | `sim/mc/` | the statistics and report of `make mc`, and their tests |
 | `sim/crossings/` | the corner check and worst-value table of `make crossings`, and their tests |
 | `sim/acceptance/` | the mismatch acceptance note of `make acceptance`, and its tests |
+| `sim/mim/` | the capacitance of one MIM unit in ngspice (`doc/mim_array.md`) |
 | `sim/noise/` | the deep-triode noise study of `make triode` |
 | `sim/pex/` | wiring capacitance per net of a Magic netlist, its hand check, the rc comparison of `make pexrc` and the extracted tran runs of `make xtran`, with tests |
 | `doc/layout/` | the plot script and the plots of the drawn cells |
