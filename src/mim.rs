@@ -20,7 +20,7 @@ const _: () = {
     assert!(CAPM_4_VIA3_ENC >= M4_3_VIA3_ENC && CAPM_1_WIDTH - 2 * CAPM_4_VIA3_ENC >= VIA3_1_SIZE);
     assert!(MARGIN >= CAPM_3_M3_ENC);
     assert!(TIE_START >= CAPM_5_VIA3_SPACE);
-    assert!(TIE_REACH - TIE_START - VIA3_1_SIZE >= M4_3_VIA3_ENC);
+    assert!(TIE_REACH - TIE_START - VIA3_1_SIZE >= M4_3_VIA3_ENC && TIE_REACH >= M4_1_WIDTH);
     assert!(MARGIN - TIE_START - VIA3_1_SIZE >= VIA3_5_M3_ENC_DIR);
     assert!(CAPM_1_WIDTH / 2 >= VIA3_1_SIZE + 2 * M4_3_VIA3_ENC && CAPM_1_WIDTH / 2 >= M4_1_WIDTH);
     assert!(MARGIN % GRID == 0 && TIE_START % GRID == 0 && TIE_REACH % GRID == 0);
