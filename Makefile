@@ -145,12 +145,16 @@ SIGNOFF_COMMIT =
 # its own log. mc.py writes a samples file only when every run was read, and
 # exits non-zero after it only for a row that signoff sim missed, so the note
 # is judged from the samples files alone and fails on any that is missing.
+# UNMEASURED names rows that the sign-off run printed no value for, which
+# are then judged at the fixed points only, and the note says so.
+UNMEASURED =
+ACCEPTANCE_UNMEASURED = $(foreach row,$(UNMEASURED),--unmeasured $(row))
 acceptance: views $(PYTHON_READY)
 	@test -f "$(SIGNOFF_VALUES)" || { echo "make acceptance: no values file of a sign-off run at $(SIGNOFF_VALUES) (run make signoff, or give SIGNOFF_VALUES)" >&2; exit 2; }
 	rm -rf build/acceptance
 	mkdir -p build/acceptance
 	cp "$(SIGNOFF_VALUES)" build/acceptance/signoff_values.csv
-	$(PYTHON) sim/acceptance/acceptance.py points build/acceptance/signoff_values.csv > build/acceptance/runs
+	$(PYTHON) sim/acceptance/acceptance.py points build/acceptance/signoff_values.csv $(ACCEPTANCE_UNMEASURED) > build/acceptance/runs
 	while read bench corner temp vdd runs; do \
 		$(MAKE) --no-print-directory mc BENCH=$$bench CORNER=$$corner TEMP=$$temp VDD=$$vdd RUNS=$$runs FIGURE= \
 			MC_OUT=build/acceptance < /dev/null > build/acceptance/$${bench}_$${corner}_$${temp}C_$${vdd}V.log 2>&1; \
@@ -158,7 +162,7 @@ acceptance: views $(PYTHON_READY)
 	done < build/acceptance/runs
 	$(PYTHON) sim/acceptance/acceptance.py table build/acceptance --values build/acceptance/signoff_values.csv \
 		--values-source "$(SIGNOFF_VALUES)" $(if $(SIGNOFF_COMMIT),--signoff-commit "$(SIGNOFF_COMMIT)") \
-		--command "make acceptance"
+		$(ACCEPTANCE_UNMEASURED) --command "make acceptance"
 
 # CROSSINGS
 CROSSINGS_CONFIG := signoff/crossings.toml

@@ -170,10 +170,11 @@ def parse_value(text, source):
     raise AcceptanceError(f"{source}: {text!r} is not a finite number")
 
 
-def read_signoff_values(path, rows):
+def read_signoff_values(path, rows, unmeasured=()):
     """Each row's schematic value at each of its points, from the values file
     of a sign-off run. Values of another netlist are not read, because the
-    samples run on the schematic."""
+    samples run on the schematic. A row named in unmeasured must have no value
+    at all; signoff writes none for a row when one of its runs printed none."""
     path = Path(path)
     if not path.is_file():
         raise AcceptanceError(f"{path}: missing, so there is no sign-off run to take the worst points from")
@@ -208,7 +209,15 @@ def read_signoff_values(path, rows):
             raise AcceptanceError(f"{source}: row {row.name} at {point} given twice")
         values[row.name][point] = parse_value(entry["value"], f"{source}: row {row.name} at {point}")
 
+    names = {row.name for row in rows}
+    for name in unmeasured:
+        if name not in names:
+            raise AcceptanceError(f"--unmeasured {name}: no judged row of that name")
+        if values[name]:
+            raise AcceptanceError(f"{path}: row {name} is given as unmeasured but has {len(values[name])} values")
     for row in rows:
+        if row.name in unmeasured:
+            continue
         lacking = [point for point in row.points if point not in values[row.name]]
         if lacking:
             raise AcceptanceError(f"{path}: row {row.name} has no schematic value at {lacking[0]}"
@@ -238,6 +247,7 @@ class Plan:
     judged: dict  # criteria judged at each point, fixed points first
     worst: dict  # worst point of each criterion that has a row, by figure
     count: dict  # number of sign-off points of each such row, by figure
+    unmeasured: tuple = ()  # rows without a value in the sign-off run, judged at the fixed points only
 
     @property
     def points(self):
@@ -250,17 +260,17 @@ class Plan:
         return [worst for worst in self.worst.values() if worst.point == point]
 
 
-def make_plan(values_path, config):
+def make_plan(values_path, config, unmeasured=()):
     rows = [signoff_row(config, criterion) for criterion in CRITERIA if criterion.row]
-    values = read_signoff_values(values_path, rows)
-    worst = {row.criterion.figure: worst_point(row, values[row.name]) for row in rows}
+    values = read_signoff_values(values_path, rows, unmeasured)
+    worst = {row.criterion.figure: worst_point(row, values[row.name]) for row in rows if row.name not in unmeasured}
     judged = {point: list(CRITERIA) for point in FIXED}
     for criterion in CRITERIA:
         if criterion.figure in worst:
             criteria = judged.setdefault(worst[criterion.figure].point, [])
             if criterion not in criteria:
                 criteria.append(criterion)
-    return Plan(judged, worst, {row.criterion.figure: len(row.points) for row in rows})
+    return Plan(judged, worst, {row.criterion.figure: len(row.points) for row in rows}, tuple(unmeasured))
 
 
 def digest(path):
@@ -477,6 +487,10 @@ def write_note(out, found, described, verdicts, command, rows, plan, source, sha
     lines += [table(["Point", "Benches", "Reason"],
                     [[str(point), ", ".join(plan.benches(point)), reason_text(plan, point)]
                      for point in plan.points]), ""]
+    if plan.unmeasured:
+        lines += [f"The sign-off run gave no value for the rows {listed(list(plan.unmeasured))}, because at least "
+                  f"one of their runs printed none, so their figures have no worst point and are judged at the "
+                  f"fixed points only.", ""]
 
     lines += ["## Result", ""]
     missed = [verdict for verdict in verdicts if not verdict.met]
@@ -551,7 +565,7 @@ def write_note(out, found, described, verdicts, command, rows, plan, source, sha
 # MAIN
 
 def points_command(arguments):
-    plan = make_plan(arguments.values, read_config(arguments.config))
+    plan = make_plan(arguments.values, read_config(arguments.config), arguments.unmeasured)
     for point in plan.points:
         for bench in plan.benches(point):
             print(bench, point.corner, f"{point.temp:g}", volts(point.vdd), RUNS)
@@ -562,7 +576,7 @@ def table_command(arguments):
     arguments.out.unlink(missing_ok=True)
 
     config = read_config(arguments.config)
-    plan = make_plan(arguments.values, config)
+    plan = make_plan(arguments.values, config, arguments.unmeasured)
     found, described = read_all(arguments.folder, plan)
     verdicts = judge(found, plan)
     rows = {row.name: row for row in mc.bench_rows(config, "offset")}
@@ -588,6 +602,8 @@ def main(argv=None):
     points = commands.add_parser("points", help="print each bench and point to run: bench, corner, temp, vdd, runs")
     points.add_argument("values", type=Path, help="spec/values.csv of a signoff run")
     points.add_argument("--config", type=Path, default=mc.CONFIG)
+    points.add_argument("--unmeasured", action="append", default=[], metavar="ROW",
+                        help="a row that the sign-off run gave no value for; judged at the fixed points only")
     points.set_defaults(handler=points_command)
 
     note = commands.add_parser("table", help="write the note from the samples files of make mc")
@@ -597,6 +613,8 @@ def main(argv=None):
     note.add_argument("--signoff-commit", help="commit of the sign-off run that wrote the values, for the note")
     note.add_argument("--command", required=True, help="the command of the run, for the note")
     note.add_argument("--config", type=Path, default=mc.CONFIG)
+    note.add_argument("--unmeasured", action="append", default=[], metavar="ROW",
+                      help="a row that the sign-off run gave no value for; judged at the fixed points only")
     note.add_argument("--out", type=Path, default=OUT)
     note.set_defaults(handler=table_command)
 

@@ -776,3 +776,41 @@ def test_limits_are_the_rows():
         expected = minimum if criterion.kind == "min" else maximum
         assert (criterion.limit, criterion.unit) == (expected, unit), criterion.figure
     assert (SETTING.limit, SETTING.unit) == (WINDOW.limit, WINDOW.unit)
+
+
+# UNMEASURED ROWS
+
+def without_row(tmp_path, name):
+    values = values_copy(tmp_path)
+    values.write_text("\n".join(line for line in values.read_text().splitlines()
+                                if not line.startswith(f"{name},")) + "\n")
+    return values
+
+
+def test_unmeasured_row_is_judged_at_the_fixed_points_only(tmp_path):
+    values = without_row(tmp_path, "thd")
+    plan = acceptance.make_plan(values, mc.read_config(CONFIG), ["thd"])
+
+    assert "thd_db" not in plan.worst
+    assert plan.unmeasured == ("thd",)
+    assert "window_cm_err_mv" in plan.worst
+
+
+def test_unmeasured_row_with_values_fails(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        acceptance.main(["points", str(VALUES), "--config", str(CONFIG), "--unmeasured", "thd"])
+    assert "row thd is given as unmeasured but has" in stopped.value.code
+    assert capsys.readouterr().out == ""
+
+
+def test_unknown_unmeasured_row_fails(tmp_path, capsys):
+    values = without_row(tmp_path, "thd")
+    with pytest.raises(SystemExit) as stopped:
+        acceptance.main(["points", str(values), "--config", str(CONFIG), "--unmeasured", "gain_margin"])
+    assert "--unmeasured gain_margin: no judged row" in stopped.value.code
+    assert capsys.readouterr().out == ""
+
+
+def test_row_missing_without_the_option_still_fails(tmp_path, capsys):
+    values = without_row(tmp_path, "thd")
+    bad_values(tmp_path, capsys, "row thd has no schematic value", values)

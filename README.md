@@ -26,7 +26,7 @@ make xtran   # tran bench at the slow common-mode points with the extracted nq_g
 
 `make mc BENCH=offset CORNER=tt TEMP= VDD= RUNS=40 FIGURE=` shows the defaults. It runs `signoff sim` with RUNS mismatch samples (seeds 1 to RUNS) of the bench at the corner, at its base temperature and supply or at TEMP and VDD given together, and writes the count, mean, sample sigma, mean minus and plus 3 sigma, least and greatest of every figure, and for every figure that a row bounds the samples outside it and the worst sample with its seed. The histogram is of FIGURE, by default the figure of the bench's first row. A missing or voided run fails the target, and so does a missed row, after the report is written. Beside the report, mc.py writes a JSON file with every figure of every sample by seed, the commit, the command and signoff's exit and missed rows. `MC_OUT` (default `build/mc`) moves the report, the JSON file and signoff's output.
 
-`make acceptance` judges seven figures on 40 mismatch samples (seeds 1 to 40): THD, window_cm, the output common-mode error at the setting, cm_settle, the excess phase, the supply current and the integrator DC gain. Each is judged by mean + 3 sigma (|mean| + 3 sigma for the signed error at the setting, mean - 3 sigma for the DC gain) against the limit of its row, and the error at the setting against that of window_cm. Every figure is judged at three fixed points, tt (27 C, 3.3 V) and ss_lo and fs_lo (-40 C, 3.0 V), and at its own worst point of a sign-off run. That run is given by its values file, `SIGNOFF_VALUES`, by default `build/signoff/nq_lpf/spec/values.csv` as `make signoff` leaves it, and without it the target fails before anything runs. The worst point is where the schematic value of the figure's row lies farthest towards its limit among the row's points (the greatest under a max, the least above a min, on a tie the first in the order of the limits file). The error at the setting has no row there, so it is judged at the fixed points only.
+`make acceptance` judges seven figures on 40 mismatch samples (seeds 1 to 40): THD, window_cm, the output common-mode error at the setting, cm_settle, the excess phase, the supply current and the integrator DC gain. Each is judged by mean + 3 sigma (|mean| + 3 sigma for the signed error at the setting, mean - 3 sigma for the DC gain) against the limit of its row, and the error at the setting against that of window_cm. Every figure is judged at three fixed points, tt (27 C, 3.3 V) and ss_lo and fs_lo (-40 C, 3.0 V), and at its own worst point of a sign-off run. That run is given by its values file, `SIGNOFF_VALUES`, by default `build/signoff/nq_lpf/spec/values.csv` as `make signoff` leaves it, and without it the target fails before anything runs. The worst point is where the schematic value of the figure's row lies farthest towards its limit among the row's points (the greatest under a max, the least above a min, on a tie the first in the order of the limits file). The error at the setting has no row there, so it is judged at the fixed points only. signoff writes no value of a row when one of its runs printed none (the schematic tran bench at sf_lo, 27 C, for example), and the target then fails unless the row is named in `UNMEASURED` (for example `make acceptance UNMEASURED="thd cm_settle"`); such a row must have no value at all, its figure is judged at the fixed points only, and the note says so.
 
 `sim/acceptance/acceptance.py points` reads the values file and prints a line for every bench and point to run, and a worst point that is not a fixed point runs only the benches of the figures judged there. Each line runs `make mc` with 40 samples into `build/acceptance/` with a log of its own, and every line runs even after a failure. `acceptance.py table` then writes `doc/mismatch.md` from the JSON files. The note says why each point was run, names the values file by path and SHA-256 and the sign-off run's commit when `SIGNOFF_COMMIT` gives it, and gives for each figure and point the count, mean, sigma, statistic, limit, verdict and worst sample with its seed, then THD with its harmonics, the offset and PSRR, and every signoff sim command. A garbled values file, or one without a value of a row at one of its points, fails the points step with exit 1 and no line to run, so no bench runs either. A missing or garbled JSON file, one of another bench, point, run count or commit, and a figure without 40 finite samples fail the target with exit 1 and no note. A missed figure fails it with exit 3 after the note is written. The committed note is of the earlier five figures at 3.6 V for ss_lo and fs_lo, where six of the fifteen figures are missed on 04ed9db.
 
