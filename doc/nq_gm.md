@@ -363,6 +363,26 @@ The cutoff at the low end of the window follows gm2's input common mode, which i
 
 A trim mirror in strong inversion (MCMT and MT longer and narrower at the same area) and larger PA, PB, PTA and PTB would take most of the spread. MT is drawn in nq_gm, and PA and PB load node B, the fast path of the loop, so cm_settle and THD must be run again with any such change. That belongs with the layout of nq_cmfb, and none of it was tried here. The extracted filter will also carry wiring on its outputs that the schematic lacks, which lowers the cutoff at VC = 1.0 V, but no run has shown by how much at these samples.
 
+### Offset cut of nq_cmfb
+
+The plan budgets the CMFB's share of the output common-mode error at 5 mV of sigma at ff, -40 C, 3.6 V, VC = 1.0 V. The committed CMFB gives 10.60 mV by the rss of `make cmshare` and 13.32 mV over its 40 samples (7c05941, whose cells are those of 08d5c05). We made three attempts on trial netlists in scratch copies of 08d5c05, which were not kept. Each ran `sim/lpf/cm_share.py` (shares and 40 samples) and `signoff sim ... tran --schematic` at fs_lo and ff, -40 C, 3.0 V, where the committed cells give THD of -49.1 dB and -49.6 dB and cm_settle of 183 ns and 129 ns (signoff run on 08d5c05). None met the budget without failing another row, so the committed sizes stay.
+
+| Attempt | Change | Share, rss (mV) | Sigma of 40 samples (mV) | THD at fs_lo, ff (dB) | cm_settle at fs_lo, ff (ns) |
+| --- | --- | --- | --- | --- | --- |
+| 1, area | MCMT, MDMP and MT 6 um by 6 um, PA and PB 80 um by 2 um, PTA and PTB 13 um by 20 um | 6.41 | 6.88 | -38.6, -39.4 | 608, 436 |
+| 1b | only PA, PB and PTA, PTB of attempt 1 | not run | not run | -41.0, -41.6 | 217, 153 |
+| 1c | only MCMT, MDMP and MT of attempt 1 | not run | not run | -49.7, -51.7 | 988, 525 |
+| 2, detector gain | a fixed 62 nA into A and into B from IBIAS (PFA, PFB, 0.5 um by 20 um) beside PTA and PTB | not run | not run | the loop was lost, see below | |
+| 3, pair with a larger averaging path | PA and PB 80 um by 2 um, CSP and CSN two 9 um units each, output units 5.85 um to keep each output's capacitance | 10.99 | 12.98 | -44.7, -45.4 | 193, 130 |
+| 3b | as 3 with PA and PB 40 um by 2 um | 12.28 | 15.25 | -45.5, -46.1 | 183, 122 |
+| 3c | as 3 with PTA and PTB 13 um by 20 um | 11.11 | 13.20 | -44.3, -44.9 | 193, 129 |
+
+- Attempt 1 shows where the error comes from. Four times the area of MCMT and the trim units took MCMT's share from 6.82 mV to 2.98 mV, but CMT carries the gates of MCMT and eight trim units, and its pole fell with the larger gates and the lower g_m of a unit of W/L = 1. The common-mode step at VC = 1.0 V then took up to 988 ns. Four times the area of PA and PB put their gate capacitance on B, which divides the averaging path of CSP and CSN, and the 2 MHz ripple rose from 1.45 mV to 3.4 mV at fs_lo.
+- Attempt 2 tried to raise the detector's gain, about V_A / (V_DSAT - V_A) of the sense pair, which is 0.59 at the cut point in a run with the outputs forced (nq_cmfb alone, 2 mV common-mode step). The sense drain sits at 0.29 to 0.37 of V_DSAT at VC = 1.0 V, -40 C, and at 0.57 to 0.65 at VC = 1.6 V, where it must keep its margin to saturation. A fixed part of the triode current raises the low end more than the top, but at ss and fs, -40 C, VC = 1.0 V the TRACK part is a few tens of nanoamperes, so the fixed part drove the sense pair out of triode (V_A at 8.9 and 132 times V_DSAT) and at fs the loop lost the output common mode. A VC replica of the sense devices' length (MREP 6.3 um by 12 um) raised the low-end ratio at ss, sf and fs but left it at 0.37 at ff, -40 C, and took the top to 0.80 at ss, -40 C.
+- Attempt 3 restored part of the averaging path by doubling CSP and CSN, with smaller output units so that the filter's capacitance stayed. The larger pair did not lower the shares, because MCMT's change per mV rose from 2.18 mV to 2.68 mV and the error without mismatch from +5.86 mV to about +10.6 mV. We did not find the cause in the time.
+
+MCMT alone gives 6.82 mV, more than the budget. Its share is its threshold sigma times 2 g_m,MCMT / g_m,PB divided by the detector's gain. More area on MCMT and the trim units slows CMT, a lower g_m/I_D of MCMT needs headroom that PB lacks at fs, 125 C, 3.0 V (0.29 V above V_DSAT at VC = 1.6 V), and the detector's gain is bounded by the sense pair's margin at the top of the window. The budget needs gain between the detector and PA, PB that does not pass through node B's averaging path, for example a detector whose triode drains are held by cascodes so that the sense current is converted at a high-impedance node. That changes the common-mode loop and is left for its own issue. `signoff/pending` keeps the common-mode row with the figures of 7c05941.
+
 ### Offset budget
 
 `make oppoint` writes the offset budget by hand beside the sigma of 40 samples of the bench at tt, 27 C, 3.3 V (`doc/nq_gm_op.md`). A group whose two sides have the gate area A_side and the summed transconductance g_side adds (g_side/gm1) sigma_pair(A_side) to the input offset, with gm1 the input transconductance (half the summed g_m of gm1's four quad devices) and sigma_pair the plan's pair sigma of V_GS (12.5 mV um/sqrt(WL) for the nfets, 18.5 mV um/sqrt(WL) for the pfets). The groups of gm2 reach the input through the same gm1, so the two transconductors add in power. Only two groups carry current into an output: the quad and the mirror's output branches. The replicas, PM0, the trims and the balance sources act on PG and move both outputs together. The output cascodes are left out, since their mismatch reaches the outputs divided by their intrinsic gain.
