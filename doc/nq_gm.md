@@ -378,8 +378,8 @@ The plan budgets the CMFB's share of the output common-mode error at 5 mV of sig
 | 3c | as 3 with PTA and PTB 13 um by 20 um | 11.11 | 13.20 | -44.3, -44.9 | 193, 129 |
 
 - Attempt 1 shows where the error comes from. Four times the area of MCMT and the trim units took MCMT's share from 6.82 mV to 2.98 mV, but CMT carries the gates of MCMT and eight trim units, and its pole fell with the larger gates and the lower g_m of a unit of W/L = 1. The common-mode step at VC = 1.0 V then took up to 988 ns. Four times the area of PA and PB put their gate capacitance on B, which divides the averaging path of CSP and CSN, and the 2 MHz ripple rose from 1.45 mV to 3.4 mV at fs_lo.
-- Attempt 2 tried to raise the detector's gain, about V_A / (V_DSAT - V_A) of the sense pair, which is 0.59 at the cut point in a run with the outputs forced (nq_cmfb alone, 2 mV common-mode step). The sense drain sits at 0.29 to 0.37 of V_DSAT at VC = 1.0 V, -40 C, and at 0.57 to 0.65 at VC = 1.6 V, where it must keep its margin to saturation. A fixed part of the triode current raises the low end more than the top, but at ss and fs, -40 C, VC = 1.0 V the TRACK part is a few tens of nanoamperes, so the fixed part drove the sense pair out of triode (V_A at 8.9 and 132 times V_DSAT) and at fs the loop lost the output common mode. A VC replica of the sense devices' length (MREP 6.3 um by 12 um) raised the low-end ratio at ss, sf and fs but left it at 0.37 at ff, -40 C, and took the top to 0.80 at ss, -40 C.
-- Attempt 3 restored part of the averaging path by doubling CSP and CSN, with smaller output units so that the filter's capacitance stayed. The larger pair did not lower the shares, because MCMT's change per mV rose from 2.18 mV to 2.68 mV and the error without mismatch from +5.86 mV to about +10.6 mV. We did not find the cause in the time.
+- Attempt 2 tried to raise the detector's gain, about V_A / (V_DSAT - V_A) of the sense pair, which is 0.59 at the cut point in a run with the outputs forced (nq_cmfb alone, 2 mV common-mode step). The sense drain sits at 0.29 to 0.43 of V_DSAT at VC = 1.0 V, -40 C, and at 0.57 to 0.65 at VC = 1.6 V (operating points at the five corners, -40, 27 and 125 C, 3.0 and 3.6 V), where it must keep its margin to saturation. A fixed part of the triode current raises the low end more than the top, but at ss and fs, -40 C, VC = 1.0 V the TRACK part is a few tens of nanoamperes, so the fixed part drove the sense pair out of triode (V_A at 9 to 15 times V_DSAT at ss), and at fs the loop lost the output common mode. A VC replica of the sense devices' length (MREP 6.3 um by 12 um) raised the low-end ratio at ss, sf and fs but left it at 0.37 at ff, -40 C, and took the top to 0.80 at ss, -40 C.
+- Attempt 3 restored part of the averaging path by doubling CSP and CSN, with smaller output units so that the filter's capacitance stayed. The larger pair did not lower the shares, because MCMT's change per mV rose from 2.18 mV to 2.68 mV the error without mismatch from +5.86 mV to +7.12 mV and the mean of the samples from +9.19 mV to +10.62 mV. We did not find the cause in the time.
 
 MCMT alone gives 6.82 mV, more than the budget. Its share is its threshold sigma times 2 g_m,MCMT / g_m,PB divided by the detector's gain. More area on MCMT and the trim units slows CMT, a lower g_m/I_D of MCMT needs headroom that PB lacks at fs, 125 C, 3.0 V (0.29 V above V_DSAT at VC = 1.6 V), and the detector's gain is bounded by the sense pair's margin at the top of the window. The budget needs gain between the detector and PA, PB that does not pass through node B's averaging path, for example a detector whose triode drains are held by cascodes so that the sense current is converted at a high-impedance node. That changes the common-mode loop and is left for its own issue. `signoff/pending` keeps the common-mode row with the figures of 7c05941.
 
