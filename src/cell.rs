@@ -60,7 +60,18 @@ pub struct Group {
     /// Rows top first, split by '/', one letter per finger and D for a dummy.
     pub pattern: Option<&'static str>,
     pub share: Share,
+    pub centroid: Centroid,
     pub devices: Vec<Member>,
+}
+
+/// Where a pattern's letters must share one centroid.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Centroid {
+    /// Every letter, in every row.
+    EachRow,
+    /// Each set of letters, over all rows together, as in a cross whose
+    /// rows are each off centre by opposite amounts.
+    Sets(&'static [&'static str]),
 }
 
 /// One device of a group, with its nets in the kit's terminal order (drain,
@@ -88,19 +99,28 @@ pub enum Generator {
     Stack(Stack),
 }
 
-/// Rows top first, each a group's row of its pattern or, for a group
-/// without one, a member's devices side by side.
+/// Slots of rows top first. A row is a group's row of its pattern or, for a
+/// group without one, a member's devices side by side, and the rows of one
+/// slot stand side by side on one set of tracks.
 pub struct Stack {
-    pub pfet: &'static [RowOf],
-    pub nfet: &'static [RowOf],
+    pub pfet: &'static [&'static [RowOf]],
+    pub nfet: &'static [&'static [RowOf]],
     /// The subcell under the nfet rows, whose OUTN and OUTP columns carry on
     /// as the buses of the same name.
-    pub below: &'static str,
+    pub below: Option<&'static str>,
     /// Met3 buses from left to right.
     pub buses: &'static [&'static str],
+    /// Bus pins that are outputs; the others are inputs.
+    pub outputs: &'static [&'static str],
     /// Nets whose row tracks both run to the farther of their two buses, so
     /// that the pair carries the same met2.
     pub pairs: &'static [(&'static str, &'static str)],
+    /// Body columns tied through li to the tap below their row, in place of
+    /// a body track.
+    pub ties: bool,
+    /// A group and a net whose tracks in the group's rows are joined at the
+    /// rows' left end and reach the bus through one track.
+    pub joined: &'static [(&'static str, &'static str)],
 }
 
 #[derive(Clone, Copy)]
@@ -176,6 +196,7 @@ pub fn nq_quad() -> CellDesc {
             multiplier: 1,
             pattern: Some("DABBAD/DBAABD"),
             share: Share::Drain,
+            centroid: Centroid::EachRow,
             devices: vec![
                 Member { name: "M1", letter: Some('A'), nets: &["OUTN", "INP", "VSS", "VSS"] },
                 Member { name: "M2", letter: Some('B'), nets: &["OUTP", "INN", "VSS", "VSS"] },
@@ -210,12 +231,12 @@ fn placed(
     share: Share,
     devices: Vec<Member>,
 ) -> Group {
-    Group { name, kind, w, l, fingers, multiplier, pattern: Some(pattern), share, devices }
+    Group { name, kind, w, l, fingers, multiplier, pattern: Some(pattern), share, centroid: Centroid::EachRow, devices }
 }
 
 /// A group drawn without a pattern, or not drawn yet.
 fn group(name: &'static str, kind: Kind, w: &'static str, l: &'static str, fingers: u32, multiplier: u32, devices: Vec<Member>) -> Group {
-    Group { name, kind, w, l, fingers, multiplier, pattern: None, share: Share::Drain, devices }
+    Group { name, kind, w, l, fingers, multiplier, pattern: None, share: Share::Drain, centroid: Centroid::EachRow, devices }
 }
 
 /// The quad with complete common-mode feedforward and wide-swing cascode
@@ -262,23 +283,26 @@ pub fn nq_gm() -> CellDesc {
         subcells: vec![Subcell { name: "Q", cell: "nq_quad", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"] }],
         layout: Some(Generator::Stack(Stack {
             pfet: &[
-                RowOf::Pattern("cascode", 0),
-                RowOf::Pattern("cascode", 1),
-                RowOf::Pattern("mirror", 0),
-                RowOf::Pattern("mirror", 1),
-                RowOf::Pattern("balance", 0),
-                RowOf::Pattern("balance_track", 0),
-                RowOf::Bare("cascode_diode", "PCD"),
+                &[RowOf::Pattern("cascode", 0)],
+                &[RowOf::Pattern("cascode", 1)],
+                &[RowOf::Pattern("mirror", 0)],
+                &[RowOf::Pattern("mirror", 1)],
+                &[RowOf::Pattern("balance", 0)],
+                &[RowOf::Pattern("balance_track", 0)],
+                &[RowOf::Bare("cascode_diode", "PCD")],
             ],
             nfet: &[
-                RowOf::Pattern("replica", 0),
-                RowOf::Bare("cascode_replica", "MCA"),
-                RowOf::Bare("cascode_replica", "MCB"),
-                RowOf::Pattern("trim", 0),
+                &[RowOf::Pattern("replica", 0)],
+                &[RowOf::Bare("cascode_replica", "MCA")],
+                &[RowOf::Bare("cascode_replica", "MCB")],
+                &[RowOf::Pattern("trim", 0)],
             ],
-            below: "nq_quad",
+            below: Some("nq_quad"),
             buses: &["PX1", "PX0", "PX2", "PCAS", "PG", "IBIAS", "TRACK", "CMT", "VC", "VDD", "INN", "OUTN", "OUTP", "INP"],
+            outputs: &["OUTP", "OUTN"],
             pairs: &[("OUTN", "OUTP")],
+            ties: false,
+            joined: &[],
         })),
     }
 }
@@ -403,6 +427,10 @@ pub fn elaborate(desc: &CellDesc) -> Result<Cell, CellError> {
             name: group.name.into(),
             members: place.letters.iter().map(|l| (l.symbol, l.gate.to_string(), l.drain.to_string())).collect(),
             dummy_net: place.body.into(),
+            sets: match group.centroid {
+                Centroid::EachRow => None,
+                Centroid::Sets(sets) => Some(strings(sets)),
+            },
         });
     }
 
@@ -567,6 +595,22 @@ fn placement(cell: &str, group: &Group) -> Result<Option<Placement>, CellError> 
         }
         if let Some(c) = row.iter().find(|&&c| c != DUMMY && !letters.iter().any(|l| l.symbol == c)) {
             return fail(format!("row '{text}' holds '{c}', which no device has"));
+        }
+    }
+
+    // CENTROID SETS
+    if let Centroid::Sets(sets) = group.centroid {
+        if sets.len() < 2 {
+            return fail(format!("{} centroid sets compare nothing; a cross needs two or more", sets.len()));
+        }
+        for letter in &letters {
+            let holding = sets.iter().filter(|set| set.contains(letter.symbol)).count();
+            if holding != 1 {
+                return fail(format!("letter '{}' is in {holding} centroid sets, not exactly one", letter.symbol));
+            }
+        }
+        if let Some(c) = sets.iter().flat_map(|set| set.chars()).find(|&c| !letters.iter().any(|l| l.symbol == c)) {
+            return fail(format!("centroid set letter '{c}' is no device's"));
         }
     }
 
@@ -852,9 +896,6 @@ fn plan_row(desc: &CellDesc, row: RowOf) -> Result<RowPlan, CellError> {
     }
 }
 
-/// Rows in two tap ladders, the subcell below, buses at the right. A row's
-/// body tracks run left onto its ladder's side, and every other net runs
-/// right to its bus.
 fn shift_row(row: primitive::Strapped, dx: Nm) -> primitive::Strapped {
     let mut layout = Layout::new(&row.layout.name);
     layout.append(&row.layout, dx, 0);
@@ -863,22 +904,47 @@ fn shift_row(row: primitive::Strapped, dx: Nm) -> primitive::Strapped {
         diff: row.diff.shift(dx, 0),
         extent: row.extent.shift(dx, 0),
         ports: row.ports.into_iter().map(|(net, r)| (net, r.shift(dx, 0))).collect(),
+        ties: row.ties.into_iter().map(|x| x + dx).collect(),
     }
 }
 
+/// One drawn slot: its rows, their height, their body net and kind.
+struct Slot {
+    row: primitive::Strapped,
+    y: Nm,
+    body: String,
+    pfet: bool,
+    of: &'static [RowOf],
+}
+
+/// Rows in two tap ladders, the subcell below, buses at the right. A row's
+/// body tracks run left onto its ladder's side, or its body columns are tied
+/// to the tap below it, and every other net runs right to its bus.
 fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<Placed>), CellError> {
     let refuse = |message: String| CellError::Pattern(format!("{}: {message}", desc.name));
-    let strapped = |row: &RowOf, pfet: bool| -> Result<(primitive::Strapped, String), CellError> {
-        let plan = plan_row(desc, *row)?;
-        if plan.pfet != pfet {
+    let strapped = |slot: &[RowOf], pfet: bool| -> Result<(primitive::Strapped, String), CellError> {
+        let plans = slot.iter().map(|row| plan_row(desc, *row)).collect::<Result<Vec<_>, _>>()?;
+        let first = plans.first().ok_or_else(|| refuse("a slot of the floorplan holds no row".into()))?;
+        if plans.iter().any(|plan| plan.pfet != pfet) {
             return Err(refuse("a row stands in the ladder of the other device kind".into()));
         }
-        let nets = primitive::RowNets {
-            gates: plan.gates.iter().map(|g| g.as_deref()).collect(),
-            columns: plan.columns.iter().map(String::as_str).collect(),
-        };
-        let row = primitive::strapped_row(plan.pfet, plan.w, plan.l, &nets).map_err(|e| refuse(e.to_string()))?;
-        Ok((row, plan.body))
+        if let Some(other) = plans.iter().find(|plan| plan.body != first.body) {
+            return Err(refuse(format!("rows side by side have the bodies {} and {}", first.body, other.body)));
+        }
+        if plans.iter().any(|plan| plan.w != first.w) {
+            return Err(refuse(primitive::RowError::Widths(plans.iter().map(|plan| plan.w).collect()).to_string()));
+        }
+        let nets: Vec<primitive::RowNets> = plans
+            .iter()
+            .map(|plan| primitive::RowNets {
+                gates: plan.gates.iter().map(|g| g.as_deref()).collect(),
+                columns: plan.columns.iter().map(String::as_str).collect(),
+            })
+            .collect();
+        let rows: Vec<(Nm, &primitive::RowNets)> = plans.iter().zip(&nets).map(|(plan, n)| (plan.l, n)).collect();
+        let tied = stack.ties.then_some(first.body.as_str());
+        let row = primitive::strapped_rows(pfet, &rows, first.w, tied).map_err(|e| refuse(e.to_string()))?;
+        Ok((row, first.body.clone()))
     };
     let mut layout = Layout::new(desc.name);
     let mut pins = Vec::new();
@@ -887,26 +953,26 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
     // PFET LADDER
     let mut rows = Vec::new();
     let (mut y, mut rungs) = (0, Vec::new());
-    for (k, row) in stack.pfet.iter().enumerate() {
-        let (row, body) = strapped(row, true)?;
+    for (k, slot) in stack.pfet.iter().enumerate() {
+        let (row, body) = strapped(slot, true)?;
         if k > 0 {
             rungs.push(y - RING_WIDTH);
             y -= RING_WIDTH;
         }
         let dy = y - ROW_CLEAR - row.extent.y1;
         y = row.extent.y0 + dy - ROW_CLEAR;
-        rows.push((row, dy, body, true));
+        rows.push(Slot { row, y: dy, body, pfet: true, of: slot });
     }
     // Rows end at the bus channel, so that their tracks to the buses stay short
-    let x1 = rows.iter().map(|(r, ..)| right_end(r)).max().ok_or_else(|| refuse("no pfet rows".into()))?;
-    let mut rows: Vec<_> = rows
+    let x1 = rows.iter().map(|s| right_end(&s.row)).max().ok_or_else(|| refuse("no pfet rows".into()))?;
+    let mut rows: Vec<Slot> = rows
         .into_iter()
-        .map(|(r, dy, body, pfet)| {
-            let dx = x1 - right_end(&r);
-            (shift_row(r, dx), dy, body, pfet)
+        .map(|s| {
+            let dx = x1 - right_end(&s.row);
+            Slot { row: shift_row(s.row, dx), ..s }
         })
         .collect();
-    let x0 = rows.iter().map(|(r, ..)| r.extent.x0).min().unwrap();
+    let x0 = rows.iter().map(|s| s.row.extent.x0).min().unwrap();
     let pladder = primitive::tap_ladder(&mut layout, Rect::new(x0 - SIDE_CLEAR, y, x1 + SIDE_CLEAR, 0), &rungs, Tap::N);
     let nwell = pladder.outer.grow(WELL_OVER_TAP);
     layout.add(NWELL, nwell);
@@ -914,55 +980,111 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
     // NFET ROWS
     let mut y = nwell.y0 - WELL_TO_RUNG - RING_WIDTH;
     let mut nrungs = vec![y];
-    for row in stack.nfet {
-        let (row, body) = strapped(row, false)?;
+    for slot in stack.nfet {
+        let (row, body) = strapped(slot, false)?;
         let dx = (x1 - right_end(&row)).max(0);
         let row = shift_row(row, dx);
         let dy = y - ROW_CLEAR - row.extent.y1;
         y = row.extent.y0 + dy - ROW_CLEAR - RING_WIDTH;
         nrungs.push(y);
-        rows.push((row, dy, body, false));
+        rows.push(Slot { row, y: dy, body, pfet: false, of: slot });
     }
     let last_rung = Rect::new(0, y, 0, y + RING_WIDTH);
 
+    // BODY TIES
+    // Each tied column's li runs down into the rung or ring side below its row.
+    for slot in &mut rows {
+        let bottom = slot.row.extent.y0 - ROW_CLEAR - RING_WIDTH / 2;
+        primitive::tie_down(&mut slot.row, bottom);
+    }
+
     // BUSES AND SUBCELL
-    let channel = rows.iter().map(|(r, ..)| right_end(r)).max().unwrap().max(pladder.outer.x1) + CHANNEL_CLEAR;
+    let channel = rows.iter().map(|s| right_end(&s.row)).max().unwrap().max(pladder.outer.x1) + CHANNEL_CLEAR;
     let bus_x = |net: &str| stack.buses.iter().position(|b| *b == net).map(|k| channel + k as Nm * BUS_PITCH);
     let bus = |net: &str| bus_x(net).ok_or_else(|| refuse(format!("net {net} has no bus")));
-    let sub = build(stack.below)?;
-    let sub_box = flatten(&sub)?.bbox().ok_or_else(|| refuse(format!("{} is empty", stack.below)))?;
-    let sub_pin = |name: &str| {
-        sub.pins.iter().find(|p| p.name == name).map(|p| p.rect).ok_or_else(|| refuse(format!("{} has no pin {name}", stack.below)))
-    };
     let center_x = |r: Rect| (r.x0 + r.x1) / 2;
     let center_y = |r: Rect| (r.y0 + r.y1) / 2;
-    let dx = bus("OUTN")? - center_x(sub_pin("OUTN")?);
-    let dy = last_rung.y0 - JOG_SPACE - sub_box.y1;
-    if center_x(sub_pin("OUTP")?) + dx != bus("OUTP")? {
-        return Err(refuse(format!("the OUTN and OUTP columns of {} are not one bus pitch apart", stack.below)));
+    let mut content = nwell;
+    for s in &rows {
+        content = content.union(&s.row.extent.shift(0, s.y));
     }
-    let placed = vec![Placed { cell: stack.below.into(), x: dx, y: dy }];
-    let sub_at = |r: Rect| r.shift(dx, dy);
+    let below = match stack.below {
+        Some(name) => {
+            let sub = build(name)?;
+            let sub_box = flatten(&sub)?.bbox().ok_or_else(|| refuse(format!("{name} is empty")))?;
+            let sub_pin = |pin: &str| {
+                sub.pins.iter().find(|p| p.name == pin).map(|p| p.rect).ok_or_else(|| refuse(format!("{name} has no pin {pin}")))
+            };
+            let dx = bus("OUTN")? - center_x(sub_pin("OUTN")?);
+            let dy = last_rung.y0 - JOG_SPACE - sub_box.y1;
+            if center_x(sub_pin("OUTP")?) + dx != bus("OUTP")? {
+                return Err(refuse(format!("the OUTN and OUTP columns of {name} are not one bus pitch apart")));
+            }
+            content = content.union(&sub_box.shift(dx, dy));
+            Some((name, sub, dx, dy))
+        }
+        None => None,
+    };
+    let placed: Vec<Placed> = below.iter().map(|(name, _, dx, dy)| Placed { cell: name.to_string(), x: *dx, y: *dy }).collect();
 
     // OUTER LADDER
-    let mut content = nwell.union(&sub_at(sub_box));
-    for (r, y, ..) in &rows {
-        content = content.union(&r.extent.shift(0, *y));
-    }
     let last_bus = channel + (stack.buses.len() as Nm - 1) * BUS_PITCH + BUS / 2;
     let inner = Rect::new(content.x0 - OUTER_CLEAR, content.y0 - OUTER_CLEAR, content.x1.max(last_bus + CHANNEL_END), content.y1 + OUTER_CLEAR);
     let nladder = primitive::tap_ladder(&mut layout, inner, &nrungs, Tap::P);
     layout.add(HVI, nladder.outer);
 
-    // ROW PORTS
+    // JOINED ROWS
+    // The group's rows are joined on met2 at their left ends, and only the
+    // top row's track runs on to the bus, so the net of these rows meets the
+    // rest of its net through one via.
     let mut reach: BTreeMap<String, Vec<Nm>> = BTreeMap::new();
-    for (row, y, body, pfet) in &rows {
-        layout.append(&row.layout, 0, *y);
-        let side = if *pfet { pladder.left } else { nladder.left };
-        for (net, rect) in &row.ports {
-            let r = rect.shift(0, *y);
+    let mut joined = BTreeSet::new();
+    for &(group, net) in stack.joined {
+        let holds = |s: &Slot| s.of.iter().any(|r| matches!(r, RowOf::Pattern(g, _) | RowOf::Bare(g, _) if *g == group));
+        let ports: Vec<(usize, usize, Rect)> = rows
+            .iter()
+            .enumerate()
+            .filter(|(_, s)| holds(s))
+            .flat_map(|(i, s)| s.row.ports.iter().enumerate().filter(|(_, (n, _))| n == net).map(move |(p, (_, r))| (i, p, r.shift(0, s.y))))
+            .collect();
+        if ports.len() < 2 {
+            return Err(refuse(format!("group {group} has {} tracks of {net} to join, and a join needs two or more", ports.len())));
+        }
+        let left = rows.iter().filter(|s| holds(s)).map(|s| s.row.diff.x0).min().unwrap();
+        let x = left + primitive::SD / 2;
+        let (lo, hi) = (ports.iter().map(|p| center_y(p.2)).min().unwrap(), ports.iter().map(|p| center_y(p.2)).max().unwrap());
+        let riser = Rect::new(x - primitive::TRACK / 2, lo - primitive::TRACK / 2, x + primitive::TRACK / 2, hi + primitive::TRACK / 2);
+        let keep_out = riser.grow(M2_2_SPACE);
+        for (i, s) in rows.iter().enumerate() {
+            for (p, (other, r)) in s.row.ports.iter().enumerate() {
+                if !ports.iter().any(|q| (q.0, q.1) == (i, p)) && r.shift(0, s.y).overlaps(&keep_out) {
+                    return Err(refuse(format!("the join of {net} in group {group} would cross the track of {other}")));
+                }
+            }
+        }
+        layout.add(MET2, riser);
+        for (i, p, r) in &ports {
+            layout.add(MET2, Rect::new(riser.x0, r.y0, r.x1, r.y1));
+            joined.insert((*i, *p));
+        }
+        let top = ports.iter().map(|p| p.2).max_by_key(|r| r.y0).unwrap();
+        let (bx, cy) = (bus(net)?, center_y(top));
+        layout.add(MET2, Rect::new(top.x0, top.y0, bx + route::VIA_PAD[2] / 2, top.y1));
+        route::via_stack(&mut layout, bx, cy, 2, 3);
+        reach.entry(net.to_string()).or_default().push(cy);
+    }
+
+    // ROW PORTS
+    for (i, s) in rows.iter().enumerate() {
+        layout.append(&s.row.layout, 0, s.y);
+        let side = if s.pfet { pladder.left } else { nladder.left };
+        for (p, (net, rect)) in s.row.ports.iter().enumerate() {
+            if joined.contains(&(i, p)) {
+                continue;
+            }
+            let r = rect.shift(0, s.y);
             let cy = center_y(r);
-            if net == body {
+            if *net == s.body {
                 let sx = center_x(side);
                 layout.add(MET2, Rect::new(sx - route::VIA_PAD[1] / 2, r.y0, r.x1, r.y1));
                 route::via_stack(&mut layout, sx, cy, 1, 2);
@@ -976,46 +1098,53 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         }
     }
 
-    // SUBCELL NETS
-    // The output columns carry on as the buses; each input climbs in met3
-    // to a met2 jog that runs to its bus.
-    for net in ["OUTN", "OUTP"] {
-        reach.entry(net.into()).or_default().push(sub_at(sub_pin(net)?).y1 - BUS);
-    }
-    let inp = sub_at(sub_pin("INP")?);
-    let inn = sub_at(sub_pin("INN")?);
-    let inn_x = snap(inn.x0 + BUS / 2);
-    for (net, x, from, jog) in [("INP", snap(center_x(inp)), inp.y1 - BUS, last_rung.y0 - JOG_INP), ("INN", inn_x, center_y(inn), last_rung.y0 - JOG_INN)] {
-        if net == "INN" {
-            route::via_stack(&mut layout, x, from, 2, 3);
-        }
-        layout.add(MET3, Rect::new(x - BUS / 2, from - BUS / 2, x + BUS / 2, jog + BUS / 2));
-        route::via_stack(&mut layout, x, jog, 2, 3);
-        let bx = bus(net)?;
-        layout.add(MET2, Rect::new(x - route::VIA_PAD[2] / 2, jog - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, jog + primitive::TRACK / 2));
-        route::via_stack(&mut layout, bx, jog, 2, 3);
-        reach.entry(net.into()).or_default().push(jog);
-    }
+    if let Some((name, sub, dx, dy)) = &below {
+        let sub_pin = |pin: &str| {
+            sub.pins.iter().find(|p| p.name == pin).map(|p| p.rect).ok_or_else(|| refuse(format!("{name} has no pin {pin}")))
+        };
+        let sub_at = |r: Rect| r.shift(*dx, *dy);
 
-    // SUPPLIES OF THE SUBCELL
-    let vdd = sub_at(sub_pin("VDD")?);
-    let bx = bus("VDD")?;
-    if bx - route::VIA_PAD[3] / 2 < vdd.x0 || bx + route::VIA_PAD[3] / 2 > vdd.x1 {
-        return Err(refuse(format!("the VDD bus misses the VDD pin of {}", stack.below)));
+        // SUBCELL NETS
+        // The output columns carry on as the buses; each input climbs in met3
+        // to a met2 jog that runs to its bus.
+        for net in ["OUTN", "OUTP"] {
+            reach.entry(net.into()).or_default().push(sub_at(sub_pin(net)?).y1 - BUS);
+        }
+        let inp = sub_at(sub_pin("INP")?);
+        let inn = sub_at(sub_pin("INN")?);
+        let inn_x = snap(inn.x0 + BUS / 2);
+        for (net, x, from, jog) in [("INP", snap(center_x(inp)), inp.y1 - BUS, last_rung.y0 - JOG_INP), ("INN", inn_x, center_y(inn), last_rung.y0 - JOG_INN)] {
+            if net == "INN" {
+                route::via_stack(&mut layout, x, from, 2, 3);
+            }
+            layout.add(MET3, Rect::new(x - BUS / 2, from - BUS / 2, x + BUS / 2, jog + BUS / 2));
+            route::via_stack(&mut layout, x, jog, 2, 3);
+            let bx = bus(net)?;
+            layout.add(MET2, Rect::new(x - route::VIA_PAD[2] / 2, jog - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, jog + primitive::TRACK / 2));
+            route::via_stack(&mut layout, bx, jog, 2, 3);
+            reach.entry(net.into()).or_default().push(jog);
+        }
+
+        // SUPPLIES OF THE SUBCELL
+        let vdd = sub_at(sub_pin("VDD")?);
+        let bx = bus("VDD")?;
+        if bx - route::VIA_PAD[3] / 2 < vdd.x0 || bx + route::VIA_PAD[3] / 2 > vdd.x1 {
+            return Err(refuse(format!("the VDD bus misses the VDD pin of {name}")));
+        }
+        route::via_stack(&mut layout, bx, center_y(vdd), 1, 3);
+        let ladder_y = center_y(pladder.rungs[0]);
+        let side_x = center_x(pladder.right);
+        layout.add(MET2, Rect::new(side_x - route::VIA_PAD[1] / 2, ladder_y - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, ladder_y + primitive::TRACK / 2));
+        route::via_stack(&mut layout, side_x, ladder_y, 1, 2);
+        route::via_stack(&mut layout, bx, ladder_y, 2, 3);
+        reach.entry("VDD".into()).or_default().extend([center_y(vdd), ladder_y]);
+        let vss = sub_at(sub_pin("VSS")?);
+        let vss_x = snap(center_x(vss));
+        let rung_y = center_y(nladder.rungs[1]);
+        route::via_stack(&mut layout, vss_x, center_y(vss), 1, 3);
+        route::via_stack(&mut layout, vss_x, rung_y, 1, 3);
+        layout.add(MET3, Rect::new(vss_x - BUS / 2, center_y(vss) - BUS / 2, vss_x + BUS / 2, rung_y + BUS / 2));
     }
-    route::via_stack(&mut layout, bx, center_y(vdd), 1, 3);
-    let ladder_y = center_y(pladder.rungs[0]);
-    let side_x = center_x(pladder.right);
-    layout.add(MET2, Rect::new(side_x - route::VIA_PAD[1] / 2, ladder_y - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, ladder_y + primitive::TRACK / 2));
-    route::via_stack(&mut layout, side_x, ladder_y, 1, 2);
-    route::via_stack(&mut layout, bx, ladder_y, 2, 3);
-    reach.entry("VDD".into()).or_default().extend([center_y(vdd), ladder_y]);
-    let vss = sub_at(sub_pin("VSS")?);
-    let vss_x = snap(center_x(vss));
-    let rung_y = center_y(nladder.rungs[1]);
-    route::via_stack(&mut layout, vss_x, center_y(vss), 1, 3);
-    route::via_stack(&mut layout, vss_x, rung_y, 1, 3);
-    layout.add(MET3, Rect::new(vss_x - BUS / 2, center_y(vss) - BUS / 2, vss_x + BUS / 2, rung_y + BUS / 2));
 
     // BUSES
     // A port with nothing on it in this cell still gets its bus and pin.
@@ -1028,7 +1157,7 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         let rect = Rect::new(x - BUS / 2, lo, x + BUS / 2, hi);
         layout.add(MET3, rect);
         if desc.ports.contains(net) && *net != "VDD" {
-            let direction = if net.starts_with("OUT") { Direction::Output } else { Direction::Input };
+            let direction = if stack.outputs.contains(net) { Direction::Output } else { Direction::Input };
             route::pin(&mut layout, &mut pins, net, 3, Rect::new(rect.x0, hi - PIN_LENGTH, rect.x1, hi), direction, Use::Signal);
         } else if !desc.ports.contains(net) {
             layout.label(MET3_LABEL, net, x, snap((lo + hi) / 2));
@@ -1039,7 +1168,9 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
 
     // ORIGIN AT THE LOWER LEFT
     let mut all = layout.clone();
-    all.append(&flatten(&sub)?, dx, dy);
+    if let Some((_, sub, dx, dy)) = &below {
+        all.append(&flatten(sub)?, *dx, *dy);
+    }
     let bbox = all.bbox().expect("cell drawn");
     let mut shifted = Layout::new(desc.name);
     shifted.append(&layout, -bbox.x0, -bbox.y0);
@@ -1229,6 +1360,7 @@ mod tests {
                 multiplier: 2,
                 pattern: Some(pattern),
                 share,
+                centroid: Centroid::EachRow,
                 devices: vec![
                     Member { name: "MP", letter: Some('A'), nets: &["P", "G", "XP", "VDD"] },
                     Member { name: "MN", letter: Some('B'), nets: &["N", "G", "XN", "VDD"] },
@@ -1286,7 +1418,7 @@ mod tests {
     fn mirror_centroids_equal_and_moved_unit_refused() {
         let report = mirror_report("DACCBBAABBCCAD/DCAABBCCBBAACD").unwrap();
         assert_eq!(report.rows, ["DACCBBAABBCCAD", "DCAABBCCBBAACD"]);
-        let (b, a, c) = (report.centroids[0], report.centroids[1], report.centroids[2]);
+        let (b, a, c) = (&report.centroids[0], &report.centroids[1], &report.centroids[2]);
         assert!(a.1 == b.1 && b.1 == c.1 && a.2 == b.2 && b.2 == c.2, "{report}");
         for (pattern, b_left) in [("DABBCCAABBCCAD/DCAABBCCBBAACD", true), ("DACCBBAACCBBAD/DCAABBCCBBAACD", false)] {
             let message = mirror_report(pattern).unwrap_err();
@@ -1301,7 +1433,7 @@ mod tests {
 
     fn pfet_row(w: Nm, columns: &[&str]) -> Result<primitive::Strapped, primitive::RowError> {
         let gates = vec![None, Some("G"), Some("G"), None];
-        primitive::strapped_row(true, w, 1000, &primitive::RowNets { gates, columns: columns.to_vec() })
+        primitive::strapped_rows(true, &[(1000, &primitive::RowNets { gates, columns: columns.to_vec() })], w, None)
     }
 
     // A pfet row carries the p implant with psd.5a's enclosure and nothing of
@@ -1402,6 +1534,7 @@ mod tests {
                     multiplier: 2,
                     pattern: None,
                     share: Share::Drain,
+                    centroid: Centroid::EachRow,
                     devices: vec![
                         Member { name: "MP1", letter: None, nets: &["OUTP", "VC", "VDD", "VDD"] },
                         Member { name: "MP2", letter: None, nets: &["OUTN", "VC", "VDD", "VDD"] },
@@ -1416,6 +1549,7 @@ mod tests {
                     multiplier: 1,
                     pattern: Some("DABD"),
                     share: Share::Drain,
+                    centroid: Centroid::EachRow,
                     devices: vec![
                         Member { name: "MN1", letter: Some('A'), nets: &["VC", "VC", "VSS", "VSS"] },
                         Member { name: "MN2", letter: Some('B'), nets: &["TAIL", "VC", "VSS", "VSS"] },
@@ -1430,6 +1564,7 @@ mod tests {
                     multiplier: 3,
                     pattern: None,
                     share: Share::Drain,
+                    centroid: Centroid::EachRow,
                     devices: vec![Member { name: "C1", letter: None, nets: &["OUTP", "OUTN"] }],
                 },
             ],

@@ -31,7 +31,7 @@ pub enum CheckError {
     DoubleGate { channel: Rect },
     NoMember { net: String, scope: String },
     Dummy { row: String, at: Rect },
-    NotCentroid { scope: String, centroids: Vec<(char, f64, f64)> },
+    NotCentroid { scope: String, centroids: Vec<(String, f64, f64)> },
 }
 
 fn show(r: &Rect) -> String {
@@ -735,12 +735,15 @@ pub struct MatchedGroup {
     /// Letter, gate net and drain net of each member.
     pub members: Vec<(char, String, String)>,
     pub dummy_net: String,
+    /// Sets of letters that share one centroid over all rows together, as
+    /// in a cross. None when every letter shares it in every row.
+    pub sets: Option<Vec<String>>,
 }
 
 #[derive(Clone, Debug)]
 pub struct CentroidReport {
     pub rows: Vec<String>,
-    pub centroids: Vec<(char, f64, f64)>,
+    pub centroids: Vec<(String, f64, f64)>,
 }
 
 impl fmt::Display for CentroidReport {
@@ -784,6 +787,7 @@ fn compare(group: &MatchedGroup, sums: &[Sum], scope: &str) -> Result<(), CheckE
             return Err(CheckError::NoMember { net: net.clone(), scope: scope.to_string() });
         }
     }
+    let (labels, sums) = pooled(group, sums);
     let first = sums[0];
     let equal = sums.iter().all(|s| {
         s.moment_x * first.area == first.moment_x * s.area && s.moment_y * first.area == first.moment_y * s.area
@@ -791,8 +795,22 @@ fn compare(group: &MatchedGroup, sums: &[Sum], scope: &str) -> Result<(), CheckE
     if equal {
         return Ok(());
     }
-    let centroids = group.members.iter().zip(sums).map(|((symbol, _, _), s)| (*symbol, s.at().0, s.at().1)).collect();
+    let centroids = labels.into_iter().zip(&sums).map(|(label, s)| (label, s.at().0, s.at().1)).collect();
     Err(CheckError::NotCentroid { scope: scope.to_string(), centroids })
+}
+
+/// The members' sums pooled by set, or one per member without sets.
+fn pooled(group: &MatchedGroup, sums: &[Sum]) -> (Vec<String>, Vec<Sum>) {
+    let Some(sets) = &group.sets else {
+        return (group.members.iter().map(|(symbol, _, _)| symbol.to_string()).collect(), sums.to_vec());
+    };
+    let mut pooled = vec![Sum::default(); sets.len()];
+    for ((symbol, _, _), sum) in group.members.iter().zip(sums) {
+        if let Some(k) = sets.iter().position(|set| set.contains(*symbol)) {
+            pooled[k].add(sum);
+        }
+    }
+    (sets.clone(), pooled)
 }
 
 #[derive(Clone, Debug)]
@@ -904,7 +922,9 @@ pub fn centroid(layout: &Layout, group: &MatchedGroup) -> Result<CentroidReport,
         if !pattern.starts_with('D') || !pattern.ends_with('D') {
             return Err(CheckError::Dummy { row: pattern, at });
         }
-        compare(group, &sums, &format!("row {pattern} at {}", show(&at)))?;
+        if group.sets.is_none() {
+            compare(group, &sums, &format!("row {pattern} at {}", show(&at)))?;
+        }
         for (t, s) in total.iter_mut().zip(&sums) {
             t.add(s);
         }
@@ -912,7 +932,8 @@ pub fn centroid(layout: &Layout, group: &MatchedGroup) -> Result<CentroidReport,
     }
     compare(group, &total, &format!("all rows of {}", group.name))?;
 
-    let centroids = group.members.iter().zip(&total).map(|((symbol, _, _), s)| (*symbol, s.at().0, s.at().1)).collect();
+    let (labels, sums) = pooled(group, &total);
+    let centroids = labels.into_iter().zip(&sums).map(|(label, s)| (label, s.at().0, s.at().1)).collect();
     Ok(CentroidReport { rows: patterns, centroids })
 }
 
@@ -1073,6 +1094,7 @@ mod tests {
             name: "quad".into(),
             members: vec![('A', "INP".into(), "OUTN".into()), ('B', "INN".into(), "OUTP".into())],
             dummy_net: "VSS".into(),
+            sets: None,
         }
     }
 

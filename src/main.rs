@@ -162,6 +162,7 @@ mod tests {
                 multiplier: 2,
                 pattern: None,
                 share: cell::Share::Drain,
+                centroid: cell::Centroid::EachRow,
                 devices: vec![Member { name: "C1", letter: None, nets: &["A", "B"] }],
             }],
             subcells: vec![],

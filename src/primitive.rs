@@ -217,15 +217,21 @@ pub struct RowNets<'a> {
 /// and drain net, and a stub from each gate strap.
 pub struct Strapped {
     pub layout: Layout,
+    /// Extent of every diffusion of the row.
     pub diff: Rect,
     pub extent: Rect,
     pub ports: Vec<(String, Rect)>,
+    /// Centre of every column left without a track, to be tied to the tap below.
+    pub ties: Vec<Nm>,
 }
 
 pub const TRACK: Nm = 400;
-const TRACK_GAP: Nm = 140; // m2.2
+const TRACK_GAP: Nm = M2_2_SPACE;
 const TRACK_EDGE: Nm = 300; // the lowest via1 still on the column's met1
 pub const STRAP_RUN: Nm = 900;
+pub const PIECE_GAP: Nm = 1500; // hvntm.2 between the pieces' implants, with margin
+
+const _: () = assert!(PIECE_GAP - 2 * HVNTM_MV_NDIFF_ENC >= 700);
 
 #[derive(Debug, PartialEq, Eq)]
 pub enum RowError {
@@ -233,6 +239,7 @@ pub enum RowError {
     Tracks { nets: usize, width: Nm },
     Lengths,
     DummyTie(usize),
+    Widths(Vec<Nm>),
 }
 
 impl std::fmt::Display for RowError {
@@ -242,21 +249,29 @@ impl std::fmt::Display for RowError {
             RowError::Tracks { nets, width } => write!(f, "{nets} source and drain nets need more than the {width} nm of the row for their met2 tracks"),
             RowError::Lengths => write!(f, "a row needs one more column than gates"),
             RowError::DummyTie(i) => write!(f, "the dummy at {i} has no column of its own to tie its gate to"),
+            RowError::Widths(widths) => {
+                let list: Vec<String> = widths.iter().map(|w| format!("{w} nm")).collect();
+                write!(f, "rows side by side share their tracks and need one finger width, not {}", list.join(" and "))
+            }
         }
     }
 }
 
-/// Fingers of width `w` and length `l` in one row with their implant: the
-/// first gate net is strapped above the row and the second below it.
-pub fn strapped_row(pfet: bool, w: Nm, l: Nm, nets: &RowNets) -> Result<Strapped, RowError> {
-    let n = nets.gates.len();
-    if nets.columns.len() != n + 1 {
-        return Err(RowError::Lengths);
-    }
+/// Rows of fingers of width `w`, each with its length, side by side from
+/// left to right with their implant, strapped as one: each net takes one
+/// track or strap across all of them, the first gate net above the rows and
+/// the second below. Columns on `tied` get no track; their centres are given
+/// back in `ties`.
+pub fn strapped_rows(pfet: bool, rows: &[(Nm, &RowNets)], w: Nm, tied: Option<&str>) -> Result<Strapped, RowError> {
     let mut gate_nets: Vec<&str> = Vec::new();
-    for g in nets.gates.iter().flatten() {
-        if !gate_nets.contains(g) {
-            gate_nets.push(g);
+    for (_, nets) in rows {
+        if nets.columns.len() != nets.gates.len() + 1 {
+            return Err(RowError::Lengths);
+        }
+        for g in nets.gates.iter().flatten() {
+            if !gate_nets.contains(g) {
+                gate_nets.push(g);
+            }
         }
     }
     if gate_nets.len() > 2 {
@@ -265,37 +280,52 @@ pub fn strapped_row(pfet: bool, w: Nm, l: Nm, nets: &RowNets) -> Result<Strapped
     let dummy_side = if gate_nets.len() == 1 { Side::Bottom } else { Side::Top };
 
     // FINGERS
-    let lettered = |col: usize| (col > 0 && nets.gates[col - 1].is_some()) || (col < n && nets.gates[col].is_some());
-    let mut gates = Vec::new();
-    for (i, g) in nets.gates.iter().enumerate() {
-        gates.push(match g {
-            Some(net) => Gate { side: if *net == gate_nets[0] { Side::Top } else { Side::Bottom }, tie: None },
-            None => {
-                let own = [i, i + 1].into_iter().find(|&c| !lettered(c)).ok_or(RowError::DummyTie(i))?;
-                Gate { side: dummy_side, tie: Some(own) }
-            }
-        });
+    let mut layout = Layout::new("row");
+    let mut placed = Vec::new();
+    let mut x = 0;
+    for (l, nets) in rows {
+        let n = nets.gates.len();
+        let lettered = |col: usize| (col > 0 && nets.gates[col - 1].is_some()) || (col < n && nets.gates[col].is_some());
+        let mut gates = Vec::new();
+        for (i, g) in nets.gates.iter().enumerate() {
+            gates.push(match g {
+                Some(net) => Gate { side: if *net == gate_nets[0] { Side::Top } else { Side::Bottom }, tie: None },
+                None => {
+                    let own = [i, i + 1].into_iter().find(|&c| !lettered(c)).ok_or(RowError::DummyTie(i))?;
+                    Gate { side: dummy_side, tie: Some(own) }
+                }
+            });
+        }
+        let row = mos_row(w, *l, &gates);
+        let diff = row.diff.shift(x, 0);
+        layout.append(&row.layout, x, 0);
+        if pfet {
+            layout.add(PSDM, diff.grow(NSDM_PSDM_DIFF_ENC));
+        } else {
+            layout.add(NSDM, diff.grow(NSDM_PSDM_DIFF_ENC));
+            layout.add(HVNTM, diff.grow(HVNTM_MV_NDIFF_ENC));
+        }
+        let columns: Vec<Nm> = row.columns.iter().map(|c| c + x).collect();
+        let heads: Vec<Option<Rect>> = row.heads.iter().map(|h| h.map(|h| h.shift(x, 0))).collect();
+        placed.push((diff, columns, heads, *nets));
+        x = diff.x1 + PIECE_GAP;
     }
-    let row = mos_row(w, l, &gates);
-    let mut layout = row.layout;
-    let diff = row.diff;
-    if pfet {
-        layout.add(PSDM, diff.grow(NSDM_PSDM_DIFF_ENC));
-    } else {
-        layout.add(NSDM, diff.grow(NSDM_PSDM_DIFF_ENC));
-        layout.add(HVNTM, diff.grow(HVNTM_MV_NDIFF_ENC));
-    }
+    let diff = placed.iter().map(|(d, ..)| *d).reduce(|a, b| a.union(&b)).expect("a row to strap");
 
     // SOURCE AND DRAIN TRACKS
     let mut column_nets: Vec<&str> = Vec::new();
-    for c in &nets.columns {
-        if !column_nets.contains(c) {
-            column_nets.push(c);
+    let mut ties = Vec::new();
+    for (_, columns, _, nets) in &placed {
+        for (cx, c) in columns.iter().zip(&nets.columns) {
+            if Some(*c) == tied {
+                ties.push(*cx);
+            } else if !column_nets.contains(c) {
+                column_nets.push(c);
+            }
         }
     }
     let k = column_nets.len() as Nm;
-    let pitch = w / k;
-    if pitch < TRACK + TRACK_GAP || w / (2 * k) < TRACK_EDGE {
+    if k > 0 && (w / k < TRACK + TRACK_GAP || w / (2 * k) < TRACK_EDGE) {
         return Err(RowError::Tracks { nets: column_nets.len(), width: w });
     }
     let right = diff.x1 + STRAP_RUN + route::VIA_PAD[1];
@@ -303,9 +333,11 @@ pub fn strapped_row(pfet: bool, w: Nm, l: Nm, nets: &RowNets) -> Result<Strapped
     for (t, net) in column_nets.iter().enumerate() {
         let y = snap(w * (2 * t as Nm + 1) / (2 * k));
         let mut x0 = Nm::MAX;
-        for (cx, _) in row.columns.iter().zip(&nets.columns).filter(|(_, c)| *c == net) {
-            layout.add(VIA1, route::square(*cx, y, VIA_1A_SIZE));
-            x0 = x0.min(cx - route::VIA_PAD[1] / 2);
+        for (_, columns, _, nets) in &placed {
+            for (cx, _) in columns.iter().zip(&nets.columns).filter(|(_, c)| *c == net) {
+                layout.add(VIA1, route::square(*cx, y, VIA_1A_SIZE));
+                x0 = x0.min(cx - route::VIA_PAD[1] / 2);
+            }
         }
         let track = Rect::new(x0, y - TRACK / 2, right, y + TRACK / 2);
         layout.add(MET2, track);
@@ -314,12 +346,9 @@ pub fn strapped_row(pfet: bool, w: Nm, l: Nm, nets: &RowNets) -> Result<Strapped
 
     // GATE STRAPS
     for net in &gate_nets {
-        let heads = row
-            .heads
+        let heads = placed
             .iter()
-            .zip(&nets.gates)
-            .filter(|(_, g)| **g == Some(*net))
-            .filter_map(|(h, _)| *h)
+            .flat_map(|(_, _, heads, nets)| heads.iter().zip(&nets.gates).filter(|(_, g)| **g == Some(*net)).filter_map(|(h, _)| *h))
             .reduce(|a, b| a.union(&b))
             .expect("a strapped net has fingers");
         let via_x = diff.x1 + STRAP_RUN;
@@ -331,7 +360,16 @@ pub fn strapped_row(pfet: bool, w: Nm, l: Nm, nets: &RowNets) -> Result<Strapped
         ports.push((net.to_string(), stub));
     }
     let extent = layout.bbox().expect("row drawn");
-    Ok(Strapped { layout, diff, extent, ports })
+    Ok(Strapped { layout, diff, extent, ports, ties })
+}
+
+/// Li from each tied column of the row down to `bottom`, from the middle of
+/// its diffusion, over the gate straps below the row.
+pub fn tie_down(row: &mut Strapped, bottom: Nm) {
+    let mid = snap((row.diff.y0 + row.diff.y1) / 2);
+    for &cx in &row.ties {
+        row.layout.add(LI, Rect::new(cx - LI_STRIP / 2, bottom, cx + LI_STRIP / 2, mid));
+    }
 }
 
 // TAP LADDER
