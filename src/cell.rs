@@ -234,6 +234,22 @@ fn placed(
     Group { name, kind, w, l, fingers, multiplier, pattern: Some(pattern), share, centroid: Centroid::EachRow, devices }
 }
 
+/// One-finger units in a pattern whose letter sets share one centroid over
+/// all rows together.
+#[allow(clippy::too_many_arguments)]
+fn crossed(
+    name: &'static str,
+    kind: Kind,
+    w: &'static str,
+    l: &'static str,
+    multiplier: u32,
+    pattern: &'static str,
+    sets: &'static [&'static str],
+    devices: Vec<Member>,
+) -> Group {
+    Group { name, kind, w, l, fingers: 1, multiplier, pattern: Some(pattern), share: Share::Drain, centroid: Centroid::Sets(sets), devices }
+}
+
 /// A group drawn without a pattern, or not drawn yet.
 fn group(name: &'static str, kind: Kind, w: &'static str, l: &'static str, fingers: u32, multiplier: u32, devices: Vec<Member>) -> Group {
     Group { name, kind, w, l, fingers, multiplier, pattern: None, share: Share::Drain, centroid: Centroid::EachRow, devices }
@@ -322,34 +338,59 @@ pub fn nq_cmfb() -> CellDesc {
         name: "nq_cmfb",
         ports: &["VDD", "VSS", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"],
         groups: vec![
-            group("reference", PfetG5, "4", "4", 1, 2, vec![device("PR", &["IBIAS", "IBIAS", "VDD", "VDD"])]),
+            placed("reference", PfetG5, "4", "4", 1, 2, "DAAD", Share::Drain, vec![letter("PR", 'A', &["IBIAS", "IBIAS", "VDD", "VDD"])]),
             group("tail", PfetG5, "4", "4", 1, 1, vec![device("PTF", &["T", "IBIAS", "VDD", "VDD"])]),
-            group("tail_track", PfetG5, "2", "4", 1, 6, vec![device("PTT", &["T", "TRACK", "VDD", "VDD"])]),
-            group("pair", PfetG5, "20", "1", 2, 1, vec![
-                device("PA", &["DUMP", "A", "T", "VDD"]),
-                device("PB", &["CMT", "B", "T", "VDD"]),
+            placed("tail_track", PfetG5, "2", "4", 1, 6, "DAAAAAAD", Share::Drain, vec![letter("PTT", 'A', &["T", "TRACK", "VDD", "VDD"])]),
+            placed("pair", PfetG5, "20", "1", 2, 1, "DABBAD", Share::Drain, vec![
+                letter("PA", 'A', &["DUMP", "A", "T", "VDD"]),
+                letter("PB", 'B', &["CMT", "B", "T", "VDD"]),
             ]),
-            group("pair_load", NfetG5, "4", "2", 1, 1, vec![
-                device("MCMT", &["CMT", "CMT", "VSS", "VSS"]),
-                device("MDMP", &["DUMP", "DUMP", "VSS", "VSS"]),
+            // Each of MCMT and MDMP as two units of half the width, so that
+            // the pair can be common-centroid.
+            crossed("pair_load", NfetG5, "2", "2", 2, "DABD/DBAD", &["A", "B"], vec![
+                letter("MCMT", 'A', &["CMT", "CMT", "VSS", "VSS"]),
+                letter("MDMP", 'B', &["DUMP", "DUMP", "VSS", "VSS"]),
             ]),
             group("vc_replica", NfetG5, "2.1", "4", 1, 1, vec![device("MREP", &["TRACK", "VC", "VSS", "VSS"])]),
-            group("track_diode", PfetG5, "2", "4", 1, 4, vec![device("PRD", &["TRACK", "TRACK", "VDD", "VDD"])]),
-            group("triode_bias", PfetG5, "7.8", "12", 1, 1, vec![
-                device("PTA", &["A", "TRACK", "VDD", "VDD"]),
-                device("PTB", &["B", "TRACK", "VDD", "VDD"]),
+            placed("track_diode", PfetG5, "2", "4", 1, 4, "DAAAAD", Share::Drain, vec![letter("PRD", 'A', &["TRACK", "TRACK", "VDD", "VDD"])]),
+            crossed("triode_bias", PfetG5, "3.9", "12", 2, "DABD/DBAD", &["A", "B"], vec![
+                letter("PTA", 'A', &["A", "TRACK", "VDD", "VDD"]),
+                letter("PTB", 'B', &["B", "TRACK", "VDD", "VDD"]),
             ]),
-            group("sense", NfetG5, "1.26", "12", 1, 1, vec![
-                device("MS1", &["A", "OUTP", "VSS", "VSS"]),
-                device("MS2", &["A", "OUTN", "VSS", "VSS"]),
-                device("MR1", &["B", "VC", "VSS", "VSS"]),
-                device("MR2", &["B", "VC", "VSS", "VSS"]),
+            // Sense P and N against reference R: each row is off centre, and
+            // the two rows cancel.
+            crossed("sense", NfetG5, "1.26", "12", 1, "DPRD/DRND", &["PN", "R"], vec![
+                letter("MS1", 'P', &["A", "OUTP", "VSS", "VSS"]),
+                letter("MS2", 'N', &["A", "OUTN", "VSS", "VSS"]),
+                letter("MR1", 'R', &["B", "VC", "VSS", "VSS"]),
+                letter("MR2", 'R', &["B", "VC", "VSS", "VSS"]),
             ]),
             group("sense_filter", CapMim, "12", "12", 1, 1, vec![device("CA", &["A", "VSS"])]),
-            group("average", CapMim, "9", "9", 1, 1, vec![device("CSP", &["OUTP", "B"]), device("CSN", &["OUTN", "B"])]),
+            group("average", CapMim, "6.31", "6.31", 1, 2, vec![device("CSP", &["OUTP", "B"]), device("CSN", &["OUTN", "B"])]),
         ],
         subcells: vec![],
-        layout: None,
+        layout: Some(Generator::Stack(Stack {
+            pfet: &[
+                &[RowOf::Pattern("pair", 0)],
+                &[RowOf::Pattern("triode_bias", 0)],
+                &[RowOf::Pattern("triode_bias", 1)],
+                &[RowOf::Pattern("reference", 0), RowOf::Bare("tail", "PTF")],
+                &[RowOf::Pattern("tail_track", 0)],
+                &[RowOf::Pattern("track_diode", 0)],
+            ],
+            nfet: &[
+                &[RowOf::Pattern("pair_load", 0), RowOf::Pattern("pair_load", 1)],
+                &[RowOf::Bare("vc_replica", "MREP")],
+                &[RowOf::Pattern("sense", 0)],
+                &[RowOf::Pattern("sense", 1)],
+            ],
+            below: None,
+            buses: &["T", "DUMP", "A", "B", "CMT", "IBIAS", "TRACK", "VC", "OUTN", "OUTP"],
+            outputs: &["CMT", "TRACK"],
+            pairs: &[("OUTN", "OUTP")],
+            ties: true,
+            joined: &[("sense", "A")],
+        })),
     }
 }
 
@@ -1028,8 +1069,15 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
     let placed: Vec<Placed> = below.iter().map(|(name, _, dx, dy)| Placed { cell: name.to_string(), x: *dx, y: *dy }).collect();
 
     // OUTER LADDER
+    // With nothing below the rows, the ring's bottom side takes the last rung's place.
     let last_bus = channel + (stack.buses.len() as Nm - 1) * BUS_PITCH + BUS / 2;
-    let inner = Rect::new(content.x0 - OUTER_CLEAR, content.y0 - OUTER_CLEAR, content.x1.max(last_bus + CHANNEL_END), content.y1 + OUTER_CLEAR);
+    let bottom = if below.is_some() {
+        content.y0 - OUTER_CLEAR
+    } else {
+        nrungs.pop();
+        last_rung.y1
+    };
+    let inner = Rect::new(content.x0 - OUTER_CLEAR, bottom, content.x1.max(last_bus + CHANNEL_END), content.y1 + OUTER_CLEAR);
     let nladder = primitive::tap_ladder(&mut layout, inner, &nrungs, Tap::P);
     layout.add(HVI, nladder.outer);
 
