@@ -1761,6 +1761,7 @@ mod tests {
                 multiplier: 2,
                 pattern: Some(pattern),
                 share: Share::Drain,
+                centroid: Centroid::EachRow,
                 devices: vec![letter("CSP", 'P', &["OUTP", "B"]), letter("CSN", 'N', &["OUTN", "B"])],
             }],
             subcells: vec![],
