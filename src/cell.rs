@@ -122,6 +122,10 @@ pub struct Stack {
     /// A group and a net whose tracks in the group's rows are joined at the
     /// rows' left end and reach the bus through one track.
     pub joined: &'static [(&'static str, &'static str)],
+    /// MIM arrays, one for each group named, left to right in the free room
+    /// left of the rows of the pfet slot `beside`.
+    pub mims: &'static [&'static str],
+    pub beside: usize,
 }
 
 #[derive(Clone, Copy)]
@@ -320,6 +324,8 @@ pub fn nq_gm() -> CellDesc {
             pairs: &[("OUTN", "OUTP")],
             ties: false,
             joined: &[],
+            mims: &[],
+            beside: 0,
         })),
     }
 }
@@ -366,8 +372,13 @@ pub fn nq_cmfb() -> CellDesc {
                 letter("MR1", 'R', &["B", "VC", "VSS", "VSS"]),
                 letter("MR2", 'R', &["B", "VC", "VSS", "VSS"]),
             ]),
-            group("sense_filter", CapMim, "12", "12", 1, 1, vec![device("CA", &["A", "VSS"])]),
-            group("average", CapMim, "6.31", "6.31", 1, 2, vec![device("CSP", &["OUTP", "B"]), device("CSN", &["OUTN", "B"])]),
+            placed("sense_filter", CapMim, "12", "12", 1, 1, "A", Share::Drain, vec![letter("CA", 'A', &["A", "VSS"])]),
+            // Two units each of the 9 um square's capacitance, 2.0 fF/um^2 on
+            // the side grown by 0.15 um in the kit's combined model
+            placed("average", CapMim, "6.32", "6.32", 1, 2, "PN/NP", Share::Drain, vec![
+                letter("CSP", 'P', &["OUTP", "B"]),
+                letter("CSN", 'N', &["OUTN", "B"]),
+            ]),
         ],
         subcells: vec![],
         layout: Some(Generator::Stack(Stack {
@@ -391,6 +402,8 @@ pub fn nq_cmfb() -> CellDesc {
             pairs: &[("OUTN", "OUTP")],
             ties: true,
             joined: &[("sense", "A")],
+            mims: &["sense_filter", "average"],
+            beside: 0,
         })),
     }
 }
@@ -1179,6 +1192,33 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         reach.entry(net.to_string()).or_default().push(cy);
     }
 
+    // MIM ARRAYS
+    let mut tracks = Vec::new();
+    if !stack.mims.is_empty() {
+        let slot = rows.get(stack.beside).filter(|s| s.pfet).ok_or_else(|| refuse(format!("no pfet slot {} for the MIM arrays", stack.beside)))?;
+        let room = Rect::new(pladder.left.x1, slot.row.extent.y0 + slot.y - ROW_CLEAR, slot.row.extent.x0, slot.row.extent.y1 + slot.y + ROW_CLEAR);
+        let busy: Vec<Rect> = slot.row.ports.iter().map(|(_, r)| r.shift(0, slot.y)).collect();
+        let ground = desc.ports.get(1).copied().unwrap_or_default();
+        let block = draw_mims(desc, stack.mims, room, &busy, ground).map_err(refuse)?;
+        layout.append(&block.layout, 0, 0);
+        for (net, y, x0) in block.tracks {
+            if net == ground {
+                let sx = center_x(nladder.left);
+                layout.add(MET2, Rect::new(sx - route::VIA_PAD[1] / 2, y - primitive::TRACK / 2, x0, y + primitive::TRACK / 2));
+                route::via_stack(&mut layout, sx, y, 1, 2);
+            } else {
+                tracks.push((net, y, x0));
+            }
+        }
+    }
+    for (net, cy, x0) in tracks {
+        let bx = bus(&net)?;
+        let end = stack.pairs.iter().find(|(a, b)| *a == net || *b == net).map_or(Ok(bx), |(a, b)| Ok::<Nm, CellError>(bus(a)?.max(bus(b)?)))?;
+        layout.add(MET2, Rect::new(x0, cy - primitive::TRACK / 2, end + route::VIA_PAD[2] / 2, cy + primitive::TRACK / 2));
+        route::via_stack(&mut layout, bx, cy, 2, 3);
+        reach.entry(net).or_default().push(cy);
+    }
+
     // ROW PORTS
     for (i, s) in rows.iter().enumerate() {
         layout.append(&s.row.layout, 0, s.y);
@@ -1284,6 +1324,168 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
     }
     let placed = placed.into_iter().map(|p| Placed { x: p.x - bbox.x0, y: p.y - bbox.y0, ..p }).collect();
     Ok((shifted, pins, placed))
+}
+
+// MIM ARRAYS
+
+const MIM_GAP: Nm = mim::GAP_MIN;
+const MIM_SPACE: Nm = 2000; // plate to plate, capm.11 to the other plate with margin
+const MIM_STUB: Nm = 500; // met4 from a plate's edge to its via3
+const MIM_PAD_OFF: Nm = CAPM_11_M3_SPACE + 250; // tile edge to the first pad's centre
+const MIM_LEVEL: Nm = 700; // track pitch above and below the arrays
+const MIM_TAB: Nm = 1000; // bottom plate tab past the plate's edge
+const MIM_ROOM: Nm = 300; // arrays and their tracks to the edge of the room
+
+const _: () = {
+    assert!(MIM_STUB >= VIA3_1_SIZE + 2 * M4_3_VIA3_ENC && route::VIA_PAD[3] >= VIA3_1_SIZE + 2 * VIA3_5_M3_ENC_DIR);
+    assert!(MIM_LEVEL >= primitive::TRACK + M2_2_SPACE && MIM_LEVEL >= route::VIA_PAD[2] + M2_2_SPACE);
+    assert!(MIM_SPACE + mim::MARGIN >= CAPM_11_M3_SPACE);
+};
+
+/// The drawn arrays and the met2 tracks that leave them to the right, or to
+/// the left for the ground net: net, height and start.
+struct MimBlock {
+    layout: Layout,
+    tracks: Vec<(String, Nm, Nm)>,
+}
+
+/// Arrays of the groups, left to right, at the right of `room`. Every unit of
+/// the top row leaves upward and every unit of the bottom row downward, on
+/// met4 to a via3 past capm.11, then on met3 to its own track level; units
+/// farther left take levels farther out, so no track crosses a riser. The
+/// rightmost array's bottom plate leaves to the right on a tab, the
+/// leftmost's to the left when it is on `ground`. The block is moved up or
+/// down until no track comes near a track of `busy`.
+fn draw_mims(desc: &CellDesc, names: &[&str], room: Rect, busy: &[Rect], ground: &str) -> Result<MimBlock, String> {
+    // ARRAYS
+    let mut arrays = Vec::new();
+    for &name in names {
+        let group = desc.groups.iter().find(|g| g.name == name).ok_or(format!("the floorplan names no group {name}"))?;
+        if group.kind != Kind::CapMim {
+            return Err(format!("group {name} is not cap_mim_m3_1, so it has no MIM array"));
+        }
+        let pattern = group.pattern.ok_or(format!("group {name} has no pattern for its MIM array"))?;
+        let (inner, ring) = mim::plan(pattern).map_err(|e| format!("group {name}: {e}"))?;
+        if ring || inner.split('/').count() > 2 {
+            return Err(format!("group {name}: units leave through the top and bottom rows, so an array has two rows at most and no ring"));
+        }
+        let array = mim::mim_array(group.w, &inner, false, MIM_GAP).map_err(|e| format!("group {name}: {e}"))?;
+        let tops: Vec<(char, String)> = group.devices.iter().filter_map(|m| Some((m.letter?, m.nets[0].to_string()))).collect();
+        let bottom = group.devices.first().ok_or(format!("group {name} has no devices"))?.nets[1].to_string();
+        arrays.push((name, array, tops, bottom));
+    }
+    let count = arrays.len();
+    let width: Nm = arrays.iter().map(|a| a.1.bottom.width()).sum::<Nm>() + (count as Nm - 1) * MIM_SPACE;
+    let tall = arrays.iter().map(|a| a.1.bottom.height()).max().unwrap_or(0);
+
+    // EXITS
+    // Levels from the arrays outward, right to left.
+    let mut exits = Vec::new();
+    let (mut up, mut down) = (0, 0);
+    for (a, (name, array, tops, _)) in arrays.iter().enumerate().rev() {
+        let rows = array.rows.len();
+        let mut units: Vec<&mim::Unit> = array.units.iter().collect();
+        units.sort_by_key(|u| std::cmp::Reverse(u.column));
+        for unit in units {
+            let upward = unit.row == 0;
+            if !upward && unit.row != rows - 1 {
+                continue;
+            }
+            let net = tops.iter().find(|(l, _)| *l == unit.letter).map(|(_, n)| n.clone());
+            let net = net.ok_or(format!("group {name} has no device of letter '{}'", unit.letter))?;
+            let level = if upward { &mut up } else { &mut down };
+            exits.push((a, unit.tile, upward, *level, net));
+            *level += 1;
+        }
+    }
+    let reach = MIM_PAD_OFF - mim::MARGIN + route::VIA_PAD[3] / 2;
+    let above = reach + (up.max(1) - 1) * MIM_LEVEL;
+    let below = reach + (down.max(1) - 1) * MIM_LEVEL;
+    let x1 = room.x1 - MIM_ROOM - MIM_TAB - route::VIA_PAD[3];
+    let x0 = x1 - width;
+    if x0 - MIM_TAB - route::VIA_PAD[3] < room.x0 + MIM_ROOM || room.height() < tall + above + below + 2 * MIM_ROOM {
+        return Err(format!("the MIM arrays need {} by {} nm left of the pfet slot, which leaves {} by {} nm", width, tall + above + below, room.width(), room.height()));
+    }
+
+    // PLACE
+    // Every array centred on one line, which moves from the middle of the
+    // room until the tracks keep clear of the slot's own.
+    let lowest = room.y0 + MIM_ROOM + below + tall / 2;
+    let highest = room.y1 - MIM_ROOM - above - (tall - tall / 2);
+    let middle = snap((lowest + highest) / 2);
+    let clear = primitive::TRACK + M2_2_SPACE;
+    let mut found = None;
+    for step in 0..=(highest - lowest) / GRID {
+        let line = middle + if step % 2 == 0 { step / 2 } else { -(step + 1) / 2 } * GRID;
+        if line < lowest || line > highest {
+            continue;
+        }
+        let block = mim_block(&arrays, &exits, x0, line)?;
+        let near = block.tracks.iter().any(|(_, y, _)| busy.iter().any(|b| ((b.y0 + b.y1) / 2 - y).abs() < clear));
+        if !near {
+            found = Some(block);
+            break;
+        }
+    }
+    let block = found.ok_or("every height of the MIM arrays brings a track near a track of the pfet slot".to_string())?;
+    if block.tracks.iter().any(|(net, _, _)| net == ground) && !arrays.first().is_some_and(|a| a.3 == ground) {
+        return Err(format!("only the leftmost MIM array can have its bottom plate on {ground}"));
+    }
+    Ok(block)
+}
+
+type Arrays<'a> = [(&'a str, mim::MimArray, Vec<(char, String)>, String)];
+
+/// The arrays from `x0` on, centred on `line`, with their exits.
+fn mim_block(arrays: &Arrays, exits: &[(usize, Rect, bool, Nm, String)], x0: Nm, line: Nm) -> Result<MimBlock, String> {
+    let mut layout = Layout::new("mims");
+    let mut tracks = Vec::new();
+    let mut offsets = Vec::new();
+    let mut x = x0;
+    for (_, array, _, _) in arrays {
+        let dy = line - array.bottom.height() / 2;
+        layout.append(&array.layout, x, dy);
+        offsets.push((x, dy));
+        x += array.bottom.width() + MIM_SPACE;
+    }
+    let top = arrays.iter().zip(&offsets).map(|((_, a, _, _), o)| a.bottom.y1 + o.1).max().unwrap();
+    let bottom = arrays.iter().zip(&offsets).map(|((_, a, _, _), o)| a.bottom.y0 + o.1).min().unwrap();
+
+    // UNIT EXITS
+    for (a, tile, upward, level, net) in exits {
+        let t = tile.shift(offsets[*a].0, offsets[*a].1);
+        let cx = snap((t.x0 + t.x1) / 2);
+        let sign = if *upward { 1 } else { -1 };
+        let edge = if *upward { t.y1 } else { t.y0 };
+        let pad_y = edge + sign * MIM_PAD_OFF;
+        let level_y = if *upward { top } else { bottom } + sign * (MIM_PAD_OFF - mim::MARGIN + level * MIM_LEVEL);
+        let level_y = if *upward { level_y.max(pad_y) } else { level_y.min(pad_y) };
+        layout.add(MET4, Rect::new(cx - MIM_STUB / 2, edge, cx + MIM_STUB / 2, pad_y + sign * (MIM_STUB / 2)));
+        layout.add(VIA3, route::square(cx, pad_y, VIA3_1_SIZE));
+        let pad = route::VIA_PAD[3] / 2;
+        layout.add(MET3, Rect::new(cx - pad, pad_y - pad, cx + pad, pad_y + pad).union(&Rect::new(cx - pad, level_y - pad, cx + pad, level_y + pad)));
+        route::via_stack(&mut layout, cx, level_y, 2, 3);
+        tracks.push((net.clone(), level_y, cx - route::VIA_PAD[2] / 2));
+    }
+
+    // BOTTOM PLATES
+    let last = arrays.len() - 1;
+    for (k, ((_, array, _, net), (ox, oy))) in arrays.iter().zip(&offsets).enumerate() {
+        let plate = array.bottom.shift(*ox, *oy);
+        let y = snap((plate.y0 + plate.y1) / 2);
+        let half = route::VIA_PAD[3] / 2;
+        let (tab, at) = if k == last {
+            (Rect::new(plate.x1, y - half, plate.x1 + MIM_TAB + 2 * half, y + half), plate.x1 + MIM_TAB + half)
+        } else if k == 0 {
+            (Rect::new(plate.x0 - MIM_TAB - 2 * half, y - half, plate.x0, y + half), plate.x0 - MIM_TAB - half)
+        } else {
+            return Err(format!("the bottom plate of the MIM array of {} has no way out between its neighbours", arrays[k].0));
+        };
+        layout.add(MET3, tab);
+        route::via_stack(&mut layout, at, y, 2, 3);
+        tracks.push((net.clone(), y, at + if k == last { -route::VIA_PAD[2] / 2 } else { route::VIA_PAD[2] / 2 }));
+    }
+    Ok(MimBlock { layout, tracks })
 }
 
 #[cfg(test)]

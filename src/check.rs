@@ -688,8 +688,14 @@ impl Nets {
         let under = |level: usize, cut: &Rect| -> Vec<usize> {
             overlapping(&rects[level], cut).into_iter().map(|i| base[level] + i).collect()
         };
+        // A via3 on capm lands on a MIM unit's top plate, not on the met3 of
+        // its bottom plate, so it joins nothing here.
+        let capm: Vec<Rect> = layout.on(CAPM).copied().collect();
         for (layer, below) in CUTS.into_iter().filter(|&(_, below)| below >= lowest) {
             for cut in layout.on(layer) {
+                if layer == VIA3 && capm.iter().any(|c| c.overlaps(cut)) {
+                    continue;
+                }
                 let lower = under(below, cut);
                 let upper = under(below + 1, cut);
                 if lower.is_empty() || upper.is_empty() {

@@ -3,8 +3,6 @@ mod check;
 mod device;
 mod geom;
 mod merge;
-// The MIM array has no cell that draws it yet.
-#[cfg_attr(not(test), allow(dead_code))]
 mod mim;
 mod primitive;
 mod route;

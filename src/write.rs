@@ -80,8 +80,13 @@ fn rect(r: &crate::geom::Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
 }
 
-const LEF_LAYERS: [(crate::geom::Layer, &str); 4] =
-    [(crate::tech::LI, "li1"), (crate::tech::MET1, "met1"), (crate::tech::MET2, "met2"), (crate::tech::MET3, "met3")];
+const LEF_LAYERS: [(crate::geom::Layer, &str); 5] = [
+    (crate::tech::LI, "li1"),
+    (crate::tech::MET1, "met1"),
+    (crate::tech::MET2, "met2"),
+    (crate::tech::MET3, "met3"),
+    (crate::tech::MET4, "met4"),
+];
 
 /// `flat` is the cell's layout with every placed subcell, so that the
 /// subcells' metal is under an obstruction too.
