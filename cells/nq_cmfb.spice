@@ -51,8 +51,8 @@ XMR2 B VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1.26 nf=1 ad=0.3906 as=0.3
 XMD19 B VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1.26 nf=1 ad=0.3906 as=0.3906 pd=1.88 ps=1.88
 XMD20 A VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1.26 nf=1 ad=0.3906 as=0.3906 pd=1.88 ps=1.88
 XCA A VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
-XCSP_1 OUTP B sky130_fd_pr__cap_mim_m3_1 W=6.32 L=6.32
-XCSP_2 OUTP B sky130_fd_pr__cap_mim_m3_1 W=6.32 L=6.32
-XCSN_1 OUTN B sky130_fd_pr__cap_mim_m3_1 W=6.32 L=6.32
-XCSN_2 OUTN B sky130_fd_pr__cap_mim_m3_1 W=6.32 L=6.32
+XCSP_1 OUTP B sky130_fd_pr__cap_mim_m3_1 W=6.3 L=6.3
+XCSP_2 OUTP B sky130_fd_pr__cap_mim_m3_1 W=6.3 L=6.3
+XCSN_1 OUTN B sky130_fd_pr__cap_mim_m3_1 W=6.3 L=6.3
+XCSN_2 OUTN B sky130_fd_pr__cap_mim_m3_1 W=6.3 L=6.3
 .ends nq_cmfb

@@ -41,7 +41,7 @@ MACRO nq_cmfb
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 67.06 70.74 67.66 71.94 ; 
+                RECT 67.06 70.72 67.66 71.92 ; 
         END 
     END OUTN 
     PIN OUTP 
@@ -49,7 +49,7 @@ MACRO nq_cmfb
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 68.26 71.44 68.86 72.64 ; 
+                RECT 68.26 71.42 68.86 72.62 ; 
         END 
     END OUTP 
     PIN VDD 
@@ -342,11 +342,11 @@ MACRO nq_cmfb
             RECT 71.86 0.575 72.31 77.035 ; 
         LAYER met2 ;
             RECT 0.16 63.12 0.54 63.5 ; 
-            RECT 0.19 63.11 11.645 63.51 ; 
+            RECT 0.19 63.11 11.685 63.51 ; 
             RECT 3.46 2.655 3.86 6.805 ; 
             RECT 3.46 2.655 55.67 3.055 ; 
             RECT 3.46 6.405 55.67 6.805 ; 
-            RECT 11.265 63.12 11.645 63.5 ; 
+            RECT 11.305 63.12 11.685 63.5 ; 
             RECT 16.12 2.025 55.67 2.425 ; 
             RECT 16.12 2.025 61.55 2.425 ; 
             RECT 16.12 6.405 55.67 6.805 ; 
@@ -355,24 +355,24 @@ MACRO nq_cmfb
             RECT 16.12 40.6 61.55 41 ; 
             RECT 16.12 47.605 55.67 48.005 ; 
             RECT 16.12 47.605 60.35 48.005 ; 
-            RECT 19.015 72.84 60.35 73.24 ; 
-            RECT 19.015 72.85 19.395 73.23 ; 
+            RECT 19.055 72.82 60.35 73.22 ; 
+            RECT 19.055 72.83 19.435 73.21 ; 
             RECT 21.64 28.415 55.67 28.815 ; 
             RECT 21.64 28.415 57.95 28.815 ; 
             RECT 30.88 23.31 55.67 23.71 ; 
             RECT 30.88 23.31 65.15 23.71 ; 
-            RECT 31.175 54.08 68.75 54.48 ; 
-            RECT 31.175 54.09 31.555 54.47 ; 
-            RECT 31.175 72.14 68.75 72.54 ; 
-            RECT 31.175 72.15 31.555 72.53 ; 
+            RECT 31.205 54.1 68.75 54.5 ; 
+            RECT 31.205 54.11 31.585 54.49 ; 
+            RECT 31.205 72.12 68.75 72.52 ; 
+            RECT 31.205 72.13 31.585 72.51 ; 
             RECT 33.38 33.52 55.67 33.92 ; 
             RECT 33.38 33.52 63.95 33.92 ; 
             RECT 33.52 15.855 55.67 16.255 ; 
             RECT 33.52 15.855 62.75 16.255 ; 
-            RECT 38.335 54.78 68.75 55.18 ; 
-            RECT 38.335 54.79 38.715 55.17 ; 
-            RECT 38.335 71.44 68.75 71.84 ; 
-            RECT 38.335 71.45 38.715 71.83 ; 
+            RECT 38.345 54.8 68.75 55.2 ; 
+            RECT 38.345 54.81 38.725 55.19 ; 
+            RECT 38.345 71.42 68.75 71.82 ; 
+            RECT 38.345 71.43 38.725 71.81 ; 
             RECT 38.76 16.855 55.67 17.255 ; 
             RECT 38.76 16.855 59.15 17.255 ; 
             RECT 41.36 2.655 55.67 3.055 ; 
@@ -445,7 +445,7 @@ MACRO nq_cmfb
             RECT 59.97 6.415 60.35 6.795 ; 
             RECT 59.97 42.56 60.35 42.94 ; 
             RECT 59.97 47.615 60.35 47.995 ; 
-            RECT 59.97 72.85 60.35 73.23 ; 
+            RECT 59.97 72.83 60.35 73.21 ; 
             RECT 59.97 73.995 60.35 74.375 ; 
             RECT 61.17 2.035 61.55 2.415 ; 
             RECT 61.17 7.045 61.55 7.425 ; 
@@ -468,24 +468,24 @@ MACRO nq_cmfb
             RECT 65.97 5.765 66.35 6.145 ; 
             RECT 65.97 12.58 66.35 12.96 ; 
             RECT 67.17 1.385 67.55 1.765 ; 
-            RECT 67.17 54.09 67.55 54.47 ; 
-            RECT 67.17 71.45 67.55 71.83 ; 
+            RECT 67.17 54.11 67.55 54.49 ; 
+            RECT 67.17 71.43 67.55 71.81 ; 
             RECT 68.37 7.695 68.75 8.075 ; 
-            RECT 68.37 54.79 68.75 55.17 ; 
-            RECT 68.37 72.15 68.75 72.53 ; 
+            RECT 68.37 54.81 68.75 55.19 ; 
+            RECT 68.37 72.13 68.75 72.51 ; 
         LAYER met3 ;
-            RECT 11.205 63.06 11.705 63.56 ; 
-            RECT 11.205 63.06 12.705 63.56 ; 
-            RECT 12.705 56.81 25.705 69.81 ; 
-            RECT 18.955 70.65 19.455 73.29 ; 
-            RECT 18.955 72.79 19.455 73.29 ; 
-            RECT 27.705 56.07 42.185 70.55 ; 
-            RECT 31.115 54.03 31.615 54.53 ; 
-            RECT 31.115 54.03 31.615 55.23 ; 
-            RECT 31.115 71.39 31.615 72.59 ; 
-            RECT 31.115 72.09 31.615 72.59 ; 
-            RECT 38.275 54.73 38.775 55.23 ; 
-            RECT 38.275 71.39 38.775 71.89 ; 
+            RECT 11.245 63.06 11.745 63.56 ; 
+            RECT 11.245 63.06 12.745 63.56 ; 
+            RECT 12.745 56.81 25.745 69.81 ; 
+            RECT 18.995 70.65 19.495 73.27 ; 
+            RECT 18.995 72.77 19.495 73.27 ; 
+            RECT 27.745 56.09 42.185 70.53 ; 
+            RECT 31.145 54.05 31.645 54.55 ; 
+            RECT 31.145 54.05 31.645 55.25 ; 
+            RECT 31.145 71.37 31.645 72.57 ; 
+            RECT 31.145 72.07 31.645 72.57 ; 
+            RECT 38.285 54.75 38.785 55.25 ; 
+            RECT 38.285 71.37 38.785 71.87 ; 
             RECT 42.185 63.06 43.685 63.56 ; 
             RECT 43.185 63.06 43.685 63.56 ; 
             RECT 57.46 28.315 58.06 64.15 ; 
@@ -500,7 +500,7 @@ MACRO nq_cmfb
             RECT 59.91 6.355 60.41 6.855 ; 
             RECT 59.91 42.5 60.41 43 ; 
             RECT 59.91 47.555 60.41 48.055 ; 
-            RECT 59.91 72.79 60.41 73.29 ; 
+            RECT 59.91 72.77 60.41 73.27 ; 
             RECT 59.91 73.935 60.41 74.435 ; 
             RECT 61.06 1.925 61.66 63.61 ; 
             RECT 61.11 1.975 61.61 2.475 ; 
@@ -527,25 +527,25 @@ MACRO nq_cmfb
             RECT 65.91 3.255 66.41 3.755 ; 
             RECT 65.91 5.705 66.41 6.205 ; 
             RECT 65.91 12.52 66.41 13.02 ; 
-            RECT 67.06 1.275 67.66 71.94 ; 
+            RECT 67.06 1.275 67.66 71.92 ; 
             RECT 67.11 1.325 67.61 1.825 ; 
-            RECT 67.11 54.03 67.61 54.53 ; 
-            RECT 67.11 71.39 67.61 71.89 ; 
-            RECT 68.26 7.585 68.86 72.64 ; 
+            RECT 67.11 54.05 67.61 54.55 ; 
+            RECT 67.11 71.37 67.61 71.87 ; 
+            RECT 68.26 7.585 68.86 72.62 ; 
             RECT 68.31 7.635 68.81 8.135 ; 
-            RECT 68.31 54.73 68.81 55.23 ; 
-            RECT 68.31 72.09 68.81 72.59 ; 
+            RECT 68.31 54.75 68.81 55.25 ; 
+            RECT 68.31 72.07 68.81 72.57 ; 
         LAYER met4 ;
-            RECT 13.205 57.31 25.205 69.31 ; 
-            RECT 18.955 69.31 19.455 71.15 ; 
-            RECT 28.205 56.57 34.525 62.89 ; 
-            RECT 28.205 63.73 34.525 70.05 ; 
-            RECT 31.115 54.73 31.615 56.57 ; 
-            RECT 31.115 70.05 31.615 71.89 ; 
-            RECT 35.365 56.57 41.685 62.89 ; 
-            RECT 35.365 63.73 41.685 70.05 ; 
-            RECT 38.275 54.73 38.775 56.57 ; 
-            RECT 38.275 70.05 38.775 71.89 ; 
+            RECT 13.245 57.31 25.245 69.31 ; 
+            RECT 18.995 69.31 19.495 71.15 ; 
+            RECT 28.245 56.59 34.545 62.89 ; 
+            RECT 28.245 63.73 34.545 70.03 ; 
+            RECT 31.145 54.75 31.645 56.59 ; 
+            RECT 31.145 70.03 31.645 71.87 ; 
+            RECT 35.385 56.59 41.685 62.89 ; 
+            RECT 35.385 63.73 41.685 70.03 ; 
+            RECT 38.285 54.75 38.785 56.59 ; 
+            RECT 38.285 70.03 38.785 71.87 ; 
     END 
 END nq_cmfb 
 END LIBRARY 

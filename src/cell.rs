@@ -373,9 +373,8 @@ pub fn nq_cmfb() -> CellDesc {
                 letter("MR2", 'R', &["B", "VC", "VSS", "VSS"]),
             ]),
             placed("sense_filter", CapMim, "12", "12", 1, 1, "A", Share::Drain, vec![letter("CA", 'A', &["A", "VSS"])]),
-            // Two units each of the 9 um square's capacitance, 2.0 fF/um^2 on
-            // the side grown by 0.15 um in the kit's combined model
-            placed("average", CapMim, "6.32", "6.32", 1, 2, "PN/NP", Share::Drain, vec![
+            // Two units each, 0.6 % below the 9 um square's capacitance
+            placed("average", CapMim, "6.3", "6.3", 1, 2, "PN/NP", Share::Drain, vec![
                 letter("CSP", 'P', &["OUTP", "B"]),
                 letter("CSN", 'N', &["OUTN", "B"]),
             ]),
@@ -1510,10 +1509,7 @@ mod tests {
 
     #[test]
     fn filter_cells_elaborate_without_layout() {
-        for name in ["nq_cmfb", "nq_lpf"] {
-            let cell = build(name).unwrap();
-            assert!(!cell.drawn, "{name} has no layout yet");
-        }
+        assert!(!build("nq_lpf").unwrap().drawn, "nq_lpf has no layout yet");
         for name in ["nq_gm", "nq_cmfb", "nq_lpf"] {
             let text = crate::write::spice(&build(name).unwrap());
             assert!(!text.to_lowercase().contains(" m="), "{name} uses m=");
@@ -1574,8 +1570,10 @@ mod tests {
         assert!(gates("PBT").iter().all(|n| n == "PG TRACK") && gates("PBT").len() == 12);
     }
 
-    // MT's nominal current is four MCMT units, half the CMFB tail each, so
-    // the balance sources of one nq_gm are twice the tail, part by part.
+    // MT's nominal current is four times MCMT's, which carries half the
+    // CMFB tail, so the balance sources of one nq_gm are twice the tail, part
+    // by part. MCMT is drawn as two units of half its width, so the ratio
+    // holds in width at one L, not in units.
     #[test]
     fn balance_sources_match_twice_the_tail() {
         let gm = build("nq_gm").unwrap();
@@ -1588,7 +1586,8 @@ mod tests {
         let (balance_fixed, balance_track) = (total(&gm, "PBD"), total(&gm, "PBT"));
         assert_eq!((balance_fixed.0, balance_fixed.1), (2 * tail_fixed.0, tail_fixed.1));
         assert_eq!((balance_track.0, balance_track.1), (2 * tail_track.0, tail_track.1));
-        assert_eq!(total(&gm, "MT").2, 4 * total(&cmfb, "MCMT").2);
+        let (trim, diode) = (total(&gm, "MT"), total(&cmfb, "MCMT"));
+        assert_eq!((trim.0, trim.1), (4 * diode.0, diode.1));
     }
 
     #[test]
@@ -1799,12 +1798,18 @@ mod tests {
     // pfet row lies within 15 um of the ladder's taps (LU.3).
     #[test]
     fn pfet_rows_sit_in_their_well() {
-        let cell = build("nq_gm").unwrap();
+        for name in ["nq_gm", "nq_cmfb"] {
+            pfet_rows_sit_in_the_well_of(name);
+        }
+    }
+
+    fn pfet_rows_sit_in_the_well_of(name: &str) {
+        let cell = build(name).unwrap();
         let layout = &cell.layout;
         let wells: Vec<Rect> = layout.on(NWELL).copied().collect();
         let pdiff: Vec<Rect> = layout.on(DIFF).filter(|d| layout.on(PSDM).any(|p| p.overlaps(d))).copied().collect();
         let ntaps: Vec<Rect> = layout.on(TAP).filter(|t| layout.on(NSDM).any(|n| n.overlaps(t))).copied().collect();
-        assert_eq!(pdiff.len(), 7);
+        assert_eq!(pdiff.len(), 7, "{name}");
         assert!(least_enclosure(&wells, &pdiff).unwrap() >= 330);
         assert!(least_enclosure(&wells, &ntaps).unwrap() >= 330);
         for d in &pdiff {
@@ -1823,6 +1828,176 @@ mod tests {
         assert!(matches!(elaborate(&desc), Err(CellError::Ports(m)) if m.contains("OUTN") && m.contains("OUT")));
         desc.ports = &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "OUTN"];
         assert!(matches!(elaborate(&desc), Err(CellError::Ports(m)) if m.contains("OUTN is listed twice")));
+    }
+
+    // CMFB
+
+    fn cmfb_with(change: impl Fn(&mut CellDesc)) -> Result<Cell, String> {
+        let mut desc = nq_cmfb();
+        change(&mut desc);
+        elaborate(&desc).map_err(|e| e.to_string())
+    }
+
+    fn sense_report(pattern: &'static str) -> Result<check::CentroidReport, String> {
+        let cell = cmfb_with(|d| d.groups.iter_mut().find(|g| g.name == "sense").unwrap().pattern = Some(pattern))?;
+        let group = cell.matched.iter().find(|g| g.name == "sense").unwrap();
+        check::centroid(&cell.layout, group).map_err(|e| e.to_string())
+    }
+
+    // Each row of the cross is off centre, so only the sense pair as a whole
+    // and the reference pair share a centroid. Swapping the letters of one
+    // row moves the sense pair half a finger pitch to one side or the other,
+    // and the check must say which.
+    #[test]
+    fn sense_cross_centroids_equal_and_moved_unit_refused() {
+        let report = sense_report("DPRD/DRND").unwrap();
+        assert_eq!(report.rows, ["DPRD", "DRND"]);
+        let (sense, reference) = (&report.centroids[0], &report.centroids[1]);
+        assert_eq!((sense.0.as_str(), reference.0.as_str()), ("PN", "R"));
+        assert!(sense.1 == reference.1 && sense.2 == reference.2, "{report}");
+        for (pattern, sense_left) in [("DRPD/DRND", false), ("DPRD/DNRD", true)] {
+            let message = sense_report(pattern).unwrap_err();
+            assert!(message.contains("centroids differ in all rows of sense"), "{message}");
+            let x = |set: &str| -> f64 {
+                let at = message.find(&format!(" {set} at (")).unwrap() + set.len() + 6;
+                message[at..].split(',').next().unwrap().parse().unwrap()
+            };
+            assert_eq!(x("PN") < x("R"), sense_left, "{message}");
+        }
+    }
+
+    #[test]
+    fn centroid_sets_refused_when_wrong() {
+        let sets = |sets: &'static [&'static str]| {
+            cmfb_with(move |d| d.groups.iter_mut().find(|g| g.name == "sense").unwrap().centroid = Centroid::Sets(sets)).err().unwrap_or_default()
+        };
+        assert!(sets(&["PNR"]).contains("1 centroid sets compare nothing"));
+        assert!(sets(&["P", "R"]).contains("letter 'N' is in 0 centroid sets"));
+        assert!(sets(&["PN", "NR"]).contains("letter 'N' is in 2 centroid sets"));
+        assert!(sets(&["PN", "RQ"]).contains("centroid set letter 'Q' is no device's"));
+    }
+
+    // Both crosses of one-finger pairs draw each device as two units of half
+    // the width, and every dummy takes the drain beside it.
+    #[test]
+    fn cmfb_netlist_splits_the_crossed_pairs() {
+        let cell = build("nq_cmfb").unwrap();
+        let lines = |prefix: &str| cell.instances.iter().filter(|i| i.name.starts_with(prefix)).map(|i| (i.device.w, i.device.l)).collect::<Vec<_>>();
+        assert_eq!(lines("PTA"), [(3900, 12_000); 2]);
+        assert_eq!(lines("PTB"), [(3900, 12_000); 2]);
+        assert_eq!(lines("MCMT"), [(2000, 2000); 2]);
+        assert_eq!(lines("MDMP"), [(2000, 2000); 2]);
+        assert_eq!(lines("MS"), [(1260, 12_000); 2]);
+        let dummies = |drain: &str| cell.instances.iter().filter(|i| i.name.starts_with("MD") && i.nets[0] == drain).count();
+        assert_eq!((dummies("A"), dummies("B")), (4, 4));
+        assert_eq!((dummies("CMT"), dummies("DUMP")), (2, 6));
+        assert!(cell.instances.iter().filter(|i| i.name.starts_with("MD")).all(|i| i.nets[0] != i.nets[2]));
+        let caps: Vec<String> = cell.instances.iter().filter(|i| i.device.kind == Kind::CapMim).map(|i| format!("{} {}", i.name, i.nets.join(" "))).collect();
+        assert_eq!(caps, ["CA A VSS", "CSP_1 OUTP B", "CSP_2 OUTP B", "CSN_1 OUTN B", "CSN_2 OUTN B"]);
+    }
+
+    #[test]
+    fn cmfb_pins_and_directions() {
+        let cell = build("nq_cmfb").unwrap();
+        let pin = |name: &str| cell.pins.iter().find(|p| p.name == name).unwrap();
+        for (name, level, direction) in [
+            ("VDD", 1, Direction::Inout),
+            ("VSS", 1, Direction::Inout),
+            ("OUTP", 3, Direction::Input),
+            ("OUTN", 3, Direction::Input),
+            ("VC", 3, Direction::Input),
+            ("IBIAS", 3, Direction::Input),
+            ("CMT", 3, Direction::Output),
+            ("TRACK", 3, Direction::Output),
+        ] {
+            assert_eq!((pin(name).level, pin(name).direction), (level, direction), "{name}");
+        }
+        let labels: Vec<&str> = cell.layout.labels.iter().filter(|l| l.layer == MET3_LABEL).map(|l| l.text.as_str()).collect();
+        for net in ["A", "B", "T", "DUMP"] {
+            assert!(labels.contains(&net), "inner net {net} has no label on its bus");
+        }
+    }
+
+    // OUTP's and OUTN's units leave the PN/NP array at the same distances
+    // from its middle, one up and one down each, and start their tracks at
+    // the same two columns.
+    #[test]
+    fn averaging_pair_leaves_its_array_alike() {
+        let desc = nq_cmfb();
+        let room = Rect::new(0, 0, 60_000, 30_000);
+        let block = draw_mims(&desc, &["sense_filter", "average"], room, &[], "VSS").unwrap();
+        let line = snap(
+            block.layout.on(MET3).filter(|r| r.height() > 10_000).map(|r| (r.y0 + r.y1) / 2).max().unwrap(),
+        );
+        let exits = |net: &str| {
+            let mut list: Vec<(Nm, Nm)> = block.tracks.iter().filter(|t| t.0 == net).map(|t| (t.2, (t.1 - line).abs())).collect();
+            list.sort();
+            list
+        };
+        assert_eq!(exits("OUTP").len(), 2);
+        assert_eq!(exits("OUTP"), exits("OUTN"));
+        let above = |net: &str| block.tracks.iter().filter(|t| t.0 == net && t.1 > line).count();
+        assert_eq!((above("OUTP"), above("OUTN")), (1, 1));
+        let count = |net: &str| block.tracks.iter().filter(|t| t.0 == net).count();
+        assert_eq!((count("A"), count("B"), count("VSS")), (1, 1, 1));
+        assert!(block.tracks.iter().find(|t| t.0 == "VSS").unwrap().2 < block.tracks.iter().find(|t| t.0 == "A").unwrap().2);
+    }
+
+    fn set(desc: &mut CellDesc, name: &str, change: impl Fn(&mut Group)) {
+        change(desc.groups.iter_mut().find(|g| g.name == name).unwrap());
+    }
+
+    fn stack(desc: &mut CellDesc, change: impl Fn(&mut Stack)) {
+        if let Some(Generator::Stack(stack)) = &mut desc.layout {
+            change(stack);
+        }
+    }
+
+    // The generator refuses what it cannot draw, with the reason.
+    #[test]
+    fn cmfb_floorplan_faults_refused() {
+        type Change = fn(&mut CellDesc);
+        let cases: [(&str, Change); 7] = [
+            ("2 source and drain nets need more than the 1195 nm of the row", |d| set(d, "sense", |g| g.w = "1.195")),
+            ("need one finger width, not 4000 nm and 4100 nm", |d| set(d, "tail", |g| g.w = "4.1")),
+            ("group pair has 1 tracks of DUMP to join", |d| stack(d, |s| s.joined = &[("pair", "DUMP")])),
+            // Untied, the sense rows' body track runs left past the join.
+            ("the join of A in group sense would cross the track of VSS", |d| {
+                stack(d, |s| s.ties = false);
+                set(d, "sense", |g| g.w = "1.8");
+            }),
+            ("an array has two rows at most and no ring", |d| set(d, "average", |g| g.pattern = Some("DDDD/DPND/DNPD/DDDD"))),
+            ("the MIM arrays need", |d| {
+                set(d, "sense_filter", |g| {
+                    g.w = "30";
+                    g.l = "30";
+                })
+            }),
+            ("group vc_replica is not cap_mim_m3_1", |d| stack(d, |s| s.mims = &["vc_replica"])),
+        ];
+        for (expected, change) in cases {
+            let message = cmfb_with(change).err().unwrap_or_default();
+            assert!(message.contains(expected), "'{message}' lacks '{expected}'");
+        }
+        assert!(cmfb_with(|_| {}).is_ok());
+        assert!(cmfb_with(|d| set(d, "sense", |g| g.w = "1.2")).is_ok());
+    }
+
+    // Two rows side by side take one track for each net across both, with
+    // vias on the columns of each, and a tied body takes no track.
+    #[test]
+    fn rows_side_by_side_share_tracks() {
+        let left = primitive::RowNets { gates: vec![None, Some("G"), None], columns: vec!["VSS", "D", "VSS", "VSS"] };
+        let right = primitive::RowNets { gates: vec![Some("G"), Some("G")], columns: vec!["VSS", "D", "VSS"] };
+        let row = primitive::strapped_rows(false, &[(1000, &left), (1000, &right)], 2000, Some("VSS")).unwrap();
+        let nets: Vec<&str> = row.ports.iter().map(|(n, _)| n.as_str()).collect();
+        assert_eq!(nets, ["D", "G"]);
+        assert_eq!(row.ties.len(), 5);
+        let track = row.ports[0].1;
+        assert_eq!(row.layout.on(VIA1).filter(|v| v.overlaps(&track)).count(), 2);
+        let untied = primitive::strapped_rows(false, &[(1000, &left), (1000, &right)], 2000, None).unwrap();
+        assert_eq!(untied.ports.iter().map(|(n, _)| n.as_str()).collect::<Vec<_>>(), ["VSS", "D", "G"]);
+        assert!(untied.ties.is_empty());
     }
 
     // SCHEMATIC-ONLY CELLS

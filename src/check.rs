@@ -793,7 +793,10 @@ fn compare(group: &MatchedGroup, sums: &[Sum], scope: &str) -> Result<(), CheckE
             return Err(CheckError::NoMember { net: net.clone(), scope: scope.to_string() });
         }
     }
-    let (labels, sums) = pooled(group, sums);
+    let (labels, sums) = pooled(group, sums)?;
+    if let Some(label) = labels.iter().zip(&sums).find(|(_, s)| s.area == 0).map(|(l, _)| l) {
+        return Err(CheckError::NoMember { net: format!("set {label}"), scope: scope.to_string() });
+    }
     let first = sums[0];
     let equal = sums.iter().all(|s| {
         s.moment_x * first.area == first.moment_x * s.area && s.moment_y * first.area == first.moment_y * s.area
@@ -806,17 +809,19 @@ fn compare(group: &MatchedGroup, sums: &[Sum], scope: &str) -> Result<(), CheckE
 }
 
 /// The members' sums pooled by set, or one per member without sets.
-fn pooled(group: &MatchedGroup, sums: &[Sum]) -> (Vec<String>, Vec<Sum>) {
+fn pooled(group: &MatchedGroup, sums: &[Sum]) -> Result<(Vec<String>, Vec<Sum>), CheckError> {
     let Some(sets) = &group.sets else {
-        return (group.members.iter().map(|(symbol, _, _)| symbol.to_string()).collect(), sums.to_vec());
+        return Ok((group.members.iter().map(|(symbol, _, _)| symbol.to_string()).collect(), sums.to_vec()));
     };
     let mut pooled = vec![Sum::default(); sets.len()];
     for ((symbol, _, _), sum) in group.members.iter().zip(sums) {
-        if let Some(k) = sets.iter().position(|set| set.contains(*symbol)) {
-            pooled[k].add(sum);
-        }
+        let holding: Vec<usize> = (0..sets.len()).filter(|&k| sets[k].contains(*symbol)).collect();
+        let [k] = holding[..] else {
+            return Err(CheckError::Unsupported(format!("letter {symbol} of {} is in {} centroid sets, not one", group.name, holding.len())));
+        };
+        pooled[k].add(sum);
     }
-    (sets.clone(), pooled)
+    Ok((sets.clone(), pooled))
 }
 
 #[derive(Clone, Debug)]
@@ -938,7 +943,7 @@ pub fn centroid(layout: &Layout, group: &MatchedGroup) -> Result<CentroidReport,
     }
     compare(group, &total, &format!("all rows of {}", group.name))?;
 
-    let (labels, sums) = pooled(group, &total);
+    let (labels, sums) = pooled(group, &total)?;
     let centroids = labels.into_iter().zip(&sums).map(|(label, s)| (label, s.at().0, s.at().1)).collect();
     Ok(CentroidReport { rows: patterns, centroids })
 }
@@ -1419,6 +1424,69 @@ mod tests {
     fn unbalanced_rows_fail() {
         let err = centroid(&rows(&["DABBAD", "DABAD"]), &group()).unwrap_err();
         assert!(matches!(&err, CheckError::NotCentroid { scope, .. } if scope.starts_with("all rows")), "{err}");
+    }
+
+    fn crossed() -> MatchedGroup {
+        MatchedGroup { sets: Some(vec!["A".into(), "B".into()]), ..group() }
+    }
+
+    // Each row of a cross is off centre, so it passes as sets over all rows
+    // and fails letter by letter in each row.
+    #[test]
+    fn cross_passes_only_as_sets() {
+        let layout = rows(&["DABD", "DBAD"]);
+        let report = centroid(&layout, &crossed()).unwrap();
+        assert_eq!(report.centroids[0].1, report.centroids[1].1);
+        assert_eq!((report.centroids[0].0.as_str(), report.centroids[1].0.as_str()), ("A", "B"));
+        let err = centroid(&layout, &group()).unwrap_err();
+        assert!(matches!(&err, CheckError::NotCentroid { scope, .. } if scope.starts_with("row DABD")), "{err}");
+    }
+
+    #[test]
+    fn cross_with_a_moved_gate_fails_both_ways() {
+        for (dx, a_left) in [(-GRID, true), (GRID, false)] {
+            let mut layout = Layout::new("nq_test");
+            row(&mut layout, "DABD", 0, 0, (1, dx));
+            row(&mut layout, "DBAD", 0, -ROW_STEP, (0, 0));
+            let err = centroid(&layout, &crossed()).unwrap_err();
+            let CheckError::NotCentroid { scope, centroids } = &err else { panic!("{err}") };
+            assert!(scope.starts_with("all rows"), "{err}");
+            assert_eq!(centroids[0].1 < centroids[1].1, a_left, "{err}");
+        }
+        let err = centroid(&rows(&["DABD", "DBAD"]), &MatchedGroup { sets: Some(vec!["AB".into(), "C".into()]), ..group() });
+        assert!(matches!(&err, Err(CheckError::NoMember { net, .. }) if net == "set C"), "{err:?}");
+        let err = centroid(&rows(&["DABD", "DBAD"]), &MatchedGroup { sets: Some(vec!["A".into(), "AB".into()]), ..group() });
+        assert!(matches!(&err, Err(CheckError::Unsupported(m)) if m.contains("letter A of quad is in 2 centroid sets")), "{err:?}");
+        let err = centroid(&rows(&["DABD", "DABD"]), &crossed()).unwrap_err();
+        assert!(matches!(&err, CheckError::NotCentroid { scope, .. } if scope.starts_with("all rows")), "{err}");
+    }
+
+    // The via3 array of a MIM unit stands on capm, so the top plate's met4
+    // and the bottom plate's met3 are two nets; a via3 off the capm joins them.
+    #[test]
+    fn via3_on_capm_keeps_the_plates_apart() {
+        let mut layout = Layout::new("nq_test");
+        let plate = Rect::new(0, 0, 10_000, 10_000);
+        let tile = plate.grow(-500);
+        let pad = Rect::new(12_000, 4_500, 13_000, 5_500);
+        layout.add(MET3, plate);
+        layout.add(CAPM, tile);
+        layout.add(MET4, tile);
+        layout.add(VIA3, Rect::new(4_900, 4_900, 5_100, 5_100));
+        layout.add(MET4, Rect::new(tile.x1, 4_500, pad.x1, 5_500));
+        layout.add(MET3, pad);
+        layout.add(VIA3, Rect::new(12_400, 4_900, 12_600, 5_100));
+        layout.label(MET3_LABEL, "VSS", 200, 200);
+        layout.label(MET3_LABEL, "A", 12_500, 5_000);
+        let names = |layout: &Layout, of: Rect| {
+            let mut nets = Nets::trace(layout);
+            let index = nets.rects[4].iter().position(|r| *r == of).unwrap();
+            nets.names(4, index)
+        };
+        assert_eq!(names(&layout, plate), ["VSS"]);
+        assert_eq!(names(&layout, pad), ["A"]);
+        layout.add(VIA3, Rect::new(9_700, 4_900, 9_900, 5_100));
+        assert_eq!(names(&layout, plate), ["A", "VSS"]);
     }
 
     #[test]
