@@ -114,8 +114,14 @@ pub struct Stack {
     /// Bus pins that are outputs; the others are inputs.
     pub outputs: &'static [&'static str],
     /// Nets whose row tracks both run to the farther of their two buses, so
-    /// that the pair carries the same met2.
+    /// that the pair carries the same met2. As gate nets they take the upper
+    /// strap of their rows, run from the rows' left end.
     pub pairs: &'static [(&'static str, &'static str)],
+    /// The two buses of each pair run over the same height.
+    pub even: bool,
+    /// Nets whose row tracks come first from the bottom of every row, in this
+    /// order, so that mirrored rows put them alike.
+    pub order: &'static [&'static str],
     /// Body columns tied through li to the tap below their row, in place of
     /// a body track.
     pub ties: bool,
@@ -322,6 +328,8 @@ pub fn nq_gm() -> CellDesc {
             buses: &["PX1", "PX0", "PX2", "PCAS", "PG", "IBIAS", "TRACK", "CMT", "VC", "VDD", "INN", "OUTN", "OUTP", "INP"],
             outputs: &["OUTP", "OUTN"],
             pairs: &[("OUTN", "OUTP")],
+            even: false,
+            order: &[],
             ties: false,
             joined: &[],
             mims: &[],
@@ -381,11 +389,12 @@ pub fn nq_cmfb() -> CellDesc {
         ],
         subcells: vec![],
         layout: Some(Generator::Stack(Stack {
+            // The pair's slot holds the MIM arrays, between two n-tap rungs
             pfet: &[
+                &[RowOf::Pattern("reference", 0), RowOf::Bare("tail", "PTF")],
                 &[RowOf::Pattern("pair", 0)],
                 &[RowOf::Pattern("triode_bias", 0)],
                 &[RowOf::Pattern("triode_bias", 1)],
-                &[RowOf::Pattern("reference", 0), RowOf::Bare("tail", "PTF")],
                 &[RowOf::Pattern("tail_track", 0)],
                 &[RowOf::Pattern("track_diode", 0)],
             ],
@@ -396,13 +405,15 @@ pub fn nq_cmfb() -> CellDesc {
                 &[RowOf::Pattern("sense", 1)],
             ],
             below: None,
-            buses: &["T", "DUMP", "A", "B", "CMT", "IBIAS", "TRACK", "VC", "OUTN", "OUTP"],
+            buses: &["T", "DUMP", "A", "B", "CMT", "VC", "OUTP", "IBIAS", "OUTN", "TRACK"],
             outputs: &["CMT", "TRACK"],
             pairs: &[("OUTN", "OUTP")],
+            even: true,
+            order: &["A", "B"],
             ties: true,
             joined: &[("sense", "A")],
             mims: &["sense_filter", "average"],
-            beside: 0,
+            beside: 1,
         })),
     }
 }
@@ -1052,8 +1063,9 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
             })
             .collect();
         let rows: Vec<(Nm, &primitive::RowNets)> = plans.iter().zip(&nets).map(|(plan, n)| (plan.l, n)).collect();
-        let tied = stack.ties.then_some(first.body.as_str());
-        let row = primitive::strapped_rows(pfet, &rows, first.w, tied).map_err(|e| refuse(e.to_string()))?;
+        let full: Vec<&str> = stack.pairs.iter().flat_map(|(a, b)| [*a, *b]).collect();
+        let straps = primitive::Straps { tied: stack.ties.then_some(first.body.as_str()), full: &full, order: stack.order };
+        let row = primitive::strapped_rows(pfet, &rows, first.w, straps).map_err(|e| refuse(e.to_string()))?;
         Ok((row, first.body.clone()))
     };
     let mut layout = Layout::new(desc.name);
@@ -1188,7 +1200,9 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         let (bx, cy) = (bus(net)?, center_y(top));
         layout.add(MET2, Rect::new(top.x0, top.y0, bx + route::VIA_PAD[2] / 2, top.y1));
         route::via_stack(&mut layout, bx, cy, 2, 3);
-        reach.entry(net.to_string()).or_default().push(cy);
+        // The bus still runs past every joined row, so that it crosses the
+        // other tracks of those rows alike.
+        reach.entry(net.to_string()).or_default().extend(ports.iter().map(|p| center_y(p.2)));
     }
 
     // MIM ARRAYS
@@ -1293,6 +1307,14 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
     // BUSES
     // A port with nothing on it in this cell still gets its bus and pin.
     let pin_floor = nrungs[0];
+    if stack.even {
+        for (a, b) in stack.pairs {
+            let both: Vec<Nm> = [*a, *b].iter().flat_map(|n| reach.get(*n).cloned().unwrap_or_default()).collect();
+            for net in [a, b] {
+                reach.insert(net.to_string(), both.clone());
+            }
+        }
+    }
     for net in stack.buses {
         let ys = reach.get(*net).cloned().unwrap_or_else(|| vec![pin_floor]);
         let hi = (*ys.iter().max().unwrap() + BUS / 2).max(pin_floor + PIN_LENGTH);
@@ -1342,16 +1364,20 @@ const _: () = {
 };
 
 /// The drawn arrays and the met2 tracks that leave them to the right, or to
-/// the left for the ground net: net, height and start.
+/// the left for the ground net: net, height and start. `tab` is the track of
+/// the right bottom-plate tab.
 struct MimBlock {
     layout: Layout,
     tracks: Vec<(String, Nm, Nm)>,
+    tab: Option<usize>,
 }
 
 /// Arrays of the groups, left to right, at the right of `room`. Every unit of
-/// the top row leaves upward and every unit of the bottom row downward, on
-/// met4 to a via3 past capm.11, then on met3 to its own track level; units
-/// farther left take levels farther out, so no track crosses a riser. The
+/// the top row leaves upward and every unit of the bottom row downward (the
+/// unit of a one-row array both ways, so that its net runs beside the outer
+/// tracks above and below alike), on met4 to a via3 past capm.11, then on
+/// met3 to its own track level; units farther left take levels farther out,
+/// so no track crosses a riser. The
 /// rightmost array's bottom plate leaves to the right on a tab, the
 /// leftmost's to the left when it is on `ground`. The block is moved up or
 /// down until no track comes near a track of `busy`.
@@ -1386,15 +1412,14 @@ fn draw_mims(desc: &CellDesc, names: &[&str], room: Rect, busy: &[Rect], ground:
         let mut units: Vec<&mim::Unit> = array.units.iter().collect();
         units.sort_by_key(|u| std::cmp::Reverse(u.column));
         for unit in units {
-            let upward = unit.row == 0;
-            if !upward && unit.row != rows - 1 {
-                continue;
-            }
             let net = tops.iter().find(|(l, _)| *l == unit.letter).map(|(_, n)| n.clone());
             let net = net.ok_or(format!("group {name} has no device of letter '{}'", unit.letter))?;
-            let level = if upward { &mut up } else { &mut down };
-            exits.push((a, unit.tile, upward, *level, net));
-            *level += 1;
+            for (upward, level) in [(true, &mut up), (false, &mut down)] {
+                if unit.row == if upward { 0 } else { rows - 1 } {
+                    exits.push((a, unit.tile, upward, *level, net.clone()));
+                    *level += 1;
+                }
+            }
         }
     }
     let reach = MIM_PAD_OFF - mim::MARGIN + route::VIA_PAD[3] / 2;
@@ -1406,37 +1431,39 @@ fn draw_mims(desc: &CellDesc, names: &[&str], room: Rect, busy: &[Rect], ground:
         return Err(format!("the MIM arrays need {} by {} nm left of the pfet slot, which leaves {} by {} nm", width, tall + above + below, room.width(), room.height()));
     }
 
-    // PLACE
-    // Every array centred on one line, which moves from the middle of the
-    // room until the tracks keep clear of the slot's own.
-    let lowest = room.y0 + MIM_ROOM + below + tall / 2;
-    let highest = room.y1 - MIM_ROOM - above - (tall - tall / 2);
-    let middle = snap((lowest + highest) / 2);
-    let clear = primitive::TRACK + M2_2_SPACE;
-    let mut found = None;
-    for step in 0..=(highest - lowest) / GRID {
-        let line = middle + if step % 2 == 0 { step / 2 } else { -(step + 1) / 2 } * GRID;
-        if line < lowest || line > highest {
-            continue;
-        }
-        let block = mim_block(&arrays, &exits, x0, line)?;
-        let near = block.tracks.iter().any(|(_, y, _)| busy.iter().any(|b| ((b.y0 + b.y1) / 2 - y).abs() < clear));
-        if !near {
-            found = Some(block);
-            break;
-        }
-    }
-    let block = found.ok_or("every height of the MIM arrays brings a track near a track of the pfet slot".to_string())?;
-    if block.tracks.iter().any(|(net, _, _)| net == ground) && !arrays.first().is_some_and(|a| a.3 == ground) {
+    if arrays.iter().skip(1).any(|a| a.3 == ground) {
         return Err(format!("only the leftmost MIM array can have its bottom plate on {ground}"));
     }
-    Ok(block)
+
+    // PLACE
+    // Every array centred on one line, which moves from the middle of the
+    // room until the tracks above and below keep clear of the slot's own;
+    // then the right tab moves along its plate's edge until its track does.
+    let lowest = room.y0 + MIM_ROOM + below + tall / 2;
+    let highest = room.y1 - MIM_ROOM - above - (tall - tall / 2);
+    let outward = |middle: Nm, reach: Nm| (0..=2 * reach / GRID).map(move |step| middle + if step % 2 == 0 { step / 2 } else { -(step + 1) / 2 } * GRID);
+    let clear = |y: Nm| busy.iter().all(|b| ((b.y0 + b.y1) / 2 - y).abs() >= primitive::TRACK + M2_2_SPACE);
+    let plate = arrays.last().map_or(0, |a| a.1.bottom.height());
+    let swing = plate / 2 - MIM_ROOM - route::VIA_PAD[3] / 2;
+    for line in outward(snap((lowest + highest) / 2), (highest - lowest) / 2).filter(|l| (lowest..=highest).contains(l)) {
+        let block = mim_block(&arrays, &exits, x0, line, 0)?;
+        let levels = block.tracks.iter().enumerate().filter(|(k, t)| Some(*k) != block.tab && t.0 != ground);
+        if !levels.map(|(_, t)| t.1).all(clear) {
+            continue;
+        }
+        let Some(k) = block.tab else { return Ok(block) };
+        if let Some(tab) = outward(0, swing).find(|t| clear(block.tracks[k].1 + t)) {
+            return mim_block(&arrays, &exits, x0, line, tab);
+        }
+    }
+    Err("every height of the MIM arrays brings a track near a track of the pfet slot".to_string())
 }
 
 type Arrays<'a> = [(&'a str, mim::MimArray, Vec<(char, String)>, String)];
 
-/// The arrays from `x0` on, centred on `line`, with their exits.
-fn mim_block(arrays: &Arrays, exits: &[(usize, Rect, bool, Nm, String)], x0: Nm, line: Nm) -> Result<MimBlock, String> {
+/// The arrays from `x0` on, centred on `line`, with their exits; the right
+/// tab `tab` above the middle of its plate.
+fn mim_block(arrays: &Arrays, exits: &[(usize, Rect, bool, Nm, String)], x0: Nm, line: Nm, tab: Nm) -> Result<MimBlock, String> {
     let mut layout = Layout::new("mims");
     let mut tracks = Vec::new();
     let mut offsets = Vec::new();
@@ -1469,22 +1496,25 @@ fn mim_block(arrays: &Arrays, exits: &[(usize, Rect, bool, Nm, String)], x0: Nm,
 
     // BOTTOM PLATES
     let last = arrays.len() - 1;
+    let mut right = None;
     for (k, ((_, array, _, net), (ox, oy))) in arrays.iter().zip(&offsets).enumerate() {
         let plate = array.bottom.shift(*ox, *oy);
         let y = snap((plate.y0 + plate.y1) / 2);
         let half = route::VIA_PAD[3] / 2;
-        let (tab, at) = if k == last {
-            (Rect::new(plate.x1, y - half, plate.x1 + MIM_TAB + 2 * half, y + half), plate.x1 + MIM_TAB + half)
+        let (rect, at, y) = if k == last {
+            let y = y + tab;
+            right = Some(tracks.len());
+            (Rect::new(plate.x1, y - half, plate.x1 + MIM_TAB + 2 * half, y + half), plate.x1 + MIM_TAB + half, y)
         } else if k == 0 {
-            (Rect::new(plate.x0 - MIM_TAB - 2 * half, y - half, plate.x0, y + half), plate.x0 - MIM_TAB - half)
+            (Rect::new(plate.x0 - MIM_TAB - 2 * half, y - half, plate.x0, y + half), plate.x0 - MIM_TAB - half, y)
         } else {
             return Err(format!("the bottom plate of the MIM array of {} has no way out between its neighbours", arrays[k].0));
         };
-        layout.add(MET3, tab);
+        layout.add(MET3, rect);
         route::via_stack(&mut layout, at, y, 2, 3);
         tracks.push((net.clone(), y, at + if k == last { -route::VIA_PAD[2] / 2 } else { route::VIA_PAD[2] / 2 }));
     }
-    Ok(MimBlock { layout, tracks })
+    Ok(MimBlock { layout, tracks, tab: right })
 }
 
 #[cfg(test)]
@@ -1739,7 +1769,7 @@ mod tests {
 
     fn pfet_row(w: Nm, columns: &[&str]) -> Result<primitive::Strapped, primitive::RowError> {
         let gates = vec![None, Some("G"), Some("G"), None];
-        primitive::strapped_rows(true, &[(1000, &primitive::RowNets { gates, columns: columns.to_vec() })], w, None)
+        primitive::strapped_rows(true, &[(1000, &primitive::RowNets { gates, columns: columns.to_vec() })], w, primitive::Straps::default())
     }
 
     // A pfet row carries the p implant with psd.5a's enclosure and nothing of
@@ -1939,7 +1969,7 @@ mod tests {
         let above = |net: &str| block.tracks.iter().filter(|t| t.0 == net && t.1 > line).count();
         assert_eq!((above("OUTP"), above("OUTN")), (1, 1));
         let count = |net: &str| block.tracks.iter().filter(|t| t.0 == net).count();
-        assert_eq!((count("A"), count("B"), count("VSS")), (1, 1, 1));
+        assert_eq!((count("A"), count("B"), count("VSS")), (2, 1, 1));
         assert!(block.tracks.iter().find(|t| t.0 == "VSS").unwrap().2 < block.tracks.iter().find(|t| t.0 == "A").unwrap().2);
     }
 
@@ -1961,8 +1991,8 @@ mod tests {
             ("2 source and drain nets need more than the 1195 nm of the row", |d| set(d, "sense", |g| g.w = "1.195")),
             ("need one finger width, not 4000 nm and 4100 nm", |d| set(d, "tail", |g| g.w = "4.1")),
             ("group pair has 1 tracks of DUMP to join", |d| stack(d, |s| s.joined = &[("pair", "DUMP")])),
-            // Untied, the sense rows' body track runs left past the join.
-            ("the join of A in group sense would cross the track of VSS", |d| {
+            // Untied, the sense rows' tracks start at the body column, where the join runs.
+            ("the join of A in group sense would cross the track of B", |d| {
                 stack(d, |s| s.ties = false);
                 set(d, "sense", |g| g.w = "1.8");
             }),
@@ -1989,13 +2019,14 @@ mod tests {
     fn rows_side_by_side_share_tracks() {
         let left = primitive::RowNets { gates: vec![None, Some("G"), None], columns: vec!["VSS", "D", "VSS", "VSS"] };
         let right = primitive::RowNets { gates: vec![Some("G"), Some("G")], columns: vec!["VSS", "D", "VSS"] };
-        let row = primitive::strapped_rows(false, &[(1000, &left), (1000, &right)], 2000, Some("VSS")).unwrap();
+        let tied = primitive::Straps { tied: Some("VSS"), ..Default::default() };
+        let row = primitive::strapped_rows(false, &[(1000, &left), (1000, &right)], 2000, tied).unwrap();
         let nets: Vec<&str> = row.ports.iter().map(|(n, _)| n.as_str()).collect();
         assert_eq!(nets, ["D", "G"]);
         assert_eq!(row.ties.len(), 5);
         let track = row.ports[0].1;
         assert_eq!(row.layout.on(VIA1).filter(|v| v.overlaps(&track)).count(), 2);
-        let untied = primitive::strapped_rows(false, &[(1000, &left), (1000, &right)], 2000, None).unwrap();
+        let untied = primitive::strapped_rows(false, &[(1000, &left), (1000, &right)], 2000, primitive::Straps::default()).unwrap();
         assert_eq!(untied.ports.iter().map(|(n, _)| n.as_str()).collect::<Vec<_>>(), ["VSS", "D", "G"]);
         assert!(untied.ties.is_empty());
     }

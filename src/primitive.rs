@@ -257,12 +257,27 @@ impl std::fmt::Display for RowError {
     }
 }
 
+/// How a slot of rows is strapped: the body net whose columns are tied to
+/// the tap instead of taking a track, and gate nets that take the strap
+/// above the rows and run it from the rows' left end, so that two such nets
+/// in two slots get straps of one length.
+#[derive(Clone, Copy, Default)]
+pub struct Straps<'a> {
+    pub tied: Option<&'a str>,
+    pub full: &'a [&'a str],
+    /// Source and drain nets whose tracks come first from the bottom, in this
+    /// order, each from the first column that has a track; the others follow
+    /// in the order of their first column, each from its own first column.
+    pub order: &'a [&'a str],
+}
+
 /// Rows of fingers of width `w`, each with its length, side by side from
 /// left to right with their implant, strapped as one: each net takes one
 /// track or strap across all of them, the first gate net above the rows and
-/// the second below. Columns on `tied` get no track; their centres are given
-/// back in `ties`.
-pub fn strapped_rows(pfet: bool, rows: &[(Nm, &RowNets)], w: Nm, tied: Option<&str>) -> Result<Strapped, RowError> {
+/// the second below, unless the second is one of `straps.full`. Columns on
+/// the tied net get no track; their centres are given back in `ties`.
+pub fn strapped_rows(pfet: bool, rows: &[(Nm, &RowNets)], w: Nm, straps: Straps) -> Result<Strapped, RowError> {
+    let tied = straps.tied;
     let mut gate_nets: Vec<&str> = Vec::new();
     for (_, nets) in rows {
         if nets.columns.len() != nets.gates.len() + 1 {
@@ -276,6 +291,9 @@ pub fn strapped_rows(pfet: bool, rows: &[(Nm, &RowNets)], w: Nm, tied: Option<&s
     }
     if gate_nets.len() > 2 {
         return Err(RowError::GateNets(gate_nets.iter().map(|g| g.to_string()).collect()));
+    }
+    if gate_nets.len() == 2 && straps.full.contains(&gate_nets[1]) {
+        gate_nets.swap(0, 1);
     }
     let dummy_side = if gate_nets.len() == 1 { Side::Bottom } else { Side::Top };
 
@@ -324,15 +342,22 @@ pub fn strapped_rows(pfet: bool, rows: &[(Nm, &RowNets)], w: Nm, tied: Option<&s
             }
         }
     }
+    column_nets.sort_by_key(|net| straps.order.iter().position(|o| o == net).unwrap_or(usize::MAX));
     let k = column_nets.len() as Nm;
     if k > 0 && (w / k < TRACK + TRACK_GAP || w / (2 * k) < TRACK_EDGE) {
         return Err(RowError::Tracks { nets: column_nets.len(), width: w });
     }
     let right = diff.x1 + STRAP_RUN + route::VIA_PAD[1];
+    let first = placed
+        .iter()
+        .flat_map(|(_, columns, _, nets)| columns.iter().zip(&nets.columns))
+        .filter(|(_, c)| Some(**c) != tied)
+        .map(|(cx, _)| cx - route::VIA_PAD[1] / 2)
+        .min();
     let mut ports = Vec::new();
     for (t, net) in column_nets.iter().enumerate() {
         let y = snap(w * (2 * t as Nm + 1) / (2 * k));
-        let mut x0 = Nm::MAX;
+        let mut x0 = if straps.order.contains(net) { first.unwrap_or(Nm::MAX) } else { Nm::MAX };
         for (_, columns, _, nets) in &placed {
             for (cx, _) in columns.iter().zip(&nets.columns).filter(|(_, c)| *c == net) {
                 layout.add(VIA1, route::square(*cx, y, VIA_1A_SIZE));
@@ -353,7 +378,8 @@ pub fn strapped_rows(pfet: bool, rows: &[(Nm, &RowNets)], w: Nm, tied: Option<&s
             .expect("a strapped net has fingers");
         let via_x = diff.x1 + STRAP_RUN;
         let cy = snap((heads.y0 + heads.y1) / 2);
-        layout.add(MET1, Rect::new(heads.x0 - M1_5_MCON_ENC_DIR, heads.y0 - M1_5_MCON_ENC_DIR, via_x, heads.y1 + M1_5_MCON_ENC_DIR));
+        let x0 = if straps.full.contains(net) { (diff.x0 + SD).min(heads.x0) } else { heads.x0 };
+        layout.add(MET1, Rect::new(x0 - M1_5_MCON_ENC_DIR, heads.y0 - M1_5_MCON_ENC_DIR, via_x, heads.y1 + M1_5_MCON_ENC_DIR));
         route::via_stack(&mut layout, via_x, cy, 1, 2);
         let stub = Rect::new(via_x - route::VIA_PAD[1] / 2, cy - TRACK / 2, right, cy + TRACK / 2);
         layout.add(MET2, stub);
