@@ -1918,10 +1918,13 @@ mod tests {
         assert_eq!(lines("MCMT"), [(2000, 2000); 2]);
         assert_eq!(lines("MDMP"), [(2000, 2000); 2]);
         assert_eq!(lines("MS"), [(1260, 12_000); 2]);
-        let dummies = |drain: &str| cell.instances.iter().filter(|i| i.name.starts_with("MD") && i.nets[0] == drain).count();
+        // Row dummies are MD and a number; MDMP is a device.
+        let is_dummy = |i: &&Instance| i.name.strip_prefix("MD").is_some_and(|n| n.chars().all(|c| c.is_ascii_digit()));
+        let dummies = |drain: &str| cell.instances.iter().filter(is_dummy).filter(|i| i.nets[0] == drain).count();
         assert_eq!((dummies("A"), dummies("B")), (4, 4));
-        assert_eq!((dummies("CMT"), dummies("DUMP")), (2, 6));
-        assert!(cell.instances.iter().filter(|i| i.name.starts_with("MD")).all(|i| i.nets[0] != i.nets[2]));
+        assert_eq!((dummies("CMT"), dummies("DUMP")), (2, 4));
+        assert_eq!(cell.instances.iter().filter(is_dummy).count(), 20);
+        assert!(cell.instances.iter().filter(is_dummy).all(|i| i.nets[0] != i.nets[2]));
         let caps: Vec<String> = cell.instances.iter().filter(|i| i.device.kind == Kind::CapMim).map(|i| format!("{} {}", i.name, i.nets.join(" "))).collect();
         assert_eq!(caps, ["CA A VSS", "CSP_1 OUTP B", "CSP_2 OUTP B", "CSN_1 OUTN B", "CSN_2 OUTN B"]);
     }
