@@ -67,11 +67,11 @@ XPBT_11 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.
 XPBT_12 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XMD33 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XMD34 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
-XMT_1 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
-XMT_2 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
-XMT_3 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
-XMT_4 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
-XMD35 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
-XMD36 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
+XMT_1 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=2 ad=1.24 as=1.24 pd=5.24 ps=5.24
+XMT_2 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=2 ad=1.24 as=1.24 pd=5.24 ps=5.24
+XMT_3 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=2 ad=1.24 as=1.24 pd=5.24 ps=5.24
+XMT_4 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=2 ad=1.24 as=1.24 pd=5.24 ps=5.24
+XMD35 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
+XMD36 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XQ VDD VSS INP INN OUTP OUTN nq_quad
 .ends nq_gm

@@ -305,7 +305,9 @@ pub fn nq_gm() -> CellDesc {
             placed("balance_track", PfetG5, "2", "4", 1, 12, "DAAAAAAAAAAAAD", Share::Drain, vec![
                 letter("PBT", 'A', &["PG", "TRACK", "VDD", "VDD"]),
             ]),
-            placed("trim", NfetG5, "4", "2", 1, 4, "DAAAAD", Share::Drain, vec![letter("MT", 'A', &["PG", "CMT", "VSS", "VSS"])]),
+            // Two fingers of 2 um, as the units of MCMT in nq_cmfb, so that
+            // both sides of the trim mirror fall in one bin of the model
+            placed("trim", NfetG5, "2", "2", 2, 4, "DAAAAAAAAD", Share::Drain, vec![letter("MT", 'A', &["PG", "CMT", "VSS", "VSS"])]),
         ],
         subcells: vec![Subcell { name: "Q", cell: "nq_quad", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"] }],
         layout: Some(Generator::Stack(Stack {
@@ -1602,15 +1604,15 @@ mod tests {
 
     // MT's nominal current is four times MCMT's, which carries half the
     // CMFB tail, so the balance sources of one nq_gm are twice the tail, part
-    // by part. MCMT is drawn as two units of half its width, so the ratio
-    // holds in width at one L, not in units.
+    // by part. MCMT is drawn as two units of half its width and MT as fingers
+    // of that width, so the ratio holds in width at one L and one finger.
     #[test]
     fn balance_sources_match_twice_the_tail() {
         let gm = build("nq_gm").unwrap();
         let cmfb = build("nq_cmfb").unwrap();
         let total = |cell: &Cell, prefix: &str| -> (i64, i64, usize) {
             let devices: Vec<&Instance> = cell.instances.iter().filter(|i| i.name.starts_with(prefix)).collect();
-            (devices.iter().map(|i| i.device.w).sum(), devices[0].device.l, devices.len())
+            (devices.iter().map(|i| i.device.w * i.device.fingers as i64).sum(), devices[0].device.l, devices.len())
         };
         let (tail_fixed, tail_track) = (total(&cmfb, "PTF"), total(&cmfb, "PTT"));
         let (balance_fixed, balance_track) = (total(&gm, "PBD"), total(&gm, "PBT"));
@@ -1618,6 +1620,8 @@ mod tests {
         assert_eq!((balance_track.0, balance_track.1), (2 * tail_track.0, tail_track.1));
         let (trim, diode) = (total(&gm, "MT"), total(&cmfb, "MCMT"));
         assert_eq!((trim.0, trim.1), (4 * diode.0, diode.1));
+        let finger = |cell: &Cell, prefix: &str| cell.instances.iter().filter(|i| i.name.starts_with(prefix)).map(|i| i.device.w).collect::<BTreeSet<_>>();
+        assert_eq!(finger(&gm, "MT"), finger(&cmfb, "MCMT"), "the trim mirror's fingers differ in width");
     }
 
     #[test]

@@ -1,6 +1,6 @@
 # nq_gm, nq_cmfb and nq_lpf
 
-The filter `nq_lpf` contains two transconductors `nq_gm`, one CMFB `nq_cmfb` and four MIM units from each output to VSS. gm1 takes INP and INN, and gm2 has its inputs crossed onto the outputs (its INP on OUTN, its INN on OUTP), so it loads each output with 1/gm and the filter is T(s) = gm/(gm + sC). The CMFB senses OUTP and OUTN against VC and sets the current of both transconductors' mirrors through the one net CMT. Every device is an `nfet_g5v0d10v5`, a `pfet_g5v0d10v5` or a `cap_mim_m3_1`. The netlists are written by `nqgen` from the descriptions in `src/cell.rs` and committed in `cells/`. `nq_quad` and `nq_gm` are drawn (section Layout of nq_gm), and `nq_cmfb` and `nq_lpf` are still schematics.
+The filter `nq_lpf` contains two transconductors `nq_gm`, one CMFB `nq_cmfb` and four MIM units from each output to VSS. gm1 takes INP and INN, and gm2 has its inputs crossed onto the outputs (its INP on OUTN, its INN on OUTP), so it loads each output with 1/gm and the filter is T(s) = gm/(gm + sC). The CMFB senses OUTP and OUTN against VC and sets the current of both transconductors' mirrors through the one net CMT. Every device is an `nfet_g5v0d10v5`, a `pfet_g5v0d10v5` or a `cap_mim_m3_1`. The netlists are written by `nqgen` from the descriptions in `src/cell.rs` and committed in `cells/`. `nq_quad`, `nq_gm` and `nq_cmfb` are drawn (section Layout of nq_gm, and the layout note of nq_cmfb), and `nq_lpf` is still a schematic.
 
 The cells below are the redesign for mismatch. The first schematic put the CMFB's trims and a set of balance sources on the outputs, and they carried most of the input offset. Now nothing but the quad and the mirror's output branches carries current into an output, and the CMFB acts on the mirror's diode node, where its mismatch moves both outputs together. Section Redesign for mismatch gives the steps and the figure that each one moved.
 
@@ -37,7 +37,7 @@ The quad is the subcell `nq_quad` (phase set 2, W = 8 um in two fingers of 4 um,
 | PM1, PM2 | pfet | 4.7 | 5.35 | 4 | 2 each | mirror, OUTP and OUTN sides |
 | PC0 | pfet | 10 | 0.5 | 4 | 2 | cascode of the diode side, drain on PG |
 | PC1, PC2 | pfet | 10 | 0.5 | 4 | 2 each | output cascodes |
-| MT | nfet | 4 | 2 | 1 | 4 | trims, current out of PG |
+| MT | nfet | 2 | 2 | 2 | 4 | trims, current out of PG |
 | PBD | pfet | 4 | 4 | 1 | 2 | balance into PG, fixed part (IBIAS) |
 | PBT | pfet | 2 | 4 | 1 | 12 | balance into PG, part that follows VC (TRACK) |
 
@@ -57,15 +57,15 @@ The tail of the pair has a fixed part PTF on IBIAS and a part PTT on TRACK. The 
 | PTF | pfet | 4 | 4 | 1 | 1 | tail, fixed part |
 | PTT | pfet | 2 | 4 | 1 | 6 | tail, part on TRACK |
 | PA, PB | pfet | 20 | 1 | 2 | 1 each | error pair on A and B, body on VDD |
-| MCMT | nfet | 4 | 2 | 1 | 1 | diode on CMT, one trim unit, load of PB |
-| MDMP | nfet | 4 | 2 | 1 | 1 | load of PA, equal to MCMT |
+| MCMT | nfet | 2 | 2 | 1 | 2 | diode on CMT, one trim unit, load of PB |
+| MDMP | nfet | 2 | 2 | 1 | 2 | load of PA, equal to MCMT |
 | MREP | nfet | 2.1 | 4 | 1 | 1 | VC replica |
 | PRD | pfet | 2 | 4 | 1 | 4 | TRACK diode |
-| PTA, PTB | pfet | 7.8 | 12 | 1 | 1 each | triode currents into A and B |
+| PTA, PTB | pfet | 3.9 | 12 | 1 | 2 each | triode currents into A and B |
 | MS1, MS2 | nfet | 1.26 | 12 | 1 | 1 each | sense pair on OUTP and OUTN |
 | MR1, MR2 | nfet | 1.26 | 12 | 1 | 1 each | reference pair on VC |
 | CA | MIM | 12 by 12 | | | 1 | filter of node A |
-| CSP, CSN | MIM | 9 by 9 | | | 1 each | outputs to node B |
+| CSP, CSN | MIM | 6.3 by 6.3 | | | 2 each | outputs to node B |
 
 ## nq_lpf
 
@@ -93,7 +93,7 @@ From the top, the pfet rows share one n-well inside an n-tap ladder on VDD, with
 | 6 | PBT | `D`, twelve `A`, `D` | the drain (PG) |
 | 7 | PCD | one device | none |
 
-Below the n-well the nfet rows sit in the rungs of the outer p-tap ladder on VSS: the replica pair MRA (A) and MRB (B) as `DABBAD`, MCA and MCB alone, and the trims MT as `DAAAAD`. The quad `nq_quad` is placed as a reference at the bottom right, with its own guard rings, so that its OUTN and OUTP columns run on as the buses. Every net leaves its row on a met2 track and climbs to a met3 bus at the right, and the pins sit at the top of the buses. OUTP and OUTN take the two buses that lie farther from their rows, so that both tracks are equally long. `nqgen check` finds every matched group's centroids equal on the merged GDS and both rings tied.
+Below the n-well the nfet rows sit in the rungs of the outer p-tap ladder on VSS: the replica pair MRA (A) and MRB (B) as `DABBAD`, MCA and MCB alone, and the trims MT as `DAAAAAAAAD`, two fingers to a unit. The quad `nq_quad` is placed as a reference at the bottom right, with its own guard rings, so that its OUTN and OUTP columns run on as the buses. Every net leaves its row on a met2 track and climbs to a met3 bus at the right, and the pins sit at the top of the buses. OUTP and OUTN take the two buses that lie farther from their rows, so that both tracks are equally long. `nqgen check` finds every matched group's centroids equal on the merged GDS and both rings tied.
 
 The outer p-tap ring on VSS closes around the whole cell. Tap rings and rungs are contacted in 1 um runs about 5 um apart. Dense contacts gave Magic's rc netlist of nq_gm 23,467 resistors, and one ac run on it took about 15 minutes against 15 s on the schematic. With the runs it has 3,387, and a run takes 530 s on one core.
 
