@@ -81,7 +81,7 @@ The output MIM units shrank from 10 um to 9 um when CSP and CSN grew from 6.4 um
 
 ![nq_gm](layout/nq_gm.png)
 
-The plot is written from the merged GDS by `make plot CELL=nq_gm` (`doc/layout/plot.py`, KLayout's Python module). `nqgen` draws the cell from the same description that writes `cells/nq_gm.spice`, so every drawn dummy is a device of the netlist. The cell is 110.34 um by 111.13 um, 12,262 um^2 (nq_gm.area_um2 in the signoff run on fca55c7, the same outline as the final layout).
+The plot is written from the merged GDS by `make plot CELL=nq_gm` (`doc/layout/plot.py`, KLayout's Python module). `nqgen` draws the cell from the same description that writes `cells/nq_gm.spice`, so every drawn dummy is a device of the netlist. The cell is 110.34 um by 109.13 um, 12,041 um^2 (nq_gm.area_um2 of `signoff run --only drc,lvs,pex,lef,rebuilt` on e338b69, where the trims MT became units of two 2 um fingers). Before that it was 111.13 um tall, 12,262 um^2 (signoff run on fca55c7), and the figures of the sections below come from that layout.
 
 From the top, the pfet rows share one n-well inside an n-tap ladder on VDD, with a rung between every two rows.
 
