@@ -42,11 +42,11 @@ XPTA_2 A TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=12 W=3.9 nf=1 ad=1.209 as=
 XPTB_2 B TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=12 W=3.9 nf=1 ad=1.209 as=1.209 pd=4.52 ps=4.52
 XMD15 B VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=12 W=3.9 nf=1 ad=1.209 as=1.209 pd=4.52 ps=4.52
 XMD16 A VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=12 W=3.9 nf=1 ad=1.209 as=1.209 pd=4.52 ps=4.52
-XMS1 A OUTP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1.26 nf=1 ad=0.3906 as=0.3906 pd=1.88 ps=1.88
+XMS2 A OUTN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1.26 nf=1 ad=0.3906 as=0.3906 pd=1.88 ps=1.88
 XMR1 B VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1.26 nf=1 ad=0.3906 as=0.3906 pd=1.88 ps=1.88
 XMD17 A VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1.26 nf=1 ad=0.3906 as=0.3906 pd=1.88 ps=1.88
 XMD18 B VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1.26 nf=1 ad=0.3906 as=0.3906 pd=1.88 ps=1.88
-XMS2 A OUTN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1.26 nf=1 ad=0.3906 as=0.3906 pd=1.88 ps=1.88
+XMS1 A OUTP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1.26 nf=1 ad=0.3906 as=0.3906 pd=1.88 ps=1.88
 XMR2 B VC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1.26 nf=1 ad=0.3906 as=0.3906 pd=1.88 ps=1.88
 XMD19 B VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1.26 nf=1 ad=0.3906 as=0.3906 pd=1.88 ps=1.88
 XMD20 A VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1.26 nf=1 ad=0.3906 as=0.3906 pd=1.88 ps=1.88

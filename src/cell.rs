@@ -115,7 +115,7 @@ pub struct Stack {
     pub outputs: &'static [&'static str],
     /// Nets whose row tracks both run to the farther of their two buses, so
     /// that the pair carries the same met2. As gate nets they take the upper
-    /// strap of their rows, run from the rows' left end.
+    /// strap of their rows, run from the rows' first finger.
     pub pairs: &'static [(&'static str, &'static str)],
     /// The two buses of each pair run over the same height.
     pub even: bool,
@@ -376,7 +376,7 @@ pub fn nq_cmfb() -> CellDesc {
             ]),
             // Sense P and N against reference R: each row is off centre, and
             // the two rows cancel.
-            crossed("sense", NfetG5, "1.26", "12", 1, "DPRD/DRND", &["PN", "R"], vec![
+            crossed("sense", NfetG5, "1.26", "12", 1, "DNRD/DRPD", &["PN", "R"], vec![
                 letter("MS1", 'P', &["A", "OUTP", "VSS", "VSS"]),
                 letter("MS2", 'N', &["A", "OUTN", "VSS", "VSS"]),
                 letter("MR1", 'R', &["B", "VC", "VSS", "VSS"]),
@@ -391,20 +391,21 @@ pub fn nq_cmfb() -> CellDesc {
         ],
         subcells: vec![],
         layout: Some(Generator::Stack(Stack {
-            // The pair's slot holds the MIM arrays, between two n-tap rungs
+            // The pair's slot holds the MIM arrays, and the sense rows stand
+            // next to it below the n-well, so that the output buses stay short.
             pfet: &[
                 &[RowOf::Pattern("reference", 0), RowOf::Bare("tail", "PTF")],
-                &[RowOf::Pattern("pair", 0)],
                 &[RowOf::Pattern("triode_bias", 0)],
                 &[RowOf::Pattern("triode_bias", 1)],
                 &[RowOf::Pattern("tail_track", 0)],
                 &[RowOf::Pattern("track_diode", 0)],
+                &[RowOf::Pattern("pair", 0)],
             ],
             nfet: &[
-                &[RowOf::Pattern("pair_load", 0), RowOf::Pattern("pair_load", 1)],
-                &[RowOf::Bare("vc_replica", "MREP")],
                 &[RowOf::Pattern("sense", 0)],
                 &[RowOf::Pattern("sense", 1)],
+                &[RowOf::Pattern("pair_load", 0), RowOf::Pattern("pair_load", 1)],
+                &[RowOf::Bare("vc_replica", "MREP")],
             ],
             below: None,
             buses: &["T", "DUMP", "A", "B", "CMT", "VC", "OUTP", "IBIAS", "OUTN", "TRACK"],
@@ -415,7 +416,7 @@ pub fn nq_cmfb() -> CellDesc {
             ties: true,
             joined: &[("sense", "A")],
             mims: &["sense_filter", "average"],
-            beside: 1,
+            beside: 5,
         })),
     }
 }

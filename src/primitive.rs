@@ -259,8 +259,8 @@ impl std::fmt::Display for RowError {
 
 /// How a slot of rows is strapped: the body net whose columns are tied to
 /// the tap instead of taking a track, and gate nets that take the strap
-/// above the rows and run it from the rows' left end, so that two such nets
-/// in two slots get straps of one length.
+/// above the rows and run it from the first finger of the rows, so that two
+/// such nets in two slots get straps of one length.
 #[derive(Clone, Copy, Default)]
 pub struct Straps<'a> {
     pub tied: Option<&'a str>,
@@ -378,7 +378,8 @@ pub fn strapped_rows(pfet: bool, rows: &[(Nm, &RowNets)], w: Nm, straps: Straps)
             .expect("a strapped net has fingers");
         let via_x = diff.x1 + STRAP_RUN;
         let cy = snap((heads.y0 + heads.y1) / 2);
-        let x0 = if straps.full.contains(net) { (diff.x0 + SD).min(heads.x0) } else { heads.x0 };
+        let first = placed.iter().flat_map(|(_, _, heads, _)| heads.iter().flatten()).map(|h| h.x0).min();
+        let x0 = if straps.full.contains(net) { first.unwrap_or(heads.x0).min(heads.x0) } else { heads.x0 };
         layout.add(MET1, Rect::new(x0 - M1_5_MCON_ENC_DIR, heads.y0 - M1_5_MCON_ENC_DIR, via_x, heads.y1 + M1_5_MCON_ENC_DIR));
         route::via_stack(&mut layout, via_x, cy, 1, 2);
         let stub = Rect::new(via_x - route::VIA_PAD[1] / 2, cy - TRACK / 2, right, cy + TRACK / 2);
