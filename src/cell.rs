@@ -61,7 +61,18 @@ pub struct Group {
     /// Rows top first, split by '/', one letter per finger and D for a dummy.
     pub pattern: Option<&'static str>,
     pub share: Share,
+    pub centroid: Centroid,
     pub devices: Vec<Member>,
+}
+
+/// Where a pattern's letters must share one centroid.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Centroid {
+    /// Every letter, in every row.
+    EachRow,
+    /// Each set of letters, over all rows together, as in a cross whose
+    /// rows are each off centre by opposite amounts.
+    Sets(&'static [&'static str]),
 }
 
 /// One device of a group, with its nets in the kit's terminal order (drain,
@@ -89,19 +100,38 @@ pub enum Generator {
     Stack(Stack),
 }
 
-/// Rows top first, each a group's row of its pattern or, for a group
-/// without one, a member's devices side by side.
+/// Slots of rows top first. A row is a group's row of its pattern or, for a
+/// group without one, a member's devices side by side, and the rows of one
+/// slot stand side by side on one set of tracks.
 pub struct Stack {
-    pub pfet: &'static [RowOf],
-    pub nfet: &'static [RowOf],
+    pub pfet: &'static [&'static [RowOf]],
+    pub nfet: &'static [&'static [RowOf]],
     /// The subcell under the nfet rows, whose OUTN and OUTP columns carry on
     /// as the buses of the same name.
-    pub below: &'static str,
+    pub below: Option<&'static str>,
     /// Met3 buses from left to right.
     pub buses: &'static [&'static str],
+    /// Bus pins that are outputs; the others are inputs.
+    pub outputs: &'static [&'static str],
     /// Nets whose row tracks both run to the farther of their two buses, so
-    /// that the pair carries the same met2.
+    /// that the pair carries the same met2. As gate nets they take the upper
+    /// strap of their rows, run from the rows' first finger.
     pub pairs: &'static [(&'static str, &'static str)],
+    /// The two buses of each pair run over the same height.
+    pub even: bool,
+    /// Nets whose row tracks come first from the bottom of every row, in this
+    /// order, so that mirrored rows put them alike.
+    pub order: &'static [&'static str],
+    /// Body columns tied through li to the tap below their row, in place of
+    /// a body track.
+    pub ties: bool,
+    /// A group and a net whose tracks in the group's rows are joined at the
+    /// rows' left end and reach the bus through one track.
+    pub joined: &'static [(&'static str, &'static str)],
+    /// MIM arrays, one for each group named, left to right in the free room
+    /// left of the rows of the pfet slot `beside`.
+    pub mims: &'static [&'static str],
+    pub beside: usize,
 }
 
 #[derive(Clone, Copy)]
@@ -177,6 +207,7 @@ pub fn nq_quad() -> CellDesc {
             multiplier: 1,
             pattern: Some("DABBAD/DBAABD"),
             share: Share::Drain,
+            centroid: Centroid::EachRow,
             devices: vec![
                 Member { name: "M1", letter: Some('A'), nets: &["OUTN", "INP", "VSS", "VSS"] },
                 Member { name: "M2", letter: Some('B'), nets: &["OUTP", "INN", "VSS", "VSS"] },
@@ -211,12 +242,28 @@ fn placed(
     share: Share,
     devices: Vec<Member>,
 ) -> Group {
-    Group { name, kind, w, l, fingers, multiplier, pattern: Some(pattern), share, devices }
+    Group { name, kind, w, l, fingers, multiplier, pattern: Some(pattern), share, centroid: Centroid::EachRow, devices }
+}
+
+/// One-finger units in a pattern whose letter sets share one centroid over
+/// all rows together.
+#[allow(clippy::too_many_arguments)]
+fn crossed(
+    name: &'static str,
+    kind: Kind,
+    w: &'static str,
+    l: &'static str,
+    multiplier: u32,
+    pattern: &'static str,
+    sets: &'static [&'static str],
+    devices: Vec<Member>,
+) -> Group {
+    Group { name, kind, w, l, fingers: 1, multiplier, pattern: Some(pattern), share: Share::Drain, centroid: Centroid::Sets(sets), devices }
 }
 
 /// A group drawn without a pattern, or not drawn yet.
 fn group(name: &'static str, kind: Kind, w: &'static str, l: &'static str, fingers: u32, multiplier: u32, devices: Vec<Member>) -> Group {
-    Group { name, kind, w, l, fingers, multiplier, pattern: None, share: Share::Drain, devices }
+    Group { name, kind, w, l, fingers, multiplier, pattern: None, share: Share::Drain, centroid: Centroid::EachRow, devices }
 }
 
 /// The quad with complete common-mode feedforward and wide-swing cascode
@@ -258,28 +305,37 @@ pub fn nq_gm() -> CellDesc {
             placed("balance_track", PfetG5, "2", "4", 1, 12, "DAAAAAAAAAAAAD", Share::Drain, vec![
                 letter("PBT", 'A', &["PG", "TRACK", "VDD", "VDD"]),
             ]),
-            placed("trim", NfetG5, "4", "2", 1, 4, "DAAAAD", Share::Drain, vec![letter("MT", 'A', &["PG", "CMT", "VSS", "VSS"])]),
+            // Two fingers of 2 um, as the units of MCMT in nq_cmfb, so that
+            // both sides of the trim mirror fall in one bin of the model
+            placed("trim", NfetG5, "2", "2", 2, 4, "DAAAAAAAAD", Share::Drain, vec![letter("MT", 'A', &["PG", "CMT", "VSS", "VSS"])]),
         ],
         subcells: vec![Subcell { name: "Q", cell: "nq_quad", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"] }],
         layout: Some(Generator::Stack(Stack {
             pfet: &[
-                RowOf::Pattern("cascode", 0),
-                RowOf::Pattern("cascode", 1),
-                RowOf::Pattern("mirror", 0),
-                RowOf::Pattern("mirror", 1),
-                RowOf::Pattern("balance", 0),
-                RowOf::Pattern("balance_track", 0),
-                RowOf::Bare("cascode_diode", "PCD"),
+                &[RowOf::Pattern("cascode", 0)],
+                &[RowOf::Pattern("cascode", 1)],
+                &[RowOf::Pattern("mirror", 0)],
+                &[RowOf::Pattern("mirror", 1)],
+                &[RowOf::Pattern("balance", 0)],
+                &[RowOf::Pattern("balance_track", 0)],
+                &[RowOf::Bare("cascode_diode", "PCD")],
             ],
             nfet: &[
-                RowOf::Pattern("replica", 0),
-                RowOf::Bare("cascode_replica", "MCA"),
-                RowOf::Bare("cascode_replica", "MCB"),
-                RowOf::Pattern("trim", 0),
+                &[RowOf::Pattern("replica", 0)],
+                &[RowOf::Bare("cascode_replica", "MCA")],
+                &[RowOf::Bare("cascode_replica", "MCB")],
+                &[RowOf::Pattern("trim", 0)],
             ],
-            below: "nq_quad",
+            below: Some("nq_quad"),
             buses: &["PX1", "PX0", "PX2", "PCAS", "PG", "IBIAS", "TRACK", "CMT", "VC", "VDD", "INN", "OUTN", "OUTP", "INP"],
+            outputs: &["OUTP", "OUTN"],
             pairs: &[("OUTN", "OUTP")],
+            even: false,
+            order: &[],
+            ties: false,
+            joined: &[],
+            mims: &[],
+            beside: 0,
         })),
     }
 }
@@ -299,34 +355,69 @@ pub fn nq_cmfb() -> CellDesc {
         name: "nq_cmfb",
         ports: &["VDD", "VSS", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"],
         groups: vec![
-            group("reference", PfetG5, "4", "4", 1, 2, vec![device("PR", &["IBIAS", "IBIAS", "VDD", "VDD"])]),
+            placed("reference", PfetG5, "4", "4", 1, 2, "DAAD", Share::Drain, vec![letter("PR", 'A', &["IBIAS", "IBIAS", "VDD", "VDD"])]),
             group("tail", PfetG5, "4", "4", 1, 1, vec![device("PTF", &["T", "IBIAS", "VDD", "VDD"])]),
-            group("tail_track", PfetG5, "2", "4", 1, 6, vec![device("PTT", &["T", "TRACK", "VDD", "VDD"])]),
-            group("pair", PfetG5, "20", "1", 2, 1, vec![
-                device("PA", &["DUMP", "A", "T", "VDD"]),
-                device("PB", &["CMT", "B", "T", "VDD"]),
+            placed("tail_track", PfetG5, "2", "4", 1, 6, "DAAAAAAD", Share::Drain, vec![letter("PTT", 'A', &["T", "TRACK", "VDD", "VDD"])]),
+            placed("pair", PfetG5, "20", "1", 2, 1, "DABBAD", Share::Drain, vec![
+                letter("PA", 'A', &["DUMP", "A", "T", "VDD"]),
+                letter("PB", 'B', &["CMT", "B", "T", "VDD"]),
             ]),
-            group("pair_load", NfetG5, "4", "2", 1, 1, vec![
-                device("MCMT", &["CMT", "CMT", "VSS", "VSS"]),
-                device("MDMP", &["DUMP", "DUMP", "VSS", "VSS"]),
+            // Each of MCMT and MDMP as two units of half the width, so that
+            // the pair can be common-centroid.
+            crossed("pair_load", NfetG5, "2", "2", 2, "DABD/DBAD", &["A", "B"], vec![
+                letter("MCMT", 'A', &["CMT", "CMT", "VSS", "VSS"]),
+                letter("MDMP", 'B', &["DUMP", "DUMP", "VSS", "VSS"]),
             ]),
             group("vc_replica", NfetG5, "2.1", "4", 1, 1, vec![device("MREP", &["TRACK", "VC", "VSS", "VSS"])]),
-            group("track_diode", PfetG5, "2", "4", 1, 4, vec![device("PRD", &["TRACK", "TRACK", "VDD", "VDD"])]),
-            group("triode_bias", PfetG5, "7.8", "12", 1, 1, vec![
-                device("PTA", &["A", "TRACK", "VDD", "VDD"]),
-                device("PTB", &["B", "TRACK", "VDD", "VDD"]),
+            placed("track_diode", PfetG5, "2", "4", 1, 4, "DAAAAD", Share::Drain, vec![letter("PRD", 'A', &["TRACK", "TRACK", "VDD", "VDD"])]),
+            crossed("triode_bias", PfetG5, "3.9", "12", 2, "DABD/DBAD", &["A", "B"], vec![
+                letter("PTA", 'A', &["A", "TRACK", "VDD", "VDD"]),
+                letter("PTB", 'B', &["B", "TRACK", "VDD", "VDD"]),
             ]),
-            group("sense", NfetG5, "1.26", "12", 1, 1, vec![
-                device("MS1", &["A", "OUTP", "VSS", "VSS"]),
-                device("MS2", &["A", "OUTN", "VSS", "VSS"]),
-                device("MR1", &["B", "VC", "VSS", "VSS"]),
-                device("MR2", &["B", "VC", "VSS", "VSS"]),
+            // Sense P and N against reference R: each row is off centre, and
+            // the two rows cancel.
+            crossed("sense", NfetG5, "1.26", "12", 1, "DNRD/DRPD", &["PN", "R"], vec![
+                letter("MS1", 'P', &["A", "OUTP", "VSS", "VSS"]),
+                letter("MS2", 'N', &["A", "OUTN", "VSS", "VSS"]),
+                letter("MR1", 'R', &["B", "VC", "VSS", "VSS"]),
+                letter("MR2", 'R', &["B", "VC", "VSS", "VSS"]),
             ]),
-            group("sense_filter", CapMim, "12", "12", 1, 1, vec![device("CA", &["A", "VSS"])]),
-            group("average", CapMim, "9", "9", 1, 1, vec![device("CSP", &["OUTP", "B"]), device("CSN", &["OUTN", "B"])]),
+            placed("sense_filter", CapMim, "12", "12", 1, 1, "A", Share::Drain, vec![letter("CA", 'A', &["A", "VSS"])]),
+            // Two units each, 0.6 % below the 9 um square's capacitance
+            placed("average", CapMim, "6.3", "6.3", 1, 2, "PN/NP", Share::Drain, vec![
+                letter("CSP", 'P', &["OUTP", "B"]),
+                letter("CSN", 'N', &["OUTN", "B"]),
+            ]),
         ],
         subcells: vec![],
-        layout: None,
+        layout: Some(Generator::Stack(Stack {
+            // The pair's slot holds the MIM arrays, and the sense rows stand
+            // next to it below the n-well, so that the output buses stay short.
+            pfet: &[
+                &[RowOf::Pattern("reference", 0), RowOf::Bare("tail", "PTF")],
+                &[RowOf::Pattern("triode_bias", 0)],
+                &[RowOf::Pattern("triode_bias", 1)],
+                &[RowOf::Pattern("tail_track", 0)],
+                &[RowOf::Pattern("track_diode", 0)],
+                &[RowOf::Pattern("pair", 0)],
+            ],
+            nfet: &[
+                &[RowOf::Pattern("sense", 0)],
+                &[RowOf::Pattern("sense", 1)],
+                &[RowOf::Pattern("pair_load", 0), RowOf::Pattern("pair_load", 1)],
+                &[RowOf::Bare("vc_replica", "MREP")],
+            ],
+            below: None,
+            buses: &["T", "DUMP", "A", "B", "CMT", "VC", "OUTP", "IBIAS", "OUTN", "TRACK"],
+            outputs: &["CMT", "TRACK"],
+            pairs: &[("OUTN", "OUTP")],
+            even: true,
+            order: &["A", "B"],
+            ties: true,
+            joined: &[("sense", "A")],
+            mims: &["sense_filter", "average"],
+            beside: 5,
+        })),
     }
 }
 
@@ -409,6 +500,10 @@ pub fn elaborate(desc: &CellDesc) -> Result<Cell, CellError> {
             name: group.name.into(),
             members: place.letters.iter().map(|l| (l.symbol, l.gate.to_string(), l.drain.to_string())).collect(),
             dummy_net: place.body.into(),
+            sets: match group.centroid {
+                Centroid::EachRow => None,
+                Centroid::Sets(sets) => Some(strings(sets)),
+            },
         });
     }
 
@@ -573,6 +668,22 @@ fn placement(cell: &str, group: &Group) -> Result<Option<Placement>, CellError> 
         }
         if let Some(c) = row.iter().find(|&&c| c != DUMMY && !letters.iter().any(|l| l.symbol == c)) {
             return fail(format!("row '{text}' holds '{c}', which no device has"));
+        }
+    }
+
+    // CENTROID SETS
+    if let Centroid::Sets(sets) = group.centroid {
+        if sets.len() < 2 {
+            return fail(format!("{} centroid sets compare nothing; a cross needs two or more", sets.len()));
+        }
+        for letter in &letters {
+            let holding = sets.iter().filter(|set| set.contains(letter.symbol)).count();
+            if holding != 1 {
+                return fail(format!("letter '{}' is in {holding} centroid sets, not exactly one", letter.symbol));
+            }
+        }
+        if let Some(c) = sets.iter().flat_map(|set| set.chars()).find(|&c| !letters.iter().any(|l| l.symbol == c)) {
+            return fail(format!("centroid set letter '{c}' is no device's"));
         }
     }
 
@@ -909,9 +1020,6 @@ fn plan_row(desc: &CellDesc, row: RowOf) -> Result<RowPlan, CellError> {
     }
 }
 
-/// Rows in two tap ladders, the subcell below, buses at the right. A row's
-/// body tracks run left onto its ladder's side, and every other net runs
-/// right to its bus.
 fn shift_row(row: primitive::Strapped, dx: Nm) -> primitive::Strapped {
     let mut layout = Layout::new(&row.layout.name);
     layout.append(&row.layout, dx, 0);
@@ -920,22 +1028,48 @@ fn shift_row(row: primitive::Strapped, dx: Nm) -> primitive::Strapped {
         diff: row.diff.shift(dx, 0),
         extent: row.extent.shift(dx, 0),
         ports: row.ports.into_iter().map(|(net, r)| (net, r.shift(dx, 0))).collect(),
+        ties: row.ties.into_iter().map(|x| x + dx).collect(),
     }
 }
 
+/// One drawn slot: its rows, their height, their body net and kind.
+struct Slot {
+    row: primitive::Strapped,
+    y: Nm,
+    body: String,
+    pfet: bool,
+    of: &'static [RowOf],
+}
+
+/// Rows in two tap ladders, the subcell below, buses at the right. A row's
+/// body tracks run left onto its ladder's side, or its body columns are tied
+/// to the tap below it, and every other net runs right to its bus.
 fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<Placed>), CellError> {
     let refuse = |message: String| CellError::Pattern(format!("{}: {message}", desc.name));
-    let strapped = |row: &RowOf, pfet: bool| -> Result<(primitive::Strapped, String), CellError> {
-        let plan = plan_row(desc, *row)?;
-        if plan.pfet != pfet {
+    let strapped = |slot: &[RowOf], pfet: bool| -> Result<(primitive::Strapped, String), CellError> {
+        let plans = slot.iter().map(|row| plan_row(desc, *row)).collect::<Result<Vec<_>, _>>()?;
+        let first = plans.first().ok_or_else(|| refuse("a slot of the floorplan holds no row".into()))?;
+        if plans.iter().any(|plan| plan.pfet != pfet) {
             return Err(refuse("a row stands in the ladder of the other device kind".into()));
         }
-        let nets = primitive::RowNets {
-            gates: plan.gates.iter().map(|g| g.as_deref()).collect(),
-            columns: plan.columns.iter().map(String::as_str).collect(),
-        };
-        let row = primitive::strapped_row(plan.pfet, plan.w, plan.l, &nets).map_err(|e| refuse(e.to_string()))?;
-        Ok((row, plan.body))
+        if let Some(other) = plans.iter().find(|plan| plan.body != first.body) {
+            return Err(refuse(format!("rows side by side have the bodies {} and {}", first.body, other.body)));
+        }
+        if plans.iter().any(|plan| plan.w != first.w) {
+            return Err(refuse(primitive::RowError::Widths(plans.iter().map(|plan| plan.w).collect()).to_string()));
+        }
+        let nets: Vec<primitive::RowNets> = plans
+            .iter()
+            .map(|plan| primitive::RowNets {
+                gates: plan.gates.iter().map(|g| g.as_deref()).collect(),
+                columns: plan.columns.iter().map(String::as_str).collect(),
+            })
+            .collect();
+        let rows: Vec<(Nm, &primitive::RowNets)> = plans.iter().zip(&nets).map(|(plan, n)| (plan.l, n)).collect();
+        let full: Vec<&str> = stack.pairs.iter().flat_map(|(a, b)| [*a, *b]).collect();
+        let straps = primitive::Straps { tied: stack.ties.then_some(first.body.as_str()), full: &full, order: stack.order };
+        let row = primitive::strapped_rows(pfet, &rows, first.w, straps).map_err(|e| refuse(e.to_string()))?;
+        Ok((row, first.body.clone()))
     };
     let mut layout = Layout::new(desc.name);
     let mut pins = Vec::new();
@@ -944,26 +1078,26 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
     // PFET LADDER
     let mut rows = Vec::new();
     let (mut y, mut rungs) = (0, Vec::new());
-    for (k, row) in stack.pfet.iter().enumerate() {
-        let (row, body) = strapped(row, true)?;
+    for (k, slot) in stack.pfet.iter().enumerate() {
+        let (row, body) = strapped(slot, true)?;
         if k > 0 {
             rungs.push(y - RING_WIDTH);
             y -= RING_WIDTH;
         }
         let dy = y - ROW_CLEAR - row.extent.y1;
         y = row.extent.y0 + dy - ROW_CLEAR;
-        rows.push((row, dy, body, true));
+        rows.push(Slot { row, y: dy, body, pfet: true, of: slot });
     }
     // Rows end at the bus channel, so that their tracks to the buses stay short
-    let x1 = rows.iter().map(|(r, ..)| right_end(r)).max().ok_or_else(|| refuse("no pfet rows".into()))?;
-    let mut rows: Vec<_> = rows
+    let x1 = rows.iter().map(|s| right_end(&s.row)).max().ok_or_else(|| refuse("no pfet rows".into()))?;
+    let mut rows: Vec<Slot> = rows
         .into_iter()
-        .map(|(r, dy, body, pfet)| {
-            let dx = x1 - right_end(&r);
-            (shift_row(r, dx), dy, body, pfet)
+        .map(|s| {
+            let dx = x1 - right_end(&s.row);
+            Slot { row: shift_row(s.row, dx), ..s }
         })
         .collect();
-    let x0 = rows.iter().map(|(r, ..)| r.extent.x0).min().unwrap();
+    let x0 = rows.iter().map(|s| s.row.extent.x0).min().unwrap();
     let pladder = primitive::tap_ladder(&mut layout, Rect::new(x0 - SIDE_CLEAR, y, x1 + SIDE_CLEAR, 0), &rungs, Tap::N);
     let nwell = pladder.outer.grow(WELL_OVER_TAP);
     layout.add(NWELL, nwell);
@@ -971,55 +1105,147 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
     // NFET ROWS
     let mut y = nwell.y0 - WELL_TO_RUNG - RING_WIDTH;
     let mut nrungs = vec![y];
-    for row in stack.nfet {
-        let (row, body) = strapped(row, false)?;
+    for slot in stack.nfet {
+        let (row, body) = strapped(slot, false)?;
         let dx = (x1 - right_end(&row)).max(0);
         let row = shift_row(row, dx);
         let dy = y - ROW_CLEAR - row.extent.y1;
         y = row.extent.y0 + dy - ROW_CLEAR - RING_WIDTH;
         nrungs.push(y);
-        rows.push((row, dy, body, false));
+        rows.push(Slot { row, y: dy, body, pfet: false, of: slot });
     }
     let last_rung = Rect::new(0, y, 0, y + RING_WIDTH);
 
+    // BODY TIES
+    // Each tied column's li runs down into the rung or ring side below its row.
+    for slot in &mut rows {
+        let bottom = slot.row.extent.y0 - ROW_CLEAR - RING_WIDTH / 2;
+        primitive::tie_down(&mut slot.row, bottom);
+    }
+
     // BUSES AND SUBCELL
-    let channel = rows.iter().map(|(r, ..)| right_end(r)).max().unwrap().max(pladder.outer.x1) + CHANNEL_CLEAR;
+    let channel = rows.iter().map(|s| right_end(&s.row)).max().unwrap().max(pladder.outer.x1) + CHANNEL_CLEAR;
     let bus_x = |net: &str| stack.buses.iter().position(|b| *b == net).map(|k| channel + k as Nm * BUS_PITCH);
     let bus = |net: &str| bus_x(net).ok_or_else(|| refuse(format!("net {net} has no bus")));
-    let sub = build(stack.below)?;
-    let sub_box = flatten(&sub)?.bbox().ok_or_else(|| refuse(format!("{} is empty", stack.below)))?;
-    let sub_pin = |name: &str| {
-        sub.pins.iter().find(|p| p.name == name).map(|p| p.rect).ok_or_else(|| refuse(format!("{} has no pin {name}", stack.below)))
-    };
     let center_x = |r: Rect| (r.x0 + r.x1) / 2;
     let center_y = |r: Rect| (r.y0 + r.y1) / 2;
-    let dx = bus("OUTN")? - center_x(sub_pin("OUTN")?);
-    let dy = last_rung.y0 - JOG_SPACE - sub_box.y1;
-    if center_x(sub_pin("OUTP")?) + dx != bus("OUTP")? {
-        return Err(refuse(format!("the OUTN and OUTP columns of {} are not one bus pitch apart", stack.below)));
+    let mut content = nwell;
+    for s in &rows {
+        content = content.union(&s.row.extent.shift(0, s.y));
     }
-    let placed = vec![Placed { cell: stack.below.into(), x: dx, y: dy }];
-    let sub_at = |r: Rect| r.shift(dx, dy);
+    let below = match stack.below {
+        Some(name) => {
+            let sub = build(name)?;
+            let sub_box = flatten(&sub)?.bbox().ok_or_else(|| refuse(format!("{name} is empty")))?;
+            let sub_pin = |pin: &str| {
+                sub.pins.iter().find(|p| p.name == pin).map(|p| p.rect).ok_or_else(|| refuse(format!("{name} has no pin {pin}")))
+            };
+            let dx = bus("OUTN")? - center_x(sub_pin("OUTN")?);
+            let dy = last_rung.y0 - JOG_SPACE - sub_box.y1;
+            if center_x(sub_pin("OUTP")?) + dx != bus("OUTP")? {
+                return Err(refuse(format!("the OUTN and OUTP columns of {name} are not one bus pitch apart")));
+            }
+            content = content.union(&sub_box.shift(dx, dy));
+            Some((name, sub, dx, dy))
+        }
+        None => None,
+    };
+    let placed: Vec<Placed> = below.iter().map(|(name, _, dx, dy)| Placed { cell: name.to_string(), x: *dx, y: *dy }).collect();
 
     // OUTER LADDER
-    let mut content = nwell.union(&sub_at(sub_box));
-    for (r, y, ..) in &rows {
-        content = content.union(&r.extent.shift(0, *y));
-    }
+    // With nothing below the rows, the ring's bottom side takes the last rung's place.
     let last_bus = channel + (stack.buses.len() as Nm - 1) * BUS_PITCH + BUS / 2;
-    let inner = Rect::new(content.x0 - OUTER_CLEAR, content.y0 - OUTER_CLEAR, content.x1.max(last_bus + CHANNEL_END), content.y1 + OUTER_CLEAR);
+    let bottom = if below.is_some() {
+        content.y0 - OUTER_CLEAR
+    } else {
+        nrungs.pop();
+        last_rung.y1
+    };
+    let inner = Rect::new(content.x0 - OUTER_CLEAR, bottom, content.x1.max(last_bus + CHANNEL_END), content.y1 + OUTER_CLEAR);
     let nladder = primitive::tap_ladder(&mut layout, inner, &nrungs, Tap::P);
     layout.add(HVI, nladder.outer);
 
-    // ROW PORTS
+    // JOINED ROWS
+    // The group's rows are joined on met2 at their left ends, and only the
+    // top row's track runs on to the bus, so the net of these rows meets the
+    // rest of its net through one via.
     let mut reach: BTreeMap<String, Vec<Nm>> = BTreeMap::new();
-    for (row, y, body, pfet) in &rows {
-        layout.append(&row.layout, 0, *y);
-        let side = if *pfet { pladder.left } else { nladder.left };
-        for (net, rect) in &row.ports {
-            let r = rect.shift(0, *y);
+    let mut joined = BTreeSet::new();
+    for &(group, net) in stack.joined {
+        let holds = |s: &Slot| s.of.iter().any(|r| matches!(r, RowOf::Pattern(g, _) | RowOf::Bare(g, _) if *g == group));
+        let ports: Vec<(usize, usize, Rect)> = rows
+            .iter()
+            .enumerate()
+            .filter(|(_, s)| holds(s))
+            .flat_map(|(i, s)| s.row.ports.iter().enumerate().filter(|(_, (n, _))| n == net).map(move |(p, (_, r))| (i, p, r.shift(0, s.y))))
+            .collect();
+        if ports.len() < 2 {
+            return Err(refuse(format!("group {group} has {} tracks of {net} to join, and a join needs two or more", ports.len())));
+        }
+        let left = rows.iter().filter(|s| holds(s)).map(|s| s.row.diff.x0).min().unwrap();
+        let x = left + primitive::SD / 2;
+        let (lo, hi) = (ports.iter().map(|p| center_y(p.2)).min().unwrap(), ports.iter().map(|p| center_y(p.2)).max().unwrap());
+        let riser = Rect::new(x - primitive::TRACK / 2, lo - primitive::TRACK / 2, x + primitive::TRACK / 2, hi + primitive::TRACK / 2);
+        let keep_out = riser.grow(M2_2_SPACE);
+        for (i, s) in rows.iter().enumerate() {
+            for (p, (other, r)) in s.row.ports.iter().enumerate() {
+                if !ports.iter().any(|q| (q.0, q.1) == (i, p)) && r.shift(0, s.y).overlaps(&keep_out) {
+                    return Err(refuse(format!("the join of {net} in group {group} would cross the track of {other}")));
+                }
+            }
+        }
+        layout.add(MET2, riser);
+        for (i, p, r) in &ports {
+            layout.add(MET2, Rect::new(riser.x0, r.y0, r.x1, r.y1));
+            joined.insert((*i, *p));
+        }
+        let top = ports.iter().map(|p| p.2).max_by_key(|r| r.y0).unwrap();
+        let (bx, cy) = (bus(net)?, center_y(top));
+        layout.add(MET2, Rect::new(top.x0, top.y0, bx + route::VIA_PAD[2] / 2, top.y1));
+        route::via_stack(&mut layout, bx, cy, 2, 3);
+        // The bus still runs past every joined row, so that it crosses the
+        // other tracks of those rows alike.
+        reach.entry(net.to_string()).or_default().extend(ports.iter().map(|p| center_y(p.2)));
+    }
+
+    // MIM ARRAYS
+    let mut tracks = Vec::new();
+    if !stack.mims.is_empty() {
+        let slot = rows.get(stack.beside).filter(|s| s.pfet).ok_or_else(|| refuse(format!("no pfet slot {} for the MIM arrays", stack.beside)))?;
+        let room = Rect::new(pladder.left.x1, slot.row.extent.y0 + slot.y - ROW_CLEAR, slot.row.extent.x0, slot.row.extent.y1 + slot.y + ROW_CLEAR);
+        let busy: Vec<Rect> = slot.row.ports.iter().map(|(_, r)| r.shift(0, slot.y)).collect();
+        let ground = desc.ports.get(1).copied().unwrap_or_default();
+        let block = draw_mims(desc, stack.mims, room, &busy, ground).map_err(refuse)?;
+        layout.append(&block.layout, 0, 0);
+        for (net, y, x0) in block.tracks {
+            if net == ground {
+                let sx = center_x(nladder.left);
+                layout.add(MET2, Rect::new(sx - route::VIA_PAD[1] / 2, y - primitive::TRACK / 2, x0, y + primitive::TRACK / 2));
+                route::via_stack(&mut layout, sx, y, 1, 2);
+            } else {
+                tracks.push((net, y, x0));
+            }
+        }
+    }
+    for (net, cy, x0) in tracks {
+        let bx = bus(&net)?;
+        let end = stack.pairs.iter().find(|(a, b)| *a == net || *b == net).map_or(Ok(bx), |(a, b)| Ok::<Nm, CellError>(bus(a)?.max(bus(b)?)))?;
+        layout.add(MET2, Rect::new(x0, cy - primitive::TRACK / 2, end + route::VIA_PAD[2] / 2, cy + primitive::TRACK / 2));
+        route::via_stack(&mut layout, bx, cy, 2, 3);
+        reach.entry(net).or_default().push(cy);
+    }
+
+    // ROW PORTS
+    for (i, s) in rows.iter().enumerate() {
+        layout.append(&s.row.layout, 0, s.y);
+        let side = if s.pfet { pladder.left } else { nladder.left };
+        for (p, (net, rect)) in s.row.ports.iter().enumerate() {
+            if joined.contains(&(i, p)) {
+                continue;
+            }
+            let r = rect.shift(0, s.y);
             let cy = center_y(r);
-            if net == body {
+            if *net == s.body {
                 let sx = center_x(side);
                 layout.add(MET2, Rect::new(sx - route::VIA_PAD[1] / 2, r.y0, r.x1, r.y1));
                 route::via_stack(&mut layout, sx, cy, 1, 2);
@@ -1033,50 +1259,65 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         }
     }
 
-    // SUBCELL NETS
-    // The output columns carry on as the buses; each input climbs in met3
-    // to a met2 jog that runs to its bus.
-    for net in ["OUTN", "OUTP"] {
-        reach.entry(net.into()).or_default().push(sub_at(sub_pin(net)?).y1 - BUS);
-    }
-    let inp = sub_at(sub_pin("INP")?);
-    let inn = sub_at(sub_pin("INN")?);
-    let inn_x = snap(inn.x0 + BUS / 2);
-    for (net, x, from, jog) in [("INP", snap(center_x(inp)), inp.y1 - BUS, last_rung.y0 - JOG_INP), ("INN", inn_x, center_y(inn), last_rung.y0 - JOG_INN)] {
-        if net == "INN" {
-            route::via_stack(&mut layout, x, from, 2, 3);
-        }
-        layout.add(MET3, Rect::new(x - BUS / 2, from - BUS / 2, x + BUS / 2, jog + BUS / 2));
-        route::via_stack(&mut layout, x, jog, 2, 3);
-        let bx = bus(net)?;
-        layout.add(MET2, Rect::new(x - route::VIA_PAD[2] / 2, jog - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, jog + primitive::TRACK / 2));
-        route::via_stack(&mut layout, bx, jog, 2, 3);
-        reach.entry(net.into()).or_default().push(jog);
-    }
+    if let Some((name, sub, dx, dy)) = &below {
+        let sub_pin = |pin: &str| {
+            sub.pins.iter().find(|p| p.name == pin).map(|p| p.rect).ok_or_else(|| refuse(format!("{name} has no pin {pin}")))
+        };
+        let sub_at = |r: Rect| r.shift(*dx, *dy);
 
-    // SUPPLIES OF THE SUBCELL
-    let vdd = sub_at(sub_pin("VDD")?);
-    let bx = bus("VDD")?;
-    if bx - route::VIA_PAD[3] / 2 < vdd.x0 || bx + route::VIA_PAD[3] / 2 > vdd.x1 {
-        return Err(refuse(format!("the VDD bus misses the VDD pin of {}", stack.below)));
+        // SUBCELL NETS
+        // The output columns carry on as the buses; each input climbs in met3
+        // to a met2 jog that runs to its bus.
+        for net in ["OUTN", "OUTP"] {
+            reach.entry(net.into()).or_default().push(sub_at(sub_pin(net)?).y1 - BUS);
+        }
+        let inp = sub_at(sub_pin("INP")?);
+        let inn = sub_at(sub_pin("INN")?);
+        let inn_x = snap(inn.x0 + BUS / 2);
+        for (net, x, from, jog) in [("INP", snap(center_x(inp)), inp.y1 - BUS, last_rung.y0 - JOG_INP), ("INN", inn_x, center_y(inn), last_rung.y0 - JOG_INN)] {
+            if net == "INN" {
+                route::via_stack(&mut layout, x, from, 2, 3);
+            }
+            layout.add(MET3, Rect::new(x - BUS / 2, from - BUS / 2, x + BUS / 2, jog + BUS / 2));
+            route::via_stack(&mut layout, x, jog, 2, 3);
+            let bx = bus(net)?;
+            layout.add(MET2, Rect::new(x - route::VIA_PAD[2] / 2, jog - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, jog + primitive::TRACK / 2));
+            route::via_stack(&mut layout, bx, jog, 2, 3);
+            reach.entry(net.into()).or_default().push(jog);
+        }
+
+        // SUPPLIES OF THE SUBCELL
+        let vdd = sub_at(sub_pin("VDD")?);
+        let bx = bus("VDD")?;
+        if bx - route::VIA_PAD[3] / 2 < vdd.x0 || bx + route::VIA_PAD[3] / 2 > vdd.x1 {
+            return Err(refuse(format!("the VDD bus misses the VDD pin of {name}")));
+        }
+        route::via_stack(&mut layout, bx, center_y(vdd), 1, 3);
+        let ladder_y = center_y(pladder.rungs[0]);
+        let side_x = center_x(pladder.right);
+        layout.add(MET2, Rect::new(side_x - route::VIA_PAD[1] / 2, ladder_y - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, ladder_y + primitive::TRACK / 2));
+        route::via_stack(&mut layout, side_x, ladder_y, 1, 2);
+        route::via_stack(&mut layout, bx, ladder_y, 2, 3);
+        reach.entry("VDD".into()).or_default().extend([center_y(vdd), ladder_y]);
+        let vss = sub_at(sub_pin("VSS")?);
+        let vss_x = snap(center_x(vss));
+        let rung_y = center_y(nladder.rungs[1]);
+        route::via_stack(&mut layout, vss_x, center_y(vss), 1, 3);
+        route::via_stack(&mut layout, vss_x, rung_y, 1, 3);
+        layout.add(MET3, Rect::new(vss_x - BUS / 2, center_y(vss) - BUS / 2, vss_x + BUS / 2, rung_y + BUS / 2));
     }
-    route::via_stack(&mut layout, bx, center_y(vdd), 1, 3);
-    let ladder_y = center_y(pladder.rungs[0]);
-    let side_x = center_x(pladder.right);
-    layout.add(MET2, Rect::new(side_x - route::VIA_PAD[1] / 2, ladder_y - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, ladder_y + primitive::TRACK / 2));
-    route::via_stack(&mut layout, side_x, ladder_y, 1, 2);
-    route::via_stack(&mut layout, bx, ladder_y, 2, 3);
-    reach.entry("VDD".into()).or_default().extend([center_y(vdd), ladder_y]);
-    let vss = sub_at(sub_pin("VSS")?);
-    let vss_x = snap(center_x(vss));
-    let rung_y = center_y(nladder.rungs[1]);
-    route::via_stack(&mut layout, vss_x, center_y(vss), 1, 3);
-    route::via_stack(&mut layout, vss_x, rung_y, 1, 3);
-    layout.add(MET3, Rect::new(vss_x - BUS / 2, center_y(vss) - BUS / 2, vss_x + BUS / 2, rung_y + BUS / 2));
 
     // BUSES
     // A port with nothing on it in this cell still gets its bus and pin.
     let pin_floor = nrungs[0];
+    if stack.even {
+        for (a, b) in stack.pairs {
+            let both: Vec<Nm> = [*a, *b].iter().flat_map(|n| reach.get(*n).cloned().unwrap_or_default()).collect();
+            for net in [a, b] {
+                reach.insert(net.to_string(), both.clone());
+            }
+        }
+    }
     for net in stack.buses {
         let ys = reach.get(*net).cloned().unwrap_or_else(|| vec![pin_floor]);
         let hi = (*ys.iter().max().unwrap() + BUS / 2).max(pin_floor + PIN_LENGTH);
@@ -1085,7 +1326,7 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         let rect = Rect::new(x - BUS / 2, lo, x + BUS / 2, hi);
         layout.add(MET3, rect);
         if desc.ports.contains(net) && *net != "VDD" {
-            let direction = if net.starts_with("OUT") { Direction::Output } else { Direction::Input };
+            let direction = if stack.outputs.contains(net) { Direction::Output } else { Direction::Input };
             route::pin(&mut layout, &mut pins, net, 3, Rect::new(rect.x0, hi - PIN_LENGTH, rect.x1, hi), direction, Use::Signal);
         } else if !desc.ports.contains(net) {
             layout.label(MET3_LABEL, net, x, snap((lo + hi) / 2));
@@ -1096,7 +1337,9 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
 
     // ORIGIN AT THE LOWER LEFT
     let mut all = layout.clone();
-    all.append(&flatten(&sub)?, dx, dy);
+    if let Some((_, sub, dx, dy)) = &below {
+        all.append(&flatten(sub)?, *dx, *dy);
+    }
     let bbox = all.bbox().expect("cell drawn");
     let mut shifted = Layout::new(desc.name);
     shifted.append(&layout, -bbox.x0, -bbox.y0);
@@ -1105,6 +1348,176 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
     }
     let placed = placed.into_iter().map(|p| Placed { x: p.x - bbox.x0, y: p.y - bbox.y0, ..p }).collect();
     Ok((shifted, pins, placed))
+}
+
+// MIM ARRAYS
+
+const MIM_GAP: Nm = mim::GAP_MIN;
+const MIM_SPACE: Nm = 2000; // plate to plate, capm.11 to the other plate with margin
+const MIM_STUB: Nm = 500; // met4 from a plate's edge to its via3
+const MIM_PAD_OFF: Nm = CAPM_11_M3_SPACE + 250; // tile edge to the first pad's centre
+const MIM_LEVEL: Nm = 700; // track pitch above and below the arrays
+const MIM_TAB: Nm = 1000; // bottom plate tab past the plate's edge
+const MIM_ROOM: Nm = 300; // arrays and their tracks to the edge of the room
+
+const _: () = {
+    assert!(MIM_STUB >= VIA3_1_SIZE + 2 * M4_3_VIA3_ENC && route::VIA_PAD[3] >= VIA3_1_SIZE + 2 * VIA3_5_M3_ENC_DIR);
+    assert!(MIM_LEVEL >= primitive::TRACK + M2_2_SPACE && MIM_LEVEL >= route::VIA_PAD[2] + M2_2_SPACE);
+    assert!(MIM_SPACE + mim::MARGIN >= CAPM_11_M3_SPACE);
+};
+
+/// The drawn arrays and the met2 tracks that leave them to the right, or to
+/// the left for the ground net: net, height and start. `tab` is the track of
+/// the right bottom-plate tab.
+struct MimBlock {
+    layout: Layout,
+    tracks: Vec<(String, Nm, Nm)>,
+    tab: Option<usize>,
+}
+
+/// Arrays of the groups, left to right, at the right of `room`. Every unit of
+/// the top row leaves upward and every unit of the bottom row downward (the
+/// unit of a one-row array both ways, so that its net runs beside the outer
+/// tracks above and below alike), on met4 to a via3 past capm.11, then on
+/// met3 to its own track level; units farther left take levels farther out,
+/// so no track crosses a riser. The
+/// rightmost array's bottom plate leaves to the right on a tab, the
+/// leftmost's to the left when it is on `ground`. The block is moved up or
+/// down until no track comes near a track of `busy`.
+fn draw_mims(desc: &CellDesc, names: &[&str], room: Rect, busy: &[Rect], ground: &str) -> Result<MimBlock, String> {
+    // ARRAYS
+    let mut arrays = Vec::new();
+    for &name in names {
+        let group = desc.groups.iter().find(|g| g.name == name).ok_or(format!("the floorplan names no group {name}"))?;
+        if group.kind != Kind::CapMim {
+            return Err(format!("group {name} is not cap_mim_m3_1, so it has no MIM array"));
+        }
+        let pattern = group.pattern.ok_or(format!("group {name} has no pattern for its MIM array"))?;
+        let (inner, ring) = mim::plan(pattern).map_err(|e| format!("group {name}: {e}"))?;
+        if ring || inner.split('/').count() > 2 {
+            return Err(format!("group {name}: units leave through the top and bottom rows, so an array has two rows at most and no ring"));
+        }
+        let array = mim::mim_array(group.w, &inner, false, MIM_GAP).map_err(|e| format!("group {name}: {e}"))?;
+        let tops: Vec<(char, String)> = group.devices.iter().filter_map(|m| Some((m.letter?, m.nets[0].to_string()))).collect();
+        let bottom = group.devices.first().ok_or(format!("group {name} has no devices"))?.nets[1].to_string();
+        arrays.push((name, array, tops, bottom));
+    }
+    let count = arrays.len();
+    let width: Nm = arrays.iter().map(|a| a.1.bottom.width()).sum::<Nm>() + (count as Nm - 1) * MIM_SPACE;
+    let tall = arrays.iter().map(|a| a.1.bottom.height()).max().unwrap_or(0);
+
+    // EXITS
+    // Levels from the arrays outward, right to left.
+    let mut exits = Vec::new();
+    let (mut up, mut down) = (0, 0);
+    for (a, (name, array, tops, _)) in arrays.iter().enumerate().rev() {
+        let rows = array.rows.len();
+        let mut units: Vec<&mim::Unit> = array.units.iter().collect();
+        units.sort_by_key(|u| std::cmp::Reverse(u.column));
+        for unit in units {
+            let net = tops.iter().find(|(l, _)| *l == unit.letter).map(|(_, n)| n.clone());
+            let net = net.ok_or(format!("group {name} has no device of letter '{}'", unit.letter))?;
+            for (upward, level) in [(true, &mut up), (false, &mut down)] {
+                if unit.row == if upward { 0 } else { rows - 1 } {
+                    exits.push((a, unit.tile, upward, *level, net.clone()));
+                    *level += 1;
+                }
+            }
+        }
+    }
+    let reach = MIM_PAD_OFF - mim::MARGIN + route::VIA_PAD[3] / 2;
+    let above = reach + (up.max(1) - 1) * MIM_LEVEL;
+    let below = reach + (down.max(1) - 1) * MIM_LEVEL;
+    let x1 = room.x1 - MIM_ROOM - MIM_TAB - route::VIA_PAD[3];
+    let x0 = x1 - width;
+    if x0 - MIM_TAB - route::VIA_PAD[3] < room.x0 + MIM_ROOM || room.height() < tall + above + below + 2 * MIM_ROOM {
+        return Err(format!("the MIM arrays need {} by {} nm left of the pfet slot, which leaves {} by {} nm", width, tall + above + below, room.width(), room.height()));
+    }
+
+    if arrays.iter().skip(1).any(|a| a.3 == ground) {
+        return Err(format!("only the leftmost MIM array can have its bottom plate on {ground}"));
+    }
+
+    // PLACE
+    // Every array centred on one line, which moves from the middle of the
+    // room until the tracks above and below keep clear of the slot's own;
+    // then the right tab moves along its plate's edge until its track does.
+    let lowest = room.y0 + MIM_ROOM + below + tall / 2;
+    let highest = room.y1 - MIM_ROOM - above - (tall - tall / 2);
+    let outward = |middle: Nm, reach: Nm| (0..=2 * reach / GRID).map(move |step| middle + if step % 2 == 0 { step / 2 } else { -(step + 1) / 2 } * GRID);
+    let clear = |y: Nm| busy.iter().all(|b| ((b.y0 + b.y1) / 2 - y).abs() >= primitive::TRACK + M2_2_SPACE);
+    let plate = arrays.last().map_or(0, |a| a.1.bottom.height());
+    let swing = plate / 2 - MIM_ROOM - route::VIA_PAD[3] / 2;
+    for line in outward(snap((lowest + highest) / 2), (highest - lowest) / 2).filter(|l| (lowest..=highest).contains(l)) {
+        let block = mim_block(&arrays, &exits, x0, line, 0)?;
+        let levels = block.tracks.iter().enumerate().filter(|(k, t)| Some(*k) != block.tab && t.0 != ground);
+        if !levels.map(|(_, t)| t.1).all(clear) {
+            continue;
+        }
+        let Some(k) = block.tab else { return Ok(block) };
+        if let Some(tab) = outward(0, swing).find(|t| clear(block.tracks[k].1 + t)) {
+            return mim_block(&arrays, &exits, x0, line, tab);
+        }
+    }
+    Err("every height of the MIM arrays brings a track near a track of the pfet slot".to_string())
+}
+
+type Arrays<'a> = [(&'a str, mim::MimArray, Vec<(char, String)>, String)];
+
+/// The arrays from `x0` on, centred on `line`, with their exits; the right
+/// tab `tab` above the middle of its plate.
+fn mim_block(arrays: &Arrays, exits: &[(usize, Rect, bool, Nm, String)], x0: Nm, line: Nm, tab: Nm) -> Result<MimBlock, String> {
+    let mut layout = Layout::new("mims");
+    let mut tracks = Vec::new();
+    let mut offsets = Vec::new();
+    let mut x = x0;
+    for (_, array, _, _) in arrays {
+        let dy = line - array.bottom.height() / 2;
+        layout.append(&array.layout, x, dy);
+        offsets.push((x, dy));
+        x += array.bottom.width() + MIM_SPACE;
+    }
+    let top = arrays.iter().zip(&offsets).map(|((_, a, _, _), o)| a.bottom.y1 + o.1).max().unwrap();
+    let bottom = arrays.iter().zip(&offsets).map(|((_, a, _, _), o)| a.bottom.y0 + o.1).min().unwrap();
+
+    // UNIT EXITS
+    for (a, tile, upward, level, net) in exits {
+        let t = tile.shift(offsets[*a].0, offsets[*a].1);
+        let cx = snap((t.x0 + t.x1) / 2);
+        let sign = if *upward { 1 } else { -1 };
+        let edge = if *upward { t.y1 } else { t.y0 };
+        let pad_y = edge + sign * MIM_PAD_OFF;
+        let level_y = if *upward { top } else { bottom } + sign * (MIM_PAD_OFF - mim::MARGIN + level * MIM_LEVEL);
+        let level_y = if *upward { level_y.max(pad_y) } else { level_y.min(pad_y) };
+        layout.add(MET4, Rect::new(cx - MIM_STUB / 2, edge, cx + MIM_STUB / 2, pad_y + sign * (MIM_STUB / 2)));
+        layout.add(VIA3, route::square(cx, pad_y, VIA3_1_SIZE));
+        let pad = route::VIA_PAD[3] / 2;
+        layout.add(MET3, Rect::new(cx - pad, pad_y - pad, cx + pad, pad_y + pad).union(&Rect::new(cx - pad, level_y - pad, cx + pad, level_y + pad)));
+        route::via_stack(&mut layout, cx, level_y, 2, 3);
+        tracks.push((net.clone(), level_y, cx - route::VIA_PAD[2] / 2));
+    }
+
+    // BOTTOM PLATES
+    let last = arrays.len() - 1;
+    let mut right = None;
+    for (k, ((_, array, _, net), (ox, oy))) in arrays.iter().zip(&offsets).enumerate() {
+        let plate = array.bottom.shift(*ox, *oy);
+        let y = snap((plate.y0 + plate.y1) / 2);
+        let half = route::VIA_PAD[3] / 2;
+        let (rect, at, y) = if k == last {
+            let y = y + tab;
+            right = Some(tracks.len());
+            (Rect::new(plate.x1, y - half, plate.x1 + MIM_TAB + 2 * half, y + half), plate.x1 + MIM_TAB + half, y)
+        } else if k == 0 {
+            (Rect::new(plate.x0 - MIM_TAB - 2 * half, y - half, plate.x0, y + half), plate.x0 - MIM_TAB - half, y)
+        } else {
+            return Err(format!("the bottom plate of the MIM array of {} has no way out between its neighbours", arrays[k].0));
+        };
+        layout.add(MET3, rect);
+        route::via_stack(&mut layout, at, y, 2, 3);
+        tracks.push((net.clone(), y, at + if k == last { -route::VIA_PAD[2] / 2 } else { route::VIA_PAD[2] / 2 }));
+    }
+    Ok(MimBlock { layout, tracks, tab: right })
 }
 
 #[cfg(test)]
@@ -1129,10 +1542,7 @@ mod tests {
 
     #[test]
     fn filter_cells_elaborate_without_layout() {
-        for name in ["nq_cmfb", "nq_lpf"] {
-            let cell = build(name).unwrap();
-            assert!(!cell.drawn, "{name} has no layout yet");
-        }
+        assert!(!build("nq_lpf").unwrap().drawn, "nq_lpf has no layout yet");
         for name in ["nq_gm", "nq_cmfb", "nq_lpf"] {
             let text = crate::write::spice(&build(name).unwrap());
             assert!(!text.to_lowercase().contains(" m="), "{name} uses m=");
@@ -1193,21 +1603,26 @@ mod tests {
         assert!(gates("PBT").iter().all(|n| n == "PG TRACK") && gates("PBT").len() == 12);
     }
 
-    // MT's nominal current is four MCMT units, half the CMFB tail each, so
-    // the balance sources of one nq_gm are twice the tail, part by part.
+    // MT's nominal current is four times MCMT's, which carries half the
+    // CMFB tail, so the balance sources of one nq_gm are twice the tail, part
+    // by part. MCMT is drawn as two units of half its width and MT as fingers
+    // of that width, so the ratio holds in width at one L and one finger.
     #[test]
     fn balance_sources_match_twice_the_tail() {
         let gm = build("nq_gm").unwrap();
         let cmfb = build("nq_cmfb").unwrap();
         let total = |cell: &Cell, prefix: &str| -> (i64, i64, usize) {
             let devices: Vec<&Instance> = cell.instances.iter().filter(|i| i.name.starts_with(prefix)).collect();
-            (devices.iter().map(|i| i.device.w).sum(), devices[0].device.l, devices.len())
+            (devices.iter().map(|i| i.device.w * i.device.fingers as i64).sum(), devices[0].device.l, devices.len())
         };
         let (tail_fixed, tail_track) = (total(&cmfb, "PTF"), total(&cmfb, "PTT"));
         let (balance_fixed, balance_track) = (total(&gm, "PBD"), total(&gm, "PBT"));
         assert_eq!((balance_fixed.0, balance_fixed.1), (2 * tail_fixed.0, tail_fixed.1));
         assert_eq!((balance_track.0, balance_track.1), (2 * tail_track.0, tail_track.1));
-        assert_eq!(total(&gm, "MT").2, 4 * total(&cmfb, "MCMT").2);
+        let (trim, diode) = (total(&gm, "MT"), total(&cmfb, "MCMT"));
+        assert_eq!((trim.0, trim.1), (4 * diode.0, diode.1));
+        let finger = |cell: &Cell, prefix: &str| cell.instances.iter().filter(|i| i.name.starts_with(prefix)).map(|i| i.device.w).collect::<BTreeSet<_>>();
+        assert_eq!(finger(&gm, "MT"), finger(&cmfb, "MCMT"), "the trim mirror's fingers differ in width");
     }
 
     #[test]
@@ -1286,6 +1701,7 @@ mod tests {
                 multiplier: 2,
                 pattern: Some(pattern),
                 share,
+                centroid: Centroid::EachRow,
                 devices: vec![
                     Member { name: "MP", letter: Some('A'), nets: &["P", "G", "XP", "VDD"] },
                     Member { name: "MN", letter: Some('B'), nets: &["N", "G", "XN", "VDD"] },
@@ -1343,7 +1759,7 @@ mod tests {
     fn mirror_centroids_equal_and_moved_unit_refused() {
         let report = mirror_report("DACCBBAABBCCAD/DCAABBCCBBAACD").unwrap();
         assert_eq!(report.rows, ["DACCBBAABBCCAD", "DCAABBCCBBAACD"]);
-        let (b, a, c) = (report.centroids[0], report.centroids[1], report.centroids[2]);
+        let (b, a, c) = (&report.centroids[0], &report.centroids[1], &report.centroids[2]);
         assert!(a.1 == b.1 && b.1 == c.1 && a.2 == b.2 && b.2 == c.2, "{report}");
         for (pattern, b_left) in [("DABBCCAABBCCAD/DCAABBCCBBAACD", true), ("DACCBBAACCBBAD/DCAABBCCBBAACD", false)] {
             let message = mirror_report(pattern).unwrap_err();
@@ -1358,7 +1774,7 @@ mod tests {
 
     fn pfet_row(w: Nm, columns: &[&str]) -> Result<primitive::Strapped, primitive::RowError> {
         let gates = vec![None, Some("G"), Some("G"), None];
-        primitive::strapped_row(true, w, 1000, &primitive::RowNets { gates, columns: columns.to_vec() })
+        primitive::strapped_rows(true, &[(1000, &primitive::RowNets { gates, columns: columns.to_vec() })], w, primitive::Straps::default())
     }
 
     // A pfet row carries the p implant with psd.5a's enclosure and nothing of
@@ -1417,12 +1833,18 @@ mod tests {
     // pfet row lies within 15 um of the ladder's taps (LU.3).
     #[test]
     fn pfet_rows_sit_in_their_well() {
-        let cell = build("nq_gm").unwrap();
+        for name in ["nq_gm", "nq_cmfb"] {
+            pfet_rows_sit_in_the_well_of(name);
+        }
+    }
+
+    fn pfet_rows_sit_in_the_well_of(name: &str) {
+        let cell = build(name).unwrap();
         let layout = &cell.layout;
         let wells: Vec<Rect> = layout.on(NWELL).copied().collect();
         let pdiff: Vec<Rect> = layout.on(DIFF).filter(|d| layout.on(PSDM).any(|p| p.overlaps(d))).copied().collect();
         let ntaps: Vec<Rect> = layout.on(TAP).filter(|t| layout.on(NSDM).any(|n| n.overlaps(t))).copied().collect();
-        assert_eq!(pdiff.len(), 7);
+        assert_eq!(pdiff.len(), 7, "{name}");
         assert!(least_enclosure(&wells, &pdiff).unwrap() >= 330);
         assert!(least_enclosure(&wells, &ntaps).unwrap() >= 330);
         for d in &pdiff {
@@ -1443,6 +1865,180 @@ mod tests {
         assert!(matches!(elaborate(&desc), Err(CellError::Ports(m)) if m.contains("OUTN is listed twice")));
     }
 
+    // CMFB
+
+    fn cmfb_with(change: impl Fn(&mut CellDesc)) -> Result<Cell, String> {
+        let mut desc = nq_cmfb();
+        change(&mut desc);
+        elaborate(&desc).map_err(|e| e.to_string())
+    }
+
+    fn sense_report(pattern: &'static str) -> Result<check::CentroidReport, String> {
+        let cell = cmfb_with(|d| d.groups.iter_mut().find(|g| g.name == "sense").unwrap().pattern = Some(pattern))?;
+        let group = cell.matched.iter().find(|g| g.name == "sense").unwrap();
+        check::centroid(&cell.layout, group).map_err(|e| e.to_string())
+    }
+
+    // Each row of the cross is off centre, so only the sense pair as a whole
+    // and the reference pair share a centroid. Swapping the letters of one
+    // row moves the sense pair half a finger pitch to one side or the other,
+    // and the check must say which.
+    #[test]
+    fn sense_cross_centroids_equal_and_moved_unit_refused() {
+        let report = sense_report("DPRD/DRND").unwrap();
+        assert_eq!(report.rows, ["DPRD", "DRND"]);
+        let (sense, reference) = (&report.centroids[0], &report.centroids[1]);
+        assert_eq!((sense.0.as_str(), reference.0.as_str()), ("PN", "R"));
+        assert!(sense.1 == reference.1 && sense.2 == reference.2, "{report}");
+        for (pattern, sense_left) in [("DRPD/DRND", false), ("DPRD/DNRD", true)] {
+            let message = sense_report(pattern).unwrap_err();
+            assert!(message.contains("centroids differ in all rows of sense"), "{message}");
+            let x = |set: &str| -> f64 {
+                let at = message.find(&format!(" {set} at (")).unwrap() + set.len() + 6;
+                message[at..].split(',').next().unwrap().parse().unwrap()
+            };
+            assert_eq!(x("PN") < x("R"), sense_left, "{message}");
+        }
+    }
+
+    #[test]
+    fn centroid_sets_refused_when_wrong() {
+        let sets = |sets: &'static [&'static str]| {
+            cmfb_with(move |d| d.groups.iter_mut().find(|g| g.name == "sense").unwrap().centroid = Centroid::Sets(sets)).err().unwrap_or_default()
+        };
+        assert!(sets(&["PNR"]).contains("1 centroid sets compare nothing"));
+        assert!(sets(&["P", "R"]).contains("letter 'N' is in 0 centroid sets"));
+        assert!(sets(&["PN", "NR"]).contains("letter 'N' is in 2 centroid sets"));
+        assert!(sets(&["PN", "RQ"]).contains("centroid set letter 'Q' is no device's"));
+    }
+
+    // Both crosses of one-finger pairs draw each device as two units of half
+    // the width, and every dummy takes the drain beside it.
+    #[test]
+    fn cmfb_netlist_splits_the_crossed_pairs() {
+        let cell = build("nq_cmfb").unwrap();
+        let lines = |prefix: &str| cell.instances.iter().filter(|i| i.name.starts_with(prefix)).map(|i| (i.device.w, i.device.l)).collect::<Vec<_>>();
+        assert_eq!(lines("PTA"), [(3900, 12_000); 2]);
+        assert_eq!(lines("PTB"), [(3900, 12_000); 2]);
+        assert_eq!(lines("MCMT"), [(2000, 2000); 2]);
+        assert_eq!(lines("MDMP"), [(2000, 2000); 2]);
+        assert_eq!(lines("MS"), [(1260, 12_000); 2]);
+        // Row dummies are MD and a number; MDMP is a device.
+        let is_dummy = |i: &&Instance| i.name.strip_prefix("MD").is_some_and(|n| n.chars().all(|c| c.is_ascii_digit()));
+        let dummies = |drain: &str| cell.instances.iter().filter(is_dummy).filter(|i| i.nets[0] == drain).count();
+        assert_eq!((dummies("A"), dummies("B")), (4, 4));
+        assert_eq!((dummies("CMT"), dummies("DUMP")), (2, 4));
+        assert_eq!(cell.instances.iter().filter(is_dummy).count(), 20);
+        assert!(cell.instances.iter().filter(is_dummy).all(|i| i.nets[0] != i.nets[2]));
+        let caps: Vec<String> = cell.instances.iter().filter(|i| i.device.kind == Kind::CapMim).map(|i| format!("{} {}", i.name, i.nets.join(" "))).collect();
+        assert_eq!(caps, ["CA A VSS", "CSP_1 OUTP B", "CSP_2 OUTP B", "CSN_1 OUTN B", "CSN_2 OUTN B"]);
+    }
+
+    #[test]
+    fn cmfb_pins_and_directions() {
+        let cell = build("nq_cmfb").unwrap();
+        let pin = |name: &str| cell.pins.iter().find(|p| p.name == name).unwrap();
+        for (name, level, direction) in [
+            ("VDD", 1, Direction::Inout),
+            ("VSS", 1, Direction::Inout),
+            ("OUTP", 3, Direction::Input),
+            ("OUTN", 3, Direction::Input),
+            ("VC", 3, Direction::Input),
+            ("IBIAS", 3, Direction::Input),
+            ("CMT", 3, Direction::Output),
+            ("TRACK", 3, Direction::Output),
+        ] {
+            assert_eq!((pin(name).level, pin(name).direction), (level, direction), "{name}");
+        }
+        let labels: Vec<&str> = cell.layout.labels.iter().filter(|l| l.layer == MET3_LABEL).map(|l| l.text.as_str()).collect();
+        for net in ["A", "B", "T", "DUMP"] {
+            assert!(labels.contains(&net), "inner net {net} has no label on its bus");
+        }
+    }
+
+    // OUTP's and OUTN's units leave the PN/NP array at the same distances
+    // from its middle, one up and one down each, and start their tracks at
+    // the same two columns.
+    #[test]
+    fn averaging_pair_leaves_its_array_alike() {
+        let desc = nq_cmfb();
+        let room = Rect::new(0, 0, 60_000, 30_000);
+        let block = draw_mims(&desc, &["sense_filter", "average"], room, &[], "VSS").unwrap();
+        let line = snap(
+            block.layout.on(MET3).filter(|r| r.height() > 10_000).map(|r| (r.y0 + r.y1) / 2).max().unwrap(),
+        );
+        let exits = |net: &str| {
+            let mut list: Vec<(Nm, Nm)> = block.tracks.iter().filter(|t| t.0 == net).map(|t| (t.2, (t.1 - line).abs())).collect();
+            list.sort();
+            list
+        };
+        assert_eq!(exits("OUTP").len(), 2);
+        assert_eq!(exits("OUTP"), exits("OUTN"));
+        let above = |net: &str| block.tracks.iter().filter(|t| t.0 == net && t.1 > line).count();
+        assert_eq!((above("OUTP"), above("OUTN")), (1, 1));
+        let count = |net: &str| block.tracks.iter().filter(|t| t.0 == net).count();
+        assert_eq!((count("A"), count("B"), count("VSS")), (2, 1, 1));
+        assert!(block.tracks.iter().find(|t| t.0 == "VSS").unwrap().2 < block.tracks.iter().find(|t| t.0 == "A").unwrap().2);
+    }
+
+    fn set(desc: &mut CellDesc, name: &str, change: impl Fn(&mut Group)) {
+        change(desc.groups.iter_mut().find(|g| g.name == name).unwrap());
+    }
+
+    fn stack(desc: &mut CellDesc, change: impl Fn(&mut Stack)) {
+        if let Some(Generator::Stack(stack)) = &mut desc.layout {
+            change(stack);
+        }
+    }
+
+    // The generator refuses what it cannot draw, with the reason.
+    #[test]
+    fn cmfb_floorplan_faults_refused() {
+        type Change = fn(&mut CellDesc);
+        let cases: [(&str, Change); 7] = [
+            ("2 source and drain nets need more than the 1195 nm of the row", |d| set(d, "sense", |g| g.w = "1.195")),
+            ("need one finger width, not 4000 nm and 4100 nm", |d| set(d, "tail", |g| g.w = "4.1")),
+            ("group pair has 1 tracks of DUMP to join", |d| stack(d, |s| s.joined = &[("pair", "DUMP")])),
+            // Untied, the sense rows' tracks start at the body column, where the join runs.
+            ("the join of A in group sense would cross the track of B", |d| {
+                stack(d, |s| s.ties = false);
+                set(d, "sense", |g| g.w = "1.8");
+            }),
+            ("an array has two rows at most and no ring", |d| set(d, "average", |g| g.pattern = Some("DDDD/DPND/DNPD/DDDD"))),
+            ("the MIM arrays need", |d| {
+                set(d, "sense_filter", |g| {
+                    g.w = "30";
+                    g.l = "30";
+                })
+            }),
+            ("group vc_replica is not cap_mim_m3_1", |d| stack(d, |s| s.mims = &["vc_replica"])),
+        ];
+        for (expected, change) in cases {
+            let message = cmfb_with(change).err().unwrap_or_default();
+            assert!(message.contains(expected), "'{message}' lacks '{expected}'");
+        }
+        assert!(cmfb_with(|_| {}).is_ok());
+        assert!(cmfb_with(|d| set(d, "sense", |g| g.w = "1.2")).is_ok());
+    }
+
+    // Two rows side by side take one track for each net across both, with
+    // vias on the columns of each, and a tied body takes no track.
+    #[test]
+    fn rows_side_by_side_share_tracks() {
+        let left = primitive::RowNets { gates: vec![None, Some("G"), None], columns: vec!["VSS", "D", "VSS", "VSS"] };
+        let right = primitive::RowNets { gates: vec![Some("G"), Some("G")], columns: vec!["VSS", "D", "VSS"] };
+        let tied = primitive::Straps { tied: Some("VSS"), ..Default::default() };
+        let row = primitive::strapped_rows(false, &[(1000, &left), (1000, &right)], 2000, tied).unwrap();
+        let nets: Vec<&str> = row.ports.iter().map(|(n, _)| n.as_str()).collect();
+        assert_eq!(nets, ["D", "G"]);
+        assert_eq!(row.ties.len(), 5);
+        let track = row.ports[0].1;
+        assert_eq!(row.layout.on(VIA1).filter(|v| v.overlaps(&track)).count(), 2);
+        let untied = primitive::strapped_rows(false, &[(1000, &left), (1000, &right)], 2000, primitive::Straps::default()).unwrap();
+        assert_eq!(untied.ports.iter().map(|(n, _)| n.as_str()).collect::<Vec<_>>(), ["VSS", "D", "G"]);
+        assert!(untied.ties.is_empty());
+    }
+
     // SCHEMATIC-ONLY CELLS
 
     fn sample() -> CellDesc {
@@ -1459,6 +2055,7 @@ mod tests {
                     multiplier: 2,
                     pattern: None,
                     share: Share::Drain,
+                    centroid: Centroid::EachRow,
                     devices: vec![
                         Member { name: "MP1", letter: None, nets: &["OUTP", "VC", "VDD", "VDD"] },
                         Member { name: "MP2", letter: None, nets: &["OUTN", "VC", "VDD", "VDD"] },
@@ -1473,6 +2070,7 @@ mod tests {
                     multiplier: 1,
                     pattern: Some("DABD"),
                     share: Share::Drain,
+                    centroid: Centroid::EachRow,
                     devices: vec![
                         Member { name: "MN1", letter: Some('A'), nets: &["VC", "VC", "VSS", "VSS"] },
                         Member { name: "MN2", letter: Some('B'), nets: &["TAIL", "VC", "VSS", "VSS"] },
@@ -1487,6 +2085,7 @@ mod tests {
                     multiplier: 3,
                     pattern: None,
                     share: Share::Drain,
+                    centroid: Centroid::EachRow,
                     devices: vec![Member { name: "C1", letter: None, nets: &["OUTP", "OUTN"] }],
                 },
             ],
@@ -1578,6 +2177,7 @@ mod tests {
                 multiplier: 2,
                 pattern: Some(pattern),
                 share: Share::Drain,
+                centroid: Centroid::EachRow,
                 devices: vec![letter("CSP", 'P', &["OUTP", "B"]), letter("CSN", 'N', &["OUTN", "B"])],
             }],
             subcells: vec![],

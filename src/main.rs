@@ -3,8 +3,6 @@ mod check;
 mod device;
 mod geom;
 mod merge;
-// The MIM array has no cell that draws it yet.
-#[cfg_attr(not(test), allow(dead_code))]
 mod mim;
 mod primitive;
 mod route;
@@ -165,6 +163,7 @@ mod tests {
                 multiplier: 2,
                 pattern: None,
                 share: cell::Share::Drain,
+                centroid: cell::Centroid::EachRow,
                 devices: vec![Member { name: "C1", letter: None, nets: &["A", "B"] }],
             }],
             subcells: vec![],

@@ -217,15 +217,21 @@ pub struct RowNets<'a> {
 /// and drain net, and a stub from each gate strap.
 pub struct Strapped {
     pub layout: Layout,
+    /// Extent of every diffusion of the row.
     pub diff: Rect,
     pub extent: Rect,
     pub ports: Vec<(String, Rect)>,
+    /// Centre of every column left without a track, to be tied to the tap below.
+    pub ties: Vec<Nm>,
 }
 
 pub const TRACK: Nm = 400;
-const TRACK_GAP: Nm = 140; // m2.2
+const TRACK_GAP: Nm = M2_2_SPACE;
 const TRACK_EDGE: Nm = 300; // the lowest via1 still on the column's met1
 pub const STRAP_RUN: Nm = 900;
+pub const PIECE_GAP: Nm = 1500; // hvntm.2 between the pieces' implants, with margin
+
+const _: () = assert!(PIECE_GAP - 2 * HVNTM_MV_NDIFF_ENC >= 700);
 
 #[derive(Debug, PartialEq, Eq)]
 pub enum RowError {
@@ -233,6 +239,7 @@ pub enum RowError {
     Tracks { nets: usize, width: Nm },
     Lengths,
     DummyTie(usize),
+    Widths(Vec<Nm>),
 }
 
 impl std::fmt::Display for RowError {
@@ -242,70 +249,120 @@ impl std::fmt::Display for RowError {
             RowError::Tracks { nets, width } => write!(f, "{nets} source and drain nets need more than the {width} nm of the row for their met2 tracks"),
             RowError::Lengths => write!(f, "a row needs one more column than gates"),
             RowError::DummyTie(i) => write!(f, "the dummy at {i} has no column of its own to tie its gate to"),
+            RowError::Widths(widths) => {
+                let list: Vec<String> = widths.iter().map(|w| format!("{w} nm")).collect();
+                write!(f, "rows side by side share their tracks and need one finger width, not {}", list.join(" and "))
+            }
         }
     }
 }
 
-/// Fingers of width `w` and length `l` in one row with their implant: the
-/// first gate net is strapped above the row and the second below it.
-pub fn strapped_row(pfet: bool, w: Nm, l: Nm, nets: &RowNets) -> Result<Strapped, RowError> {
-    let n = nets.gates.len();
-    if nets.columns.len() != n + 1 {
-        return Err(RowError::Lengths);
-    }
+/// How a slot of rows is strapped: the body net whose columns are tied to
+/// the tap instead of taking a track, and gate nets that take the strap
+/// above the rows and run it from the first finger of the rows, so that two
+/// such nets in two slots get straps of one length.
+#[derive(Clone, Copy, Default)]
+pub struct Straps<'a> {
+    pub tied: Option<&'a str>,
+    pub full: &'a [&'a str],
+    /// Source and drain nets whose tracks come first from the bottom, in this
+    /// order, each from the first column that has a track; the others follow
+    /// in the order of their first column, each from its own first column.
+    pub order: &'a [&'a str],
+}
+
+/// Rows of fingers of width `w`, each with its length, side by side from
+/// left to right with their implant, strapped as one: each net takes one
+/// track or strap across all of them, the first gate net above the rows and
+/// the second below, unless the second is one of `straps.full`. Columns on
+/// the tied net get no track; their centres are given back in `ties`.
+pub fn strapped_rows(pfet: bool, rows: &[(Nm, &RowNets)], w: Nm, straps: Straps) -> Result<Strapped, RowError> {
+    let tied = straps.tied;
     let mut gate_nets: Vec<&str> = Vec::new();
-    for g in nets.gates.iter().flatten() {
-        if !gate_nets.contains(g) {
-            gate_nets.push(g);
+    for (_, nets) in rows {
+        if nets.columns.len() != nets.gates.len() + 1 {
+            return Err(RowError::Lengths);
+        }
+        for g in nets.gates.iter().flatten() {
+            if !gate_nets.contains(g) {
+                gate_nets.push(g);
+            }
         }
     }
     if gate_nets.len() > 2 {
         return Err(RowError::GateNets(gate_nets.iter().map(|g| g.to_string()).collect()));
     }
+    if gate_nets.len() == 2 && straps.full.contains(&gate_nets[1]) {
+        gate_nets.swap(0, 1);
+    }
     let dummy_side = if gate_nets.len() == 1 { Side::Bottom } else { Side::Top };
 
     // FINGERS
-    let lettered = |col: usize| (col > 0 && nets.gates[col - 1].is_some()) || (col < n && nets.gates[col].is_some());
-    let mut gates = Vec::new();
-    for (i, g) in nets.gates.iter().enumerate() {
-        gates.push(match g {
-            Some(net) => Gate { side: if *net == gate_nets[0] { Side::Top } else { Side::Bottom }, tie: None },
-            None => {
-                let own = [i, i + 1].into_iter().find(|&c| !lettered(c)).ok_or(RowError::DummyTie(i))?;
-                Gate { side: dummy_side, tie: Some(own) }
-            }
-        });
+    let mut layout = Layout::new("row");
+    let mut placed = Vec::new();
+    let mut x = 0;
+    for (l, nets) in rows {
+        let n = nets.gates.len();
+        let lettered = |col: usize| (col > 0 && nets.gates[col - 1].is_some()) || (col < n && nets.gates[col].is_some());
+        let mut gates = Vec::new();
+        for (i, g) in nets.gates.iter().enumerate() {
+            gates.push(match g {
+                Some(net) => Gate { side: if *net == gate_nets[0] { Side::Top } else { Side::Bottom }, tie: None },
+                None => {
+                    let own = [i, i + 1].into_iter().find(|&c| !lettered(c)).ok_or(RowError::DummyTie(i))?;
+                    Gate { side: dummy_side, tie: Some(own) }
+                }
+            });
+        }
+        let row = mos_row(w, *l, &gates);
+        let diff = row.diff.shift(x, 0);
+        layout.append(&row.layout, x, 0);
+        if pfet {
+            layout.add(PSDM, diff.grow(NSDM_PSDM_DIFF_ENC));
+        } else {
+            layout.add(NSDM, diff.grow(NSDM_PSDM_DIFF_ENC));
+            layout.add(HVNTM, diff.grow(HVNTM_MV_NDIFF_ENC));
+        }
+        let columns: Vec<Nm> = row.columns.iter().map(|c| c + x).collect();
+        let heads: Vec<Option<Rect>> = row.heads.iter().map(|h| h.map(|h| h.shift(x, 0))).collect();
+        placed.push((diff, columns, heads, *nets));
+        x = diff.x1 + PIECE_GAP;
     }
-    let row = mos_row(w, l, &gates);
-    let mut layout = row.layout;
-    let diff = row.diff;
-    if pfet {
-        layout.add(PSDM, diff.grow(NSDM_PSDM_DIFF_ENC));
-    } else {
-        layout.add(NSDM, diff.grow(NSDM_PSDM_DIFF_ENC));
-        layout.add(HVNTM, diff.grow(HVNTM_MV_NDIFF_ENC));
-    }
+    let diff = placed.iter().map(|(d, ..)| *d).reduce(|a, b| a.union(&b)).expect("a row to strap");
 
     // SOURCE AND DRAIN TRACKS
     let mut column_nets: Vec<&str> = Vec::new();
-    for c in &nets.columns {
-        if !column_nets.contains(c) {
-            column_nets.push(c);
+    let mut ties = Vec::new();
+    for (_, columns, _, nets) in &placed {
+        for (cx, c) in columns.iter().zip(&nets.columns) {
+            if Some(*c) == tied {
+                ties.push(*cx);
+            } else if !column_nets.contains(c) {
+                column_nets.push(c);
+            }
         }
     }
+    column_nets.sort_by_key(|net| straps.order.iter().position(|o| o == net).unwrap_or(usize::MAX));
     let k = column_nets.len() as Nm;
-    let pitch = w / k;
-    if pitch < TRACK + TRACK_GAP || w / (2 * k) < TRACK_EDGE {
+    if k > 0 && (w / k < TRACK + TRACK_GAP || w / (2 * k) < TRACK_EDGE) {
         return Err(RowError::Tracks { nets: column_nets.len(), width: w });
     }
     let right = diff.x1 + STRAP_RUN + route::VIA_PAD[1];
+    let first = placed
+        .iter()
+        .flat_map(|(_, columns, _, nets)| columns.iter().zip(&nets.columns))
+        .filter(|(_, c)| Some(**c) != tied)
+        .map(|(cx, _)| cx - route::VIA_PAD[1] / 2)
+        .min();
     let mut ports = Vec::new();
     for (t, net) in column_nets.iter().enumerate() {
         let y = snap(w * (2 * t as Nm + 1) / (2 * k));
-        let mut x0 = Nm::MAX;
-        for (cx, _) in row.columns.iter().zip(&nets.columns).filter(|(_, c)| *c == net) {
-            layout.add(VIA1, route::square(*cx, y, VIA_1A_SIZE));
-            x0 = x0.min(cx - route::VIA_PAD[1] / 2);
+        let mut x0 = if straps.order.contains(net) { first.unwrap_or(Nm::MAX) } else { Nm::MAX };
+        for (_, columns, _, nets) in &placed {
+            for (cx, _) in columns.iter().zip(&nets.columns).filter(|(_, c)| *c == net) {
+                layout.add(VIA1, route::square(*cx, y, VIA_1A_SIZE));
+                x0 = x0.min(cx - route::VIA_PAD[1] / 2);
+            }
         }
         let track = Rect::new(x0, y - TRACK / 2, right, y + TRACK / 2);
         layout.add(MET2, track);
@@ -314,24 +371,32 @@ pub fn strapped_row(pfet: bool, w: Nm, l: Nm, nets: &RowNets) -> Result<Strapped
 
     // GATE STRAPS
     for net in &gate_nets {
-        let heads = row
-            .heads
+        let heads = placed
             .iter()
-            .zip(&nets.gates)
-            .filter(|(_, g)| **g == Some(*net))
-            .filter_map(|(h, _)| *h)
+            .flat_map(|(_, _, heads, nets)| heads.iter().zip(&nets.gates).filter(|(_, g)| **g == Some(*net)).filter_map(|(h, _)| *h))
             .reduce(|a, b| a.union(&b))
             .expect("a strapped net has fingers");
         let via_x = diff.x1 + STRAP_RUN;
         let cy = snap((heads.y0 + heads.y1) / 2);
-        layout.add(MET1, Rect::new(heads.x0 - M1_5_MCON_ENC_DIR, heads.y0 - M1_5_MCON_ENC_DIR, via_x, heads.y1 + M1_5_MCON_ENC_DIR));
+        let first = placed.iter().flat_map(|(_, _, heads, _)| heads.iter().flatten()).map(|h| h.x0).min();
+        let x0 = if straps.full.contains(net) { first.unwrap_or(heads.x0).min(heads.x0) } else { heads.x0 };
+        layout.add(MET1, Rect::new(x0 - M1_5_MCON_ENC_DIR, heads.y0 - M1_5_MCON_ENC_DIR, via_x, heads.y1 + M1_5_MCON_ENC_DIR));
         route::via_stack(&mut layout, via_x, cy, 1, 2);
         let stub = Rect::new(via_x - route::VIA_PAD[1] / 2, cy - TRACK / 2, right, cy + TRACK / 2);
         layout.add(MET2, stub);
         ports.push((net.to_string(), stub));
     }
     let extent = layout.bbox().expect("row drawn");
-    Ok(Strapped { layout, diff, extent, ports })
+    Ok(Strapped { layout, diff, extent, ports, ties })
+}
+
+/// Li from each tied column of the row down to `bottom`, from the middle of
+/// its diffusion, over the gate straps below the row.
+pub fn tie_down(row: &mut Strapped, bottom: Nm) {
+    let mid = snap((row.diff.y0 + row.diff.y1) / 2);
+    for &cx in &row.ties {
+        row.layout.add(LI, Rect::new(cx - LI_STRIP / 2, bottom, cx + LI_STRIP / 2, mid));
+    }
 }
 
 // TAP LADDER
