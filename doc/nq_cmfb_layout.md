@@ -2,7 +2,7 @@
 
 ![nq_cmfb](layout/nq_cmfb.png)
 
-`nqgen` draws nq_cmfb with the same `Stack` generator as nq_gm, from the description in `src/cell.rs` that also writes `cells/nq_cmfb.spice`. The pfet groups stand in one n-well inside an n-tap ladder on VDD, the nfet groups in the rungs of the outer p-tap ladder on VSS, and every signal leaves its row on met2 to a met3 bus at the right. The MIM units sit in the n-well beside the pair PA, PB, whose 20 um fingers make its slot tall and short. The cell is 72.44 um by 77.61 um, 5,621.7 um^2 (nq_cmfb.area_um2 of `signoff run --only drc,lvs,pex,lef,rebuilt` on 88e340a).
+`nqgen` draws nq_cmfb with the same `Stack` generator as nq_gm, from the description in `src/cell.rs` that also writes `cells/nq_cmfb.spice`. The pfet groups stand in one n-well inside an n-tap ladder on VDD, the nfet groups in the rungs of the outer p-tap ladder on VSS, and every signal leaves its row on met2 to a met3 bus at the right. The MIM units sit in the n-well beside the pair PA, PB, whose 20 um fingers make its slot tall and short. The cell is 72.44 um by 77.61 um, 5,621.7 um^2 (nq_cmfb.area_um2 of `signoff run --only drc,lvs,pex,lef,rebuilt` on ab8dc24).
 
 ## Floorplan
 
@@ -11,17 +11,17 @@ A slot of the stack is the room between two rungs. The rows of one slot stand si
 | Slot | Rows | Pattern | Dummies share |
 | --- | --- | --- | --- |
 | pfet 1 | PR, beside it PTF | `DAAD`, one device | the drain (IBIAS) |
-| pfet 2 | PA (A), PB (B), beside them CA and the PN/NP array | `DABBAD` | the drain (DUMP) |
-| pfet 3, 4 | PTA (A), PTB (B) | `DABD` over `DBAD` | the drains (A and B) |
-| pfet 5 | PTT | `DAAAAAAD` | the drain (T) |
-| pfet 6 | PRD | `DAAAAD` | the drain (TRACK) |
-| nfet 1 | MCMT (A), MDMP (B), both rows side by side | `DABD`, `DBAD` | the drains (CMT and DUMP) |
-| nfet 2 | MREP | one device | none |
-| nfet 3, 4 | MS1 (P), MS2 (N), MR1 and MR2 (R) | `DPRD` over `DRND` | the drains (A and B) |
+| pfet 2, 3 | PTA (A), PTB (B) | `DABD` over `DBAD` | the drains (A and B) |
+| pfet 4 | PTT | `DAAAAAAD` | the drain (T) |
+| pfet 5 | PRD | `DAAAAD` | the drain (TRACK) |
+| pfet 6 | PA (A), PB (B), beside them CA and the PN/NP array | `DABBAD` | the drain (DUMP) |
+| nfet 1, 2 | MS2 (N), MS1 (P), MR1 and MR2 (R) | `DNRD` over `DRPD` | the drains (A and B) |
+| nfet 3 | MCMT (A), MDMP (B), both rows side by side | `DABD`, `DBAD` | the drains (CMT and DUMP) |
+| nfet 4 | MREP | one device | none |
 
-The sense cross puts MS1 and MS2 on the diagonal of the reference pair. Each row alone is off centre, so `nqgen check` holds the sense pair PN and the reference pair R to one centroid over both rows, and likewise A and B of the two other crosses. The ABBA pair and the single-letter rows are checked row by row, as in nq_gm. On 88e340a every group's centroids agree on the merged GDS, and both ladders are closed and tied.
+The sense cross puts MS1 and MS2 on the diagonal of the reference pair. Each row alone is off centre, so `nqgen check` holds the sense pair PN and the reference pair R to one centroid over both rows, and likewise A and B of the two other crosses. The ABBA pair and the single-letter rows are checked row by row, as in nq_gm. On ab8dc24 every group's centroids agree on the merged GDS, and both ladders are closed and tied.
 
-A pair of one-finger devices has no common centroid, so the two crosses of such pairs draw each device as two units of half its width. The netlist changes accordingly.
+A pair of one-finger devices has no common centroid, so the two crosses of such pairs draw each device as two units of half its width. The netlists change accordingly.
 
 | Device | Before | Drawn |
 | --- | --- | --- |
@@ -29,6 +29,9 @@ A pair of one-finger devices has no common centroid, so the two crosses of such 
 | MCMT, MDMP | 4 um by 2 um | two units of 2 um by 2 um each |
 | CSP, CSN | one 9 um unit | two 6.3 um units each, 0.6 % less capacitance in the kit's combined model |
 | all groups with a pattern | | 20 row dummies (MD1 to MD20), gate, source and body on the body net |
+| MT of nq_gm | four units of one 4 um finger | four units of two 2 um fingers, `DAAAAAAAAD` |
+
+MT changed with MCMT so that both sides of the trim mirror use 2 um fingers, which the kit's nfet_g5v0d10v5 model bins alike. With 4 um fingers MT fell in the 3 um to 5 um bin and MCMT's 2 um units in the 1.5 um to 3 um bin. PTA and PTB moved from the 7 um to 10 um bin to the 3 um to 5 um bin.
 
 PTF and MREP are single one-finger devices, so they are drawn without dummies, as PCD and MCA are in nq_gm. CA is one 12 um unit. CSP and CSN form `PN/NP` on one met3 plate on B, without a dummy ring.
 
@@ -41,36 +44,51 @@ PTF and MREP are single one-finger devices, so they are drawn without dummies, a
 
 Every MIM unit of the top row leaves upward, every unit of the bottom row downward, and CA both ways. The units farther left take tracks farther out, so no track crosses another unit's met3 riser. B leaves on a tab at the right of its plate, and the VSS plate of CA on a tab to the left, over the n-tap ladder to the p-tap ring.
 
+The arrays' slot stands at the foot of the n-well and the sense rows right below it, so OUTP and OUTN need buses only about a third of the cell's height.
+
 ## Balance of the outputs
 
 OUTP and OUTN take the same geometry on every layer. The layout was then arranged so that their surroundings match as well.
 
-- Both sense rows strap their output gate above the row, from the row's left end, so that the two straps are equally long and lie under a VSS rung alike.
+- Both sense rows strap their output gate above the row, from the row's first finger, so that the two straps are equally long and lie under a VSS rung alike.
 - In both sense rows A takes the lower track and B the upper one, each from the first column with a track, and the A bus runs past both rows.
-- The pair's slot with the arrays lies between two n-tap rungs, and CA's top plate leaves above and below, beside an OUTP track on one side and an OUTN track on the other.
-- Each output bus has a bias bus beside it. In scratch layouts (not committed) the upper sense row gave its output about 0.4 fF more to VSS and the farther bus 0.6 fF to 1 fF more, so OUTP takes the upper row and the nearer bus.
+- CA's top plate leaves above and below, beside an OUTP track on one side and an OUTN track on the other.
+- Each output bus has a bias bus beside it. Which output takes the upper sense row and which the farther bus was chosen in scratch builds of this floorplan (not committed): of three of the four combinations, MS2 in the upper row with OUTN on the farther bus left the least difference to VSS (0.22 fF, against 0.47 fF and 0.59 fF).
 
-Wiring capacitance from `sim/pex/wiring.py` on the C-only netlist of the signoff run on 88e340a, in fF:
+Wiring capacitance from `sim/pex/wiring.py` on the C-only netlist of the signoff run on ab8dc24, in fF:
 
 | Net | All wiring | To VSS | To B | To A | To the other output |
 | --- | --- | --- | --- | --- | --- |
-| OUTP | 45.18 | 12.57 | 11.16 | 3.60 | 9.31 |
-| OUTN | 46.00 | 12.90 | 11.16 | 3.63 | 9.31 |
+| OUTP | 39.21 | 9.20 | 11.23 | 3.49 | 8.16 |
+| OUTN | 39.59 | 9.42 | 11.33 | 3.44 | 8.16 |
 
-To VSS the outputs are 0.33 fF (2.65 %) apart, and in all 0.82 fF, mostly from CMT (1.74 fF against 0.72 fF) and TRACK (0.88 fF against 3.19 fF). A carries 76.1 fF of wiring and B 73.4 fF.
+To VSS the outputs are 0.22 fF (2.45 %) apart, and in all 0.37 fF. A carries 73.1 fF of wiring and B 71.9 fF.
+
+## The outputs' load in the ac bench
+
+With nq_cmfb drawn, signoff simulates its extracted netlist wherever a bench places it, and the wiring above loads the outputs of every transconductor. We ran the ac bench at two points, each once with the configuration as committed and once with nq_cmfb as a schematic (a scratch copy of the configuration with `layout = ""`), both with the extracted nq_gm.
+
+| Point | Layout of | nq_cmfb | idd_ua | fc_max_mhz | fc_min_mhz | vc_10mhz_v |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 27 C, 3.3 V | 88e340a | schematic | 129.82 | 23.215 | 6.672 | 1.1129 |
+| tt, 27 C, 3.3 V | 88e340a | extracted | 139.78 | 22.271 | 6.397 | 1.1278 |
+| ss, 125 C, 3.0 V | e338b69 | schematic | 237.99 | 14.699 | 5.752 | 1.2700 |
+| ss, 125 C, 3.0 V | e338b69 | extracted | 257.11 | 14.143 | 5.531 | 1.2966 |
+| ss, 125 C, 3.0 V | ab8dc24 | extracted | 254.51 | 14.214 | 5.560 | 1.2930 |
+
+88e340a and e338b69 have the earlier floorplan, whose outputs carried about 45 fF of wiring each, and ab8dc24 takes that to about 39 fF. At ss, 125 C, 3.0 V the supply current still passes the 250 uA of the supply_current row on ab8dc24. The output capacitance of the filter must come down by the wiring that nq_cmfb adds, for example in the output MIM units of nq_lpf, as it did when nq_gm was extracted.
 
 ## Opened-via fault
 
-`tests/faults/cmfb_via_open.patch` leaves out the via2 by which the joined drain track of MS1 and MS2 reaches the A bus. On a clean copy of 88e340a the patch applied with `patch -p1` and `make views` built every view. `signoff run --only drc,lvs` then passed drc and failed lvs on nq_cmfb with one net more in the layout than in the schematic (the sense drains with their two dummies). The patch has no `[[fault]]` entry, and no bench has been run on it.
+`tests/faults/cmfb_via_open.patch` leaves out the via2 by which the joined drain track of MS1 and MS2 reaches the A bus. On a clean copy of ab8dc24 the patch applied with `patch -p1` and `make views` built every view. `signoff run --only drc,lvs` then passed drc and failed lvs on nq_cmfb with one net more in the layout than in the schematic (the sense drains with their two dummies). The patch has no `[[fault]]` entry, and no bench has been run on it.
 
 ## Sign-off
 
-On 88e340a `signoff run signoff/nq_lpf.toml --only drc,lvs,pex,lef,rebuilt` passed every item for nq_quad, nq_gm and nq_cmfb. `make lefcheck` read all three LEF views, and `cargo test --release --locked` passed. The views of nq_quad and nq_gm that `make views` writes are byte for byte those of 08d5c05, GDS included.
+On ab8dc24 `signoff run signoff/nq_lpf.toml --only drc,lvs,pex,lef,rebuilt` passed every item for nq_quad, nq_gm (12,041 um^2) and nq_cmfb. `make lefcheck` read all three LEF views, and `cargo test --release --locked` passed. Up to 88e340a the views of nq_quad and nq_gm that `make views` wrote were byte for byte those of 08d5c05, GDS included, and e338b69 then changed nq_gm's trims.
 
 ## Open points
 
-- MCMT is now two units of 2 um, while the trims MT of nq_gm are units of 4 um. The ratio holds in width at one L, but the two widths fall in different bins of the kit's nfet_g5v0d10v5 model (1.5 um to 3 um and 3 um to 5 um), which may shift the trim current against MCMT's. PTA and PTB moved from the 7 um to 10 um bin to the 3 um to 5 um bin.
 - The cell is 5,622 um^2 against the goal of a few thousand. The L = 12 um rows set its width, and the nfet slots of MCMT, MDMP and MREP leave most of their length empty.
+- The outputs' wiring raises the supply current at ss, 125 C, 3.0 V above 250 uA (section above).
 - The met4 stubs of the MIM units reach 1.34 um past their bottom plate, beyond the array itself.
 - `nqgen check` does not find MIM units, so the centroid of `PN/NP` is checked only when `mim_array` draws it.
-- With nq_cmfb drawn, signoff simulates its extracted netlist wherever a bench places it, so the spec figures move with this layout.
