@@ -39,25 +39,25 @@ eservon iinn iinnsrc iservo 0 0.5
 xint ivdd 0 iinp iinn ioutp ioutn vc iibias icmt itrack nq_gm
 xintcm ivdd 0 ioutp ioutn vc iibias icmt itrack nq_cmfb
 iiref iibias 0 5u
-xcip1 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
-xcip2 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
-xcip3 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
-xcip4 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
-xcin1 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
-xcin2 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
-xcin3 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
-xcin4 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
+xcip1 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xcip2 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xcip3 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xcip4 ioutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xcin1 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xcin2 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xcin3 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xcin4 ioutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
 xload ivdd 0 ioutp ioutn loutp loutn vc liibias lcmt ltrack nq_gm
 xloadcm ivdd 0 loutp loutn vc liibias lcmt ltrack nq_cmfb
 liref liibias 0 5u
-xclp1 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
-xclp2 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
-xclp3 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
-xclp4 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
-xcln1 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
-xcln2 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
-xcln3 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
-xcln4 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.4 L=7.4
+xclp1 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xclp2 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xclp3 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xclp4 loutp 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xcln1 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xcln2 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xcln3 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
+xcln4 loutn 0 sky130_fd_pr__cap_mim_m3_1 W=7.05 L=7.05
 
 .include setting.inc
 

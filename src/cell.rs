@@ -427,7 +427,7 @@ pub fn nq_lpf() -> CellDesc {
     CellDesc {
         name: "nq_lpf",
         ports: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS"],
-        groups: vec![group("load", Kind::CapMim, "7.4", "7.4", 1, 4, vec![device("CP", &["OUTP", "VSS"]), device("CN", &["OUTN", "VSS"])])],
+        groups: vec![group("load", Kind::CapMim, "7.05", "7.05", 1, 4, vec![device("CP", &["OUTP", "VSS"]), device("CN", &["OUTN", "VSS"])])],
         subcells: vec![
             Subcell { name: "G1", cell: "nq_gm", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"] },
             Subcell { name: "G2", cell: "nq_gm", nets: &["VDD", "VSS", "OUTN", "OUTP", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"] },

@@ -14,7 +14,7 @@ VDD = 3.3
 SUPPLY_RESISTOR = 33e3
 BIAS_CURRENT = 5e-6  # drawn from VDD through the IBIAS pin
 LEAK = 10e6  # ohm across the gm1 outputs
-MIM_UNIT = 2e-15 * (7.4 + 0.15) ** 2  # W = L = 7.4, as in benches/ac.sp
+MIM_UNIT = 2e-15 * (7.05 + 0.15) ** 2  # W = L = 7.05, as in benches/ac.sp
 INTEGRATOR_CAP = 4 * MIM_UNIT  # F per output
 SECOND_POLE = 100e6  # Hz
 
