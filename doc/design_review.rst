@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The filter plan has been through three reviews. We keep
+The filter plan has been through four reviews. We keep
 every finding here with the case that fails, the fix and the test or run that
 covers it. A test or run that does not exist yet is marked planned.
 
@@ -481,3 +481,62 @@ layouts of ``nq_gm`` and ``nq_cmfb`` that are not drawn yet.
      - The cm_settle row at all 42 points in ``signoff run`` on 7a06362
        (worst 253 ns at fs, -40 C, 3.0 V, step down at VC = 1.0 V), the bench's stub test with hand values for both
        directions (``benches/tests/test_tran.py``), and ``make acceptance``.
+
+Fourth review
+-------------
+
+The fourth review came from three sources: simulations held out from the
+issues (a new seed draw on 2d54b8e), a reading and extraction of the drawn
+``nq_gm``, and one reviewer of the plan with the requirements only. The rows
+below are those that the offset cut and the layout of ``nq_cmfb`` answer. The
+layout findings L1 to L5 belong to the repair of ``nq_gm``, and F3, V1, V2 and
+V5 to the bench-cost issue and the layout of ``nq_lpf``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ff, -40 C, 3.6 V, VC = 1.0 V. The CMFB's own mismatch gives 13.3 mV
+       of sigma of the output common mode, mostly through MCMT, PA, PB, PTB
+       and PTA, and the cutoff moves 0.061 MHz per mV.
+     - serious
+     - A budget of 5 mV of sigma for the CMFB's share. Three attempts at it
+       are recorded in ``doc/nq_gm.md`` (Offset cut of nq_cmfb), and none met
+       it without failing THD or cm_settle. The drawn cell splits PTA, PTB,
+       MCMT and MDMP into units of half width, which moved the sense drain
+       closer to V_DSAT at the bottom of the window.
+     - {CMS}
+   * - F2
+     - ss_lo, -40 C, 3.6 V, 16 mismatch samples of the tran bench. THD mean
+       plus 3 sigma -38.7 dB, following the 2 MHz common-mode ripple.
+     - serious
+     - F1's budget, and the replica matched to the quad (L3, not yet drawn).
+     - {ACC_THD}
+   * - V3
+     - fs_lo, -40 C, 3.6 V: 5 of 40 samples above 5 degrees of excess phase;
+       the supply current at ss, 125 C, 3.0 V moves about 0.7 uA per mV of
+       common-mode error.
+     - serious
+     - The acceptance judges the excess phase and the supply current, and
+       each figure at its own worst point of the last sign-off run as well.
+     - {ACC_V3}
+   * - V4
+     - Gain after the detector cannot divide PTA and PTB, whose errors enter
+       at nodes A and B with the signal.
+     - minor
+     - The plan's lever reworded: PTA and PTB need area or overdrive.
+     - Attempts 1 and 3 of ``doc/nq_gm.md`` (Offset cut of nq_cmfb) changed
+       PTA and PTB by area only, and ``make cmshare`` lists their shares.
+   * - V6
+     - The opened-via mechanism had the wrong sign.
+     - minor
+     - The plan corrected: with node A open, PB carries the whole tail, CMT
+       rises and the mirror drives the outputs to VDD.
+     - {V6}
+

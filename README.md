@@ -2,7 +2,7 @@
 
 nutmeg-quad is a set of transconductor-C circuits on the open sky130 PDK with its 5 V devices. The first block is a fully differential four-input-MOS transconductor (`nq_gm`, a gate-biased quad tuned by VC, with CMFB, on 3.3 V) and the first-order gm-C low-pass filter `nq_lpf` that it drives on a MIM array. Every layout is generated from typed Rust descriptions by the program `nqgen`, and `signoff` judges what was built against the locked specification in `signoff/nq_lpf.limits.toml`.
 
-The project now contains the generator, the input quad `nq_quad` and the transconductor `nq_gm` with their layouts, the bias study of the quad (`doc/bias_study.md`), and the CMFB `nq_cmfb` and the filter `nq_lpf` on the schematic (`doc/nq_gm.md`). The ac, tran, offset and noise benches run on the schematic at all 42 points of the specification (five corners and the crossings ss_lo and fs_lo, at -40, 27 and 125 C and 3.0 and 3.6 V), and the offset bench on 200 mismatch samples. The transconductor and the CMFB were redesigned for mismatch: the CMFB now acts on the load mirror's diode side, so only the quad and the mirror set the input offset. Every ac and tran row and the offset row hold on the schematic. `doc/mismatch.md` judges five figures on 40 mismatch samples at three points, where the common-mode loop at VC = 1.0 V and -40 C and the spread of the integrator's DC gain still miss. `nq_cmfb` and `nq_lpf` have no layout yet, so the spec rows are judged on the schematic `nq_lpf` with the extracted `nq_gm` in the ac bench, which places `nq_gm` itself, and the schematic `nq_gm` in the tran, offset and noise benches, which place only `nq_lpf`. Everything that is still open is listed in `signoff/pending`, which CI prints.
+The project now contains the generator, the input quad `nq_quad`, the transconductor `nq_gm` and the CMFB `nq_cmfb` with their layouts, the unit MIM array primitive (`doc/mim_array.md`), the bias study of the quad (`doc/bias_study.md`), and the filter `nq_lpf` on the schematic (`doc/nq_gm.md`, `doc/nq_cmfb_layout.md`). The ac, tran, offset and noise benches run at all 48 points of the specification (five corners and the crossings ss_lo, fs_lo and sf_lo, at -40, 27 and 125 C and 3.0 and 3.6 V), the ac bench also on 40 mismatch samples at sf_lo for tune_low_mc, and the offset bench on 200 mismatch samples. The transconductor and the CMFB were redesigned for mismatch: the CMFB acts on the load mirror's diode side, so only the quad and the mirror set the input offset. `nq_lpf` has no layout yet. The ac bench places `nq_gm` and `nq_cmfb` itself, so signoff simulates their extracted netlists there, inside the schematic `nq_lpf` too, while the tran, offset and noise benches place only `nq_lpf` and simulate the schematic of every cell. `doc/mismatch.md` judges seven figures on 40 mismatch samples at the plan's points. Everything that is still open is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -94,7 +94,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | INN | met2 | input |
 | OUTP, OUTN | met3 | output |
 
-`nq_gm` is the transconductor: the quad, a replica pair that returns the quad's common-mode current through a 1:1 wide-swing cascode pfet mirror, and trims on the mirror's diode node that the CMFB steers through CMT against balance sources on IBIAS and TRACK. `nq_cmfb` senses the outputs with nfets in deep triode against a reference pair on VC, adds a MIM averaging path, and drives CMT. Its VC replica drives TRACK, so part of the CMFB's tail and of the balance current follows the quad current over the VC window. `nq_lpf` holds gm1, gm2 with its inputs crossed onto the outputs, one `nq_cmfb` and four 7 um MIM units from each output to VSS. `nq_gm` is drawn (pfet rows of the mirror, cascodes and balance sources in one n-well in an n-tap ladder on VDD, nfet rows of the replicas and trims in the p-tap ladder on VSS, `nq_quad` as a reference, every signal on a met3 bus at the right, signal pins on met3 and the supplies on the met1 rings). `nq_cmfb` and `nq_lpf` are schematic-only for now. Their devices, operating points, measured figures and the layout of `nq_gm` with its plot are in `doc/nq_gm.md`.
+`nq_gm` is the transconductor: the quad, a replica pair that returns the quad's common-mode current through a 1:1 wide-swing cascode pfet mirror, and trims on the mirror's diode node that the CMFB steers through CMT against balance sources on IBIAS and TRACK. `nq_cmfb` senses the outputs with nfets in deep triode against a reference pair on VC, adds a MIM averaging path, and drives CMT. Its VC replica drives TRACK, so part of the CMFB's tail and of the balance current follows the quad current over the VC window. `nq_lpf` holds gm1, gm2 with its inputs crossed onto the outputs, one `nq_cmfb` and four 7.05 um MIM units from each output to VSS. `nq_gm` is drawn (pfet rows of the mirror, cascodes and balance sources in one n-well in an n-tap ladder on VDD, nfet rows of the replicas and trims in the p-tap ladder on VSS, `nq_quad` as a reference, every signal on a met3 bus at the right, signal pins on met3 and the supplies on the met1 rings). `nq_cmfb` is drawn with the same generator (pfet rows in an n-well in an n-tap ladder on VDD, nfet rows in the p-tap ladder on VSS, the sense and reference devices as a cross, the MIM units of CA and of the `PN/NP` pair CSP, CSN beside the pair PA, PB, signals on met3 buses), and its layout is described in `doc/nq_cmfb_layout.md`. `nq_lpf` is schematic-only for now. The devices, operating points, measured figures and the layout of `nq_gm` with its plot are in `doc/nq_gm.md`.
 
 | Cell | Pins, in port order |
 | --- | --- |
