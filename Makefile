@@ -74,7 +74,8 @@ layouttest: $(LAYOUT_PYTEST)/installed
 # ac bench at ss, 125 C, 3.0 V on that netlist and on Magic's rc netlist, and
 # fails when wire resistance moves a figure more than rc_check.py allows. Both
 # runs use KLU, which solves the rc netlist about twice as fast as
-# ngspice's default solver.
+# ngspice's default solver. Both runs take --samples 0, since the ac bench
+# otherwise runs tune_low_mc's 40 mismatch samples at the point as well.
 PEXRC := build/pexrc
 pexrc: views $(PYTHON_READY)
 	rm -rf $(PEXRC) && mkdir -p $(PEXRC)
@@ -83,8 +84,8 @@ pexrc: views $(PYTHON_READY)
 	printf '\n[spice]\noptions = "klu"\n' > $(PEXRC)/klu.toml
 	cat $(SIGNOFF_CONFIG) $(PEXRC)/klu.toml > $(PEXRC)/c.toml
 	sed 's/^parasitics = "c"$$/parasitics = "rc"/' $(PEXRC)/c.toml > $(PEXRC)/rc.toml
-	signoff sim $(PEXRC)/c.toml ac --corner ss --at temp=125 --at vdd=3.0 --out $(PEXRC)/c > $(PEXRC)/c.txt
-	signoff sim $(PEXRC)/rc.toml ac --corner ss --at temp=125 --at vdd=3.0 --out $(PEXRC)/rc > $(PEXRC)/rc.txt
+	signoff sim $(PEXRC)/c.toml ac --corner ss --at temp=125 --at vdd=3.0 --samples 0 --out $(PEXRC)/c > $(PEXRC)/c.txt
+	signoff sim $(PEXRC)/rc.toml ac --corner ss --at temp=125 --at vdd=3.0 --samples 0 --out $(PEXRC)/rc > $(PEXRC)/rc.txt
 	$(PYTHON) sim/pex/rc_check.py $(PEXRC)/c.txt $(PEXRC)/rc.txt
 
 # The tran bench simulates the schematic nq_gm until nq_lpf is drawn. This
@@ -168,7 +169,7 @@ acceptance: views $(PYTHON_READY)
 CROSSINGS_CONFIG := signoff/crossings.toml
 CROSSINGS_TEMPS := -40,125
 CROSSINGS_VDDS := 3.0,3.6
-CROSSINGS_SIM = signoff sim $(CROSSINGS_CONFIG) ac tran --corner $$(cat build/crossings/corners) --schematic \
+CROSSINGS_SIM = signoff sim $(CROSSINGS_CONFIG) ac tran --corner $$(cat build/crossings/corners) --schematic --samples 0 \
 	--at temp=$(CROSSINGS_TEMPS) --at vdd=$(CROSSINGS_VDDS) --out build/crossings/signoff
 
 # The corner list is checked against the limits file before anything runs.

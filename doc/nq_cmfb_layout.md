@@ -80,7 +80,12 @@ With nq_cmfb drawn, signoff simulates its extracted netlist wherever a bench pla
 
 ## Opened-via fault
 
-`tests/faults/cmfb_via_open.patch` leaves out the via2 by which the joined drain track of MS1 and MS2 reaches the A bus. On a clean copy of ab8dc24 the patch applied with `patch -p1` and `make views` built every view. `signoff run --only drc,lvs` then passed drc and failed lvs on nq_cmfb with one net more in the layout than in the schematic (the sense drains with their two dummies). The patch has no `[[fault]]` entry, and no bench has been run on it.
+`tests/faults/cmfb_via_open.patch` leaves out the via2 by which the joined drain track of MS1 and MS2 reaches the A bus. On a clean copy of ab8dc24 the patch applied with `patch -p1` and `make views` built every view. `signoff run --only drc,lvs` then passed drc and failed lvs on nq_cmfb with one net more in the layout than in the schematic (the sense drains with their two dummies). We then ran the patched copy once by hand, on a clean clone of 4a10c54 with the patch applied (the layout of nq_cmfb is that of ab8dc24), at tt, 27 C, 3.3 V.
+
+- `signoff sim signoff/nq_lpf.toml ac --corner tt --at temp=27 --at vdd=3.3 --samples 0`, which extracts the patched nq_cmfb and places it in the ac bench: dc_gain_db 0.058 dB (row: at least 30 dB), window_cm 1127.2 mV at VC = 1.0 V and 739.7 mV at VC = 1.6 V, fc_min 36.48 MHz and fc_max 42.80 MHz. The bench printed no idd_ua or excess_phase_deg on this copy.
+- An operating point of the bench's integrator by hand (one extracted nq_gm and the extracted patched nq_cmfb, one 7.05 um unit on each output, both inputs at 1.2 V, VC = 1.2 V; the deck was not kept): OUTP and OUTN at 3.128 V, CMT at 1.084 V and TRACK at 1.988 V.
+
+With node A open, PB carries the whole tail, CMT rises, the trims take more out of the mirror's diode node, and the mirror drives both outputs towards VDD. The transconductors then have no headroom and the filter has no gain, which is what the dc_gain row would catch. The patch still has no `[[fault]]` entry. For the halved-finger fault the faults check of a signoff run said that a row which fails without the fault can catch nothing (section Halved-finger fault of the design note of nq_gm), and the dc_gain row fails in the same way as long as nq_lpf has no layout, so we expect the same answer here. Two trial runs of `signoff run --only faults` with the entry were stopped after more than 15 minutes each, in the clean run of the spec rows, without a verdict, so the expectation is not a run. The entry comes with the layout of nq_lpf.
 
 ## Sign-off
 

@@ -381,7 +381,9 @@ The plan budgets the CMFB's share of the output common-mode error at 5 mV of sig
 - Attempt 2 tried to raise the detector's gain, about V_A / (V_DSAT - V_A) of the sense pair, which is 0.59 at the cut point in a run with the outputs forced (nq_cmfb alone, 2 mV common-mode step). The sense drain sits at 0.29 to 0.43 of V_DSAT at VC = 1.0 V, -40 C, and at 0.57 to 0.65 at VC = 1.6 V (operating points at the five corners, -40, 27 and 125 C, 3.0 and 3.6 V), where it must keep its margin to saturation. A fixed part of the triode current raises the low end more than the top, but at ss and fs, -40 C, VC = 1.0 V the TRACK part is a few tens of nanoamperes, so the fixed part drove the sense pair out of triode (V_A at 9 to 15 times V_DSAT at ss), and at fs the loop lost the output common mode. A VC replica of the sense devices' length (MREP 6.3 um by 12 um) raised the low-end ratio at ss, sf and fs but left it at 0.37 at ff, -40 C, and took the top to 0.80 at ss, -40 C.
 - Attempt 3 restored part of the averaging path by doubling CSP and CSN, with smaller output units so that the filter's capacitance stayed. The larger pair did not lower the shares, because MCMT's change per mV rose from 2.18 mV to 2.68 mV the error without mismatch from +5.86 mV to +7.12 mV and the mean of the samples from +9.19 mV to +10.62 mV. We did not find the cause in the time.
 
-MCMT alone gives 6.82 mV, more than the budget. Its share is its threshold sigma times 2 g_m,MCMT / g_m,PB divided by the detector's gain. More area on MCMT and the trim units slows CMT, a lower g_m/I_D of MCMT needs headroom that PB lacks at fs, 125 C, 3.0 V (0.29 V above V_DSAT at VC = 1.6 V), and the detector's gain is bounded by the sense pair's margin at the top of the window. The budget needs gain between the detector and PA, PB that does not pass through node B's averaging path, for example a detector whose triode drains are held by cascodes so that the sense current is converted at a high-impedance node. That changes the common-mode loop and is left for its own issue. `signoff/pending` keeps the common-mode row with the figures of 7c05941.
+MCMT alone gives 6.82 mV, more than the budget. Its share is its threshold sigma times 2 g_m,MCMT / g_m,PB divided by the detector's gain. More area on MCMT and the trim units slows CMT, a lower g_m/I_D of MCMT needs headroom that PB lacks at fs, 125 C, 3.0 V (0.29 V above V_DSAT at VC = 1.6 V), and the detector's gain is bounded by the sense pair's margin at the top of the window. The budget needs gain between the detector and PA, PB that does not pass through node B's averaging path, for example a detector whose triode drains are held by cascodes so that the sense current is converted at a high-impedance node. That changes the common-mode loop and is left for its own issue.
+
+The drawn cell (section Layout of nq_cmfb) is the best of the four. Its crosses split PTA, PTB, MCMT and MDMP into units of half the width, and MT became units of two 2 um fingers so that both sides of the trim mirror fall in the same model bin. The sizes per device are otherwise those of 08d5c05. `make cmshare` on b344d99 (`doc/cm_error_share.md`) gives 6.65 mV of sigma by the rss of all shares, of which nq_cmfb's own rows give 6.45 mV, and 7.14 mV over the 40 samples (mean +1.43 mV, largest +23.00 mV; error without mismatch +2.24 mV). MCMT gives 3.87 mV, PA 2.26 mV, PTB 2.24 mV and PB 2.18 mV. 1 mV at PA's gate now moves the error by 1.09 mV against 1.98 mV before, so the detector's gain from the output common mode to node A rose from about 0.5 to about 0.9. The units of half width sit in other model bins than the single devices did (PTA and PTB moved from the 7 um to 10 um bin to the 3 um to 5 um bin), and in operating points of the filter at the five corners, -40, 27 and 125 C, 3.0 and 3.6 V, on the drawn netlist of 6aec8a5, before MT changed (a script by hand, not kept), the sense drain at VC = 1.0 V sat at about 0.5 of V_DSAT (0.33 to 0.35 at fs, -40 C) and at 0.57 to 0.63 at VC = 1.6 V. The same run found the common-mode error without mismatch at VC = 1.0 V at +13 mV to +16 mV at the fs corners. Of the 40 samples at ff, -40 C, 3.6 V, 1 is above 10 MHz at VC = 1.0 V (highest 10.12 MHz). The share still misses the budget of 5 mV, and `signoff/pending` keeps it in the row of nq_cmfb with these figures.
 
 ### Offset budget
 
