@@ -511,7 +511,10 @@ V5 to the bench-cost issue and the layout of ``nq_lpf``.
        it without failing THD or cm_settle. The drawn cell splits PTA, PTB,
        MCMT and MDMP into units of half width, which moved the sense drain
        closer to V_DSAT at the bottom of the window.
-     - {CMS}
+     - ``make cmshare`` on b344d99 (``doc/cm_error_share.md``): nq_cmfb's own
+       rows give 6.45 mV of sigma by their rss, all rows 6.65 mV, and 40
+       samples 7.14 mV. The budget is missed, and ``signoff/pending`` keeps
+       it in the row of ``nq_cmfb`` with these figures.
    * - F2
      - ss_lo, -40 C, 3.6 V, 16 mismatch samples of the tran bench. THD mean
        plus 3 sigma -38.7 dB, following the 2 MHz common-mode ripple.
@@ -538,5 +541,8 @@ V5 to the bench-cost issue and the layout of ``nq_lpf``.
      - minor
      - The plan corrected: with node A open, PB carries the whole tail, CMT
        rises and the mirror drives the outputs to VDD.
-     - {V6}
+     - The opened-via patch run by hand on a clone of 4a10c54 (layout note
+       of ``nq_cmfb``, section Opened-via fault): CMT at 1.084 V, the
+       outputs at 3.128 V, dc_gain_db 0.058 dB at tt, 27 C, 3.3 V. The
+       ``[[fault]]`` entry waits for the layout of ``nq_lpf``.
 

@@ -73,9 +73,9 @@ The tail of the pair has a fixed part PTF on IBIAS and a part PTT on TRACK. The 
 | --- | --- | --- | --- | --- |
 | G1, G2 | nq_gm | | 1 each | input and feedback transconductors |
 | CM | nq_cmfb | | 1 | the one CMFB of the output pair |
-| CP, CN | MIM | 7 by 7 um | 4 each | output capacitors |
+| CP, CN | MIM | 7.05 by 7.05 um | 4 each | output capacitors |
 
-The output MIM units shrank from 10 um to 9 um when CSP and CSN grew from 6.4 um to 9 um, so the total capacitance on each output, and with it the cutoff and the noise, stayed near where the plan put it. They shrank again to 7 um when nq_gm was extracted, because its wiring and junctions added about as much capacitance to each output as the 2 um took away (section Layout). The ac bench's integrator load uses the same units as the filter.
+The output MIM units shrank from 10 um to 9 um when CSP and CSN grew from 6.4 um to 9 um, so the total capacitance on each output, and with it the cutoff and the noise, stayed near where the plan put it. They shrank again to 7.4 um when nq_gm was extracted, because its wiring and junctions added about as much capacitance to each output as the smaller units took away (section Layout). They are 7.05 um since nq_cmfb was drawn, whose wiring adds about 40 fF to each output (section Layout of nq_cmfb). The ac bench's integrator load uses the same units as the filter.
 
 ## Layout of nq_gm
 
@@ -164,6 +164,51 @@ The offset row failed on the schematic: 8 of the 200 mismatch samples (seeds 16,
 ### Halved-finger fault
 
 `tests/faults/halved_finger.patch` leaves M1 of every quad with one of its two 4 um fingers, in the description, the netlist and the layout. The freed place and the end dummy beside it become dummies with every terminal on VSS, so DRC and LVS pass on the patched copy (`signoff run --only drc,lvs` in a scratch copy of bdebdd3). By hand with the tran bench on the schematic, at tt, 27 C, 3.3 V the patched filter gives THD -32.93 dB, HD2 -32.95 dB and HD3 -55.94 dB, against -59.96 dB, -117.9 dB and -59.98 dB clean. At fs_lo, -40 C, 3.6 V, the clean filter's worst THD point in the table above, the patched filter finds no 10 MHz setting (the uneven quad leaves the replica a quarter of one side too strong), and at the fallback VC = 1.2 V it gives THD -32.38 dB and HD2 -32.40 dB. An earlier run of all 42 points on 4855a35 found the setting at 19 points, and 17 of them missed the thd row. The fault has no `[[fault]]` entry yet. With one, the faults check of the signoff run on fca55c7 said "spec:thd fails without the fault too, so it can catch nothing", because the thd row fails on the missing layout of nq_lpf. The entry comes with that layout.
+
+## Layout of nq_cmfb
+
+![nq_cmfb](layout/nq_cmfb.png)
+
+`nqgen` draws nq_cmfb with the same generator as nq_gm, from the description that writes `cells/nq_cmfb.spice`: the pfet rows in one n-well inside an n-tap ladder on VDD, the nfet rows in the p-tap ladder on VSS, the sense pair and the reference pair as one cross, PTA and PTB and MCMT and MDMP each as a cross of units of half width, PA and PB as `DABBAD`, and CA, CSP and CSN as MIM units beside PA and PB, CSP and CSN in `PN/NP` on one plate on node B. The plot is written by `make plot CELL=nq_cmfb`. The floorplan, the routing, the balance of the outputs and the opened-via fault are in the layout note of nq_cmfb (`doc/nq_cmfb_layout.md`).
+
+The cell is 72.44 um by 77.61 um, 5,621.7 um^2 (nq_cmfb.area_um2 of the signoff run on 4a10c54, the same as on ab8dc24, where it was drawn). That run passed drc, lvs, pex, lef and rebuilt for nq_quad, nq_gm and nq_cmfb.
+
+Wiring capacitance from `sim/pex/wiring.py` on the C-only netlists of the signoff run on 4a10c54, in fF:
+
+| Cell | Net | All wiring | To VSS |
+| --- | --- | --- | --- |
+| nq_cmfb | OUTP | 39.21 | 9.20 |
+| nq_cmfb | OUTN | 39.59 | 9.42 |
+| nq_cmfb | A | 73.07 | 22.85 |
+| nq_cmfb | B | 71.91 | 6.43 |
+| nq_gm | OUTP | 59.97 | 11.44 |
+| nq_gm | OUTN | 60.18 | 11.20 |
+| nq_gm | INP | 47.04 | 28.78 |
+| nq_gm | INN | 43.74 | 24.52 |
+
+To VSS the outputs of nq_cmfb are 0.22 fF (2.45 %) apart and those of nq_gm 0.24 fF (2.14 %), both against the plan's 2 % (Hierarchy and extraction), and both still open.
+
+The ac bench places nq_gm and nq_cmfb itself, so signoff now simulates both extracted cells there, inside the schematic nq_lpf as well as in the bench's integrator. nq_cmfb's wiring adds about 40 fF to each output, and with the 7.4 um output units the ac bench drew 254.5 uA at ss, 125 C, 3.0 V (layout note of nq_cmfb, section The outputs' load in the ac bench). The output units and the integrator's units in the ac bench are now 7.05 um. In scratch copies of e935cd0 with the units changed, the ac bench at ss, 125 C, 3.0 V and at sf_lo, 27 C, 3.6 V read 238.3 uA and 8.60 MHz with 7.05 um units, and 233.9 uA and 8.67 MHz with 6.95 um units. The smaller units raise the schematic filter's cutoff, which carries none of the wiring, and the schematic tran bench then finds no 10 MHz setting at three points of sf_lo (below).
+
+`signoff run` on 4a10c54 (`.ci/run` on a clean clone with an empty HOME, six cores shared with two other jobs, 2200 s for the spec check) judged the rows at the 48 points on the schematic nq_lpf, with the extracted nq_gm and nq_cmfb in the ac bench and the schematic of every cell in the tran, offset and noise benches.
+
+| Row | Limit | Worst | At |
+| --- | --- | --- | --- |
+| supply_current | at most 250 uA | 238.3 uA | ss, 125 C, 3.0 V |
+| tune_low | at most 10 MHz | 8.60 MHz | sf_lo, 27 C, 3.6 V |
+| tune_low_mc | at most 10 MHz in each of 40 samples | 9.19 MHz | sf_lo, -40 C, 3.6 V, sample 38 |
+| tune_high | at least 10 MHz | 14.69 MHz | ss, 125 C, 3.0 V |
+| tune_ratio | at least 2 | 2.254 | sf_lo, 125 C, 3.0 V |
+| window_cm | at most 50 mV | 9.30 mV | fs, 125 C, 3.6 V |
+| dc_gain | at least 30 dB | 48.8 dB | sf, 125 C, 3.0 V |
+| excess_phase | at most 5 deg | 3.38 deg | fs_lo, 27 C, 3.6 V |
+| thd | at most -40 dB | -42.98 dB at 45 points | sf_lo, -40 C, 3.0 V |
+| fc_xcheck | at most 5 % | 1.02 % at 45 points | sf, -40 C, 3.6 V |
+| cm_settle | at most 300 ns | 216.3 ns at 45 points | fs, -40 C, 3.6 V |
+| startup | at most 20 us | 3.71 us at 45 points | fs_lo, -40 C, 3.0 V |
+| offset | within 10 mV, mean plus and minus 3 sigma | 7.36 mV over 198 samples | fs |
+
+The tran bench found no 10 MHz setting at sf_lo, -40 C, 3.6 V and at sf_lo, 27 C, 3.0 V and 3.6 V, where the schematic filter's cutoff at VC = 1.0 V is 10.07 MHz, 10.24 MHz and 10.39 MHz, so signoff wrote no value for the four tran rows (the worst figures above are those of the other 45 points, read from the run's logs). THD at sf_lo, -40 C, 3.0 V, -42.98 dB, is the setting nearest the bottom of the window of all points. The offset bench found no setting in sample 37 at ff and at sf (10.12 MHz and 10.03 MHz at VC = 1.0 V). Every one of these rows is in `signoff/pending`.
 
 ## Redesign for mismatch
 
@@ -454,11 +499,12 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 
 ## Open points
 
-- The offset row fails on the schematic: 8 of 200 samples (seeds 16, 32, 34 and 38 at ff and sf) find no 10 MHz setting, because the CMFB's offset raises the output common mode and with it the cutoff at VC = 1.0 V (section The common-mode error at VC = 1.0 V). The output units sit between the supply current of the extracted filter and the cutoff at VC = 1.0 V of the schematic one, so the units have little room either way. The trim mirror and PA, PB, PTA and PTB of nq_cmfb are the place to mend it.
-- The layouts of `nq_cmfb` and `nq_lpf`, and with them every row on extracted netlists. Their wiring will add capacitance to the outputs again, so the output units will be sized once more from the extracted filter, and the supply current (238.65 uA of 250 uA at ss, 125 C, 3.0 V in the ac bench on the extracted nq_gm) has little room for it.
-- The tran, offset and noise benches simulate the schematic `nq_gm` until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` at six points, where cm_settle holds with little margin at fs, -40 C.
-- OUTP and OUTN of the extracted `nq_gm` are 2.14 % apart to VSS against the plan's 2 %.
-- The schematic `nq_gm` in the tran bench carries none of the wiring capacitance that the 7.4 um output units were sized to absorb, so the tran rows see about 20 % less capacitance than the extracted filter. THD reads lower there (worst -49.37 dB at fs_lo, -40 C, 3.6 V) than with the extracted `nq_gm` (worst -50.9 dB, `make xtran`).
+- The offset row fails on the schematic: 2 of 200 samples (sample 37 at ff and at sf, signoff run on 4a10c54) find no 10 MHz setting, because the CMFB's offset raises the output common mode and with it the cutoff at VC = 1.0 V (section The common-mode error at VC = 1.0 V). On f7c03d7, before nq_cmfb was drawn, 8 of 200 did. The output units sit between the supply current of the extracted filter and the cutoff at VC = 1.0 V of the schematic one, so the units have little room either way. The trim mirror and PA, PB, PTA and PTB of nq_cmfb are the place to mend it.
+- The layout of `nq_lpf`, and with it every row on extracted netlists. Its wiring will add capacitance to the outputs again, so the output units will be sized once more from the extracted filter, and the supply current (238.3 uA of 250 uA at ss, 125 C, 3.0 V in the ac bench on the extracted nq_gm and nq_cmfb, signoff run on 4a10c54) has little room for it.
+- nq_cmfb's own share of the output common-mode error at ff, -40 C, 3.6 V, VC = 1.0 V is 6.45 mV of sigma against the plan's 5 mV (section Offset cut of nq_cmfb).
+- The tran, offset and noise benches simulate the schematic of every cell until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` at six points, where cm_settle holds with little margin at fs, -40 C.
+- OUTP and OUTN of the extracted `nq_gm` are 2.14 % apart to VSS, and those of the extracted `nq_cmfb` 2.45 %, against the plan's 2 %.
+- The schematic cells in the tran bench carry none of the wiring capacitance that the 7.05 um output units were sized to absorb, so the tran rows see less capacitance than the extracted filter, and the tran bench finds no 10 MHz setting at sf_lo, -40 C, 3.6 V and sf_lo, 27 C, 3.0 V and 3.6 V (signoff run on 4a10c54). On bdebdd3, with the 7.4 um units, THD read lower on the schematic (worst -49.37 dB at fs_lo, -40 C, 3.6 V) than with the extracted `nq_gm` (worst -50.9 dB, `make xtran`); `make xtran` has not been run with the 7.05 um units or the extracted `nq_cmfb`.
 - With mismatch THD and the common-mode figures miss at ss_lo and fs_lo (-40 C, 3.6 V) in the acceptance run on 04ed9db, and at fs_lo 5 of 40 samples put the integrator's excess phase above 5 deg (section Mismatch beyond the offset row, `doc/mismatch.md`). The output units of 7.4 um lowered the setting towards the CMFB's weak end.
 - The bias study still describes the quad of W = L = 5.8 um and has not been run at W = 8 um, L = 6 um.
 - Start-up runs with an ideal 5 uA bias. The later inverse-Widlar bias will need its own start-up run.
