@@ -138,9 +138,9 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | `make lefcheck` | about 1 s |
 | `make views` (nqgen build of four cells and the merge) on 35e5f51, with the release build of nqgen and its crates | 15 s |
 | `signoff run` on bdebdd3 on six cores (`taskset -c 0-5`) beside two other jobs | 776 s, of which the spec check 763 s |
-| `signoff run` in `.ci/run` on a clean clone of 4a10c54 with an empty HOME, six cores (`taskset -c 0-5`) beside two other jobs, with the extracted nq_cmfb in the ac bench and tune_low_mc's 40 samples | the spec check 2200 s |
+| `signoff run` in `.ci/run` on a clean clone of 4a10c54 with an empty HOME, six cores (`taskset -c 0-5`) beside two other jobs, with the extracted nq_cmfb in the ac bench and tune_low_mc's 40 samples; `make pexrc` ran beside it on the same cores and, before it took `--samples 0`, ran 40 samples on the rc netlist | the spec check 2200 s |
 | one run of the ac bench with the extracted nq_gm and nq_cmfb at ss, 125 C, 3.0 V, its deck of that run rerun alone on one core | 30 s (26 s with the schematic nq_cmfb) |
-| the same runs inside that `signoff run`, six at a time on six cores | 46 s to 137 s, most near 100 s |
+| the same runs inside that `signoff run`, on six cores shared with those rc runs | 46 s to 137 s, most near 100 s |
 | `.ci/run` on a clean clone of e3b6448 (nq_gm drawn) with `shared/` beside it, empty HOME, 8 cores, crates and Python packages fetched fresh; `make pexrc` runs beside `signoff run` | 903 s, of which the spec check 747 s |
 | `make probe` (two corners in parallel), two cores | 23 s |
 | `make oppoint` (21 operating points, one ac bench run and 40 offset-bench samples) on two cores | 133 s |
