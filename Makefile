@@ -88,12 +88,13 @@ pexrc: views $(PYTHON_READY)
 	signoff sim $(PEXRC)/rc.toml ac --corner ss --at temp=125 --at vdd=3.0 --samples 0 --out $(PEXRC)/rc > $(PEXRC)/rc.txt
 	$(PYTHON) sim/pex/rc_check.py $(PEXRC)/c.txt $(PEXRC)/rc.txt
 
-# The tran bench simulates the schematic nq_gm until nq_lpf is drawn. This
-# runs its deck at the slow common-mode points with the extracted nq_gm too.
+# The tran bench simulates the schematic nq_gm and nq_cmfb until nq_lpf is
+# drawn. This runs its deck at the slow common-mode points with the extracted
+# nq_gm and nq_cmfb too.
 XTRAN_POINTS := fs,-40,3.6 fs,-40,3.0 fs_lo,-40,3.6 ss,-40,3.6 ss_lo,-40,3.6 ff,-40,3.0
 xtran: views $(PYTHON_READY)
-	signoff extract $(SIGNOFF_CONFIG) nq_gm
-	$(PYTHON) sim/pex/xtran.py build/xtran build/extracted/nq_gm.spice $(XTRAN_POINTS)
+	signoff extract $(SIGNOFF_CONFIG) nq_gm nq_cmfb
+	OMP_NUM_THREADS=1 $(PYTHON) sim/pex/xtran.py build/xtran build/extracted $(XTRAN_POINTS)
 
 # Transient probe of the filter at tt 27 C and ff -40 C, cap low
 probe: views

@@ -1,5 +1,6 @@
 import argparse
 import glob
+import math
 import os
 import re
 import shutil
@@ -9,7 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/nq_lpf.toml"
+CELLS = ["nq_gm", "nq_cmfb"]
 FIGURES = ["thd_db", "hd2_db", "cm_settle_ns", "fc_xcheck_pct", "startup_us"]
+FALLBACK_CUTOFF = "fallback_fc_ac_mhz"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -17,7 +20,7 @@ class XtranError(Exception):
     pass
 
 
-def swap_subckt(cells, extracted, name="nq_gm"):
+def swap_subckt(cells, extracted, name):
     """The cells text with the subcircuit `name` taken from `extracted`."""
 
     def span(text, where):
@@ -36,19 +39,52 @@ def swap_subckt(cells, extracted, name="nq_gm"):
     return cells[:start] + extracted[own_start:own_end] + cells[end:]
 
 
+def swap_subckts(cells, extracted):
+    """The cells text with every subcircuit of `extracted` (name to netlist) swapped in."""
+    for name, netlist in extracted.items():
+        cells = swap_subckt(cells, netlist, name)
+    return cells
+
+
+def number(values, name, where):
+    try:
+        value = float(values[name])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise XtranError(f"{where}: {name} = {values[name]} is not a finite number")
+    return value
+
+
 def figures(text, where):
+    """(figures, None) of a run, or (None, cutoff) of one that found no 10 MHz
+    setting and printed every figure as fallback_; cutoff is None if not printed."""
     values = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             values[match.group(1)] = match.group(2)
-    missing = [name for name in FIGURES if name not in values]
+    fallback = any(name.startswith("fallback_") for name in values)
+    names = [f"fallback_{name}" for name in FIGURES] if fallback else FIGURES
+    missing = [name for name in names if name not in values]
     if missing:
         raise XtranError(f"{where}: no {', '.join(missing)}")
-    try:
-        return {name: float(values[name]) for name in FIGURES}
-    except ValueError as error:
-        raise XtranError(f"{where}: {error}") from None
+    if fallback and any(name in values for name in FIGURES):
+        raise XtranError(f"{where}: figures and fallback figures together")
+    numbers = {name: number(values, name, where) for name in names}
+    if not fallback:
+        return numbers, None
+    return None, number(values, FALLBACK_CUTOFF, where) if FALLBACK_CUTOFF in values else None
+
+
+def row(tag, label, run):
+    numbers, cutoff = run
+    if numbers is not None:
+        cells = [f"{numbers[name]:.4g}" for name in FIGURES]
+    else:
+        cells = ["no setting" + ("" if cutoff is None else f", fallback cutoff {cutoff:.4g} MHz")]
+        cells += [""] * (len(FIGURES) - 1)
+    return f"| {tag} | {label} | " + " | ".join(cells) + " |"
 
 
 def run_point(point, out, extracted, core):
@@ -65,17 +101,22 @@ def run_point(point, out, extracted, core):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / f"{tag}.schematic.txt").write_text(result.stdout + result.stderr)
     folders = glob.glob(str(base / "schematic" / "spec" / "tran" / "*"))
-    if result.returncode != 0 or len(folders) != 1:
-        raise XtranError(f"{tag}: signoff sim failed, see {out / (tag + '.schematic.txt')}")
+    failed = XtranError(f"{tag}: signoff sim failed, see {out / (tag + '.schematic.txt')}")
+    if len(folders) != 1 or not (Path(folders[0]) / "post.log").is_file():
+        raise failed
     source = Path(folders[0])
     schematic = figures((source / "post.log").read_text(), f"{tag} schematic post.log")
 
-    # the same deck with the extracted nq_gm
+    # A run without a setting leaves the rows unmeasured, and signoff sim exits 1 for it.
+    if result.returncode != (0 if schematic[0] is not None else 1):
+        raise failed
+
+    # the same deck with the extracted cells
     folder = base / "extracted"
     folder.mkdir(parents=True)
     deck = (source / "run.sp").read_text().replace(str(source), str(folder))
     (folder / "run.sp").write_text(deck)
-    (folder / "cells.spice").write_text(swap_subckt((source / "cells.spice").read_text(), extracted))
+    (folder / "cells.spice").write_text(swap_subckts((source / "cells.spice").read_text(), extracted))
     shutil.copy(base / "schematic" / "spice" / ".spiceinit", folder / ".spiceinit")
     command = ["ngspice", "-b", "run.sp"]
     if core is not None:
@@ -93,26 +134,26 @@ def run_point(point, out, extracted, core):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the tran bench with the extracted nq_gm in the schematic nq_lpf.")
+    parser = argparse.ArgumentParser(description="Run the tran bench with the extracted nq_gm and nq_cmfb in the schematic nq_lpf.")
     parser.add_argument("out", help="run folder")
-    parser.add_argument("extracted", help="netlist from signoff extract")
+    parser.add_argument("extracted", help="folder of CELL.spice from signoff extract")
     parser.add_argument("points", nargs="+", help="CORNER,TEMP,VDD")
     parser.add_argument("--core", help="CPU to pin each run to")
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
-        extracted = Path(args.extracted).read_text()
+        extracted = {name: (Path(args.extracted) / f"{name}.spice").read_text() for name in CELLS}
         rows = [run_point(point, out, extracted, args.core) for point in args.points]
     except (XtranError, OSError) as error:
         print(f"xtran: {error}", file=sys.stderr)
         return 1
 
-    print("| Point | Netlist of nq_gm | " + " | ".join(FIGURES) + " |")
+    print("| Point | Netlist | " + " | ".join(FIGURES) + " |")
     print("| --- | --- | " + " | ".join("---" for _ in FIGURES) + " |")
-    for tag, schematic, extracted_figures in rows:
-        for label, values in (("schematic", schematic), ("extracted", extracted_figures)):
-            print(f"| {tag} | {label} | " + " | ".join(f"{values[name]:.4g}" for name in FIGURES) + " |")
+    for tag, schematic, extracted_run in rows:
+        print(row(tag, "schematic", schematic))
+        print(row(tag, "extracted " + " and ".join(CELLS), extracted_run))
     return 0
 
 

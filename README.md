@@ -21,7 +21,7 @@ make views   # nqgen build and nqgen merge: SPICE, per-cell and merged GDS, LEF 
 make check   # nqgen check on the merged GDS: guard rings and common centroids
 make plot CELL=nq_gm # PNG of a cell's merged GDS into doc/layout/
 make pexrc   # ac bench at ss, 125 C, 3.0 V on the C-only and the rc netlist of nq_gm, compared
-make xtran   # tran bench at the slow common-mode points with the extracted nq_gm, table to stdout
+make xtran   # tran bench at the slow common-mode points with the extracted nq_gm and nq_cmfb, table to stdout
 ```
 
 `make mc BENCH=offset CORNER=tt TEMP= VDD= RUNS=40 FIGURE=` shows the defaults. It runs `signoff sim` with RUNS mismatch samples (seeds 1 to RUNS) of the bench at the corner, at its base temperature and supply or at TEMP and VDD given together, and writes the count, mean, sample sigma, mean minus and plus 3 sigma, least and greatest of every figure, and for every figure that a row bounds the samples outside it and the worst sample with its seed. The histogram is of FIGURE, by default the figure of the bench's first row. A missing or voided run fails the target, and so does a missed row, after the report is written. Beside the report, mc.py writes a JSON file with every figure of every sample by seed, the commit, the command and signoff's exit and missed rows. `MC_OUT` (default `build/mc`) moves the report, the JSON file and signoff's output.

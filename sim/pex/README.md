@@ -60,6 +60,12 @@ The sign-off run extracts `nq_gm` with `parasitics = "c"`, because Magic's rc ne
 
 The script exits 0 when every figure is within its allowance, 3 when one is not (the table marks it), and 1 for a missing file, a missing or garbled figure, a line that is not one number, no result line or two of them, and two runs at different points. Its tests (`make benchtest`) take the two outputs in `tests/cases/pex/rc`, which were run on the layout of 35e5f51 (before the cascodes were shortened), and move each figure just inside and just past its allowance in both senses and with either run as the base.
 
-# Transient bench with the extracted nq_gm
+# Transient bench with the extracted cells
 
-The tran bench places only `nq_lpf`, which has no layout, so `signoff` simulates it with the schematic `nq_gm`. `make xtran` runs `signoff extract` for `nq_gm`, and for each point in `XTRAN_POINTS` (the slow common-mode points at -40 C and the worst THD point) runs the bench through `signoff sim --schematic`, copies its deck, puts the extracted `nq_gm` in place of the schematic one and runs the deck and `benches/tran_post.py` again. It prints both sets of figures as a table. It stops with exit 1 when signoff sim, ngspice or the post script fails or a figure is missing. The subcircuit swap is tested in `make benchtest`.
+The tran bench places only `nq_lpf`, which has no layout, so `signoff` simulates it with the schematic `nq_gm` and `nq_cmfb`. `make xtran` runs `signoff extract` for both cells, which writes `build/extracted/nq_gm.spice` and `build/extracted/nq_cmfb.spice`. For each point in `XTRAN_POINTS` (the slow common-mode points at -40 C and the worst THD point) it runs the bench through `signoff sim --schematic`, copies its deck, puts the extracted `nq_gm` and `nq_cmfb` in place of the schematic ones and runs the deck and `benches/tran_post.py` again. It prints both sets of figures as a table. Other points can be given by running the script directly, for example:
+
+```
+OMP_NUM_THREADS=1 .venv/bin/python sim/pex/xtran.py build/xtran build/extracted sf_lo,27,3.0
+```
+
+A run that finds no 10 MHz setting prints its figures with the prefix `fallback_`, and its row of the table reads "no setting" with the cutoff at the fallback VC. signoff sim exits 1 for such a run, because the rows get no value, and the script accepts exit 1 only then. It stops with exit 1 when signoff sim, ngspice or the post script fails, when a subcircuit is missing from the bench's cells or from an extracted netlist, and when a run prints neither every figure nor every fallback figure. The subcircuit swap and the reading of the figures are tested in `make benchtest`.
