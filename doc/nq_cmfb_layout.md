@@ -91,6 +91,37 @@ With node A open, PB carries the whole tail, CMT rises, the trims take more out 
 
 On ab8dc24 `signoff run signoff/nq_lpf.toml --only drc,lvs,pex,lef,rebuilt` passed every item for nq_quad, nq_gm (12,041 um^2) and nq_cmfb. `make lefcheck` read all three LEF views, and `cargo test --release --locked` passed. Up to 88e340a the views of nq_quad and nq_gm that `make views` wrote were byte for byte those of 08d5c05, GDS included, and e338b69 then changed nq_gm's trims.
 
+## Transient bench with both cells extracted
+
+The tran bench places nq_lpf, which has no layout yet, so signoff simulates the schematic nq_gm and nq_cmfb inside it. `make xtran` reruns the bench's deck with the netlists that `signoff extract` writes for both cells (section Transient bench with the extracted cells of the note Wiring capacitance of the outputs). On 5454f0e we ran `signoff extract signoff/nq_lpf.toml nq_gm nq_cmfb` and then `sim/pex/xtran.py` at the six points of `XTRAN_POINTS` and at four sf_lo points, five points on each of two cores, in about 5 minutes. VC is the 10 MHz setting that each run's deck printed in its log.
+
+| Point | nq_gm and nq_cmfb | VC (V) | THD (dB) | HD2 (dB) | cm_settle (ns) | fc_xcheck (%) | startup (us) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| fs, -40 C, 3.6 V | schematic | 1.091 | -55.10 | -85.9 | 216.2 | 0.34 | 3.62 |
+| fs, -40 C, 3.6 V | extracted | 1.140 | -61.89 | -82.4 | 219.8 | 0.10 | 2.81 |
+| fs, -40 C, 3.0 V | schematic | 1.094 | -54.09 | -87.7 | 176.8 | 0.27 | 3.53 |
+| fs, -40 C, 3.0 V | extracted | 1.143 | -59.86 | -82.1 | 222.8 | 0.14 | 2.48 |
+| fs_lo, -40 C, 3.6 V | schematic | 1.078 | -52.01 | -83.9 | 174.8 | 0.15 | 3.54 |
+| fs_lo, -40 C, 3.6 V | extracted | 1.126 | -59.27 | -80.8 | 221.2 | 0.28 | 2.68 |
+| ss, -40 C, 3.6 V | schematic | 1.090 | -57.46 | -92.9 | 193.8 | 0.68 | 3.54 |
+| ss, -40 C, 3.6 V | extracted | 1.133 | -64.84 | -84.6 | 195.8 | 0.11 | 2.97 |
+| ss_lo, -40 C, 3.6 V | schematic | 1.061 | -51.10 | -89.7 | 159.2 | 0.50 | 3.42 |
+| ss_lo, -40 C, 3.6 V | extracted | 1.104 | -58.26 | -81.6 | 196.2 | 0.17 | 2.54 |
+| ff, -40 C, 3.0 V | schematic | 1.021 | -46.80 | -102.2 | 121.2 | 0.64 | 1.78 |
+| ff, -40 C, 3.0 V | extracted | 1.057 | -57.11 | -81.2 | 151.2 | 0.31 | 1.96 |
+| sf_lo, -40 C, 3.6 V | schematic | no setting | | | | | |
+| sf_lo, -40 C, 3.6 V | extracted | 1.032 | -55.22 | -82.3 | 135.2 | 0.16 | 2.30 |
+| sf_lo, -40 C, 3.0 V | schematic | 1.002 | -42.98 | -109.9 | 110.2 | 0.86 | 1.90 |
+| sf_lo, -40 C, 3.0 V | extracted | 1.035 | -55.78 | -82.1 | 138.2 | 0.22 | 1.70 |
+| sf_lo, 27 C, 3.6 V | schematic | no setting | | | | | |
+| sf_lo, 27 C, 3.6 V | extracted | 1.045 | -68.08 | -87.8 | 127.2 | 0.02 | 2.06 |
+| sf_lo, 27 C, 3.0 V | schematic | no setting | | | | | |
+| sf_lo, 27 C, 3.0 V | extracted | 1.049 | -65.65 | -87.5 | 130.2 | 0.01 | 1.76 |
+
+The schematic filter finds no 10 MHz setting at sf_lo, -40 C, 3.6 V and at sf_lo, 27 C, 3.0 V and 3.6 V. Its cutoff at VC = 1.0 V, the bottom of the window, is already 10.07 MHz, 10.24 MHz and 10.39 MHz there (fcut_at of the same runs), and the bench printed its figures at the fallback VC = 1.2 V (cutoff 21.72 MHz, 17.72 MHz and 17.95 MHz), so the tran rows of a sign-off run get no value at these points. At sf_lo, -40 C, 3.0 V the schematic finds the setting at VC = 1.002 V (9.89 MHz at VC = 1.0 V), where THD reads -42.98 dB against the -40 dB of the thd row.
+
+The extracted cells add capacitance to the outputs, and the filter with both finds the setting at all ten points, 0.03 V to 0.05 V higher in VC than the schematic wherever both find it. On the extracted cells every tran row holds at the ten points: THD at most -55.22 dB, cm_settle at most 222.8 ns (fs, -40 C, 3.0 V), fc_xcheck at most 0.31 % and start-up at most 2.97 us. HD2 reads -80.8 dB at worst (fs_lo, -40 C, 3.6 V), against -96.57 dB at worst with only nq_gm extracted on bdebdd3 (section What the layout moved of the design note of nq_gm). The output units, nq_gm's trims and nq_cmfb's schematic all changed in between, and the schematic HD2 rose as well at five of those six points, so this run does not tell how much of the rise the drawn nq_cmfb causes.
+
 ## Open points
 
 - The cell is 5,622 um^2 against the goal of a few thousand. The L = 12 um rows set its width, and the nfet slots of MCMT, MDMP and MREP leave most of their length empty.

@@ -456,9 +456,9 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 
 - The offset row fails on the schematic: 8 of 200 samples (seeds 16, 32, 34 and 38 at ff and sf) find no 10 MHz setting, because the CMFB's offset raises the output common mode and with it the cutoff at VC = 1.0 V (section The common-mode error at VC = 1.0 V). The output units sit between the supply current of the extracted filter and the cutoff at VC = 1.0 V of the schematic one, so the units have little room either way. The trim mirror and PA, PB, PTA and PTB of nq_cmfb are the place to mend it.
 - The layouts of `nq_cmfb` and `nq_lpf`, and with them every row on extracted netlists. Their wiring will add capacitance to the outputs again, so the output units will be sized once more from the extracted filter, and the supply current (238.65 uA of 250 uA at ss, 125 C, 3.0 V in the ac bench on the extracted nq_gm) has little room for it.
-- The tran, offset and noise benches simulate the schematic `nq_gm` until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` at six points, where cm_settle holds with little margin at fs, -40 C.
+- The tran, offset and noise benches simulate the schematic `nq_gm` and `nq_cmfb` until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` and `nq_cmfb` at six points. On 5454f0e cm_settle read at most 222.8 ns there (section Transient bench with both cells extracted of the note Layout of nq_cmfb).
 - OUTP and OUTN of the extracted `nq_gm` are 2.14 % apart to VSS against the plan's 2 %.
-- The schematic `nq_gm` in the tran bench carries none of the wiring capacitance that the 7.4 um output units were sized to absorb, so the tran rows see about 20 % less capacitance than the extracted filter. THD reads lower there (worst -49.37 dB at fs_lo, -40 C, 3.6 V) than with the extracted `nq_gm` (worst -50.9 dB, `make xtran`).
+- The schematic `nq_gm` and `nq_cmfb` in the tran bench carry none of the wiring capacitance that the 7.05 um output units were sized to absorb. In the run on 5454f0e named above the schematic filter found no 10 MHz setting at sf_lo, -40 C, 3.6 V and sf_lo, 27 C, 3.0 V and 3.6 V, and read THD -42.98 dB at sf_lo, -40 C, 3.0 V, while the filter with both cells extracted found the setting at all ten points run and read THD -55.22 dB at worst.
 - With mismatch THD and the common-mode figures miss at ss_lo and fs_lo (-40 C, 3.6 V) in the acceptance run on 04ed9db, and at fs_lo 5 of 40 samples put the integrator's excess phase above 5 deg (section Mismatch beyond the offset row, `doc/mismatch.md`). The output units of 7.4 um lowered the setting towards the CMFB's weak end.
 - The bias study still describes the quad of W = L = 5.8 um and has not been run at W = 8 um, L = 6 um.
 - Start-up runs with an ideal 5 uA bias. The later inverse-Widlar bias will need its own start-up run.
