@@ -208,7 +208,7 @@ The ac bench places nq_gm and nq_cmfb itself, so signoff now simulates both extr
 | startup | at most 20 us | 3.71 us at 45 points | fs_lo, -40 C, 3.0 V |
 | offset | within 10 mV, mean plus and minus 3 sigma | 7.36 mV over 198 samples | fs |
 
-The tran bench found no 10 MHz setting at sf_lo, -40 C, 3.6 V and at sf_lo, 27 C, 3.0 V and 3.6 V, where the schematic filter's cutoff at VC = 1.0 V is 10.07 MHz, 10.24 MHz and 10.39 MHz, so signoff wrote no value for the four tran rows (the worst figures above are those of the other 45 points, read from the run's logs). THD at sf_lo, -40 C, 3.0 V, -42.98 dB, is the setting nearest the bottom of the window of all points. The offset bench found no setting in sample 37 at ff and at sf (10.12 MHz and 10.03 MHz at VC = 1.0 V). Every one of these rows is in `signoff/pending`.
+The tran bench found no 10 MHz setting at sf_lo, -40 C, 3.6 V and at sf_lo, 27 C, 3.0 V and 3.6 V, where the schematic filter's cutoff at VC = 1.0 V is 10.07 MHz, 10.24 MHz and 10.39 MHz, so signoff wrote no value for the four tran rows (the worst figures above are those of the other 45 points, read from the run's logs). THD at sf_lo, -40 C, 3.0 V, -42.98 dB, is the setting nearest the bottom of the window of all points. The offset bench found no setting in sample 37 at ff and at sf (10.12 MHz and 10.03 MHz at VC = 1.0 V). Every one of these rows is in `signoff/pending`. `make xtran` on 5454f0e reran the tran deck with the extracted nq_gm and nq_cmfb at ten points, the three sf_lo points above among them, and found the setting at all ten, with THD at most -55.22 dB and cm_settle at most 222.8 ns (layout note of nq_cmfb, section Transient bench with both cells extracted).
 
 ## Redesign for mismatch
 
@@ -502,9 +502,9 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 - The offset row fails on the schematic: 2 of 200 samples (sample 37 at ff and at sf, signoff run on 4a10c54) find no 10 MHz setting, because the CMFB's offset raises the output common mode and with it the cutoff at VC = 1.0 V (section The common-mode error at VC = 1.0 V). On f7c03d7, before nq_cmfb was drawn, 8 of 200 did. The output units sit between the supply current of the extracted filter and the cutoff at VC = 1.0 V of the schematic one, so the units have little room either way. The trim mirror and PA, PB, PTA and PTB of nq_cmfb are the place to mend it.
 - The layout of `nq_lpf`, and with it every row on extracted netlists. Its wiring will add capacitance to the outputs again, so the output units will be sized once more from the extracted filter, and the supply current (238.3 uA of 250 uA at ss, 125 C, 3.0 V in the ac bench on the extracted nq_gm and nq_cmfb, signoff run on 4a10c54) has little room for it.
 - nq_cmfb's own share of the output common-mode error at ff, -40 C, 3.6 V, VC = 1.0 V is 6.45 mV of sigma against the plan's 5 mV (section Offset cut of nq_cmfb).
-- The tran, offset and noise benches simulate the schematic of every cell until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` at six points, where cm_settle holds with little margin at fs, -40 C.
+- The tran, offset and noise benches simulate the schematic of every cell until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` and `nq_cmfb` at six points. On 5454f0e cm_settle read at most 222.8 ns there (layout note of nq_cmfb, section Transient bench with both cells extracted).
 - OUTP and OUTN of the extracted `nq_gm` are 2.14 % apart to VSS, and those of the extracted `nq_cmfb` 2.45 %, against the plan's 2 %.
-- The schematic cells in the tran bench carry none of the wiring capacitance that the 7.05 um output units were sized to absorb, so the tran rows see less capacitance than the extracted filter, and the tran bench finds no 10 MHz setting at sf_lo, -40 C, 3.6 V and sf_lo, 27 C, 3.0 V and 3.6 V (signoff run on 4a10c54). On bdebdd3, with the 7.4 um units, THD read lower on the schematic (worst -49.37 dB at fs_lo, -40 C, 3.6 V) than with the extracted `nq_gm` (worst -50.9 dB, `make xtran`); `make xtran` has not been run with the 7.05 um units or the extracted `nq_cmfb`.
+- The schematic cells in the tran bench carry none of the wiring capacitance that the 7.05 um output units were sized to absorb. The signoff run on 4a10c54 and the xtran run on 5454f0e found no 10 MHz setting on the schematic filter at sf_lo, -40 C, 3.6 V and sf_lo, 27 C, 3.0 V and 3.6 V, and THD -42.98 dB at sf_lo, -40 C, 3.0 V, while the filter with both cells extracted found the setting at all ten points of the xtran run and read THD -55.22 dB at worst.
 - With mismatch THD and the common-mode figures miss at ss_lo and fs_lo (-40 C, 3.6 V) in the acceptance run on 04ed9db, and at fs_lo 5 of 40 samples put the integrator's excess phase above 5 deg (section Mismatch beyond the offset row, `doc/mismatch.md`). The output units of 7.4 um lowered the setting towards the CMFB's weak end.
 - The bias study still describes the quad of W = L = 5.8 um and has not been run at W = 8 um, L = 6 um.
 - Start-up runs with an ideal 5 uA bias. The later inverse-Widlar bias will need its own start-up run.
