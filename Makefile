@@ -122,7 +122,10 @@ RUNS = 40
 FIGURE =
 MC_OUT = build/mc
 MC_AT = $(if $(TEMP)$(VDD),--at temp=$(TEMP) --at vdd=$(VDD))
-MC_SIM = $(strip signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER) --schematic --samples $(RUNS) $(MC_AT))
+# No --schematic, so that the samples run on the views that the sign-off run
+# simulates: the ac bench places the drawn nq_gm and nq_cmfb and takes their
+# extracted netlists, and the other benches place nq_lpf, which has no layout.
+MC_SIM = $(strip signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER) --samples $(RUNS) $(MC_AT))
 
 # signoff sim exits 1 when it misses a row. mc.py still writes the report
 # then, because every sample ran, and exits non-zero after it.

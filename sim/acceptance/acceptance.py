@@ -458,8 +458,17 @@ def write_note(out, found, described, verdicts, command, rows, plan, source, sha
     counts = sorted(set(plan.count.values()))
     among = f"{counts[0]}" if len(counts) == 1 else f"{counts[0]} to {counts[-1]}"
     lines = ["# Mismatch acceptance of nq_lpf", ""]
+    schematic = [key for key, samples in found.items() if "--schematic" in samples["command"].split()]
+    if len(schematic) == len(found):
+        views = "of the schematic"
+    elif not schematic:
+        views = ("of the schematic nq_lpf, which has no layout yet. The ac bench places nq_gm and nq_cmfb itself, "
+                 "so it simulates their extracted netlists inside it, as the sign-off run does")
+    else:
+        raise AcceptanceError(f"the {schematic[0][0]} bench at {schematic[0][1]} ran with --schematic and others "
+                              f"without it, so the note can't name one view")
     lines += [f"We accept the filter for mismatch on {words(len(CRITERIA))} figures of {RUNS} fixed-seed mismatch "
-              f"samples (seeds 1 to {RUNS}) of the schematic. Each figure is judged at three fixed points, "
+              f"samples (seeds 1 to {RUNS}) {views}. Each figure is judged at three fixed points, "
               f"{FIXED[0]} and the crossings {FIXED[1]} and {FIXED[2]}, and at the point among the {among} of a "
               f"sign-off run where its row's value lay farthest towards the limit, when that is not a fixed point "
               f"already. At each point a figure is judged by one statistic of its samples against a limit. Sigma "

@@ -378,7 +378,8 @@ def write_report(out, bench, corner, point, runs, main, values, repeated, rows, 
     described = commit()
     lines = [f"# Monte Carlo of the {bench} bench at {corner}, {temp:g} C, {vdd:g} V, {runs} samples", ""]
     run = f"Run by `{command}` (exit {status})." if command else "Read as they stood, without a new run."
-    lines += [f"Mismatch samples with seeds 1 to {runs} on the schematic. {run} "
+    view = "the schematic" if "--schematic" in (command or "").split() else "the views that signoff simulates"
+    lines += [f"Mismatch samples with seeds 1 to {runs} on {view}. {run} "
               f"Commit {described}. Sigma is the sample standard deviation (ddof = 1).", ""]
 
     statistics = []

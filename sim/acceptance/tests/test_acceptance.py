@@ -370,6 +370,33 @@ def test_note_of_fixtures_that_hold(tmp_path):
            "--at vdd=3.0`" in text
 
 
+def without_schematic(samples):
+    samples["command"] = samples["command"].replace(" --schematic", "")
+
+
+def test_note_names_the_schematic_when_every_run_took_it(tmp_path):
+    text = note(folder(tmp_path), tmp_path)
+    assert "samples (seeds 1 to 40) of the schematic. Each figure" in text
+
+
+def test_note_names_the_extracted_cells_when_no_run_took_the_schematic(tmp_path):
+    reports = folder(tmp_path)
+    for path in reports.glob("*.json"):
+        samples = json.loads(path.read_text())
+        without_schematic(samples)
+        path.write_text(json.dumps(samples))
+
+    text = note(reports, tmp_path)
+    assert "of the schematic nq_lpf, which has no layout yet. The ac bench places nq_gm and nq_cmfb itself" in text
+    assert "--schematic" not in text
+
+
+def test_runs_of_both_views_fail_the_note(tmp_path):
+    reports = folder(tmp_path)
+    edit(reports, "ac", TT, without_schematic)
+    failure(reports, tmp_path, "ran with --schematic and others without it")
+
+
 def test_figures_are_judged_at_their_points(tmp_path):
     text = note(folder(tmp_path), tmp_path)
     judged = {}

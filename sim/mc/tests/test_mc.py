@@ -442,6 +442,16 @@ def test_samples_file_holds_every_value_by_seed(tmp_path):
     assert written["commit"] in (tmp_path / "out" / "offset_tt_27C_3.3V_3runs.md").read_text()
 
 
+def test_report_names_the_view_from_the_command(tmp_path):
+    runs = write_runs(tmp_path / "runs", [sample(vos=value) for value in (-2.0, 0.5, 4.0)])
+
+    text = report(runs, tmp_path / "extracted", 3, "--command", "signoff sim cfg ac --corner tt --samples 3")
+    assert "seeds 1 to 3 on the views that signoff simulates." in text
+
+    text = report(runs, tmp_path / "schematic", 3, "--command", "signoff sim cfg ac --corner tt --schematic --samples 3")
+    assert "seeds 1 to 3 on the schematic." in text
+
+
 def test_samples_file_in_seed_order_not_folder_order(tmp_path):
     # seed 10 sorts before seed 2 by name
     runs = write_runs(tmp_path / "runs", [sample(vos=float(seed)) for seed in range(1, 11)])

@@ -24,11 +24,11 @@ make pexrc   # ac bench at ss, 125 C, 3.0 V on the C-only and the rc netlist of 
 make xtran   # tran bench at the slow common-mode points with the extracted nq_gm and nq_cmfb, table to stdout
 ```
 
-`make mc BENCH=offset CORNER=tt TEMP= VDD= RUNS=40 FIGURE=` shows the defaults. It runs `signoff sim` with RUNS mismatch samples (seeds 1 to RUNS) of the bench at the corner, at its base temperature and supply or at TEMP and VDD given together, and writes the count, mean, sample sigma, mean minus and plus 3 sigma, least and greatest of every figure, and for every figure that a row bounds the samples outside it and the worst sample with its seed. The histogram is of FIGURE, by default the figure of the bench's first row. A missing or voided run fails the target, and so does a missed row, after the report is written. Beside the report, mc.py writes a JSON file with every figure of every sample by seed, the commit, the command and signoff's exit and missed rows. `MC_OUT` (default `build/mc`) moves the report, the JSON file and signoff's output.
+`make mc BENCH=offset CORNER=tt TEMP= VDD= RUNS=40 FIGURE=` shows the defaults. It runs `signoff sim` with RUNS mismatch samples (seeds 1 to RUNS) of the bench at the corner, without `--schematic`, so that the ac bench simulates the extracted nq_gm and nq_cmfb as the sign-off run does, at its base temperature and supply or at TEMP and VDD given together, and writes the count, mean, sample sigma, mean minus and plus 3 sigma, least and greatest of every figure, and for every figure that a row bounds the samples outside it and the worst sample with its seed. The histogram is of FIGURE, by default the figure of the bench's first row. A missing or voided run fails the target, and so does a missed row, after the report is written. Beside the report, mc.py writes a JSON file with every figure of every sample by seed, the commit, the command and signoff's exit and missed rows. `MC_OUT` (default `build/mc`) moves the report, the JSON file and signoff's output.
 
 `make acceptance` judges seven figures on 40 mismatch samples (seeds 1 to 40): THD, window_cm, the output common-mode error at the setting, cm_settle, the excess phase, the supply current and the integrator DC gain. Each is judged by mean + 3 sigma (|mean| + 3 sigma for the signed error at the setting, mean - 3 sigma for the DC gain) against the limit of its row, and the error at the setting against that of window_cm. Every figure is judged at three fixed points, tt (27 C, 3.3 V) and ss_lo and fs_lo (-40 C, 3.0 V), and at its own worst point of a sign-off run. That run is given by its values file, `SIGNOFF_VALUES`, by default `build/signoff/nq_lpf/spec/values.csv` as `make signoff` leaves it, and without it the target fails before anything runs. The worst point is where the schematic value of the figure's row lies farthest towards its limit among the row's points (the greatest under a max, the least above a min, on a tie the first in the order of the limits file). The error at the setting has no row there, so it is judged at the fixed points only. signoff writes no value of a row when one of its runs printed none (the schematic tran bench at sf_lo, 27 C, for example), and the target then fails unless the row is named in `UNMEASURED` (for example `make acceptance UNMEASURED="thd cm_settle"`); such a row must have no value at all, its figure is judged at the fixed points only, and the note says so.
 
-`sim/acceptance/acceptance.py points` reads the values file and prints a line for every bench and point to run, and a worst point that is not a fixed point runs only the benches of the figures judged there. Each line runs `make mc` with 40 samples into `build/acceptance/` with a log of its own, and every line runs even after a failure. `acceptance.py table` then writes `doc/mismatch.md` from the JSON files. The note says why each point was run, names the values file by path and SHA-256 and the sign-off run's commit when `SIGNOFF_COMMIT` gives it, and gives for each figure and point the count, mean, sigma, statistic, limit, verdict and worst sample with its seed, then THD with its harmonics, the offset and PSRR, and every signoff sim command. A garbled values file, or one without a value of a row at one of its points, fails the points step with exit 1 and no line to run, so no bench runs either. A missing or garbled JSON file, one of another bench, point, run count or commit, and a figure without 40 finite samples fail the target with exit 1 and no note. A missed figure fails it with exit 3 after the note is written. The committed note is of the earlier five figures at 3.6 V for ss_lo and fs_lo, where six of the fifteen figures are missed on 04ed9db.
+`sim/acceptance/acceptance.py points` reads the values file and prints a line for every bench and point to run, and a worst point that is not a fixed point runs only the benches of the figures judged there. Each line runs `make mc` with 40 samples into `build/acceptance/` with a log of its own, and every line runs even after a failure. `acceptance.py table` then writes `doc/mismatch.md` from the JSON files. The note says why each point was run, names the values file by path and SHA-256 and the sign-off run's commit when `SIGNOFF_COMMIT` gives it, and gives for each figure and point the count, mean, sigma, statistic, limit, verdict and worst sample with its seed, then THD with its harmonics, the offset and PSRR, and every signoff sim command. A garbled values file, or one without a value of a row at one of its points, fails the points step with exit 1 and no line to run, so no bench runs either. A missing or garbled JSON file, one of another bench, point, run count or commit, and a figure without 40 finite samples fail the target with exit 1 and no note. A missed figure fails it with exit 3 after the note is written. The note says which views the samples ran on, from the commands in the JSON files, and fails when some ran with `--schematic` and some without. The committed note is of {ACC_README}.
 
 `make crossings` runs the ac and tran benches on the schematic at every process corner with both passive extremes (sky130 `res` and `cap` both low or both high) that the locked limits do not hold as a corner, at -40 and 125 C and 3.0 and 3.6 V. Those five corners (tt_lo, tt_hi, ff_hi, sf_hi and fs_hi) are listed in `signoff/crossings.toml`, which includes `signoff/nq_lpf.toml` and adds them as `[[corner]]` entries. The script checks before the run that the list is exactly the set of pairs that the limits file lacks. It then reads signoff's `values.csv`, its output and the run folders, and writes `build/crossings/crossings.md` with every value at every point and the worst value of each binding ac and tran row against that row's limit. The sampled row tune_low_mc is left out, because the crossings run without mismatch, and sf_lo has been a locked corner since the lock of 08d5c05. A missing or voided run, a row that was not measured and a missing, garbled or non-finite value fail the target with exit 1 and no table. A missed row fails it too, after the table is written, with exit 3 and a line naming the row, so that a miss cannot pass for a finished run. On commit 231568e every row holds at all 24 points on the schematic. The least margin is that of tune_low (9.98 MHz at sf_lo, -40 C, 3.6 V, against at most 10 MHz), then tune_ratio (2.26 at sf_lo, 125 C, 3.0 V, against at least 2).
 
@@ -150,4 +150,4 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | `make triode`, two cores | 105 s |
 | `make bias` on 8 cores: 15 sweeps, 17 scan runs, one total-width sweep, fits, optimum and report (first schematic's quad, not run again) | 49 s, of which the sweeps 9 s to 13 s |
 
-A full `signoff run` now holds 42 ac, 42 tran, 200 offset and one noise run on the schematic.
+A full `signoff run` now holds 48 ac runs and 40 mismatch samples of the ac bench at sf_lo, each with the extracted nq_gm and nq_cmfb, and 48 tran, 200 offset and one noise run on the schematic.
