@@ -520,7 +520,11 @@ V5 to the bench-cost issue and the layout of ``nq_lpf``.
        plus 3 sigma -38.7 dB, following the 2 MHz common-mode ripple.
      - serious
      - F1's budget, and the replica matched to the quad (L3, not yet drawn).
-     - {ACC_THD}
+     - ``make acceptance`` on 2e128e1 (``doc/mismatch.md``): THD mean plus
+       3 sigma -32.9 dB at ss_lo and -35.9 dB at fs_lo (-40 C, 3.0 V) on
+       the schematic tran bench, still missed and kept in
+       ``signoff/pending``; window_cm and the error at the setting are
+       met at every point (28.4 mV and 41.0 mV at most).
    * - V3
      - fs_lo, -40 C, 3.6 V: 5 of 40 samples above 5 degrees of excess phase;
        the supply current at ss, 125 C, 3.0 V moves about 0.7 uA per mV of
@@ -528,7 +532,11 @@ V5 to the bench-cost issue and the layout of ``nq_lpf``.
      - serious
      - The acceptance judges the excess phase and the supply current, and
        each figure at its own worst point of the last sign-off run as well.
-     - {ACC_V3}
+     - ``make acceptance`` on 2e128e1 judges both figures at the fixed
+       points and at the worst point of their rows in the signoff run on
+       4a10c54, with the extracted nq_gm and nq_cmfb in the ac samples:
+       excess phase 4.89 deg at most (fs_lo, -40 C, 3.0 V), supply
+       current 244.9 uA at ss, 125 C, 3.0 V, both met.
    * - V4
      - Gain after the detector cannot divide PTA and PTB, whose errors enter
        at nodes A and B with the signal.

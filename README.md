@@ -2,7 +2,7 @@
 
 nutmeg-quad is a set of transconductor-C circuits on the open sky130 PDK with its 5 V devices. The first block is a fully differential four-input-MOS transconductor (`nq_gm`, a gate-biased quad tuned by VC, with CMFB, on 3.3 V) and the first-order gm-C low-pass filter `nq_lpf` that it drives on a MIM array. Every layout is generated from typed Rust descriptions by the program `nqgen`, and `signoff` judges what was built against the locked specification in `signoff/nq_lpf.limits.toml`.
 
-The project now contains the generator, the input quad `nq_quad`, the transconductor `nq_gm` and the CMFB `nq_cmfb` with their layouts, the unit MIM array primitive (`doc/mim_array.md`), the bias study of the quad (`doc/bias_study.md`), and the filter `nq_lpf` on the schematic (`doc/nq_gm.md`, `doc/nq_cmfb_layout.md`). The ac, tran, offset and noise benches run at all 48 points of the specification (five corners and the crossings ss_lo, fs_lo and sf_lo, at -40, 27 and 125 C and 3.0 and 3.6 V), the ac bench also on 40 mismatch samples at sf_lo for tune_low_mc, and the offset bench on 200 mismatch samples. The transconductor and the CMFB were redesigned for mismatch: the CMFB acts on the load mirror's diode side, so only the quad and the mirror set the input offset. `nq_lpf` has no layout yet. The ac bench places `nq_gm` and `nq_cmfb` itself, so signoff simulates their extracted netlists there, inside the schematic `nq_lpf` too, while the tran, offset and noise benches place only `nq_lpf` and simulate the schematic of every cell. `doc/mismatch.md` judges seven figures on 40 mismatch samples at the plan's points. Everything that is still open is listed in `signoff/pending`, which CI prints.
+The project now contains the generator, the input quad `nq_quad`, the transconductor `nq_gm` and the CMFB `nq_cmfb` with their layouts, the unit MIM array primitive (`doc/mim_array.md`), the bias study of the quad (`doc/bias_study.md`), and the filter `nq_lpf` on the schematic (`doc/nq_gm.md`, `doc/nq_cmfb_layout.md`). The ac, tran, offset and noise benches run at all 48 points of the specification (five corners and the crossings ss_lo, fs_lo and sf_lo, at -40, 27 and 125 C and 3.0 and 3.6 V), the ac bench also on 40 mismatch samples at sf_lo for tune_low_mc, and the offset bench on 200 mismatch samples. The transconductor and the CMFB were redesigned for mismatch: the CMFB acts on the load mirror's diode side, so only the quad and the mirror set the input offset. `nq_lpf` has no layout yet. The ac bench places `nq_gm` and `nq_cmfb` itself, so signoff simulates their extracted netlists there, inside the schematic `nq_lpf` too, while the tran, offset and noise benches place only `nq_lpf` and simulate the schematic of every cell. `doc/mismatch.md` judges seven figures on 40 mismatch samples at the plan's points, with the extracted nq_gm and nq_cmfb in the ac samples. Everything that is still open is listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -28,7 +28,7 @@ make xtran   # tran bench at the slow common-mode points with the extracted nq_g
 
 `make acceptance` judges seven figures on 40 mismatch samples (seeds 1 to 40): THD, window_cm, the output common-mode error at the setting, cm_settle, the excess phase, the supply current and the integrator DC gain. Each is judged by mean + 3 sigma (|mean| + 3 sigma for the signed error at the setting, mean - 3 sigma for the DC gain) against the limit of its row, and the error at the setting against that of window_cm. Every figure is judged at three fixed points, tt (27 C, 3.3 V) and ss_lo and fs_lo (-40 C, 3.0 V), and at its own worst point of a sign-off run. That run is given by its values file, `SIGNOFF_VALUES`, by default `build/signoff/nq_lpf/spec/values.csv` as `make signoff` leaves it, and without it the target fails before anything runs. The worst point is where the schematic value of the figure's row lies farthest towards its limit among the row's points (the greatest under a max, the least above a min, on a tie the first in the order of the limits file). The error at the setting has no row there, so it is judged at the fixed points only. signoff writes no value of a row when one of its runs printed none (the schematic tran bench at sf_lo, 27 C, for example), and the target then fails unless the row is named in `UNMEASURED` (for example `make acceptance UNMEASURED="thd cm_settle"`); such a row must have no value at all, its figure is judged at the fixed points only, and the note says so.
 
-`sim/acceptance/acceptance.py points` reads the values file and prints a line for every bench and point to run, and a worst point that is not a fixed point runs only the benches of the figures judged there. Each line runs `make mc` with 40 samples into `build/acceptance/` with a log of its own, and every line runs even after a failure. `acceptance.py table` then writes `doc/mismatch.md` from the JSON files. The note says why each point was run, names the values file by path and SHA-256 and the sign-off run's commit when `SIGNOFF_COMMIT` gives it, and gives for each figure and point the count, mean, sigma, statistic, limit, verdict and worst sample with its seed, then THD with its harmonics, the offset and PSRR, and every signoff sim command. A garbled values file, or one without a value of a row at one of its points, fails the points step with exit 1 and no line to run, so no bench runs either. A missing or garbled JSON file, one of another bench, point, run count or commit, and a figure without 40 finite samples fail the target with exit 1 and no note. A missed figure fails it with exit 3 after the note is written. The note says which views the samples ran on, from the commands in the JSON files, and fails when some ran with `--schematic` and some without. The committed note is of {ACC_README}.
+`sim/acceptance/acceptance.py points` reads the values file and prints a line for every bench and point to run, and a worst point that is not a fixed point runs only the benches of the figures judged there. Each line runs `make mc` with 40 samples into `build/acceptance/` with a log of its own, and every line runs even after a failure. `acceptance.py table` then writes `doc/mismatch.md` from the JSON files. The note says why each point was run, names the values file by path and SHA-256 and the sign-off run's commit when `SIGNOFF_COMMIT` gives it, and gives for each figure and point the count, mean, sigma, statistic, limit, verdict and worst sample with its seed, then THD with its harmonics, the offset and PSRR, and every signoff sim command. A garbled values file, or one without a value of a row at one of its points, fails the points step with exit 1 and no line to run, so no bench runs either. A missing or garbled JSON file, one of another bench, point, run count or commit, and a figure without 40 finite samples fail the target with exit 1 and no note. A missed figure fails it with exit 3 after the note is written. The note says which views the samples ran on, from the commands in the JSON files, and fails when some ran with `--schematic` and some without. The committed note is of the run on 2e128e1, whose ac samples ran on the extracted nq_gm and nq_cmfb: THD misses at ss_lo and fs_lo and cm_settle at fs_lo (-40 C, 3.0 V), on the schematic tran bench, and the other 22 judged figures hold.
 
 `make crossings` runs the ac and tran benches on the schematic at every process corner with both passive extremes (sky130 `res` and `cap` both low or both high) that the locked limits do not hold as a corner, at -40 and 125 C and 3.0 and 3.6 V. Those five corners (tt_lo, tt_hi, ff_hi, sf_hi and fs_hi) are listed in `signoff/crossings.toml`, which includes `signoff/nq_lpf.toml` and adds them as `[[corner]]` entries. The script checks before the run that the list is exactly the set of pairs that the limits file lacks. It then reads signoff's `values.csv`, its output and the run folders, and writes `build/crossings/crossings.md` with every value at every point and the worst value of each binding ac and tran row against that row's limit. The sampled row tune_low_mc is left out, because the crossings run without mismatch, and sf_lo has been a locked corner since the lock of 08d5c05. A missing or voided run, a row that was not measured and a missing, garbled or non-finite value fail the target with exit 1 and no table. A missed row fails it too, after the table is written, with exit 3 and a line naming the row, so that a miss cannot pass for a finished run. On commit 231568e every row holds at all 24 points on the schematic. The least margin is that of tune_low (9.98 MHz at sf_lo, -40 C, 3.6 V, against at most 10 MHz), then tune_ratio (2.26 at sf_lo, 125 C, 3.0 V, against at least 2).
 
@@ -131,6 +131,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | `make mc RUNS=40` at one point on four cores (`taskset -c 4-7`), in `make acceptance` on a961498 | 34 s to 36 s (offset), 150 s to 171 s (ac), 211 s to 241 s (tran) |
 | `make acceptance` on four cores (`taskset -c 4-7`), 9 x 40 runs and nine runs without mismatch, on a961498 | 1277 s |
 | `make acceptance` on eight cores, on 04ed9db | 1005 s |
+| `make acceptance` on eight cores, on 2e128e1, 13 x 40 runs with the ac samples on the extracted nq_gm and nq_cmfb | 1596 s |
 | `make crossings` on two cores (`taskset -c 2,3`), 24 ac and 24 tran runs, on 7a06362 while six other jobs ran | 482 s |
 | `make crossings` on eight cores shared with a `.ci/run`, on 231568e | 321 s |
 | the same on two cores of a quieter machine, on the first schematic (b563a39) | 201 s |

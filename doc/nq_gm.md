@@ -451,23 +451,25 @@ The filter's hand sigma is 2.59 mV against 2.25 mV from the 40 samples (ratio 1.
 
 ## Mismatch beyond the offset row
 
-`make acceptance` runs 40 fixed-seed samples of the ac, tran and offset benches at tt, 27 C, 3.3 V and at ss_lo and fs_lo, -40 C, 3.6 V, and `doc/mismatch.md` judges five figures on them. The table gives the run on 04ed9db (the cells of bdebdd3, with the integrator servo of the ac bench) beside the run on a961498, before the layout.
+`make acceptance` runs 40 fixed-seed samples of the ac, tran and offset benches at tt, 27 C, 3.3 V and at ss_lo and fs_lo, -40 C, 3.0 V, and the ac bench also at the worst point of each of its rows in the signoff run on 4a10c54. `doc/mismatch.md` judges seven figures on them. Since 2e128e1 `make mc` runs without `--schematic`, so the ac samples take the extracted nq_gm and nq_cmfb as the sign-off run does. The tran and offset benches place nq_lpf, which has no layout, and still simulate the schematic of every cell. The table gives the run on 2e128e1 (the cells of b344d99, 1596 s on eight cores) beside the run on 04ed9db, whose points were at 3.6 V and whose ac samples ran on the schematic.
 
-| Figure | Statistic | tt | ss_lo | fs_lo | fs_lo on a961498 | Limit |
-| --- | --- | --- | --- | --- | --- | --- |
-| thd_db | mean + 3 sigma | -49.0 dB | -37.7 dB, missed | -35.8 dB, missed | -41.6 dB | at most -40 dB |
-| cm_setting_err_mv | magnitude of the mean + 3 sigma | 34.6 mV | 47.4 mV | 60.7 mV, missed | 43.5 mV | at most 50 mV |
-| window_cm_err_mv | mean + 3 sigma | 34.7 mV | 54.5 mV, missed | 79.0 mV, missed | 62.5 mV | at most 50 mV |
-| cm_settle_ns | mean + 3 sigma | 161 ns | 239 ns | seed 34 never settles, missed (370 ns without it) | seed 2 never settles | at most 300 ns |
-| dc_gain_db | mean - 3 sigma | 54.8 dB | 57.9 dB | 58.4 dB | 25.7 dB | at least 30 dB |
+| Figure | Statistic | tt | ss_lo | fs_lo | Own worst point | fs_lo, 3.6 V, on 04ed9db | Limit |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| thd_db | mean + 3 sigma | -49.8 dB | -32.9 dB, missed | -35.9 dB, missed | none | -35.8 dB, missed | at most -40 dB |
+| window_cm_err_mv | mean + 3 sigma | 21.1 mV | 20.4 mV | 28.4 mV | 29.3 mV (fs, 125 C, 3.6 V) | 79.0 mV, missed | at most 50 mV |
+| cm_setting_err_mv | magnitude of the mean + 3 sigma | 24.7 mV | 26.3 mV | 41.0 mV | none | 60.7 mV, missed | at most 50 mV |
+| cm_settle_ns | mean + 3 sigma | 163 ns | 255 ns | 305 ns, missed | none | seed 34 never settles | at most 300 ns |
+| excess_phase_deg | mean + 3 sigma | 3.91 deg | 4.79 deg | 4.89 deg | 3.64 deg (fs_lo, 27 C, 3.6 V) | 5 of 40 above 5 deg | at most 5 deg |
+| idd_ua | mean + 3 sigma | 137.7 uA | 91.6 uA | 90.1 uA | 244.9 uA (ss, 125 C, 3.0 V) | not judged | at most 250 uA |
+| dc_gain_db | mean - 3 sigma | 54.1 dB | 57.2 dB | 58.0 dB | 48.5 dB (sf, 125 C, 3.0 V) | 58.4 dB | at least 30 dB |
 
-THD, window_cm and the error at the setting are worse than before the layout at all three points, on the same 40 seeds, while cm_settle improved at tt and ss_lo (168 ns to 161 ns and 374 ns to 239 ns). The output units went from 9 um to 7.4 um for the extracted nq_gm, so the setting moved down the window (VC = 1.065 V against 1.107 V at tt), where the CMFB is weakest (section The common-mode error at VC = 1.0 V). Seed 38, which has the largest common-mode error at VC = 1.0 V in `make cmshare` (at ff), is the worst sample of window_cm, of the error at the setting and of THD at fs_lo, and seed 34, the third largest there, is the one that never settles after its step at fs_lo. We have not run the tran bench on these samples with the error taken away, so the share of THD that comes from the error is not measured.
+The signoff run wrote no value for the thd and cm_settle rows, because the schematic tran bench found no setting at three sf_lo points, so those figures have no worst point of their own.
 
-The DC gain no longer misses. On a961498 it spread from 31 dB to 59 dB, and without the servo on d3c81f3 from 28.6 dB to 61.5 dB. The integrator of the ac bench runs open loop, and a sample's offset times its gain put the outputs hundreds of millivolts apart, with one side of the stage in triode (section ac bench). With the servo the gain at fs_lo is 60.0 dB with 0.56 dB of sigma.
+The common-mode figures improved most. The drawn nq_cmfb's detector has about twice the gain of the earlier one (section Offset cut of nq_cmfb), and the rss of all shares of the output common-mode error in `make cmshare` fell from 10.60 mV to 6.65 mV of sigma. window_cm now holds at every point with 20.7 mV to spare, and the error at the setting with 9.0 mV. The excess phase and the supply current hold as well, on the extracted cells. At ss, 125 C, 3.0 V the supply current's mean plus 3 sigma leaves 5.1 uA of the 250 uA row, and the excess phase at fs_lo, -40 C, 3.0 V leaves 0.11 deg of its 5 deg.
 
-The excess phase of the integrator, which the acceptance does not judge, also spreads with mismatch. At fs_lo it reaches 6.71 deg (seed 38), and 5 of the 40 samples are above the 5 deg of the excess_phase row, which holds at every corner without mismatch (3.48 deg at most). At tt and ss_lo every sample holds it (3.67 deg and 4.27 deg at most).
+THD and cm_settle still miss at the cold crossings, on the schematic tran bench. The schematic filter puts the 10 MHz setting lower in the window than the extracted one, where the quad runs closer to its threshold. Without mismatch the tran deck with both cells extracted reads THD 6.8 dB to 12.8 dB lower than the schematic at the seven points where both find a setting (`make xtran` on 5454f0e, layout note of nq_cmfb), so THD on the extracted filter will likely hold with more margin. cm_settle goes the other way. At fs_lo, -40 C, 3.6 V the extracted cells settle in 221.2 ns against 174.8 ns on the schematic, so the miss on the extracted cells is likely larger. Neither has been run with mismatch on the extracted cells, because the tran bench places only nq_lpf. The worst THD sample at ss_lo (seed 6, -36.6 dB) has HD2 at -43.5 dB, so its offset shows as even-order distortion as well.
 
-The misses stay open on `signoff/pending` under `nutmeg:mismatch:thd` and `nutmeg:mismatch:common_mode`, and `nutmeg:mismatch:dc_gain` is dropped.
+The misses stay open on `signoff/pending` under `nutmeg:mismatch:thd` and `nutmeg:mismatch:common_mode`, and `nutmeg:mismatch:excess_phase` and `nutmeg:mismatch:supply_current` are dropped.
 
 ## noise bench
 
@@ -505,7 +507,7 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 - The tran, offset and noise benches simulate the schematic of every cell until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` and `nq_cmfb` at six points. On 5454f0e cm_settle read at most 222.8 ns there (layout note of nq_cmfb, section Transient bench with both cells extracted).
 - OUTP and OUTN of the extracted `nq_gm` are 2.14 % apart to VSS, and those of the extracted `nq_cmfb` 2.45 %, against the plan's 2 %.
 - The schematic cells in the tran bench carry none of the wiring capacitance that the 7.05 um output units were sized to absorb. The signoff run on 4a10c54 and the xtran run on 5454f0e found no 10 MHz setting on the schematic filter at sf_lo, -40 C, 3.6 V and sf_lo, 27 C, 3.0 V and 3.6 V, and THD -42.98 dB at sf_lo, -40 C, 3.0 V, while the filter with both cells extracted found the setting at all ten points of the xtran run and read THD -55.22 dB at worst.
-- With mismatch THD and the common-mode figures miss at ss_lo and fs_lo (-40 C, 3.6 V) in the acceptance run on 04ed9db, and at fs_lo 5 of 40 samples put the integrator's excess phase above 5 deg (section Mismatch beyond the offset row, `doc/mismatch.md`). The output units of 7.4 um lowered the setting towards the CMFB's weak end.
+- With mismatch THD misses at ss_lo and fs_lo and cm_settle at fs_lo (-40 C, 3.0 V), on the schematic tran bench, in the acceptance run on 2e128e1 (section Mismatch beyond the offset row, `doc/mismatch.md`).
 - The bias study still describes the quad of W = L = 5.8 um and has not been run at W = 8 um, L = 6 um.
 - Start-up runs with an ideal 5 uA bias. The later inverse-Widlar bias will need its own start-up run.
 - In a fallback run the ac bench prints dc_gain_db at VC = 1.2 V, not at the 10 MHz setting. This keeps the dc_gain row failing when the setting is lost (first review, case 5), but the figure then belongs to another bias.
