@@ -485,9 +485,9 @@ layouts of ``nq_gm`` and ``nq_cmfb`` that are not drawn yet.
 Fourth review
 -------------
 
-The fourth review came from three sources: simulations held out from the
-issues (a new seed draw on 2d54b8e), a reading and extraction of the drawn
-``nq_gm``, and one reviewer of the plan with the requirements only. The rows
+The findings of the fourth review came from mismatch samples of a seed-7
+draw on 2d54b8e, from the drawn and extracted ``nq_gm``, and from a reading
+of the plan against the requirements. The rows
 below are those that the offset cut and the layout of ``nq_cmfb`` answer. The
 layout findings L1 to L5 belong to the repair of ``nq_gm``, and F3, V1, V2 and
 V5 to the bench-cost issue and the layout of ``nq_lpf``.
