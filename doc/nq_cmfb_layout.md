@@ -75,8 +75,9 @@ With nq_cmfb drawn, signoff simulates its extracted netlist wherever a bench pla
 | ss, 125 C, 3.0 V | e338b69 | schematic | 237.99 | 14.699 | 5.752 | 1.2700 |
 | ss, 125 C, 3.0 V | e338b69 | extracted | 257.11 | 14.143 | 5.531 | 1.2966 |
 | ss, 125 C, 3.0 V | ab8dc24 | extracted | 254.51 | 14.214 | 5.560 | 1.2930 |
+| ss, 125 C, 3.0 V | 4a10c54, 7.05 um output units | extracted | 238.30 | 14.690 | 5.748 | 1.2704 |
 
-88e340a and e338b69 have the earlier floorplan, whose outputs carried about 45 fF of wiring each, and ab8dc24 takes that to about 39 fF. At ss, 125 C, 3.0 V the supply current still passes the 250 uA of the supply_current row on ab8dc24. The output capacitance of the filter must come down by the wiring that nq_cmfb adds, for example in the output MIM units of nq_lpf, as it did when nq_gm was extracted.
+88e340a and e338b69 have the earlier floorplan, whose outputs carried about 45 fF of wiring each, and ab8dc24 takes that to about 39 fF. At ss, 125 C, 3.0 V the supply current exceeded the 250 uA of the supply_current row on ab8dc24. The output MIM units of nq_lpf and of the ac bench's integrator then went from 7.4 um to 7.05 um (b344d99), and the last row is the signoff run on 4a10c54 with those units.
 
 ## Opened-via fault
 
@@ -89,7 +90,7 @@ With node A open, PB carries the whole tail, CMT rises, the trims take more out 
 
 ## Sign-off
 
-On ab8dc24 `signoff run signoff/nq_lpf.toml --only drc,lvs,pex,lef,rebuilt` passed every item for nq_quad, nq_gm (12,041 um^2) and nq_cmfb. `make lefcheck` read all three LEF views, and `cargo test --release --locked` passed. Up to 88e340a the views of nq_quad and nq_gm that `make views` wrote were byte for byte those of 08d5c05, GDS included, and e338b69 then changed nq_gm's trims.
+On ab8dc24 `signoff run signoff/nq_lpf.toml --only drc,lvs,pex,lef,rebuilt` passed every item for nq_quad, nq_gm (12,041 um^2) and nq_cmfb. `make lefcheck` read all three LEF views, and `cargo test --release --locked` passed. Up to 88e340a the views of nq_quad and nq_gm that `make views` wrote were byte for byte those of 08d5c05, GDS included, and e338b69 then changed nq_gm's trims. The signoff run on 4a10c54 in `.ci/run` on a clean clone passed drc, lvs, pex, lef and rebuilt for all three cells again, with the same area.
 
 ## Transient bench with both cells extracted
 
