@@ -122,6 +122,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | Run | Wall time |
 | --- | --- |
 | `.ci/run` on a clean clone of e090d4a with `shared/` beside it, empty HOME, 8 cores, crates and Python packages fetched fresh | 395 s, of which the spec check 277 s |
+| `.ci/run` on a clean clone of bc1b693 with `shared/` beside it, empty HOME, 8 cores and no other job, crates and Python packages fetched fresh, 48 points, tune_low_mc's 40 samples and the extracted nq_cmfb in the ac bench | 812 s, of which the spec check 703 s |
 | `.ci/run` on a clean clone of 2177120 with `shared/` beside it, empty HOME, six cores (`taskset -c 2-7`) while a second clean clone ran on the other two, crates and Python packages fetched fresh | 542 s, of which the spec check 407 s |
 | the same on two cores (`taskset -c 0,1`, so `signoff` runs two jobs at a time), on 2177120, beside the six-core run for its first nine minutes | 1161 s, of which the spec check 988 s |
 | `signoff run` alone on two cores shared with three other jobs, on 7a06362 | the spec check 1134 s |
