@@ -10,6 +10,17 @@ VALUE = re.compile(r"^[+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[tgkmunpf])?$", r
 NEGATIVE = re.compile(r"^-(\d+\.?\d*|\.\d+)")
 LIMIT_PCT = 2.0
 
+# FILTER CONNECTIONS
+# Ports of each copy in nq_lpf that land on a filter net of another name; every
+# other port keeps its name. gm2's inputs are crossed onto the outputs.
+FILTER_COPIES = {
+    "G1": ("nq_gm", {}),
+    "G2": ("nq_gm", {"INP": "OUTN", "INN": "OUTP"}),
+    "CM": ("nq_cmfb", {}),
+}
+FILTER_PINS = {"nq_gm": ("INP", "INN", "OUTP", "OUTN"), "nq_cmfb": ("OUTP", "OUTN")}
+FILTER_NODES = ("OUTP", "OUTN")
+
 
 class WiringError(Exception):
     pass
@@ -33,6 +44,8 @@ class Netlist:
 
     def __init__(self, path):
         self.path = Path(path)
+        self.name = None
+        self.ports = []
         self.parent = {}
         self.capacitors = []
         self.tied = set()
@@ -55,6 +68,10 @@ class Netlist:
         fields = line.split()
         head = fields[0].lower()
         if head == ".subckt" and len(fields) >= 2:
+            if self.name is not None:
+                raise WiringError(f"{where}: second subcircuit {fields[1]} after {self.name}")
+            self.name = fields[1]
+            self.ports = fields[2:]
             for port in fields[2:]:
                 self.node(port)
         elif head in (".ends", ".end"):
@@ -165,14 +182,99 @@ def report(netlist, nets, supply):
     return "\n".join(lines), missed
 
 
+class Copy:
+    """One extracted cell as it is placed in nq_lpf: its ports renamed to the
+    filter's nets and its inner nets prefixed with the instance."""
+
+    def __init__(self, instance, netlist, supply):
+        cell, renamed = FILTER_COPIES[instance]
+        if netlist.name != cell:
+            raise WiringError(f"{netlist.path.name}: subcircuit {netlist.name} where {cell} is placed")
+        for pin in (supply, *FILTER_PINS[cell]):
+            if pin not in netlist.ports:
+                raise WiringError(f"{netlist.path.name}: no port {pin}")
+        self.instance = instance
+        self.netlist = netlist
+        self.renamed = renamed
+        self.ground = {self.net(net) for net in netlist.ground(supply)}
+
+    def net(self, name):
+        if name == "0":
+            return name
+        if name in self.netlist.ports:
+            return self.renamed.get(name, name)
+        return f"{self.instance}/{name}"
+
+    def pins(self, node):
+        return [pin for pin in self.netlist.ports if self.net(pin) == node]
+
+    def capacitors(self):
+        nets = self.netlist.nets
+        for first, second, capacitance in self.netlist.capacitors:
+            yield self.net(nets[first]), self.net(nets[second]), capacitance
+
+
+def filter_report(copies, supply):
+    ground = set().union(*(copy.ground for copy in copies))
+    sources = ", ".join(f"{copy.instance} {copy.netlist.path}" for copy in copies)
+    lines = [f"wiring capacitance of the filter's outputs from {sources}, fF"]
+    to_ground = {}
+    alone = {}
+    for node in FILTER_NODES:
+        parts = defaultdict(float)
+        for copy in copies:
+            for first, second, capacitance in copy.capacitors():
+                # A capacitor whose ends both land on the node carries no charge.
+                if first == node and second != node:
+                    parts[second] += capacitance
+                elif second == node and first != node:
+                    parts[first] += capacitance
+        to_ground[node] = sum(capacitance for other, capacitance in parts.items() if other in ground)
+        alone[node] = parts.get(supply, 0.0)
+        lines.append(f"{node}: {sum(parts.values()) * 1e15:.3f} in all, {to_ground[node] * 1e15:.3f} to ground")
+        for copy in copies:
+            pin_ground = copy.netlist.ground(supply)
+            for pin in copy.pins(node):
+                share = sum(c for other, c in copy.netlist.parts(pin).items() if other in pin_ground)
+                lines.append(f"  {copy.instance + ' ' + pin + ' to ground':<20} {share * 1e15:9.3f}")
+        for other, capacitance in sorted(parts.items(), key=lambda item: (-item[1], item[0])):
+            if other not in ground:
+                lines.append(f"  {other:<20} {capacitance * 1e15:9.3f}")
+    first, second = FILTER_NODES
+    apart = spread(to_ground[first], to_ground[second])
+    missed = apart > LIMIT_PCT
+    lines.append(
+        f"{first}/{second} to ground: {to_ground[first] / to_ground[second]:.4f}, {apart:.2f} % apart, "
+        f"limit {LIMIT_PCT:g} %: {'MISS' if missed else 'holds'}"
+    )
+    if min(alone.values()) > 0:
+        lines.append(f"{first}/{second} to {supply} alone: {alone[first] / alone[second]:.4f}, not judged")
+    return "\n".join(lines), missed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Wiring capacitance of nets in a netlist that Magic extracted.")
     parser.add_argument("netlist")
-    parser.add_argument("nets", nargs="*", default=["OUTP", "OUTN"])
+    parser.add_argument("nets", nargs="*")
     parser.add_argument("--supply", default="VSS", help="ground net, with every node tied to node 0")
+    parser.add_argument(
+        "--filter", action="store_true", help="sum the netlist of nq_gm into the output nodes of nq_lpf (G1 and G2)"
+    )
+    parser.add_argument("--cmfb", metavar="NETLIST", help="with --filter, add this netlist of nq_cmfb (CM)")
     args = parser.parse_args(argv)
     try:
-        text, missed = report(Netlist(args.netlist), args.nets, args.supply)
+        if args.filter:
+            if args.nets:
+                raise WiringError("--filter takes no nets, it judges the filter's OUTP and OUTN")
+            gm = Netlist(args.netlist)
+            copies = [Copy("G1", gm, args.supply), Copy("G2", gm, args.supply)]
+            if args.cmfb:
+                copies.append(Copy("CM", Netlist(args.cmfb), args.supply))
+            text, missed = filter_report(copies, args.supply)
+        elif args.cmfb:
+            raise WiringError("--cmfb needs --filter")
+        else:
+            text, missed = report(Netlist(args.netlist), args.nets or ["OUTP", "OUTN"], args.supply)
     except WiringError as error:
         print(f"wiring.py: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 # Wiring capacitance of the outputs
 
-The architecture asks that the extracted capacitances of OUTP and OUTN to VSS agree within 2 %, because an unequal load turns the common-mode ripple into a differential error. `wiring.py` reads the netlist that Magic writes for `signoff` (`build/signoff/nq_lpf/netlists/CELL.spice` after a run with the pex check) and prints, for each net asked, its total wiring capacitance and the part to every other net. It then judges the first two nets against each other.
+The architecture asks that the extracted capacitances of OUTP and OUTN to VSS agree within 2 %, because an unequal load turns the common-mode ripple into a differential error. `wiring.py` reads the netlist that Magic writes for `signoff` (`build/signoff/nq_lpf/netlists/CELL.spice` after a run with the pex check) and prints, for each net asked, its total wiring capacitance and the part to every other net. It then judges the first two nets against each other. With `--filter` it judges the filter's two output nodes instead (section The filter's output nodes).
 
 ```
 .venv/bin/python sim/pex/wiring.py build/signoff/nq_lpf/netlists/nq_quad.spice [NET ...] [--supply VSS]
@@ -17,6 +17,38 @@ Both forms of the netlist are read. With `parasitics = "c"` every net is one nod
 | 3 | the table is printed and the pair is more than 2 % apart |
 
 The tests (`make benchtest`) use the hand-written netlists in `tests/cases/pex`, among them pairs 2.01 % and 1.99 % apart with either output the larger.
+
+## The filter's output nodes
+
+In `nq_lpf` the outputs of gm1 are the filter's outputs, and gm2 drives the same two nodes with its inputs crossed onto them (gm2's INP on OUTN, its INN on OUTP). The CMFB senses both nodes. The 2 % rule of the architecture (section Floorplan) is therefore judged on the nodes, not on the pins of one cell. With `--filter` the script places the netlist of `nq_gm` twice, as G1 and G2 with the connections of `cells/nq_lpf.spice`, and `--cmfb` adds the netlist of `nq_cmfb` as CM.
+
+```
+.venv/bin/python sim/pex/wiring.py --filter build/signoff/nq_lpf/netlists/nq_gm.spice \
+    [--cmfb build/signoff/nq_lpf/netlists/nq_cmfb.spice] [--supply VSS]
+```
+
+| Node | Pins on it |
+| --- | --- |
+| OUTP | G1 OUTP, G2 OUTP, G2 INN, and CM OUTP with `--cmfb` |
+| OUTN | G1 OUTN, G2 OUTN, G2 INP, and CM OUTN with `--cmfb` |
+
+For each node the script prints its wiring capacitance in all and to ground, each pin's part to ground, and the coupling to every other net of the filter. Inner nets of a copy carry the instance name (`G2/px1`). A capacitor between two pins on the same node (gm2's INN and its OUTP) carries no charge, so it is left out of the node's total, which is then smaller than the sum of the pins' totals. The part to ground is exactly the sum of the pins' parts. Ground, the limit and the exit codes are those of the table above, so a miss prints MISS and exits 3. The script also exits 1 when a netlist is not the subcircuit it is placed as (`nq_cmfb` given as `nq_gm`), holds a second subcircuit, or lacks one of the ports VSS, INP, INN, OUTP and OUTN that it needs, and when nets are named with `--filter` or `--cmfb` is given without it. A test holds the script's connections against `cells/nq_lpf.spice`.
+
+We made the CMFB an option because the architecture counts its sense among the loads of the nodes, while the issue's figure is of `nq_gm` alone. The MIM units and the top-level routing of `nq_lpf` are in no netlist until `nq_lpf` is drawn, so neither form judges the whole node yet. The coupling between the copies, which only an extraction of the drawn `nq_lpf` will show, is missing too.
+
+The tests use the netlists in `tests/cases/pex/filter`: a hand sum of both nodes, nodes 2.01 % and 1.99 % apart with either node the larger while the cell's own outputs are equal, the CMFB added, and each bad input above.
+
+### The nodes on f59ebaf
+
+We ran `--filter` on the C-only netlists of the signoff run on f59ebaf, once without and once with `--cmfb`. The layout of `nq_gm` and `nq_cmfb` (src and cells) is the same on 4a10c54. That netlist ties no node to node 0, so ground is VSS alone. Figures to ground in fF:
+
+| Node | G1 output | G2 output | G2 crossed input | From `nq_gm` | CM output | With `nq_cmfb` |
+| --- | --- | --- | --- | --- | --- | --- |
+| OUTP | 11.438 | 11.438 | 24.523 (INN) | 47.399 | 9.195 | 56.593 |
+| OUTN | 11.198 | 11.198 | 28.783 (INP) | 51.179 | 9.419 | 60.599 |
+| Apart | | | | 7.98 %, MISS | | 7.08 %, MISS |
+
+In all the nodes carry 159.064 fF and 163.023 fF from `nq_gm`, and 198.279 fF and 202.608 fF with `nq_cmfb`. By hand, OUTP is 11.438 + 11.438 + 24.523 = 47.399 fF, as printed. The issue gives OUTN 51.4 fF and OUTP 47.5 fF (8.0 % apart) on 2d54b8e, which we did not rerun. Nearly all of the difference comes from the crossed inputs, whose wiring differs by 4.26 fF, while the outputs of each copy differ by 0.24 fF in the other sense (OUTP the larger). The CMFB's outputs add 0.22 fF more to OUTN, so they do not mend the imbalance.
 
 ## The quad on 88a5682
 
