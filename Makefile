@@ -173,7 +173,9 @@ acceptance: views $(PYTHON_READY)
 CROSSINGS_CONFIG := signoff/crossings.toml
 CROSSINGS_TEMPS := -40,125
 CROSSINGS_VDDS := 3.0,3.6
-CROSSINGS_SIM = signoff sim $(CROSSINGS_CONFIG) ac tran --corner $$(cat build/crossings/corners) --schematic --samples 0 \
+# No --schematic, as with make mc: the ac bench takes the extracted nq_gm and
+# nq_cmfb that the sign-off run simulates.
+CROSSINGS_SIM = signoff sim $(CROSSINGS_CONFIG) ac tran --corner $$(cat build/crossings/corners) --samples 0 \
 	--at temp=$(CROSSINGS_TEMPS) --at vdd=$(CROSSINGS_VDDS) --out build/crossings/signoff
 
 # The corner list is checked against the limits file before anything runs.

@@ -352,7 +352,11 @@ def write_report(out, corners, temps, vdds, rows, values, worsts, command, statu
     vdd_text = " and ".join(f"{vdd:g}" for vdd in vdds)
     lines = ["# Crossings of process and passive corners", ""]
     run = f"Run by `{command}` (exit {status})." if command else "Read as they stood, without a new run."
-    lines += [f"The ac and tran benches on the schematic at {temp_text} C and {vdd_text} V, at every process "
+    if "--schematic" in (command or "").split():
+        view = "on the schematic"
+    else:
+        view = "on the schematic nq_lpf, with the extracted nq_gm and nq_cmfb in the ac bench,"
+    lines += [f"The ac and tran benches {view} at {temp_text} C and {vdd_text} V, at every process "
               f"corner with both passive extremes that the limits file does not hold as a corner. {run} "
               f"Commit {commit()}. The figures are those of signoff's values.csv, and the limits are the rows' "
               f"own.", ""]

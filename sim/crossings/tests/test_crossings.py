@@ -224,6 +224,20 @@ def test_table_of_the_case(tmp_path):
     assert "merit" not in text
 
 
+@pytest.mark.parametrize("command, view", [
+    ("signoff sim cfg ac tran --corner tt_lo --samples 0", "with the extracted nq_gm and nq_cmfb in the ac bench,"),
+    ("signoff sim cfg ac tran --corner tt_lo --schematic --samples 0", "The ac and tran benches on the schematic at"),
+])
+def test_table_names_the_view_from_the_command(tmp_path, command, view):
+    case(tmp_path)
+    out = tmp_path / "crossings.md"
+    with pytest.raises(SystemExit):
+        crossings.main(["table", str(tmp_path / "signoff"), "--config", str(CONFIG), "--temps=-40,125",
+                        "--vdds=3.6", "--signoff-output", str(tmp_path / "signoff.log"),
+                        "--signoff-status", "0", "--out", str(out), "--command", command])
+    assert view in out.read_text()
+
+
 def test_worst_in_the_table_in_both_orders(tmp_path):
     case(tmp_path)
     values = tmp_path / "signoff" / "spec" / "values.csv"
