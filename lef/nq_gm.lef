@@ -211,7 +211,7 @@ MACRO nq_gm
             RECT 65.47 11.595 65.76 15.325 ; 
             RECT 65.815 82.34 66.105 92.19 ; 
             RECT 65.815 95.445 66.105 105.295 ; 
-            RECT 66.04 10.23 71.81 10.56 ; 
+            RECT 66.04 5.56 71.81 5.89 ; 
             RECT 66.04 15.63 71.81 15.96 ; 
             RECT 66.135 25.07 66.425 26.76 ; 
             RECT 66.355 92.435 66.685 92.765 ; 
@@ -255,7 +255,7 @@ MACRO nq_gm
             RECT 72.09 11.595 72.38 15.325 ; 
             RECT 72.535 82.34 72.825 92.19 ; 
             RECT 72.535 95.445 72.825 105.295 ; 
-            RECT 72.66 5.56 78.43 5.89 ; 
+            RECT 72.66 10.23 78.43 10.56 ; 
             RECT 72.66 10.96 78.43 11.29 ; 
             RECT 73.075 81.765 73.945 82.095 ; 
             RECT 73.075 81.765 74.525 82.095 ; 
@@ -302,7 +302,7 @@ MACRO nq_gm
             RECT 79.235 25.07 79.525 26.76 ; 
             RECT 79.255 82.34 79.545 92.19 ; 
             RECT 79.255 95.445 79.545 105.295 ; 
-            RECT 79.28 5.56 85.05 5.89 ; 
+            RECT 79.28 10.23 85.05 10.56 ; 
             RECT 79.28 10.96 85.05 11.29 ; 
             RECT 79.795 92.435 80.125 92.765 ; 
             RECT 79.795 105.54 80.125 105.87 ; 
@@ -355,7 +355,7 @@ MACRO nq_gm
             RECT 85.33 11.595 85.62 15.325 ; 
             RECT 85.395 92.435 85.725 92.765 ; 
             RECT 85.395 105.54 85.725 105.87 ; 
-            RECT 85.9 10.23 91.67 10.56 ; 
+            RECT 85.9 5.56 91.67 5.89 ; 
             RECT 85.9 15.63 91.67 15.96 ; 
             RECT 85.975 82.34 86.265 92.19 ; 
             RECT 85.975 95.445 86.265 105.295 ; 
@@ -441,14 +441,16 @@ MACRO nq_gm
             RECT 55.135 4.175 100.46 4.625 ; 
             RECT 55.135 4.625 55.585 16.895 ; 
             RECT 55.135 16.895 100.46 17.345 ; 
-            RECT 56.525 5.565 56.845 5.885 ; 
-            RECT 56.525 5.58 85.01 5.87 ; 
+            RECT 56.525 5.58 91.63 5.87 ; 
+            RECT 56.525 10.235 56.845 10.555 ; 
+            RECT 56.525 10.25 91.63 10.54 ; 
+            RECT 56.525 10.98 91.63 11.27 ; 
             RECT 56.525 15.635 56.845 15.955 ; 
             RECT 56.525 15.65 91.63 15.94 ; 
             RECT 57.23 66.88 57.55 71.13 ; 
             RECT 57.23 74.685 57.55 78.935 ; 
-            RECT 57.525 10.25 91.63 11.27 ; 
-            RECT 57.525 10.6 57.845 10.92 ; 
+            RECT 57.525 5.565 57.845 5.885 ; 
+            RECT 57.525 10.965 57.845 11.285 ; 
             RECT 58.835 6.295 59.155 9.825 ; 
             RECT 58.835 11.695 59.155 15.225 ; 
             RECT 59.36 54.58 59.68 56.31 ; 
@@ -582,8 +584,8 @@ MACRO nq_gm
             RECT 98.555 6.295 98.875 9.825 ; 
             RECT 98.555 11.695 98.875 15.225 ; 
             RECT 100.01 4.625 100.46 16.895 ; 
-            RECT 100.075 7.9 100.395 8.22 ; 
-            RECT 100.075 13.3 100.395 13.62 ; 
+            RECT 100.075 7.42 100.395 8.7 ; 
+            RECT 100.075 12.82 100.395 14.1 ; 
             RECT 101.5 18.785 101.82 19.105 ; 
             RECT 101.835 2.8 102.285 18.72 ; 
             RECT 109.76 0.575 110.21 108.555 ; 
@@ -628,17 +630,16 @@ MACRO nq_gm
             RECT 33.35 78.37 88.77 78.77 ; 
             RECT 33.35 78.37 92.25 78.77 ; 
             RECT 47.36 40.405 88.77 40.805 ; 
-            RECT 51.535 10.56 57.685 10.96 ; 
-            RECT 51.645 10.57 52.025 10.95 ; 
-            RECT 51.645 21.945 103.05 22.345 ; 
-            RECT 51.645 21.955 52.025 22.335 ; 
             RECT 53.98 42.405 88.77 42.805 ; 
             RECT 53.98 42.405 95.85 42.805 ; 
-            RECT 56.495 5.535 56.875 5.915 ; 
+            RECT 56.495 10.205 56.875 10.585 ; 
             RECT 56.495 15.605 56.875 15.985 ; 
             RECT 56.495 20.945 106.65 21.345 ; 
             RECT 56.495 20.955 56.875 21.335 ; 
-            RECT 57.495 10.57 57.875 10.95 ; 
+            RECT 56.495 21.945 106.65 22.345 ; 
+            RECT 57.495 5.535 57.875 5.915 ; 
+            RECT 57.495 10.935 57.875 11.315 ; 
+            RECT 57.495 21.955 57.875 22.335 ; 
             RECT 58.835 7.86 100.535 8.26 ; 
             RECT 58.835 13.26 100.535 13.66 ; 
             RECT 60.2 82.775 88.77 83.175 ; 
@@ -755,8 +756,8 @@ MACRO nq_gm
             RECT 96.67 63.695 97.05 64.075 ; 
             RECT 97.87 56.59 98.25 56.97 ; 
             RECT 99.07 27.06 99.45 27.44 ; 
-            RECT 100.045 7.87 100.425 8.25 ; 
-            RECT 100.045 13.27 100.425 13.65 ; 
+            RECT 100.075 7.42 100.395 8.7 ; 
+            RECT 100.075 12.82 100.395 14.1 ; 
             RECT 101.47 18.755 101.85 19.135 ; 
             RECT 101.47 46.825 101.85 47.205 ; 
             RECT 102.67 21.955 103.05 22.335 ; 
@@ -770,14 +771,16 @@ MACRO nq_gm
             RECT 106.27 36.63 106.65 37.01 ; 
             RECT 106.27 43.75 106.65 44.13 ; 
         LAYER met3 ;
-            RECT 51.535 10.46 52.135 22.445 ; 
-            RECT 51.585 10.51 52.085 11.01 ; 
-            RECT 51.585 21.895 52.085 22.395 ; 
             RECT 56.385 5.425 56.985 16.095 ; 
-            RECT 56.385 15.195 56.985 21.445 ; 
-            RECT 56.435 5.475 56.935 5.975 ; 
+            RECT 56.385 15.495 56.985 21.445 ; 
+            RECT 56.435 10.145 56.935 10.645 ; 
             RECT 56.435 15.545 56.935 16.045 ; 
             RECT 56.435 20.895 56.935 21.395 ; 
+            RECT 57.385 5.425 57.985 16.095 ; 
+            RECT 57.385 15.495 57.985 22.445 ; 
+            RECT 57.435 5.475 57.935 5.975 ; 
+            RECT 57.435 10.875 57.935 11.375 ; 
+            RECT 57.435 21.895 57.935 22.395 ; 
             RECT 77.495 16.82 78.095 23.67 ; 
             RECT 77.545 16.87 78.045 17.37 ; 
             RECT 77.545 23.12 78.045 23.62 ; 

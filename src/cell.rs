@@ -822,6 +822,7 @@ const CLEARANCE: Nm = 800;
 const OUT_X: Nm = 1000;
 const OUT_PITCH: Nm = 1200;
 const COLUMN: Nm = 600;
+const SOURCE_CUTS: Nm = 4; // via1 cuts where a row's sources meet the ring
 
 const _: () = {
     assert!(ROW_GAP - primitive::HEAD - primitive::ENDCAP >= POLY_2_SPACE);
@@ -847,11 +848,12 @@ fn draw_quad(desc: &CellDesc, well: &str) -> Result<(Layout, Vec<Pin>), CellErro
     let [outer, inner] = [&place.letters[0], &place.letters[1]];
 
     // ROWS
-    // The first letter's gates are strapped outside the rows, the second's
-    // in the gap between them; dummies are tied to the outer column.
+    // The first letter's gates are contacted above every row and the
+    // second's below it, so each input has one outer strap and one strap in
+    // the gap, and the two inputs are mirror images about the gap. Dummies
+    // are tied to the outer column.
     let mut rows = Vec::new();
     for (r, letters) in place.rows.iter().enumerate() {
-        let toward_gap = if r == 0 { Side::Bottom } else { Side::Top };
         let away = if r == 0 { Side::Top } else { Side::Bottom };
         let last = letters.len() - 1;
         let gates: Vec<Gate> = letters
@@ -859,8 +861,8 @@ fn draw_quad(desc: &CellDesc, well: &str) -> Result<(Layout, Vec<Pin>), CellErro
             .enumerate()
             .map(|(i, &c)| match c {
                 DUMMY => Gate { side: away, tie: Some(if i == 0 { 0 } else { last + 1 }) },
-                c if c == inner.symbol => Gate { side: toward_gap, tie: None },
-                _ => Gate { side: away, tie: None },
+                c if c == inner.symbol => Gate { side: Side::Bottom, tie: None },
+                _ => Gate { side: Side::Top, tie: None },
             })
             .collect();
         let row = primitive::mos_row(w, l, &gates);
@@ -874,27 +876,37 @@ fn draw_quad(desc: &CellDesc, well: &str) -> Result<(Layout, Vec<Pin>), CellErro
     }
 
     // GATE STRAPS
-    let heads = |rows: &[&(primitive::Row, Nm, Vec<char>, Vec<String>)], letter: char| -> Option<Rect> {
-        rows.iter()
-            .flat_map(|(row, y, letters, _)| {
-                row.heads.iter().zip(letters).filter(move |(_, c)| **c == letter).filter_map(move |(h, _)| h.map(|h| h.shift(0, *y)))
-            })
-            .reduce(|a, b| a.union(&b))
+    // Every strap runs from the outer column to the last gate head of the
+    // rows, and both columns span all four straps, so that each input's met1
+    // and met3 are as long as the other's and cross one strap of it.
+    let heads = |row: &(primitive::Row, Nm, Vec<char>, Vec<String>), letter: char| -> Option<Rect> {
+        let (row, y, letters, _) = row;
+        row.heads.iter().zip(letters).filter(|(_, c)| **c == letter).filter_map(|(h, _)| h.map(|h| h.shift(0, *y))).reduce(|a, b| a.union(&b))
     };
     let pattern_error = || refuse("a letter has no fingers");
-    let strap = |heads: Rect, x0: Nm| Rect::new(x0 - route::VIA_PAD[1] / 2, heads.y0 - M1_5_MCON_ENC_DIR, heads.x1 + M1_5_MCON_ENC_DIR, heads.y1 + M1_5_MCON_ENC_DIR);
-    let top_strap = strap(heads(&[&rows[0]], outer.symbol).ok_or_else(pattern_error)?, INP_X);
-    let bottom_strap = strap(heads(&[&rows[1]], outer.symbol).ok_or_else(pattern_error)?, INP_X);
-    let mid_strap = strap(heads(&[&rows[0], &rows[1]], inner.symbol).ok_or_else(pattern_error)?, INN_X);
-    for s in [top_strap, bottom_strap, mid_strap] {
-        layout.add(MET1, s);
+    let mut straps = Vec::new();
+    for (r, row) in rows.iter().enumerate() {
+        for letter in [outer, inner] {
+            straps.push((r, letter, heads(row, letter.symbol).ok_or_else(pattern_error)?));
+        }
     }
+    let right = straps.iter().map(|(_, _, h)| h.x1).max().expect("four straps") + M1_5_MCON_ENC_DIR;
+    let left = INP_X - route::VIA_PAD[1] / 2;
     let cy = |r: Rect| (r.y0 + r.y1) / 2;
-    route::via_stack(&mut layout, INP_X, snap(cy(top_strap)), 1, 3);
-    route::via_stack(&mut layout, INP_X, snap(cy(bottom_strap)), 1, 3);
-    route::via_stack(&mut layout, INN_X, snap(cy(mid_strap)), 1, 2);
-    let inp_column = Rect::new(INP_X - COLUMN / 2, snap(cy(bottom_strap)) - COLUMN / 2, INP_X + COLUMN / 2, snap(cy(top_strap)) + COLUMN / 2);
-    layout.add(MET3, inp_column);
+    let mut spans: BTreeMap<&str, Vec<Nm>> = BTreeMap::new();
+    for (_, letter, h) in &straps {
+        let strap = Rect::new(left, h.y0 - M1_5_MCON_ENC_DIR, right, h.y1 + M1_5_MCON_ENC_DIR);
+        layout.add(MET1, strap);
+        let x = if letter.symbol == outer.symbol { INP_X } else { INN_X };
+        route::via_stack(&mut layout, x, snap(cy(strap)), 1, 3);
+        spans.entry(letter.gate).or_default().push(snap(cy(strap)));
+    }
+    let all: Vec<Nm> = spans.values().flatten().copied().collect();
+    let (low, high) = (*all.iter().min().unwrap(), *all.iter().max().unwrap());
+    let input_column = |x: Nm| Rect::new(x - COLUMN / 2, low - COLUMN / 2, x + COLUMN / 2, high + COLUMN / 2);
+    let (outer_column, inner_column) = (input_column(INP_X), input_column(INN_X));
+    layout.add(MET3, outer_column);
+    layout.add(MET3, inner_column);
 
     // RINGS
     let core = layout.bbox().expect("rows drawn");
@@ -927,7 +939,7 @@ fn draw_quad(desc: &CellDesc, well: &str) -> Result<(Layout, Vec<Pin>), CellErro
             let track = Rect::new(x0, ty - TRACK / 2, x1, ty + TRACK / 2);
             layout.add(MET2, track);
             if *net == place.body {
-                route::via_stack(&mut layout, vss_x, ty, 1, 2);
+                route::via_array(&mut layout, vss_x, ty, 1, 2, SOURCE_CUTS, false);
             } else {
                 layout.add(VIA2, route::square(out_x(net), ty, VIA2_1A_SIZE));
                 out_tracks.push((net.to_string(), track));
@@ -943,12 +955,8 @@ fn draw_quad(desc: &CellDesc, well: &str) -> Result<(Layout, Vec<Pin>), CellErro
         layout.add(MET3, column);
         route::pin(&mut layout, &mut pins, net, 3, column, Direction::Output, Use::Signal);
     }
-    route::pin(&mut layout, &mut pins, outer.gate, 3, inp_column, Direction::Input, Use::Signal);
-    let inn_end = deep.nwell_outer.x0 - OUT_X;
-    let inn_y = snap(cy(mid_strap));
-    layout.add(MET2, Rect::new(inn_end, inn_y - TRACK / 2, INN_X, inn_y + TRACK / 2));
-    let inn_pin = Rect::new(inn_end, inn_y - TRACK / 2, inn_end + COLUMN * 2, inn_y + TRACK / 2);
-    route::pin(&mut layout, &mut pins, inner.gate, 2, inn_pin, Direction::Input, Use::Signal);
+    route::pin(&mut layout, &mut pins, outer.gate, 3, outer_column, Direction::Input, Use::Signal);
+    route::pin(&mut layout, &mut pins, inner.gate, 3, inner_column, Direction::Input, Use::Signal);
     route::pin(&mut layout, &mut pins, well, 1, deep.ring.metal[1], Direction::Inout, Use::Power);
     route::pin(&mut layout, &mut pins, place.body, 1, ptap.metal[1], Direction::Inout, Use::Ground);
 
@@ -1266,22 +1274,23 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         let sub_at = |r: Rect| r.shift(*dx, *dy);
 
         // SUBCELL NETS
-        // The output columns carry on as the buses; each input climbs in met3
-        // to a met2 jog that runs to its bus.
+        // The output columns carry on as the buses. Each input climbs in met3
+        // from the top of its column to a met2 jog, and both jogs run from
+        // the outer column to the farther input bus, so that they are as long
+        // as each other and cross the same buses.
         for net in ["OUTN", "OUTP"] {
             reach.entry(net.into()).or_default().push(sub_at(sub_pin(net)?).y1 - BUS);
         }
         let inp = sub_at(sub_pin("INP")?);
         let inn = sub_at(sub_pin("INN")?);
-        let inn_x = snap(inn.x0 + BUS / 2);
-        for (net, x, from, jog) in [("INP", snap(center_x(inp)), inp.y1 - BUS, last_rung.y0 - JOG_INP), ("INN", inn_x, center_y(inn), last_rung.y0 - JOG_INN)] {
-            if net == "INN" {
-                route::via_stack(&mut layout, x, from, 2, 3);
-            }
-            layout.add(MET3, Rect::new(x - BUS / 2, from - BUS / 2, x + BUS / 2, jog + BUS / 2));
+        let jog_x0 = snap(center_x(inp).min(center_x(inn))) - route::VIA_PAD[2] / 2;
+        let jog_x1 = bus("INP")?.max(bus("INN")?) + route::VIA_PAD[2] / 2;
+        for (net, pin, jog) in [("INP", inp, last_rung.y0 - JOG_INP), ("INN", inn, last_rung.y0 - JOG_INN)] {
+            let x = snap(center_x(pin));
+            layout.add(MET3, Rect::new(x - BUS / 2, pin.y1 - BUS, x + BUS / 2, jog + BUS / 2));
             route::via_stack(&mut layout, x, jog, 2, 3);
             let bx = bus(net)?;
-            layout.add(MET2, Rect::new(x - route::VIA_PAD[2] / 2, jog - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, jog + primitive::TRACK / 2));
+            layout.add(MET2, Rect::new(jog_x0, jog - primitive::TRACK / 2, jog_x1, jog + primitive::TRACK / 2));
             route::via_stack(&mut layout, bx, jog, 2, 3);
             reach.entry(net.into()).or_default().push(jog);
         }

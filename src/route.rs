@@ -52,6 +52,36 @@ pub fn via_stack(layout: &mut Layout, cx: Nm, cy: Nm, from: u8, to: u8) {
     }
 }
 
+/// A row (`along_x`) or column of `count` cuts on every level from metal
+/// `from` up to `to`, centred at one point, with pads that enclose them by
+/// the larger enclosure on every side.
+pub fn via_array(layout: &mut Layout, cx: Nm, cy: Nm, from: u8, to: u8, count: Nm, along_x: bool) {
+    for level in from..to {
+        let (cut, side, space) = match level {
+            1 => (VIA1, VIA_1A_SIZE, VIA_2_SPACE),
+            2 => (VIA2, VIA2_1A_SIZE, VIA2_2_SPACE),
+            _ => panic!("no via above metal {level} in the generators"),
+        };
+        let span = count * side + (count - 1) * space;
+        let start = tech::snap(-span / 2);
+        for k in 0..count {
+            let offset = start + k * (side + space) + side / 2;
+            let (x, y) = if along_x { (cx + offset, cy) } else { (cx, cy + offset) };
+            layout.add(cut, square(x, y, side));
+        }
+        let (long, short) = (span + 2 * ARRAY_ENC, side + 2 * ARRAY_ENC);
+        let (w, h) = if along_x { (long, short) } else { (short, long) };
+        let x0 = cx + if along_x { start - ARRAY_ENC } else { -w / 2 };
+        let y0 = cy + if along_x { -h / 2 } else { start - ARRAY_ENC };
+        let pad = Rect::new(tech::snap(x0), tech::snap(y0), tech::snap(x0) + w, tech::snap(y0) + h);
+        layout.add(metal(level), pad);
+        layout.add(metal(level + 1), pad);
+    }
+}
+
+/// Pad past a cut of an array on every side, via.5a, m2.5 and via2.5.
+pub const ARRAY_ENC: Nm = 85;
+
 pub fn label_layer(level: u8) -> (crate::geom::Layer, crate::geom::Layer) {
     match level {
         1 => (MET1_LABEL, MET1_PIN),
