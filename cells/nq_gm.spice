@@ -2,57 +2,51 @@
 * Written by nqgen from its cell description; do not edit.
 
 .subckt nq_gm VDD VSS INP INN OUTP OUTN VC IBIAS CMT TRACK
-XMRA PG INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=8 nf=2 ad=2.48 as=2.48 pd=9.24 ps=9.24
-XMRB PG INN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=8 nf=2 ad=2.48 as=2.48 pd=9.24 ps=9.24
-XMD1 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
-XMD2 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
-XMCA PCAS INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
-XMCB PCAS INN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=6 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XPCD PCAS PCAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=3.5 W=3.1 nf=1 ad=0.961 as=0.961 pd=3.72 ps=3.72
 XPM0_1 PX0 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4 ad=5.828 as=5.828 pd=21.28 ps=21.28
 XPM1_1 PX1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4 ad=5.828 as=5.828 pd=21.28 ps=21.28
 XPM2_1 PX2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4 ad=5.828 as=5.828 pd=21.28 ps=21.28
-XMD3 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1 ad=1.457 as=1.457 pd=5.32 ps=5.32
-XMD4 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1 ad=1.457 as=1.457 pd=5.32 ps=5.32
+XMD1 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1 ad=1.457 as=1.457 pd=5.32 ps=5.32
+XMD2 PX1 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1 ad=1.457 as=1.457 pd=5.32 ps=5.32
 XPM0_2 PX0 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4 ad=5.828 as=5.828 pd=21.28 ps=21.28
 XPM1_2 PX1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4 ad=5.828 as=5.828 pd=21.28 ps=21.28
 XPM2_2 PX2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4 ad=5.828 as=5.828 pd=21.28 ps=21.28
-XMD5 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1 ad=1.457 as=1.457 pd=5.32 ps=5.32
-XMD6 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1 ad=1.457 as=1.457 pd=5.32 ps=5.32
+XMD3 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1 ad=1.457 as=1.457 pd=5.32 ps=5.32
+XMD4 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1 ad=1.457 as=1.457 pd=5.32 ps=5.32
 XPC0_1 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
 XPC1_1 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
 XPC2_1 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
-XMD7 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD8 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD9 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD10 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD5 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD6 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD7 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD8 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD9 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD10 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
 XMD11 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
 XMD12 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD13 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD14 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD15 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD16 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD17 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD18 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD13 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD14 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD15 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD16 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
 XPC0_2 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
 XPC1_2 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
 XPC2_2 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
-XMD19 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD20 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD21 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD22 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD17 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD18 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD19 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD20 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD21 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD22 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
 XMD23 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
 XMD24 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD25 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD26 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD27 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD28 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD29 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD30 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD25 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD26 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD27 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XMD28 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
 XPBD_1 PG IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
 XPBD_2 PG IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
-XMD31 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
-XMD32 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
+XMD29 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
+XMD30 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
 XPBT_1 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XPBT_2 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XPBT_3 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
@@ -65,13 +59,13 @@ XPBT_9 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.6
 XPBT_10 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XPBT_11 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XPBT_12 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
-XMD33 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
-XMD34 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
+XMD31 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
+XMD32 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XMT_1 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=2 ad=1.24 as=1.24 pd=5.24 ps=5.24
 XMT_2 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=2 ad=1.24 as=1.24 pd=5.24 ps=5.24
 XMT_3 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=2 ad=1.24 as=1.24 pd=5.24 ps=5.24
 XMT_4 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=2 ad=1.24 as=1.24 pd=5.24 ps=5.24
-XMD35 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
-XMD36 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
-XQ VDD VSS INP INN OUTP OUTN nq_quad
+XMD33 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
+XMD34 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
+XQ VDD VSS INP INN OUTP OUTN PG PCAS nq_quad
 .ends nq_gm

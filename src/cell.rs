@@ -93,11 +93,21 @@ pub struct Subcell {
 }
 
 pub enum Generator {
-    /// Two nfet rows of two letters in a p-tap ring and a deep n-well.
-    Quad { well: &'static str },
+    /// Two nfet rows of two letters in a p-tap ring and a deep n-well, with
+    /// the replica's rows in the same well when one is given.
+    Quad { well: &'static str, replica: Option<Replica> },
     /// Rows stacked in a pfet n-tap ladder over an nfet p-tap ladder, the
     /// subcell below them, and every signal on a met3 bus at the right.
     Stack(Stack),
+}
+
+/// Groups drawn with the quad: `middle` is one row of the quad's fingers
+/// between the quad's rows, and `ends` holds two one-finger devices without
+/// a pattern, the first drawn above the quad and the second below it.
+#[derive(Clone, Copy)]
+pub struct Replica {
+    pub middle: &'static str,
+    pub ends: &'static str,
 }
 
 /// Slots of rows top first. A row is a group's row of its pattern or, for a
@@ -193,30 +203,32 @@ pub fn build(name: &str) -> Result<Cell, CellError> {
 // INPUT QUAD
 
 /// The four input devices of nq_gm, phase set 2: M1 and M4 on INP drive
-/// OUTN, M2 and M3 on INN drive OUTP.
+/// OUTN, M2 and M3 on INN drive OUTP. The replica MRA, MRB is as large as
+/// one side of the quad and shares its deep n-well, fingers and straps, so
+/// that it draws exactly one side's current into PG; MCA, MCB set PCAS.
 pub fn nq_quad() -> CellDesc {
+    use Kind::NfetG5;
     CellDesc {
         name: "nq_quad",
-        ports: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"],
-        groups: vec![Group {
-            name: "quad",
-            kind: Kind::NfetG5,
-            w: "4",
-            l: "6",
-            fingers: 2,
-            multiplier: 1,
-            pattern: Some("DABBAD/DBAABD"),
-            share: Share::Drain,
-            centroid: Centroid::EachRow,
-            devices: vec![
-                Member { name: "M1", letter: Some('A'), nets: &["OUTN", "INP", "VSS", "VSS"] },
-                Member { name: "M2", letter: Some('B'), nets: &["OUTP", "INN", "VSS", "VSS"] },
-                Member { name: "M3", letter: Some('B'), nets: &["OUTP", "INN", "VSS", "VSS"] },
-                Member { name: "M4", letter: Some('A'), nets: &["OUTN", "INP", "VSS", "VSS"] },
-            ],
-        }],
+        ports: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "PG", "PCAS"],
+        groups: vec![
+            placed("quad", NfetG5, "4", "6", 2, 1, "DABBAD/DBAABD", Share::Drain, vec![
+                letter("M1", 'A', &["OUTN", "INP", "VSS", "VSS"]),
+                letter("M2", 'B', &["OUTP", "INN", "VSS", "VSS"]),
+                letter("M3", 'B', &["OUTP", "INN", "VSS", "VSS"]),
+                letter("M4", 'A', &["OUTN", "INP", "VSS", "VSS"]),
+            ]),
+            placed("replica", NfetG5, "4", "6", 2, 1, "DABBAD", Share::Drain, vec![
+                letter("MRA", 'A', &["PG", "INP", "VSS", "VSS"]),
+                letter("MRB", 'B', &["PG", "INN", "VSS", "VSS"]),
+            ]),
+            group("cascode_replica", NfetG5, "2", "6", 1, 1, vec![
+                device("MCA", &["PCAS", "INP", "VSS", "VSS"]),
+                device("MCB", &["PCAS", "INN", "VSS", "VSS"]),
+            ]),
+        ],
         subcells: vec![],
-        layout: Some(Generator::Quad { well: "VDD" }),
+        layout: Some(Generator::Quad { well: "VDD", replica: Some(Replica { middle: "replica", ends: "cascode_replica" }) }),
     }
 }
 
@@ -278,14 +290,6 @@ pub fn nq_gm() -> CellDesc {
         name: "nq_gm",
         ports: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VC", "IBIAS", "CMT", "TRACK"],
         groups: vec![
-            placed("replica", NfetG5, "4", "6", 2, 1, "DABBAD", Share::Drain, vec![
-                letter("MRA", 'A', &["PG", "INP", "VSS", "VSS"]),
-                letter("MRB", 'B', &["PG", "INN", "VSS", "VSS"]),
-            ]),
-            group("cascode_replica", NfetG5, "2", "6", 1, 1, vec![
-                device("MCA", &["PCAS", "INP", "VSS", "VSS"]),
-                device("MCB", &["PCAS", "INN", "VSS", "VSS"]),
-            ]),
             group("cascode_diode", PfetG5, "3.1", "3.5", 1, 1, vec![device("PCD", &["PCAS", "PCAS", "VDD", "VDD"])]),
             // PM0 in the middle, and the row ends on PX1 above and on PX2 below
             placed("mirror", PfetG5, "4.7", "5.35", 4, 2, "DACCBBAABBCCAD/DCAABBCCBBAACD", Share::Drain, vec![
@@ -309,7 +313,7 @@ pub fn nq_gm() -> CellDesc {
             // both sides of the trim mirror fall in one bin of the model
             placed("trim", NfetG5, "2", "2", 2, 4, "DAAAAAAAAD", Share::Drain, vec![letter("MT", 'A', &["PG", "CMT", "VSS", "VSS"])]),
         ],
-        subcells: vec![Subcell { name: "Q", cell: "nq_quad", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"] }],
+        subcells: vec![Subcell { name: "Q", cell: "nq_quad", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "PG", "PCAS"] }],
         layout: Some(Generator::Stack(Stack {
             pfet: &[
                 &[RowOf::Pattern("cascode", 0)],
@@ -320,12 +324,7 @@ pub fn nq_gm() -> CellDesc {
                 &[RowOf::Pattern("balance_track", 0)],
                 &[RowOf::Bare("cascode_diode", "PCD")],
             ],
-            nfet: &[
-                &[RowOf::Pattern("replica", 0)],
-                &[RowOf::Bare("cascode_replica", "MCA")],
-                &[RowOf::Bare("cascode_replica", "MCB")],
-                &[RowOf::Pattern("trim", 0)],
-            ],
+            nfet: &[&[RowOf::Pattern("trim", 0)]],
             below: Some("nq_quad"),
             buses: &["PX1", "PX0", "PX2", "PCAS", "PG", "IBIAS", "TRACK", "CMT", "VC", "VDD", "INN", "OUTN", "OUTP", "INP"],
             outputs: &["OUTP", "OUTN"],
@@ -507,6 +506,20 @@ pub fn elaborate(desc: &CellDesc) -> Result<Cell, CellError> {
         });
     }
 
+    // QUAD AND REPLICA
+    // The replica's letters must share the quad's centroid as well as each
+    // other's, on the same geometry.
+    if let Some(Generator::Quad { replica: Some(replica), .. }) = &desc.layout {
+        let find = |name: &str| matched.iter().find(|m: &&MatchedGroup| m.name == name);
+        if let (Some(quad), Some(middle)) = (desc.groups.first().and_then(|g| find(g.name)), find(replica.middle)) {
+            let lower = middle.members.iter().map(|(c, gate, drain)| (c.to_ascii_lowercase(), gate.clone(), drain.clone()));
+            let members: Vec<(char, String, String)> = quad.members.iter().cloned().chain(lower).collect();
+            let sets = members.iter().map(|(c, _, _)| c.to_string()).collect();
+            let name = format!("{}_{}", quad.name, middle.name);
+            matched.push(MatchedGroup { name, members, dummy_net: quad.dummy_net.clone(), sets: Some(sets) });
+        }
+    }
+
     // SUBCELLS
     for sub in &desc.subcells {
         let instance = format!("{} X{}", desc.name, sub.name);
@@ -529,8 +542,8 @@ pub fn elaborate(desc: &CellDesc) -> Result<Cell, CellError> {
     // LAYOUT
     let (layout, pins, placed) = match &desc.layout {
         None => (Layout::new(desc.name), Vec::new(), Vec::new()),
-        Some(Generator::Quad { well }) => {
-            let (layout, pins) = draw_quad(desc, well)?;
+        Some(Generator::Quad { well, replica }) => {
+            let (layout, pins) = draw_quad(desc, well, *replica)?;
             (layout, pins, Vec::new())
         }
         Some(Generator::Stack(stack)) => draw_stack(desc, stack)?,
@@ -830,117 +843,218 @@ const _: () = {
     assert!(COLUMN >= M3_1_WIDTH && OUT_PITCH - COLUMN >= M3_2_SPACE);
 };
 
-fn draw_quad(desc: &CellDesc, well: &str) -> Result<(Layout, Vec<Pin>), CellError> {
+/// One row of the quad cell: its fingers' gate nets (None for a dummy), the
+/// net of every column, and the nets of its three tracks, bottom up.
+struct Band {
+    row: primitive::Row,
+    x: Nm,
+    y: Nm,
+    w: Nm,
+    gates: Vec<Option<&'static str>>,
+    columns: Vec<String>,
+    tracks: [String; 3],
+}
+
+fn draw_quad(desc: &CellDesc, well: &str, replica: Option<Replica>) -> Result<(Layout, Vec<Pin>), CellError> {
     let refuse = |message: &str| CellError::Pattern(format!("{}: {message}", desc.name));
-    let group = match desc.groups.as_slice() {
-        [group] if group.kind == Kind::NfetG5 && group.pattern.is_some() => group,
-        _ => return Err(refuse("the quad generator draws exactly one placed nfet_g5v0d10v5 group")),
+    let expected = if replica.is_some() { 3 } else { 1 };
+    let group = match desc.groups.first() {
+        Some(group) if group.kind == Kind::NfetG5 && group.pattern.is_some() && desc.groups.len() == expected => group,
+        _ => return Err(refuse("the quad generator draws one placed nfet_g5v0d10v5 group first, and with a replica its two groups")),
     };
     let place = placement(desc.name, group)?.expect("pattern given");
     if place.rows.len() != 2 || place.letters.len() != 2 {
         return Err(refuse("the quad generator draws two rows of two letters"));
     }
-    let device = Device::new(group.kind, group.w, group.l, group.fingers, 1)
-        .map_err(|e| CellError::Device(format!("{} group {}", desc.name, group.name), e))?;
-    let (w, l) = (device.w, device.l);
+    let device = |group: &Group, fingers| {
+        Device::new(group.kind, group.w, group.l, fingers, 1).map_err(|e| CellError::Device(format!("{} group {}", desc.name, group.name), e))
+    };
+    let quad = device(group, group.fingers)?;
     let mut layout = Layout::new(desc.name);
     let mut pins = Vec::new();
     let [outer, inner] = [&place.letters[0], &place.letters[1]];
+    let column_of = |gate: &str| {
+        if gate == outer.gate {
+            Ok(INP_X)
+        } else if gate == inner.gate {
+            Ok(INN_X)
+        } else {
+            Err(refuse(&format!("gate net {gate} is neither input of the quad")))
+        }
+    };
 
     // ROWS
-    // The first letter's gates are contacted above every row and the
-    // second's below it, so each input has one outer strap and one strap in
-    // the gap, and the two inputs are mirror images about the gap. Dummies
-    // are tied to the outer column.
-    let mut rows = Vec::new();
-    for (r, letters) in place.rows.iter().enumerate() {
-        let away = if r == 0 { Side::Top } else { Side::Bottom };
+    // Every row's first letter is contacted above it and the second below
+    // it, so each input gets one outer strap and one strap in every gap, and
+    // the two inputs are mirror images about the middle. The replica's row
+    // stands between the quad's rows, and its end devices above and below
+    // them. Dummies are tied to the outer column.
+    let pattern_band = |place: &Placement, r: usize, dummy_sides: [Side; 2]| {
+        let letters = &place.rows[r];
         let last = letters.len() - 1;
         let gates: Vec<Gate> = letters
             .iter()
             .enumerate()
             .map(|(i, &c)| match c {
-                DUMMY => Gate { side: away, tie: Some(if i == 0 { 0 } else { last + 1 }) },
-                c if c == inner.symbol => Gate { side: Side::Bottom, tie: None },
-                _ => Gate { side: Side::Top, tie: None },
+                DUMMY if i == 0 => Gate { side: dummy_sides[0], tie: Some(0) },
+                DUMMY => Gate { side: dummy_sides[1], tie: Some(last + 1) },
+                c if c == place.letters[0].symbol => Gate { side: Side::Top, tie: None },
+                _ => Gate { side: Side::Bottom, tie: None },
             })
             .collect();
-        let row = primitive::mos_row(w, l, &gates);
-        let y = if r == 0 { w + ROW_GAP } else { 0 };
-        rows.push((row, y, letters.clone(), place.columns[r].clone()));
+        let nets = letters.iter().map(|&c| (c != DUMMY).then(|| place.letter(c).gate)).collect();
+        let drains = [place.letters[0].drain.to_string(), place.body.to_string(), place.letters[1].drain.to_string()];
+        (gates, nets, place.columns[r].clone(), drains)
+    };
+    let (w, l) = (quad.w, quad.l);
+    let mut plans = Vec::new();
+    let ends = match replica {
+        None => None,
+        Some(Replica { middle, ends }) => {
+            let find = |name: &str| desc.groups.iter().find(|g| g.name == name).ok_or_else(|| refuse(&format!("no replica group {name}")));
+            let (middle, ends) = (find(middle)?, find(ends)?);
+            let middle_place = placement(desc.name, middle)?.ok_or_else(|| refuse("the replica's middle group has no pattern"))?;
+            let middle_device = device(middle, middle.fingers)?;
+            if middle_place.rows.len() != 1 || middle.kind != group.kind || (middle_device.w, middle_device.l) != (w, l) {
+                return Err(refuse("the replica's middle group is one row of the quad's fingers"));
+            }
+            if ends.pattern.is_some() || ends.devices.len() != 2 || ends.fingers * ends.multiplier != 1 || ends.kind != group.kind {
+                return Err(refuse("the replica's end group has two one-finger devices without a pattern"));
+            }
+            Some((middle_place, ends, device(ends, 1)?))
+        }
+    };
+    let end_band = |member: &Member, side: Side| {
+        let nets = member.nets;
+        let tracks = [nets[0].to_string(), nets[2].to_string(), nets[0].to_string()];
+        (vec![Gate { side, tie: None }], vec![Some(nets[1])], vec![nets[2].to_string(), nets[0].to_string()], tracks)
+    };
+    if let Some((_, ends, end)) = &ends {
+        plans.push((end_band(&ends.devices[0], Side::Bottom), end.w, end.l));
     }
-    for (row, y, _, _) in &rows {
-        layout.append(&row.layout, 0, *y);
-        layout.add(NSDM, row.diff.shift(0, *y).grow(NSDM_PSDM_DIFF_ENC));
-        layout.add(HVNTM, row.diff.shift(0, *y).grow(HVNTM_MV_NDIFF_ENC));
+    plans.push((pattern_band(&place, 0, [Side::Top, Side::Top]), w, l));
+    if let Some((middle_place, _, _)) = &ends {
+        plans.push((pattern_band(middle_place, 0, [Side::Top, Side::Bottom]), w, l));
+    }
+    plans.push((pattern_band(&place, 1, [Side::Bottom, Side::Bottom]), w, l));
+    if let Some((_, ends, end)) = &ends {
+        plans.push((end_band(&ends.devices[1], Side::Top), end.w, end.l));
+    }
+    let quad_width = primitive::mos_row(w, l, &vec![Gate { side: Side::Top, tie: None }; place.rows[0].len()]).diff.width();
+    let mut bands = Vec::new();
+    let mut top = 0;
+    for ((gates, nets, columns, tracks), w, l) in plans {
+        let row = primitive::mos_row(w, l, &gates);
+        if (quad_width - row.diff.width()) % (2 * GRID) != 0 {
+            return Err(refuse("a replica row cannot be centred on the quad's rows on the grid"));
+        }
+        let x = (quad_width - row.diff.width()) / 2;
+        let y = top - w;
+        top = y - ROW_GAP;
+        bands.push(Band { row, x, y, w, gates: nets, columns, tracks });
+    }
+    for band in &bands {
+        layout.append(&band.row.layout, band.x, band.y);
+        let diff = band.row.diff.shift(band.x, band.y);
+        layout.add(NSDM, diff.grow(NSDM_PSDM_DIFF_ENC));
+        layout.add(HVNTM, diff.grow(HVNTM_MV_NDIFF_ENC));
     }
 
     // GATE STRAPS
-    // Every strap runs from the outer column to the last gate head of the
-    // rows, and both columns span all four straps, so that each input's met1
-    // and met3 are as long as the other's and cross one strap of it.
-    let heads = |row: &(primitive::Row, Nm, Vec<char>, Vec<String>), letter: char| -> Option<Rect> {
-        let (row, y, letters, _) = row;
-        row.heads.iter().zip(letters).filter(|(_, c)| **c == letter).filter_map(|(h, _)| h.map(|h| h.shift(0, *y))).reduce(|a, b| a.union(&b))
-    };
-    let pattern_error = || refuse("a letter has no fingers");
-    let mut straps = Vec::new();
-    for (r, row) in rows.iter().enumerate() {
-        for letter in [outer, inner] {
-            straps.push((r, letter, heads(row, letter.symbol).ok_or_else(pattern_error)?));
+    // Heads of one net on either side of a gap share one strap. Every strap
+    // runs from the outer column to the last gate head, and both columns span
+    // every strap, so that each input's met1 and met3 are as long as the
+    // other's and cross the same number of the other's straps.
+    let mut gaps: Vec<BTreeMap<&str, Rect>> = vec![BTreeMap::new(); bands.len() + 1];
+    for (b, band) in bands.iter().enumerate() {
+        for (head, net) in band.row.heads.iter().zip(&band.gates) {
+            let (Some(head), Some(net)) = (head, net) else { continue };
+            let head = head.shift(band.x, band.y);
+            let gap = if head.y0 >= band.y + band.w { b } else { b + 1 };
+            gaps[gap].entry(net).and_modify(|r| *r = r.union(&head)).or_insert(head);
         }
     }
-    let right = straps.iter().map(|(_, _, h)| h.x1).max().expect("four straps") + M1_5_MCON_ENC_DIR;
+    let heads: Vec<(&str, Rect)> = gaps.iter().flat_map(|g| g.iter().map(|(n, r)| (*n, *r))).collect();
+    if heads.is_empty() {
+        return Err(refuse("a letter has no fingers"));
+    }
+    let right = heads.iter().map(|(_, h)| h.x1).max().unwrap() + M1_5_MCON_ENC_DIR;
     let left = INP_X - route::VIA_PAD[1] / 2;
     let cy = |r: Rect| (r.y0 + r.y1) / 2;
-    let mut spans: BTreeMap<&str, Vec<Nm>> = BTreeMap::new();
-    for (_, letter, h) in &straps {
+    let mut strap_ys = Vec::new();
+    for (net, h) in &heads {
         let strap = Rect::new(left, h.y0 - M1_5_MCON_ENC_DIR, right, h.y1 + M1_5_MCON_ENC_DIR);
         layout.add(MET1, strap);
-        let x = if letter.symbol == outer.symbol { INP_X } else { INN_X };
-        route::via_stack(&mut layout, x, snap(cy(strap)), 1, 3);
-        spans.entry(letter.gate).or_default().push(snap(cy(strap)));
+        route::via_stack(&mut layout, column_of(net)?, snap(cy(strap)), 1, 3);
+        strap_ys.push(snap(cy(strap)));
     }
-    let all: Vec<Nm> = spans.values().flatten().copied().collect();
-    let (low, high) = (*all.iter().min().unwrap(), *all.iter().max().unwrap());
+    let (low, high) = (*strap_ys.iter().min().unwrap(), *strap_ys.iter().max().unwrap());
     let input_column = |x: Nm| Rect::new(x - COLUMN / 2, low - COLUMN / 2, x + COLUMN / 2, high + COLUMN / 2);
     let (outer_column, inner_column) = (input_column(INP_X), input_column(INN_X));
     layout.add(MET3, outer_column);
     layout.add(MET3, inner_column);
 
+    // LEFT COLUMN PLACES
+    // The replica's drains leave on met3 columns left of the inputs, the
+    // middle row's nearest.
+    let mut left_nets: Vec<String> = Vec::new();
+    for b in [2, 0, 4].into_iter().filter(|&b| b < bands.len() && bands.len() == 5) {
+        for net in [&bands[b].tracks[0], &bands[b].tracks[2]] {
+            if !left_nets.contains(net) {
+                left_nets.push(net.clone());
+            }
+        }
+    }
+    let left_x = |net: &str| left_nets.iter().position(|n| n == net).map(|k| INP_X - (k as Nm + 1) * OUT_PITCH);
+
     // RINGS
     let core = layout.bbox().expect("rows drawn");
+    let core = match left_nets.len() {
+        0 => core,
+        k => core.union(&Rect::new(INP_X - k as Nm * OUT_PITCH - COLUMN / 2, core.y0, core.x0, core.y1)),
+    };
     let ptap = primitive::tap_ring(&mut layout, core.grow(CLEARANCE), Tap::P);
     let deep = primitive::deep_nwell(&mut layout, ptap.outer);
     layout.add(HVI, deep.nwell_outer);
 
     // SOURCE AND DRAIN TRACKS
-    let track_nets = [outer.drain, place.body, inner.drain];
+    // The quad's drains run right to the output columns, the replica's left
+    // to theirs, and every row's sources right onto the ring through a column
+    // of via1 cuts, the same for the quad and the replica.
     let out_x = |net: &str| {
         let k = [outer.drain, inner.drain].iter().position(|&d| d == net).unwrap_or(0) as Nm;
         deep.nwell_outer.x1 + OUT_X + k * OUT_PITCH
     };
     let vss_x = (ptap.metal[3].x0 + ptap.metal[3].x1) / 2;
     let mut out_tracks: Vec<(String, Rect)> = Vec::new();
-    for (row, y, _, nets) in &rows {
-        for (k, net) in track_nets.iter().enumerate() {
-            let ty = y + snap(w * (2 * k as Nm + 1) / 6);
-            let mut x0 = Nm::MAX;
-            for (j, cx) in row.columns.iter().enumerate() {
-                if nets[j] == *net {
-                    layout.add(VIA1, route::square(*cx, ty, VIA_1A_SIZE));
+    for band in &bands {
+        for (k, net) in band.tracks.iter().enumerate() {
+            let ty = band.y + snap(band.w * (2 * k as Nm + 1) / 6);
+            let (mut x0, mut x1) = (Nm::MAX, Nm::MIN);
+            for (j, cx) in band.row.columns.iter().enumerate() {
+                if band.columns[j] == *net {
+                    let cx = cx + band.x;
+                    layout.add(VIA1, route::square(cx, ty, VIA_1A_SIZE));
                     x0 = x0.min(cx - route::VIA_PAD[1] / 2);
+                    x1 = x1.max(cx + route::VIA_PAD[1] / 2);
                 }
             }
-            // Both outputs' tracks run to the farther column, so that they
-            // carry the same met2.
-            let far = out_x(inner.drain).max(out_x(outer.drain));
-            let x1 = if *net == place.body { vss_x } else { far } + COLUMN / 2;
-            let track = Rect::new(x0, ty - TRACK / 2, x1, ty + TRACK / 2);
-            layout.add(MET2, track);
+            if x0 == Nm::MAX {
+                return Err(refuse(&format!("a row has no column of its track net {net}")));
+            }
             if *net == place.body {
+                layout.add(MET2, Rect::new(x0, ty - TRACK / 2, vss_x + COLUMN / 2, ty + TRACK / 2));
                 route::via_array(&mut layout, vss_x, ty, 1, 2, SOURCE_CUTS, false);
+            } else if let Some(lx) = left_x(net) {
+                layout.add(MET2, Rect::new(lx - COLUMN / 2, ty - TRACK / 2, x1, ty + TRACK / 2));
+                layout.add(VIA2, route::square(lx, ty, VIA2_1A_SIZE));
+                out_tracks.push((net.to_string(), Rect::new(lx, ty, lx, ty)));
             } else {
+                // Both outputs' tracks run to the farther column, so that they
+                // carry the same met2.
+                let far = out_x(inner.drain).max(out_x(outer.drain));
+                let track = Rect::new(x0, ty - TRACK / 2, far + COLUMN / 2, ty + TRACK / 2);
+                layout.add(MET2, track);
                 layout.add(VIA2, route::square(out_x(net), ty, VIA2_1A_SIZE));
                 out_tracks.push((net.to_string(), track));
             }
@@ -948,12 +1062,13 @@ fn draw_quad(desc: &CellDesc, well: &str) -> Result<(Layout, Vec<Pin>), CellErro
     }
 
     // PINS
-    for net in [outer.drain, inner.drain] {
-        let ys: Vec<Nm> = out_tracks.iter().filter(|(n, _)| n == net).map(|(_, t)| cy(*t)).collect();
+    for net in [outer.drain, inner.drain].into_iter().map(String::from).chain(left_nets.iter().cloned()) {
+        let x = left_x(&net).unwrap_or_else(|| out_x(&net));
+        let ys: Vec<Nm> = out_tracks.iter().filter(|(n, _)| *n == net).map(|(_, t)| cy(*t)).collect();
         let (y0, y1) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
-        let column = Rect::new(out_x(net) - COLUMN / 2, y0 - COLUMN / 2, out_x(net) + COLUMN / 2, y1 + COLUMN / 2);
+        let column = Rect::new(x - COLUMN / 2, y0 - COLUMN / 2, x + COLUMN / 2, y1 + COLUMN / 2);
         layout.add(MET3, column);
-        route::pin(&mut layout, &mut pins, net, 3, column, Direction::Output, Use::Signal);
+        route::pin(&mut layout, &mut pins, &net, 3, column, Direction::Output, Use::Signal);
     }
     route::pin(&mut layout, &mut pins, outer.gate, 3, outer_column, Direction::Input, Use::Signal);
     route::pin(&mut layout, &mut pins, inner.gate, 3, inner_column, Direction::Input, Use::Signal);
@@ -979,6 +1094,9 @@ const WELL_TO_RUNG: Nm = 1000;
 const JOG_SPACE: Nm = 3200; // the subcell's input jogs under the last rung
 const JOG_INN: Nm = 1000;
 const JOG_INP: Nm = 2000;
+const JOG_PITCH: Nm = 1000; // jogs of the subcell's other pins, below the inputs'
+const RETURN_CUTS: Nm = 4;
+const SUBCELL_WIRED: [&str; 6] = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"];
 const CHANNEL_CLEAR: Nm = 1000;
 const BUS_PITCH: Nm = 1200;
 const BUS: Nm = 600;
@@ -1149,16 +1267,17 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
                 sub.pins.iter().find(|p| p.name == pin).map(|p| p.rect).ok_or_else(|| refuse(format!("{name} has no pin {pin}")))
             };
             let dx = bus("OUTN")? - center_x(sub_pin("OUTN")?);
-            let dy = last_rung.y0 - JOG_SPACE - sub_box.y1;
+            let extra: Vec<&str> = describe(name)?.ports.iter().copied().filter(|p| !SUBCELL_WIRED.contains(p)).collect();
+            let dy = last_rung.y0 - JOG_SPACE - extra.len() as Nm * JOG_PITCH - sub_box.y1;
             if center_x(sub_pin("OUTP")?) + dx != bus("OUTP")? {
                 return Err(refuse(format!("the OUTN and OUTP columns of {name} are not one bus pitch apart")));
             }
             content = content.union(&sub_box.shift(dx, dy));
-            Some((name, sub, dx, dy))
+            Some((name, sub, dx, dy, extra))
         }
         None => None,
     };
-    let placed: Vec<Placed> = below.iter().map(|(name, _, dx, dy)| Placed { cell: name.to_string(), x: *dx, y: *dy }).collect();
+    let placed: Vec<Placed> = below.iter().map(|(name, _, dx, dy, _)| Placed { cell: name.to_string(), x: *dx, y: *dy }).collect();
 
     // OUTER LADDER
     // With nothing below the rows, the ring's bottom side takes the last rung's place.
@@ -1267,7 +1386,7 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         }
     }
 
-    if let Some((name, sub, dx, dy)) = &below {
+    if let Some((name, sub, dx, dy, extra)) = &below {
         let sub_pin = |pin: &str| {
             sub.pins.iter().find(|p| p.name == pin).map(|p| p.rect).ok_or_else(|| refuse(format!("{name} has no pin {pin}")))
         };
@@ -1285,7 +1404,8 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         let inn = sub_at(sub_pin("INN")?);
         let jog_x0 = snap(center_x(inp).min(center_x(inn))) - route::VIA_PAD[2] / 2;
         let jog_x1 = bus("INP")?.max(bus("INN")?) + route::VIA_PAD[2] / 2;
-        for (net, pin, jog) in [("INP", inp, last_rung.y0 - JOG_INP), ("INN", inn, last_rung.y0 - JOG_INN)] {
+        let shift = if extra.is_empty() { 0 } else { JOG_PITCH };
+        for (net, pin, jog) in [("INP", inp, last_rung.y0 - JOG_INP - shift), ("INN", inn, last_rung.y0 - JOG_INN - shift)] {
             let x = snap(center_x(pin));
             layout.add(MET3, Rect::new(x - BUS / 2, pin.y1 - BUS, x + BUS / 2, jog + BUS / 2));
             route::via_stack(&mut layout, x, jog, 2, 3);
@@ -1293,6 +1413,21 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
             layout.add(MET2, Rect::new(jog_x0, jog - primitive::TRACK / 2, jog_x1, jog + primitive::TRACK / 2));
             route::via_stack(&mut layout, bx, jog, 2, 3);
             reach.entry(net.into()).or_default().push(jog);
+        }
+
+        // The subcell's other signal pins climb the same way to their own
+        // jogs. The first runs above the inputs' jogs and the others below,
+        // so that each input jog has a signal jog on either side and neither
+        // lies next to the VSS rung.
+        for (k, net) in extra.iter().enumerate() {
+            let pin = sub_at(sub_pin(net)?);
+            let depth = if k == 0 { JOG_INN } else { JOG_INP + shift + k as Nm * JOG_PITCH };
+            let (x, jog, bx) = (snap(center_x(pin)), last_rung.y0 - depth, bus(net)?);
+            layout.add(MET3, Rect::new(x - BUS / 2, pin.y1 - BUS, x + BUS / 2, jog + BUS / 2));
+            route::via_stack(&mut layout, x, jog, 2, 3);
+            layout.add(MET2, Rect::new(x.min(bx) - route::VIA_PAD[2] / 2, jog - primitive::TRACK / 2, x.max(bx) + route::VIA_PAD[2] / 2, jog + primitive::TRACK / 2));
+            route::via_stack(&mut layout, bx, jog, 2, 3);
+            reach.entry(net.to_string()).or_default().push(jog);
         }
 
         // SUPPLIES OF THE SUBCELL
@@ -1311,8 +1446,10 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         let vss = sub_at(sub_pin("VSS")?);
         let vss_x = snap(center_x(vss));
         let rung_y = center_y(nladder.rungs[1]);
-        route::via_stack(&mut layout, vss_x, center_y(vss), 1, 3);
-        route::via_stack(&mut layout, vss_x, rung_y, 1, 3);
+        // The subcell's whole source current passes here, so every level
+        // takes a row of cuts along the ring side and along the rung.
+        route::via_array(&mut layout, vss_x, center_y(vss), 1, 3, RETURN_CUTS, true);
+        route::via_array(&mut layout, vss_x, rung_y, 1, 3, RETURN_CUTS, true);
         layout.add(MET3, Rect::new(vss_x - BUS / 2, center_y(vss) - BUS / 2, vss_x + BUS / 2, rung_y + BUS / 2));
     }
 
@@ -1346,7 +1483,7 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
 
     // ORIGIN AT THE LOWER LEFT
     let mut all = layout.clone();
-    if let Some((_, sub, dx, dy)) = &below {
+    if let Some((_, sub, dx, dy, _)) = &below {
         all.append(&flatten(sub)?, *dx, *dy);
     }
     let bbox = all.bbox().expect("cell drawn");
@@ -1545,7 +1682,9 @@ mod tests {
         desc.groups[0].l = "0.495";
         let message = elaborate(&desc).err().expect("L = 0.495 um must be refused").to_string();
         assert!(message.contains("poly.13") && message.contains("0.495") && message.contains("group quad"), "{message}");
+        // The replica's row takes the quad's fingers.
         desc.groups[0].l = "0.5";
+        desc.groups[1].l = "0.5";
         assert!(elaborate(&desc).is_ok());
     }
 
@@ -1575,12 +1714,13 @@ mod tests {
     #[test]
     fn feedforward_ratios() {
         let cell = build("nq_gm").unwrap();
-        let width = |prefix: &str| -> i64 {
+        let quad = build("nq_quad").unwrap();
+        let width_in = |cell: &Cell, prefix: &str| -> i64 {
             cell.instances.iter().filter(|i| i.name.starts_with(prefix)).map(|i| i.device.w * i.device.fingers as i64).sum()
         };
-        let quad = build("nq_quad").unwrap();
-        let quad_width: i64 = quad.instances.iter().filter(|i| !i.name.starts_with("MD")).map(|i| i.device.w * i.device.fingers as i64).sum();
-        assert_eq!(2 * width("MR"), quad_width);
+        let width = |prefix: &str| width_in(&cell, prefix);
+        let quad_width: i64 = ["M1", "M2", "M3", "M4"].iter().map(|name| width_in(&quad, name)).sum();
+        assert_eq!(2 * width_in(&quad, "MR"), quad_width);
         assert_eq!(width("PM1"), width("PM0"));
         assert_eq!(width("PM2"), width("PM0"));
         assert_eq!(width("PC1"), width("PC0"));
@@ -1643,8 +1783,15 @@ mod tests {
         assert_eq!(nets("M2"), "OUTP INN VSS VSS");
         assert_eq!(nets("M3"), "OUTP INN VSS VSS");
         let dummies: Vec<String> = cell.instances.iter().filter(|i| i.name.starts_with("MD")).map(|i| i.nets[0].clone()).collect();
-        assert_eq!(dummies, ["OUTN", "OUTN", "OUTP", "OUTP"]);
-        assert!(cell.instances.iter().filter(|i| !i.name.starts_with("MD")).all(|i| i.device.spice_params() == "L=6 W=8 nf=2 ad=2.48 as=2.48 pd=9.24 ps=9.24"));
+        assert_eq!(dummies, ["OUTN", "OUTN", "OUTP", "OUTP", "PG", "PG"]);
+        let params = |prefix: &str| cell.instances.iter().filter(|i| i.name.starts_with(prefix)).map(|i| i.device.spice_params()).collect::<BTreeSet<_>>();
+        for prefix in ["M1", "M2", "M3", "M4", "MR"] {
+            assert_eq!(params(prefix), BTreeSet::from(["L=6 W=8 nf=2 ad=2.48 as=2.48 pd=9.24 ps=9.24".to_string()]), "{prefix}");
+        }
+        assert_eq!(nets("MRA"), "PG INP VSS VSS");
+        assert_eq!(nets("MRB"), "PG INN VSS VSS");
+        assert_eq!(nets("MCA"), "PCAS INP VSS VSS");
+        assert_eq!(nets("MCB"), "PCAS INN VSS VSS");
         assert!(cell.drawn && cell.subcells.is_empty());
     }
 
@@ -1661,7 +1808,7 @@ mod tests {
     #[test]
     fn reported_centroid_matches_hand_value() {
         let cell = build("nq_quad").unwrap();
-        let diffs: Vec<Rect> = cell.layout.on(DIFF).copied().collect();
+        let diffs: Vec<Rect> = cell.layout.on(DIFF).copied().filter(|r| r.height() == 4000).collect();
         let (bottom, top) = (diffs.iter().min_by_key(|r| r.y0).unwrap(), diffs.iter().max_by_key(|r| r.y0).unwrap());
         let (l, sd) = (6000.0, primitive::SD as f64);
         let hand_x = bottom.x0 as f64 + sd + 2.5 * (l + sd) + l / 2.0;
@@ -1868,9 +2015,9 @@ mod tests {
     #[test]
     fn pins_must_match_ports() {
         let mut desc = nq_quad();
-        desc.ports = &["VDD", "VSS", "INP", "INN", "OUTP", "OUT"];
+        desc.ports = &["VDD", "VSS", "INP", "INN", "OUTP", "OUT", "PG", "PCAS"];
         assert!(matches!(elaborate(&desc), Err(CellError::Ports(m)) if m.contains("OUTN") && m.contains("OUT")));
-        desc.ports = &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "OUTN"];
+        desc.ports = &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "PG", "PCAS", "OUTN"];
         assert!(matches!(elaborate(&desc), Err(CellError::Ports(m)) if m.contains("OUTN is listed twice")));
     }
 
@@ -2098,7 +2245,7 @@ mod tests {
                     devices: vec![Member { name: "C1", letter: None, nets: &["OUTP", "OUTN"] }],
                 },
             ],
-            subcells: vec![Subcell { name: "Q1", cell: "nq_quad", nets: &["VDD", "TAIL", "INP", "INN", "OUTP", "OUTN"] }],
+            subcells: vec![Subcell { name: "Q1", cell: "nq_quad", nets: &["VDD", "TAIL", "INP", "INN", "OUTP", "OUTN", "PG", "PCAS"] }],
             layout: None,
         }
     }
@@ -2123,7 +2270,7 @@ mod tests {
             "XC1_1 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
             "XC1_2 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
             "XC1_3 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10",
-            "XQ1 VDD TAIL INP INN OUTP OUTN nq_quad",
+            "XQ1 VDD TAIL INP INN OUTP OUTN PG PCAS nq_quad",
             ".ends nq_sample",
         ];
         assert_eq!(lines[3..], expected, "{spice}");
@@ -2133,12 +2280,12 @@ mod tests {
     #[test]
     fn subcell_faults_refused() {
         let mut desc = sample();
-        desc.subcells[0].nets = &["VDD", "TAIL", "INP", "INN", "OUTP"];
-        let message = elaborate(&desc).err().expect("five nets for six ports must be refused").to_string();
-        assert!(message.contains("XQ1") && message.contains("takes 6 nets") && message.contains("5 given"), "{message}");
-        desc.subcells[0].nets = &["VDD", "TAIL", "INP", "INN", "OUTP", "OUTN", "VC"];
-        assert!(matches!(elaborate(&desc), Err(CellError::NetCount { found: 7, .. })));
-        desc.subcells[0].nets = &["VDD", "TAIL", "INP", "INN", "OUTP", "OUTN"];
+        desc.subcells[0].nets = &["VDD", "TAIL", "INP", "INN", "OUTP", "OUTN", "PG"];
+        let message = elaborate(&desc).err().expect("seven nets for eight ports must be refused").to_string();
+        assert!(message.contains("XQ1") && message.contains("takes 8 nets") && message.contains("7 given"), "{message}");
+        desc.subcells[0].nets = &["VDD", "TAIL", "INP", "INN", "OUTP", "OUTN", "PG", "PCAS", "VC"];
+        assert!(matches!(elaborate(&desc), Err(CellError::NetCount { found: 9, .. })));
+        desc.subcells[0].nets = &["VDD", "TAIL", "INP", "INN", "OUTP", "OUTN", "PG", "PCAS"];
         desc.subcells[0].cell = "nq_nokit";
         assert!(matches!(elaborate(&desc), Err(CellError::UnknownSubcell { cell, .. }) if cell == "nq_nokit"));
     }

@@ -1426,6 +1426,73 @@ mod tests {
         assert!(matches!(&err, CheckError::NotCentroid { scope, .. } if scope.starts_with("all rows")), "{err}");
     }
 
+    // QUAD AND REPLICA
+
+    /// Contacts between the gates of a row made by `row`, each with an li
+    /// strip labelled with its column's net.
+    fn columns(layout: &mut Layout, x: Nm, y: Nm, nets: &[&str]) {
+        for (j, net) in nets.iter().enumerate() {
+            let cx = x + 250 + j as Nm * PITCH;
+            layout.add(LICON, Rect::new(cx - 85, y + WIDTH / 2 - 85, cx + 85, y + WIDTH / 2 + 85));
+            layout.add(LI, Rect::new(cx - 125, y + 100, cx + 125, y + WIDTH - 100));
+            layout.label(LI_LABEL, net, cx, y + WIDTH / 2);
+        }
+    }
+
+    /// The quad's rows with the replica's row between them, moved by `dx`.
+    fn with_replica(dx: Nm) -> Layout {
+        let mut layout = Layout::new("nq_test");
+        let rows = [
+            ("DABBAD", ["VSS", "OUTN", "VSS", "OUTP", "VSS", "OUTN", "VSS"], 0),
+            ("DABBAD", ["VSS", "PG", "VSS", "PG", "VSS", "PG", "VSS"], dx),
+            ("DBAABD", ["VSS", "OUTP", "VSS", "OUTN", "VSS", "OUTP", "VSS"], 0),
+        ];
+        for (k, (pattern, nets, x)) in rows.into_iter().enumerate() {
+            let y = -(k as Nm) * ROW_STEP;
+            row(&mut layout, pattern, x, y, (0, 0));
+            columns(&mut layout, x, y, &nets);
+        }
+        layout
+    }
+
+    fn quad_replica() -> MatchedGroup {
+        let members = [('A', "INP", "OUTN"), ('B', "INN", "OUTP"), ('a', "INP", "PG"), ('b', "INN", "PG")];
+        MatchedGroup {
+            name: "quad_replica".into(),
+            members: members.iter().map(|(c, gate, drain)| (*c, gate.to_string(), drain.to_string())).collect(),
+            dummy_net: "VSS".into(),
+            sets: Some(members.iter().map(|(c, _, _)| c.to_string()).collect()),
+        }
+    }
+
+    #[test]
+    fn replica_moved_one_pitch_fails_both_ways() {
+        let report = centroid(&with_replica(0), &quad_replica()).unwrap();
+        assert_eq!(report.rows, ["DABBAD", "DabbaD", "DBAABD"]);
+        for (dx, replica_left) in [(-PITCH, true), (PITCH, false)] {
+            let err = centroid(&with_replica(dx), &quad_replica()).unwrap_err();
+            let CheckError::NotCentroid { scope, centroids } = &err else { panic!("{err}") };
+            assert!(scope.starts_with("all rows of quad_replica"), "{err}");
+            assert_eq!(centroids[2].1 < centroids[0].1, replica_left, "{err}");
+        }
+    }
+
+    #[test]
+    fn replica_without_its_drains_fails() {
+        let mut layout = with_replica(0);
+        layout.labels.retain(|l| l.text != "PG");
+        let err = centroid(&layout, &quad_replica()).unwrap_err();
+        assert!(matches!(&err, CheckError::NoMember { net, .. } if net == "INP"), "{err}");
+    }
+
+    #[test]
+    fn drawn_replica_shares_the_quads_centroid() {
+        let cell = crate::cell::build("nq_quad").unwrap();
+        let group = cell.matched.iter().find(|g| g.name == "quad_replica").expect("nq_quad checks the quad with its replica");
+        let report = centroid(&cell.layout, group).unwrap();
+        assert_eq!(report.rows, ["DABBAD", "DabbaD", "DBAABD"]);
+    }
+
     fn crossed() -> MatchedGroup {
         MatchedGroup { sets: Some(vec!["A".into(), "B".into()]), ..group() }
     }

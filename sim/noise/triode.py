@@ -17,7 +17,7 @@ SAMPLES = (1, 2, 3)
 # Groups of nq_gm by instance name, and nq_cmfb as one with its tail and
 # TRACK devices. The balance sources and the trims sit on PG. The row
 # dummies (XMD1 to XMD36) are off, with gate on source.
-GROUPS = (("quad", "xq."), ("mirror", "xpm"), ("replicas", "xpcd"), ("cascodes", "xpc"), ("replicas", "xmr"),
+GROUPS = (("replicas", "xq.xmr"), ("replicas", "xq.xmc"), ("quad", "xq."), ("mirror", "xpm"), ("replicas", "xpcd"), ("cascodes", "xpc"), ("replicas", "xmr"),
           ("replicas", "xmc"), ("balance", "xpbd_"), ("balance", "xpbt_"), ("trims", "xmt_"),
           ("dummies", "xmd"))
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)

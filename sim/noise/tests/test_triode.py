@@ -73,7 +73,8 @@ def test_cascode_bias_diode_is_a_replica():
 
 @pytest.mark.parametrize("path, name", [
     ("xlpf.xg1.xpbd_2", "balance"), ("xlpf.xg2.xpbt_12", "balance"), ("xlpf.xg1.xmt_4", "trims"),
-    ("xlpf.xg2.xpm0_1", "mirror"), ("xlpf.xg1.xmra", "replicas"), ("xlpf.xcm.xptf", "nq_cmfb"),
+    ("xlpf.xg2.xpm0_1", "mirror"), ("xlpf.xg1.xmra", "replicas"), ("xlpf.xg1.xq.xmra", "replicas"), ("xlpf.xg2.xq.xmcb", "replicas"),
+    ("xlpf.xg2.xq.xm3", "quad"), ("xlpf.xcm.xptf", "nq_cmfb"),
     ("xlpf.xcm.xptt_6", "nq_cmfb"), ("xlpf.xcm.xprd_1", "nq_cmfb"), ("xlpf.xcm.xmrep", "nq_cmfb")])
 def test_new_devices_find_their_group(path, name):
     assert triode.group(path) == name

@@ -84,21 +84,20 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 
 ## Cells
 
-`nq_quad` holds the four input devices of `nq_gm` in phase set 2. M1 and M4 have their gates on INP and drains on OUTN, M2 and M3 have their gates on INN and drains on OUTP, and all sources are on VSS. Each device is an `nfet_g5v0d10v5` with W = 8 um and L = 6 um, drawn as two fingers of 4 um. The fingers are placed in two rows, `DABBAD` over `DBAABD`, where D is a dummy with its gate on VSS, inside a closed p-tap ring on VSS. The whole quad sits in a deep n-well whose n-well ring carries an n-tap ring on VDD.
+`nq_quad` holds the four input devices of `nq_gm` in phase set 2. M1 and M4 have their gates on INP and drains on OUTN, M2 and M3 have their gates on INN and drains on OUTP, and all sources are on VSS. Each device is an `nfet_g5v0d10v5` with W = 8 um and L = 6 um, drawn as two fingers of 4 um. The fingers are placed in two rows, `DABBAD` over `DBAABD`, where D is a dummy with its gate on VSS, inside a closed p-tap ring on VSS. The replica pair MRA, MRB of `nq_gm` (the quad's fingers, `DABBAD`, drains on PG) stands between the two rows, and the cascode-bias replica MCA, MCB (drains on PCAS) stands above and below them, so that the replicas share the quad's well, straps and source return. The whole cell sits in a deep n-well whose n-well ring carries an n-tap ring on VDD.
 
 | Pin | Layer | Direction |
 | --- | --- | --- |
 | VDD | met1 (n-tap ring) | supply |
 | VSS | met1 (p-tap ring) | ground |
-| INP | met3 | input |
-| INN | met2 | input |
-| OUTP, OUTN | met3 | output |
+| INP, INN | met3 | input |
+| OUTP, OUTN, PG, PCAS | met3 | output |
 
-`nq_gm` is the transconductor: the quad, a replica pair that returns the quad's common-mode current through a 1:1 wide-swing cascode pfet mirror, and trims on the mirror's diode node that the CMFB steers through CMT against balance sources on IBIAS and TRACK. `nq_cmfb` senses the outputs with nfets in deep triode against a reference pair on VC, adds a MIM averaging path, and drives CMT. Its VC replica drives TRACK, so part of the CMFB's tail and of the balance current follows the quad current over the VC window. `nq_lpf` holds gm1, gm2 with its inputs crossed onto the outputs, one `nq_cmfb` and four 7.05 um MIM units from each output to VSS. `nq_gm` is drawn (pfet rows of the mirror, cascodes and balance sources in one n-well in an n-tap ladder on VDD, nfet rows of the replicas and trims in the p-tap ladder on VSS, `nq_quad` as a reference, every signal on a met3 bus at the right, signal pins on met3 and the supplies on the met1 rings). `nq_cmfb` is drawn with the same generator (pfet rows in an n-well in an n-tap ladder on VDD, nfet rows in the p-tap ladder on VSS, the sense and reference devices as a cross, the MIM units of CA and of the `PN/NP` pair CSP, CSN beside the pair PA, PB, signals on met3 buses), and its layout is described in `doc/nq_cmfb_layout.md`. `nq_lpf` is schematic-only for now. The devices, operating points, measured figures and the layout of `nq_gm` with its plot are in `doc/nq_gm.md`.
+`nq_gm` is the transconductor: the quad, a replica pair that returns the quad's common-mode current through a 1:1 wide-swing cascode pfet mirror, and trims on the mirror's diode node that the CMFB steers through CMT against balance sources on IBIAS and TRACK. `nq_cmfb` senses the outputs with nfets in deep triode against a reference pair on VC, adds a MIM averaging path, and drives CMT. Its VC replica drives TRACK, so part of the CMFB's tail and of the balance current follows the quad current over the VC window. `nq_lpf` holds gm1, gm2 with its inputs crossed onto the outputs, one `nq_cmfb` and four 7.05 um MIM units from each output to VSS. `nq_gm` is drawn (pfet rows of the mirror, cascodes and balance sources in one n-well in an n-tap ladder on VDD, the nfet row of the trims in the p-tap ladder on VSS, `nq_quad` with the replicas as a reference, every signal on a met3 bus at the right, signal pins on met3 and the supplies on the met1 rings). `nq_cmfb` is drawn with the same generator (pfet rows in an n-well in an n-tap ladder on VDD, nfet rows in the p-tap ladder on VSS, the sense and reference devices as a cross, the MIM units of CA and of the `PN/NP` pair CSP, CSN beside the pair PA, PB, signals on met3 buses), and its layout is described in `doc/nq_cmfb_layout.md`. `nq_lpf` is schematic-only for now. The devices, operating points, measured figures and the layout of `nq_gm` with its plot are in `doc/nq_gm.md`.
 
 | Cell | Pins, in port order |
 | --- | --- |
-| `nq_quad` | VDD VSS INP INN OUTP OUTN |
+| `nq_quad` | VDD VSS INP INN OUTP OUTN PG PCAS |
 | `nq_gm` | VDD VSS INP INN OUTP OUTN VC IBIAS CMT TRACK |
 | `nq_cmfb` | VDD VSS OUTP OUTN VC IBIAS CMT TRACK |
 | `nq_lpf` | VDD VSS INP INN OUTP OUTN VC IBIAS |
@@ -109,6 +108,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | INP, INN | differential input, common mode at VC |
 | OUTP, OUTN | differential output, common mode held at VC (inputs of `nq_cmfb`) |
 | VC | tuning voltage, 1.0 V to 1.6 V |
+| PG, PCAS | drains of the replicas in `nq_quad`, the mirror's diode node and the cascode gate line inside `nq_gm` |
 | IBIAS | 5 uA drawn out of `nq_lpf` or `nq_cmfb` through the reference diode of `nq_cmfb`. On `nq_gm` it is the gate line of the fixed balance sources, driven by that diode. |
 | CMT | trim gate line, output of `nq_cmfb` and input of every `nq_gm` on the same outputs |
 | TRACK | gate line of the balance and tail sources that follow VC, output of `nq_cmfb` and input of every `nq_gm` on the same outputs |
