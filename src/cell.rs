@@ -827,7 +827,8 @@ fn mim_units(cell: &str, group: &Group, unit: &Device, dummies: &mut usize) -> R
 
 // QUAD LAYOUT
 
-const ROW_GAP: Nm = 1400; // room for both rows' gate contacts and one strap
+const ROW_GAP: Nm = 1500; // both rows' gate contacts, their straps and a shield between
+const SHIELD: Nm = 140;
 const TRACK: Nm = 400;
 const INN_X: Nm = -1000;
 const INP_X: Nm = -2000;
@@ -988,6 +989,18 @@ fn draw_quad(desc: &CellDesc, well: &str, replica: Option<Replica>) -> Result<(L
         route::via_stack(&mut layout, column_of(net)?, snap(cy(strap)), 1, 3);
         strap_ys.push(snap(cy(strap)));
     }
+
+    // A VSS shield runs between the two inputs' straps in every gap, so that
+    // their coupling, which gm2 puts across the filter's outputs, goes to
+    // ground instead. It reaches the left side of the ring.
+    let mut shields = Vec::new();
+    for gap in &gaps {
+        if let [a, b] = gap.values().collect::<Vec<_>>()[..] {
+            let (upper, lower) = if a.y0 > b.y0 { (a, b) } else { (b, a) };
+            let middle = snap((upper.y0 + lower.y1) / 2);
+            shields.push(Rect::new(0, middle - SHIELD / 2, right, middle + SHIELD / 2));
+        }
+    }
     let (low, high) = (*strap_ys.iter().min().unwrap(), *strap_ys.iter().max().unwrap());
     let input_column = |x: Nm| Rect::new(x - COLUMN / 2, low - COLUMN / 2, x + COLUMN / 2, high + COLUMN / 2);
     let (outer_column, inner_column) = (input_column(INP_X), input_column(INN_X));
@@ -1016,6 +1029,9 @@ fn draw_quad(desc: &CellDesc, well: &str, replica: Option<Replica>) -> Result<(L
     let ptap = primitive::tap_ring(&mut layout, core.grow(CLEARANCE), Tap::P);
     let deep = primitive::deep_nwell(&mut layout, ptap.outer);
     layout.add(HVI, deep.nwell_outer);
+    for shield in shields {
+        layout.add(MET1, Rect::new(ptap.metal[2].x0, shield.y0, shield.x1, shield.y1));
+    }
 
     // SOURCE AND DRAIN TRACKS
     // The quad's drains run right to the output columns, the replica's left
