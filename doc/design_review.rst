@@ -519,7 +519,8 @@ V5 to the bench-cost issue and the layout of ``nq_lpf``.
      - ss_lo, -40 C, 3.6 V, 16 mismatch samples of the tran bench. THD mean
        plus 3 sigma -38.7 dB, following the 2 MHz common-mode ripple.
      - serious
-     - F1's budget, and the replica matched to the quad (L3, not yet drawn).
+     - F1's budget, and the replica matched to the quad (L3, drawn in
+       ``nq_quad`` on 9bc6e64, F2 not run again).
      - ``make acceptance`` on 2e128e1 (``doc/mismatch.md``): THD mean plus
        3 sigma -32.9 dB at ss_lo and -35.9 dB at fs_lo (-40 C, 3.0 V) on
        the schematic tran bench, still missed and kept in

@@ -82,7 +82,7 @@ The output MIM units shrank from 10 um to 9 um when CSP and CSN grew from 6.4 um
 
 ![nq_gm](layout/nq_gm.png)
 
-The plot is written from the merged GDS by `make plot CELL=nq_gm` (`doc/layout/plot.py`, KLayout's Python module). `nqgen` draws the cell from the same description that writes `cells/nq_gm.spice`, so every drawn dummy is a device of the netlist. The cell is 110.34 um by 105.77 um, 11,670 um^2 (nq_gm.area_um2 of `signoff run --only drc,lvs,pex,lef,rebuilt` on 9bc6e64, where the replicas moved into `nq_quad`). Before that it was 109.13 um tall, 12,041 um^2 (the same run on e338b69, where the trims MT became units of two 2 um fingers), and before that 111.13 um tall, 12,262 um^2 (signoff run on fca55c7). The figures of the sections below come from the layout of fca55c7, except in section Inputs and replica.
+The plot is written from the merged GDS by `make plot CELL=nq_gm` (`doc/layout/plot.py`, KLayout's Python module). `nqgen` draws the cell from the same description that writes `cells/nq_gm.spice`, so every drawn dummy is a device of the netlist. The cell is 110.34 um by 106.17 um, 11,714 um^2 (nq_gm.area_um2 of `signoff run --only drc,lvs,pex,lef,rebuilt` on 47ad23c, where the replicas moved into `nq_quad` and the inputs' straps got a shield). Before that it was 109.13 um tall, 12,041 um^2 (the same run on e338b69, where the trims MT became units of two 2 um fingers), and before that 111.13 um tall, 12,262 um^2 (signoff run on fca55c7). The figures of the sections below come from the layout of fca55c7, except in section Inputs and replica.
 
 From the top, the pfet rows share one n-well inside an n-tap ladder on VDD, with a rung between every two rows.
 
@@ -100,38 +100,38 @@ The outer p-tap ring on VSS closes around the whole cell. Tap rings and rungs ar
 
 ### Inputs and replica
 
-`nq_quad` holds the replicas as well as the quad. MRA and MRB form a `DABBAD` row of the quad's 4 um by 6 um fingers between the quad's two rows, and MCA and MCB (2 um by 6 um, one finger each) stand alone above and below them, centred on the rows. All five rows sit in the quad's p-tap ring and deep n-well, take the same gate straps, and return their sources on met2 tracks onto the right side of the ring, each track through a column of four via1 cuts. In `nq_gm` the met3 riser that takes VSS from the ring of `nq_quad` to the ladder has four cuts at every via level at both ends. We chose a larger `nq_quad` over a new subcell because the quad generator already draws the well, the rings, the straps and the returns, so the replica shares them by construction, and because `nqgen check` then judges the quad and the replica on one geometry. The cost is two more ports, PG and PCAS, on met3 columns left of the input columns. `nq_gm` takes them up to met2 jogs above the quad and on to their buses, and its nfet ladder keeps only the trims.
+`nq_quad` holds the replicas as well as the quad. MRA and MRB form a `DABBAD` row of the quad's 4 um by 6 um fingers between the quad's two rows, and MCA and MCB (2 um by 6 um, one finger each) stand alone above and below them, centred on the rows. All five rows sit in the quad's p-tap ring and deep n-well, 1.5 um apart, take the same gate straps, and return their sources on met2 tracks onto the right side of the ring, each track through a column of four via1 cuts. In `nq_gm` the met3 riser that takes VSS from the ring of `nq_quad` to the ladder has four cuts at every via level at both ends. We chose a larger `nq_quad` over a new subcell because the quad generator already draws the well, the rings, the straps and the returns, so the replica shares them by construction, and because `nqgen check` then judges the quad and the replica on one geometry. The cost is two more ports, PG and PCAS, on met3 columns left of the input columns. `nq_gm` takes them up to met2 jogs above the quad and on to their buses, and its nfet ladder keeps only the trims.
 
-Every row has the first letter's gate heads above it and the second's below it. INP therefore takes the outer strap at the top (shared with MCA) and the lower strap in each gap, and INN takes the upper strap in each gap and the outer strap at the bottom (shared with MCB), so that the inputs are mirror images about the replica row. Every strap runs from the outer input column to the last gate head, and both input columns span all straps. In `nq_gm` both input jogs run from the outer column to the farther input bus, with the jog of PG above them and that of PCAS below, so that neither input jog lies next to the VSS rung.
+Every row has the first letter's gate heads above it and the second's below it. INP therefore takes the outer strap at the top (shared with MCA) and the lower strap in each gap, and INN takes the upper strap in each gap and the outer strap at the bottom (shared with MCB), so that the inputs are mirror images about the replica row. Every strap runs from the outer input column to the last gate head, and both input columns span all straps. A met1 shield on VSS runs between the two straps of each gap and reaches the left side of the ring. In `nq_gm` both input jogs run from the outer column to the farther input bus, with the jog of PG above them and that of PCAS below, so that neither input jog lies next to the VSS rung.
 
-`nqgen check` holds each group on one centroid, and in the group `quad_replica` it holds the quad's A and B and the replica's a and b on one point (rows `DABBAD DabbaD DBAABD`, all four at 28.72 um, 14.85 um in `nq_quad` on 9bc6e64). The check's tests refuse the replica row moved one finger pitch to either side, and a replica whose drains carry no net.
+`nqgen check` holds each group on one centroid, and in the group `quad_replica` it holds the quad's A and B and the replica's a and b on one point (rows `DABBAD DabbaD DBAABD`, all four at 28.72 um, 15.05 um in `nq_quad` on 47ad23c). The check's tests refuse the replica row moved one finger pitch to either side, and a replica whose drains carry no net.
 
-The wiring figures come from `sim/pex/wiring.py` on the netlist of `signoff run --only drc,lvs,pex,lef,rebuilt` at each commit, which passed all five checks every time. f59ebaf is the layout before this work, 804dae3 has the mirrored straps with the replica still in the nfet rows of `nq_gm`, and 9bc6e64 has the replica in `nq_quad`. The filter's output nodes add gm1's output, gm2's output and gm2's crossed input of one netlist by hand (OUTN with INP, OUTP with INN).
+The wiring figures come from `sim/pex/wiring.py` on the netlist of `signoff run --only drc,lvs,pex,lef,rebuilt` at each commit, which passed all five checks every time. f59ebaf is the layout before this work, 804dae3 has the mirrored straps with the replica still in the nfet rows of `nq_gm`, 9bc6e64 has the replica in `nq_quad`, and 47ad23c adds the shields. The filter's output nodes add gm1's output, gm2's output and gm2's crossed input of one netlist by hand (OUTN with INP, OUTP with INN).
 
-| Wiring of nq_gm (fF) | f59ebaf | 804dae3 | 9bc6e64 |
-| --- | --- | --- | --- |
-| INP to VSS | 28.78 | 26.69 | 19.38 |
-| INN to VSS | 24.52 | 25.92 | 19.86 |
-| OUTP to VSS | 11.44 | 11.52 | 11.99 |
-| OUTN to VSS | 11.20 | 11.26 | 11.34 |
-| INP to INN | 8.27 | 12.59 | 16.32 |
-| filter OUTN to VSS, by hand | 51.18 | 49.20 | 42.07 |
-| filter OUTP to VSS, by hand | 47.40 | 48.95 | 43.84 |
-| nq_quad.area_um2 | 992.44 | 974.07 | 1,646.1 |
-| nq_gm.area_um2 | 12,041 | 12,041 | 11,670 |
+| Wiring of nq_gm (fF) | f59ebaf | 804dae3 | 9bc6e64 | 47ad23c |
+| --- | --- | --- | --- | --- |
+| INP to VSS | 28.78 | 26.69 | 19.38 | 26.59 |
+| INN to VSS | 24.52 | 25.92 | 19.86 | 27.05 |
+| OUTP to VSS | 11.44 | 11.52 | 11.99 | 12.03 |
+| OUTN to VSS | 11.20 | 11.26 | 11.34 | 11.37 |
+| INP to INN | 8.27 | 12.59 | 16.32 | 11.47 |
+| filter OUTN to VSS, by hand | 51.18 | 49.20 | 42.07 | 49.34 |
+| filter OUTP to VSS, by hand | 47.40 | 48.95 | 43.84 | 51.11 |
+| nq_quad.area_um2 | 992.44 | 974.07 | 1,646.1 | 1,668.3 |
+| nq_gm.area_um2 | 12,041 | 12,041 | 11,670 | 11,714 |
 
-Within `nq_quad` alone (9bc6e64) INP and INN carry 17.08 fF and 17.14 fF to VSS, and OUTP and OUTN 6.95 fF and 6.85 fF, so most of both differences lies outside `nq_quad`. We have not found where. The filter's output nodes are 4.2 % apart on 9bc6e64, against 7.7 % before and 0.5 % on 804dae3, so the 2 % of the plan does not hold yet. The inputs' straps now run side by side in the gaps, which doubled their coupling to each other. In the filter gm2's inputs sit on the outputs, so that coupling loads the outputs differentially.
+Within `nq_quad` alone (47ad23c) INP and INN carry 24.29 fF and 24.33 fF to VSS, and OUTP and OUTN 5.97 fF and 6.06 fF, so most of both differences in `nq_gm` lies outside `nq_quad`. We have not found where. The filter's output nodes are 3.6 % apart on 47ad23c, against 7.7 % before and 0.5 % on 804dae3, so the 2 % of the plan does not hold yet. Without the shields the inputs' straps ran side by side in the gaps, which doubled their coupling to each other (9bc6e64). In the filter gm2's inputs sit on the outputs, so that coupling loads the outputs differentially and counts twice, while the shields' capacitance to VSS counts once.
 
 The ac bench at ss, 125 C, 3.0 V (`signoff sim signoff/nq_lpf.toml ac --corner ss --at temp=125 --at vdd=3.0 --samples 0`, extracted nq_gm and nq_cmfb) met every row at each commit.
 
-| ac bench | f59ebaf | 804dae3 | 9bc6e64 |
-| --- | --- | --- | --- |
-| idd_ua | 238.30 | 241.37 | 239.31 |
-| fc_min_mhz | 5.748 | 5.711 | 5.736 |
-| fc_max_mhz | 14.69 | 14.60 | 14.66 |
-| vc_10mhz_v | 1.2704 | 1.2748 | 1.2718 |
-| excess_phase_deg | 2.610 | 2.599 | 2.585 |
-| dc_gain_db | 49.02 | 48.98 | 49.01 |
+| ac bench | f59ebaf | 804dae3 | 9bc6e64 | 47ad23c |
+| --- | --- | --- | --- | --- |
+| idd_ua | 238.30 | 241.37 | 239.31 | 238.57 |
+| fc_min_mhz | 5.748 | 5.711 | 5.736 | 5.745 |
+| fc_max_mhz | 14.69 | 14.60 | 14.66 | 14.68 |
+| vc_10mhz_v | 1.2704 | 1.2748 | 1.2718 | 1.2708 |
+| excess_phase_deg | 2.610 | 2.599 | 2.585 | 2.590 |
+| dc_gain_db | 49.02 | 48.98 | 49.01 | 49.02 |
 
 We have not run the full `signoff run`, `make pexrc` or `make xtran` on these layouts, so the source rise of quad and replica at VC = 1.6 V is not measured yet.
 
@@ -543,7 +543,8 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 - The layout of `nq_lpf`, and with it every row on extracted netlists. Its wiring will add capacitance to the outputs again, so the output units will be sized once more from the extracted filter, and the supply current (238.3 uA of 250 uA at ss, 125 C, 3.0 V in the ac bench on the extracted nq_gm and nq_cmfb, signoff run on 4a10c54) has little room for it.
 - nq_cmfb's own share of the output common-mode error at ff, -40 C, 3.6 V, VC = 1.0 V is 6.45 mV of sigma against the plan's 5 mV (section Offset cut of nq_cmfb).
 - The tran, offset and noise benches simulate the schematic of every cell until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` and `nq_cmfb` at six points. On 5454f0e cm_settle read at most 222.8 ns there (layout note of nq_cmfb, section Transient bench with both cells extracted).
-- OUTP and OUTN of the extracted `nq_gm` are 5.7 % apart to VSS (9bc6e64), and those of the extracted `nq_cmfb` 2.45 %, against the plan's 2 %. The filter's output nodes, added by hand from the extracted `nq_gm`, are 4.2 % apart (section Inputs and replica).
+- OUTP and OUTN of the extracted `nq_gm` are 5.7 % apart to VSS (47ad23c), and those of the extracted `nq_cmfb` 2.45 %, against the plan's 2 %. The filter's output nodes, added by hand from the extracted `nq_gm`, are 3.6 % apart (section Inputs and replica).
+- MCA and MCB stand alone at the top and the bottom of `nq_quad`, without dummies and outside the centroid check, and the replica row in the middle lies farther from the top and bottom well edges than the quad's rows.
 - The schematic cells in the tran bench carry none of the wiring capacitance that the 7.05 um output units were sized to absorb. The signoff run on 4a10c54 and the xtran run on 5454f0e found no 10 MHz setting on the schematic filter at sf_lo, -40 C, 3.6 V and sf_lo, 27 C, 3.0 V and 3.6 V, and THD -42.98 dB at sf_lo, -40 C, 3.0 V, while the filter with both cells extracted found the setting at all ten points of the xtran run and read THD -55.22 dB at worst.
 - With mismatch THD misses at ss_lo and fs_lo and cm_settle at fs_lo (-40 C, 3.0 V), on the schematic tran bench, in the acceptance run on 2e128e1 (section Mismatch beyond the offset row, `doc/mismatch.md`).
 - The bias study still describes the quad of W = L = 5.8 um and has not been run at W = 8 um, L = 6 um.
