@@ -120,7 +120,7 @@ The wiring figures come from `sim/pex/wiring.py` on the netlist of `signoff run 
 | nq_quad.area_um2 | 992.44 | 974.07 | 1,646.1 | 1,668.3 |
 | nq_gm.area_um2 | 12,041 | 12,041 | 11,670 | 11,714 |
 
-Within `nq_quad` alone (47ad23c) INP and INN carry 24.29 fF and 24.33 fF to VSS, and OUTP and OUTN 5.97 fF and 6.06 fF, so most of both differences in `nq_gm` lies outside `nq_quad`. We have not found where. The filter's output nodes are 3.6 % apart on 47ad23c, against 7.7 % before and 0.5 % on 804dae3, so the 2 % of the plan does not hold yet. Without the shields the inputs' straps ran side by side in the gaps, which doubled their coupling to each other (9bc6e64). In the filter gm2's inputs sit on the outputs, so that coupling loads the outputs differentially and counts twice, while the shields' capacitance to VSS counts once.
+Within `nq_quad` alone (47ad23c) INP and INN carry 24.29 fF and 24.33 fF to VSS, and OUTP and OUTN 5.97 fF and 6.06 fF, so most of both differences in `nq_gm` lies outside `nq_quad`. We have not found where. The filter's output nodes are 3.6 % apart on 47ad23c, against 7.7 % before and 0.5 % on 804dae3, so the 2 % of the plan does not hold yet. OUTN carries 0.50 fF more to VDD than OUTP, and INN 0.59 fF more than INP, so with VDD counted as a ground as well the outputs of `nq_gm` agree within 0.6 % and the filter's output nodes within 1.7 % (47ad23c, by hand). Without the shields the inputs' straps ran side by side in the gaps, which doubled their coupling to each other (9bc6e64). In the filter gm2's inputs sit on the outputs, so that coupling loads the outputs differentially and counts twice, while the shields' capacitance to VSS counts once.
 
 The ac bench at ss, 125 C, 3.0 V (`signoff sim signoff/nq_lpf.toml ac --corner ss --at temp=125 --at vdd=3.0 --samples 0`, extracted nq_gm and nq_cmfb) met every row at each commit.
 
