@@ -31,7 +31,9 @@ def test_flatten_finds_every_device_of_the_filter():
     devices = op_points.flatten(op_points.subcircuits())
     mos = op_points.mos(devices)
     quad = [device for device in mos if device["path"].startswith("xlpf.xg2.xq.xm")]
-    assert len(quad) == 8  # four devices and four dummies
+    assert len(quad) == 14  # the quad's four devices, the four replica devices and six dummies
+    replica = {device["path"] for device in quad if device["path"][len("xlpf.xg2.xq."):] in {"xmra", "xmrb", "xmca", "xmcb"}}
+    assert len(replica) == 4
     # gm2's inputs are crossed onto the outputs
     m1 = next(device for device in mos if device["path"] == "xlpf.xg2.xq.xm1")
     assert m1["nets"][:2] == ["OUTN", "OUTN"]
@@ -60,8 +62,9 @@ def test_channel_lag_by_hand():
     assert op_points.channel_lag_deg(35e-6, 8, 6, 40.0) == pytest.approx(3.919 - 0.573, abs=0.01)
 
 
-# cells/nq_gm.spice numbers its row dummies XMD1 to XMD36.
-DUMMIES = {f"MD{number}" for number in range(1, 37)}
+# cells/nq_gm.spice numbers its row dummies XMD1 to XMD34, and
+# cells/nq_quad.spice XMD1 to XMD6.
+DUMMIES = {f"MD{number}" for number in range(1, 35)}
 
 
 def test_dummies_are_only_the_numbered_ones():
