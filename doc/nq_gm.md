@@ -201,7 +201,7 @@ The offset row failed on the schematic: 8 of the 200 mismatch samples (seeds 16,
 
 ### Halved-finger fault
 
-`tests/faults/halved_finger.patch` leaves M1 of every quad with one of its two 4 um fingers, in the description, the netlist and the layout. The freed place and the end dummy beside it become dummies with every terminal on VSS, so DRC and LVS pass on the patched copy (`signoff run --only drc,lvs` in a scratch copy of bdebdd3). By hand with the tran bench on the schematic, at tt, 27 C, 3.3 V the patched filter gives THD -32.93 dB, HD2 -32.95 dB and HD3 -55.94 dB, against -59.96 dB, -117.9 dB and -59.98 dB clean. At fs_lo, -40 C, 3.6 V, the clean filter's worst THD point in the table above, the patched filter finds no 10 MHz setting (the uneven quad leaves the replica a quarter of one side too strong), and at the fallback VC = 1.2 V it gives THD -32.38 dB and HD2 -32.40 dB. An earlier run of all 42 points on 4855a35 found the setting at 19 points, and 17 of them missed the thd row. The fault has no `[[fault]]` entry yet. With one, the faults check of the signoff run on fca55c7 said "spec:thd fails without the fault too, so it can catch nothing", because the thd row fails on the missing layout of nq_lpf. The entry comes with that layout.
+`tests/faults/halved_finger.patch` leaves M1 of every quad with one of its two 4 um fingers, in the description, the netlist and the layout. The freed place and the end dummy beside it become dummies with every terminal on VSS, so DRC and LVS pass on the patched copy (`signoff run --only drc,lvs` in a scratch copy of bdebdd3). By hand with the tran bench on the schematic, at tt, 27 C, 3.3 V the patched filter gives THD -32.93 dB, HD2 -32.95 dB and HD3 -55.94 dB, against -59.96 dB, -117.9 dB and -59.98 dB clean. At fs_lo, -40 C, 3.6 V, the clean filter's worst THD point in the table above, the patched filter finds no 10 MHz setting (the uneven quad leaves the replica a quarter of one side too strong), and at the fallback VC = 1.2 V it gives THD -32.38 dB and HD2 -32.40 dB. An earlier run of all 42 points on 4855a35 found the setting at 19 points, and 17 of them missed the thd row. The fault has no `[[fault]]` entry yet. With one, the faults check of the signoff run on fca55c7 said "spec:thd fails without the fault too, so it can catch nothing", because the thd row fails on the missing layout of nq_lpf. The entry comes with that layout. The patch does not apply to f59ebaf (its context in `src/cell.rs` and `lef/nq_gm.lef` had moved on), and with the replicas in `nq_quad` it must be written again before that entry.
 
 ## Layout of nq_cmfb
 
