@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO nq_quad
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 54.025 BY 18.37 ;
+    SIZE 55.425 BY 30.1 ;
     PIN OUTN 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 52.225 4.85 52.825 10.85 ; 
+                RECT 53.625 7.915 54.225 19.515 ; 
         END 
     END OUTN 
     PIN OUTP 
@@ -17,23 +17,39 @@ MACRO nq_quad
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 53.425 7.515 54.025 13.515 ; 
+                RECT 54.825 10.58 55.425 22.18 ; 
         END 
     END OUTP 
+    PIN PG 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met3 ;
+                RECT 5.05 13.415 5.65 16.68 ; 
+        END 
+    END PG 
+    PIN PCAS 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met3 ;
+                RECT 3.85 4.08 4.45 26.015 ; 
+        END 
+    END PCAS 
     PIN INP 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 4.85 3.85 5.45 14.52 ; 
+                RECT 6.25 6.5 6.85 23.6 ; 
         END 
     END INP 
     PIN INN 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
-            LAYER met2 ;
-                RECT 0 8.985 1.2 9.385 ; 
+            LAYER met3 ;
+                RECT 7.25 6.5 7.85 23.6 ; 
         END 
     END INN 
     PIN VDD 
@@ -41,7 +57,7 @@ MACRO nq_quad
         USE POWER ; 
         PORT 
             LAYER met1 ;
-                RECT 1.775 17.145 50.75 17.595 ; 
+                RECT 0.775 28.875 52.15 29.325 ; 
         END 
     END VDD 
     PIN VSS 
@@ -49,90 +65,149 @@ MACRO nq_quad
         USE GROUND ; 
         PORT 
             LAYER met1 ;
-                RECT 3.6 15.32 48.925 15.77 ; 
+                RECT 2.6 27.05 50.325 27.5 ; 
         END 
     END VSS 
     OBS 
         LAYER li1 ;
-            RECT 1.775 0.775 50.75 1.225 ; 
-            RECT 1.775 1.225 2.225 17.145 ; 
-            RECT 1.775 17.145 50.75 17.595 ; 
-            RECT 3.6 2.6 48.925 3.05 ; 
-            RECT 3.6 3.05 4.05 15.32 ; 
-            RECT 3.6 15.32 48.925 15.77 ; 
-            RECT 7.315 3.985 13.655 4.315 ; 
-            RECT 7.315 3.985 13.655 8.35 ; 
-            RECT 7.315 10.02 13.655 14.385 ; 
-            RECT 7.315 14.055 13.655 14.385 ; 
-            RECT 13.935 4.62 14.225 8.35 ; 
-            RECT 13.935 10.02 14.225 13.75 ; 
-            RECT 14.505 8.655 20.275 8.985 ; 
-            RECT 14.505 14.055 20.275 14.385 ; 
-            RECT 20.555 4.62 20.845 8.35 ; 
-            RECT 20.555 10.02 20.845 13.75 ; 
-            RECT 21.125 3.985 26.895 4.315 ; 
-            RECT 21.125 9.385 26.895 9.715 ; 
-            RECT 27.175 4.62 27.465 8.35 ; 
-            RECT 27.175 10.02 27.465 13.75 ; 
-            RECT 27.745 3.985 33.515 4.315 ; 
-            RECT 27.745 9.385 33.515 9.715 ; 
-            RECT 33.795 4.62 34.085 8.35 ; 
-            RECT 33.795 10.02 34.085 13.75 ; 
-            RECT 34.365 8.655 40.135 8.985 ; 
-            RECT 34.365 14.055 40.135 14.385 ; 
-            RECT 40.415 4.62 40.705 8.35 ; 
-            RECT 40.415 10.02 40.705 13.75 ; 
-            RECT 40.985 3.985 47.325 4.315 ; 
-            RECT 40.985 3.985 47.325 8.35 ; 
-            RECT 40.985 10.02 47.325 14.385 ; 
-            RECT 40.985 14.055 47.325 14.385 ; 
-            RECT 48.475 3.05 48.925 15.32 ; 
-            RECT 50.3 1.225 50.75 17.145 ; 
+            RECT 0.775 0.775 52.15 1.225 ; 
+            RECT 0.775 1.225 1.225 28.875 ; 
+            RECT 0.775 28.875 52.15 29.325 ; 
+            RECT 2.6 2.6 50.325 3.05 ; 
+            RECT 2.6 3.05 3.05 27.05 ; 
+            RECT 2.6 27.05 50.325 27.5 ; 
+            RECT 8.715 7.05 15.055 7.38 ; 
+            RECT 8.715 7.05 15.055 11.415 ; 
+            RECT 8.715 13.185 15.055 17.55 ; 
+            RECT 8.715 17.22 15.055 17.55 ; 
+            RECT 8.715 18.685 15.055 23.05 ; 
+            RECT 8.715 22.72 15.055 23.05 ; 
+            RECT 15.335 7.685 15.625 11.415 ; 
+            RECT 15.335 13.185 15.625 16.915 ; 
+            RECT 15.335 18.685 15.625 22.415 ; 
+            RECT 15.905 7.05 21.675 7.38 ; 
+            RECT 15.905 17.22 21.675 17.55 ; 
+            RECT 15.905 22.72 21.675 23.05 ; 
+            RECT 21.955 7.685 22.245 11.415 ; 
+            RECT 21.955 13.185 22.245 16.915 ; 
+            RECT 21.955 18.685 22.245 22.415 ; 
+            RECT 22.525 11.72 28.295 12.05 ; 
+            RECT 22.525 12.55 28.295 12.88 ; 
+            RECT 22.525 18.05 28.295 18.38 ; 
+            RECT 25.265 4.205 25.555 5.895 ; 
+            RECT 25.265 24.205 25.555 25.895 ; 
+            RECT 25.835 6.22 31.605 6.55 ; 
+            RECT 25.835 23.55 31.605 23.88 ; 
+            RECT 28.575 7.685 28.865 11.415 ; 
+            RECT 28.575 13.185 28.865 16.915 ; 
+            RECT 28.575 18.685 28.865 22.415 ; 
+            RECT 29.145 11.72 34.915 12.05 ; 
+            RECT 29.145 12.55 34.915 12.88 ; 
+            RECT 29.145 18.05 34.915 18.38 ; 
+            RECT 31.885 4.205 32.175 5.895 ; 
+            RECT 31.885 24.205 32.175 25.895 ; 
+            RECT 35.195 7.685 35.485 11.415 ; 
+            RECT 35.195 13.185 35.485 16.915 ; 
+            RECT 35.195 18.685 35.485 22.415 ; 
+            RECT 35.765 7.05 41.535 7.38 ; 
+            RECT 35.765 17.22 41.535 17.55 ; 
+            RECT 35.765 22.72 41.535 23.05 ; 
+            RECT 41.815 7.685 42.105 11.415 ; 
+            RECT 41.815 13.185 42.105 16.915 ; 
+            RECT 41.815 18.685 42.105 22.415 ; 
+            RECT 42.385 7.05 48.725 7.38 ; 
+            RECT 42.385 7.05 48.725 11.415 ; 
+            RECT 42.385 12.55 48.725 12.88 ; 
+            RECT 42.385 12.55 48.725 16.915 ; 
+            RECT 42.385 18.685 48.725 23.05 ; 
+            RECT 42.385 22.72 48.725 23.05 ; 
+            RECT 49.875 3.05 50.325 27.05 ; 
+            RECT 51.7 1.225 52.15 28.875 ; 
         LAYER met1 ;
-            RECT 1.775 0.775 50.75 1.225 ; 
-            RECT 1.775 1.225 2.225 17.145 ; 
-            RECT 3.6 2.6 48.925 3.05 ; 
-            RECT 3.6 3.05 4.05 15.32 ; 
-            RECT 4.99 3.99 5.31 4.31 ; 
-            RECT 4.99 4.005 33.475 4.295 ; 
-            RECT 4.99 14.06 5.31 14.38 ; 
-            RECT 4.99 14.075 40.095 14.365 ; 
-            RECT 5.99 8.675 40.095 9.695 ; 
-            RECT 5.99 9.025 6.31 9.345 ; 
-            RECT 7.3 4.72 7.62 8.25 ; 
-            RECT 7.3 10.12 7.62 13.65 ; 
-            RECT 13.92 4.72 14.24 8.25 ; 
-            RECT 13.92 10.12 14.24 13.65 ; 
-            RECT 20.54 4.72 20.86 8.25 ; 
-            RECT 20.54 10.12 20.86 13.65 ; 
-            RECT 27.16 4.72 27.48 8.25 ; 
-            RECT 27.16 10.12 27.48 13.65 ; 
-            RECT 33.78 4.72 34.1 8.25 ; 
-            RECT 33.78 10.12 34.1 13.65 ; 
-            RECT 40.4 4.72 40.72 8.25 ; 
-            RECT 40.4 10.12 40.72 13.65 ; 
-            RECT 47.02 4.72 47.34 8.25 ; 
-            RECT 47.02 10.12 47.34 13.65 ; 
-            RECT 48.475 3.05 48.925 15.32 ; 
-            RECT 48.54 6.325 48.86 6.645 ; 
-            RECT 48.54 11.725 48.86 12.045 ; 
-            RECT 50.3 1.225 50.75 17.145 ; 
+            RECT 0.775 0.775 52.15 1.225 ; 
+            RECT 0.775 1.225 1.225 28.875 ; 
+            RECT 2.6 2.6 50.325 3.05 ; 
+            RECT 2.6 3.05 3.05 27.05 ; 
+            RECT 2.6 12.23 41.495 12.37 ; 
+            RECT 2.6 17.73 41.495 17.87 ; 
+            RECT 6.39 6.24 41.495 7.36 ; 
+            RECT 6.39 11.725 6.71 12.045 ; 
+            RECT 6.39 11.74 41.495 12.03 ; 
+            RECT 6.39 12.57 41.495 12.86 ; 
+            RECT 6.39 17.225 6.71 17.545 ; 
+            RECT 6.39 17.24 41.495 17.53 ; 
+            RECT 6.39 18.07 41.495 18.36 ; 
+            RECT 6.39 22.74 41.495 23.86 ; 
+            RECT 6.39 23.14 6.71 23.46 ; 
+            RECT 7.39 6.64 7.71 6.96 ; 
+            RECT 7.39 12.555 7.71 12.875 ; 
+            RECT 7.39 18.055 7.71 18.375 ; 
+            RECT 8.7 7.785 9.02 11.315 ; 
+            RECT 8.7 13.285 9.02 16.815 ; 
+            RECT 8.7 18.785 9.02 22.315 ; 
+            RECT 15.32 7.785 15.64 11.315 ; 
+            RECT 15.32 13.285 15.64 16.815 ; 
+            RECT 15.32 18.785 15.64 22.315 ; 
+            RECT 21.94 7.785 22.26 11.315 ; 
+            RECT 21.94 13.285 22.26 16.815 ; 
+            RECT 21.94 18.785 22.26 22.315 ; 
+            RECT 25.25 4.185 25.57 5.915 ; 
+            RECT 25.25 24.185 25.57 25.915 ; 
+            RECT 28.56 7.785 28.88 11.315 ; 
+            RECT 28.56 13.285 28.88 16.815 ; 
+            RECT 28.56 18.785 28.88 22.315 ; 
+            RECT 31.87 4.185 32.19 5.915 ; 
+            RECT 31.87 24.185 32.19 25.915 ; 
+            RECT 35.18 7.785 35.5 11.315 ; 
+            RECT 35.18 13.285 35.5 16.815 ; 
+            RECT 35.18 18.785 35.5 22.315 ; 
+            RECT 41.8 7.785 42.12 11.315 ; 
+            RECT 41.8 13.285 42.12 16.815 ; 
+            RECT 41.8 18.785 42.12 22.315 ; 
+            RECT 48.42 7.785 48.74 11.315 ; 
+            RECT 48.42 13.285 48.74 16.815 ; 
+            RECT 48.42 18.785 48.74 22.315 ; 
+            RECT 49.875 3.05 50.325 27.05 ; 
+            RECT 49.94 4.41 50.26 5.69 ; 
+            RECT 49.94 8.91 50.26 10.19 ; 
+            RECT 49.94 14.41 50.26 15.69 ; 
+            RECT 49.94 19.91 50.26 21.19 ; 
+            RECT 49.94 24.41 50.26 25.69 ; 
+            RECT 51.7 1.225 52.15 28.875 ; 
         LAYER met2 ;
-            RECT 0 8.985 6.15 9.385 ; 
-            RECT 4.96 3.96 5.34 4.34 ; 
-            RECT 4.96 14.03 5.34 14.41 ; 
-            RECT 5.96 8.995 6.34 9.375 ; 
-            RECT 7.3 6.285 49 6.685 ; 
-            RECT 7.3 11.685 49 12.085 ; 
-            RECT 13.92 7.615 54.025 8.015 ; 
-            RECT 13.92 10.35 54.025 10.75 ; 
-            RECT 27.16 4.95 54.025 5.35 ; 
-            RECT 27.16 13.015 54.025 13.415 ; 
-            RECT 48.51 6.295 48.89 6.675 ; 
-            RECT 48.51 11.695 48.89 12.075 ; 
+            RECT 3.85 4.18 32.19 4.58 ; 
+            RECT 3.85 5.515 32.19 5.915 ; 
+            RECT 3.85 24.18 32.19 24.58 ; 
+            RECT 3.85 25.515 32.19 25.915 ; 
+            RECT 5.05 13.515 42.12 13.915 ; 
+            RECT 5.05 16.18 42.12 16.58 ; 
+            RECT 6.36 11.695 6.74 12.075 ; 
+            RECT 6.36 17.195 6.74 17.575 ; 
+            RECT 6.36 23.11 6.74 23.49 ; 
+            RECT 7.36 6.61 7.74 6.99 ; 
+            RECT 7.36 12.525 7.74 12.905 ; 
+            RECT 7.36 18.025 7.74 18.405 ; 
+            RECT 8.7 9.35 50.4 9.75 ; 
+            RECT 8.7 14.85 50.4 15.25 ; 
+            RECT 8.7 20.35 50.4 20.75 ; 
+            RECT 15.32 10.68 55.425 11.08 ; 
+            RECT 15.32 19.015 55.425 19.415 ; 
+            RECT 25.25 4.85 50.4 5.25 ; 
+            RECT 25.25 24.85 50.4 25.25 ; 
+            RECT 28.56 8.015 55.425 8.415 ; 
+            RECT 28.56 21.68 55.425 22.08 ; 
+            RECT 49.94 4.41 50.26 5.69 ; 
+            RECT 49.94 8.91 50.26 10.19 ; 
+            RECT 49.94 14.41 50.26 15.69 ; 
+            RECT 49.94 19.91 50.26 21.19 ; 
+            RECT 49.94 24.41 50.26 25.69 ; 
         LAYER met3 ;
-            RECT 4.9 3.9 5.4 4.4 ; 
-            RECT 4.9 13.97 5.4 14.47 ; 
+            RECT 6.3 11.635 6.8 12.135 ; 
+            RECT 6.3 17.135 6.8 17.635 ; 
+            RECT 6.3 23.05 6.8 23.55 ; 
+            RECT 7.3 6.55 7.8 7.05 ; 
+            RECT 7.3 12.465 7.8 12.965 ; 
+            RECT 7.3 17.965 7.8 18.465 ; 
     END 
 END nq_quad 
 END LIBRARY 
