@@ -19,40 +19,28 @@ XPM1_2 PX1 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4 ad=5.828 a
 XPM2_2 PX2 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=18.8 nf=4 ad=5.828 as=5.828 pd=21.28 ps=21.28
 XMD5 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1 ad=1.457 as=1.457 pd=5.32 ps=5.32
 XMD6 PX2 VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=5.35 W=4.7 nf=1 ad=1.457 as=1.457 pd=5.32 ps=5.32
-XPC0_1 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
 XPC1_1 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
-XPC2_1 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
 XMD7 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
 XMD8 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XPC2_1 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
 XMD9 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
 XMD10 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XPC0_1 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
 XMD11 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
 XMD12 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XPC0_2 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
 XMD13 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
 XMD14 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XPC2_2 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
 XMD15 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
 XMD16 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
+XPC1_2 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
 XMD17 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
 XMD18 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XPC0_2 PG PCAS PX0 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
-XPC1_2 OUTP PCAS PX1 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
-XPC2_2 OUTN PCAS PX2 VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=4 ad=12.4 as=12.4 pd=42.48 ps=42.48
-XMD19 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD20 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD21 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD22 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD23 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD24 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD25 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD26 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD27 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD28 OUTP VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD29 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
-XMD30 OUTN VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=3.1 as=3.1 pd=10.62 ps=10.62
 XPBD_1 PG IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
 XPBD_2 PG IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
-XMD31 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
-XMD32 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
+XMD19 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
+XMD20 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.24 as=1.24 pd=4.62 ps=4.62
 XPBT_1 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XPBT_2 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XPBT_3 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
@@ -65,13 +53,13 @@ XPBT_9 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.6
 XPBT_10 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XPBT_11 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XPBT_12 PG TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
-XMD33 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
-XMD34 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
+XMD21 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
+XMD22 PG VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XMT_1 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=2 ad=1.24 as=1.24 pd=5.24 ps=5.24
 XMT_2 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=2 ad=1.24 as=1.24 pd=5.24 ps=5.24
 XMT_3 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=2 ad=1.24 as=1.24 pd=5.24 ps=5.24
 XMT_4 PG CMT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=2 ad=1.24 as=1.24 pd=5.24 ps=5.24
-XMD35 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
-XMD36 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
+XMD23 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
+XMD24 PG VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.62 as=0.62 pd=2.62 ps=2.62
 XQ VDD VSS INP INN OUTP OUTN nq_quad
 .ends nq_gm

@@ -295,12 +295,25 @@ pub fn nq_gm() -> CellDesc {
             ]),
             // Short cascodes, and dummies on the drains, keep PX light. Its
             // capacitance sets the damping of the common-mode loop at
-            // VC = 1.0 V and -40 C.
-            placed("cascode", PfetG5, "10", "0.5", 4, 2, "DAADDCCDDBBDDBBDDCCDDAAD/DCCDDAADDBBDDBBDDAADDCCD", Share::Drain, vec![
-                letter("PC0", 'B', &["PG", "PCAS", "PX0", "VDD"]),
-                letter("PC1", 'A', &["OUTP", "PCAS", "PX1", "VDD"]),
-                letter("PC2", 'C', &["OUTN", "PCAS", "PX2", "VDD"]),
-            ]),
+            // VC = 1.0 V and -40 C. Each unit is a diffusion of its own with
+            // a dummy at each end, so that no dummy between units adds drain
+            // to an output; the six stand side by side in one slot.
+            Group {
+                name: "cascode",
+                kind: PfetG5,
+                w: "10",
+                l: "0.5",
+                fingers: 4,
+                multiplier: 2,
+                pattern: Some("DAAAAD/DCCCCD/DBBBBD/DBBBBD/DCCCCD/DAAAAD"),
+                share: Share::Drain,
+                centroid: Centroid::Sets(&["A", "B", "C"]),
+                devices: vec![
+                    letter("PC0", 'B', &["PG", "PCAS", "PX0", "VDD"]),
+                    letter("PC1", 'A', &["OUTP", "PCAS", "PX1", "VDD"]),
+                    letter("PC2", 'C', &["OUTN", "PCAS", "PX2", "VDD"]),
+                ],
+            },
             placed("balance", PfetG5, "4", "4", 1, 2, "DAAD", Share::Drain, vec![letter("PBD", 'A', &["PG", "IBIAS", "VDD", "VDD"])]),
             placed("balance_track", PfetG5, "2", "4", 1, 12, "DAAAAAAAAAAAAD", Share::Drain, vec![
                 letter("PBT", 'A', &["PG", "TRACK", "VDD", "VDD"]),
@@ -311,19 +324,24 @@ pub fn nq_gm() -> CellDesc {
         ],
         subcells: vec![Subcell { name: "Q", cell: "nq_quad", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"] }],
         layout: Some(Generator::Stack(Stack {
+            // The narrower PBD and PBT take the lower gate strap of their slots.
             pfet: &[
-                &[RowOf::Pattern("cascode", 0)],
-                &[RowOf::Pattern("cascode", 1)],
+                &[
+                    RowOf::Pattern("cascode", 0),
+                    RowOf::Pattern("cascode", 1),
+                    RowOf::Pattern("cascode", 2),
+                    RowOf::Pattern("cascode", 3),
+                    RowOf::Pattern("cascode", 4),
+                    RowOf::Pattern("cascode", 5),
+                    RowOf::Pattern("balance", 0),
+                ],
                 &[RowOf::Pattern("mirror", 0)],
                 &[RowOf::Pattern("mirror", 1)],
-                &[RowOf::Pattern("balance", 0)],
-                &[RowOf::Pattern("balance_track", 0)],
-                &[RowOf::Bare("cascode_diode", "PCD")],
+                &[RowOf::Bare("cascode_diode", "PCD"), RowOf::Pattern("balance_track", 0)],
             ],
             nfet: &[
                 &[RowOf::Pattern("replica", 0)],
-                &[RowOf::Bare("cascode_replica", "MCA")],
-                &[RowOf::Bare("cascode_replica", "MCB")],
+                &[RowOf::Bare("cascode_replica", "MCA"), RowOf::Bare("cascode_replica", "MCB")],
                 &[RowOf::Pattern("trim", 0)],
             ],
             below: Some("nq_quad"),
@@ -331,7 +349,10 @@ pub fn nq_gm() -> CellDesc {
             outputs: &["OUTP", "OUTN"],
             pairs: &[("OUTN", "OUTP")],
             even: false,
-            order: &[],
+            // VDD and PG low enough for the narrower PBD and PBT, and the
+            // outputs and the mirror's drains from the first column, so that
+            // both sides get tracks of one length
+            order: &["VDD", "PG", "OUTP", "OUTN", "PX1", "PX2"],
             ties: false,
             joined: &[],
             mims: &[],
@@ -1055,9 +1076,6 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         if let Some(other) = plans.iter().find(|plan| plan.body != first.body) {
             return Err(refuse(format!("rows side by side have the bodies {} and {}", first.body, other.body)));
         }
-        if plans.iter().any(|plan| plan.w != first.w) {
-            return Err(refuse(primitive::RowError::Widths(plans.iter().map(|plan| plan.w).collect()).to_string()));
-        }
         let nets: Vec<primitive::RowNets> = plans
             .iter()
             .map(|plan| primitive::RowNets {
@@ -1065,10 +1083,10 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
                 columns: plan.columns.iter().map(String::as_str).collect(),
             })
             .collect();
-        let rows: Vec<(Nm, &primitive::RowNets)> = plans.iter().zip(&nets).map(|(plan, n)| (plan.l, n)).collect();
+        let rows: Vec<(Nm, Nm, &primitive::RowNets)> = plans.iter().zip(&nets).map(|(plan, n)| (plan.l, plan.w, n)).collect();
         let full: Vec<&str> = stack.pairs.iter().flat_map(|(a, b)| [*a, *b]).collect();
         let straps = primitive::Straps { tied: stack.ties.then_some(first.body.as_str()), full: &full, order: stack.order };
-        let row = primitive::strapped_rows(pfet, &rows, first.w, straps).map_err(|e| refuse(e.to_string()))?;
+        let row = primitive::strapped_rows(pfet, &rows, straps).map_err(|e| refuse(e.to_string()))?;
         Ok((row, first.body.clone()))
     };
     let mut layout = Layout::new(desc.name);
@@ -1772,9 +1790,48 @@ mod tests {
         }
     }
 
+    fn cascode_report(pattern: &'static str) -> Result<check::CentroidReport, String> {
+        let mut desc = nq_gm();
+        desc.groups.iter_mut().find(|g| g.name == "cascode").unwrap().pattern = Some(pattern);
+        let cell = elaborate(&desc).map_err(|e| e.to_string())?;
+        let group = cell.matched.iter().find(|g| g.name == "cascode").unwrap();
+        check::centroid(&cell.layout, group).map_err(|e| e.to_string())
+    }
+
+    // Each cascode unit is a diffusion of its own with its two end dummies
+    // on its drain; swapping the outer two units of one side moves PC1 (A)
+    // and PC2 (C) off the centre and must be refused.
+    #[test]
+    fn cascode_units_apart_and_moved_unit_refused() {
+        let report = cascode_report("DAAAAD/DCCCCD/DBBBBD/DBBBBD/DCCCCD/DAAAAD").unwrap();
+        assert_eq!(report.rows, ["DAAAAD", "DCCCCD", "DBBBBD", "DBBBBD", "DCCCCD", "DAAAAD"]);
+        let message = cascode_report("DAAAAD/DCCCCD/DBBBBD/DBBBBD/DAAAAD/DCCCCD").unwrap_err();
+        assert!(message.contains("centroids differ"), "{message}");
+        let cell = build("nq_gm").unwrap();
+        let dummies = |net: &str| cell.instances.iter().filter(|i| i.name.starts_with("MD") && i.nets[0] == net && i.device.l == 500).count();
+        assert_eq!((dummies("OUTP"), dummies("OUTN"), dummies("PG")), (4, 4, 4));
+    }
+
+    // A row narrower than its neighbours takes the lower strap, and a track
+    // that falls above its columns is refused.
+    #[test]
+    fn narrow_row_beside_a_wider_one() {
+        let wide = primitive::RowNets { gates: vec![None, Some("A"), None], columns: vec!["VDD", "P", "Q", "VDD"] };
+        let narrow = primitive::RowNets { gates: vec![None, Some("B"), None], columns: vec!["VDD", "R", "VDD", "VDD"] };
+        let row = primitive::strapped_rows(true, &[(1000, 4000, &wide), (1000, 2000, &narrow)], primitive::Straps::default());
+        assert_eq!(row.err().map(|e| e.to_string()).unwrap_or_default(), "the track of R misses the columns of a row 2000 nm wide beside wider rows");
+        let low = primitive::Straps { order: &["VDD", "R"], ..Default::default() };
+        let row = primitive::strapped_rows(true, &[(1000, 4000, &wide), (1000, 2000, &narrow)], low).unwrap();
+        let strap = |net: &str| row.ports.iter().find(|(n, _)| n == net).unwrap().1;
+        assert!(strap("A").y0 > 4000 && strap("B").y1 < 0);
+        let top = primitive::RowNets { gates: vec![None, Some("A"), None], columns: vec!["VDD", "R", "VDD", "VDD"] };
+        let row = primitive::strapped_rows(true, &[(1000, 4000, &wide), (1000, 2000, &top)], low);
+        assert!(row.err().map(|e| e.to_string()).unwrap_or_default().contains("widths 4000 nm and 2000 nm need the upper gate strap"));
+    }
+
     fn pfet_row(w: Nm, columns: &[&str]) -> Result<primitive::Strapped, primitive::RowError> {
         let gates = vec![None, Some("G"), Some("G"), None];
-        primitive::strapped_rows(true, &[(1000, &primitive::RowNets { gates, columns: columns.to_vec() })], w, primitive::Straps::default())
+        primitive::strapped_rows(true, &[(1000, w, &primitive::RowNets { gates, columns: columns.to_vec() })], primitive::Straps::default())
     }
 
     // A pfet row carries the p implant with psd.5a's enclosure and nothing of
@@ -1833,18 +1890,18 @@ mod tests {
     // pfet row lies within 15 um of the ladder's taps (LU.3).
     #[test]
     fn pfet_rows_sit_in_their_well() {
-        for name in ["nq_gm", "nq_cmfb"] {
-            pfet_rows_sit_in_the_well_of(name);
+        for (name, pieces) in [("nq_gm", 11), ("nq_cmfb", 7)] {
+            pfet_rows_sit_in_the_well_of(name, pieces);
         }
     }
 
-    fn pfet_rows_sit_in_the_well_of(name: &str) {
+    fn pfet_rows_sit_in_the_well_of(name: &str, pieces: usize) {
         let cell = build(name).unwrap();
         let layout = &cell.layout;
         let wells: Vec<Rect> = layout.on(NWELL).copied().collect();
         let pdiff: Vec<Rect> = layout.on(DIFF).filter(|d| layout.on(PSDM).any(|p| p.overlaps(d))).copied().collect();
         let ntaps: Vec<Rect> = layout.on(TAP).filter(|t| layout.on(NSDM).any(|n| n.overlaps(t))).copied().collect();
-        assert_eq!(pdiff.len(), 7, "{name}");
+        assert_eq!(pdiff.len(), pieces, "{name}");
         assert!(least_enclosure(&wells, &pdiff).unwrap() >= 330);
         assert!(least_enclosure(&wells, &ntaps).unwrap() >= 330);
         for d in &pdiff {
@@ -1997,7 +2054,7 @@ mod tests {
         type Change = fn(&mut CellDesc);
         let cases: [(&str, Change); 7] = [
             ("2 source and drain nets need more than the 1195 nm of the row", |d| set(d, "sense", |g| g.w = "1.195")),
-            ("need one finger width, not 4000 nm and 4100 nm", |d| set(d, "tail", |g| g.w = "4.1")),
+            ("rows side by side of widths 4000 nm and 4100 nm need the upper gate strap on the widest rows only", |d| set(d, "tail", |g| g.w = "4.1")),
             ("group pair has 1 tracks of DUMP to join", |d| stack(d, |s| s.joined = &[("pair", "DUMP")])),
             // Untied, the sense rows' tracks start at the body column, where the join runs.
             ("the join of A in group sense would cross the track of B", |d| {
@@ -2028,13 +2085,13 @@ mod tests {
         let left = primitive::RowNets { gates: vec![None, Some("G"), None], columns: vec!["VSS", "D", "VSS", "VSS"] };
         let right = primitive::RowNets { gates: vec![Some("G"), Some("G")], columns: vec!["VSS", "D", "VSS"] };
         let tied = primitive::Straps { tied: Some("VSS"), ..Default::default() };
-        let row = primitive::strapped_rows(false, &[(1000, &left), (1000, &right)], 2000, tied).unwrap();
+        let row = primitive::strapped_rows(false, &[(1000, 2000, &left), (1000, 2000, &right)], tied).unwrap();
         let nets: Vec<&str> = row.ports.iter().map(|(n, _)| n.as_str()).collect();
         assert_eq!(nets, ["D", "G"]);
         assert_eq!(row.ties.len(), 5);
         let track = row.ports[0].1;
         assert_eq!(row.layout.on(VIA1).filter(|v| v.overlaps(&track)).count(), 2);
-        let untied = primitive::strapped_rows(false, &[(1000, &left), (1000, &right)], 2000, primitive::Straps::default()).unwrap();
+        let untied = primitive::strapped_rows(false, &[(1000, 2000, &left), (1000, 2000, &right)], primitive::Straps::default()).unwrap();
         assert_eq!(untied.ports.iter().map(|(n, _)| n.as_str()).collect::<Vec<_>>(), ["VSS", "D", "G"]);
         assert!(untied.ties.is_empty());
     }

@@ -240,6 +240,7 @@ pub enum RowError {
     Lengths,
     DummyTie(usize),
     Widths(Vec<Nm>),
+    Reach { net: String, width: Nm },
 }
 
 impl std::fmt::Display for RowError {
@@ -251,8 +252,9 @@ impl std::fmt::Display for RowError {
             RowError::DummyTie(i) => write!(f, "the dummy at {i} has no column of its own to tie its gate to"),
             RowError::Widths(widths) => {
                 let list: Vec<String> = widths.iter().map(|w| format!("{w} nm")).collect();
-                write!(f, "rows side by side share their tracks and need one finger width, not {}", list.join(" and "))
+                write!(f, "rows side by side of widths {} need the upper gate strap on the widest rows only", list.join(" and "))
             }
+            RowError::Reach { net, width } => write!(f, "the track of {net} misses the columns of a row {width} nm wide beside wider rows"),
         }
     }
 }
@@ -271,15 +273,18 @@ pub struct Straps<'a> {
     pub order: &'a [&'a str],
 }
 
-/// Rows of fingers of width `w`, each with its length, side by side from
-/// left to right with their implant, strapped as one: each net takes one
-/// track or strap across all of them, the first gate net above the rows and
-/// the second below, unless the second is one of `straps.full`. Columns on
-/// the tied net get no track; their centres are given back in `ties`.
-pub fn strapped_rows(pfet: bool, rows: &[(Nm, &RowNets)], w: Nm, straps: Straps) -> Result<Strapped, RowError> {
+/// Rows of fingers, each with its length and width, side by side from left
+/// to right with their implant and their diffusions' lower edges in line,
+/// strapped as one: each net takes one track or strap across all of them,
+/// the first gate net above the rows and the second below, unless the second
+/// is one of `straps.full`. Rows narrower than the widest take the lower
+/// strap only, and their tracks must fall on their columns. Columns on the
+/// tied net get no track; their centres are given back in `ties`.
+pub fn strapped_rows(pfet: bool, rows: &[(Nm, Nm, &RowNets)], straps: Straps) -> Result<Strapped, RowError> {
     let tied = straps.tied;
+    let w = rows.iter().map(|(_, w, _)| *w).max().unwrap_or(0);
     let mut gate_nets: Vec<&str> = Vec::new();
-    for (_, nets) in rows {
+    for (_, _, nets) in rows {
         if nets.columns.len() != nets.gates.len() + 1 {
             return Err(RowError::Lengths);
         }
@@ -295,13 +300,24 @@ pub fn strapped_rows(pfet: bool, rows: &[(Nm, &RowNets)], w: Nm, straps: Straps)
     if gate_nets.len() == 2 && straps.full.contains(&gate_nets[1]) {
         gate_nets.swap(0, 1);
     }
+
+    // NARROW ROWS
+    // The upper strap lies over the widest rows' heads, so a narrower row's
+    // fingers must take the lower one.
+    let narrow_gates = |net: &str| rows.iter().any(|(_, rw, nets)| *rw < w && nets.gates.contains(&Some(net)));
+    if gate_nets.len() == 2 && narrow_gates(gate_nets[0]) && !narrow_gates(gate_nets[1]) {
+        gate_nets.swap(0, 1);
+    }
+    if gate_nets.first().is_some_and(|net| narrow_gates(net)) {
+        return Err(RowError::Widths(rows.iter().map(|(_, rw, _)| *rw).collect()));
+    }
     let dummy_side = if gate_nets.len() == 1 { Side::Bottom } else { Side::Top };
 
     // FINGERS
     let mut layout = Layout::new("row");
     let mut placed = Vec::new();
     let mut x = 0;
-    for (l, nets) in rows {
+    for (l, rw, nets) in rows {
         let n = nets.gates.len();
         let lettered = |col: usize| (col > 0 && nets.gates[col - 1].is_some()) || (col < n && nets.gates[col].is_some());
         let mut gates = Vec::new();
@@ -314,7 +330,7 @@ pub fn strapped_rows(pfet: bool, rows: &[(Nm, &RowNets)], w: Nm, straps: Straps)
                 }
             });
         }
-        let row = mos_row(w, *l, &gates);
+        let row = mos_row(*rw, *l, &gates);
         let diff = row.diff.shift(x, 0);
         layout.append(&row.layout, x, 0);
         if pfet {
@@ -358,8 +374,11 @@ pub fn strapped_rows(pfet: bool, rows: &[(Nm, &RowNets)], w: Nm, straps: Straps)
     for (t, net) in column_nets.iter().enumerate() {
         let y = snap(w * (2 * t as Nm + 1) / (2 * k));
         let mut x0 = if straps.order.contains(net) { first.unwrap_or(Nm::MAX) } else { Nm::MAX };
-        for (_, columns, _, nets) in &placed {
+        for (d, columns, _, nets) in &placed {
             for (cx, _) in columns.iter().zip(&nets.columns).filter(|(_, c)| *c == net) {
+                if y > d.height() - TRACK_EDGE {
+                    return Err(RowError::Reach { net: net.to_string(), width: d.height() });
+                }
                 layout.add(VIA1, route::square(*cx, y, VIA_1A_SIZE));
                 x0 = x0.min(cx - route::VIA_PAD[1] / 2);
             }
