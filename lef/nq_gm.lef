@@ -3,13 +3,13 @@ VERSION 5.8 ;
 MACRO nq_gm
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 110.335 BY 79.715 ;
+    SIZE 91.835 BY 79.715 ;
     PIN IBIAS 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 96.56 64.72 97.16 65.92 ; 
+                RECT 78.41 64.72 79.01 65.92 ; 
         END 
     END IBIAS 
     PIN TRACK 
@@ -17,7 +17,7 @@ MACRO nq_gm
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 97.76 42.89 98.36 44.09 ; 
+                RECT 79.61 42.89 80.21 44.09 ; 
         END 
     END TRACK 
     PIN CMT 
@@ -25,7 +25,7 @@ MACRO nq_gm
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 98.96 40.49 99.56 41.69 ; 
+                RECT 80.81 40.49 81.41 41.69 ; 
         END 
     END CMT 
     PIN VC 
@@ -33,7 +33,7 @@ MACRO nq_gm
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 100.16 40.49 100.76 41.69 ; 
+                RECT 82.01 40.49 82.61 41.69 ; 
         END 
     END VC 
     PIN INN 
@@ -41,7 +41,7 @@ MACRO nq_gm
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 102.56 40.49 103.16 41.69 ; 
+                RECT 84.41 40.49 85.01 41.69 ; 
         END 
     END INN 
     PIN OUTN 
@@ -49,7 +49,7 @@ MACRO nq_gm
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 103.76 70.055 104.36 71.255 ; 
+                RECT 85.61 70.055 86.21 71.255 ; 
         END 
     END OUTN 
     PIN OUTP 
@@ -57,7 +57,7 @@ MACRO nq_gm
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 104.96 68.625 105.56 69.825 ; 
+                RECT 86.81 68.625 87.41 69.825 ; 
         END 
     END OUTP 
     PIN INP 
@@ -65,7 +65,7 @@ MACRO nq_gm
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 106.16 40.49 106.76 41.69 ; 
+                RECT 88.01 40.49 88.61 41.69 ; 
         END 
     END INP 
     PIN VDD 
@@ -81,18 +81,18 @@ MACRO nq_gm
         USE GROUND ; 
         PORT 
             LAYER met1 ;
-                RECT 0.125 79.14 110.21 79.59 ; 
+                RECT 0.125 79.14 91.71 79.59 ; 
         END 
     END VSS 
     OBS 
         LAYER li1 ;
-            RECT 0.125 0.125 110.21 0.575 ; 
+            RECT 0.125 0.125 91.71 0.575 ; 
             RECT 0.125 0.575 0.575 79.14 ; 
-            RECT 0.125 79.14 110.21 79.59 ; 
-            RECT 0.575 23.145 109.76 23.595 ; 
-            RECT 0.575 28.25 109.76 28.7 ; 
-            RECT 0.575 33.37 109.76 33.82 ; 
-            RECT 0.575 40.49 109.76 40.94 ; 
+            RECT 0.125 79.14 91.71 79.59 ; 
+            RECT 0.575 23.145 91.26 23.595 ; 
+            RECT 0.575 28.25 91.26 28.7 ; 
+            RECT 0.575 33.37 91.26 33.82 ; 
+            RECT 0.575 40.49 91.26 40.94 ; 
             RECT 1.975 42.34 89.86 42.79 ; 
             RECT 1.975 42.79 2.425 77.29 ; 
             RECT 1.975 77.29 89.86 77.74 ; 
@@ -162,11 +162,17 @@ MACRO nq_gm
             RECT 33.95 63.005 39.04 63.335 ; 
             RECT 34.375 66.03 34.665 75.88 ; 
             RECT 34.915 76.125 35.245 76.455 ; 
+            RECT 35.16 2.35 84.135 2.8 ; 
+            RECT 35.16 2.8 35.61 18.72 ; 
+            RECT 35.16 18.72 84.135 19.17 ; 
             RECT 35.495 66.03 35.785 75.88 ; 
             RECT 36.035 76.125 36.365 76.455 ; 
             RECT 36.275 44.28 36.565 45.97 ; 
             RECT 36.615 66.03 36.905 75.88 ; 
             RECT 36.865 43.625 40.595 43.955 ; 
+            RECT 36.985 4.175 82.31 4.625 ; 
+            RECT 36.985 4.625 37.435 16.895 ; 
+            RECT 36.985 16.895 82.31 17.345 ; 
             RECT 37.155 76.125 37.485 76.455 ; 
             RECT 37.735 66.03 38.025 75.88 ; 
             RECT 38.275 76.125 38.605 76.455 ; 
@@ -177,6 +183,10 @@ MACRO nq_gm
             RECT 39.395 76.125 40.265 76.455 ; 
             RECT 39.92 55.2 45.01 55.53 ; 
             RECT 39.92 63.005 45.01 63.335 ; 
+            RECT 40.7 5.56 47.04 5.89 ; 
+            RECT 40.7 5.56 47.04 9.925 ; 
+            RECT 40.7 11.595 47.04 15.96 ; 
+            RECT 40.7 15.63 47.04 15.96 ; 
             RECT 40.895 44.28 41.185 45.97 ; 
             RECT 41.485 43.625 45.215 43.955 ; 
             RECT 42.095 66.03 42.965 76.455 ; 
@@ -195,9 +205,13 @@ MACRO nq_gm
             RECT 46.105 43.625 49.835 43.955 ; 
             RECT 46.575 66.03 46.865 75.88 ; 
             RECT 47.115 76.125 47.445 76.455 ; 
+            RECT 47.32 6.195 47.61 9.925 ; 
+            RECT 47.32 11.595 47.61 15.325 ; 
             RECT 47.375 35.29 53.715 39.655 ; 
             RECT 47.375 39.325 53.715 39.655 ; 
             RECT 47.695 66.03 47.985 75.88 ; 
+            RECT 47.89 10.23 53.66 10.56 ; 
+            RECT 47.89 15.63 53.66 15.96 ; 
             RECT 48.235 66.03 49.105 76.455 ; 
             RECT 48.235 76.125 49.105 76.455 ; 
             RECT 50.135 44.28 50.425 45.97 ; 
@@ -211,18 +225,16 @@ MACRO nq_gm
             RECT 52.055 66.03 52.345 75.88 ; 
             RECT 52.595 76.125 52.925 76.455 ; 
             RECT 53.175 66.03 53.465 75.88 ; 
-            RECT 53.31 2.35 102.285 2.8 ; 
-            RECT 53.31 2.8 53.76 18.72 ; 
-            RECT 53.31 18.72 102.285 19.17 ; 
             RECT 53.715 76.125 54.045 76.455 ; 
+            RECT 53.94 6.195 54.23 9.925 ; 
+            RECT 53.94 11.595 54.23 15.325 ; 
             RECT 53.995 35.29 54.285 39.02 ; 
             RECT 54.295 66.03 54.585 75.88 ; 
+            RECT 54.51 5.56 60.28 5.89 ; 
+            RECT 54.51 10.96 60.28 11.29 ; 
             RECT 54.565 39.325 60.335 39.655 ; 
             RECT 54.755 44.28 55.045 45.97 ; 
             RECT 54.835 76.125 55.165 76.455 ; 
-            RECT 55.135 4.175 100.46 4.625 ; 
-            RECT 55.135 4.625 55.585 16.895 ; 
-            RECT 55.135 16.895 100.46 17.345 ; 
             RECT 55.345 43.625 59.075 43.955 ; 
             RECT 55.415 66.03 55.705 75.88 ; 
             RECT 55.955 76.125 56.285 76.455 ; 
@@ -233,18 +245,18 @@ MACRO nq_gm
             RECT 57.245 58.28 57.535 62.69 ; 
             RECT 57.83 55.2 62.92 55.53 ; 
             RECT 57.83 63.005 62.92 63.335 ; 
-            RECT 58.85 5.56 65.19 5.89 ; 
-            RECT 58.85 5.56 65.19 9.925 ; 
-            RECT 58.85 11.595 65.19 15.96 ; 
-            RECT 58.85 15.63 65.19 15.96 ; 
             RECT 59.375 44.28 59.665 45.97 ; 
             RECT 59.775 66.03 60.645 76.455 ; 
             RECT 59.775 76.125 60.645 76.455 ; 
             RECT 59.965 43.625 63.695 43.955 ; 
+            RECT 60.56 6.195 60.85 9.925 ; 
+            RECT 60.56 11.595 60.85 15.325 ; 
             RECT 60.615 35.29 60.905 39.02 ; 
             RECT 60.895 24.415 63.195 24.745 ; 
             RECT 60.895 24.415 63.195 26.76 ; 
             RECT 60.895 66.03 61.185 75.88 ; 
+            RECT 61.13 5.56 66.9 5.89 ; 
+            RECT 61.13 10.96 66.9 11.29 ; 
             RECT 61.185 34.655 66.955 34.985 ; 
             RECT 61.435 76.125 61.765 76.455 ; 
             RECT 62.015 66.03 62.305 75.88 ; 
@@ -262,15 +274,15 @@ MACRO nq_gm
             RECT 64.585 43.625 68.315 43.955 ; 
             RECT 64.795 76.125 65.125 76.455 ; 
             RECT 65.375 66.03 65.665 75.88 ; 
-            RECT 65.47 6.195 65.76 9.925 ; 
-            RECT 65.47 11.595 65.76 15.325 ; 
             RECT 65.915 66.03 66.785 76.455 ; 
             RECT 65.915 76.125 66.785 76.455 ; 
-            RECT 66.04 10.23 71.81 10.56 ; 
-            RECT 66.04 15.63 71.81 15.96 ; 
             RECT 66.135 25.07 66.425 26.76 ; 
             RECT 66.745 27.085 68.435 27.415 ; 
+            RECT 67.18 6.195 67.47 9.925 ; 
+            RECT 67.18 11.595 67.47 15.325 ; 
             RECT 67.235 35.29 67.525 39.02 ; 
+            RECT 67.75 10.23 73.52 10.56 ; 
+            RECT 67.75 15.63 73.52 15.96 ; 
             RECT 67.805 34.655 73.575 34.985 ; 
             RECT 68.615 44.28 68.905 45.97 ; 
             RECT 68.615 66.09 72.935 70.455 ; 
@@ -285,17 +297,19 @@ MACRO nq_gm
             RECT 71.375 25.07 71.665 26.76 ; 
             RECT 71.735 30.19 72.025 31.88 ; 
             RECT 71.985 27.085 73.675 27.415 ; 
-            RECT 72.09 6.195 72.38 9.925 ; 
-            RECT 72.09 11.595 72.38 15.325 ; 
             RECT 72.305 32.205 78.075 32.535 ; 
-            RECT 72.66 5.56 78.43 5.89 ; 
-            RECT 72.66 10.96 78.43 11.29 ; 
             RECT 73.235 44.28 73.525 45.97 ; 
             RECT 73.235 66.09 73.525 69.82 ; 
+            RECT 73.8 6.195 74.09 9.925 ; 
+            RECT 73.8 11.595 74.09 15.325 ; 
             RECT 73.825 43.625 77.555 43.955 ; 
             RECT 73.825 65.455 77.555 65.785 ; 
             RECT 73.855 35.29 74.145 39.02 ; 
             RECT 73.995 25.07 74.285 26.76 ; 
+            RECT 74.37 5.56 80.71 5.89 ; 
+            RECT 74.37 5.56 80.71 9.925 ; 
+            RECT 74.37 11.595 80.71 15.96 ; 
+            RECT 74.37 15.63 80.71 15.96 ; 
             RECT 74.425 39.325 80.195 39.655 ; 
             RECT 74.605 27.085 76.295 27.415 ; 
             RECT 75.155 50.475 75.445 54.885 ; 
@@ -309,11 +323,7 @@ MACRO nq_gm
             RECT 78.355 30.19 78.645 31.88 ; 
             RECT 78.445 43.625 82.175 43.955 ; 
             RECT 78.445 65.455 82.175 65.785 ; 
-            RECT 78.71 6.195 79 9.925 ; 
-            RECT 78.71 11.595 79 15.325 ; 
             RECT 79.235 25.07 79.525 26.76 ; 
-            RECT 79.28 5.56 85.05 5.89 ; 
-            RECT 79.28 10.96 85.05 11.29 ; 
             RECT 79.845 27.085 81.535 27.415 ; 
             RECT 80.475 30.19 80.765 31.88 ; 
             RECT 80.475 35.29 80.765 39.02 ; 
@@ -327,6 +337,7 @@ MACRO nq_gm
             RECT 81.71 57.635 87.385 57.965 ; 
             RECT 81.71 57.635 87.385 62.69 ; 
             RECT 81.855 25.07 82.145 26.76 ; 
+            RECT 81.86 4.625 82.31 16.895 ; 
             RECT 82.465 27.085 84.155 27.415 ; 
             RECT 82.475 44.28 82.765 45.97 ; 
             RECT 82.475 66.09 82.765 69.82 ; 
@@ -334,34 +345,23 @@ MACRO nq_gm
             RECT 83.065 46.295 87.385 46.625 ; 
             RECT 83.065 66.09 87.385 70.455 ; 
             RECT 83.065 70.125 87.385 70.455 ; 
+            RECT 83.685 2.8 84.135 18.72 ; 
             RECT 84.475 25.07 84.765 26.76 ; 
             RECT 85.085 24.415 87.385 24.745 ; 
             RECT 85.085 24.415 87.385 26.76 ; 
-            RECT 85.33 6.195 85.62 9.925 ; 
-            RECT 85.33 11.595 85.62 15.325 ; 
-            RECT 85.9 10.23 91.67 10.56 ; 
-            RECT 85.9 15.63 91.67 15.96 ; 
             RECT 87.095 30.19 87.385 31.88 ; 
             RECT 89.41 42.79 89.86 77.29 ; 
-            RECT 91.95 6.195 92.24 9.925 ; 
-            RECT 91.95 11.595 92.24 15.325 ; 
-            RECT 92.52 5.56 98.86 5.89 ; 
-            RECT 92.52 5.56 98.86 9.925 ; 
-            RECT 92.52 11.595 98.86 15.96 ; 
-            RECT 92.52 15.63 98.86 15.96 ; 
-            RECT 100.01 4.625 100.46 16.895 ; 
-            RECT 101.835 2.8 102.285 18.72 ; 
-            RECT 109.76 0.575 110.21 79.14 ; 
+            RECT 91.26 0.575 91.71 79.14 ; 
         LAYER met1 ;
-            RECT 0.125 0.125 110.21 0.575 ; 
+            RECT 0.125 0.125 91.71 0.575 ; 
             RECT 0.125 0.575 0.575 79.14 ; 
             RECT 0.19 26.255 0.51 26.575 ; 
             RECT 0.19 30.375 0.51 30.695 ; 
             RECT 0.19 37.995 0.51 38.315 ; 
-            RECT 0.575 23.145 109.76 23.595 ; 
-            RECT 0.575 28.25 109.76 28.7 ; 
-            RECT 0.575 33.37 109.76 33.82 ; 
-            RECT 0.575 40.49 109.76 40.94 ; 
+            RECT 0.575 23.145 91.26 23.595 ; 
+            RECT 0.575 28.25 91.26 28.7 ; 
+            RECT 0.575 33.37 91.26 33.82 ; 
+            RECT 0.575 40.49 91.26 40.94 ; 
             RECT 1.975 42.34 89.86 42.79 ; 
             RECT 1.975 42.79 2.425 77.29 ; 
             RECT 2.04 44.48 2.36 44.8 ; 
@@ -409,14 +409,28 @@ MACRO nq_gm
             RECT 33.35 50.555 33.67 54.805 ; 
             RECT 33.35 58.36 33.67 62.61 ; 
             RECT 34.36 66.13 34.68 75.78 ; 
+            RECT 35.16 2.35 84.135 2.8 ; 
+            RECT 35.16 2.8 35.61 18.72 ; 
+            RECT 35.16 18.72 84.135 19.17 ; 
             RECT 35.48 66.13 35.8 75.78 ; 
             RECT 36.26 44.26 36.58 45.99 ; 
             RECT 36.6 66.13 36.92 75.78 ; 
+            RECT 36.985 4.175 82.31 4.625 ; 
+            RECT 36.985 4.625 37.435 16.895 ; 
+            RECT 36.985 16.895 82.31 17.345 ; 
             RECT 37.72 66.13 38.04 75.78 ; 
+            RECT 38.375 5.565 38.695 5.885 ; 
+            RECT 38.375 5.58 66.86 5.87 ; 
+            RECT 38.375 15.635 38.695 15.955 ; 
+            RECT 38.375 15.65 73.48 15.94 ; 
             RECT 38.84 66.13 39.16 75.78 ; 
             RECT 39.32 50.555 39.64 54.805 ; 
             RECT 39.32 58.36 39.64 62.61 ; 
+            RECT 39.375 10.25 73.48 11.27 ; 
+            RECT 39.375 10.6 39.695 10.92 ; 
             RECT 39.96 66.13 40.28 75.78 ; 
+            RECT 40.685 6.295 41.005 9.825 ; 
+            RECT 40.685 11.695 41.005 15.225 ; 
             RECT 40.88 44.26 41.2 45.99 ; 
             RECT 42.08 66.13 42.4 75.78 ; 
             RECT 43.2 66.13 43.52 75.78 ; 
@@ -426,6 +440,8 @@ MACRO nq_gm
             RECT 45.44 66.13 45.76 75.78 ; 
             RECT 45.5 44.26 45.82 45.99 ; 
             RECT 46.56 66.13 46.88 75.78 ; 
+            RECT 47.305 6.295 47.625 9.825 ; 
+            RECT 47.305 11.695 47.625 15.225 ; 
             RECT 47.36 35.39 47.68 38.92 ; 
             RECT 47.68 66.13 48 75.78 ; 
             RECT 48.8 66.13 49.12 75.78 ; 
@@ -435,31 +451,23 @@ MACRO nq_gm
             RECT 51.26 58.36 51.58 62.61 ; 
             RECT 52.04 66.13 52.36 75.78 ; 
             RECT 53.16 66.13 53.48 75.78 ; 
-            RECT 53.31 2.35 102.285 2.8 ; 
-            RECT 53.31 2.8 53.76 18.72 ; 
-            RECT 53.31 18.72 102.285 19.17 ; 
+            RECT 53.925 6.295 54.245 9.825 ; 
+            RECT 53.925 11.695 54.245 15.225 ; 
             RECT 53.98 35.39 54.3 38.92 ; 
             RECT 54.28 66.13 54.6 75.78 ; 
             RECT 54.605 39.345 88.45 39.635 ; 
             RECT 54.74 44.26 55.06 45.99 ; 
-            RECT 55.135 4.175 100.46 4.625 ; 
-            RECT 55.135 4.625 55.585 16.895 ; 
-            RECT 55.135 16.895 100.46 17.345 ; 
             RECT 55.4 66.13 55.72 75.78 ; 
             RECT 56.52 66.13 56.84 75.78 ; 
-            RECT 56.525 5.565 56.845 5.885 ; 
-            RECT 56.525 5.58 85.01 5.87 ; 
-            RECT 56.525 15.635 56.845 15.955 ; 
-            RECT 56.525 15.65 91.63 15.94 ; 
             RECT 57.23 50.555 57.55 54.805 ; 
             RECT 57.23 58.36 57.55 62.61 ; 
-            RECT 57.525 10.25 91.63 11.27 ; 
-            RECT 57.525 10.6 57.845 10.92 ; 
             RECT 57.64 66.13 57.96 75.78 ; 
-            RECT 58.835 6.295 59.155 9.825 ; 
-            RECT 58.835 11.695 59.155 15.225 ; 
             RECT 59.36 44.26 59.68 45.99 ; 
+            RECT 59.485 16.96 59.805 17.28 ; 
+            RECT 59.485 23.21 59.805 23.53 ; 
             RECT 59.76 66.13 60.08 75.78 ; 
+            RECT 60.545 6.295 60.865 9.825 ; 
+            RECT 60.545 11.695 60.865 15.225 ; 
             RECT 60.6 35.39 60.92 38.92 ; 
             RECT 60.88 25.05 61.2 26.78 ; 
             RECT 60.88 66.13 61.2 75.78 ; 
@@ -473,10 +481,10 @@ MACRO nq_gm
             RECT 64.105 27.105 88.45 27.395 ; 
             RECT 64.24 66.13 64.56 75.78 ; 
             RECT 65.36 66.13 65.68 75.78 ; 
-            RECT 65.455 6.295 65.775 9.825 ; 
-            RECT 65.455 11.695 65.775 15.225 ; 
             RECT 66.12 25.05 66.44 26.78 ; 
             RECT 66.48 66.13 66.8 75.78 ; 
+            RECT 67.165 6.295 67.485 9.825 ; 
+            RECT 67.165 11.695 67.485 15.225 ; 
             RECT 67.22 35.39 67.54 38.92 ; 
             RECT 68.6 44.26 68.92 45.99 ; 
             RECT 68.6 66.19 68.92 69.72 ; 
@@ -485,36 +493,38 @@ MACRO nq_gm
             RECT 69.17 58.36 69.49 62.61 ; 
             RECT 71.36 25.05 71.68 26.78 ; 
             RECT 71.72 30.17 72.04 31.9 ; 
-            RECT 72.075 6.295 72.395 9.825 ; 
-            RECT 72.075 11.695 72.395 15.225 ; 
             RECT 72.345 32.225 88.45 32.515 ; 
             RECT 73.22 44.26 73.54 45.99 ; 
             RECT 73.22 66.19 73.54 69.72 ; 
+            RECT 73.785 6.295 74.105 9.825 ; 
+            RECT 73.785 11.695 74.105 15.225 ; 
             RECT 73.84 35.39 74.16 38.92 ; 
             RECT 73.925 65.475 88.45 65.765 ; 
             RECT 73.98 25.05 74.3 26.78 ; 
             RECT 75.14 50.555 75.46 54.805 ; 
             RECT 75.14 58.36 75.46 62.61 ; 
             RECT 76.6 25.05 76.92 26.78 ; 
-            RECT 77.635 16.96 77.955 17.28 ; 
-            RECT 77.635 23.21 77.955 23.53 ; 
             RECT 77.84 44.26 78.16 45.99 ; 
             RECT 77.84 66.19 78.16 69.72 ; 
             RECT 78.34 30.17 78.66 31.9 ; 
-            RECT 78.695 6.295 79.015 9.825 ; 
-            RECT 78.695 11.695 79.015 15.225 ; 
             RECT 79.22 25.05 79.54 26.78 ; 
+            RECT 80.405 6.295 80.725 9.825 ; 
+            RECT 80.405 11.695 80.725 15.225 ; 
             RECT 80.46 30.17 80.78 31.9 ; 
             RECT 80.46 35.39 80.78 38.92 ; 
             RECT 81.085 29.555 88.45 29.845 ; 
             RECT 81.11 50.555 81.43 54.805 ; 
             RECT 81.11 58.36 81.43 62.61 ; 
             RECT 81.84 25.05 82.16 26.78 ; 
+            RECT 81.86 4.625 82.31 16.895 ; 
+            RECT 81.925 7.9 82.245 8.22 ; 
+            RECT 81.925 13.3 82.245 13.62 ; 
             RECT 82.46 44.26 82.78 45.99 ; 
             RECT 82.46 66.19 82.78 69.72 ; 
+            RECT 83.35 18.785 83.67 19.105 ; 
+            RECT 83.35 42.405 83.67 42.725 ; 
+            RECT 83.685 2.8 84.135 18.72 ; 
             RECT 84.46 25.05 84.78 26.78 ; 
-            RECT 85.315 6.295 85.635 9.825 ; 
-            RECT 85.315 11.695 85.635 15.225 ; 
             RECT 87.08 25.05 87.4 26.78 ; 
             RECT 87.08 30.17 87.4 31.9 ; 
             RECT 87.08 35.39 87.4 38.92 ; 
@@ -534,17 +544,7 @@ MACRO nq_gm
             RECT 88.29 65.46 88.61 65.78 ; 
             RECT 88.29 76.13 88.61 76.45 ; 
             RECT 89.41 42.79 89.86 77.29 ; 
-            RECT 89.475 42.405 89.795 42.725 ; 
-            RECT 91.935 6.295 92.255 9.825 ; 
-            RECT 91.935 11.695 92.255 15.225 ; 
-            RECT 98.555 6.295 98.875 9.825 ; 
-            RECT 98.555 11.695 98.875 15.225 ; 
-            RECT 100.01 4.625 100.46 16.895 ; 
-            RECT 100.075 7.9 100.395 8.22 ; 
-            RECT 100.075 13.3 100.395 13.62 ; 
-            RECT 101.5 18.785 101.82 19.105 ; 
-            RECT 101.835 2.8 102.285 18.72 ; 
-            RECT 109.76 0.575 110.21 79.14 ; 
+            RECT 91.26 0.575 91.71 79.14 ; 
         LAYER met2 ;
             RECT 0.16 26.225 0.54 26.605 ; 
             RECT 0.16 30.345 0.54 30.725 ; 
@@ -562,62 +562,91 @@ MACRO nq_gm
             RECT 2.04 66.465 88.77 66.865 ; 
             RECT 3.5 50.715 88.77 51.115 ; 
             RECT 3.5 51.89 88.77 52.29 ; 
-            RECT 3.5 51.89 91.05 52.29 ; 
             RECT 3.5 53.065 88.77 53.465 ; 
-            RECT 3.5 53.065 93.45 53.465 ; 
             RECT 3.5 58.52 88.77 58.92 ; 
             RECT 3.5 59.695 88.77 60.095 ; 
-            RECT 3.5 59.695 91.05 60.095 ; 
             RECT 3.5 60.87 88.77 61.27 ; 
-            RECT 3.5 60.87 93.45 61.27 ; 
             RECT 15.56 66.465 88.77 66.865 ; 
             RECT 15.56 67.895 88.77 68.295 ; 
-            RECT 15.56 67.895 95.85 68.295 ; 
             RECT 15.56 69.325 88.77 69.725 ; 
-            RECT 15.56 69.325 105.45 69.725 ; 
             RECT 15.56 70.755 88.77 71.155 ; 
-            RECT 15.56 70.755 105.45 71.155 ; 
             RECT 15.56 72.18 88.77 72.58 ; 
-            RECT 15.56 72.18 91.05 72.58 ; 
             RECT 15.56 73.61 88.77 74.01 ; 
-            RECT 15.56 73.61 93.45 74.01 ; 
             RECT 16.16 44.44 88.77 44.84 ; 
             RECT 16.16 45.475 88.77 45.875 ; 
-            RECT 16.16 45.475 95.85 45.875 ; 
             RECT 20.28 46.505 88.77 46.905 ; 
-            RECT 20.28 46.505 94.65 46.905 ; 
             RECT 33.35 54.24 88.77 54.64 ; 
-            RECT 33.35 54.24 92.25 54.64 ; 
             RECT 33.35 62.045 88.77 62.445 ; 
-            RECT 33.35 62.045 92.25 62.445 ; 
+            RECT 33.385 10.56 39.535 10.96 ; 
+            RECT 33.495 10.57 33.875 10.95 ; 
+            RECT 33.495 21.945 84.9 22.345 ; 
+            RECT 33.495 21.955 33.875 22.335 ; 
             RECT 35.48 75.04 88.77 75.44 ; 
-            RECT 35.48 75.04 92.25 75.44 ; 
+            RECT 38.345 5.535 38.725 5.915 ; 
+            RECT 38.345 15.605 38.725 15.985 ; 
+            RECT 38.345 20.945 88.5 21.345 ; 
+            RECT 38.345 20.955 38.725 21.335 ; 
+            RECT 39.345 10.57 39.725 10.95 ; 
+            RECT 40.685 7.86 82.385 8.26 ; 
+            RECT 40.685 13.26 82.385 13.66 ; 
+            RECT 47.305 9.19 87.41 9.59 ; 
+            RECT 47.305 11.925 87.41 12.325 ; 
             RECT 47.36 35.955 88.77 36.355 ; 
-            RECT 47.36 35.955 95.85 36.355 ; 
             RECT 47.36 37.955 88.77 38.355 ; 
-            RECT 51.535 10.56 57.685 10.96 ; 
-            RECT 51.645 10.57 52.025 10.95 ; 
-            RECT 51.645 21.945 103.05 22.345 ; 
-            RECT 51.645 21.955 52.025 22.335 ; 
-            RECT 56.495 5.535 56.875 5.915 ; 
-            RECT 56.495 15.605 56.875 15.985 ; 
-            RECT 56.495 20.945 106.65 21.345 ; 
-            RECT 56.495 20.955 56.875 21.335 ; 
-            RECT 57.495 10.57 57.875 10.95 ; 
-            RECT 58.835 7.86 100.535 8.26 ; 
-            RECT 58.835 13.26 100.535 13.66 ; 
+            RECT 59.455 16.93 59.835 17.31 ; 
+            RECT 59.455 23.18 59.835 23.56 ; 
+            RECT 60.545 6.525 87.41 6.925 ; 
+            RECT 60.545 14.59 87.41 14.99 ; 
             RECT 60.88 25.215 88.77 25.615 ; 
-            RECT 60.88 25.215 95.85 25.615 ; 
             RECT 60.88 26.215 88.77 26.615 ; 
-            RECT 65.455 9.19 105.56 9.59 ; 
-            RECT 65.455 11.925 105.56 12.325 ; 
             RECT 71.72 30.335 88.77 30.735 ; 
-            RECT 77.605 16.93 77.985 17.31 ; 
-            RECT 77.605 23.18 77.985 23.56 ; 
+            RECT 72.52 51.9 72.9 52.28 ; 
+            RECT 72.52 59.705 72.9 60.085 ; 
+            RECT 72.52 72.19 72.9 72.57 ; 
+            RECT 73.72 54.25 74.1 54.63 ; 
+            RECT 73.72 62.055 74.1 62.435 ; 
+            RECT 73.72 75.05 74.1 75.43 ; 
+            RECT 74.92 53.075 75.3 53.455 ; 
+            RECT 74.92 60.88 75.3 61.26 ; 
+            RECT 74.92 73.62 75.3 74 ; 
+            RECT 76.12 31.335 88.77 31.735 ; 
+            RECT 76.12 31.345 76.5 31.725 ; 
+            RECT 76.12 46.515 76.5 46.895 ; 
+            RECT 76.12 47.36 88.77 47.76 ; 
+            RECT 76.12 47.37 76.5 47.75 ; 
+            RECT 76.12 76.09 88.77 76.49 ; 
+            RECT 76.12 76.1 76.5 76.48 ; 
+            RECT 77.32 25.225 77.7 25.605 ; 
+            RECT 77.32 35.965 77.7 36.345 ; 
+            RECT 77.32 45.485 77.7 45.865 ; 
+            RECT 77.32 55.165 88.77 55.565 ; 
+            RECT 77.32 55.175 77.7 55.555 ; 
+            RECT 77.32 62.97 88.77 63.37 ; 
+            RECT 77.32 62.98 77.7 63.36 ; 
+            RECT 77.32 67.905 77.7 68.285 ; 
             RECT 78.34 31.335 88.77 31.735 ; 
-            RECT 78.34 31.335 94.65 31.735 ; 
-            RECT 78.695 6.525 105.56 6.925 ; 
-            RECT 78.695 14.59 105.56 14.99 ; 
+            RECT 78.52 65.42 88.77 65.82 ; 
+            RECT 78.52 65.43 78.9 65.81 ; 
+            RECT 79.72 43.59 88.77 43.99 ; 
+            RECT 79.72 43.6 80.1 43.98 ; 
+            RECT 80.92 27.05 88.77 27.45 ; 
+            RECT 80.92 27.06 81.3 27.44 ; 
+            RECT 81.895 7.87 82.275 8.25 ; 
+            RECT 81.895 13.27 82.275 13.65 ; 
+            RECT 83.32 18.755 83.7 19.135 ; 
+            RECT 83.32 42.375 83.7 42.755 ; 
+            RECT 84.52 21.955 84.9 22.335 ; 
+            RECT 84.52 29.5 88.77 29.9 ; 
+            RECT 84.52 29.51 84.9 29.89 ; 
+            RECT 84.52 34.62 88.77 35.02 ; 
+            RECT 84.52 34.63 84.9 35.01 ; 
+            RECT 85.72 70.765 86.1 71.145 ; 
+            RECT 86.92 69.335 87.3 69.715 ; 
+            RECT 88.12 20.955 88.5 21.335 ; 
+            RECT 88.12 32.17 88.77 32.57 ; 
+            RECT 88.12 32.18 88.5 32.56 ; 
+            RECT 88.12 39.29 88.77 39.69 ; 
+            RECT 88.12 39.3 88.5 39.68 ; 
             RECT 88.26 27.06 88.64 27.44 ; 
             RECT 88.26 29.51 88.64 29.89 ; 
             RECT 88.26 32.18 88.64 32.56 ; 
@@ -630,121 +659,74 @@ MACRO nq_gm
             RECT 88.26 65.43 88.64 65.81 ; 
             RECT 88.26 76.1 88.64 76.48 ; 
             RECT 88.29 27.05 88.77 27.45 ; 
-            RECT 88.29 27.05 99.45 27.45 ; 
             RECT 88.29 29.5 88.77 29.9 ; 
-            RECT 88.29 29.5 103.05 29.9 ; 
             RECT 88.29 32.17 88.77 32.57 ; 
-            RECT 88.29 32.17 106.65 32.57 ; 
             RECT 88.29 34.62 88.77 35.02 ; 
-            RECT 88.29 34.62 103.05 35.02 ; 
             RECT 88.29 39.29 88.77 39.69 ; 
-            RECT 88.29 39.29 106.65 39.69 ; 
             RECT 88.29 43.59 88.77 43.99 ; 
-            RECT 88.29 43.59 98.25 43.99 ; 
             RECT 88.29 47.36 88.77 47.76 ; 
-            RECT 88.29 47.36 94.65 47.76 ; 
             RECT 88.29 55.165 88.77 55.565 ; 
-            RECT 88.29 55.165 95.85 55.565 ; 
             RECT 88.29 62.97 88.77 63.37 ; 
-            RECT 88.29 62.97 95.85 63.37 ; 
             RECT 88.29 65.42 88.77 65.82 ; 
-            RECT 88.29 65.42 97.05 65.82 ; 
             RECT 88.29 76.09 88.77 76.49 ; 
-            RECT 88.29 76.09 94.65 76.49 ; 
-            RECT 89.445 42.375 89.825 42.755 ; 
-            RECT 89.475 42.365 101.85 42.765 ; 
-            RECT 90.67 51.9 91.05 52.28 ; 
-            RECT 90.67 59.705 91.05 60.085 ; 
-            RECT 90.67 72.19 91.05 72.57 ; 
-            RECT 91.87 54.25 92.25 54.63 ; 
-            RECT 91.87 62.055 92.25 62.435 ; 
-            RECT 91.87 75.05 92.25 75.43 ; 
-            RECT 93.07 53.075 93.45 53.455 ; 
-            RECT 93.07 60.88 93.45 61.26 ; 
-            RECT 93.07 73.62 93.45 74 ; 
-            RECT 94.27 31.345 94.65 31.725 ; 
-            RECT 94.27 46.515 94.65 46.895 ; 
-            RECT 94.27 47.37 94.65 47.75 ; 
-            RECT 94.27 76.1 94.65 76.48 ; 
-            RECT 95.47 25.225 95.85 25.605 ; 
-            RECT 95.47 35.965 95.85 36.345 ; 
-            RECT 95.47 45.485 95.85 45.865 ; 
-            RECT 95.47 55.175 95.85 55.555 ; 
-            RECT 95.47 62.98 95.85 63.36 ; 
-            RECT 95.47 67.905 95.85 68.285 ; 
-            RECT 96.67 65.43 97.05 65.81 ; 
-            RECT 97.87 43.6 98.25 43.98 ; 
-            RECT 99.07 27.06 99.45 27.44 ; 
-            RECT 100.045 7.87 100.425 8.25 ; 
-            RECT 100.045 13.27 100.425 13.65 ; 
-            RECT 101.47 18.755 101.85 19.135 ; 
-            RECT 101.47 42.375 101.85 42.755 ; 
-            RECT 102.67 21.955 103.05 22.335 ; 
-            RECT 102.67 29.51 103.05 29.89 ; 
-            RECT 102.67 34.63 103.05 35.01 ; 
-            RECT 103.87 70.765 104.25 71.145 ; 
-            RECT 105.07 69.335 105.45 69.715 ; 
-            RECT 106.27 20.955 106.65 21.335 ; 
-            RECT 106.27 32.18 106.65 32.56 ; 
-            RECT 106.27 39.3 106.65 39.68 ; 
         LAYER met3 ;
-            RECT 51.535 10.46 52.135 22.445 ; 
-            RECT 51.585 10.51 52.085 11.01 ; 
-            RECT 51.585 21.895 52.085 22.395 ; 
-            RECT 56.385 5.425 56.985 16.095 ; 
-            RECT 56.385 15.195 56.985 21.445 ; 
-            RECT 56.435 5.475 56.935 5.975 ; 
-            RECT 56.435 15.545 56.935 16.045 ; 
-            RECT 56.435 20.895 56.935 21.395 ; 
-            RECT 77.495 16.82 78.095 23.67 ; 
-            RECT 77.545 16.87 78.045 17.37 ; 
-            RECT 77.545 23.12 78.045 23.62 ; 
-            RECT 90.56 51.79 91.16 72.68 ; 
-            RECT 90.61 51.84 91.11 52.34 ; 
-            RECT 90.61 59.645 91.11 60.145 ; 
-            RECT 90.61 72.13 91.11 72.63 ; 
-            RECT 91.76 54.14 92.36 75.54 ; 
-            RECT 91.81 54.19 92.31 54.69 ; 
-            RECT 91.81 61.995 92.31 62.495 ; 
-            RECT 91.81 74.99 92.31 75.49 ; 
-            RECT 92.96 52.965 93.56 74.11 ; 
-            RECT 93.01 53.015 93.51 53.515 ; 
-            RECT 93.01 60.82 93.51 61.32 ; 
-            RECT 93.01 73.56 93.51 74.06 ; 
-            RECT 94.16 31.235 94.76 76.59 ; 
-            RECT 94.21 31.285 94.71 31.785 ; 
-            RECT 94.21 46.455 94.71 46.955 ; 
-            RECT 94.21 47.31 94.71 47.81 ; 
-            RECT 94.21 76.04 94.71 76.54 ; 
-            RECT 95.36 25.115 95.96 68.395 ; 
-            RECT 95.41 25.165 95.91 25.665 ; 
-            RECT 95.41 35.905 95.91 36.405 ; 
-            RECT 95.41 45.425 95.91 45.925 ; 
-            RECT 95.41 55.115 95.91 55.615 ; 
-            RECT 95.41 62.92 95.91 63.42 ; 
-            RECT 95.41 67.845 95.91 68.345 ; 
-            RECT 96.61 65.37 97.11 65.87 ; 
-            RECT 97.81 43.54 98.31 44.04 ; 
-            RECT 98.96 26.95 99.56 41.69 ; 
-            RECT 99.01 27 99.51 27.5 ; 
-            RECT 100.16 40.19 100.76 41.69 ; 
-            RECT 101.36 18.645 101.96 42.865 ; 
-            RECT 101.41 18.695 101.91 19.195 ; 
-            RECT 101.41 42.315 101.91 42.815 ; 
-            RECT 102.56 21.845 103.16 41.69 ; 
-            RECT 102.61 21.895 103.11 22.395 ; 
-            RECT 102.61 29.45 103.11 29.95 ; 
-            RECT 102.61 34.57 103.11 35.07 ; 
-            RECT 103.76 6.425 104.36 12.425 ; 
-            RECT 103.76 11.525 104.36 71.255 ; 
-            RECT 103.81 70.705 104.31 71.205 ; 
-            RECT 104.96 9.09 105.56 15.09 ; 
-            RECT 104.96 14.19 105.56 69.825 ; 
-            RECT 105.01 69.275 105.51 69.775 ; 
-            RECT 106.16 20.845 106.76 41.69 ; 
-            RECT 106.21 20.895 106.71 21.395 ; 
-            RECT 106.21 32.12 106.71 32.62 ; 
-            RECT 106.21 39.24 106.71 39.74 ; 
+            RECT 33.385 10.46 33.985 22.445 ; 
+            RECT 33.435 10.51 33.935 11.01 ; 
+            RECT 33.435 21.895 33.935 22.395 ; 
+            RECT 38.235 5.425 38.835 16.095 ; 
+            RECT 38.235 15.195 38.835 21.445 ; 
+            RECT 38.285 5.475 38.785 5.975 ; 
+            RECT 38.285 15.545 38.785 16.045 ; 
+            RECT 38.285 20.895 38.785 21.395 ; 
+            RECT 59.345 16.82 59.945 23.67 ; 
+            RECT 59.395 16.87 59.895 17.37 ; 
+            RECT 59.395 23.12 59.895 23.62 ; 
+            RECT 72.41 51.79 73.01 72.68 ; 
+            RECT 72.46 51.84 72.96 52.34 ; 
+            RECT 72.46 59.645 72.96 60.145 ; 
+            RECT 72.46 72.13 72.96 72.63 ; 
+            RECT 73.61 54.14 74.21 75.54 ; 
+            RECT 73.66 54.19 74.16 54.69 ; 
+            RECT 73.66 61.995 74.16 62.495 ; 
+            RECT 73.66 74.99 74.16 75.49 ; 
+            RECT 74.81 52.965 75.41 74.11 ; 
+            RECT 74.86 53.015 75.36 53.515 ; 
+            RECT 74.86 60.82 75.36 61.32 ; 
+            RECT 74.86 73.56 75.36 74.06 ; 
+            RECT 76.01 31.235 76.61 76.59 ; 
+            RECT 76.06 31.285 76.56 31.785 ; 
+            RECT 76.06 46.455 76.56 46.955 ; 
+            RECT 76.06 47.31 76.56 47.81 ; 
+            RECT 76.06 76.04 76.56 76.54 ; 
+            RECT 77.21 25.115 77.81 68.395 ; 
+            RECT 77.26 25.165 77.76 25.665 ; 
+            RECT 77.26 35.905 77.76 36.405 ; 
+            RECT 77.26 45.425 77.76 45.925 ; 
+            RECT 77.26 55.115 77.76 55.615 ; 
+            RECT 77.26 62.92 77.76 63.42 ; 
+            RECT 77.26 67.845 77.76 68.345 ; 
+            RECT 78.46 65.37 78.96 65.87 ; 
+            RECT 79.66 43.54 80.16 44.04 ; 
+            RECT 80.81 26.95 81.41 41.69 ; 
+            RECT 80.86 27 81.36 27.5 ; 
+            RECT 82.01 40.19 82.61 41.69 ; 
+            RECT 83.21 18.645 83.81 42.865 ; 
+            RECT 83.26 18.695 83.76 19.195 ; 
+            RECT 83.26 42.315 83.76 42.815 ; 
+            RECT 84.41 21.845 85.01 41.69 ; 
+            RECT 84.46 21.895 84.96 22.395 ; 
+            RECT 84.46 29.45 84.96 29.95 ; 
+            RECT 84.46 34.57 84.96 35.07 ; 
+            RECT 85.61 6.425 86.21 12.425 ; 
+            RECT 85.61 11.525 86.21 71.255 ; 
+            RECT 85.66 70.705 86.16 71.205 ; 
+            RECT 86.81 9.09 87.41 15.09 ; 
+            RECT 86.81 14.19 87.41 69.825 ; 
+            RECT 86.86 69.275 87.36 69.775 ; 
+            RECT 88.01 20.845 88.61 41.69 ; 
+            RECT 88.06 20.895 88.56 21.395 ; 
+            RECT 88.06 32.12 88.56 32.62 ; 
+            RECT 88.06 39.24 88.56 39.74 ; 
     END 
 END nq_gm 
 END LIBRARY 

@@ -132,6 +132,8 @@ pub struct Stack {
     /// left of the rows of the pfet slot `beside`.
     pub mims: &'static [&'static str],
     pub beside: usize,
+    /// Buses over the right ends of the rows instead of in a channel beside them.
+    pub over: bool,
 }
 
 #[derive(Clone, Copy)]
@@ -357,6 +359,7 @@ pub fn nq_gm() -> CellDesc {
             joined: &[],
             mims: &[],
             beside: 0,
+            over: true,
         })),
     }
 }
@@ -438,6 +441,7 @@ pub fn nq_cmfb() -> CellDesc {
             joined: &[("sense", "A")],
             mims: &["sense_filter", "average"],
             beside: 5,
+            over: false,
         })),
     }
 }
@@ -1142,7 +1146,12 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
     }
 
     // BUSES AND SUBCELL
-    let channel = rows.iter().map(|s| right_end(&s.row)).max().unwrap().max(pladder.outer.x1) + CHANNEL_CLEAR;
+    // Over the rows, the last bus ends where the rows' tracks end.
+    let channel = if stack.over {
+        x1 - BUS / 2 - (stack.buses.len() as Nm - 1) * BUS_PITCH
+    } else {
+        rows.iter().map(|s| right_end(&s.row)).max().unwrap().max(pladder.outer.x1) + CHANNEL_CLEAR
+    };
     let bus_x = |net: &str| stack.buses.iter().position(|b| *b == net).map(|k| channel + k as Nm * BUS_PITCH);
     let bus = |net: &str| bus_x(net).ok_or_else(|| refuse(format!("net {net} has no bus")));
     let center_x = |r: Rect| (r.x0 + r.x1) / 2;
@@ -1179,7 +1188,8 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         nrungs.pop();
         last_rung.y1
     };
-    let inner = Rect::new(content.x0 - OUTER_CLEAR, bottom, content.x1.max(last_bus + CHANNEL_END), content.y1 + OUTER_CLEAR);
+    let right = if stack.over { content.x1 + OUTER_CLEAR } else { content.x1.max(last_bus + CHANNEL_END) };
+    let inner = Rect::new(content.x0 - OUTER_CLEAR, bottom, right, content.y1 + OUTER_CLEAR);
     let nladder = primitive::tap_ladder(&mut layout, inner, &nrungs, Tap::P);
     layout.add(HVI, nladder.outer);
 
@@ -1271,7 +1281,8 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
             }
             let bx = bus(net)?;
             let end = stack.pairs.iter().find(|(a, b)| a == net || b == net).map_or(Ok(bx), |(a, b)| Ok::<Nm, CellError>(bus(a)?.max(bus(b)?)))?;
-            layout.add(MET2, Rect::new(r.x0, r.y0, end + route::VIA_PAD[2] / 2, r.y1));
+            let reach_x = (end + route::VIA_PAD[2] / 2).max(r.x1);
+            layout.add(MET2, Rect::new(r.x0.min(bx - route::VIA_PAD[2] / 2), r.y0, reach_x, r.y1));
             route::via_stack(&mut layout, bx, cy, 2, 3);
             reach.entry(net.clone()).or_default().push(cy);
         }
@@ -1312,10 +1323,14 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         }
         route::via_stack(&mut layout, bx, center_y(vdd), 1, 3);
         let ladder_y = center_y(pladder.rungs[0]);
-        let side_x = center_x(pladder.right);
-        layout.add(MET2, Rect::new(side_x - route::VIA_PAD[1] / 2, ladder_y - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, ladder_y + primitive::TRACK / 2));
-        route::via_stack(&mut layout, side_x, ladder_y, 1, 2);
-        route::via_stack(&mut layout, bx, ladder_y, 2, 3);
+        if stack.over {
+            route::via_stack(&mut layout, bx, ladder_y, 1, 3);
+        } else {
+            let side_x = center_x(pladder.right);
+            layout.add(MET2, Rect::new(side_x - route::VIA_PAD[1] / 2, ladder_y - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, ladder_y + primitive::TRACK / 2));
+            route::via_stack(&mut layout, side_x, ladder_y, 1, 2);
+            route::via_stack(&mut layout, bx, ladder_y, 2, 3);
+        }
         reach.entry("VDD".into()).or_default().extend([center_y(vdd), ladder_y]);
         let vss = sub_at(sub_pin("VSS")?);
         let vss_x = snap(center_x(vss));
