@@ -355,19 +355,12 @@ MACRO nq_gm
         LAYER met1 ;
             RECT 0.125 0.125 91.71 0.575 ; 
             RECT 0.125 0.575 0.575 79.14 ; 
-            RECT 0.19 26.255 0.51 26.575 ; 
-            RECT 0.19 30.375 0.51 30.695 ; 
-            RECT 0.19 37.995 0.51 38.315 ; 
             RECT 0.575 23.145 91.26 23.595 ; 
             RECT 0.575 28.25 91.26 28.7 ; 
             RECT 0.575 33.37 91.26 33.82 ; 
             RECT 0.575 40.49 91.26 40.94 ; 
             RECT 1.975 42.34 89.86 42.79 ; 
             RECT 1.975 42.79 2.425 77.29 ; 
-            RECT 2.04 44.48 2.36 44.8 ; 
-            RECT 2.04 50.755 2.36 51.075 ; 
-            RECT 2.04 58.56 2.36 58.88 ; 
-            RECT 2.04 66.505 2.36 66.825 ; 
             RECT 2.425 48.56 89.41 49.01 ; 
             RECT 2.425 56.365 89.41 56.815 ; 
             RECT 2.425 64.17 89.41 64.62 ; 
@@ -546,20 +539,20 @@ MACRO nq_gm
             RECT 89.41 42.79 89.86 77.29 ; 
             RECT 91.26 0.575 91.71 79.14 ; 
         LAYER met2 ;
-            RECT 0.16 26.225 0.54 26.605 ; 
-            RECT 0.16 30.345 0.54 30.725 ; 
-            RECT 0.16 37.965 0.54 38.345 ; 
-            RECT 0.19 26.215 88.77 26.615 ; 
-            RECT 0.19 30.335 88.77 30.735 ; 
-            RECT 0.19 37.955 88.77 38.355 ; 
-            RECT 2.01 44.45 2.39 44.83 ; 
-            RECT 2.01 50.725 2.39 51.105 ; 
-            RECT 2.01 58.53 2.39 58.91 ; 
-            RECT 2.01 66.475 2.39 66.855 ; 
-            RECT 2.04 44.44 88.77 44.84 ; 
-            RECT 2.04 50.715 88.77 51.115 ; 
-            RECT 2.04 58.52 88.77 58.92 ; 
-            RECT 2.04 66.465 88.77 66.865 ; 
+            RECT 0.125 25.775 0.575 27.055 ; 
+            RECT 0.125 29.895 0.575 31.175 ; 
+            RECT 0.125 37.515 0.575 38.795 ; 
+            RECT 0.35 25.92 91.485 26.91 ; 
+            RECT 0.35 30.04 91.485 31.03 ; 
+            RECT 0.35 37.655 91.485 38.655 ; 
+            RECT 1.975 44 2.425 45.28 ; 
+            RECT 1.975 50.275 2.425 51.555 ; 
+            RECT 1.975 58.08 2.425 59.36 ; 
+            RECT 1.975 66.025 2.425 67.305 ; 
+            RECT 2.2 44.14 89.635 45.14 ; 
+            RECT 2.2 50.415 89.635 51.415 ; 
+            RECT 2.2 58.22 89.635 59.22 ; 
+            RECT 2.2 66.165 89.635 67.165 ; 
             RECT 3.5 50.715 88.77 51.115 ; 
             RECT 3.5 51.89 88.77 52.29 ; 
             RECT 3.5 53.065 88.77 53.465 ; 
@@ -669,6 +662,13 @@ MACRO nq_gm
             RECT 88.29 62.97 88.77 63.37 ; 
             RECT 88.29 65.42 88.77 65.82 ; 
             RECT 88.29 76.09 88.77 76.49 ; 
+            RECT 89.41 44 89.86 45.28 ; 
+            RECT 89.41 50.275 89.86 51.555 ; 
+            RECT 89.41 58.08 89.86 59.36 ; 
+            RECT 89.41 66.025 89.86 67.305 ; 
+            RECT 91.26 25.775 91.71 27.055 ; 
+            RECT 91.26 29.895 91.71 31.175 ; 
+            RECT 91.26 37.515 91.71 38.795 ; 
         LAYER met3 ;
             RECT 33.385 10.46 33.985 22.445 ; 
             RECT 33.435 10.51 33.935 11.01 ; 

@@ -134,6 +134,9 @@ pub struct Stack {
     pub beside: usize,
     /// Buses over the right ends of the rows instead of in a channel beside them.
     pub over: bool,
+    /// Body tracks widened as far as their neighbours allow and tied to both
+    /// sides of their ladder through a column of via1 cuts at each end.
+    pub returns: bool,
 }
 
 #[derive(Clone, Copy)]
@@ -360,6 +363,7 @@ pub fn nq_gm() -> CellDesc {
             mims: &[],
             beside: 0,
             over: true,
+            returns: true,
         })),
     }
 }
@@ -442,6 +446,7 @@ pub fn nq_cmfb() -> CellDesc {
             mims: &["sense_filter", "average"],
             beside: 5,
             over: false,
+            returns: false,
         })),
     }
 }
@@ -1002,6 +1007,8 @@ const BUS: Nm = 600;
 const OUTER_CLEAR: Nm = 1000;
 const CHANNEL_END: Nm = 3000; // keeps the outer ring off the last buses
 const PIN_LENGTH: Nm = 1200;
+const RETURN_HALF: Nm = 500; // half the widest body track
+const RETURN_CUTS: Nm = 4; // via1 cuts at each end of a body track
 
 const _: () = {
     assert!(BUS >= route::VIA_PAD[3] && BUS_PITCH - BUS >= M3_2_SPACE);
@@ -1273,6 +1280,23 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
             }
             let r = rect.shift(0, s.y);
             let cy = center_y(r);
+            if *net == s.body && stack.returns {
+                let far = if s.pfet { pladder.right } else { nladder.right };
+                let half = s
+                    .row
+                    .ports
+                    .iter()
+                    .filter(|(other, _)| other != net)
+                    .map(|(_, q)| q.shift(0, s.y))
+                    .map(|q| if q.y0 >= cy { q.y0 - cy } else { cy - q.y1 } - M2_2_SPACE)
+                    .fold(RETURN_HALF, Nm::min);
+                let half = snap(half).max(primitive::TRACK / 2);
+                layout.add(MET2, Rect::new(center_x(side), cy - half, center_x(far), cy + half));
+                for x in [center_x(side), center_x(far)] {
+                    return_cuts(&mut layout, x, cy);
+                }
+                continue;
+            }
             if *net == s.body {
                 let sx = center_x(side);
                 layout.add(MET2, Rect::new(sx - route::VIA_PAD[1] / 2, r.y0, r.x1, r.y1));
@@ -1381,6 +1405,15 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
     }
     let placed = placed.into_iter().map(|p| Placed { x: p.x - bbox.x0, y: p.y - bbox.y0, ..p }).collect();
     Ok((shifted, pins, placed))
+}
+
+/// A column of via1 cuts on a ladder side at x, centred on y, with its met2 pad.
+fn return_cuts(layout: &mut Layout, x: Nm, y: Nm) {
+    let span = RETURN_CUTS * VIA_1A_SIZE + (RETURN_CUTS - 1) * VIA_2_SPACE;
+    let area = Rect::new(x - VIA_1A_SIZE / 2, y - span / 2, x + VIA_1A_SIZE / 2, y + span / 2);
+    route::cuts(layout, VIA1, area, VIA_1A_SIZE, VIA_2_SPACE);
+    let pad = Rect::new(x - RING_WIDTH / 2, y - span / 2 - M2_5_VIA_ENC_DIR, x + RING_WIDTH / 2, y + span / 2 + M2_5_VIA_ENC_DIR);
+    layout.add(MET2, pad);
 }
 
 // MIM ARRAYS
@@ -1842,6 +1875,31 @@ mod tests {
         let top = primitive::RowNets { gates: vec![None, Some("A"), None], columns: vec!["VDD", "R", "VDD", "VDD"] };
         let row = primitive::strapped_rows(true, &[(1000, 4000, &wide), (1000, 2000, &top)], low);
         assert!(row.err().map(|e| e.to_string()).unwrap_or_default().contains("widths 4000 nm and 2000 nm need the upper gate strap"));
+    }
+
+    // Every body strap of nq_gm runs from one ladder side to the other and
+    // lands on each through four via1 cuts or more; a strap of nq_cmfb, which
+    // keeps the old returns, is a single track.
+    #[test]
+    fn body_straps_reach_both_sides_with_four_cuts() {
+        let cell = build("nq_gm").unwrap();
+        let straps: Vec<Rect> = cell.layout.on(MET2).filter(|r| r.height() > primitive::TRACK && r.width() > 30_000).copied().collect();
+        assert_eq!(straps.len(), 7, "one strap for each slot");
+        for strap in &straps {
+            for end in [strap.x0, strap.x1] {
+                let cuts = cell.layout.on(VIA1).filter(|v| v.overlaps(strap) && (v.x0 + v.x1) / 2 == end).count();
+                assert!(cuts >= 4, "{cuts} cuts at {end} on the strap at {}", strap.y0);
+            }
+        }
+        let mut layout = Layout::new("t");
+        return_cuts(&mut layout, 0, 0);
+        let cuts: Vec<Rect> = layout.on(VIA1).copied().collect();
+        assert_eq!(cuts.len(), 4);
+        assert!(cuts.windows(2).all(|w| w[1].y0 - w[0].y1 >= VIA_2_SPACE));
+        let pad = layout.on(MET2).next().unwrap();
+        assert!(cuts.iter().all(|c| c.y0 - pad.y0 >= M2_5_VIA_ENC_DIR && pad.y1 - c.y1 >= M2_5_VIA_ENC_DIR && pad.width() == RING_WIDTH));
+        let cmfb = build("nq_cmfb").unwrap();
+        assert!(cmfb.layout.on(MET2).all(|r| r.height() <= primitive::TRACK || r.width() < 30_000 || r.height() > 5_000));
     }
 
     fn pfet_row(w: Nm, columns: &[&str]) -> Result<primitive::Strapped, primitive::RowError> {

@@ -63,6 +63,7 @@ pub const CT_2_SPACE: Nm = 190; // ct.2
 pub const M1_4_MCON_ENC: Nm = 30; // m1.4
 pub const M1_5_MCON_ENC_DIR: Nm = 60; // m1.5
 pub const VIA_1A_SIZE: Nm = 150; // via.1a
+pub const VIA_2_SPACE: Nm = 170; // via.2
 pub const VIA_5A_M1_ENC_DIR: Nm = 85; // via.5a
 pub const M2_2_SPACE: Nm = 140; // m2.2
 pub const M2_5_VIA_ENC_DIR: Nm = 85; // m2.5
