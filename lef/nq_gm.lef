@@ -49,7 +49,7 @@ MACRO nq_gm
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 85.61 70.055 86.21 71.255 ; 
+                RECT 85.61 71.48 86.21 72.68 ; 
         END 
     END OUTN 
     PIN OUTP 
@@ -57,7 +57,7 @@ MACRO nq_gm
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 86.81 68.625 87.41 69.825 ; 
+                RECT 86.81 70.055 87.41 71.255 ; 
         END 
     END OUTP 
     PIN INP 
@@ -595,7 +595,7 @@ MACRO nq_gm
             RECT 71.72 30.335 88.77 30.735 ; 
             RECT 72.52 51.9 72.9 52.28 ; 
             RECT 72.52 59.705 72.9 60.085 ; 
-            RECT 72.52 72.19 72.9 72.57 ; 
+            RECT 72.52 69.335 72.9 69.715 ; 
             RECT 73.72 54.25 74.1 54.63 ; 
             RECT 73.72 62.055 74.1 62.435 ; 
             RECT 73.72 75.05 74.1 75.43 ; 
@@ -633,8 +633,8 @@ MACRO nq_gm
             RECT 84.52 29.51 84.9 29.89 ; 
             RECT 84.52 34.62 88.77 35.02 ; 
             RECT 84.52 34.63 84.9 35.01 ; 
-            RECT 85.72 70.765 86.1 71.145 ; 
-            RECT 86.92 69.335 87.3 69.715 ; 
+            RECT 85.72 72.19 86.1 72.57 ; 
+            RECT 86.92 70.765 87.3 71.145 ; 
             RECT 88.12 20.955 88.5 21.335 ; 
             RECT 88.12 32.17 88.77 32.57 ; 
             RECT 88.12 32.18 88.5 32.56 ; 
@@ -681,10 +681,10 @@ MACRO nq_gm
             RECT 59.345 16.82 59.945 23.67 ; 
             RECT 59.395 16.87 59.895 17.37 ; 
             RECT 59.395 23.12 59.895 23.62 ; 
-            RECT 72.41 51.79 73.01 72.68 ; 
+            RECT 72.41 51.79 73.01 69.825 ; 
             RECT 72.46 51.84 72.96 52.34 ; 
             RECT 72.46 59.645 72.96 60.145 ; 
-            RECT 72.46 72.13 72.96 72.63 ; 
+            RECT 72.46 69.275 72.96 69.775 ; 
             RECT 73.61 54.14 74.21 75.54 ; 
             RECT 73.66 54.19 74.16 54.69 ; 
             RECT 73.66 61.995 74.16 62.495 ; 
@@ -718,11 +718,11 @@ MACRO nq_gm
             RECT 84.46 29.45 84.96 29.95 ; 
             RECT 84.46 34.57 84.96 35.07 ; 
             RECT 85.61 6.425 86.21 12.425 ; 
-            RECT 85.61 11.525 86.21 71.255 ; 
-            RECT 85.66 70.705 86.16 71.205 ; 
+            RECT 85.61 11.525 86.21 72.68 ; 
+            RECT 85.66 72.13 86.16 72.63 ; 
             RECT 86.81 9.09 87.41 15.09 ; 
-            RECT 86.81 14.19 87.41 69.825 ; 
-            RECT 86.86 69.275 87.36 69.775 ; 
+            RECT 86.81 14.19 87.41 71.255 ; 
+            RECT 86.86 70.705 87.36 71.205 ; 
             RECT 88.01 20.845 88.61 41.69 ; 
             RECT 88.06 20.895 88.56 21.395 ; 
             RECT 88.06 32.12 88.56 32.62 ; 

@@ -354,10 +354,10 @@ pub fn nq_gm() -> CellDesc {
             outputs: &["OUTP", "OUTN"],
             pairs: &[("OUTN", "OUTP")],
             even: false,
-            // VDD and PG low enough for the narrower PBD and PBT, and the
-            // outputs and the mirror's drains from the first column, so that
-            // both sides get tracks of one length
-            order: &["VDD", "PG", "OUTP", "OUTN", "PX1", "PX2"],
+            // VDD and PG low enough for the narrower PBD and PBT, then each
+            // output between its own PX and the other output, all four from
+            // the first column, so that both sides get like tracks
+            order: &["VDD", "PG", "PX1", "OUTP", "OUTN", "PX2"],
             ties: false,
             joined: &[],
             mims: &[],
