@@ -81,7 +81,7 @@ The output MIM units shrank from 10 um to 9 um when CSP and CSN grew from 6.4 um
 
 ![nq_gm](layout/nq_gm.png)
 
-The plot is written from the merged GDS by `make plot CELL=nq_gm` (`doc/layout/plot.py`, KLayout's Python module). `nqgen` draws the cell from the same description that writes `cells/nq_gm.spice`, so every drawn dummy is a device of the netlist. The cell is 91.84 um by 79.72 um, 7,320.6 um^2 (nq_gm.area_um2 of `signoff run --only drc,lvs,pex,lef,rebuilt` on c355c1d), inside the 7,500 um^2 of the plan (Floorplan). Before the compact floorplan it was 110.34 um by 109.13 um, 12,041 um^2 (the same run on e338b69, where the trims MT became units of two 2 um fingers), and before that 111.13 um tall, 12,262 um^2 (signoff run on fca55c7). The figures of the sections Extraction and What the layout moved come from those earlier layouts.
+The plot is written from the merged GDS by `make plot CELL=nq_gm` (`doc/layout/plot.py`, KLayout's Python module). `nqgen` draws the cell from the same description that writes `cells/nq_gm.spice`, so every drawn dummy is a device of the netlist. The cell is 91.84 um by 79.72 um, 7,320.6 um^2 (nq_gm.area_um2 of `signoff run --only drc,lvs,pex,lef,rebuilt` on c355c1d and 8d07478), inside the 7,500 um^2 of the plan (Floorplan). Before the compact floorplan it was 110.34 um by 109.13 um, 12,041 um^2 (the same run on e338b69, where the trims MT became units of two 2 um fingers), and before that 111.13 um tall, 12,262 um^2 (signoff run on fca55c7). The figures of the sections Extraction and What the layout moved come from those earlier layouts.
 
 From the top, the pfet rows share one n-well inside an n-tap ladder on VDD, with a rung between every two slots. Rows in one slot stand side by side on one set of met2 tracks, and every row ends at the same right edge.
 
@@ -94,7 +94,7 @@ From the top, the pfet rows share one n-well inside an n-tap ladder on VDD, with
 | nfet 2 | MCA, then MCB | one device each | 2 | 7.2 each | none |
 | nfet 3 | MT | `DAAAAAAAAD`, two fingers to a unit | 2 | 26.8 | the drain (PG) |
 
-The cascode units sit on six diffusions of their own, so every dummy of the group is at a row end, and the three letters share one centroid over the six rows together (`nqgen check` pools each letter over all rows, as it does for the crosses of nq_cmfb). A row narrower than the widest of its slot (PBD beside the cascodes, PBT beside PCD) takes the lower gate strap, and the generator refuses a slot where it would need the upper one or where one of its tracks would miss its columns. The track order starts with VDD and PG, so that both fall on the 4 um PBD and the 2 um PBT, and runs OUTP, OUTN, PX1 and PX2 from the slot's first column, so that each pair gets tracks of one length.
+The cascode units sit on six diffusions of their own, so every dummy of the group is at a row end, and the three letters share one centroid over the six rows together (`nqgen check` pools each letter over all rows, as it does for the crosses of nq_cmfb). A row narrower than the widest of its slot (PBD beside the cascodes, PBT beside PCD) takes the lower gate strap, and the generator refuses a slot where it would need the upper one or where one of its tracks would miss its columns. The track order starts with VDD and PG, so that both fall on the 4 um PBD and the 2 um PBT, and goes on with PX1, OUTP, OUTN and PX2, all four from the slot's first column. Each output then runs between its own PX and the other output, and both sides get tracks of one length.
 
 Below the n-well the nfet rows sit in the rungs of the outer p-tap ladder on VSS, and the quad `nq_quad` is placed as a reference below them, with its own guard rings, so that its OUTN and OUTP columns run on as the buses. Every net leaves its row on a met2 track to a met3 bus. The fourteen buses now run over the right ends of the rows instead of in a channel beside them, so the cell is as wide as the mirror rows and their rings. The pins sit at the upper ends of the buses, over the rows. The VDD bus drops onto the bottom rung of the n-tap ladder. `nqgen check` finds every matched group's centroids equal on the merged GDS and every ring tied.
 
@@ -104,11 +104,12 @@ The outer p-tap ring on VSS closes around the whole cell. Tap rings and rungs ar
 
 ### Compact floorplan
 
-Three commits took the cell from the old floorplan to the one above. Each was checked with `signoff run --only drc,lvs,pex,lef,rebuilt` (all items passed for nq_quad, nq_gm and nq_cmfb). On c355c1d the GDS of nq_quad and nq_cmfb is byte for byte that of f59ebaf.
+Four commits took the cell from the old floorplan to the one above. Each was checked with `signoff run --only drc,lvs,pex,lef,rebuilt` (all items passed for nq_quad, nq_gm and nq_cmfb; for 3eb2777 and 8d07478 in a copy of the tree at that commit). On c355c1d the GDS of nq_quad and nq_cmfb is byte for byte that of f59ebaf.
 
 - 3eb2777 put each cascode unit on its own diffusion, the six units and PBD in one slot, PCD and PBT in one slot, and MCA and MCB side by side. This removed 12 of the 24 cascode dummies, three pfet slots and one nfet slot.
 - 7763d94 moved the buses over the rows.
 - c355c1d widened the source and body tracks and tied them to both ladder sides.
+- 8d07478 put each output's track between its own PX and the other output. Before it, OUTP ran beside PG and OUTN beside PX1, which coupled OUTP to PG by 4.56 fF against 1.95 fF for OUTN, and OUTN to PX1 by 3.97 fF against 1.20 fF for OUTP to PX2 (c355c1d).
 
 The wiring capacitance comes from `sim/pex/wiring.py` on the C-only netlist of each run, in fF, and the ac figures from `signoff sim signoff/nq_lpf.toml ac --samples 0` with the extracted nq_gm and nq_cmfb, at ss, 125 C, 3.0 V (idd_ua, fc_max_mhz, fc_min_mhz, vc_10mhz_v) and at sf_lo, 27 C, 3.6 V (fc_min_mhz, the tune_low point). The row of f59ebaf is the layout of 4a10c54 rerun here.
 
@@ -118,10 +119,11 @@ The wiring capacitance comes from `sim/pex/wiring.py` on the C-only netlist of e
 | 3eb2777 | 8,795.4 | 51.19 / 9.05 | 50.91 / 9.18 | 47.39 / 29.23 | 42.97 / 23.29 | 221.87 | 15.240 | 5.958 | 1.2467 | 8.952 |
 | 7763d94 | 7,320.6 | 52.10 / 7.89 | 52.35 / 7.88 | 44.43 / 27.24 | 41.88 / 22.73 | 221.39 | 15.256 | 5.965 | 1.2460 | 8.964 |
 | c355c1d | 7,320.6 | 52.77 / 8.04 | 52.98 / 8.07 | 44.92 / 27.96 | 42.37 / 23.46 | 221.99 | 15.235 | 5.957 | 1.2469 | 8.949 |
+| 8d07478 | 7,320.6 | 52.44 / 8.08 | 53.06 / 8.09 | 44.92 / 27.96 | 42.37 / 23.46 | 219.14 | 15.337 | 5.997 | 1.2427 | 9.019 |
 
-The drain diffusion on each output (the sum of ad and as on the net in the extracted netlist, quad included) fell from 57.04 um^2 to 44.64 um^2. To VSS the outputs of nq_gm are now 0.31 % apart (c355c1d), against 2.14 % before. The excess phase at ss, 125 C, 3.0 V went from 2.61 to 2.72 degrees, and at sf_lo, 27 C, 3.6 V from 3.11 to 3.24 degrees.
+The drain diffusion on each output (the sum of ad and as on the net in the extracted netlist, quad included) fell from 57.04 um^2 to 44.64 um^2. To VSS the outputs of nq_gm are now 0.09 % apart (8d07478), against 2.14 % before, and in all wiring 1.2 %. Each output couples 10.1 fF to its own PX, 1.6 fF (OUTP) and 1.9 fF (OUTN) to PG and 1.2 fF to the other side's PX. The excess phase at ss, 125 C, 3.0 V went from 2.61 to 2.75 degrees, and at sf_lo, 27 C, 3.6 V from 3.11 to 3.28 degrees.
 
-The supply current at ss, 125 C, 3.0 V fell by 16.3 uA, and the bottom of the window at sf_lo, 27 C, 3.6 V rose by 0.35 MHz, to 8.95 MHz against the 10 MHz row. Nearly all of both came with 3eb2777, and both come from the smaller load on the integrating nodes, about 7 fF of wiring and 12.4 um^2 of drain junction per output of each nq_gm. The output MIM units were sized for the old load, and they were not changed here.
+The supply current at ss, 125 C, 3.0 V fell by 19.2 uA, and the bottom of the window at sf_lo, 27 C, 3.6 V rose by 0.42 MHz, to 9.02 MHz against the 10 MHz row. Most of both came with 3eb2777, from the smaller load on the integrating nodes, about 7 fF of wiring and 12.4 um^2 of drain junction per output of each nq_gm. Another 2.9 uA came with 8d07478, where the wiring to VSS hardly moved. We take it to come from the coupling to the other side's PX, whose current the cascode carries into the other output, but we did not run a case that separates it. The output MIM units were sized for the old load, and they were not changed here.
 
 The mirror rows set the width. They are 84.2 um of diffusion each, and every other slot is shorter, so the cascode slot leaves about 12 um free at its left, and the longest nfet row (the replica) takes 40.3 um. Standing the nfet rows beside the quad would save their three slots, about 18 um of height. We did not do it, for two reasons. The quad's OUTN and OUTP columns are the buses at its right, so rows at its left would have to route across it. Also the replica rows MRA, MRB, MCA and MCB are to move into the quad's deep n-well (the design review, fourth review, L3), after which only MT stays outside the quad. They are drawn here as they were.
 
@@ -533,7 +535,7 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 - The layout of `nq_lpf`, and with it every row on extracted netlists. Its wiring will add capacitance to the outputs again, so the output units will be sized once more from the extracted filter, and the supply current (238.3 uA of 250 uA at ss, 125 C, 3.0 V in the ac bench on the extracted nq_gm and nq_cmfb, signoff run on 4a10c54) has little room for it.
 - nq_cmfb's own share of the output common-mode error at ff, -40 C, 3.6 V, VC = 1.0 V is 6.45 mV of sigma against the plan's 5 mV (section Offset cut of nq_cmfb).
 - The tran, offset and noise benches simulate the schematic of every cell until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` and `nq_cmfb` at six points. On 5454f0e cm_settle read at most 222.8 ns there (layout note of nq_cmfb, section Transient bench with both cells extracted).
-- OUTP and OUTN of the extracted `nq_cmfb` are 2.45 % apart to VSS, against the plan's 2 %. Those of `nq_gm` were 2.14 % apart on 4a10c54 and are 0.31 % apart on c355c1d (section Compact floorplan).
+- OUTP and OUTN of the extracted `nq_cmfb` are 2.45 % apart to VSS, against the plan's 2 %. Those of `nq_gm` were 2.14 % apart on 4a10c54 and are 0.09 % apart on 8d07478 (section Compact floorplan).
 - The schematic cells in the tran bench carry none of the wiring capacitance that the 7.05 um output units were sized to absorb. The signoff run on 4a10c54 and the xtran run on 5454f0e found no 10 MHz setting on the schematic filter at sf_lo, -40 C, 3.6 V and sf_lo, 27 C, 3.0 V and 3.6 V, and THD -42.98 dB at sf_lo, -40 C, 3.0 V, while the filter with both cells extracted found the setting at all ten points of the xtran run and read THD -55.22 dB at worst.
 - With mismatch THD misses at ss_lo and fs_lo and cm_settle at fs_lo (-40 C, 3.0 V), on the schematic tran bench, in the acceptance run on 2e128e1 (section Mismatch beyond the offset row, `doc/mismatch.md`).
 - The bias study still describes the quad of W = L = 5.8 um and has not been run at W = 8 um, L = 6 um.
