@@ -16,7 +16,7 @@ TRIODE = ("xms1", "xms2", "xmr1", "xmr2")
 SAMPLES = (1, 2, 3)
 # Groups of nq_gm by instance name, and nq_cmfb as one with its tail and
 # TRACK devices. The balance sources and the trims sit on PG. The row
-# dummies (XMD1 to XMD36) are off, with gate on source.
+# dummies (XMD1 to XMD24) are off, with gate on source.
 GROUPS = (("quad", "xq."), ("mirror", "xpm"), ("replicas", "xpcd"), ("cascodes", "xpc"), ("replicas", "xmr"),
           ("replicas", "xmc"), ("balance", "xpbd_"), ("balance", "xpbt_"), ("trims", "xmt_"),
           ("dummies", "xmd"))

@@ -60,8 +60,8 @@ def test_channel_lag_by_hand():
     assert op_points.channel_lag_deg(35e-6, 8, 6, 40.0) == pytest.approx(3.919 - 0.573, abs=0.01)
 
 
-# cells/nq_gm.spice numbers its row dummies XMD1 to XMD36.
-DUMMIES = {f"MD{number}" for number in range(1, 37)}
+# cells/nq_gm.spice numbers its row dummies XMD1 to XMD24, the most of any cell.
+DUMMIES = {f"MD{number}" for number in range(1, 25)}
 
 
 def test_dummies_are_only_the_numbered_ones():
