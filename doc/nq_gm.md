@@ -125,6 +125,8 @@ The drain diffusion on each output (the sum of ad and as on the net in the extra
 
 The supply current at ss, 125 C, 3.0 V fell by 19.2 uA, and the bottom of the window at sf_lo, 27 C, 3.6 V rose by 0.42 MHz, to 9.02 MHz against the 10 MHz row. Most of both came with 3eb2777, from the smaller load on the integrating nodes, about 7 fF of wiring and 12.4 um^2 of drain junction per output of each nq_gm. Another 2.9 uA came with 8d07478, where the wiring to VSS hardly moved. We take it to come from the coupling to the other side's PX, whose current the cascode carries into the other output, but we did not run a case that separates it. The output MIM units were sized for the old load, and they were not changed here.
 
+`make pexrc` on 245e4d9 (the layout of 8d07478) passed. Wire resistance moved fc_max_mhz by -0.6 %, fc_min_mhz by -0.2 %, idd_ua by -0.06 uA, the excess phase by +0.04 degree and the common-mode error by +0.42 mV at ss, 125 C, 3.0 V. The run extracts the quad's source returns as they were, and we did not run `make xtran` or measure the source rise of the rows.
+
 The mirror rows set the width. They are 84.2 um of diffusion each, and every other slot is shorter, so the cascode slot leaves about 12 um free at its left, and the longest nfet row (the replica) takes 40.3 um. Standing the nfet rows beside the quad would save their three slots, about 18 um of height. We did not do it, for two reasons. The quad's OUTN and OUTP columns are the buses at its right, so rows at its left would have to route across it. Also the replica rows MRA, MRB, MCA and MCB are to move into the quad's deep n-well (the design review, fourth review, L3), after which only MT stays outside the quad. They are drawn here as they were.
 
 ### Extraction
