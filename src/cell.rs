@@ -142,6 +142,11 @@ pub struct Stack {
     /// left of the rows of the pfet slot `beside`.
     pub mims: &'static [&'static str],
     pub beside: usize,
+    /// Buses over the right ends of the rows instead of in a channel beside them.
+    pub over: bool,
+    /// Body tracks widened as far as their neighbours allow and tied to both
+    /// sides of their ladder through a column of via1 cuts at each end.
+    pub returns: bool,
 }
 
 #[derive(Clone, Copy)]
@@ -299,12 +304,25 @@ pub fn nq_gm() -> CellDesc {
             ]),
             // Short cascodes, and dummies on the drains, keep PX light. Its
             // capacitance sets the damping of the common-mode loop at
-            // VC = 1.0 V and -40 C.
-            placed("cascode", PfetG5, "10", "0.5", 4, 2, "DAADDCCDDBBDDBBDDCCDDAAD/DCCDDAADDBBDDBBDDAADDCCD", Share::Drain, vec![
-                letter("PC0", 'B', &["PG", "PCAS", "PX0", "VDD"]),
-                letter("PC1", 'A', &["OUTP", "PCAS", "PX1", "VDD"]),
-                letter("PC2", 'C', &["OUTN", "PCAS", "PX2", "VDD"]),
-            ]),
+            // VC = 1.0 V and -40 C. Each unit is a diffusion of its own with
+            // a dummy at each end, so that no dummy between units adds drain
+            // to an output; the six stand side by side in one slot.
+            Group {
+                name: "cascode",
+                kind: PfetG5,
+                w: "10",
+                l: "0.5",
+                fingers: 4,
+                multiplier: 2,
+                pattern: Some("DAAAAD/DCCCCD/DBBBBD/DBBBBD/DCCCCD/DAAAAD"),
+                share: Share::Drain,
+                centroid: Centroid::Sets(&["A", "B", "C"]),
+                devices: vec![
+                    letter("PC0", 'B', &["PG", "PCAS", "PX0", "VDD"]),
+                    letter("PC1", 'A', &["OUTP", "PCAS", "PX1", "VDD"]),
+                    letter("PC2", 'C', &["OUTN", "PCAS", "PX2", "VDD"]),
+                ],
+            },
             placed("balance", PfetG5, "4", "4", 1, 2, "DAAD", Share::Drain, vec![letter("PBD", 'A', &["PG", "IBIAS", "VDD", "VDD"])]),
             placed("balance_track", PfetG5, "2", "4", 1, 12, "DAAAAAAAAAAAAD", Share::Drain, vec![
                 letter("PBT", 'A', &["PG", "TRACK", "VDD", "VDD"]),
@@ -315,14 +333,20 @@ pub fn nq_gm() -> CellDesc {
         ],
         subcells: vec![Subcell { name: "Q", cell: "nq_quad", nets: &["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "PG", "PCAS"] }],
         layout: Some(Generator::Stack(Stack {
+            // The narrower PBD and PBT take the lower gate strap of their slots.
             pfet: &[
-                &[RowOf::Pattern("cascode", 0)],
-                &[RowOf::Pattern("cascode", 1)],
+                &[
+                    RowOf::Pattern("cascode", 0),
+                    RowOf::Pattern("cascode", 1),
+                    RowOf::Pattern("cascode", 2),
+                    RowOf::Pattern("cascode", 3),
+                    RowOf::Pattern("cascode", 4),
+                    RowOf::Pattern("cascode", 5),
+                    RowOf::Pattern("balance", 0),
+                ],
                 &[RowOf::Pattern("mirror", 0)],
                 &[RowOf::Pattern("mirror", 1)],
-                &[RowOf::Pattern("balance", 0)],
-                &[RowOf::Pattern("balance_track", 0)],
-                &[RowOf::Bare("cascode_diode", "PCD")],
+                &[RowOf::Bare("cascode_diode", "PCD"), RowOf::Pattern("balance_track", 0)],
             ],
             nfet: &[&[RowOf::Pattern("trim", 0)]],
             below: Some("nq_quad"),
@@ -330,11 +354,16 @@ pub fn nq_gm() -> CellDesc {
             outputs: &["OUTP", "OUTN"],
             pairs: &[("OUTN", "OUTP")],
             even: false,
-            order: &[],
+            // VDD and PG low enough for the narrower PBD and PBT, then each
+            // output between its own PX and the other output, all four from
+            // the first column, so that both sides get like tracks
+            order: &["VDD", "PG", "PX1", "OUTP", "OUTN", "PX2"],
             ties: false,
             joined: &[],
             mims: &[],
             beside: 0,
+            over: true,
+            returns: true,
         })),
     }
 }
@@ -416,6 +445,8 @@ pub fn nq_cmfb() -> CellDesc {
             joined: &[("sense", "A")],
             mims: &["sense_filter", "average"],
             beside: 5,
+            over: false,
+            returns: false,
         })),
     }
 }
@@ -1111,7 +1142,6 @@ const JOG_SPACE: Nm = 3200; // the subcell's input jogs under the last rung
 const JOG_INN: Nm = 1000;
 const JOG_INP: Nm = 2000;
 const JOG_PITCH: Nm = 1000; // jogs of the subcell's other pins, below the inputs'
-const RETURN_CUTS: Nm = 4;
 const SUBCELL_WIRED: [&str; 6] = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN"];
 const CHANNEL_CLEAR: Nm = 1000;
 const BUS_PITCH: Nm = 1200;
@@ -1119,6 +1149,8 @@ const BUS: Nm = 600;
 const OUTER_CLEAR: Nm = 1000;
 const CHANNEL_END: Nm = 3000; // keeps the outer ring off the last buses
 const PIN_LENGTH: Nm = 1200;
+const RETURN_HALF: Nm = 500; // half the widest body track
+const RETURN_CUTS: Nm = 4; // via1 cuts at each end of a body track
 
 const _: () = {
     assert!(BUS >= route::VIA_PAD[3] && BUS_PITCH - BUS >= M3_2_SPACE);
@@ -1197,9 +1229,6 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         if let Some(other) = plans.iter().find(|plan| plan.body != first.body) {
             return Err(refuse(format!("rows side by side have the bodies {} and {}", first.body, other.body)));
         }
-        if plans.iter().any(|plan| plan.w != first.w) {
-            return Err(refuse(primitive::RowError::Widths(plans.iter().map(|plan| plan.w).collect()).to_string()));
-        }
         let nets: Vec<primitive::RowNets> = plans
             .iter()
             .map(|plan| primitive::RowNets {
@@ -1207,10 +1236,10 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
                 columns: plan.columns.iter().map(String::as_str).collect(),
             })
             .collect();
-        let rows: Vec<(Nm, &primitive::RowNets)> = plans.iter().zip(&nets).map(|(plan, n)| (plan.l, n)).collect();
+        let rows: Vec<(Nm, Nm, &primitive::RowNets)> = plans.iter().zip(&nets).map(|(plan, n)| (plan.l, plan.w, n)).collect();
         let full: Vec<&str> = stack.pairs.iter().flat_map(|(a, b)| [*a, *b]).collect();
         let straps = primitive::Straps { tied: stack.ties.then_some(first.body.as_str()), full: &full, order: stack.order };
-        let row = primitive::strapped_rows(pfet, &rows, first.w, straps).map_err(|e| refuse(e.to_string()))?;
+        let row = primitive::strapped_rows(pfet, &rows, straps).map_err(|e| refuse(e.to_string()))?;
         Ok((row, first.body.clone()))
     };
     let mut layout = Layout::new(desc.name);
@@ -1266,7 +1295,12 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
     }
 
     // BUSES AND SUBCELL
-    let channel = rows.iter().map(|s| right_end(&s.row)).max().unwrap().max(pladder.outer.x1) + CHANNEL_CLEAR;
+    // Over the rows, the last bus ends where the rows' tracks end.
+    let channel = if stack.over {
+        x1 - BUS / 2 - (stack.buses.len() as Nm - 1) * BUS_PITCH
+    } else {
+        rows.iter().map(|s| right_end(&s.row)).max().unwrap().max(pladder.outer.x1) + CHANNEL_CLEAR
+    };
     let bus_x = |net: &str| stack.buses.iter().position(|b| *b == net).map(|k| channel + k as Nm * BUS_PITCH);
     let bus = |net: &str| bus_x(net).ok_or_else(|| refuse(format!("net {net} has no bus")));
     let center_x = |r: Rect| (r.x0 + r.x1) / 2;
@@ -1304,7 +1338,8 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         nrungs.pop();
         last_rung.y1
     };
-    let inner = Rect::new(content.x0 - OUTER_CLEAR, bottom, content.x1.max(last_bus + CHANNEL_END), content.y1 + OUTER_CLEAR);
+    let right = if stack.over { content.x1 + OUTER_CLEAR } else { content.x1.max(last_bus + CHANNEL_END) };
+    let inner = Rect::new(content.x0 - OUTER_CLEAR, bottom, right, content.y1 + OUTER_CLEAR);
     let nladder = primitive::tap_ladder(&mut layout, inner, &nrungs, Tap::P);
     layout.add(HVI, nladder.outer);
 
@@ -1388,6 +1423,23 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
             }
             let r = rect.shift(0, s.y);
             let cy = center_y(r);
+            if *net == s.body && stack.returns {
+                let far = if s.pfet { pladder.right } else { nladder.right };
+                let half = s
+                    .row
+                    .ports
+                    .iter()
+                    .filter(|(other, _)| other != net)
+                    .map(|(_, q)| q.shift(0, s.y))
+                    .map(|q| if q.y0 >= cy { q.y0 - cy } else { cy - q.y1 } - M2_2_SPACE)
+                    .fold(RETURN_HALF, Nm::min);
+                let half = snap(half).max(primitive::TRACK / 2);
+                layout.add(MET2, Rect::new(center_x(side), cy - half, center_x(far), cy + half));
+                for x in [center_x(side), center_x(far)] {
+                    return_cuts(&mut layout, x, cy);
+                }
+                continue;
+            }
             if *net == s.body {
                 let sx = center_x(side);
                 layout.add(MET2, Rect::new(sx - route::VIA_PAD[1] / 2, r.y0, r.x1, r.y1));
@@ -1396,7 +1448,8 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
             }
             let bx = bus(net)?;
             let end = stack.pairs.iter().find(|(a, b)| a == net || b == net).map_or(Ok(bx), |(a, b)| Ok::<Nm, CellError>(bus(a)?.max(bus(b)?)))?;
-            layout.add(MET2, Rect::new(r.x0, r.y0, end + route::VIA_PAD[2] / 2, r.y1));
+            let reach_x = (end + route::VIA_PAD[2] / 2).max(r.x1);
+            layout.add(MET2, Rect::new(r.x0.min(bx - route::VIA_PAD[2] / 2), r.y0, reach_x, r.y1));
             route::via_stack(&mut layout, bx, cy, 2, 3);
             reach.entry(net.clone()).or_default().push(cy);
         }
@@ -1454,10 +1507,14 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
         }
         route::via_stack(&mut layout, bx, center_y(vdd), 1, 3);
         let ladder_y = center_y(pladder.rungs[0]);
-        let side_x = center_x(pladder.right);
-        layout.add(MET2, Rect::new(side_x - route::VIA_PAD[1] / 2, ladder_y - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, ladder_y + primitive::TRACK / 2));
-        route::via_stack(&mut layout, side_x, ladder_y, 1, 2);
-        route::via_stack(&mut layout, bx, ladder_y, 2, 3);
+        if stack.over {
+            route::via_stack(&mut layout, bx, ladder_y, 1, 3);
+        } else {
+            let side_x = center_x(pladder.right);
+            layout.add(MET2, Rect::new(side_x - route::VIA_PAD[1] / 2, ladder_y - primitive::TRACK / 2, bx + route::VIA_PAD[2] / 2, ladder_y + primitive::TRACK / 2));
+            route::via_stack(&mut layout, side_x, ladder_y, 1, 2);
+            route::via_stack(&mut layout, bx, ladder_y, 2, 3);
+        }
         reach.entry("VDD".into()).or_default().extend([center_y(vdd), ladder_y]);
         let vss = sub_at(sub_pin("VSS")?);
         let vss_x = snap(center_x(vss));
@@ -1510,6 +1567,15 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
     }
     let placed = placed.into_iter().map(|p| Placed { x: p.x - bbox.x0, y: p.y - bbox.y0, ..p }).collect();
     Ok((shifted, pins, placed))
+}
+
+/// A column of via1 cuts on a ladder side at x, centred on y, with its met2 pad.
+fn return_cuts(layout: &mut Layout, x: Nm, y: Nm) {
+    let span = RETURN_CUTS * VIA_1A_SIZE + (RETURN_CUTS - 1) * VIA_2_SPACE;
+    let area = Rect::new(x - VIA_1A_SIZE / 2, y - span / 2, x + VIA_1A_SIZE / 2, y + span / 2);
+    route::cuts(layout, VIA1, area, VIA_1A_SIZE, VIA_2_SPACE);
+    let pad = Rect::new(x - RING_WIDTH / 2, y - span / 2 - M2_5_VIA_ENC_DIR, x + RING_WIDTH / 2, y + span / 2 + M2_5_VIA_ENC_DIR);
+    layout.add(MET2, pad);
 }
 
 // MIM ARRAYS
@@ -1944,9 +2010,73 @@ mod tests {
         }
     }
 
+    fn cascode_report(pattern: &'static str) -> Result<check::CentroidReport, String> {
+        let mut desc = nq_gm();
+        desc.groups.iter_mut().find(|g| g.name == "cascode").unwrap().pattern = Some(pattern);
+        let cell = elaborate(&desc).map_err(|e| e.to_string())?;
+        let group = cell.matched.iter().find(|g| g.name == "cascode").unwrap();
+        check::centroid(&cell.layout, group).map_err(|e| e.to_string())
+    }
+
+    // Each cascode unit is a diffusion of its own with its two end dummies
+    // on its drain; swapping the outer two units of one side moves PC1 (A)
+    // and PC2 (C) off the centre and must be refused.
+    #[test]
+    fn cascode_units_apart_and_moved_unit_refused() {
+        let report = cascode_report("DAAAAD/DCCCCD/DBBBBD/DBBBBD/DCCCCD/DAAAAD").unwrap();
+        assert_eq!(report.rows, ["DAAAAD", "DCCCCD", "DBBBBD", "DBBBBD", "DCCCCD", "DAAAAD"]);
+        let message = cascode_report("DAAAAD/DCCCCD/DBBBBD/DBBBBD/DAAAAD/DCCCCD").unwrap_err();
+        assert!(message.contains("centroids differ"), "{message}");
+        let cell = build("nq_gm").unwrap();
+        let dummies = |net: &str| cell.instances.iter().filter(|i| i.name.starts_with("MD") && i.nets[0] == net && i.device.l == 500).count();
+        assert_eq!((dummies("OUTP"), dummies("OUTN"), dummies("PG")), (4, 4, 4));
+    }
+
+    // A row narrower than its neighbours takes the lower strap, and a track
+    // that falls above its columns is refused.
+    #[test]
+    fn narrow_row_beside_a_wider_one() {
+        let wide = primitive::RowNets { gates: vec![None, Some("A"), None], columns: vec!["VDD", "P", "Q", "VDD"] };
+        let narrow = primitive::RowNets { gates: vec![None, Some("B"), None], columns: vec!["VDD", "R", "VDD", "VDD"] };
+        let row = primitive::strapped_rows(true, &[(1000, 4000, &wide), (1000, 2000, &narrow)], primitive::Straps::default());
+        assert_eq!(row.err().map(|e| e.to_string()).unwrap_or_default(), "the track of R misses the columns of a row 2000 nm wide beside wider rows");
+        let low = primitive::Straps { order: &["VDD", "R"], ..Default::default() };
+        let row = primitive::strapped_rows(true, &[(1000, 4000, &wide), (1000, 2000, &narrow)], low).unwrap();
+        let strap = |net: &str| row.ports.iter().find(|(n, _)| n == net).unwrap().1;
+        assert!(strap("A").y0 > 4000 && strap("B").y1 < 0);
+        let top = primitive::RowNets { gates: vec![None, Some("A"), None], columns: vec!["VDD", "R", "VDD", "VDD"] };
+        let row = primitive::strapped_rows(true, &[(1000, 4000, &wide), (1000, 2000, &top)], low);
+        assert!(row.err().map(|e| e.to_string()).unwrap_or_default().contains("widths 4000 nm and 2000 nm need the upper gate strap"));
+    }
+
+    // Every body strap of nq_gm runs from one ladder side to the other and
+    // lands on each through four via1 cuts or more; a strap of nq_cmfb, which
+    // keeps the old returns, is a single track.
+    #[test]
+    fn body_straps_reach_both_sides_with_four_cuts() {
+        let cell = build("nq_gm").unwrap();
+        let straps: Vec<Rect> = cell.layout.on(MET2).filter(|r| r.height() > primitive::TRACK && r.width() > 30_000).copied().collect();
+        assert_eq!(straps.len(), 7, "one strap for each slot");
+        for strap in &straps {
+            for end in [strap.x0, strap.x1] {
+                let cuts = cell.layout.on(VIA1).filter(|v| v.overlaps(strap) && (v.x0 + v.x1) / 2 == end).count();
+                assert!(cuts >= 4, "{cuts} cuts at {end} on the strap at {}", strap.y0);
+            }
+        }
+        let mut layout = Layout::new("t");
+        return_cuts(&mut layout, 0, 0);
+        let cuts: Vec<Rect> = layout.on(VIA1).copied().collect();
+        assert_eq!(cuts.len(), 4);
+        assert!(cuts.windows(2).all(|w| w[1].y0 - w[0].y1 >= VIA_2_SPACE));
+        let pad = layout.on(MET2).next().unwrap();
+        assert!(cuts.iter().all(|c| c.y0 - pad.y0 >= M2_5_VIA_ENC_DIR && pad.y1 - c.y1 >= M2_5_VIA_ENC_DIR && pad.width() == RING_WIDTH));
+        let cmfb = build("nq_cmfb").unwrap();
+        assert!(cmfb.layout.on(MET2).all(|r| r.height() <= primitive::TRACK || r.width() < 30_000 || r.height() > 5_000));
+    }
+
     fn pfet_row(w: Nm, columns: &[&str]) -> Result<primitive::Strapped, primitive::RowError> {
         let gates = vec![None, Some("G"), Some("G"), None];
-        primitive::strapped_rows(true, &[(1000, &primitive::RowNets { gates, columns: columns.to_vec() })], w, primitive::Straps::default())
+        primitive::strapped_rows(true, &[(1000, w, &primitive::RowNets { gates, columns: columns.to_vec() })], primitive::Straps::default())
     }
 
     // A pfet row carries the p implant with psd.5a's enclosure and nothing of
@@ -2005,18 +2135,18 @@ mod tests {
     // pfet row lies within 15 um of the ladder's taps (LU.3).
     #[test]
     fn pfet_rows_sit_in_their_well() {
-        for name in ["nq_gm", "nq_cmfb"] {
-            pfet_rows_sit_in_the_well_of(name);
+        for (name, pieces) in [("nq_gm", 11), ("nq_cmfb", 7)] {
+            pfet_rows_sit_in_the_well_of(name, pieces);
         }
     }
 
-    fn pfet_rows_sit_in_the_well_of(name: &str) {
+    fn pfet_rows_sit_in_the_well_of(name: &str, pieces: usize) {
         let cell = build(name).unwrap();
         let layout = &cell.layout;
         let wells: Vec<Rect> = layout.on(NWELL).copied().collect();
         let pdiff: Vec<Rect> = layout.on(DIFF).filter(|d| layout.on(PSDM).any(|p| p.overlaps(d))).copied().collect();
         let ntaps: Vec<Rect> = layout.on(TAP).filter(|t| layout.on(NSDM).any(|n| n.overlaps(t))).copied().collect();
-        assert_eq!(pdiff.len(), 7, "{name}");
+        assert_eq!(pdiff.len(), pieces, "{name}");
         assert!(least_enclosure(&wells, &pdiff).unwrap() >= 330);
         assert!(least_enclosure(&wells, &ntaps).unwrap() >= 330);
         for d in &pdiff {
@@ -2169,7 +2299,7 @@ mod tests {
         type Change = fn(&mut CellDesc);
         let cases: [(&str, Change); 7] = [
             ("2 source and drain nets need more than the 1195 nm of the row", |d| set(d, "sense", |g| g.w = "1.195")),
-            ("need one finger width, not 4000 nm and 4100 nm", |d| set(d, "tail", |g| g.w = "4.1")),
+            ("rows side by side of widths 4000 nm and 4100 nm need the upper gate strap on the widest rows only", |d| set(d, "tail", |g| g.w = "4.1")),
             ("group pair has 1 tracks of DUMP to join", |d| stack(d, |s| s.joined = &[("pair", "DUMP")])),
             // Untied, the sense rows' tracks start at the body column, where the join runs.
             ("the join of A in group sense would cross the track of B", |d| {
@@ -2200,13 +2330,13 @@ mod tests {
         let left = primitive::RowNets { gates: vec![None, Some("G"), None], columns: vec!["VSS", "D", "VSS", "VSS"] };
         let right = primitive::RowNets { gates: vec![Some("G"), Some("G")], columns: vec!["VSS", "D", "VSS"] };
         let tied = primitive::Straps { tied: Some("VSS"), ..Default::default() };
-        let row = primitive::strapped_rows(false, &[(1000, &left), (1000, &right)], 2000, tied).unwrap();
+        let row = primitive::strapped_rows(false, &[(1000, 2000, &left), (1000, 2000, &right)], tied).unwrap();
         let nets: Vec<&str> = row.ports.iter().map(|(n, _)| n.as_str()).collect();
         assert_eq!(nets, ["D", "G"]);
         assert_eq!(row.ties.len(), 5);
         let track = row.ports[0].1;
         assert_eq!(row.layout.on(VIA1).filter(|v| v.overlaps(&track)).count(), 2);
-        let untied = primitive::strapped_rows(false, &[(1000, &left), (1000, &right)], 2000, primitive::Straps::default()).unwrap();
+        let untied = primitive::strapped_rows(false, &[(1000, 2000, &left), (1000, 2000, &right)], primitive::Straps::default()).unwrap();
         assert_eq!(untied.ports.iter().map(|(n, _)| n.as_str()).collect::<Vec<_>>(), ["VSS", "D", "G"]);
         assert!(untied.ties.is_empty());
     }
