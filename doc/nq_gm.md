@@ -82,7 +82,7 @@ The output MIM units shrank from 10 um to 9 um when CSP and CSN grew from 6.4 um
 
 ![nq_gm](layout/nq_gm.png)
 
-The plot is written from the merged GDS by `make plot CELL=nq_gm` (`doc/layout/plot.py`, KLayout's Python module). `nqgen` draws the cell from the same description that writes `cells/nq_gm.spice`, so every drawn dummy is a device of the netlist. The cell is 91.84 um by 81.20 um, 7,457.5 um^2 (nq_gm.area_um2 of `signoff run --only drc,lvs,pex,lef,rebuilt` on {MERGE}, with the compact floorplan and the replicas in `nq_quad`), inside the 7,500 um^2 of the plan (Floorplan). The compact floorplan alone gave 7,320.6 um^2 (c355c1d and 8d07478), and the replicas in `nq_quad` with the earlier floorplan 11,714 um^2 (47ad23c). Before both it was 110.34 um by 109.13 um, 12,041 um^2 (the same run on e338b69, where the trims MT became units of two 2 um fingers), and before that 111.13 um tall, 12,262 um^2 (signoff run on fca55c7). The figures of the sections Extraction and What the layout moved come from those earlier layouts.
+The plot is written from the merged GDS by `make plot CELL=nq_gm` (`doc/layout/plot.py`, KLayout's Python module). `nqgen` draws the cell from the same description that writes `cells/nq_gm.spice`, so every drawn dummy is a device of the netlist. The cell is 91.84 um by 81.20 um, 7,457.5 um^2 (nq_gm.area_um2 of `signoff run --only drc,lvs,pex,lef,rebuilt` on f01d923, with the compact floorplan and the replicas in `nq_quad`), inside the 7,500 um^2 of the plan (Floorplan). The compact floorplan alone gave 7,320.6 um^2 (c355c1d and 8d07478), and the replicas in `nq_quad` with the earlier floorplan 11,714 um^2 (47ad23c). Before both it was 110.34 um by 109.13 um, 12,041 um^2 (the same run on e338b69, where the trims MT became units of two 2 um fingers), and before that 111.13 um tall, 12,262 um^2 (signoff run on fca55c7). The figures of the sections Extraction and What the layout moved come from those earlier layouts.
 
 From the top, the pfet rows share one n-well inside an n-tap ladder on VDD, with a rung between every two slots. Rows in one slot stand side by side on one set of met2 tracks, and every row ends at the same right edge.
 
@@ -573,7 +573,7 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 - The layout of `nq_lpf`, and with it every row on extracted netlists. Its wiring will add capacitance to the outputs again, so the output units will be sized once more from the extracted filter, and the supply current (238.3 uA of 250 uA at ss, 125 C, 3.0 V in the ac bench on the extracted nq_gm and nq_cmfb, signoff run on 4a10c54) has little room for it.
 - nq_cmfb's own share of the output common-mode error at ff, -40 C, 3.6 V, VC = 1.0 V is 6.45 mV of sigma against the plan's 5 mV (section Offset cut of nq_cmfb).
 - The tran, offset and noise benches simulate the schematic of every cell until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` and `nq_cmfb` at six points. On 5454f0e cm_settle read at most 222.8 ns there (layout note of nq_cmfb, section Transient bench with both cells extracted).
-- OUTP and OUTN of the extracted `nq_gm` are 5.27 % apart to VSS ({MERGE}), and those of the extracted `nq_cmfb` 2.45 %, against the plan's 2 %. The filter's output nodes, from `wiring.py --filter` on the extracted `nq_gm` and `nq_cmfb`, are 2.74 % from `nq_gm` alone and 1.82 % with `nq_cmfb` added apart (section Inputs and replica).
+- OUTP and OUTN of the extracted `nq_gm` are 5.27 % apart to VSS (f01d923), and those of the extracted `nq_cmfb` 2.45 %, against the plan's 2 %. The filter's output nodes, from `wiring.py --filter` on the extracted `nq_gm` and `nq_cmfb`, are 2.74 % from `nq_gm` alone and 1.82 % with `nq_cmfb` added apart (section Inputs and replica).
 - MCA and MCB stand alone at the top and the bottom of `nq_quad`, without dummies and outside the centroid check, and the replica row in the middle lies farther from the top and bottom well edges than the quad's rows.
 - The schematic cells in the tran bench carry none of the wiring capacitance that the 7.05 um output units were sized to absorb. The signoff run on 4a10c54 and the xtran run on 5454f0e found no 10 MHz setting on the schematic filter at sf_lo, -40 C, 3.6 V and sf_lo, 27 C, 3.0 V and 3.6 V, and THD -42.98 dB at sf_lo, -40 C, 3.0 V, while the filter with both cells extracted found the setting at all ten points of the xtran run and read THD -55.22 dB at worst.
 - With mismatch THD misses at ss_lo and fs_lo and cm_settle at fs_lo (-40 C, 3.0 V), on the schematic tran bench, in the acceptance run on 2e128e1 (section Mismatch beyond the offset row, `doc/mismatch.md`).
