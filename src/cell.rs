@@ -2056,7 +2056,11 @@ mod tests {
     fn body_straps_reach_both_sides_with_four_cuts() {
         let cell = build("nq_gm").unwrap();
         let straps: Vec<Rect> = cell.layout.on(MET2).filter(|r| r.height() > primitive::TRACK && r.width() > 30_000).copied().collect();
-        assert_eq!(straps.len(), 7, "one strap for each slot");
+        let slots = match nq_gm().layout {
+            Some(Generator::Stack(stack)) => stack.pfet.len() + stack.nfet.len(),
+            _ => unreachable!(),
+        };
+        assert_eq!(straps.len(), slots, "one strap for each slot");
         for strap in &straps {
             for end in [strap.x0, strap.x1] {
                 let cuts = cell.layout.on(VIA1).filter(|v| v.overlaps(strap) && (v.x0 + v.x1) / 2 == end).count();
