@@ -638,7 +638,11 @@ MACRO nq_gm
             RECT 83.32 30.485 83.7 30.865 ; 
             RECT 83.32 43.865 83.7 44.245 ; 
             RECT 84.52 34.685 84.9 35.065 ; 
+            RECT 85.71 23.795 86.11 26.195 ; 
+            RECT 85.71 23.795 87.31 24.195 ; 
+            RECT 85.72 25.805 86.1 26.185 ; 
             RECT 85.72 73.68 86.1 74.06 ; 
+            RECT 86.92 23.805 87.3 24.185 ; 
             RECT 86.92 72.255 87.3 72.635 ; 
             RECT 88.12 33.685 88.5 34.065 ; 
             RECT 88.26 40.79 88.64 41.17 ; 
@@ -716,11 +720,16 @@ MACRO nq_gm
             RECT 83.26 43.805 83.76 44.305 ; 
             RECT 84.41 34.575 85.01 43.18 ; 
             RECT 84.46 34.625 84.96 35.125 ; 
-            RECT 85.61 9.49 86.21 21.09 ; 
-            RECT 85.61 20.19 86.21 74.17 ; 
+            RECT 85.61 12.155 86.21 25.295 ; 
+            RECT 85.61 24.695 87.41 25.295 ; 
+            RECT 85.61 25.695 86.21 26.895 ; 
+            RECT 85.61 25.995 86.21 74.17 ; 
+            RECT 85.66 25.745 86.16 26.245 ; 
             RECT 85.66 73.62 86.16 74.12 ; 
-            RECT 86.81 12.155 87.41 23.755 ; 
-            RECT 86.81 22.855 87.41 72.745 ; 
+            RECT 86.81 9.49 87.41 24.295 ; 
+            RECT 86.81 24.695 87.41 26.895 ; 
+            RECT 86.81 25.995 87.41 72.745 ; 
+            RECT 86.86 23.745 87.36 24.245 ; 
             RECT 86.86 72.195 87.36 72.695 ; 
             RECT 88.01 33.575 88.61 43.18 ; 
             RECT 88.06 33.625 88.56 34.125 ; 

@@ -9,7 +9,7 @@ MACRO nq_quad
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 53.625 7.915 54.225 19.515 ; 
+                RECT 53.625 24.12 54.225 25.32 ; 
         END 
     END OUTN 
     PIN OUTP 
@@ -17,7 +17,7 @@ MACRO nq_quad
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 54.825 10.58 55.425 22.18 ; 
+                RECT 54.825 23.12 55.425 25.32 ; 
         END 
     END OUTP 
     PIN PG 
@@ -201,6 +201,10 @@ MACRO nq_quad
             RECT 49.94 14.41 50.26 15.69 ; 
             RECT 49.94 19.91 50.26 21.19 ; 
             RECT 49.94 24.41 50.26 25.69 ; 
+            RECT 53.725 22.22 54.125 24.62 ; 
+            RECT 53.725 22.22 55.325 22.62 ; 
+            RECT 53.735 24.23 54.115 24.61 ; 
+            RECT 54.935 22.23 55.315 22.61 ; 
         LAYER met3 ;
             RECT 6.3 11.635 6.8 12.135 ; 
             RECT 6.3 17.135 6.8 17.635 ; 
@@ -208,6 +212,11 @@ MACRO nq_quad
             RECT 7.3 6.55 7.8 7.05 ; 
             RECT 7.3 12.465 7.8 12.965 ; 
             RECT 7.3 17.965 7.8 18.465 ; 
+            RECT 53.625 10.58 54.225 23.72 ; 
+            RECT 53.625 23.12 55.425 23.72 ; 
+            RECT 53.675 24.17 54.175 24.67 ; 
+            RECT 54.825 7.915 55.425 22.72 ; 
+            RECT 54.875 22.17 55.375 22.67 ; 
     END 
 END nq_quad 
 END LIBRARY 

@@ -868,6 +868,7 @@ const OUT_X: Nm = 1000;
 const OUT_PITCH: Nm = 1200;
 const COLUMN: Nm = 600;
 const SOURCE_CUTS: Nm = 4; // via1 cuts where a row's sources meet the ring
+const CROSS: Nm = 1000; // met2 of the crossing output, above and below the crossing
 
 const _: () = {
     assert!(ROW_GAP - primitive::HEAD - primitive::ENDCAP >= POLY_2_SPACE);
@@ -1068,12 +1069,23 @@ fn draw_quad(desc: &CellDesc, well: &str, replica: Option<Replica>) -> Result<(L
     // The quad's drains run right to the output columns, the replica's left
     // to theirs, and every row's sources right onto the ring through a column
     // of via1 cuts, the same for the quad and the replica.
-    let out_x = |net: &str| {
-        let k = [outer.drain, inner.drain].iter().position(|&d| d == net).unwrap_or(0) as Nm;
+    // Beside the quad's rows OUTP takes the column nearer the deep n-well,
+    // and above the top row the columns cross into the buses' order, where
+    // OUTN is nearer. The column beside the well has part of its fringe
+    // capacitance to VDD instead of VSS, so with OUTN nearer all the way the
+    // extracted nq_gm had less on OUTN to VSS than on OUTP.
+    let crossing = (bands.len() == 5).then(|| {
+        let top = bands[1].y + snap(bands[1].w * 5 / 6);
+        top + TRACK + M2_2_SPACE + CROSS
+    });
+    let out_x = |net: &str, lower: bool| {
+        let order = if lower { [inner.drain, outer.drain] } else { [outer.drain, inner.drain] };
+        let k = order.iter().position(|&d| d == net).unwrap_or(0) as Nm;
         deep.nwell_outer.x1 + OUT_X + k * OUT_PITCH
     };
     let vss_x = (ptap.metal[3].x0 + ptap.metal[3].x1) / 2;
     let mut out_tracks: Vec<(String, Rect)> = Vec::new();
+    let mut lower_tracks: Vec<(String, Nm)> = Vec::new();
     for band in &bands {
         for (k, net) in band.tracks.iter().enumerate() {
             let ty = band.y + snap(band.w * (2 * k as Nm + 1) / 6);
@@ -1099,21 +1111,69 @@ fn draw_quad(desc: &CellDesc, well: &str, replica: Option<Replica>) -> Result<(L
             } else {
                 // Both outputs' tracks run to the farther column, so that they
                 // carry the same met2.
-                let far = out_x(inner.drain).max(out_x(outer.drain));
+                let far = out_x(inner.drain, false).max(out_x(outer.drain, false));
                 let track = Rect::new(x0, ty - TRACK / 2, far + COLUMN / 2, ty + TRACK / 2);
                 layout.add(MET2, track);
-                layout.add(VIA2, route::square(out_x(net), ty, VIA2_1A_SIZE));
-                out_tracks.push((net.to_string(), track));
+                let lower = crossing.is_some_and(|t| ty < t);
+                layout.add(VIA2, route::square(out_x(net, lower), ty, VIA2_1A_SIZE));
+                if lower {
+                    lower_tracks.push((net.to_string(), ty));
+                } else {
+                    out_tracks.push((net.to_string(), track));
+                }
+            }
+        }
+    }
+
+    // OUTPUT CROSSING
+    // The output that moves right goes over on met3, the other under it on
+    // met2 between two via2 stacks. The upper columns are the pins.
+    let mut upper_from: BTreeMap<String, Nm> = BTreeMap::new();
+    if let Some(t) = crossing {
+        let top_of = |ys: &[(String, Nm)], at: Nm| ys.iter().map(|(_, y)| *y).filter(|y| *y > at).min();
+        let bottom_of = |ys: &[(String, Nm)], at: Nm| ys.iter().map(|(_, y)| *y).filter(|y| *y < at).max();
+        let met2_ys: Vec<(String, Nm)> = out_tracks
+            .iter()
+            .filter(|(n, _)| left_x(n).is_none())
+            .map(|(n, r)| (n.clone(), cy(*r)))
+            .chain(lower_tracks.iter().cloned())
+            .collect();
+        let room = match (bottom_of(&met2_ys, t), top_of(&met2_ys, t)) {
+            (Some(below), above) => {
+                below + TRACK / 2 + M2_2_SPACE <= t - CROSS - TRACK / 2 && above.is_none_or(|a| t + CROSS + TRACK / 2 + M2_2_SPACE <= a - TRACK / 2)
+            }
+            _ => false,
+        };
+        if !room {
+            return Err(refuse("no room for the output crossing above the quad's rows"));
+        }
+        for net in [outer.drain, inner.drain] {
+            let (from, to) = (out_x(net, true), out_x(net, false));
+            let y0 = lower_tracks.iter().filter(|(n, _)| n == net).map(|(_, y)| *y).min().ok_or_else(|| refuse("an output has no track below the crossing"))?;
+            if to > from {
+                layout.add(MET3, Rect::new(from - COLUMN / 2, y0 - COLUMN / 2, from + COLUMN / 2, t + COLUMN / 2));
+                layout.add(MET3, Rect::new(from - COLUMN / 2, t - COLUMN / 2, to + COLUMN / 2, t + COLUMN / 2));
+                upper_from.insert(net.to_string(), t - COLUMN / 2);
+            } else {
+                let (low, high) = (t - CROSS, t + CROSS);
+                layout.add(MET3, Rect::new(from - COLUMN / 2, y0 - COLUMN / 2, from + COLUMN / 2, low + COLUMN / 2));
+                route::via_stack(&mut layout, from, low, 2, 3);
+                layout.add(MET2, Rect::new(to - TRACK / 2, low - TRACK / 2, from + TRACK / 2, low + TRACK / 2));
+                layout.add(MET2, Rect::new(to - TRACK / 2, low - TRACK / 2, to + TRACK / 2, high + TRACK / 2));
+                route::via_stack(&mut layout, to, high, 2, 3);
+                upper_from.insert(net.to_string(), high - COLUMN / 2);
             }
         }
     }
 
     // PINS
     for net in [outer.drain, inner.drain].into_iter().map(String::from).chain(left_nets.iter().cloned()) {
-        let x = left_x(&net).unwrap_or_else(|| out_x(&net));
-        let ys: Vec<Nm> = out_tracks.iter().filter(|(n, _)| *n == net).map(|(_, t)| cy(*t)).collect();
+        let x = left_x(&net).unwrap_or_else(|| out_x(&net, false));
+        let mut ys: Vec<Nm> = out_tracks.iter().filter(|(n, _)| *n == net).map(|(_, t)| cy(*t)).collect();
+        ys.extend(crossing.filter(|_| upper_from.contains_key(&net)).map(|t| t + CROSS + COLUMN));
         let (y0, y1) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
-        let column = Rect::new(x - COLUMN / 2, y0 - COLUMN / 2, x + COLUMN / 2, y1 + COLUMN / 2);
+        let y0 = upper_from.get(&net).copied().unwrap_or(y0 - COLUMN / 2);
+        let column = Rect::new(x - COLUMN / 2, y0, x + COLUMN / 2, y1 + COLUMN / 2);
         layout.add(MET3, column);
         route::pin(&mut layout, &mut pins, &net, 3, column, Direction::Output, Use::Signal);
     }
@@ -2049,6 +2109,24 @@ mod tests {
         assert!(row.err().map(|e| e.to_string()).unwrap_or_default().contains("widths 4000 nm and 2000 nm need the upper gate strap"));
     }
 
+    // Below the crossing the long column nearer the well joins OUTP's met3
+    // bar, and OUTN's column ends short of the bar and passes under it.
+    #[test]
+    fn output_columns_cross_above_the_rows() {
+        let quad = build("nq_quad").unwrap();
+        let pin = |net: &str| quad.pins.iter().find(|p| p.name == net).unwrap().rect;
+        let (outn, outp) = (pin("OUTN"), pin("OUTP"));
+        assert_eq!(outp.x0 - outn.x0, OUT_PITCH);
+        let well = quad.layout.on(DNWELL).map(|r| r.x1).max().unwrap();
+        assert!(well < outn.x0);
+        let bar = *quad.layout.on(MET3).find(|r| r.x0 == outn.x0 && r.x1 == outp.x1 && r.height() == COLUMN).expect("a met3 bar across both columns");
+        assert!(bar.y0 >= outp.y0 && bar.y1 <= outp.y1 && bar.y1 + M3_2_SPACE <= outn.y0);
+        let column = |x0: Nm| quad.layout.on(MET3).filter(|r| r.x0 == x0 && r.height() > 10_000 && r.y1 <= bar.y1).map(|r| r.y1).max();
+        assert_eq!(column(outn.x0), Some(bar.y1));
+        assert!(column(outp.x0).is_some_and(|top| top + M3_2_SPACE <= bar.y0));
+        assert!(quad.layout.on(MET2).any(|r| r.x0 < outn.x1 && r.x1 > outn.x0 && r.y0 < bar.y0 && r.y1 > bar.y1));
+    }
+
     // Every body strap of nq_gm runs from one ladder side to the other and
     // lands on each through four via1 cuts or more; a strap of nq_cmfb, which
     // keeps the old returns, is a single track.
@@ -2056,7 +2134,8 @@ mod tests {
     fn body_straps_reach_both_sides_with_four_cuts() {
         let cell = build("nq_gm").unwrap();
         let straps: Vec<Rect> = cell.layout.on(MET2).filter(|r| r.height() > primitive::TRACK && r.width() > 30_000).copied().collect();
-        assert_eq!(straps.len(), 7, "one strap for each slot");
+        let Some(Generator::Stack(stack)) = nq_gm().layout else { panic!("nq_gm is a stack") };
+        assert_eq!(straps.len(), stack.pfet.len() + stack.nfet.len(), "one strap for each slot");
         for strap in &straps {
             for end in [strap.x0, strap.x1] {
                 let cuts = cell.layout.on(VIA1).filter(|v| v.overlaps(strap) && (v.x0 + v.x1) / 2 == end).count();
