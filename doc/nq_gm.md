@@ -165,6 +165,33 @@ The ac bench at ss, 125 C, 3.0 V (`signoff sim signoff/nq_lpf.toml ac --corner s
 
 We have not run the full `signoff run`, `make pexrc` or `make xtran` on these layouts, so the source rise of quad and replica at VC = 1.6 V is not measured yet.
 
+After the merge with the compact floorplan (f01d923, the same layout on b246700) the extracted `nq_gm` carried 8.53 fF from OUTP to VSS and 8.10 fF from OUTN, 5.27 % apart, while OUTN carried 0.62 fF more than OUTP to VDD, so that VSS and VDD together agreed within 1 %. The quad's OUTN column ran nearer the deep n-well all the way up the quad (0.7 um from the well edge, against 1.9 um for OUTP), and a column beside the well has part of its fringe capacitance to the well, which is on VDD, instead of to the substrate. With the replica rows the quad is taller, so the columns run longer beside the well than on 8d07478. We found this by trial and did not extract the columns on their own. Swapping both columns and both buses (not committed) turned the difference round, to 7.86 fF on OUTP and 8.79 fF on OUTN, and a crossing of the columns in the replica row, where each output ran beside the well for part of the rows, left 3.00 % (filter nodes 1.90 %).
+
+8b2f4a4 gives OUTP the column nearer the well beside the quad's rows, and the two columns cross above the top row into the buses' order, in which OUTN is nearer. OUTP goes over on a met3 bar and OUTN under it on met2 between two via2 stacks. The buses, the devices and the cell (7,457.5 um^2) stay as they were. The figures come from `signoff run signoff/nq_lpf.toml --only drc,lvs,pex,lef,rebuilt`, which passed on both commits, and `sim/pex/wiring.py` on its netlist of `nq_gm`.
+
+| Wiring of nq_gm (fF) | b246700 | 8b2f4a4 |
+| --- | --- | --- |
+| OUTP all / VSS | 51.14 / 8.53 | 51.52 / 8.43 |
+| OUTN all / VSS | 51.78 / 8.10 | 52.21 / 8.40 |
+| OUTP / OUTN to VDD | 11.24 / 11.87 | 11.42 / 11.70 |
+| INP all / VSS | 50.63 / 26.69 | 50.63 / 26.68 |
+| INN all / VSS | 50.17 / 27.01 | 50.17 / 27.01 |
+| OUTP and OUTN apart to VSS | 5.27 % | 0.28 % |
+| filter OUTP / OUTN to VSS (`--filter`) | 44.07 / 42.90, 2.74 % | 43.87 / 43.49, 0.86 % |
+
+With the extracted `nq_cmfb` added (`--cmfb`) the filter's output nodes carry 53.06 fF and 52.91 fF to VSS on 8b2f4a4, 0.28 % apart. To VDD the outputs are still 2.4 % apart, which the plan does not judge. The ac bench at ss, 125 C, 3.0 V (command as above) met every row on both commits.
+
+| ac bench | b246700 | 8b2f4a4 |
+| --- | --- | --- |
+| idd_ua | 220.68 | 221.13 |
+| fc_min_mhz | 5.975 | 5.969 |
+| fc_max_mhz | 15.282 | 15.266 |
+| vc_10mhz_v | 1.2449 | 1.2456 |
+| excess_phase_deg | 2.726 | 2.722 |
+| dc_gain_db | 49.27 | 49.27 |
+
+On 8b2f4a4 `cargo test --release --locked`, `nqgen check` on nq_quad, nq_gm and nq_cmfb, and `make layouttest` passed as well. We did not run `make pexrc` or `make xtran` on it.
+
 ### Extraction
 
 The signoff run extracts nq_gm with wiring capacitance only (`parasitics = "c"`). Every bench holds up to four copies of nq_gm, and each rc copy adds about 550 nodes, so a full signoff run on the rc netlist would take hours. `make pexrc` runs the ac bench at ss, 125 C, 3.0 V on both netlists and holds the figures to within 2 % (0.5 dB, 0.5 degree and 1 mV for the DC gain, the excess phase and the common-mode error). On the layout of 35e5f51 (before the last layout changes) wire resistance moved fc_max_mhz by 1.0 %, fc_min_mhz by 0.5 %, idd_ua by 0.2 % and the excess phase by 0.03 degree (`tests/cases/pex/rc`). `make pexrc` on the final layout was started but had not finished when this note was written.
@@ -573,7 +600,7 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 - The layout of `nq_lpf`, and with it every row on extracted netlists. Its wiring will add capacitance to the outputs again, so the output units will be sized once more from the extracted filter, and the supply current (238.3 uA of 250 uA at ss, 125 C, 3.0 V in the ac bench on the extracted nq_gm and nq_cmfb, signoff run on 4a10c54) has little room for it.
 - nq_cmfb's own share of the output common-mode error at ff, -40 C, 3.6 V, VC = 1.0 V is 6.45 mV of sigma against the plan's 5 mV (section Offset cut of nq_cmfb).
 - The tran, offset and noise benches simulate the schematic of every cell until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` and `nq_cmfb` at six points. On 5454f0e cm_settle read at most 222.8 ns there (layout note of nq_cmfb, section Transient bench with both cells extracted).
-- OUTP and OUTN of the extracted `nq_gm` are 5.27 % apart to VSS (f01d923), and those of the extracted `nq_cmfb` 2.45 %, against the plan's 2 %. The filter's output nodes, from `wiring.py --filter` on the extracted `nq_gm` and `nq_cmfb`, are 2.74 % from `nq_gm` alone and 1.82 % with `nq_cmfb` added apart (section Inputs and replica).
+- OUTP and OUTN of the extracted `nq_cmfb` are 2.45 % apart to VSS, against the plan's 2 %. Those of the extracted `nq_gm` are 0.28 % apart on 8b2f4a4, against 5.27 % on f01d923, and the filter's output nodes, from `wiring.py --filter`, 0.86 % from `nq_gm` alone and 0.28 % with `nq_cmfb` added, against 2.74 % and 1.82 % on f01d923 (section Inputs and replica). The balance of 8b2f4a4 depends on where the output columns cross, so a change of the quad's rows or rings must be checked with the wiring script again.
 - MCA and MCB stand alone at the top and the bottom of `nq_quad`, without dummies and outside the centroid check, and the replica row in the middle lies farther from the top and bottom well edges than the quad's rows.
 - The schematic cells in the tran bench carry none of the wiring capacitance that the 7.05 um output units were sized to absorb. The signoff run on 4a10c54 and the xtran run on 5454f0e found no 10 MHz setting on the schematic filter at sf_lo, -40 C, 3.6 V and sf_lo, 27 C, 3.0 V and 3.6 V, and THD -42.98 dB at sf_lo, -40 C, 3.0 V, while the filter with both cells extracted found the setting at all ten points of the xtran run and read THD -55.22 dB at worst.
 - With mismatch THD misses at ss_lo and fs_lo and cm_settle at fs_lo (-40 C, 3.0 V), on the schematic tran bench, in the acceptance run on 2e128e1 (section Mismatch beyond the offset row, `doc/mismatch.md`).
