@@ -488,9 +488,9 @@ Fourth review
 The findings of the fourth review came from mismatch samples of a seed-7
 draw on 2d54b8e, from the drawn and extracted ``nq_gm``, and from a reading
 of the plan against the requirements. The rows
-below are those that the offset cut and the layout of ``nq_cmfb`` answer. The
-layout findings L1 to L5 belong to the repair of ``nq_gm``, and F3, V1, V2 and
-V5 to the bench-cost issue and the layout of ``nq_lpf``.
+below are those that the offset cut, the layout of ``nq_cmfb`` and the
+layout repair of ``nq_gm`` answer. F3, V1, V2 and V5 belong to the
+bench-cost issue and the layout of ``nq_lpf``.
 
 .. list-table::
    :header-rows: 1
@@ -554,4 +554,53 @@ V5 to the bench-cost issue and the layout of ``nq_lpf``.
        of ``nq_cmfb``, section Opened-via fault): CMT at 1.084 V, the
        outputs at 3.128 V, dc_gain_db 0.058 dB at tt, 27 C, 3.3 V. The
        ``[[fault]]`` entry waits for the layout of ``nq_lpf``.
-
+   * - L1
+     - ``nq_gm`` took 12,262 um^2 with 17.5 % diffusion, and the plan's
+       floorplan of the filter came to about 32,500 um^2.
+     - serious
+     - Rows as long as their devices, the cascode units and PBD in one
+       slot, PCD and PBT in another, buses over the rows' right ends; a
+       budget of 7,500 um^2.
+     - ``nq_gm.area_um2`` of ``signoff run`` on 3913a09: 7,457.5 um^2
+       (``doc/nq_gm.md``, section Compact floorplan). The nfet rows do not
+       stand beside the quad, and the lower left of the cell is empty.
+   * - L2
+     - INP on two outer straps and INN on one inner strap of the quad put
+       the filter's output nodes 8 % apart to VSS.
+     - serious
+     - Mirror-image input straps with a VSS shield between them, and the
+       2 % rule judged on the filter's output nodes
+       (``sim/pex/wiring.py --filter``, with a hand sum in its tests).
+     - ``wiring.py --filter`` on the extracted ``nq_gm`` of 6ef4c31: the
+       filter's output nodes 0.86 % apart to VSS (0.28 % with
+       ``nq_cmfb`` added). INP and INN 26.68 fF and 27.01 fF to VSS.
+   * - L3
+     - The replica stood on bare substrate 26 um above the quad, outside
+       its deep n-well, with centroids about 35 um apart.
+     - serious
+     - MRA and MRB drawn in ``nq_quad`` between the quad's two rows with
+       its fingers, straps and source return, MCA and MCB above and below
+       them.
+     - ``nqgen check``: the group quad_replica holds A, B, a and b on one
+       centroid, and its tests refuse the replica moved one pitch either
+       way. MCA and MCB have no dummies and stand outside the check.
+   * - L4
+     - Source returns on 0.4 um met2 tracks up to 86 um long through
+       single via1 cuts.
+     - minor
+     - Every row's source and body track widened up to 1 um and tied to
+       both sides of its ladder through four via1 cuts, four-cut vias on
+       the quad's riser.
+     - ``make pexrc`` on 3913a09 in ``make test``. At VC = 1.6 V (ss, 125 C, 3.0 V, rc netlist of
+       6ef4c31, one operating point by hand) the quad's sources rise 0.482 mV
+       per uA of finger current and the replica's 0.487 mV per uA
+       (``doc/nq_gm.md``, section Compact floorplan).
+   * - L5
+     - Six internal cascode dummies per output added 18.6 um^2 of drain
+       diffusion to each integrating node.
+     - minor
+     - Each cascode unit on its own diffusion with dummies at its ends
+       only.
+     - Drain diffusion per output 57.04 um^2 before and 44.64 um^2 after,
+       from the extracted netlist (``doc/nq_gm.md``, section Compact
+       floorplan).

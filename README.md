@@ -93,7 +93,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | INP, INN | met3 | input |
 | OUTP, OUTN, PG, PCAS | met3 | output |
 
-`nq_gm` is the transconductor: the quad, a replica pair that returns the quad's common-mode current through a 1:1 wide-swing cascode pfet mirror, and trims on the mirror's diode node that the CMFB steers through CMT against balance sources on IBIAS and TRACK. `nq_cmfb` senses the outputs with nfets in deep triode against a reference pair on VC, adds a MIM averaging path, and drives CMT. Its VC replica drives TRACK, so part of the CMFB's tail and of the balance current follows the quad current over the VC window. `nq_lpf` holds gm1, gm2 with its inputs crossed onto the outputs, one `nq_cmfb` and four 7.05 um MIM units from each output to VSS. `nq_gm` is drawn (pfet rows of the mirror, cascodes and balance sources in one n-well in an n-tap ladder on VDD, the nfet row of the trims in the p-tap ladder on VSS, `nq_quad` with the replicas as a reference, every signal on a met3 bus at the right, signal pins on met3 and the supplies on the met1 rings). `nq_cmfb` is drawn with the same generator (pfet rows in an n-well in an n-tap ladder on VDD, nfet rows in the p-tap ladder on VSS, the sense and reference devices as a cross, the MIM units of CA and of the `PN/NP` pair CSP, CSN beside the pair PA, PB, signals on met3 buses), and its layout is described in `doc/nq_cmfb_layout.md`. `nq_lpf` is schematic-only for now. The devices, operating points, measured figures and the layout of `nq_gm` with its plot are in `doc/nq_gm.md`.
+`nq_gm` is the transconductor: the quad, a replica pair that returns the quad's common-mode current through a 1:1 wide-swing cascode pfet mirror, and trims on the mirror's diode node that the CMFB steers through CMT against balance sources on IBIAS and TRACK. `nq_cmfb` senses the outputs with nfets in deep triode against a reference pair on VC, adds a MIM averaging path, and drives CMT. Its VC replica drives TRACK, so part of the CMFB's tail and of the balance current follows the quad current over the VC window. `nq_lpf` holds gm1, gm2 with its inputs crossed onto the outputs, one `nq_cmfb` and four 7.05 um MIM units from each output to VSS. `nq_gm` is drawn (pfet rows of the mirror, cascodes and balance sources in one n-well in an n-tap ladder on VDD, the nfet row of the trims in the p-tap ladder on VSS, `nq_quad` with the replicas as a reference, every signal on a met3 bus over the right ends of the rows, signal pins on met3 and the supplies on the met1 rings, 7,457.5 um^2). `nq_cmfb` is drawn with the same generator (pfet rows in an n-well in an n-tap ladder on VDD, nfet rows in the p-tap ladder on VSS, the sense and reference devices as a cross, the MIM units of CA and of the `PN/NP` pair CSP, CSN beside the pair PA, PB, signals on met3 buses), and its layout is described in `doc/nq_cmfb_layout.md`. `nq_lpf` is schematic-only for now. The devices, operating points, measured figures and the layout of `nq_gm` with its plot are in `doc/nq_gm.md`.
 
 | Cell | Pins, in port order |
 | --- | --- |
@@ -123,6 +123,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | --- | --- |
 | `.ci/run` on a clean clone of e090d4a with `shared/` beside it, empty HOME, 8 cores, crates and Python packages fetched fresh | 395 s, of which the spec check 277 s |
 | `.ci/run` on a clean clone of bc1b693 with `shared/` beside it, empty HOME, 8 cores and no other job, crates and Python packages fetched fresh, 48 points, tune_low_mc's 40 samples and the extracted nq_cmfb in the ac bench | 812 s, of which the spec check 703 s |
+| `.ci/run` on a clean clone of 3913a09 (nq_gm repaired, 7,457.5 um^2), empty HOME, 8 cores | 831 s, of which the spec check 717 s |
 | `.ci/run` on a clean clone of 2177120 with `shared/` beside it, empty HOME, six cores (`taskset -c 2-7`) while a second clean clone ran on the other two, crates and Python packages fetched fresh | 542 s, of which the spec check 407 s |
 | the same on two cores (`taskset -c 0,1`, so `signoff` runs two jobs at a time), on 2177120, beside the six-core run for its first nine minutes | 1161 s, of which the spec check 988 s |
 | `signoff run` alone on two cores shared with three other jobs, on 7a06362 | the spec check 1134 s |

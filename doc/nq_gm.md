@@ -124,9 +124,24 @@ The drain diffusion on each output (the sum of ad and as on the net in the extra
 
 The supply current at ss, 125 C, 3.0 V fell by 19.2 uA, and the bottom of the window at sf_lo, 27 C, 3.6 V rose by 0.42 MHz, to 9.02 MHz against the 10 MHz row. Most of both came with 3eb2777, from the smaller load on the integrating nodes, about 7 fF of wiring and 12.4 um^2 of drain junction per output of each nq_gm. Another 2.9 uA came with 8d07478, where the wiring to VSS hardly moved. We take it to come from the coupling to the other side's PX, whose current the cascode carries into the other output, but we did not run a case that separates it. The output MIM units were sized for the old load, and they were not changed here.
 
-`make pexrc` on 245e4d9 (the layout of 8d07478) passed. Wire resistance moved fc_max_mhz by -0.6 %, fc_min_mhz by -0.2 %, idd_ua by -0.06 uA, the excess phase by +0.04 degree and the common-mode error by +0.42 mV at ss, 125 C, 3.0 V. The run extracts the quad's source returns as they were, and we did not run `make xtran` or measure the source rise of the rows.
+`make pexrc` on 245e4d9 (the layout of 8d07478) passed. Wire resistance moved fc_max_mhz by -0.6 %, fc_min_mhz by -0.2 %, idd_ua by -0.06 uA, the excess phase by +0.04 degree and the common-mode error by +0.42 mV at ss, 125 C, 3.0 V. The run extracts the quad's source returns as they were, and we did not run `make xtran` or measure the source rise of the rows. On the merged layout (6ef4c31, with the replicas in `nq_quad`) we took the rc netlist of nq_gm that `make pexrc` extracts in `.ci/run` and solved one operating point of the ac bench's integrator by hand (one rc nq_gm, one rc nq_cmfb, one 7.05 um unit per output, ss, 125 C, 3.0 V, VC = 1.6 V and both inputs at 1.6 V; the deck was not kept). The sources of the eight quad fingers sit 7.27 mV to 7.55 mV above VSS at 15.36 uA to 15.37 uA each, and those of the four replica fingers 7.39 mV to 7.51 mV at 15.29 uA to 15.30 uA. That is 0.482 mV per uA of finger current on average for the quad and 0.487 mV per uA for the replica, against a difference of 0.17 mV to 0.18 mV per uA before the repair (design review, fourth review, L4). A replica finger draws 0.46 % less than a quad finger. The rise itself, about 7.4 mV at the top of the window, is mostly the return along the quad's ring to its single riser, which the quad and the replica share. `make xtran` was not run at VC = 1.6 V.
 
 The mirror rows set the width. They are 84.2 um of diffusion each, and every other slot is shorter, so the cascode slot leaves about 12 um free at its left, and the longest nfet row (the replica) takes 40.3 um. Standing the nfet rows beside the quad would save their three slots, about 18 um of height. We did not do it, for two reasons. The quad's OUTN and OUTP columns are the buses at its right, so rows at its left would have to route across it. Also the replica rows MRA, MRB, MCA and MCB are to move into the quad's deep n-well (the design review, fourth review, L3), after which only MT stays outside the quad. They are drawn here as they were.
+
+The signoff run on 3913a09 (`.ci/run` on a clean clone, eight cores, 717 s for the spec check), with the compact floorplan, the replicas in `nq_quad` and the balanced output columns, set the ac rows beside the run on 4a10c54, before the repair. Both place the extracted nq_gm and nq_cmfb in the ac bench at the 48 points.
+
+| Row | Limit | 4a10c54 | 3913a09 | At (3913a09) |
+| --- | --- | --- | --- | --- |
+| supply_current | at most 250 uA | 238.3 uA | 221.1 uA | ss, 125 C, 3.0 V |
+| tune_low | at most 10 MHz | 8.60 MHz | 8.97 MHz | sf_lo, 27 C, 3.6 V |
+| tune_low_mc | at most 10 MHz in each of 40 samples | 9.19 MHz | 9.76 MHz | sf_lo, -40 C, 3.6 V, sample 13 |
+| tune_high | at least 10 MHz | 14.69 MHz | 15.27 MHz | ss, 125 C, 3.0 V |
+| tune_ratio | at least 2 | 2.254 | 2.255 | sf_lo, 125 C, 3.0 V |
+| window_cm | at most 50 mV | 9.30 mV | 9.30 mV | fs, 125 C, 3.6 V |
+| dc_gain | at least 30 dB | 48.8 dB | 49.0 dB | sf, 125 C, 3.0 V |
+| excess_phase | at most 5 deg | 3.38 deg | 3.57 deg | fs_lo, 27 C, 3.6 V |
+
+Every ac row holds. The smaller output wiring (about 52 fF in all per pin against 60 fF before, 8.4 fF to VSS against 11.4 fF) and the 12 cascode dummies taken off the outputs lowered each integrating node's capacitance, so the supply current fell by 17 uA and the cutoff at the bottom of the window rose. tune_low_mc now keeps only 0.24 MHz to its limit, and the wiring of the filter's own layout (budgeted at 15 fF per output in the plan, Hierarchy and extraction) will lower it again. The output units stay at 7.05 um until that wiring is known. The schematic cells lost the same capacitance, so the schematic tran bench now finds no 10 MHz setting at seven points (ff, 27 C, 3.6 V and all six points of sf_lo, cutoff at VC = 1.0 V 10.05 MHz to 10.79 MHz), and the offset bench none in 6 of its 200 samples. Elsewhere the tran rows hold (THD -45.14 dB at worst, sf, -40 C, 3.6 V; cm_settle 214.8 ns at fs, -40 C, 3.6 V), and the offset row at 7.23 mV at most. All of these stay in `signoff/pending`.
 
 ### Inputs and replica
 
@@ -602,7 +617,7 @@ The kit gives a fully-on `nfet_g5v0d10v5` negative thermal noise, so `make triod
 - The tran, offset and noise benches simulate the schematic of every cell until `nq_lpf` is drawn. `make xtran` runs the tran deck with the extracted `nq_gm` and `nq_cmfb` at six points. On 5454f0e cm_settle read at most 222.8 ns there (layout note of nq_cmfb, section Transient bench with both cells extracted).
 - OUTP and OUTN of the extracted `nq_cmfb` are 2.45 % apart to VSS, against the plan's 2 %. Those of the extracted `nq_gm` are 0.28 % apart on 8b2f4a4, against 5.27 % on f01d923, and the filter's output nodes, from `wiring.py --filter`, 0.86 % from `nq_gm` alone and 0.28 % with `nq_cmfb` added, against 2.74 % and 1.82 % on f01d923 (section Inputs and replica). The balance of 8b2f4a4 depends on where the output columns cross, so a change of the quad's rows or rings must be checked with the wiring script again.
 - MCA and MCB stand alone at the top and the bottom of `nq_quad`, without dummies and outside the centroid check, and the replica row in the middle lies farther from the top and bottom well edges than the quad's rows.
-- The schematic cells in the tran bench carry none of the wiring capacitance that the 7.05 um output units were sized to absorb. The signoff run on 4a10c54 and the xtran run on 5454f0e found no 10 MHz setting on the schematic filter at sf_lo, -40 C, 3.6 V and sf_lo, 27 C, 3.0 V and 3.6 V, and THD -42.98 dB at sf_lo, -40 C, 3.0 V, while the filter with both cells extracted found the setting at all ten points of the xtran run and read THD -55.22 dB at worst.
+- The schematic cells in the tran bench carry none of the wiring capacitance that the 7.05 um output units were sized to absorb. The signoff run on 4a10c54 and the xtran run on 5454f0e found no 10 MHz setting on the schematic filter at sf_lo, -40 C, 3.6 V and sf_lo, 27 C, 3.0 V and 3.6 V (seven points on 3913a09, after the repair of nq_gm), and THD -42.98 dB at sf_lo, -40 C, 3.0 V, while the filter with both cells extracted found the setting at all ten points of the xtran run and read THD -55.22 dB at worst.
 - With mismatch THD misses at ss_lo and fs_lo and cm_settle at fs_lo (-40 C, 3.0 V), on the schematic tran bench, in the acceptance run on 2e128e1 (section Mismatch beyond the offset row, `doc/mismatch.md`).
 - The bias study still describes the quad of W = L = 5.8 um and has not been run at W = 8 um, L = 6 um.
 - Start-up runs with an ideal 5 uA bias. The later inverse-Widlar bias will need its own start-up run.
