@@ -143,6 +143,21 @@ The signoff run on 3913a09 (`.ci/run` on a clean clone, eight cores, 717 s for t
 
 Every ac row holds. The smaller output wiring (about 52 fF in all per pin against 60 fF before, 8.4 fF to VSS against 11.4 fF) and the 12 cascode dummies taken off the outputs lowered each integrating node's capacitance, so the supply current fell by 17 uA and the cutoff at the bottom of the window rose. tune_low_mc now keeps only 0.24 MHz to its limit, and the wiring of the filter's own layout (budgeted at 15 fF per output in the plan, Hierarchy and extraction) will lower it again. The output units stay at 7.05 um until that wiring is known. The schematic cells lost the same capacitance, so the schematic tran bench now finds no 10 MHz setting at seven points (ff, 27 C, 3.6 V and all six points of sf_lo, cutoff at VC = 1.0 V 10.05 MHz to 10.79 MHz), and the offset bench none in 6 of its 200 samples. Elsewhere the tran rows hold (THD -45.14 dB at worst, sf, -40 C, 3.6 V; cm_settle 214.8 ns at fs, -40 C, 3.6 V), and the offset row at 7.23 mV at most. All of these stay in `signoff/pending`.
 
+`sim/pex/xtran.py` on cc4dfd6 (the six points of `make xtran` and four more, five runs of two points each on their own cores) reran the tran deck with the extracted nq_gm and nq_cmfb of the repaired layout. It found the setting at all ten points, including the four where the schematic finds none.
+
+| Point | nq_gm and nq_cmfb | THD (dB) | HD2 (dB) | cm_settle (ns) | fc_xcheck (%) | startup (us) |
+| --- | --- | --- | --- | --- | --- | --- |
+| fs, -40 C, 3.6 V | extracted | -61.71 | -81.4 | 215.8 | 0.09 | 2.92 |
+| fs, -40 C, 3.0 V | extracted | -59.57 | -81.7 | 218.8 | 0.13 | 2.58 |
+| fs_lo, -40 C, 3.6 V | extracted | -59.18 | -81.4 | 217.2 | 0.26 | 2.80 |
+| ss, -40 C, 3.6 V | extracted | -65.04 | -81.4 | 192.2 | 0.13 | 3.07 |
+| ss_lo, -40 C, 3.6 V | extracted | -58.26 | -80.8 | 192.8 | 0.14 | 2.64 |
+| ff, -40 C, 3.0 V | extracted | -57.01 | -81.3 | 148.8 | 0.30 | 2.01 |
+| ff, 27 C, 3.6 V | extracted | -61.78 | -82.3 | 131.2 | 0.01 | 2.12 |
+| sf_lo, -40 C, 3.6 V | extracted | -54.75 | -80.4 | 132.8 | 0.13 | 2.38 |
+| sf_lo, -40 C, 3.0 V | extracted | -55.46 | -80.8 | 135.8 | 0.20 | 1.68 |
+| sf_lo, 27 C, 3.6 V | extracted | -66.86 | -82.0 | 124.8 | 0.03 | 2.16 |
+
 ### Inputs and replica
 
 `nq_quad` holds the replicas as well as the quad. MRA and MRB form a `DABBAD` row of the quad's 4 um by 6 um fingers between the quad's two rows, and MCA and MCB (2 um by 6 um, one finger each) stand alone above and below them, centred on the rows. All five rows sit in the quad's p-tap ring and deep n-well, 1.5 um apart, take the same gate straps, and return their sources on met2 tracks onto the right side of the ring, each track through a column of four via1 cuts. In `nq_gm` the met3 riser that takes VSS from the ring of `nq_quad` to the ladder has four cuts at every via level at both ends. We chose a larger `nq_quad` over a new subcell because the quad generator already draws the well, the rings, the straps and the returns, so the replica shares them by construction, and because `nqgen check` then judges the quad and the replica on one geometry. The cost is two more ports, PG and PCAS, on met3 columns left of the input columns. `nq_gm` takes them up to met2 jogs above the quad and on to their buses, and its nfet ladder keeps only the trims.
