@@ -571,7 +571,7 @@ bench-cost issue and the layout of ``nq_lpf``.
      - Mirror-image input straps with a VSS shield between them, and the
        2 % rule judged on the filter's output nodes
        (``sim/pex/wiring.py --filter``, with a hand sum in its tests).
-     - ``wiring.py --filter`` on the extracted ``nq_gm`` of 6ef4c31: the
+     - ``wiring.py --filter`` on the extracted ``nq_gm`` of the signoff run on 3913a09: the
        filter's output nodes 0.86 % apart to VSS (0.28 % with
        ``nq_cmfb`` added). INP and INN 26.68 fF and 27.01 fF to VSS.
    * - L3
