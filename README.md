@@ -30,7 +30,7 @@ make xtran   # tran bench at the slow common-mode points with the extracted nq_g
 
 `sim/acceptance/acceptance.py points` reads the values file and prints a line for every bench and point to run, and a worst point that is not a fixed point runs only the benches of the figures judged there. Each line runs `make mc` with 40 samples into `build/acceptance/` with a log of its own, and every line runs even after a failure. `acceptance.py table` then writes `doc/mismatch.md` from the JSON files. The note says why each point was run, names the values file by path and SHA-256 and the sign-off run's commit when `SIGNOFF_COMMIT` gives it, and gives for each figure and point the count, mean, sigma, statistic, limit, verdict and worst sample with its seed, then THD with its harmonics, the offset and PSRR, and every signoff sim command. A garbled values file, or one without a value of a row at one of its points, fails the points step with exit 1 and no line to run, so no bench runs either. A missing or garbled JSON file, one of another bench, point, run count or commit, and a figure without 40 finite samples fail the target with exit 1 and no note. A missed figure fails it with exit 3 after the note is written. The note says which views the samples ran on, from the commands in the JSON files, and fails when some ran with `--schematic` and some without. The committed note is of the run on 2e128e1, whose ac samples ran on the extracted nq_gm and nq_cmfb: THD misses at ss_lo and fs_lo and cm_settle at fs_lo (-40 C, 3.0 V), on the schematic tran bench, and the other 22 judged figures hold.
 
-`make crossings` runs the ac and tran benches on the schematic at every process corner with both passive extremes (sky130 `res` and `cap` both low or both high) that the locked limits do not hold as a corner, at -40 and 125 C and 3.0 and 3.6 V. Those five corners (tt_lo, tt_hi, ff_hi, sf_hi and fs_hi) are listed in `signoff/crossings.toml`, which includes `signoff/nq_lpf.toml` and adds them as `[[corner]]` entries. The script checks before the run that the list is exactly the set of pairs that the limits file lacks. It then reads signoff's `values.csv`, its output and the run folders, and writes `build/crossings/crossings.md` with every value at every point and the worst value of each binding ac and tran row against that row's limit. The sampled row tune_low_mc is left out, because the crossings run without mismatch, and sf_lo has been a locked corner since the lock of 08d5c05. A missing or voided run, a row that was not measured and a missing, garbled or non-finite value fail the target with exit 1 and no table. A missed row fails it too, after the table is written, with exit 3 and a line naming the row, so that a miss cannot pass for a finished run. On commit 231568e every row holds at all 24 points on the schematic. The least margin is that of tune_low (9.98 MHz at sf_lo, -40 C, 3.6 V, against at most 10 MHz), then tune_ratio (2.26 at sf_lo, 125 C, 3.0 V, against at least 2).
+`make crossings` runs the ac and tran benches at every process corner with both passive extremes (sky130 `res` and `cap` both low or both high) that the locked limits do not hold as a corner, at -40 and 125 C and 3.0 and 3.6 V. Those five corners (tt_lo, tt_hi, ff_hi, sf_hi and fs_hi) are listed in `signoff/crossings.toml`, which includes `signoff/nq_lpf.toml` and adds them as `[[corner]]` entries. The script checks before the run that the list is exactly the set of pairs that the limits file lacks. It then reads signoff's `values.csv`, its output and the run folders, and writes `build/crossings/crossings.md` with every value at every point and the worst value of each binding ac and tran row against that row's limit. The sampled row tune_low_mc is left out, because the crossings run without mismatch, and sf_lo has been a locked corner since the lock of 08d5c05. A missing or voided run, a row that was not measured and a missing, garbled or non-finite value fail the target with exit 1 and no table. A missed row fails it too, after the table is written, with exit 3 and a line naming the row, so that a miss cannot pass for a finished run. On commit 231568e every row holds at all 24 points on the schematic. Since 1c78cff the target runs without `--schematic`, so its ac runs take the extracted nq_gm and nq_cmfb. On 1c78cff (before the repair of nq_gm) every row held at all 24 points in 517 s on two cores, with the supply current at most 234.7 uA (sf_hi, 125 C, 3.0 V) and tune_low at most 7.44 MHz. The least margin is that of tune_low (9.98 MHz at sf_lo, -40 C, 3.6 V, against at most 10 MHz), then tune_ratio (2.26 at sf_lo, 125 C, 3.0 V, against at least 2).
 
 `make test` also runs `make benchtest` (the control code of the ac, tran, offset and noise benches on stub cells in `tests/cases`, the tran and noise benches' post scripts on synthetic waveforms, the helpers of `make oppoint`, `make cmshare` and `make triode`, the statistics of `make mc`, the table of `make crossings` and the note of `make acceptance`) `make layouttest` (the plot script and the hand check of a net's wiring capacitance, under `$PYTHON_EXE`, which has KLayout's Python module), `make lefcheck` (OpenROAD reads every committed LEF after the kit's sky130_fd_sc_hd technology LEF) and `make pexrc` beside `signoff run`.
 
