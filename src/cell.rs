@@ -2041,12 +2041,11 @@ mod tests {
 
     // MIRROR AND PFET ROWS
 
-    fn mirror_report(pattern: &'static str) -> Result<check::CentroidReport, String> {
+    fn group_report(name: &str, pattern: &'static str) -> Result<check::CentroidReport, String> {
         let mut desc = nq_gm();
-        let mirror = desc.groups.iter_mut().find(|g| g.name == "mirror").unwrap();
-        mirror.pattern = Some(pattern);
+        desc.groups.iter_mut().find(|g| g.name == name).unwrap().pattern = Some(pattern);
         let cell = elaborate(&desc).map_err(|e| e.to_string())?;
-        let group = cell.matched.iter().find(|g| g.name == "mirror").unwrap();
+        let group = cell.matched.iter().find(|g| g.name == name).unwrap();
         check::centroid(&cell.layout, group).map_err(|e| e.to_string())
     }
 
@@ -2055,12 +2054,12 @@ mod tests {
     // right of PM2's (C) must be refused with the centroids in that order.
     #[test]
     fn mirror_centroids_equal_and_moved_unit_refused() {
-        let report = mirror_report("DACCBBAABBCCAD/DCAABBCCBBAACD").unwrap();
+        let report = group_report("mirror", "DACCBBAABBCCAD/DCAABBCCBBAACD").unwrap();
         assert_eq!(report.rows, ["DACCBBAABBCCAD", "DCAABBCCBBAACD"]);
         let (b, a, c) = (&report.centroids[0], &report.centroids[1], &report.centroids[2]);
         assert!(a.1 == b.1 && b.1 == c.1 && a.2 == b.2 && b.2 == c.2, "{report}");
         for (pattern, b_left) in [("DABBCCAABBCCAD/DCAABBCCBBAACD", true), ("DACCBBAACCBBAD/DCAABBCCBBAACD", false)] {
-            let message = mirror_report(pattern).unwrap_err();
+            let message = group_report("mirror", pattern).unwrap_err();
             assert!(message.contains("centroids differ in row"), "{message}");
             let x = |symbol: char| -> f64 {
                 let at = message.find(&format!(" {symbol} at (")).unwrap() + 7;
@@ -2070,22 +2069,14 @@ mod tests {
         }
     }
 
-    fn cascode_report(pattern: &'static str) -> Result<check::CentroidReport, String> {
-        let mut desc = nq_gm();
-        desc.groups.iter_mut().find(|g| g.name == "cascode").unwrap().pattern = Some(pattern);
-        let cell = elaborate(&desc).map_err(|e| e.to_string())?;
-        let group = cell.matched.iter().find(|g| g.name == "cascode").unwrap();
-        check::centroid(&cell.layout, group).map_err(|e| e.to_string())
-    }
-
     // Each cascode unit is a diffusion of its own with its two end dummies
     // on its drain; swapping the outer two units of one side moves PC1 (A)
     // and PC2 (C) off the centre and must be refused.
     #[test]
     fn cascode_units_apart_and_moved_unit_refused() {
-        let report = cascode_report("DAAAAD/DCCCCD/DBBBBD/DBBBBD/DCCCCD/DAAAAD").unwrap();
+        let report = group_report("cascode", "DAAAAD/DCCCCD/DBBBBD/DBBBBD/DCCCCD/DAAAAD").unwrap();
         assert_eq!(report.rows, ["DAAAAD", "DCCCCD", "DBBBBD", "DBBBBD", "DCCCCD", "DAAAAD"]);
-        let message = cascode_report("DAAAAD/DCCCCD/DBBBBD/DBBBBD/DAAAAD/DCCCCD").unwrap_err();
+        let message = group_report("cascode", "DAAAAD/DCCCCD/DBBBBD/DBBBBD/DAAAAD/DCCCCD").unwrap_err();
         assert!(message.contains("centroids differ"), "{message}");
         let cell = build("nq_gm").unwrap();
         let dummies = |net: &str| cell.instances.iter().filter(|i| i.name.starts_with("MD") && i.nets[0] == net && i.device.l == 500).count();

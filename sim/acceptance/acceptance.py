@@ -448,9 +448,21 @@ def reason_text(plan, point):
     return f"Worst point of {listed(worst)}"
 
 
+def shown_path(source):
+    """A path for a committed note: from the project's root, or the bare file
+    name for one outside it, which the digest beside it identifies."""
+    path = Path(source)
+    if not path.is_absolute():
+        return str(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return path.name
+
+
 def source_text(source, sha, signoff_commit):
     run = f"the sign-off run on {signoff_commit}" if signoff_commit else "a sign-off run whose commit was not given"
-    return f"`{source}` (SHA-256 {sha[:12]}), written by {run}"
+    return f"`{shown_path(source)}` (SHA-256 {sha[:12]}), written by {run}"
 
 
 def write_note(out, found, described, verdicts, command, rows, plan, source, sha, signoff_commit):

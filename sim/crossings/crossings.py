@@ -352,7 +352,9 @@ def write_report(out, corners, temps, vdds, rows, values, worsts, command, statu
     vdd_text = " and ".join(f"{vdd:g}" for vdd in vdds)
     lines = ["# Crossings of process and passive corners", ""]
     run = f"Run by `{command}` (exit {status})." if command else "Read as they stood, without a new run."
-    if "--schematic" in (command or "").split():
+    if not command:
+        view = "on the netlists that signoff simulated"
+    elif "--schematic" in command.split():
         view = "on the schematic"
     else:
         view = "on the schematic nq_lpf, with the extracted nq_gm and nq_cmfb in the ac bench,"

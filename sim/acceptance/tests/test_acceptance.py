@@ -442,7 +442,19 @@ def test_sign_off_run_without_its_commit(tmp_path):
     sha = acceptance.digest(VALUES)[:12]
     text = note(folder(tmp_path), tmp_path)
 
-    assert f"`{VALUES}` (SHA-256 {sha}), written by a sign-off run whose commit was not given." in text
+    assert f"`tests/cases/acceptance/values.csv` (SHA-256 {sha}), written by a sign-off run whose commit was not " \
+           "given." in text
+    assert str(mc.ROOT) not in text
+
+
+def test_values_outside_the_project_named_by_file_only(tmp_path):
+    outside = tmp_path / "values_elsewhere.csv"
+    outside.write_bytes(VALUES.read_bytes())
+    sha = acceptance.digest(outside)[:12]
+    text = note(folder(tmp_path), tmp_path, values=outside)
+
+    assert f"`values_elsewhere.csv` (SHA-256 {sha})" in text
+    assert str(tmp_path) not in text
 
 
 def test_statistic_in_the_note_matches_the_samples(tmp_path):

@@ -238,6 +238,14 @@ def test_table_names_the_view_from_the_command(tmp_path, command, view):
     assert view in out.read_text()
 
 
+def test_table_without_a_command_names_no_view(tmp_path):
+    case(tmp_path)
+    code, text = table(tmp_path)
+    assert code == 0
+    assert "The ac and tran benches on the netlists that signoff simulated at" in text
+    assert "extracted" not in text
+
+
 def test_worst_in_the_table_in_both_orders(tmp_path):
     case(tmp_path)
     values = tmp_path / "signoff" / "spec" / "values.csv"

@@ -62,15 +62,17 @@ def test_substrate_counts_as_ground():
 
 
 # LIMIT
-@pytest.mark.parametrize(
-    "case, missed, ratio",
-    [
-        ("past_outp", True, "1.0201, 2.01 % apart"),
-        ("past_outn", True, "0.9803, 2.01 % apart"),
-        ("within_outp", False, "1.0199, 1.99 % apart"),
-        ("within_outn", False, "0.9805, 1.99 % apart"),
-    ],
-)
+# Cases just past and just inside 2 %, with either output the larger; the
+# filter's cases of the same names hold the same figures on its output nodes.
+LIMIT_CASES = [
+    ("past_outp", True, "1.0201, 2.01 % apart"),
+    ("past_outn", True, "0.9803, 2.01 % apart"),
+    ("within_outp", False, "1.0199, 1.99 % apart"),
+    ("within_outn", False, "0.9805, 1.99 % apart"),
+]
+
+
+@pytest.mark.parametrize("case, missed, ratio", LIMIT_CASES)
 def test_limit_in_both_orders(case, missed, ratio):
     result = run(CASES / f"{case}.spice")
     assert result.returncode == (3 if missed else 0), result.stderr
@@ -185,15 +187,7 @@ def test_filter_nodes_with_cmfb():
     assert "OUTP/OUTN to ground: 1.0000, 0.00 % apart, limit 2 %: holds" in result.stdout
 
 
-@pytest.mark.parametrize(
-    "case, missed, ratio",
-    [
-        ("past_outp", True, "1.0201, 2.01 % apart"),
-        ("past_outn", True, "0.9803, 2.01 % apart"),
-        ("within_outp", False, "1.0199, 1.99 % apart"),
-        ("within_outn", False, "0.9805, 1.99 % apart"),
-    ],
-)
+@pytest.mark.parametrize("case, missed, ratio", LIMIT_CASES)
 def test_filter_limit_in_both_orders(case, missed, ratio):
     result = filter_run(FILTER / f"{case}.spice")
     assert result.returncode == (3 if missed else 0), result.stderr
