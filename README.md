@@ -106,8 +106,8 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | --- | --- |
 | VDD, VSS | 3.0 V to 3.6 V supply, ground |
 | INP, INN | differential input, common mode at VC |
-| OUTP, OUTN | differential output, common mode held at VC (inputs of `nq_cmfb`) |
-| VC | tuning voltage, 1.0 V to 1.6 V |
+| OUTP, OUTN | differential output, common mode held at VC (inputs of `nq_cmfb`); the specification's rows hold with no load beyond the filter's own, and each fF of load raises the current at the 10 MHz setting by about 0.4 uA (ss, 125 C, 3.0 V) |
+| VC | tuning voltage, 1.0 V to 1.6 V; the specification's rows hold at the 10 MHz setting, and elsewhere in the window they can fail (THD at 400 mVpp at VC = 1.0 V in the cold, the supply current towards VC = 1.6 V) |
 | PG, PCAS | drains of the replicas in `nq_quad`, the mirror's diode node and the cascode gate line inside `nq_gm` |
 | IBIAS | 5 uA drawn out of `nq_lpf` or `nq_cmfb` through the reference diode of `nq_cmfb`. On `nq_gm` it is the gate line of the fixed balance sources, driven by that diode. |
 | CMT | trim gate line, output of `nq_cmfb` and input of every `nq_gm` on the same outputs |

@@ -11,7 +11,8 @@ The cells below are the redesign for mismatch. The first schematic put the CMFB'
 | all | VDD, VSS | supply | 3.0 V to 3.6 V, ground |
 | nq_lpf, nq_gm | INP, INN | input | differential input, common mode at VC |
 | nq_lpf, nq_gm, nq_cmfb | OUTP, OUTN | output (input of nq_cmfb) | differential output, common mode held at VC |
-| all but nq_quad | VC | input | tuning voltage, gate bias of the quad, reference of the CMFB |
+| nq_lpf, nq_cmfb | VC | input | tuning voltage, reference of the CMFB |
+| nq_gm | VC | input | not connected inside the cell; the quad's gate bias is the common mode of INP and INN, which must be held at VC |
 | nq_lpf, nq_cmfb | IBIAS | input | 5 uA drawn out of the pin through the reference diode of nq_cmfb |
 | nq_gm | IBIAS | input | gate line of the fixed balance sources, driven by the reference diode of the nq_cmfb on the same outputs |
 | nq_gm, nq_cmfb | CMT | input of nq_gm, output of nq_cmfb | gate line of the trims |
@@ -50,7 +51,7 @@ Two pairs of nfets in deep triode form the detector. The sense pair MS1 and MS2 
 
 CSP and CSN couple the outputs' average into node B, and CA slows node A, so that towards 2 MHz the loop sees the exactly linear capacitive average rather than the triode pair. There is no shunt capacitor on B. Without a shunt capacitor the capacitive path's gain is about 0.8, close to the triode path's own gain at tt (0.84 at 10 kHz in a loop-gain run by hand, not kept), so the two paths hand over with little step in the loop gain. A step there leaves a slow tail in the common-mode settling with the time constant of node A.
 
-The tail of the pair has a fixed part PTF on IBIAS and a part PTT on TRACK. The balance sources PBD and PBT of every nq_gm copy the two parts at twice their size, because MT is four units of MCMT and MCMT carries half the tail. The mirror's diode node is slowest at the bottom of the VC window, where the quad draws least, and the part on TRACK lowers the common-mode loop gain there in step with it. With a fixed tail and a mirror of three times the first area, the loop had 18 degrees of phase margin at VC = 1.0 V (ss, -40 C, 3.6 V, low passives) and the step there took 550 ns. With the final cells the loop, broken at CMT in a loop-gain run by hand (not kept), has 43 to 53 degrees of phase margin at the points we ran: 43 and 46 degrees at VC = 1.0 V (fs and ss, -40 C, 3.6 V, low passives), 49 and 45 degrees at VC = 1.6 V (ff, -40 C, 3.0 V, low passives, and ss, 125 C, 3.0 V, high passives), and 51 and 53 degrees at the setting (tt, 27 C, 3.3 V, and ff, -40 C, 3.6 V, low passives). TRACK carries small units (2 um by 4 um) driven by a replica of 2.1 um by 4 um. With units of 4 um by 16 um its capacitance took 13 us to charge at start-up, against under 3 us now.
+The tail of the pair has a fixed part PTF on IBIAS and a part PTT on TRACK. The balance sources PBD and PBT of every nq_gm copy the two parts at twice their size, because MT is four units of MCMT and MCMT carries half the tail. The mirror's diode node is slowest at the bottom of the VC window, where the quad draws least, and the part on TRACK lowers the common-mode loop gain there in step with it. With a fixed tail and a mirror of three times the first area, the loop had 18 degrees of phase margin at VC = 1.0 V (ss, -40 C, 3.6 V, low passives) and the step there took 550 ns. No kept loop-gain run of the final cells gives the phase margin of the common-mode loop. TRACK carries small units (2 um by 4 um) driven by a replica of 2.1 um by 4 um. With units of 4 um by 16 um its capacitance took 13 us to charge at start-up, against under 3 us now.
 
 | Device | Kind | Finger W (um) | L (um) | Fingers | Instances | Role |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -348,7 +349,7 @@ The redesign took the steps below in this order. Each figure comes from `signoff
 | Four MCMT units of trim current per nq_gm | the mirror now carries the CMFB's correction 1:1, so the loop gain halved with the ratio; the common-mode conductance at 2 MHz sets the ripple | THD at ss_lo -44.1 dB to -55.6 dB; common-mode error sigma 16.7 mV to 13.2 mV |
 | MCMT, MDMP and MT at L = 2 um, PA and PB twice as wide, sense and reference pairs 1.26 um by 12 um | MCMT's threshold reaches PG through the four trim units, and PA/PB refer to the outputs through the detector's gain | common-mode error sigma 13.2 mV to 7.8 mV, mean 9.1 mV to 5.0 mV |
 | Mirror three times larger (tried and dropped) | the mirror then carried most of the offset | offset sigma 3.88 mV to 2.88 mV, but the step at VC = 1.0 V at ss_lo took 550 ns with 18 degrees of loop phase margin |
-| Tail and balance partly on TRACK | PG's pole falls with the quad current at the bottom of the window, so the loop gain must fall with it | phase margin at VC = 1.0 V, fs, -40 C, 3.6 V, low passives, 14 degrees to 53 degrees in a loop-gain run with the loop broken at CMT |
+| Tail and balance partly on TRACK | PG's pole falls with the quad current at the bottom of the window, so the loop gain must fall with it | no kept run gives the figure it moved; the common-mode steps at VC = 1.0 V settle without oscillating at every point (section tran bench) |
 | Quad W = 8 um, L = 6 um (W/L 1.33, 1.43 times the first area) | the mirror's share scales with the quad's overdrive at the setting and the quad's with one over the root of its area; a larger W/L also draws more current at VC = 1.0 V, which speeds PG there | its costs: tune_low rose to 8.1 MHz (ff, 27 C, 3.6 V) and excess_phase to 3.5 degrees (fs_lo, -40 C, 3.6 V) |
 | Mirror W/L 3.5 per unit instead of 4.6, with 80 um cascodes and PCD 3.1 um to keep the window ends saturated | a lower W/L lowers the mirror's g_m/I_D at the setting | worst offset of five corners (mean plus 3 sigma) 9.31 mV to 8.59 mV; supply current at ss, 125 C, 3.0 V, 219 uA to 239 uA (the 9 um load units later brought it back to 224 uA, and the larger fixed tail below to 236 uA) |
 | TRACK units 2 um by 4 um instead of 4 um by 16 um, replica 2.1 um by 4 um | the units' gate capacitance loaded TRACK, which charges from the replica's current at start-up | start-up at fs_lo, -40 C, 3.6 V, 13.2 us to 2.7 us |
@@ -465,7 +466,7 @@ The common-mode steps are slowest at VC = 1.0 V and -40 C, where the quad draws 
 | VC = 1.6 V, up | 91.25 ns | ss, 125 C, 3.6 V |
 | VC = 1.6 V, down | 93.75 ns | ss_lo, 125 C, 3.6 V |
 
-At VC = 1.0 V the output common mode first moves by 14 mV to 25 mV against the step (fs, -40 C, 3.0 V), because the replica's current reaches the outputs through the diode node's pole, then rings once with the loop's phase margin of 43 to 46 degrees there, and settles on the time constant of the detector's node A. With mismatch that last part can be slow (`doc/mismatch.md`). No step oscillates.
+At VC = 1.0 V the output common mode first moves by 14 mV to 25 mV against the step (fs, -40 C, 3.0 V), because the replica's current reaches the outputs through the diode node's pole, then rings once, and settles on the time constant of the detector's node A. With mismatch that last part can be slow (`doc/mismatch.md`). No step oscillates.
 
 ### Second values at tt, 27 C, 3.3 V
 
