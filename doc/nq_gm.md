@@ -349,7 +349,7 @@ The redesign took the steps below in this order. Each figure comes from `signoff
 | Four MCMT units of trim current per nq_gm | the mirror now carries the CMFB's correction 1:1, so the loop gain halved with the ratio; the common-mode conductance at 2 MHz sets the ripple | THD at ss_lo -44.1 dB to -55.6 dB; common-mode error sigma 16.7 mV to 13.2 mV |
 | MCMT, MDMP and MT at L = 2 um, PA and PB twice as wide, sense and reference pairs 1.26 um by 12 um | MCMT's threshold reaches PG through the four trim units, and PA/PB refer to the outputs through the detector's gain | common-mode error sigma 13.2 mV to 7.8 mV, mean 9.1 mV to 5.0 mV |
 | Mirror three times larger (tried and dropped) | the mirror then carried most of the offset | offset sigma 3.88 mV to 2.88 mV, but the step at VC = 1.0 V at ss_lo took 550 ns with 18 degrees of loop phase margin |
-| Tail and balance partly on TRACK | PG's pole falls with the quad current at the bottom of the window, so the loop gain must fall with it | no kept run gives the figure it moved; the common-mode steps at VC = 1.0 V settle without oscillating at every point (section tran bench) |
+| Tail and balance partly on TRACK | PG's pole falls with the quad current at the bottom of the window, so the loop gain must fall with it | no kept run gives the figure it moved |
 | Quad W = 8 um, L = 6 um (W/L 1.33, 1.43 times the first area) | the mirror's share scales with the quad's overdrive at the setting and the quad's with one over the root of its area; a larger W/L also draws more current at VC = 1.0 V, which speeds PG there | its costs: tune_low rose to 8.1 MHz (ff, 27 C, 3.6 V) and excess_phase to 3.5 degrees (fs_lo, -40 C, 3.6 V) |
 | Mirror W/L 3.5 per unit instead of 4.6, with 80 um cascodes and PCD 3.1 um to keep the window ends saturated | a lower W/L lowers the mirror's g_m/I_D at the setting | worst offset of five corners (mean plus 3 sigma) 9.31 mV to 8.59 mV; supply current at ss, 125 C, 3.0 V, 219 uA to 239 uA (the 9 um load units later brought it back to 224 uA, and the larger fixed tail below to 236 uA) |
 | TRACK units 2 um by 4 um instead of 4 um by 16 um, replica 2.1 um by 4 um | the units' gate capacitance loaded TRACK, which charges from the replica's current at start-up | start-up at fs_lo, -40 C, 3.6 V, 13.2 us to 2.7 us |
