@@ -1401,7 +1401,7 @@ fn draw_stack(desc: &CellDesc, stack: &Stack) -> Result<(Layout, Vec<Pin>, Vec<P
     let right = if stack.over { content.x1 + OUTER_CLEAR } else { content.x1.max(last_bus + CHANNEL_END) };
     let inner = Rect::new(content.x0 - OUTER_CLEAR, bottom, right, content.y1 + OUTER_CLEAR);
     let nladder = primitive::tap_ladder(&mut layout, inner, &nrungs, Tap::P);
-    layout.add(HVI, nladder.outer);
+    layout.add(HVI, nladder.outer.grow(DIFFTAP_22_HVI_ENC));
 
     // JOINED ROWS
     // The group's rows are joined on met2 at their left ends, and only the
@@ -2225,6 +2225,22 @@ mod tests {
             for (x, y) in [(d.x0, d.y0), (d.x1, d.y1), (cx, cy), (cx, d.y0), (cx, d.y1)] {
                 assert!(reach(x, y) < 15_000, "p diffusion at {x}, {y} is {} nm from an n-tap", reach(x, y));
             }
+        }
+    }
+
+    // Every diffusion and tap of each drawn cell, its subcells' included, lies
+    // in one hvi rectangle by 0.18 um or more (diff/tap.22). signoff's drc
+    // (the kit's sky130A_mr.drc and Magic's rules) passes cells whose outer
+    // ring has no hvi beyond its tap.
+    #[test]
+    fn diffusion_and_taps_lie_in_hvi() {
+        for name in ["nq_quad", "nq_gm", "nq_cmfb"] {
+            let flat = flatten(&build(name).unwrap()).unwrap();
+            let hvi: Vec<Rect> = flat.on(HVI).copied().collect();
+            let difftap: Vec<Rect> = flat.on(DIFF).chain(flat.on(TAP)).copied().collect();
+            assert!(!difftap.is_empty(), "{name}");
+            let least = least_enclosure(&hvi, &difftap);
+            assert!(least.is_some_and(|e| e >= DIFFTAP_22_HVI_ENC), "{name}: least hvi enclosure {least:?} nm");
         }
     }
 

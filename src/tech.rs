@@ -43,6 +43,7 @@ pub const DIFFTAP_14_MV_DIFF_W: Nm = 290; // diff/tap.14
 pub const DIFFTAP_20_NTAP_PTAP: Nm = 760; // diff/tap.20 with diff/tap.17 and 19
 pub const DIFFTAP_11_PTAP_NWELL: Nm = 130; // diff/tap.11
 pub const DIFFTAP_19_NWELL_MV_NTAP: Nm = 330; // diff/tap.19
+pub const DIFFTAP_22_HVI_ENC: Nm = 180; // diff/tap.22, hvdifftap.22 of the kit's sky130A.lydrc, which sky130A_mr.drc lacks
 pub const POLY_2_SPACE: Nm = 210; // poly.2
 pub const POLY_7_DIFF_PAST_GATE: Nm = 250; // poly.7
 pub const POLY_8_ENDCAP: Nm = 130; // poly.8
