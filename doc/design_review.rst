@@ -561,7 +561,7 @@ bench-cost issue and the layout of ``nq_lpf``.
      - Rows as long as their devices, the cascode units and PBD in one
        slot, PCD and PBT in another, buses over the rows' right ends; a
        budget of 7,500 um^2.
-     - ``nq_gm.area_um2`` of ``signoff run`` on 3913a09: 7,457.5 um^2
+     - ``nq_gm.area_um2`` of ``signoff run`` on 1e6ef24: 7,476.5 um^2
        (``doc/nq_gm.md``, section Compact floorplan). The nfet rows do not
        stand beside the quad, and the lower left of the cell is empty.
    * - L2

@@ -58,6 +58,8 @@ A placed subcell is drawn as a reference, so the GDS file in `DIR/gds/cell` hold
 
 `nqgen check [--gds DIR] [CELL ...]` reads the merged GDS. A closed tap guard ring must enclose every device, and on each of its four sides its tap must reach the met1 that carries the ring's supply label through licon, li and mcon. That label must be the cell's ground pin for a p-tap ring and its power pin for an n-tap ring. Every matched group must be common-centroid with a dummy at each row end. A cell with no layout yet is named in a SKIP line.
 
+The hvi marker of each drawn cell reaches 0.18 um past every diffusion and tap (diff/tap.22): in nq_gm and nq_cmfb it grows the outer p-tap ladder, and in nq_quad it is the deep n-well's outer n-well edge. signoff's drc runs the kit's sky130A_mr.drc, which has no such rule, and Magic's rules, which passed nq_gm and nq_cmfb on 7336a16 with no hvi past the ladder's tap. The test `diffusion_and_taps_lie_in_hvi` of `cargo test` builds the three cells and checks the rule on them.
+
 The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built ones. `signoff` holds them equal through its `[[rebuilt]]` entries. GDS is never committed.
 
 | Folder | Contents |
@@ -93,7 +95,7 @@ The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built
 | INP, INN | met3 | input |
 | OUTP, OUTN, PG, PCAS | met3 | output |
 
-`nq_gm` is the transconductor: the quad, a replica pair that returns the quad's common-mode current through a 1:1 wide-swing cascode pfet mirror, and trims on the mirror's diode node that the CMFB steers through CMT against balance sources on IBIAS and TRACK. `nq_cmfb` senses the outputs with nfets in deep triode against a reference pair on VC, adds a MIM averaging path, and drives CMT. Its VC replica drives TRACK, so part of the CMFB's tail and of the balance current follows the quad current over the VC window. `nq_lpf` holds gm1, gm2 with its inputs crossed onto the outputs, one `nq_cmfb` and four 7.05 um MIM units from each output to VSS. `nq_gm` is drawn (pfet rows of the mirror, cascodes and balance sources in one n-well in an n-tap ladder on VDD, the nfet row of the trims in the p-tap ladder on VSS, `nq_quad` with the replicas as a reference, every signal on a met3 bus over the right ends of the rows, signal pins on met3 and the supplies on the met1 rings, 7,457.5 um^2). `nq_cmfb` is drawn with the same generator (pfet rows in an n-well in an n-tap ladder on VDD, nfet rows in the p-tap ladder on VSS, the sense and reference devices as a cross, the MIM units of CA and of the `PN/NP` pair CSP, CSN beside the pair PA, PB, signals on met3 buses), and its layout is described in `doc/nq_cmfb_layout.md`. `nq_lpf` is schematic-only for now. The devices, operating points, measured figures and the layout of `nq_gm` with its plot are in `doc/nq_gm.md`.
+`nq_gm` is the transconductor: the quad, a replica pair that returns the quad's common-mode current through a 1:1 wide-swing cascode pfet mirror, and trims on the mirror's diode node that the CMFB steers through CMT against balance sources on IBIAS and TRACK. `nq_cmfb` senses the outputs with nfets in deep triode against a reference pair on VC, adds a MIM averaging path, and drives CMT. Its VC replica drives TRACK, so part of the CMFB's tail and of the balance current follows the quad current over the VC window. `nq_lpf` holds gm1, gm2 with its inputs crossed onto the outputs, one `nq_cmfb` and four 7.05 um MIM units from each output to VSS. `nq_gm` is drawn (pfet rows of the mirror, cascodes and balance sources in one n-well in an n-tap ladder on VDD, the nfet row of the trims in the p-tap ladder on VSS, `nq_quad` with the replicas as a reference, every signal on a met3 bus over the right ends of the rows, signal pins on met3 and the supplies on the met1 rings, 7,476.5 um^2 in the signoff run on 1e6ef24). `nq_cmfb` is drawn with the same generator (pfet rows in an n-well in an n-tap ladder on VDD, nfet rows in the p-tap ladder on VSS, the sense and reference devices as a cross, the MIM units of CA and of the `PN/NP` pair CSP, CSN beside the pair PA, PB, signals on met3 buses), and its layout is described in `doc/nq_cmfb_layout.md`. `nq_lpf` is schematic-only for now. The devices, operating points, measured figures and the layout of `nq_gm` with its plot are in `doc/nq_gm.md`.
 
 | Cell | Pins, in port order |
 | --- | --- |

@@ -2,7 +2,7 @@
 
 ![nq_cmfb](layout/nq_cmfb.png)
 
-`nqgen` draws nq_cmfb with the same `Stack` generator as nq_gm, from the description in `src/cell.rs` that also writes `cells/nq_cmfb.spice`. The pfet groups stand in one n-well inside an n-tap ladder on VDD, the nfet groups in the rungs of the outer p-tap ladder on VSS, and every signal leaves its row on met2 to a met3 bus at the right. The MIM units sit in the n-well beside the pair PA, PB, whose 20 um fingers make its slot tall and short. The cell is 72.44 um by 77.61 um, 5,621.7 um^2 (nq_cmfb.area_um2 of `signoff run --only drc,lvs,pex,lef,rebuilt` on ab8dc24).
+`nqgen` draws nq_cmfb with the same `Stack` generator as nq_gm, from the description in `src/cell.rs` that also writes `cells/nq_cmfb.spice`. The pfet groups stand in one n-well inside an n-tap ladder on VDD, the nfet groups in the rungs of the outer p-tap ladder on VSS, and every signal leaves its row on met2 to a met3 bus at the right. The MIM units sit in the n-well beside the pair PA, PB, whose 20 um fingers make its slot tall and short. The cell is 72.545 um by 77.72 um, 5,638.2 um^2 (nq_cmfb.area_um2 of the signoff run on 1e6ef24).
 
 ## Floorplan
 
@@ -125,7 +125,7 @@ The extracted cells add capacitance to the outputs, and the filter with both fin
 
 ## Open points
 
-- The cell is 5,622 um^2 against the goal of a few thousand. The L = 12 um rows set its width, and the nfet slots of MCMT, MDMP and MREP leave most of their length empty.
+- The cell is 5,638 um^2 against the goal of a few thousand. The L = 12 um rows set its width, and the nfet slots of MCMT, MDMP and MREP leave most of their length empty.
 - The outputs' wiring raised the supply current at ss, 125 C, 3.0 V above 250 uA with 7.4 um output units. The units are now 7.05 um, and the signoff run on 4a10c54 reads 238.3 uA there.
 - The extracted nq_cmfb raises HD2. At fs_lo, -40 C, 3.6 V we reran the tran deck of the xtran run on 5454f0e with one cell extracted at a time (decks by hand, not kept): HD2 reads -83.9 dB on the schematic cells, -94.5 dB with only nq_gm extracted, -74.3 dB with only nq_cmfb extracted and -80.8 dB with both. Giving OUTP the same wiring capacitance to TRACK as OUTN (0.10 fF against 2.15 fF) moved HD2 with only nq_cmfb extracted to -75.5 dB, and the same for VC (1.23 fF against 2.63 fF) left it at -74.0 dB, so neither coupling is the main cause. THD is set by HD3 and stays below -51 dB in all four runs.
 - OUTP and OUTN are 2.45 % apart to VSS against the plan's 2 % (section Balance of the outputs).

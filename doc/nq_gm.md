@@ -83,7 +83,7 @@ The output MIM units shrank from 10 um to 9 um when CSP and CSN grew from 6.4 um
 
 ![nq_gm](layout/nq_gm.png)
 
-The plot is written from the merged GDS by `make plot CELL=nq_gm` (`doc/layout/plot.py`, KLayout's Python module). `nqgen` draws the cell from the same description that writes `cells/nq_gm.spice`, so every drawn dummy is a device of the netlist. The cell is 91.84 um by 81.20 um, 7,457.5 um^2 (nq_gm.area_um2 of `signoff run --only drc,lvs,pex,lef,rebuilt` on f01d923, with the compact floorplan and the replicas in `nq_quad`), inside the 7,500 um^2 of the plan (Floorplan). The compact floorplan alone gave 7,320.6 um^2 (c355c1d and 8d07478), and the replicas in `nq_quad` with the earlier floorplan 11,714 um^2 (47ad23c). Before both it was 110.34 um by 109.13 um, 12,041 um^2 (the same run on e338b69, where the trims MT became units of two 2 um fingers), and before that 111.13 um tall, 12,262 um^2 (signoff run on fca55c7). The figures of the sections Extraction and What the layout moved come from those earlier layouts.
+The plot is written from the merged GDS by `make plot CELL=nq_gm` (`doc/layout/plot.py`, KLayout's Python module). `nqgen` draws the cell from the same description that writes `cells/nq_gm.spice`, so every drawn dummy is a device of the netlist. The cell is 91.945 um by 81.315 um, 7,476.5 um^2 (nq_gm.area_um2 of the signoff run on 1e6ef24, with the compact floorplan and the replicas in `nq_quad`), inside the 7,500 um^2 of the plan (Floorplan). The compact floorplan alone gave 7,320.6 um^2 (c355c1d and 8d07478), and the replicas in `nq_quad` with the earlier floorplan 11,714 um^2 (47ad23c). Before both it was 110.34 um by 109.13 um, 12,041 um^2 (the same run on e338b69, where the trims MT became units of two 2 um fingers), and before that 111.13 um tall, 12,262 um^2 (signoff run on fca55c7). The figures of the sections Extraction and What the layout moved come from those earlier layouts.
 
 From the top, the pfet rows share one n-well inside an n-tap ladder on VDD, with a rung between every two slots. Rows in one slot stand side by side on one set of met2 tracks, and every row ends at the same right edge.
 
@@ -142,7 +142,9 @@ The signoff run on 3913a09 (`.ci/run` on a clean clone, eight cores, 717 s for t
 | dc_gain | at least 30 dB | 48.8 dB | 49.0 dB | sf, 125 C, 3.0 V |
 | excess_phase | at most 5 deg | 3.38 deg | 3.57 deg | fs_lo, 27 C, 3.6 V |
 
-Every ac row holds. The smaller output wiring (about 52 fF in all per pin against 60 fF before, 8.4 fF to VSS against 11.4 fF) and the 12 cascode dummies taken off the outputs lowered each integrating node's capacitance, so the supply current fell by 17 uA and the cutoff at the bottom of the window rose. tune_low_mc now keeps only 0.24 MHz to its limit, and the wiring of the filter's own layout (budgeted at 15 fF per output in the plan, Hierarchy and extraction) will lower it again. The output units stay at 7.05 um until that wiring is known. The schematic cells lost the same capacitance, so the schematic tran bench now finds no 10 MHz setting at seven points (ff, 27 C, 3.6 V and all six points of sf_lo, cutoff at VC = 1.0 V 10.05 MHz to 10.79 MHz), and the offset bench none in 6 of its 200 samples. Elsewhere the tran rows hold (THD -45.14 dB at worst, sf, -40 C, 3.6 V; cm_settle 214.8 ns at fs, -40 C, 3.6 V), and the offset row at 7.23 mV at most. All of these stay in `signoff/pending`.
+Every ac row holds. The smaller output wiring (about 52 fF in all per pin against 60 fF before, 8.4 fF to VSS against 11.4 fF) and the 12 cascode dummies taken off the outputs lowered each integrating node's capacitance, so the supply current fell by 17 uA and the cutoff at the bottom of the window rose. tune_low_mc kept only 0.24 MHz to its limit (0.25 MHz on 1e6ef24, next paragraph), and the wiring of the filter's own layout (budgeted at 15 fF per output in the plan, Hierarchy and extraction) will lower it again. The output units stay at 7.05 um until that wiring is known. The schematic cells lost the same capacitance, so the schematic tran bench now finds no 10 MHz setting at seven points (ff, 27 C, 3.6 V and all six points of sf_lo, cutoff at VC = 1.0 V 10.05 MHz to 10.79 MHz), and the offset bench none in 6 of its 200 samples. Elsewhere the tran rows hold (THD -45.14 dB at worst, sf, -40 C, 3.6 V; cm_settle 214.8 ns at fs, -40 C, 3.6 V), and the offset row at 7.23 mV at most. All of these stay in `signoff/pending`.
+
+The signoff run on 1e6ef24 (`.ci/run` on a clean clone), whose hvi reaches 0.18 um past the outer ladders, gives every figure of the table as on 3913a09 but tune_low_mc, 9.75 MHz (sample 13). The netlists that `signoff extract` writes for nq_gm and nq_cmfb on 7336a16 and on 1e6ef24 hold the same devices and capacitors, and differ only in the order and names of the devices. That order decides which device each sample's mismatch reaches: the ac bench at sf_lo, -40 C, 3.6 V with 40 samples (`signoff sim ... ac --samples 40`, both trees side by side) gave at most 9.757 MHz on 7336a16 and 9.746 MHz on 1e6ef24, both at sample 13, with means of 8.868 MHz and 8.859 MHz. Any change that reorders Magic's devices draws the samples anew in this way.
 
 `sim/pex/xtran.py` on cc4dfd6 (the six points of `make xtran` and four more, five runs of two points each on their own cores) reran the tran deck with the extracted nq_gm and nq_cmfb of the repaired layout. It found the setting at all ten points, including the four where the schematic finds none.
 
@@ -297,7 +299,7 @@ The offset row failed on the schematic: 8 of the 200 mismatch samples (seeds 16,
 
 `nqgen` draws nq_cmfb with the same generator as nq_gm, from the description that writes `cells/nq_cmfb.spice`: the pfet rows in one n-well inside an n-tap ladder on VDD, the nfet rows in the p-tap ladder on VSS, the sense pair and the reference pair as one cross, PTA and PTB and MCMT and MDMP each as a cross of units of half width, PA and PB as `DABBAD`, and CA, CSP and CSN as MIM units beside PA and PB, CSP and CSN in `PN/NP` on one plate on node B. The plot is written by `make plot CELL=nq_cmfb`. The floorplan, the routing, the balance of the outputs and the opened-via fault are in the layout note of nq_cmfb (`doc/nq_cmfb_layout.md`).
 
-The cell is 72.44 um by 77.61 um, 5,621.7 um^2 (nq_cmfb.area_um2 of the signoff run on 4a10c54, the same as on ab8dc24, where it was drawn). That run passed drc, lvs, pex, lef and rebuilt for nq_quad, nq_gm and nq_cmfb.
+The cell is 72.545 um by 77.72 um, 5,638.2 um^2 (nq_cmfb.area_um2 of the signoff run on 1e6ef24). That run passed drc, lvs, pex, lef and rebuilt for nq_quad, nq_gm and nq_cmfb.
 
 Wiring capacitance from `sim/pex/wiring.py` on the C-only netlists of the signoff run on 4a10c54, in fF:
 
