@@ -58,7 +58,7 @@ A placed subcell is drawn as a reference, so the GDS file in `DIR/gds/cell` hold
 
 `nqgen check [--gds DIR] [CELL ...]` reads the merged GDS. A closed tap guard ring must enclose every device, and on each of its four sides its tap must reach the met1 that carries the ring's supply label through licon, li and mcon. That label must be the cell's ground pin for a p-tap ring and its power pin for an n-tap ring. Every matched group must be common-centroid with a dummy at each row end. A cell with no layout yet is named in a SKIP line.
 
-The hvi marker of each drawn cell reaches 0.18 um past every diffusion and tap (diff/tap.22): in nq_gm and nq_cmfb it grows the outer p-tap ladder, and in nq_quad it is the deep n-well's outer n-well edge. signoff's drc runs the kit's sky130A_mr.drc, which has no such rule, and Magic's rules, which passed nq_gm and nq_cmfb on 7336a16 with no hvi past the ladder's tap. The test `diffusion_and_taps_lie_in_hvi` of `cargo test` builds the three cells and checks the rule on them.
+The hvi marker of each drawn cell reaches 0.18 um past every diffusion and tap (diff/tap.22): in nq_gm and nq_cmfb it grows the outer p-tap ladder, and in nq_quad it is the deep n-well's outer n-well edge. signoff's drc, which runs the kit's sky130A_mr.drc (it has no such rule) and Magic's rules, passed nq_gm and nq_cmfb on 7336a16 with no hvi past the ladder's tap. The test `diffusion_and_taps_lie_in_hvi` of `cargo test` builds the three cells and checks the rule on them.
 
 The SPICE and LEF views in `cells/` and `lef/` are committed copies of the built ones. `signoff` holds them equal through its `[[rebuilt]]` entries. GDS is never committed.
 
