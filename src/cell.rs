@@ -2228,10 +2228,7 @@ mod tests {
         }
     }
 
-    // Every diffusion and tap of each drawn cell, its subcells' included, lies
-    // in one hvi rectangle by 0.18 um or more (diff/tap.22). signoff's drc
-    // (the kit's sky130A_mr.drc and Magic's rules) passed nq_gm and nq_cmfb
-    // on 7336a16, whose outer ring had no hvi beyond its tap.
+    // hvi over every diffusion and tap, subcells included (diff/tap.22)
     #[test]
     fn diffusion_and_taps_lie_in_hvi() {
         for name in ["nq_quad", "nq_gm", "nq_cmfb"] {

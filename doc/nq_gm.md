@@ -144,7 +144,7 @@ The signoff run on 3913a09 (`.ci/run` on a clean clone, eight cores, 717 s for t
 
 Every ac row holds. The smaller output wiring (about 52 fF in all per pin against 60 fF before, 8.4 fF to VSS against 11.4 fF) and the 12 cascode dummies taken off the outputs lowered each integrating node's capacitance, so the supply current fell by 17 uA and the cutoff at the bottom of the window rose. tune_low_mc kept only 0.24 MHz to its limit (0.25 MHz on 1e6ef24, next paragraph), and the wiring of the filter's own layout (budgeted at 15 fF per output in the plan, Hierarchy and extraction) will lower it again. The output units stay at 7.05 um until that wiring is known. The schematic cells lost the same capacitance, so the schematic tran bench now finds no 10 MHz setting at seven points (ff, 27 C, 3.6 V and all six points of sf_lo, cutoff at VC = 1.0 V 10.05 MHz to 10.79 MHz), and the offset bench none in 6 of its 200 samples. Elsewhere the tran rows hold (THD -45.14 dB at worst, sf, -40 C, 3.6 V; cm_settle 214.8 ns at fs, -40 C, 3.6 V), and the offset row at 7.23 mV at most. All of these stay in `signoff/pending`.
 
-The signoff run on 1e6ef24 (`.ci/run` on a clean clone), whose hvi reaches 0.18 um past the outer ladders, gives every figure of the table as on 3913a09 but tune_low_mc, 9.75 MHz (sample 13). The netlists that `signoff extract` writes for nq_gm and nq_cmfb on 7336a16 and on 1e6ef24 hold the same devices and capacitors, and differ only in the order and names of the devices. That order decides which device each sample's mismatch reaches: the ac bench at sf_lo, -40 C, 3.6 V with 40 samples (`signoff sim ... ac --samples 40`, both trees side by side) gave at most 9.757 MHz on 7336a16 and 9.746 MHz on 1e6ef24, both at sample 13, with means of 8.868 MHz and 8.859 MHz. Any change that reorders Magic's devices draws the samples anew in this way.
+The signoff run on 1e6ef24 (`.ci/run` on a clean clone) gives every figure of the table as on 3913a09 but tune_low_mc, 9.75 MHz (sample 13). The netlists that `signoff extract` writes for nq_gm and nq_cmfb on 7336a16 and on 1e6ef24 hold the same devices and capacitors in a different order, and that order decides which device each sample's mismatch reaches. The ac bench at sf_lo, -40 C, 3.6 V with 40 samples, run on both trees side by side (`signoff sim ... ac --samples 40`), gave at most 9.757 MHz on 7336a16 and 9.746 MHz on 1e6ef24, both at sample 13, with means of 8.868 MHz and 8.859 MHz. Any layout change that reorders Magic's devices draws the samples anew.
 
 `sim/pex/xtran.py` on cc4dfd6 (the six points of `make xtran` and four more, five runs of two points each on their own cores) reran the tran deck with the extracted nq_gm and nq_cmfb of the repaired layout. It found the setting at all ten points, including the four where the schematic finds none.
 
